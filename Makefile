@@ -1,0 +1,50 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+SYMBOLS := $(wildcard xschem/*.sym)
+RTL := $(wildcard rtl/*.sv)
+
+.PHONY: all netlists rtl lane benches test pytest signoff plots clean
+
+all: netlists rtl
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschemrc
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
+
+# LOGIC
+rtl: build/rtl/rx_datapath.vvp
+
+build/rtl/rx_datapath.vvp: $(RTL) benches/replay_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s replay_tb -o $@ $(RTL) benches/replay_tb.sv
+
+# BENCHES
+lane: netlists rtl
+	signoff sim signoff/figrix.toml lane --corner $(CORNER)
+
+benches: netlists
+	$(PYTHON) benches/blocks.py --corners tt ss ff
+
+# TESTS AND SIGN-OFF
+test: pytest signoff
+
+pytest: netlists rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists rtl
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+plots:
+	$(PYTHON) scripts/plot_channel.py
+
+clean:
+	rm -rf build

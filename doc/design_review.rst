@@ -1,0 +1,125 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C5. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Where the covering part is not built yet, the row names the part, and the part stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The model's peak-distortion eye was to be compared with 127 bits of PRBS7. PRBS7 holds runs of seven at most, so a 14 dB channel's tail never lines up and a perfect linear model still differs by 17 to 37 %.
+     - Blocks ``eye_agreement``
+     - The model's figure for the row is the superposition of its pulse response over the lane's own transmitted bits at the lane's sampling phase. Peak distortion is printed apart as ``pda_eye_height``.
+     - The lane already prints the transistor eye over its compared bits (``transistor_eye_height_mv``). The model test and ``eye_height_error_pct`` come with the model (pending ``model``).
+   * - R2
+     - If the operating point charges the 100 nF coupling capacitors to the first bit's level, the line sits about 0.5 V off zero for the whole run and about 30 of 127 bits fail.
+     - Blocks ``prbs_errors``
+     - The bench transmitter holds both legs at its common mode through the operating point and until the first preamble bit.
+     - The lane bench prints ``coupling_cap_diff_mv`` at the first bit and exits non-zero above 5 mV. The transmitter's held common mode has a unit test.
+   * - R3
+     - Capture of slice 0 on ck[3] and retiming into ck[0] leaves 0.5 ns, which ``dfxtp_1`` at the slow corner cannot meet, and one cycle later fails hold at the fast corner.
+     - Blocks the flow's slack rows
+     - Each slice walks from ck[p] to ck[p-1] in 1.5 ns hops until it reaches ck[0].
+     - The logic test of sample order after retiming. Slack at both corners comes with the flow (pending ``flow``).
+   * - R4
+     - Time-outs on every sequencer state drop a working link in ACTIVE, turn a long idle into a cold start and never retrain after a failed idle exit.
+     - Blocks ``logic_failures``
+     - Time-outs only on BIAS_SETTLE, CDR_LOCK, TRAIN and DECISION_DIRECTED. ACTIVE leaves on loss of lock, IDLE on the enable, and a failed idle exit falls back once to cold training.
+     - Logic bench cases with ACTIVE and IDLE held past every time-out and a failed idle exit (pending ``sequencer``).
+   * - R5
+     - A far end that goes quiet before idle entry gives constant codes, and sign-sign LMS walks every tap away within about 60 updates.
+     - Idle exit fails in use
+     - A quiet-line detector freezes LMS and both loop paths, and idle entry freezes them before holding the codes.
+     - Logic bench case: far end quiet for 1 us before idle entry, then idle exit within the training-time row (pending ``sequencer``).
+   * - R6
+     - The bootstrapped switch's gate reaches about Vin + VDD, so a two-device pull-down sees up to 2.1 V at ff, and 2.45 V when the CTLE is unbiased while the track-and-holds are clocked.
+     - Reliability
+     - Sampling and comparator clocks are forced low while the CTLE is unbiased, and any device that would exceed 1.95 V is a kit 5 V device.
+     - The track-and-hold bench prints the worst voltage across any two terminals of every device at ff, biased and unbiased, and fails above 1.95 V for 1.8 V devices (``make benches``).
+   * - R7
+     - A binary interpolator code passes through far codes when many bits change at once, so runt pulses reach the sampling clocks.
+     - Burst errors in use
+     - Gray-coded quadrant and a thermometer weight mirrored in odd quadrants, so one step changes one line.
+     - The code mapping's unit test (one line per step over all codes), and the interpolator bench that steps across every quadrant boundary with the clocks running and fails on a pulse shorter than 40 % of the period.
+   * - R8
+     - The phase loop sees a code change two to three words later and hunts over five to seven steps at one step per word.
+     - Degrades ``timing_margin``
+     - Gear shifting, with one step only after agreeing words in ACTIVE. The budget carries two steps of dither each side and 180 ns of re-lock.
+     - The logic bench's dither figure, carried by the model as jitter (pending ``phase_loop``).
+   * - R9
+     - A 13-transistor comparator and a capacitor per tap gave 162 devices against the limit of 150.
+     - Breaks the device limit
+     - 11-transistor StrongARM and one decoupling capacitor per symmetric tap pair: 145 devices.
+     - The slice's device count is tested against 150 from its netlist.
+   * - R10
+     - Dropping one of N parallel termination segments keeps the return loss between 15 and 22 dB, so the planned fault catches nothing.
+     - The fault requirement fails
+     - The fault leaves one side of the termination unconnected from the centre tap.
+     - The ``[[fault]]`` entry aimed at ``spec:return_loss``.
+   * - R11
+     - At a CTLE DC gain of 1.0 most PRBS7 samples lie beyond the ADC's range and the phase detector goes flat.
+     - Degrades margin
+     - CTLE DC gain about 0.6.
+     - The CTLE bench prints DC gain and peaking at every corner (``make benches``).
+   * - R12
+     - The logic estimate of 8,000 cells was low. The 32-wide FFE alone gives 11,000 to 13,000.
+     - Budget only
+     - About 12,000 cells and up to 20 minutes of flow.
+     - The flow bench prints its cell count (pending ``flow``).
+   * - R13
+     - A StrongARM with a signal pair and a reference pair sets its threshold by the ratio of the pairs' transconductance, so a CTLE output common mode away from the ladder centre moves the thresholds.
+     - Blocks ``threshold_error`` in the lane
+     - Common-mode feedback holds the CTLE output at the ladder centre within 30 mV at every corner.
+     - The CTLE bench prints the output common mode against the ladder centre at every corner, and the threshold bench drives the slice at that common mode.
+   * - R14
+     - The track pulse of slice k needs ck[k-1] and ck[k], which come from different interpolators, while the plan formed pulses in the clock buffers.
+     - Blocks the clocking
+     - Each track-and-hold forms its own pulse from the two phases it receives.
+     - The track-and-hold bench prints each track pulse's width and the gap between neighbours at every corner (``make benches``).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After training the far end sends payload, the PRBS7 checker counts about half of it as errors, and a loss-of-lock rule built on checker errors throws a working lane out of ACTIVE.
+     - Drops the link in use
+     - In ACTIVE, loss of lock is judged from data-independent measures (FFE error magnitude and a phase detector stuck at one sign). Checker errors count only in a PRBS test mode.
+     - A logic case that changes to non-PRBS data in ACTIVE (pending ``sequencer``, ``case_payload_in_active``).
+   * - C2
+     - The idle-exit time rests on a 150 ns bias-settling entry that no bench measures. A slow CTLE bias or common-mode loop would pass both training rows and miss the specification in silicon.
+     - Hides a miss of ``idle_exit_training``
+     - A front-end bench from idle at each corner, with en_afe and en_clk sequenced as the logic does, measures the time to valid slice codes. The model uses it and the BIAS_SETTLE count is set from it.
+     - Pending ``afe_wakeup_bench``.
+   * - C3
+     - A far end that powers up or re-enables its driver steps its common mode. Both coupling capacitors pass the step and the line recovers through the centre-tap divider in tens of microseconds, far beyond the training time.
+     - Cold start times out in use
+     - Cold start waits for a valid input common mode, the model's cold-start figure includes that time, and the integration guide requires the far end to hold its common mode through idle.
+     - Pending ``input_common_mode_wait``. The lane bench avoids the case by holding the transmitter's common mode, which R2 requires.
+   * - C4
+     - The timing margin was a total eye width, so a lock point near one edge of the eye passes while the early side has less than the jitter terms.
+     - Hides a miss of ``timing_margin``
+     - The margin is twice the smaller distance from the loop's lock phase to either bathtub edge, after jitter and the other terms.
+     - A model test with an off-centre eye (pending ``model``).
+   * - C5
+     - A host override of the phase code jumps both Gray quadrant bits at once, inverting ck[0] in mid-cycle, and the logic clocked from it can be corrupted.
+     - Corrupts the logic in use
+     - An override is a target that the applied code approaches one step per word, when set and when released.
+     - A logic case that checks single-step movement of the applied code (pending ``register_block``).

@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from figrix import lane
+
+
+def square(t, rise, period=2e-9, vdd=1.8, edge=40e-12):
+    """0..vdd clock with its first rising edge (mid-swing) at rise."""
+    phase = (t - rise + edge / 2) % period
+    return np.where(phase < edge, vdd * phase / edge,
+                    np.where(phase < period / 2, vdd,
+                             np.where(phase < period / 2 + edge, vdd * (1 - (phase - period / 2) / edge), 0.0)))
+
+
+def synthetic_lane(levels, vdd=1.8):
+    """Clocks ck0..ck3 500 ps apart and latch outputs that change 750 ps after each slice's edge."""
+    t = np.arange(0, 14e-9, 2e-12)
+    data = {"time": t}
+    start = 0.3e-9
+    for k in range(4):
+        data[f"v(ck{k})"] = square(t, start + k * lane.UI, vdd=vdd)
+    for k in range(4):
+        for j in range(7):
+            wave = np.zeros_like(t)
+            for period, row in enumerate(levels):
+                change = start + period * lane.PERIOD + k * lane.UI + 0.75e-9
+                wave[t >= change] = vdd * row[k][j]
+            data[f"v(d{k}_{j})"] = wave
+    return data
+
+
+def test_samples_come_back_in_slice_order():
+    rng = np.random.default_rng(7)
+    levels = rng.integers(0, 2, size=(5, 4, 7))
+    rows, times = lane.read_samples(synthetic_lane(levels), 1.8)
+    assert len(rows) >= 4
+    for period in range(4):
+        assert np.array_equal(np.array(rows[period]), levels[period])
+    steps = np.diff(times[:8])
+    assert np.allclose(steps, lane.UI, atol=5e-12)
+
+
+def test_a_swapped_slice_is_seen():
+    levels = np.zeros((5, 4, 7), dtype=int)
+    levels[:, 1, :] = 1
+    rows, _ = lane.read_samples(synthetic_lane(levels), 1.8)
+    assert all(sum(row[1]) == 7 and sum(row[2]) == 0 for row in rows[:4])
+
+
+def test_replay_file_writes_bit_six_first(tmp_path):
+    row = [[1, 1, 1, 0, 0, 0, 0], [1, 1, 1, 1, 1, 1, 1], [0] * 7, [1, 0, 0, 0, 0, 0, 0]]
+    path = tmp_path / "samples.txt"
+    lane.write_replay([row], path)
+    assert path.read_text().splitlines()[1] == "0000111 1111111 0000000 0000001"
+
+
+def test_decisions_are_read_and_garbled_ones_fail(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("# n decision code\n0 1 6\n1 0 1\nend\n")
+    assert lane.read_decisions(good) == {0: 1, 1: 0}
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 6\n1 x 1\nend\n")
+    with pytest.raises(lane.LaneError, match="garbled"):
+        lane.read_decisions(bad)
+    cut = tmp_path / "cut.txt"
+    cut.write_text("0 1 6\n")
+    with pytest.raises(lane.LaneError, match="no end"):
+        lane.read_decisions(cut)
+    with pytest.raises(FileNotFoundError):
+        lane.read_decisions(tmp_path / "absent.txt")
+
+
+def test_equalised_eye_known_answers():
+    eye, _ = lane.equalised_eye(np.array([0.0, 4.0, 0.0]), np.array([0, 24, 0, 0]))
+    assert eye == pytest.approx(96.0)
+    early, _ = lane.equalised_eye(np.array([1.0, 4.0, 2.0]), np.array([0, 1, 0, 0]))
+    late, _ = lane.equalised_eye(np.array([2.0, 4.0, 1.0]), np.array([0, 1, 0, 0]))
+    assert early == pytest.approx(1.0) and late == pytest.approx(1.0)
+
+
+def test_phase_and_taps_follow_the_pulse():
+    grid = np.arange(0, 12e-9, 1e-12)
+    peak = 3.1e-9
+    response = 0.2 * np.exp(-((grid - peak) / 180e-12) ** 2) + 0.08 * np.exp(-((grid - peak - 600e-12) / 300e-12) ** 2)
+    eye, offset, taps, cursors = lane.choose_phase_and_taps(grid, response)
+    assert abs(offset - peak) < 120e-12
+    assert taps[1] == max(taps, key=abs) and taps[1] > 0
+    assert taps[2] < 0
+    assert eye > 0
+    flipped, _, flipped_taps, _ = lane.choose_phase_and_taps(grid, -response)
+    assert flipped_taps[1] < 0
+
+
+def test_pulse_is_one_volt_differential_for_one_ui():
+    positive, negative = lane.pulse_pwl(2e-9, 10e-9)
+    t = np.array([p[0] for p in positive])
+    diff = np.array([p[1] for p in positive]) - np.array([n[1] for n in negative])
+    assert diff.max() == pytest.approx(1.0)
+    high = t[diff == diff.max()]
+    assert high[-1] - high[0] == pytest.approx(lane.UI - 100e-12)
+    assert np.interp(1.9e-9, t, diff) == 0.0
