@@ -21,11 +21,20 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
 
 # LOGIC
-rtl: build/rtl/rx_datapath.vvp
+rtl: build/rtl/rx_datapath.vvp build/rtl/rx_datapath_synth.log
 
-build/rtl/rx_datapath.vvp: $(RTL) benches/replay_tb.sv
+build/rtl/lint.ok: $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -Wall -s replay_tb -o $@ $(RTL) benches/replay_tb.sv
+	verilator --lint-only -Wall --top-module rx_datapath $(RTL)
+	@touch $@
+
+build/rtl/rx_datapath.vvp: $(RTL) benches/replay_tb.sv build/rtl/lint.ok
+	iverilog -g2012 -Wall -Wno-timescale -s replay_tb -o $@ $(RTL) benches/replay_tb.sv
+
+build/rtl/rx_datapath_synth.log: $(RTL) build/rtl/lint.ok
+	TMPDIR=/tmp yosys -q -l $@.part -p 'read_slang $(RTL); synth -top rx_datapath; stat'
+	@mv $@.part $@
+	@grep -E '^ +[0-9]+ cells$$' $@ | tail -1
 
 # BENCHES
 lane: netlists rtl

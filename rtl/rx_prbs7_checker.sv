@@ -1,0 +1,64 @@
+// Self-seeding PRBS7 (x^7 + x^6 + 1) checker on 32-bit decision words.
+module rx_prbs7_checker #(
+  parameter int LOSS_ERRORS = 8          // errors in one word that drop lock
+) (
+  input  logic        word_clk,
+  input  logic        rst_n,
+  input  logic [31:0] decision,          // index 0 earliest
+  output logic        lock,
+  output logic [15:0] error_count        // errors in locked words, saturating
+);
+
+  typedef enum logic [1:0] {SEED, VERIFY, LOCKED} state_t;
+
+  state_t      state;
+  logic [6:0]  history;                  // last seven reference bits, index 6 latest
+  logic [38:0] expected;                 // history, then the 32 reference bits of this word
+  logic [5:0]  errors;
+  logic [16:0] total;
+
+  // REFERENCE SEQUENCE
+  function automatic logic [38:0] extend(input logic [6:0] seed);
+    logic [38:0] bits;
+    bits[6:0] = seed;
+    for (int i = 0; i < 32; i++) bits[i+7] = bits[i+1] ^ bits[i];
+    return bits;
+  endfunction
+
+  assign expected = extend(history);
+
+  // MISMATCH COUNT
+  always_comb begin
+    errors = '0;
+    for (int i = 0; i < 32; i++) errors = errors + {5'd0, expected[i+7] ^ decision[i]};
+    total = {1'b0, error_count} + {11'd0, errors};
+  end
+
+  // STATE
+  // Seeding takes the last seven decisions of a word, so the reference runs
+  // from the next word on. An all-zero seed is the generator's stuck state
+  // and is never taken, so a quiet line cannot lock. After lock the
+  // reference runs free, and every wrong decision is counted exactly once.
+  always_ff @(posedge word_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= SEED;
+      history     <= '0;
+      error_count <= '0;
+    end else begin
+      if (state == LOCKED) error_count <= total[16] ? 16'hffff : total[15:0];
+
+      if (state == SEED || (state == VERIFY && errors != 0)
+          || (state == LOCKED && errors >= 6'(LOSS_ERRORS))) begin
+        history <= decision[31:25];
+        if (decision[31:25] == 7'd0) state <= SEED;
+        else                         state <= VERIFY;
+      end else begin
+        history <= expected[38:32];
+        state   <= LOCKED;
+      end
+    end
+  end
+
+  assign lock = state == LOCKED;
+
+endmodule
