@@ -192,6 +192,7 @@ cwctlen ctlen vss 25f
         body += f"xsl{k} s{k}p s{k}n refp refn ckc{k} " + " ".join(
             f"sl{k}d{j}" for j in range(7)) + " vdd vss flash_slice\n"
     body += "vckoff ckoff 0 0\n" + supply_lines(setup.vdd, en_clk=False) + f"""
+.save v(ctlep) v(ctlen)
 .tran 1p {t_stop:.4e} 0 2p
 .control
 run
@@ -230,6 +231,7 @@ def sampling_edges(setup, code):
             f"sl{k}d{j}" for j in range(7)) + " vdd vss flash_slice\n"
     body += "\n".join(f"cwck{k} ck{k} vss 30f\nclck{k} ck{k} 0 10f" for k in range(4))
     body += f"""
+.save v(cki_p) v(ck0) v(ck1) v(ck2) v(ck3)
 .tran 1p {t_stop:.4e} 0 2p
 .control
 run
@@ -310,6 +312,7 @@ def lane_deck(setup, code, bits):
                           "v(xafe.ctlep)", "v(xafe.ctlen)", "v(refp)", "v(refn)",
                           "i(vvdd)", "i(vrefp)", "i(vrefn)"])
     body += f"""
+.save {vectors}
 .tran 2p {t_stop:.4e} 0 4p
 .control
 run

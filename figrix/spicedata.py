@@ -23,6 +23,9 @@ def _split_header(line, columns):
     # "v(a) - v(b)" holds spaces. A name longer than the field runs on to the
     # next space.
     text = line.rstrip("\r\n")
+    width = NAME_WIDTH
+    if columns and len(text) % columns == 0 and len(text) // columns > 1:
+        width = len(text) // columns - 1  # the field grows with numdgt
     names = []
     position = 0
     while position < len(text):
@@ -30,9 +33,9 @@ def _split_header(line, columns):
             names = None
             break
         start = position + 1
-        end = start + NAME_WIDTH
+        end = start + width
         if end >= len(text) or text[end] == " ":
-            name = text[start:end].rstrip()
+            name = text[start:end].strip()
             position = end
         else:
             stop = text.find(" ", end)

@@ -127,3 +127,21 @@ def test_failed_measure_is_an_error():
 def test_bad_figures_fail(text, message):
     with pytest.raises(ValueError, match=message):
         read_figures(text)
+
+
+# WIDER FIELDS (numdgt above 8)
+
+@pytest.mark.parametrize("name", ["wide_numdgt10.txt", "wide_numdgt12.txt"])
+def test_wider_fields_give_bare_names(name):
+    data = read_wrdata(CASES / name)
+    assert list(data) == ["time", "v(a)", "v(b)", "v(a)-v(b)"]
+    assert np.allclose(data["v(a)"] - data["v(b)"], data["v(a)-v(b)"], atol=1e-9)
+    quarter = np.argmin(np.abs(data["time"] - 0.25e-9))
+    assert data["v(a)"][quarter] == pytest.approx(1.0, abs=0.01)
+
+
+def test_wider_fields_join_complex_pairs():
+    data = read_wrdata(CASES / "wide_ac_numdgt12.txt")
+    assert list(data) == ["frequency", "v(b)"]
+    expected = 1 / (1 + 2j * np.pi * data["frequency"] * 1e3 * 1e-12)
+    assert np.allclose(data["v(b)"], expected, rtol=1e-6)
