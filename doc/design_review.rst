@@ -64,7 +64,7 @@ Findings of the first review
      - Dropping one of N parallel termination segments keeps the return loss between 15 and 22 dB, so the planned fault catches nothing.
      - The fault requirement fails
      - The fault leaves one side of the termination unconnected from the centre tap.
-     - The ``[[fault]]`` entry aimed at ``spec:return_loss``.
+     - The ``[[fault]]`` entry aimed at ``spec:return_loss``. With the open leg the worst return loss falls to about 0 dB at every corner, lower than the 6 dB estimated, because below about 90 MHz the decoupled centre tap is no AC ground and the open leg shows only capacitance.
    * - R11
      - At a CTLE DC gain of 1.0 most PRBS7 samples lie beyond the ADC's range and the phase detector goes flat.
      - Degrades margin

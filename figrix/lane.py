@@ -189,11 +189,9 @@ cwctlen ctlen vss 25f
     for k in range(4):
         body += (f"xth{k} ctlep ctlen s{k}p s{k}n ckoff ckoff en_afe en_clk ckc{k} vdd vss "
                  f"rx_track_hold\n")
-        body += f"xsl{k} s{k}p s{k}n refp refn ckc{k} " + " ".join(
-            f"sl{k}d{j}" for j in range(7)) + " vdd vss flash_slice\n"
     body += "vckoff ckoff 0 0\n" + supply_lines(setup.vdd, en_clk=False) + f"""
 .save v(ctlep) v(ctlen)
-.tran 1p {t_stop:.4e} 0 2p
+.tran 1p {t_stop:.4e} 0 5p
 .control
 run
 set wr_singlescale
@@ -227,12 +225,11 @@ def sampling_edges(setup, code):
         previous = (k - 1) % 4
         body += (f"xth{k} ctlep ctlen s{k}p s{k}n ck{previous} ck{k} en_afe en_clk ckc{k} vdd vss "
                  f"rx_track_hold\n")
-        body += f"xsl{k} s{k}p s{k}n refp refn ckc{k} " + " ".join(
-            f"sl{k}d{j}" for j in range(7)) + " vdd vss flash_slice\n"
+        body += f"cslice{k} ckc{k} vss 80f\n"
     body += "\n".join(f"cwck{k} ck{k} vss 30f\nclck{k} ck{k} 0 10f" for k in range(4))
     body += f"""
 .save v(cki_p) v(ck0) v(ck1) v(ck2) v(ck3)
-.tran 1p {t_stop:.4e} 0 2p
+.tran 1p {t_stop:.4e}
 .control
 run
 set wr_singlescale
@@ -313,7 +310,7 @@ def lane_deck(setup, code, bits):
                           "i(vvdd)", "i(vrefp)", "i(vrefn)"])
     body += f"""
 .save {vectors}
-.tran 2p {t_stop:.4e} 0 4p
+.tran 2p {t_stop:.4e}
 .control
 run
 set wr_singlescale

@@ -1,0 +1,34 @@
+Design failures
+===============
+
+Each note is a first try that failed on the way to the current design, with its cause and the fix. They are grouped by block.
+
+Channel and transmitter
+-----------------------
+
+- **Ladder too slow.** The first ladder carried all four skin and all four dielectric branches in every section, and 100 ns of channel took 149 CPU-s at a 2 ps step. The branches now take turns over four sections at four times their value, which cuts the cost by four and keeps the loss within 0.06 dB up to 2 GHz.
+- **Low stopband.** Rotating one branch per section over six or seven sections put the ladder's stopband at 6 to 7 GHz and added 2.5 dB at 3 GHz. One skin and one dielectric branch now share each section, which halves the period.
+- **No PWL files.** ngspice 45 refuses ``pwl file=``. The transmitter writes inline PWL sources.
+- **Test gap.** The pulse-response test still passed with the coupling capacitor entered as 100 pF. A test of the 1 MHz loss and the coupling corner now catches it.
+
+Front end
+---------
+
+- **False operating point in the bias path.** A ``res_xhigh_po`` in the ``vbn`` filter converged with 522 V on ``ibias``, because its voltage coefficient lets the current saturate. The filter uses ``res_high_po``.
+- **ESD diode shunt.** In ngspice the kit's ``diode_pd2nw_05v5`` shows about 147 kohm to ground from its anode, whatever its area, and it pulled the centre tap to 0.84 V. The centre-tap divider was made stiffer (about 1 kohm source, 0.45 mA), so the tap moves less than 15 mV.
+- **Tail in triode at ss.** With 0.17 V across the tail, the DC gain rose by 3 dB at ss. The pair was widened and the bias master raised to W/L = 8.
+- **Output pole at 1.8 GHz.** The 468 ohm loads set the pole too low. 270 ohm loads put it at 3.1 GHz at tt and 2.55 GHz at ss, with more pair and bleed current to hold gain and common mode.
+- **Charge sharing on vbn.** Switching 1.1 pF of tail gates onto ``vbn`` dipped it by 0.3 V and delayed turn-on by 30 ns, and ``vbn`` also biases the interpolators. The CTLE now has a local mirror switched by ``en``.
+- **Unbounded search in a deck.** A ``while`` loop hung ngspice for 10 minutes. Every loop in a deck is bounded, and a miss stops the run with an error.
+
+Logic
+-----
+
+- **FFE area.** 128 signed 6-by-4 multipliers came to 12,773 cells. The products of each tap with 1, 3, 5 and 7 are formed once per word and selected per sample, which gives 8,200 cells.
+- **Simulator limits.** Icarus rejects a variable index into the first dimension of a multi-dimensional packed array, constant bit selects inside ``always_comb`` and function output arguments. The logic uses unpacked arrays, continuous assigns in generate loops and return values instead.
+
+Measurements and lane bench
+---------------------------
+
+- **wrdata headers.** The first reader split names on spaces, but ngspice pads each name to a fixed field that grows with ``numdgt``, and an expression name holds spaces. The reader takes the field width from the header and strips the names.
+- **Negative pulse.** The phase choice searched around the largest sample of the pulse response, so an inverted response started the search at time zero. It now searches around the largest magnitude, and an inverted chain shows as inverted decisions, which the lane refuses.
