@@ -1,5 +1,8 @@
 SHELL := /bin/bash
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -8,9 +11,17 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl lane benches test pytest signoff plots clean
+.PHONY: all venv netlists rtl lane benches test pytest signoff plots clean
 
-all: netlists rtl
+all: venv netlists rtl
+
+# PYTHON
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -37,22 +48,22 @@ build/rtl/rx_datapath_synth.log: $(RTL) build/rtl/lint.ok
 	@grep -E '^ +[0-9]+ cells$$' $@ | tail -1
 
 # BENCHES
-lane: netlists rtl
+lane: venv netlists rtl
 	signoff sim signoff/figrix.toml lane --corner $(CORNER)
 
-benches: netlists
+benches: venv netlists
 	$(PYTHON) benches/blocks.py --corners tt ss ff
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: netlists rtl
+pytest: venv netlists rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists rtl
+signoff: venv netlists rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-plots:
+plots: venv
 	$(PYTHON) scripts/plot_channel.py
 
 clean:
