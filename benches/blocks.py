@@ -12,27 +12,39 @@ from figrix.spicedata import read_figures  # noqa: E402
 
 CONFIG = "signoff/figrix.toml"
 
-# BOUNDS: bench -> figure -> (min, max, design review row)
+# BOUNDS: bench -> figure -> (min, max, design review row, key of a listed miss in signoff/pending)
 BOUNDS = {
     "ctle": {
-        "dc_gain": (None, None, "R11"),
-        "peaking_db": (None, None, "R11"),
-        "cm_error_mv": (-30.0, 30.0, "R13"),
+        "dc_gain": (None, None, "R11", ""),
+        "peaking_db": (None, None, "R11", ""),
+        "cm_error_mv": (-30.0, 30.0, "R13", "ctle_common_mode"),
     },
     "track_hold": {
-        "track_pulse_ps": (None, None, "R14"),
-        "gap_ps": (30.0, None, "R14"),
-        "worst_device_v_biased": (None, 1.95, "R6"),
-        "worst_device_v_unbiased": (None, 1.95, "R6"),
+        "track_pulse_ps": (None, None, "R14", ""),
+        "gap_ps": (30.0, None, "R14", "track_hold_gap"),
+        "worst_device_v_biased": (None, 1.95, "R6", "track_hold_stress"),
+        "worst_device_v_unbiased": (None, 1.95, "R6", "track_hold_stress"),
     },
     "pi_phase": {
-        "max_step_ps": (None, None, ""),
-        "inl_ps": (None, None, ""),
+        "max_step_ps": (None, None, "", ""),
+        "inl_ps": (None, None, "", ""),
+        "monotonic": (1, None, "", "interpolator_monotonic"),
     },
     "pi_boundary": {
-        "min_pulse_frac": (0.40, None, "R7"),
+        "min_pulse_frac": (0.40, None, "R7", "interpolator_runt"),
     },
 }
+CORNERS = ("tt", "ss", "ff")
+
+
+def listed_misses():
+    """Project keys (no colon) of signoff/pending."""
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#") and ":" not in words[0]:
+            keys.add(words[0])
+    return keys
 
 
 def run_bench(bench, corner):
@@ -48,43 +60,58 @@ def run_bench(bench, corner):
 
 
 def judge(bench, corner, figures):
-    failures = []
-    for name, (low, high, row) in BOUNDS[bench].items():
+    """Missed bounds as (key, text); a figure that was not printed is a miss under no key."""
+    misses = []
+    for name, (low, high, row, key) in BOUNDS[bench].items():
         if name not in figures:
-            failures.append(f"{bench} {corner}: no figure {name}")
+            misses.append(("", f"{bench} {corner}: no figure {name}"))
             continue
         value = figures[name]
         if (low is not None and value < low) or (high is not None and value > high):
-            failures.append(f"{bench} {corner}: {name} = {value:g} outside [{low}, {high}] ({row})")
-    return failures
+            misses.append((key, f"{bench} {corner}: {name} = {value:g} outside [{low}, {high}] ({row})"))
+    return misses
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corners", nargs="+", default=["tt"])
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--benches", nargs="+", default=list(BOUNDS))
     args = parser.parse_args()
-    failures = []
+    listed = listed_misses()
+    misses = []
     table = ["| Bench | Corner | Figures |", "|---|---|---|"]
     for bench in args.benches:
         for corner in args.corners:
             figures, problem = run_bench(bench, corner)
             if figures is None:
-                failures.append(problem)
+                misses.append(("", problem))
                 table.append(f"| {bench} | {corner} | not measured |")
                 continue
-            failures += judge(bench, corner, figures)
+            misses += judge(bench, corner, figures)
             shown = ", ".join(f"{name} {value:g}" for name, value in figures.items())
             table.append(f"| {bench} | {corner} | {shown} |")
     out = ROOT / "build" / "benches"
     out.mkdir(parents=True, exist_ok=True)
     (out / "summary.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
-    for failure in failures:
-        print("FAIL", failure)
-    print(f"block benches: {len(failures)} bounds missed or not measured over "
+
+    failed = False
+    for key, text in misses:
+        if key and key in listed:
+            print(f"listed miss ({key}): {text}")
+        else:
+            print(f"FAIL {text}")
+            failed = True
+    if set(args.corners) == set(CORNERS) and set(args.benches) == set(BOUNDS):
+        used = {key for key, _ in misses}
+        for bench in BOUNDS.values():
+            for _, _, _, key in bench.values():
+                if key and key in listed and key not in used:
+                    print(f"FAIL {key} is listed in signoff/pending but nothing under it fails")
+                    failed = True
+    print(f"block benches: {len(misses)} bounds missed or not measured over "
           f"{len(args.benches) * len(args.corners)} runs")
-    return 1 if failures else 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
