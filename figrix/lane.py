@@ -20,7 +20,7 @@ LSB = 0.1
 CELLS = ["rx_pad", "rx_termination", "rx_ctle", "rx_track_hold", "strongarm", "sr_latch",
          "phase_interpolator", "clock_buffer"]
 TX_COMMON_MODE = 0.9
-T_START = 8e-9
+T_START = 2e-9
 CAP_LIMIT_MV = 5.0
 
 
@@ -69,7 +69,7 @@ class Setup:
 
 def run_ngspice(setup, name, body):
     deck = setup.workdir / f"{name}.sp"
-    deck.write_text(f"* figrix lane {name}\n{setup.include_lines()}\n{body}\n.end\n")
+    deck.write_text(f"* figrix lane {name}\n{setup.include_lines()}\n.options klu\n{body}\n.end\n")
     log = setup.workdir / f"{name}.log"
     before = os.times()
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.workdir,
@@ -191,7 +191,7 @@ cwctlen ctlen vss 25f
                  f"rx_track_hold\n")
     body += "vckoff ckoff 0 0\n" + supply_lines(setup.vdd, en_clk=False) + f"""
 .save v(ctlep) v(ctlen)
-.tran 1p {t_stop:.4e} 0 5p
+.tran 10p {t_stop:.4e}
 .control
 run
 set wr_singlescale
@@ -229,7 +229,7 @@ def sampling_edges(setup, code):
     body += "\n".join(f"cwck{k} ck{k} vss 30f\nclck{k} ck{k} 0 10f" for k in range(4))
     body += f"""
 .save v(cki_p) v(ck0) v(ck1) v(ck2) v(ck3)
-.tran 1p {t_stop:.4e}
+.tran 20p {t_stop:.4e}
 .control
 run
 set wr_singlescale
@@ -300,7 +300,7 @@ def choose_code(setup, offset, measured_zero):
 # THE LANE
 
 def lane_deck(setup, code, bits):
-    t_stop = T_START + (len(bits) + 8) * UI
+    t_stop = T_START + (len(bits) + 4) * UI
     body = "\n".join([tx_lines(bits, T_START, t_stop), clock_lines(), code_lines(code),
                       supply_lines(setup.vdd), afe_instance(), logic_loads()])
     vectors = " ".join([f"v(d{k}_{j})" for k in range(4) for j in range(7)]
@@ -310,7 +310,7 @@ def lane_deck(setup, code, bits):
                           "i(vvdd)", "i(vrefp)", "i(vrefn)"])
     body += f"""
 .save {vectors}
-.tran 2p {t_stop:.4e}
+.tran 20p {t_stop:.4e}
 .control
 run
 set wr_singlescale
@@ -417,7 +417,7 @@ def run_lane(setup, log=print):
     code = (code - int(round(error / (UI / 32)))) % 128
     log(f"# interpolator code {code} (ck0 edge {1e12 * zero[0]:.0f} ps at code 0, residual {1e12 * error:.0f} ps)")
 
-    bits = prbs.prbs7(PREAMBLE_BITS + COMPARED_BITS + 8)
+    bits = prbs.prbs7(PREAMBLE_BITS + COMPARED_BITS + 6)
     body, t_stop = lane_deck(setup, code, bits)
     used = run_ngspice(setup, "lane", body)
     cpu += used
