@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl lane benches test pytest signoff plots clean
+.PHONY: all venv netlists rtl lane benches wakeup test pytest signoff plots clean
 
 all: venv netlists rtl
 
@@ -53,6 +53,11 @@ lane: venv netlists rtl
 
 benches: venv netlists
 	$(PYTHON) benches/blocks.py --corners tt ss ff
+
+# Review cases: front-end wake-up at every corner and the input common-mode step, about 40 CPU-minutes
+wakeup: venv netlists
+	for corner in tt ss ff; do signoff sim signoff/figrix.toml wakeup --corner $$corner || exit 1; done
+	signoff sim signoff/figrix.toml cm_step --corner tt
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
