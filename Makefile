@@ -52,7 +52,7 @@ lane: venv netlists rtl
 	signoff sim signoff/figrix.toml lane --corner $(CORNER)
 
 benches: venv netlists
-	$(PYTHON) benches/blocks.py --corners tt ss ff
+	$(PYTHON) benches/blocks.py
 
 # Review cases: front-end wake-up at every corner and the input common-mode step, about 40 CPU-minutes
 wakeup: venv netlists
@@ -60,7 +60,7 @@ wakeup: venv netlists
 	signoff sim signoff/figrix.toml cm_step --corner tt
 
 # TESTS AND SIGN-OFF
-test: pytest signoff
+test: pytest benches signoff
 
 pytest: venv netlists rtl
 	$(PYTHON) -m pytest -q tests

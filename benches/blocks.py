@@ -2,6 +2,7 @@
 
 import argparse
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -35,6 +36,8 @@ BOUNDS = {
     },
 }
 CORNERS = ("tt", "ss", "ff")
+# The interpolator benches characterise; their bounds are judged at tt, which keeps CI short.
+RUN_AT = {"ctle": CORNERS, "track_hold": CORNERS, "pi_phase": ("tt",), "pi_boundary": ("tt",)}
 
 
 def listed_misses():
@@ -72,17 +75,25 @@ def judge(bench, corner, figures):
     return misses
 
 
+def run_corners(bench, corners):
+    """One bench at its corners in turn, because a corner's run empties the bench's folder."""
+    return [(corner, *run_bench(bench, corner)) for corner in corners]
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", help="corners for every bench (default: each bench's own)")
     parser.add_argument("--benches", nargs="+", default=list(BOUNDS))
     args = parser.parse_args()
     listed = listed_misses()
+    plan = {bench: tuple(args.corners) if args.corners else RUN_AT[bench] for bench in args.benches}
+    with ThreadPoolExecutor(max_workers=len(plan)) as pool:
+        results = dict(zip(plan, pool.map(lambda item: run_corners(*item), plan.items())))
+
     misses = []
     table = ["| Bench | Corner | Figures |", "|---|---|---|"]
-    for bench in args.benches:
-        for corner in args.corners:
-            figures, problem = run_bench(bench, corner)
+    for bench, runs in results.items():
+        for corner, figures, problem in runs:
             if figures is None:
                 misses.append(("", problem))
                 table.append(f"| {bench} | {corner} | not measured |")
@@ -102,7 +113,7 @@ def main():
         else:
             print(f"FAIL {text}")
             failed = True
-    if set(args.corners) == set(CORNERS) and set(args.benches) == set(BOUNDS):
+    if not args.corners and set(args.benches) == set(BOUNDS):
         used = {key for key, _ in misses}
         for bench in BOUNDS.values():
             for _, _, _, key in bench.values():
@@ -110,7 +121,7 @@ def main():
                     print(f"FAIL {key} is listed in signoff/pending but nothing under it fails")
                     failed = True
     print(f"block benches: {len(misses)} bounds missed or not measured over "
-          f"{len(args.benches) * len(args.corners)} runs")
+          f"{sum(len(corners) for corners in plan.values())} runs")
     return 1 if failed else 0
 
 

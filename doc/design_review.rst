@@ -107,12 +107,12 @@ Cases of the second reading
      - The idle-exit time rests on a 150 ns bias-settling entry that no bench measures. A slow CTLE bias or common-mode loop would pass both training rows and miss the specification in silicon.
      - Hides a miss of ``idle_exit_training``
      - A front-end bench from idle at each corner, with en_afe and en_clk sequenced as the logic does, measures the time to valid slice codes. The model uses it and the BIAS_SETTLE count is set from it.
-     - Pending ``afe_wakeup_bench``.
+     - ``benches/wakeup.sp`` (``make wakeup``). On the schematic with the first-cut track-and-hold, the front end gave valid codes 23.5 ns after en_afe at tt, 27.1 ns at ss and 20.8 ns at ff, with en_clk one word after en_afe. The clocks then start while the CTLE output common mode is still 180 to 385 mV high, so BIAS_SETTLE must last at least two words before en_clk. The model's use of the figure is pending (``model``, ``sequencer``).
    * - C3
      - A far end that powers up or re-enables its driver steps its common mode. Both coupling capacitors pass the step and the line recovers through the centre-tap divider in tens of microseconds, far beyond the training time.
      - Cold start times out in use
      - Cold start waits for a valid input common mode, the model's cold-start figure includes that time, and the integration guide requires the far end to hold its common mode through idle.
-     - Pending ``input_common_mode_wait``. The lane bench avoids the case by holding the transmitter's common mode, which R2 requires.
+     - ``benches/cm_step.sp`` shows the case at tt on the schematic: after a 0.9 V far-end step the pins peak at 2.0 V and need 581 us to come within 50 mV, which the RC estimate of the centre-tap divider and 2 x 100 nF confirms (582 us). For that time the CTLE's input pair sees about 2.0 V from gate to bulk. The fix is pending (``input_common_mode_wait``). The lane bench avoids the case by holding the transmitter's common mode, which R2 requires.
    * - C4
      - The timing margin was a total eye width, so a lock point near one edge of the eye passes while the early side has less than the jitter terms.
      - Hides a miss of ``timing_margin``

@@ -21,6 +21,31 @@ Front end
 - **Charge sharing on vbn.** Switching 1.1 pF of tail gates onto ``vbn`` dipped it by 0.3 V and delayed turn-on by 30 ns, and ``vbn`` also biases the interpolators. The CTLE now has a local mirror switched by ``en``.
 - **Unbounded search in a deck.** A ``while`` loop hung ngspice for 10 minutes. Every loop in a deck is bounded, and a miss stops the run with an error.
 
+Track-and-hold
+--------------
+
+- **Floating bottom plate.** At the start of the track pulse the bootstrap charge pulled the free bottom plate to -0.3 V. The bottom plate is now released one gate after the pulse starts.
+- **ck coupling into the switch gate.** A direct 5 V pull-down on ck drove the gate to -0.4 V on its falling edge, putting 2.2 V across the pass device. The pull-down is a cascode with a static gate, driven by an inverter on ck.
+- **Slow 5 V pass device.** A 5 V device charged the switch gate too slowly. A 1.8 V device stays within rating, because the switch gate and the bootstrap top plate fall together.
+- **Model fault.** A 5 V nfet of 4 um fingers stops ngspice at tt with a negative Pclm in BSIM4. It uses 8 um fingers.
+- **Hold capacitor too small.** With 64 fF against about 60 fF of comparator gates, kickback moved the held signal by 46 mV and the pedestal was 15 mV. The hold capacitor is about 210 fF, with the switch, the bootstrap capacitor and the pass device scaled with it.
+- **Stress cures that broke ss.** A larger capacitor on the track node brought the ff stress within 1.95 V, but at ss the pulse shrank to 273 ps and settling fell to 19.5 %. It was reverted, and the ff stress stays open.
+
+Flash slice
+-----------
+
+- **Latch hysteresis.** The NAND latch's input capacitance depended on its state and gave the comparators +-40 mV of hysteresis. The set and reset inputs moved to the bottom of the NMOS stack and the latch PMOS shrank to 0.7 um, which leaves +-1.5 mV at tt.
+- **Ladder too weak.** 1.35 kohm segments moved the thresholds by about 100 mV, through reference sag and tap kickback in common mode. The segments are 134 ohm.
+- **Offset above plan.** 0.6 um2 input devices gave 15 mV of offset sigma, not 10 mV, and 2.4 um2 doubled the kickback. The inputs are 1.2 um2.
+
+Interpolator and clock buffer
+-----------------------------
+
+- **Shorted tail nets.** A net name shared between the slew stage and the core shorted their tails. It was found in the waveforms and renamed.
+- **Code changes on clock breakpoints.** Code steps that fell exactly on the bench clock's breakpoints stopped ngspice with a time step too small. The steps stay clear of them.
+- **Slow duty-cycle correction.** The buffer's first coupling network settled with a 7 ns time constant. A 50 fF coupling capacitor and 35 kohm feedback settle within 10 ns.
+- **Shared slot pairs.** One pair per slot gave steps of 10 to 28 ps. Each unit cell has its own I and Q pairs, with a second slew pole and currents symmetric about the middle cell, and INL is 6 ps at tt.
+
 Logic
 -----
 
@@ -31,4 +56,5 @@ Measurements and lane bench
 ---------------------------
 
 - **wrdata headers.** The first reader split names on spaces, but ngspice pads each name to a fixed field that grows with ``numdgt``, and an expression name holds spaces. The reader takes the field width from the header and strips the names.
+- **Time step.** ngspice takes the printing step of ``.tran`` as its largest step, so a 1 ps step made a 6 ns interpolator run take 40 CPU-s. The lane decks use a 10 to 20 ps step and let the truncation error set the rest, which moves edges by less than 1 ps, and KLU halves the time of the whole lane.
 - **Negative pulse.** The phase choice searched around the largest sample of the pulse response, so an inverted response started the search at time zero. It now searches around the largest magnitude, and an inverted chain shows as inverted decisions, which the lane refuses.
