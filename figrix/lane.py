@@ -300,7 +300,7 @@ def choose_code(setup, offset, measured_zero):
 # THE LANE
 
 def lane_deck(setup, code, bits):
-    t_stop = T_START + (len(bits) + 4) * UI
+    t_stop = T_START + (len(bits) + 10) * UI
     body = "\n".join([tx_lines(bits, T_START, t_stop), clock_lines(), code_lines(code),
                       supply_lines(setup.vdd), afe_instance(), logic_loads()])
     vectors = " ".join([f"v(d{k}_{j})" for k in range(4) for j in range(7)]
@@ -422,24 +422,34 @@ def run_lane(setup, log=print):
     used = run_ngspice(setup, "lane", body)
     cpu += used
     data = spicedata.read_wrdata(setup.workdir / "lane.txt")
-    t = data["time"]
+    figures, compared, t0 = evaluate(setup, data, bits, taps, offset)
+    log(f"# compared bits start at sample {compared}, {t0 * 1e9:.2f} ns; lane run {used:.0f} CPU-s")
+    figures.update({"interpolator_code": code, "simulated_bits": len(bits), "lane_cpu_s": round(cpu, 1),
+                    "wall_s": round(time.time() - wall, 1)})
+    return figures
 
+
+def evaluate(setup, data, bits, taps, offset):
+    """Replay, alignment, energy and eye of one lane run."""
+    t = data["time"]
     cap_diff = ((np.interp(T_START, t, data["v(xch.linep)"]) - np.interp(T_START, t, data["v(rxp)"]))
                 - (np.interp(T_START, t, data["v(xch.linen)"]) - np.interp(T_START, t, data["v(rxn)"])))
 
     rows, sample_times = read_samples(data, setup.vdd)
     decisions = replay(setup, rows, taps)
 
+    # The last two decisions may see the replay's held last line as their pre-cursor.
+    reliable = min(max(decisions) - 1, len(sample_times) - 1)
     first = int(np.argmin(np.abs(sample_times - (T_START + PREAMBLE_BITS * UI + offset))))
     sent = np.array(bits[PREAMBLE_BITS:PREAMBLE_BITS + COMPARED_BITS])
-    low, high = first - 3, first + 3 + COMPARED_BITS
-    if low < 0 or any(index not in decisions for index in range(low, high)):
-        raise LaneError("decisions do not cover the compared bits")
+    low, high = first - 3, min(first + 3 + COMPARED_BITS, reliable)
+    if low < 0 or high - low < COMPARED_BITS + 1 or any(index not in decisions for index in range(low, high)):
+        raise LaneError(f"decisions {low} to {high} do not cover the compared bits")
     received = np.array([decisions[index] for index in range(low, high)])
     shift, errors, inverted = measure.align_bits(received, sent, COMPARED_BITS)
     if inverted:
         raise LaneError("decisions match the inverted sequence: a sign is swapped")
-    compared = first - 3 + shift
+    compared = low + shift
 
     t0 = sample_times[compared]
     t1 = sample_times[compared + COMPARED_BITS]
@@ -455,16 +465,11 @@ def run_lane(setup, log=print):
     eye_samples = np.interp(sample_times[compared:compared + COMPARED_BITS], t, diff)
     eye_height = measure.eye_height(eye_samples, sent)
 
-    log(f"# compared bits start at sample {compared}, {t0 * 1e9:.2f} ns; lane run {used:.0f} CPU-s")
     figures = {
         "bit_errors": int(errors),
         "bits_compared": COMPARED_BITS,
         "afe_energy_pj_per_bit": round(energy, 3),
         "coupling_cap_diff_mv": round(1e3 * abs(cap_diff), 3),
         "transistor_eye_height_mv": round(1e3 * eye_height, 2),
-        "interpolator_code": code,
-        "simulated_bits": len(bits),
-        "lane_cpu_s": round(cpu, 1),
-        "wall_s": round(time.time() - wall, 1),
     }
-    return figures
+    return figures, compared, t0

@@ -39,12 +39,12 @@ C {lab_pin.sym} 220 -620 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 180 -650 0 0 {name=l26 lab=en_clk}
 C {lab_pin.sym} 220 -650 0 0 {name=l27 lab=vss}
 T {minimum} 240 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -800 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -770 0 0 {name=l28 lab=en}
 C {lab_pin.sym} 420 -830 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 380 -800 0 0 {name=l30 lab=en_n}
 C {lab_pin.sym} 420 -800 0 0 {name=l31 lab=vdd}
-T {holds en against the clocked gates it feeds} 440 -760 0 0 0.2 0.2 {}
+T {holds en against the clocked gates it feeds, with C7} 440 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -650 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -680 0 0 {name=l32 lab=en}
 C {lab_pin.sym} 420 -620 0 0 {name=l33 lab=vss}
@@ -75,24 +75,24 @@ C {lab_pin.sym} 220 -220 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 180 -250 0 0 {name=l50 lab=ckprev}
 C {lab_pin.sym} 220 -250 0 0 {name=l51 lab=vss}
 T {as above} 240 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l52 lab=prev_s}
 C {lab_pin.sym} 420 -220 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 380 -250 0 0 {name=l54 lab=en_n}
 C {lab_pin.sym} 420 -250 0 0 {name=l55 lab=vss}
-T {keeper: the stack node never floats while disabled} 440 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M12 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper: the stack node never floats while disabled, wide enough to hold it at vss against ckprev edges} 440 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M12 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 0 {name=l56 lab=track_s}
 C {lab_pin.sym} 620 -430 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l58 lab=prev_n}
 C {lab_pin.sym} 620 -400 0 0 {name=l59 lab=vdd}
-T {NOR2, slow rise from prev_n sets the non-overlap gap} 640 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M13 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {NOR2, wide so the track pulse starts soon after the gap} 640 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M13 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 0 {name=l60 lab=track}
 C {lab_pin.sym} 820 -430 0 0 {name=l61 lab=track_s}
 C {lab_pin.sym} 780 -400 0 0 {name=l62 lab=ck}
 C {lab_pin.sym} 820 -400 0 0 {name=l63 lab=vdd}
-T {narrower than its partner to limit the ck kick on track} 840 -360 0 0 0.2 0.2 {}
+T {sized with M12 for a fast pulse start} 840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l64 lab=track}
 C {lab_pin.sym} 620 -220 0 0 {name=l65 lab=vss}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 820 -220 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 780 -250 0 0 {name=l70 lab=ck}
 C {lab_pin.sym} 820 -250 0 0 {name=l71 lab=vss}
 T {ends the pulse: ck through this gate alone} 840 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M16 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M16 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l72 lab=track_s}
 C {lab_pin.sym} 620 -70 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 580 -100 0 0 {name=l74 lab=prev_n}
@@ -116,37 +116,13 @@ C {lab_pin.sym} 1020 -370 0 0 {name=l76 lab=track_1}
 C {lab_pin.sym} 1020 -430 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 980 -400 0 0 {name=l78 lab=track}
 C {lab_pin.sym} 1020 -400 0 0 {name=l79 lab=vdd}
-T {grounds the bottom plates soon after the pulse} 1040 -360 0 0 0.2 0.2 {}
+T {releases the bottom plates one gate after the pulse starts} 1040 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l80 lab=track_1}
 C {lab_pin.sym} 1020 -220 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 980 -250 0 0 {name=l82 lab=track}
 C {lab_pin.sym} 1020 -250 0 0 {name=l83 lab=vss}
 T {minimum} 1040 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M19 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -370 0 0 {name=l84 lab=track_2}
-C {lab_pin.sym} 1220 -430 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1180 -400 0 0 {name=l86 lab=track_1}
-C {lab_pin.sym} 1220 -400 0 0 {name=l87 lab=vdd}
-T {delay} 1240 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -250 0 0 {name=M20 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -280 0 0 {name=l88 lab=track_2}
-C {lab_pin.sym} 1220 -220 0 0 {name=l89 lab=vss}
-C {lab_pin.sym} 1180 -250 0 0 {name=l90 lab=track_1}
-C {lab_pin.sym} 1220 -250 0 0 {name=l91 lab=vss}
-T {delay} 1240 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -370 0 0 {name=l92 lab=track_3}
-C {lab_pin.sym} 1420 -430 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 1380 -400 0 0 {name=l94 lab=track_2}
-C {lab_pin.sym} 1420 -400 0 0 {name=l95 lab=vdd}
-T {frees them only after the switch gates have risen} 1440 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -250 0 0 {name=M22 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -280 0 0 {name=l96 lab=track_3}
-C {lab_pin.sym} 1420 -220 0 0 {name=l97 lab=vss}
-C {lab_pin.sym} 1380 -250 0 0 {name=l98 lab=track_2}
-C {lab_pin.sym} 1420 -250 0 0 {name=l99 lab=vss}
-T {delay} 1440 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M23 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -370 0 0 {name=l100 lab=cmp_n}
 C {lab_pin.sym} 1820 -430 0 0 {name=l101 lab=vdd}
@@ -189,11 +165,11 @@ C {lab_pin.sym} 2420 -220 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 2380 -250 0 0 {name=l126 lab=cmp_n}
 C {lab_pin.sym} 2420 -250 0 0 {name=l127 lab=vss}
 T {resets the comparators} 2440 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -700 0 0 {name=C7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -700 0 0 {name=C7 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -730 0 0 {name=l128 lab=en}
 C {lab_pin.sym} 600 -670 0 0 {name=l129 lab=vss}
-T {decouples en, about 50 fF, so the clocked gates on it cannot kick it above vdd} 640 -660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -700 0 0 {name=C8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {decouples en, about 140 fF, so the clocked gates on it cannot kick it above vdd} 640 -660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -700 0 0 {name=C8 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 -730 0 0 {name=l130 lab=en_n}
 C {lab_pin.sym} 800 -670 0 0 {name=l131 lab=vss}
 T {decouples en_n the same way} 840 -660 0 0 0.2 0.2 {}
@@ -201,24 +177,24 @@ C {capa.sym} 2600 -300 0 0 {name=Cw1 m=1 value=20f}
 C {lab_pin.sym} 2600 -330 0 0 {name=l132 lab=ckcmp}
 C {lab_pin.sym} 2600 -270 0 0 {name=l133 lab=vss}
 T {wire estimate, clock route across the slice} 2640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M30 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M30 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l134 lab=outp}
 C {lab_pin.sym} 20 230 0 0 {name=l135 lab=inp}
 C {lab_pin.sym} -20 200 0 0 {name=l136 lab=gate_p}
 C {lab_pin.sym} 20 200 0 0 {name=l137 lab=inp}
-T {switch, 4 um sets the tracking time constant with about 100 fF of load. Isolated well tied to its input} 40 240 0 0 0.2 0.2 {}
+T {switch, 10 um: about 30 ps with the 215 fF hold capacitor and the slice. Isolated well tied to its input} 40 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M31 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 170 0 0 {name=l138 lab=bottom_p}
 C {lab_pin.sym} 220 230 0 0 {name=l139 lab=inp}
 C {lab_pin.sym} 180 200 0 0 {name=l140 lab=gate_p}
 C {lab_pin.sym} 220 200 0 0 {name=l141 lab=bottom_p}
 T {brings the bottom plate to the input} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M32 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l142 lab=pgate_p}
 C {lab_pin.sym} 620 230 0 0 {name=l143 lab=bottom_p}
 C {lab_pin.sym} 580 200 0 0 {name=l144 lab=track}
 C {lab_pin.sym} 620 200 0 0 {name=l145 lab=bottom_p}
-T {starts the pass device} 640 240 0 0 0.2 0.2 {}
+T {starts the pass device quickly} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M33 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l146 lab=pgate_p}
 C {lab_pin.sym} 820 170 0 0 {name=l147 lab=vdd}
@@ -231,30 +207,24 @@ C {lab_pin.sym} 1020 230 0 0 {name=l151 lab=vss}
 C {lab_pin.sym} 980 200 0 0 {name=l152 lab=track_1}
 C {lab_pin.sym} 1020 200 0 0 {name=l153 lab=vss}
 T {grounds the bottom plate once the switch is off, so the top plate follows the gate down} 1040 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=M35 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 0 {name=l154 lab=bottom_p}
-C {lab_pin.sym} 1220 230 0 0 {name=l155 lab=vss}
-C {lab_pin.sym} 1180 200 0 0 {name=l156 lab=track_3}
-C {lab_pin.sym} 1220 200 0 0 {name=l157 lab=vss}
-T {holds the bottom plate while the gate first rises} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 450 0 0 {name=M36 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 480 0 0 {name=l158 lab=top_p}
 C {lab_pin.sym} 20 420 0 0 {name=l159 lab=vdd}
 C {lab_pin.sym} -20 450 0 0 {name=l160 lab=gate_p}
 C {lab_pin.sym} 20 450 0 0 {name=l161 lab=top_p}
 T {recharges the bootstrap capacitor within the hold, sees Vin + VDD} 40 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 450 0 0 {name=M37 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 450 0 0 {name=M37 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 480 0 0 {name=l162 lab=gate_p}
 C {lab_pin.sym} 220 420 0 0 {name=l163 lab=top_p}
 C {lab_pin.sym} 180 450 0 0 {name=l164 lab=pgate_p}
 C {lab_pin.sym} 220 450 0 0 {name=l165 lab=top_p}
-T {pass device onto the switch gate} 240 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 450 0 0 {name=M38 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {pass device onto the switch gate, sized for the larger switch} 240 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 450 0 0 {name=M38 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 420 0 0 {name=l166 lab=gate_p}
 C {lab_pin.sym} 420 480 0 0 {name=l167 lab=pull_p}
 C {lab_pin.sym} 380 450 0 0 {name=l168 lab=vdd}
 C {lab_pin.sym} 420 450 0 0 {name=l169 lab=vss}
-T {gate pull-down cascode, 5 V: drain at Vin + VDD, its static gate keeps ck edges off the switch gate} 440 490 0 0 0.2 0.2 {}
+T {gate pull-down cascode, 5 V: drain at Vin + VDD, its static gate keeps ck edges off the switch gate. Two 8 um fingers: the 4 um finger bin has no valid model at tt} 440 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 450 0 0 {name=M39 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 420 0 0 {name=l170 lab=pull_p}
 C {lab_pin.sym} 620 480 0 0 {name=l171 lab=vss}
@@ -273,38 +243,38 @@ C {lab_pin.sym} 1220 480 0 0 {name=l179 lab=vss}
 C {lab_pin.sym} 1180 450 0 0 {name=l180 lab=prev_n}
 C {lab_pin.sym} 1220 450 0 0 {name=l181 lab=vss}
 T {keeps the gate low for the rest of hold} 1240 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=C1 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 450 0 0 {name=C1 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 800 420 0 0 {name=l182 lab=top_p}
 C {lab_pin.sym} 800 480 0 0 {name=l183 lab=bottom_p}
-T {bootstrap, about 150 fF} 840 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=C2 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {bootstrap, about 360 fF, so the switch keeps about 1.5 V of overdrive} 840 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 420 0 0 {name=l184 lab=outp}
 C {lab_pin.sym} 1000 480 0 0 {name=l185 lab=vss}
-T {hold, about 60 fF} 1040 490 0 0 0.2 0.2 {}
+T {hold, about 215 fF: kickback and pedestal against settling from the CTLE} 1040 490 0 0 0.2 0.2 {}
 C {capa.sym} 600 700 0 0 {name=Cw2 m=1 value=2f}
 C {lab_pin.sym} 600 670 0 0 {name=l186 lab=gate_p}
 C {lab_pin.sym} 600 730 0 0 {name=l187 lab=vss}
 C {capa.sym} 800 700 0 0 {name=Cw3 m=1 value=10f}
 C {lab_pin.sym} 800 670 0 0 {name=l188 lab=outp}
 C {lab_pin.sym} 800 730 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M42 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=M42 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 170 0 0 {name=l190 lab=outn}
 C {lab_pin.sym} 1420 230 0 0 {name=l191 lab=inn}
 C {lab_pin.sym} 1380 200 0 0 {name=l192 lab=gate_n}
 C {lab_pin.sym} 1420 200 0 0 {name=l193 lab=inn}
-T {switch, 4 um sets the tracking time constant with about 100 fF of load. Isolated well tied to its input} 1440 240 0 0 0.2 0.2 {}
+T {switch, 10 um: about 30 ps with the 215 fF hold capacitor and the slice. Isolated well tied to its input} 1440 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=M43 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l194 lab=bottom_n}
 C {lab_pin.sym} 1620 230 0 0 {name=l195 lab=inn}
 C {lab_pin.sym} 1580 200 0 0 {name=l196 lab=gate_n}
 C {lab_pin.sym} 1620 200 0 0 {name=l197 lab=bottom_n}
 T {brings the bottom plate to the input} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M44 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M44 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l198 lab=pgate_n}
 C {lab_pin.sym} 2020 230 0 0 {name=l199 lab=bottom_n}
 C {lab_pin.sym} 1980 200 0 0 {name=l200 lab=track}
 C {lab_pin.sym} 2020 200 0 0 {name=l201 lab=bottom_n}
-T {starts the pass device} 2040 240 0 0 0.2 0.2 {}
+T {starts the pass device quickly} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=M45 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 230 0 0 {name=l202 lab=pgate_n}
 C {lab_pin.sym} 2220 170 0 0 {name=l203 lab=vdd}
@@ -317,30 +287,24 @@ C {lab_pin.sym} 2420 230 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 2380 200 0 0 {name=l208 lab=track_1}
 C {lab_pin.sym} 2420 200 0 0 {name=l209 lab=vss}
 T {grounds the bottom plate once the switch is off, so the top plate follows the gate down} 2440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=M47 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 0 {name=l210 lab=bottom_n}
-C {lab_pin.sym} 2620 230 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 2580 200 0 0 {name=l212 lab=track_3}
-C {lab_pin.sym} 2620 200 0 0 {name=l213 lab=vss}
-T {holds the bottom plate while the gate first rises} 2640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 450 0 0 {name=M48 L=0.5 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1420 480 0 0 {name=l214 lab=top_n}
 C {lab_pin.sym} 1420 420 0 0 {name=l215 lab=vdd}
 C {lab_pin.sym} 1380 450 0 0 {name=l216 lab=gate_n}
 C {lab_pin.sym} 1420 450 0 0 {name=l217 lab=top_n}
 T {recharges the bootstrap capacitor within the hold, sees Vin + VDD} 1440 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 450 0 0 {name=M49 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 450 0 0 {name=M49 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 480 0 0 {name=l218 lab=gate_n}
 C {lab_pin.sym} 1620 420 0 0 {name=l219 lab=top_n}
 C {lab_pin.sym} 1580 450 0 0 {name=l220 lab=pgate_n}
 C {lab_pin.sym} 1620 450 0 0 {name=l221 lab=top_n}
-T {pass device onto the switch gate} 1640 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 450 0 0 {name=M50 L=0.5 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {pass device onto the switch gate, sized for the larger switch} 1640 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 450 0 0 {name=M50 L=0.5 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 420 0 0 {name=l222 lab=gate_n}
 C {lab_pin.sym} 1820 480 0 0 {name=l223 lab=pull_n}
 C {lab_pin.sym} 1780 450 0 0 {name=l224 lab=vdd}
 C {lab_pin.sym} 1820 450 0 0 {name=l225 lab=vss}
-T {gate pull-down cascode, 5 V: drain at Vin + VDD, its static gate keeps ck edges off the switch gate} 1840 490 0 0 0.2 0.2 {}
+T {gate pull-down cascode, 5 V: drain at Vin + VDD, its static gate keeps ck edges off the switch gate. Two 8 um fingers: the 4 um finger bin has no valid model at tt} 1840 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 450 0 0 {name=M51 L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 420 0 0 {name=l226 lab=pull_n}
 C {lab_pin.sym} 2020 480 0 0 {name=l227 lab=vss}
@@ -359,18 +323,30 @@ C {lab_pin.sym} 2620 480 0 0 {name=l235 lab=vss}
 C {lab_pin.sym} 2580 450 0 0 {name=l236 lab=prev_n}
 C {lab_pin.sym} 2620 450 0 0 {name=l237 lab=vss}
 T {keeps the gate low for the rest of hold} 2640 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 450 0 0 {name=C3 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 450 0 0 {name=C3 model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 420 0 0 {name=l238 lab=top_n}
 C {lab_pin.sym} 2200 480 0 0 {name=l239 lab=bottom_n}
-T {bootstrap, about 150 fF} 2240 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 450 0 0 {name=C4 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {bootstrap, about 360 fF, so the switch keeps about 1.5 V of overdrive} 2240 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 450 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 420 0 0 {name=l240 lab=outn}
 C {lab_pin.sym} 2400 480 0 0 {name=l241 lab=vss}
-T {hold, about 60 fF} 2440 490 0 0 0.2 0.2 {}
+T {hold, about 215 fF: kickback and pedestal against settling from the CTLE} 2440 490 0 0 0.2 0.2 {}
 C {capa.sym} 2000 700 0 0 {name=Cw4 m=1 value=2f}
 C {lab_pin.sym} 2000 670 0 0 {name=l242 lab=gate_n}
 C {lab_pin.sym} 2000 730 0 0 {name=l243 lab=vss}
 C {capa.sym} 2200 700 0 0 {name=Cw5 m=1 value=10f}
 C {lab_pin.sym} 2200 670 0 0 {name=l244 lab=outn}
 C {lab_pin.sym} 2200 730 0 0 {name=l245 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C9 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -430 0 0 {name=l246 lab=track}
+C {lab_pin.sym} 1200 -370 0 0 {name=l247 lab=vss}
+T {softens the ck kick on track through M13 and M15} 1240 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 700 0 0 {name=C10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 670 0 0 {name=l248 lab=pull_p}
+C {lab_pin.sym} 1200 730 0 0 {name=l249 lab=vss}
+T {softens the ck kick on pull_p, costs a few ps on the sampling edge} 1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 700 0 0 {name=C11 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 670 0 0 {name=l250 lab=pull_n}
+C {lab_pin.sym} 2600 730 0 0 {name=l251 lab=vss}
+T {as C10} 2640 740 0 0 0.2 0.2 {}
 T {Cw2 to Cw5 are wire estimates: switch gate and the held output routed to seven comparators} 0 1100 0 0 0.2 0.2 {}
