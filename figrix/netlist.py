@@ -1,4 +1,4 @@
-"""Netlist text helpers for the lane's own decks."""
+"""Netlist text functions for the lane's own decks."""
 
 import re
 
