@@ -53,11 +53,12 @@ def listed_misses():
 def run_bench(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    log = ROOT / "build" / "signoff" / f"figrix.sim.{bench}" / "spec" / bench / corner / "run.log"
-    if result.returncode != 0 or not log.exists():
+    folder = ROOT / "build" / "signoff" / f"figrix.sim.{bench}" / "spec" / bench / corner
+    logs = [folder / "run.log"] + ([folder / "post.log"] if (folder / "post.log").exists() else [])
+    if result.returncode != 0 or not logs[0].exists():
         return None, f"{' '.join(command)} failed: {result.stdout[-400:]}{result.stderr[-400:]}"
     try:
-        return read_figures(log.read_text(errors="replace")), ""
+        return read_figures("\n".join(log.read_text(errors="replace") for log in logs)), ""
     except ValueError as error:
         return None, f"{bench} at {corner}: {error}"
 
@@ -115,11 +116,10 @@ def main():
             failed = True
     if not args.corners and set(args.benches) == set(BOUNDS):
         used = {key for key, _ in misses}
-        for bench in BOUNDS.values():
-            for _, _, _, key in bench.values():
-                if key and key in listed and key not in used:
-                    print(f"FAIL {key} is listed in signoff/pending but nothing under it fails")
-                    failed = True
+        keys = {key for bench in BOUNDS.values() for _, _, _, key in bench.values() if key}
+        for key in sorted(keys & listed - used):
+            print(f"FAIL {key} is listed in signoff/pending but nothing under it fails")
+            failed = True
     print(f"block benches: {len(misses)} bounds missed or not measured over "
           f"{sum(len(corners) for corners in plan.values())} runs")
     return 1 if failed else 0

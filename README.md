@@ -53,14 +53,14 @@ The first-cut calculation reads the CTLE output's pulse response for a one-UI pu
 
 The kit (sky130A under `PDK_ROOT`), ngspice, xschem, Icarus Verilog, Verilator and Yosys must be on the machine, as must `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Two commands do all set-up and work on a fresh machine:
+Two commands do all set-up and work on a fresh machine. Each makes the Python environment (`.venv`, from `requirements.txt`), the netlists and the logic first.
 
 ```
-bash .ci/run          # virtual environment, netlists, logic, tests and signoff run: the CI job
-make lane             # the lane at the typical corner (after .ci/run has made .venv; activate it first)
+make lane     # the lane at the typical corner, through signoff sim
+make test     # pytest, the block benches, then signoff run on every configuration in signoff/
 ```
 
-`make test` runs pytest and then `signoff run` on every configuration in `signoff/`. `make benches` runs the block benches at tt, ss and ff and holds them to the design review's own bounds. `make plots` redraws the channel plot.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. `make benches` runs the block benches alone and holds them to the design review's own bounds, `make wakeup` runs the review-case benches (about 40 CPU-minutes), and `make plots` redraws the channel plot.
 
 ## Documents
 
