@@ -10,7 +10,25 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet), and none comes from the model yet. The return-loss, resolve and threshold rows are from `signoff run signoff/figrix.toml` on a clean clone, the block figures from `make benches`, and the lane figures from a development run of the same lane bench at tt (`benches/dev/lane_dev.py`, 166 simulated bits, about 30 CPU-minutes) on the same blocks.
+
+| Row or figure | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, 127 compared bits | 0 | 0 | | | lane bench, development run |
+| Front-end energy | 25 pJ/bit at tt | 11.1 pJ/bit | | | lane bench, development run |
+| Coupling-capacitor voltage at the first bit | 5 mV max | 0.0 mV | | | lane bench, development run |
+| Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | signoff run, bench `return_loss` |
+| Comparator resolve, 20 mV beyond threshold | 600 ps max | 366 ps | 449 ps | 318 ps | signoff run, bench `resolve` |
+| Threshold error, 30 mismatch samples | 43 mV max | | 35.5 mV | | signoff run, bench `thresholds` |
+| Slice devices | 150 max | 145 | | | `tests/test_slice_devices.py` |
+| CTLE DC gain and peaking at 1 GHz | about 0.6, 8 dB | 0.60, 8.1 dB | 0.67, 8.5 dB | 0.55, 7.2 dB | make benches, `ctle` |
+| CTLE output common mode against ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | make benches, `ctle` |
+| Track pulse and gap to neighbour | gap 30 ps min | 433 ps, 66 ps | 419 ps, 80 ps | 449 ps, 50 ps | make benches, `track_hold` |
+| Worst 1.8 V device voltage, biased and unbiased | 1.95 V | 1.94 V, 1.86 V | 1.85 V, 1.78 V | 2.02 V, 1.94 V | make benches, `track_hold` |
+| Interpolator step, INL, monotonic | | 11.4 to 16.9 ps, 5.8 ps, yes | | | make benches, `pi_phase` |
+| Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | | | make benches, `pi_boundary` |
+| Logic cells, generic after Yosys synthesis | | 13,262 | | | `make rtl` |
+
 
 Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
@@ -46,6 +64,8 @@ Every analog block is a leaf xschem schematic in `xschem/`, with the reason for 
 ## Lane bench
 
 The lane bench (`benches/lane.py`, bench `lane` of `signoff/figrix.toml`) measures the blocks of the corner, chooses the interpolator code and the FFE taps by a first-cut calculation, and then simulates the whole transistor deck. It launches a 33-bit PRBS7 preamble and 127 compared bits through the bench transmitter, the channel, the pads and `rx_afe`. Each slice's latch outputs are read at its capture edge and replayed through the logic in Icarus, and the decisions are compared with the transmitted bits.
+
+The lane simulates 166 bits (about 87 ns). It takes about 30 CPU-minutes at tt, far above the 6 CPU-minute budget, mostly in the two interpolators and the four slices.
 
 The first-cut calculation reads the CTLE output's pulse response for a one-UI pulse, picks the sampling phase and the 6-bit FFE taps that give the widest peak-distortion eye after a least-squares FFE, and finds the interpolator code from two short clock runs. The taps and code found by the logic on the model replace it once the model and the adaptation are built.
 
