@@ -10,11 +10,11 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), and none comes from the model yet. The return-loss, resolve and threshold rows are from `signoff run signoff/figrix.toml` on a clean clone, the block figures from `make benches`, and the lane figures from a development run of the same lane bench at tt (`benches/dev/lane_dev.py`, 166 simulated bits, about 30 CPU-minutes) on the same blocks.
+All figures are from the schematic (no layout is drawn yet), and none comes from the model yet. The return-loss, resolve and threshold rows are from `signoff run signoff/figrix.toml` on a clean clone, the block figures from `make benches`, and the lane figures at tt from a development run of the same lane bench (`benches/dev/lane_dev.py`, 166 simulated bits, about 30 CPU-minutes) on the same blocks.
 
 | Row or figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 127 compared bits | 0 | 0 | | | lane bench, development run |
+| PRBS7 bit errors, 127 compared bits | 0 | 0 | 0 | | tt: lane bench, development run; ss: signoff run, bench `lane` |
 | Front-end energy | 25 pJ/bit at tt | 11.1 pJ/bit | | | lane bench, development run |
 | Coupling-capacitor voltage at the first bit | 5 mV max | 0.0 mV | | | lane bench, development run |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | signoff run, bench `return_loss` |
