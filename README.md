@@ -10,12 +10,12 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), and none comes from the model yet. The return-loss, resolve and threshold rows are from `signoff run signoff/figrix.toml` on a clean clone, the block figures from `make benches`, and the lane figures at tt from a development run of the same lane bench (`benches/dev/lane_dev.py`, 166 simulated bits, about 30 CPU-minutes) on the same blocks.
+All figures are from the schematic (no layout is drawn yet), and none comes from the model yet. The rows marked signoff run are from `signoff run signoff/figrix.toml` on a clean clone (the lane at ff had not finished when this table was written), the block figures from `make benches`, and the coupling-capacitor figure from a development run of the lane bench at tt (`benches/dev/lane_dev.py`) on the same blocks.
 
 | Row or figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 127 compared bits | 0 | 0 | 0 | | tt: lane bench, development run; ss: signoff run, bench `lane` |
-| Front-end energy | 25 pJ/bit at tt | 11.1 pJ/bit | | | lane bench, development run |
+| PRBS7 bit errors, 127 compared bits | 0 | 0 | 0 | | signoff run, bench `lane` |
+| Front-end energy | 25 pJ/bit at tt | 11.0 pJ/bit | | | signoff run, bench `lane` |
 | Coupling-capacitor voltage at the first bit | 5 mV max | 0.0 mV | | | lane bench, development run |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | signoff run, bench `return_loss` |
 | Comparator resolve, 20 mV beyond threshold | 600 ps max | 366 ps | 449 ps | 318 ps | signoff run, bench `resolve` |
@@ -65,7 +65,7 @@ Every analog block is a leaf xschem schematic in `xschem/`, with the reason for 
 
 The lane bench (`benches/lane.py`, bench `lane` of `signoff/figrix.toml`) measures the blocks of the corner, chooses the interpolator code and the FFE taps by a first-cut calculation, and then simulates the whole transistor deck. It launches a 33-bit PRBS7 preamble and 127 compared bits through the bench transmitter, the channel, the pads and `rx_afe`. Each slice's latch outputs are read at its capture edge and replayed through the logic in Icarus, and the decisions are compared with the transmitted bits.
 
-The lane simulates 166 bits (about 87 ns). It takes about 30 CPU-minutes at tt, far above the 6 CPU-minute budget, mostly in the two interpolators and the four slices.
+The lane simulates 166 bits (about 87 ns). It took 55 CPU-minutes at tt and ss in the sign-off run, far above the 6 CPU-minute budget, mostly in the two interpolators and the four slices.
 
 The first-cut calculation reads the CTLE output's pulse response for a one-UI pulse, picks the sampling phase and the 6-bit FFE taps that give the widest peak-distortion eye after a least-squares FFE, and finds the interpolator code from two short clock runs. The taps and code found by the logic on the model replace it once the model and the adaptation are built.
 
