@@ -65,7 +65,7 @@ Every analog block is a leaf xschem schematic in `xschem/`, with the reason for 
 
 The lane bench (`benches/lane.py`, bench `lane` of `signoff/figrix.toml`) measures the blocks of the corner, chooses the interpolator code and the FFE taps by a first-cut calculation, and then simulates the whole transistor deck. It launches a 33-bit PRBS7 preamble and 127 compared bits through the bench transmitter, the channel, the pads and `rx_afe`. Each slice's latch outputs are read at its capture edge and replayed through the logic in Icarus, and the decisions are compared with the transmitted bits.
 
-The lane simulates 166 bits (about 87 ns). It took 55 CPU-minutes at tt and ss in the sign-off run, far above the 6 CPU-minute budget, mostly in the two interpolators and the four slices.
+The lane simulates 166 bits (about 87 ns). It took 71 CPU-minutes at tt and 55 at ss in the sign-off run, far above the 6 CPU-minute budget, mostly in the two interpolators and the four slices.
 
 The first-cut calculation reads the CTLE output's pulse response for a one-UI pulse, picks the sampling phase and the 6-bit FFE taps that give the widest peak-distortion eye after a least-squares FFE, and finds the interpolator code from two short clock runs. The taps and code found by the logic on the model replace it once the model and the adaptation are built.
 
