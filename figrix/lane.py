@@ -86,7 +86,7 @@ def run_ngspice(setup, name, body):
 
 # SOURCES
 
-def supply_lines(vdd, en_clk=True, en_afe=True):
+def supply_lines(en_clk=True, en_afe=True):
     level = "{vdd}"
     lines = [
         "vvdd vdd 0 {vdd}",
@@ -189,7 +189,7 @@ cwctlen ctlen vss 25f
     for k in range(4):
         body += (f"xth{k} ctlep ctlen s{k}p s{k}n ckoff ckoff en_afe en_clk ckc{k} vdd vss "
                  f"rx_track_hold\n")
-    body += "vckoff ckoff 0 0\n" + supply_lines(setup.vdd, en_clk=False) + f"""
+    body += "vckoff ckoff 0 0\n" + supply_lines(en_clk=False) + f"""
 .save v(ctlep) v(ctlen)
 .tran 10p {t_stop:.4e}
 .control
@@ -212,7 +212,7 @@ wrdata pulse.txt v(ctlep) v(ctlen)
 def sampling_edges(setup, code):
     """Rising edges of ck[3:0] at one interpolator code, relative to the bench I clock."""
     t_stop = 24e-9
-    body = "\n".join([clock_lines(), code_lines(code), supply_lines(setup.vdd)]) + "\n"
+    body = "\n".join([clock_lines(), code_lines(code), supply_lines()]) + "\n"
     body += "vin ctlep_s 0 1.25\nrin ctlep_s ctlep 300\nvinn ctlen_s 0 1.15\nrinn ctlen_s ctlen 300\n"
     body += ("xpii cki_p cki_n ckq_p ckq_n pi_quad_i0 pi_quad_i1 "
              + " ".join(f"pi_weight_i{i}" for i in range(31)) + " pii_p pii_n vbn vdd vss phase_interpolator\n")
@@ -289,7 +289,7 @@ def choose_phase_and_taps(grid, response, span=12):
     return best
 
 
-def choose_code(setup, offset, measured_zero):
+def choose_code(offset, measured_zero):
     """Interpolator code whose slice-0 edge lands at the chosen offset within a UI."""
     target = (T_START + offset) % UI
     step = UI / 32
@@ -302,7 +302,7 @@ def choose_code(setup, offset, measured_zero):
 def lane_deck(setup, code, bits):
     t_stop = T_START + (len(bits) + 10) * UI
     body = "\n".join([tx_lines(bits, T_START, t_stop), clock_lines(), code_lines(code),
-                      supply_lines(setup.vdd), afe_instance(), logic_loads()])
+                      supply_lines(), afe_instance(), logic_loads()])
     vectors = " ".join([f"v(d{k}_{j})" for k in range(4) for j in range(7)]
                        + [f"v(ck{k})" for k in range(4)]
                        + ["v(xch.linep)", "v(xch.linen)", "v(rxp)", "v(rxn)",
@@ -410,7 +410,7 @@ def run_lane(setup, log=print):
 
     zero, used = sampling_edges(setup, 0)
     cpu += used
-    code = choose_code(setup, offset, zero)
+    code = choose_code(offset, zero)
     edges, used = sampling_edges(setup, code)
     cpu += used
     error = ((edges[0] - (T_START + offset)) % UI + UI / 2) % UI - UI / 2
