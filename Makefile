@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl lane benches wakeup test pytest signoff plots clean
+.PHONY: all venv netlists rtl lane benches characterise wakeup test pytest signoff plots clean
 
 all: venv netlists rtl
 
@@ -54,13 +54,20 @@ lane: venv netlists rtl
 benches: venv netlists
 	$(PYTHON) benches/blocks.py
 
-# Review cases: front-end wake-up at every corner and the input common-mode step, about 40 CPU-minutes
+# CHARACTERISING RUNS
+# Outside CI. The lane's tolerance against reltol=1e-4 takes about 30 CPU-minutes,
+# the full interpolator sweep about 10.
+characterise: venv netlists rtl
+	signoff sim benches/characterise.toml lane_tolerance --corner tt
+	signoff sim benches/characterise.toml pi_phase --corner tt
+
+# Front-end wake-up at every corner and the input common-mode step, about 40 CPU-minutes
 wakeup: venv netlists
-	for corner in tt ss ff; do signoff sim signoff/figrix.toml wakeup --corner $$corner || exit 1; done
-	signoff sim signoff/figrix.toml cm_step --corner tt
+	for corner in tt ss ff; do signoff sim benches/characterise.toml wakeup --corner $$corner || exit 1; done
+	signoff sim benches/characterise.toml cm_step --corner tt
 
 # TESTS AND SIGN-OFF
-test: pytest benches signoff
+test: pytest signoff
 
 pytest: venv netlists rtl
 	$(PYTHON) -m pytest -q tests

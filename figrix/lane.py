@@ -23,6 +23,11 @@ TX_COMMON_MODE = 0.9
 T_START = 2e-9
 CAP_LIMIT_MV = 5.0
 
+# The header sets reltol=1e-4 for the block benches. The lane decks run at 1e-3,
+# which moved the clock edges and the sampled eye by less than the bounds of the
+# tolerance run (benches/lane_tolerance.py) and cuts the lane's CPU time by four.
+LANE_OPTIONS = "reltol=1e-3"
+
 
 class LaneError(RuntimeError):
     pass
@@ -67,9 +72,9 @@ class Setup:
         return "\n".join(f".include {path}" for path in self.includes)
 
 
-def run_ngspice(setup, name, body):
+def run_ngspice(setup, name, body, options=LANE_OPTIONS):
     deck = setup.workdir / f"{name}.sp"
-    deck.write_text(f"* figrix lane {name}\n{setup.include_lines()}\n.options klu\n{body}\n.end\n")
+    deck.write_text(f"* figrix lane {name}\n{setup.include_lines()}\n.options klu {options}\n{body}\n.end\n")
     log = setup.workdir / f"{name}.log"
     before = os.times()
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.workdir,

@@ -280,3 +280,68 @@ def sample_at_edges(time_s, signal, edge_times, threshold):
         first = edges[np.argmax(undecided)]
         raise ValueError(f"signal sits exactly at the threshold at {first:g} s")
     return (sampled > level).astype(np.int8)
+
+
+# RUN AGAINST RUN
+
+def largest_edge_shift(reference_edges, candidate_edges, tolerance):
+    """Largest distance from each reference edge to the nearest candidate edge.
+
+    Every reference edge must have a candidate within tolerance, and the two
+    runs must hold the same number of edges, so a lost or extra edge fails
+    instead of shrinking the figure.
+    """
+    reference = _array(reference_edges, "reference_edges")
+    candidate = _array(candidate_edges, "candidate_edges")
+    limit = _scalar(tolerance, "tolerance")
+    if reference.size == 0:
+        raise ValueError("no reference edges to compare")
+    if reference.size != candidate.size:
+        raise ValueError(f"{reference.size} reference edges against {candidate.size} candidate edges")
+    _ascending(candidate, "candidate_edges", strict=True)
+    shifts = []
+    for edge in reference:
+        nearest = candidate[np.argmin(np.abs(candidate - edge))]
+        if abs(nearest - edge) > limit:
+            raise ValueError(f"no candidate edge within {limit:g} s of the reference edge at {edge:g} s")
+        shifts.append(nearest - edge)
+    return float(np.max(np.abs(shifts)))
+
+
+# LATCH TIMING
+
+def crossing_times(time_s, signal, threshold):
+    """Times at which signal crosses threshold in either direction, by linear interpolation."""
+    time, values = _waveform(time_s, signal)
+    level = _scalar(threshold, "threshold")
+    above = values >= level
+    crossings = np.flatnonzero(above[:-1] != above[1:])
+    before = values[crossings]
+    after = values[crossings + 1]
+    fraction = (level - before) / (after - before)
+    return time[crossings] + fraction * (time[crossings + 1] - time[crossings])
+
+
+def latch_change_window(time_s, outputs, sampling_edges, threshold, period):
+    """Earliest and latest change of any latch output after its sampling edge.
+
+    Each change is referred to the latest sampling edge before it, so a change
+    belongs to the decision that caused it. Changes before the first edge or
+    more than one period after the last are ignored. Returns (earliest,
+    latest) in seconds; a run in which no output changed raises ValueError.
+    """
+    edges = _array(sampling_edges, "sampling_edges")
+    if edges.size == 0:
+        raise ValueError("no sampling edges")
+    _ascending(edges, "sampling_edges", strict=True)
+    span = _scalar(period, "period")
+    delays = []
+    for signal in outputs:
+        for change in crossing_times(time_s, signal, threshold):
+            index = np.searchsorted(edges, change, side="right") - 1
+            if index < 0 or change - edges[index] > span:
+                continue
+            delays.append(change - edges[index])
+    if not delays:
+        raise ValueError("no latch output changed after a sampling edge")
+    return float(min(delays)), float(max(delays))

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from figrix import measure
 from figrix.measure import (
     RETURN_LOSS_CAP_DB,
     align_bits,
@@ -341,3 +342,66 @@ def test_sample_at_edges_bad_input(edges, message):
     signal = [0.0, 0.0, 1.8, 1.8]
     with pytest.raises(ValueError, match=message):
         sample_at_edges(time, signal, edges, 0.9)
+
+
+# RUN AGAINST RUN
+
+def test_edge_shift_known_answer():
+    reference = [1.0e-9, 3.0e-9, 5.0e-9]
+    candidate = [1.0e-9 + 1e-12, 3.0e-9 - 2.5e-12, 5.0e-9]
+    assert measure.largest_edge_shift(reference, candidate, 50e-12) == pytest.approx(2.5e-12, rel=1e-6)
+
+
+def test_edge_shift_worst_in_either_order():
+    early = [1e-9, 3e-9 + 4e-12]
+    late = [1e-9 + 4e-12, 3e-9]
+    assert measure.largest_edge_shift([1e-9, 3e-9], early, 50e-12) == pytest.approx(4e-12, rel=1e-6)
+    assert measure.largest_edge_shift([1e-9, 3e-9], late, 50e-12) == pytest.approx(4e-12, rel=1e-6)
+
+
+def test_edge_shift_fails_on_lost_or_far_edge():
+    with pytest.raises(ValueError):
+        measure.largest_edge_shift([1e-9, 3e-9], [1e-9], 50e-12)
+    with pytest.raises(ValueError):
+        measure.largest_edge_shift([1e-9, 3e-9], [1e-9, 3.2e-9], 50e-12)
+    with pytest.raises(ValueError):
+        measure.largest_edge_shift([], [], 50e-12)
+
+
+# LATCH TIMING
+
+def _latch(time, changes, high=1.8):
+    level = np.zeros_like(time)
+    for change in changes:
+        level = np.where(time >= change, high - level, level)
+    return level
+
+
+def test_latch_window_known_answer():
+    time = np.arange(0, 10e-9, 1e-12)
+    edges = [1e-9, 3e-9, 5e-9, 7e-9]
+    first = _latch(time, [1.6e-9, 5.7e-9])
+    second = _latch(time, [3.45e-9])
+    earliest, latest = measure.latch_change_window(time, [first, second], edges, 0.9, 2e-9)
+    assert earliest == pytest.approx(0.45e-9, abs=2e-12)
+    assert latest == pytest.approx(0.7e-9, abs=2e-12)
+
+
+def test_latch_window_in_either_order_of_outputs():
+    time = np.arange(0, 10e-9, 1e-12)
+    edges = [1e-9, 3e-9]
+    early = _latch(time, [1.3e-9])
+    late = _latch(time, [3.9e-9])
+    one = measure.latch_change_window(time, [early, late], edges, 0.9, 2e-9)
+    other = measure.latch_change_window(time, [late, early], edges, 0.9, 2e-9)
+    assert one == other
+    assert one[0] == pytest.approx(0.3e-9, abs=2e-12)
+    assert one[1] == pytest.approx(0.9e-9, abs=2e-12)
+
+
+def test_latch_window_fails_without_changes_or_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    with pytest.raises(ValueError):
+        measure.latch_change_window(time, [np.zeros_like(time)], [1e-9], 0.9, 2e-9)
+    with pytest.raises(ValueError):
+        measure.latch_change_window(time, [_latch(time, [2e-9])], [], 0.9, 2e-9)

@@ -1,0 +1,81 @@
+"""Lane deck at the lane's tolerance against reltol=1e-4 over the same stretch: clock edges, sampled eye, latch decisions."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from figrix import lane, measure, prbs, spicedata  # noqa: E402
+
+FINE_OPTIONS = "reltol=1e-4"
+STRETCH_BITS = 40
+SETTLED = 6e-9
+EDGE_LIMIT_S = 3e-12
+EYE_LIMIT_V = 2e-3
+
+
+def run(setup, name, code, bits, options):
+    body, _ = lane.lane_deck(setup, code, bits)
+    body = body.replace("wrdata lane.txt", f"wrdata {name}.txt")
+    cpu = lane.run_ngspice(setup, name, body, options=options)
+    return spicedata.read_wrdata(setup.workdir / f"{name}.txt"), cpu
+
+
+def clock_edges(data, vdd):
+    edges = []
+    for k in range(4):
+        found = measure.rising_edges(data["time"], data[f"v(ck{k})"], vdd / 2)
+        edges.append(found[found > SETTLED])
+    return edges
+
+
+def sampled_eye(data, edges):
+    diff = data["v(xafe.ctlep)"] - data["v(xafe.ctlen)"]
+    return np.concatenate([np.interp(found, data["time"], diff) for found in edges])
+
+
+def main():
+    setup = lane.Setup.from_environment()
+    setup.prepare()
+
+    # CODE AND PHASE
+    grid, response, _ = lane.pulse_response(setup)
+    _, offset, _, _ = lane.choose_phase_and_taps(grid, response)
+    zero, _ = lane.sampling_edges(setup, 0)
+    code = lane.choose_code(offset, zero)
+    print(f"# interpolator code {code}, {STRETCH_BITS} bits of PRBS7")
+
+    # BOTH TOLERANCES
+    bits = prbs.prbs7(STRETCH_BITS)
+    fine, fine_cpu = run(setup, "fine", code, bits, FINE_OPTIONS)
+    lane_run, lane_cpu = run(setup, "lane", code, bits, lane.LANE_OPTIONS)
+
+    # COMPARISON
+    fine_edges = clock_edges(fine, setup.vdd)
+    lane_edges = clock_edges(lane_run, setup.vdd)
+    edge_shift = max(measure.largest_edge_shift(a, b, 50e-12) for a, b in zip(fine_edges, lane_edges))
+    fine_eye = sampled_eye(fine, fine_edges)
+    lane_eye = sampled_eye(lane_run, lane_edges)
+    eye_shift = float(np.max(np.abs(fine_eye - lane_eye)))
+    fine_rows, _ = lane.read_samples(fine, setup.vdd)
+    lane_rows, _ = lane.read_samples(lane_run, setup.vdd)
+    if len(fine_rows) != len(lane_rows) or not fine_rows:
+        print(f"# {len(fine_rows)} decision rows at reltol=1e-4 against {len(lane_rows)} at the lane's tolerance")
+        return 1
+    differ = sum(a != b for a, b in zip(fine_rows, lane_rows))
+
+    print(f"edge_shift_ps = {1e12 * edge_shift:.3f}")
+    print(f"eye_sample_shift_mv = {1e3 * eye_shift:.3f}")
+    print(f"decision_rows = {len(fine_rows)}")
+    print(f"decision_rows_differ = {differ}")
+    print(f"fine_cpu_s = {fine_cpu:.1f}")
+    print(f"lane_cpu_s = {lane_cpu:.1f}")
+    within = edge_shift < EDGE_LIMIT_S and eye_shift < EYE_LIMIT_V and differ == 0
+    print(f"# {'within' if within else 'outside'} 3 ps, 2 mV and equal decisions")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
