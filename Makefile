@@ -32,18 +32,20 @@ build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
 
 # LOGIC
-rtl: build/rtl/rx_datapath.vvp build/rtl/rx_datapath_synth.log
+rtl: build/rtl/rx_datapath.vvp build/rtl/rx_logic_synth.log
 
+# rx_datapath is the lane's replay top and stands beside rx_logic, so both are linted.
 build/rtl/lint.ok: $(RTL)
 	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
 	verilator --lint-only -Wall --top-module rx_datapath $(RTL)
 	@touch $@
 
 build/rtl/rx_datapath.vvp: $(RTL) benches/replay_tb.sv build/rtl/lint.ok
 	iverilog -g2012 -Wall -Wno-timescale -s replay_tb -o $@ $(RTL) benches/replay_tb.sv
 
-build/rtl/rx_datapath_synth.log: $(RTL) build/rtl/lint.ok
-	TMPDIR=/tmp yosys -q -l $@.part -p 'read_slang $(RTL); synth -top rx_datapath; stat'
+build/rtl/rx_logic_synth.log: $(RTL) build/rtl/lint.ok
+	TMPDIR=/tmp yosys -q -l $@.part -p 'read_slang $(RTL); synth -top rx_logic; stat'
 	@mv $@.part $@
 	@grep -E '^ +[0-9]+ cells$$' $@ | tail -1
 

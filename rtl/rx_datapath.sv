@@ -1,4 +1,4 @@
-// Receive data path from the latched slice outputs to checked decisions.
+// Receive data path with static taps, as replayed from recorded slice outputs.
 module rx_datapath (
   input  logic [3:0]        ck,           // sampling phases, ck[k] samples slice k
   input  logic              rst_n,        // asynchronous assertion
@@ -20,10 +20,6 @@ module rx_datapath (
   logic [3:0]        rst_n_ck;
   logic              rst_n_word;
   logic [3:0][6:0]   group;
-  logic [31:0][6:0]  thermometer;
-  logic [6:0]        thermometer_next;
-  logic [31:0][2:0]  word_code;
-  logic [2:0]        word_code_next;
 
   // RESETS
   for (genvar k = 0; k < 4; k++) begin : g_reset_ck
@@ -33,59 +29,41 @@ module rx_datapath (
   rx_reset_sync u_reset_sync_word (.clk(word_clk), .rst_n(rst_n), .rst_n_sync(rst_n_word));
 
   // CAPTURE AND RETIMING
+  // A replay has no separate capture branches, so the capture flops take ck.
   rx_capture u_capture (
-    .ck    (ck),
-    .rst_n (rst_n_ck),
-    .d0    (d0),
-    .d1    (d1),
-    .d2    (d2),
-    .d3    (d3),
-    .group (group)
+    .ck         (ck[2:0]),
+    .ck_capture (ck),
+    .rst_n      (rst_n_ck),
+    .d0         (d0),
+    .d1         (d1),
+    .d2         (d2),
+    .d3         (d3),
+    .group      (group)
   );
 
-  // DESERIALISATION
-  rx_deserialiser u_deserialiser (
-    .ck0        (ck[0]),
-    .rst_n_ck0  (rst_n_ck[0]),
-    .rst_n_word (rst_n_word),
-    .group      (group),
-    .word_clk   (word_clk),
-    .word       (thermometer),
-    .word_next  (thermometer_next)
-  );
-
-  // DECODING
-  for (genvar i = 0; i < 32; i++) begin : g_decoder
-    rx_thermometer_decoder u_decoder (.thermometer(thermometer[i]), .code(word_code[i]));
-  end
-
-  rx_thermometer_decoder u_decoder_next (.thermometer(thermometer_next), .code(word_code_next));
-
-  // EQUALISATION AND DECISIONS
-  // The equaliser output stays open until the LMS update takes it.
+  // DECISIONS
+  // The checker counts in every word here, as the replay reports its errors.
   /* verilator lint_off PINCONNECTEMPTY */
-  rx_ffe u_ffe (
-    .word_clk  (word_clk),
-    .rst_n     (rst_n_word),
-    .code      (word_code),
-    .code_next (word_code_next),
-    .tap_pre   (tap_pre),
-    .tap_main  (tap_main),
-    .tap_post1 (tap_post1),
-    .tap_post2 (tap_post2),
-    .decision  (decision),
-    .y         (),
-    .code_out  (code)
+  rx_decision_path u_decision_path (
+    .ck0          (ck[0]),
+    .rst_n_ck0    (rst_n_ck[0]),
+    .rst_n_word   (rst_n_word),
+    .group        (group),
+    .tap_pre      (tap_pre),
+    .tap_main     (tap_main),
+    .tap_post1    (tap_post1),
+    .tap_post2    (tap_post2),
+    .count_enable (1'b1),
+    .clear_errors (1'b0),
+    .word_clk     (word_clk),
+    .decision     (decision),
+    .code         (code),
+    .y_next       (),
+    .lock         (lock),
+    .reference    (),
+    .word_errors  (),
+    .error_count  (error_count)
   );
   /* verilator lint_on PINCONNECTEMPTY */
-
-  // PRBS7 CHECK
-  rx_prbs7_checker u_checker (
-    .word_clk    (word_clk),
-    .rst_n       (rst_n_word),
-    .decision    (decision),
-    .lock        (lock),
-    .error_count (error_count)
-  );
 
 endmodule

@@ -10,6 +10,7 @@ module rx_ffe (
   input  logic signed [5:0]       tap_post2,
   output logic [31:0]             decision,    // 1 when y > 0, so y = 0 gives 0
   output logic [31:0][10:0]       y,           // equaliser output, two's complement
+  output logic [31:0][10:0]       y_next,      // the same ahead of its register
   output logic [31:0][2:0]        code_out     // codes of the decided word
 );
 
@@ -59,6 +60,10 @@ module rx_ffe (
                + {10'd0, negative[i+3-j]};
       end
     end
+  end
+
+  for (genvar i = 0; i < 32; i++) begin : g_y_next
+    assign y_next[i] = sum[i];
   end
 
   // OUTPUT REGISTERS

@@ -1,11 +1,15 @@
-// Self-seeding PRBS7 (x^7 + x^6 + 1) checker on 32-bit decision words.
+// Self-seeding PRBS7 (x^7 + x^6 + 1) reference and checker on 32-bit decision words.
 module rx_prbs7_checker #(
   parameter int LOSS_ERRORS = 8          // errors in one word that drop lock
 ) (
   input  logic        word_clk,
   input  logic        rst_n,
   input  logic [31:0] decision,          // index 0 earliest
+  input  logic        count_enable,      // PRBS test mode
+  input  logic        clear,             // clears error_count
   output logic        lock,
+  output logic [31:0] reference,         // expected bits of this word, trusted while lock
+  output logic [5:0]  word_errors,       // mismatches in this word
   output logic [15:0] error_count        // errors in locked words, saturating
 );
 
@@ -14,7 +18,6 @@ module rx_prbs7_checker #(
   state_t      state;
   logic [6:0]  history;                  // last seven reference bits, index 6 latest
   logic [38:0] expected;                 // history, then the 32 reference bits of this word
-  logic [5:0]  errors;
   logic [16:0] total;
 
   // REFERENCE SEQUENCE
@@ -25,13 +28,14 @@ module rx_prbs7_checker #(
     return bits;
   endfunction
 
-  assign expected = extend(history);
+  assign expected  = extend(history);
+  assign reference = expected[38:7];
 
   // MISMATCH COUNT
   always_comb begin
-    errors = '0;
-    for (int i = 0; i < 32; i++) errors = errors + {5'd0, expected[i+7] ^ decision[i]};
-    total = {1'b0, error_count} + {11'd0, errors};
+    word_errors = '0;
+    for (int i = 0; i < 32; i++) word_errors = word_errors + {5'd0, expected[i+7] ^ decision[i]};
+    total = {1'b0, error_count} + {11'd0, word_errors};
   end
 
   // STATE
@@ -45,10 +49,13 @@ module rx_prbs7_checker #(
       history     <= '0;
       error_count <= '0;
     end else begin
-      if (state == LOCKED) error_count <= total[16] ? 16'hffff : total[15:0];
+      if (clear)
+        error_count <= '0;
+      else if (count_enable && state == LOCKED)
+        error_count <= total[16] ? 16'hffff : total[15:0];
 
-      if (state == SEED || (state == VERIFY && errors != 0)
-          || (state == LOCKED && errors >= 6'(LOSS_ERRORS))) begin
+      if (state == SEED || (state == VERIFY && word_errors != 0)
+          || (state == LOCKED && word_errors >= 6'(LOSS_ERRORS))) begin
         history <= decision[31:25];
         if (decision[31:25] == 7'd0) state <= SEED;
         else                         state <= VERIFY;

@@ -1,0 +1,450 @@
+import dataclasses
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+VENV_PYTHON = ROOT / ".venv" / "bin" / "python"
+
+# signoff starts python3 from PATH, which lacks cocotb outside make, so the
+# bench moves to the project's environment when it has one.
+if importlib.util.find_spec("cocotb_tools") is None and VENV_PYTHON.exists() \
+        and Path(sys.prefix).resolve() != VENV_PYTHON.parent.parent.resolve():
+    os.execv(str(VENV_PYTHON), [str(VENV_PYTHON), *sys.argv])
+
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from figrix.model import frontend as frontends  # noqa: E402
+from figrix.model.training import ACTIVE, IDLE, TRAIN, peak_to_peak, simulate, sources  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "logic" / "frontend_tt.json"
+RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
+
+TRAINING_ROW_NS = 2000          # the specification's training time from idle exit
+DITHER_LIMIT_CODES = 4          # the timing budget's two steps each side
+DITHER_WORDS = 512
+SETTLE_WORDS = 64               # ACTIVE words before the dither is taken
+OFF, BIAS_SETTLE, CDR_LOCK, DECISION_DIRECTED = 0, 1, 2, 4
+TAPS = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
+REACH_STRETCH = 4               # the channel beyond reach spreads the pulse over four times its length
+STATUS, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x01, 0x0C, 0x0D, 0x0E, 0x0F
+STATUS_TIMEOUT_BIT = 3
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+
+    def check(self, label, passed, detail=""):
+        self.checks.append((label, bool(passed)))
+        print(f"# {self.name}: {'ok  ' if passed else 'FAIL'} {label}" + (f" ({detail})" if detail else ""))
+        return bool(passed)
+
+    @property
+    def failures(self):
+        return sum(1 for _, passed in self.checks if not passed)
+
+
+# COMMON CHECKS
+
+def taps_at(record, row):
+    return [int(record[name][row]) for name in TAPS]
+
+
+def lines_sound(case, record):
+    """The run ended as planned, and the interpolator lines decode at every word after reset with Q 32 steps on."""
+    case.check("scenario ran to its end", not record.errors, "; ".join(record.errors))
+    rows = np.flatnonzero(record["time_ps"] >= record.event("reset") + 100_000)
+    case.check("every output known after reset", np.all(record["unknown"][rows] == 0))
+    case.check("interpolator lines decode, Q code = I code + 32",
+               np.all(record["q_ok"][rows] == 1), f"{np.sum(record['q_ok'][rows] != 1)} words wrong")
+    case.check("phase_code equals the code on the lines",
+               np.all(record["phase_code"][rows] == record["line_code"][rows]))
+    steps = np.abs((np.diff(record["line_code"][rows]) + 64) % 128 - 64)
+    case.check("applied code moves at most one step a word", steps.size == 0 or steps.max() <= 1,
+               f"largest step {steps.max() if steps.size else 0}")
+
+
+def error_free(case, record, start_ps, label, limit_ns=None, stop_ps=None):
+    """127 error-free decisions after start_ps, none wrong after them up to stop_ps; returns the time in ns."""
+    window = (record["rx_valid"] == 1) & (record["time_ps"] >= start_ps)
+    if stop_ps is not None:
+        window &= record["time_ps"] < stop_ps
+    active = np.flatnonzero(window)
+    if not case.check(f"{label}: ACTIVE reached", active.size >= 8):
+        return None
+    latency = record.align(active[-32:])
+    time_ps, errors = record.error_free(start_ps, latency, stop_ps=stop_ps)
+    time_ns = None if time_ps is None else (time_ps - start_ps) / 1e3
+    case.check(f"{label}: 127 error-free decisions", time_ns is not None,
+               "" if time_ns is None else f"{time_ns:.0f} ns")
+    case.check(f"{label}: no error after them", time_ns is not None and errors == 0, f"{errors} errors")
+    if limit_ns is not None:
+        case.check(f"{label}: within {limit_ns} ns", time_ns is not None and time_ns <= limit_ns,
+                   "never" if time_ns is None else f"{time_ns:.0f} ns")
+    return time_ns
+
+
+def states_after(record, start_ps):
+    """States in the order they were entered after start_ps, repeats removed."""
+    states = record["state"][record["time_ps"] >= start_ps]
+    return [int(state) for index, state in enumerate(states) if index == 0 or state != states[index - 1]]
+
+
+# CASES
+
+def cold_start(frontend, folder):
+    case = Case("cold start")
+    record = simulate("cold_start", frontend, folder, options={"active_words": SETTLE_WORDS + DITHER_WORDS},
+                      offset_ppm=0.0)
+    request = record.event("request")
+    lines_sound(case, record)
+    time_ns = error_free(case, record, request, "cold start")
+    order = states_after(record, request)
+    case.check("states run OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE",
+               order == [OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE], str(order))
+    case.check("no time-out", record["timeout"].max() == 0)
+    cdr = record.first(record["state"] == CDR_LOCK, request)
+    wait_ns = frontends.load(frontend).cm_wait_ns
+    case.check(f"CDR_LOCK only after the {wait_ns:g} ns common-mode wait",
+               cdr is not None and record["time_ps"][cdr] - request >= 1e3 * wait_ns,
+               "never" if cdr is None else f"{(record['time_ps'][cdr] - request) / 1e3:.0f} ns")
+    afe = record.first(record["en_afe"] == 1)
+    clocks = record.first(record["en_clk"] == 1)
+    case.check("en_clk two words or more after en_afe",
+               afe is not None and clocks is not None and clocks - afe >= 2,
+               "" if afe is None or clocks is None else f"{clocks - afe} words")
+    case.check("en_clk only with en_afe", np.all(record["en_afe"][record["en_clk"] == 1] == 1))
+
+    active = np.flatnonzero(record["rx_valid"] == 1)
+    rows = active[SETTLE_WORDS:SETTLE_WORDS + DITHER_WORDS]
+    dither = None
+    if case.check(f"ACTIVE held {SETTLE_WORDS + DITHER_WORDS} words", rows.size == DITHER_WORDS):
+        dither = peak_to_peak(record.unwrapped_codes(rows))
+        case.check(f"dither within {DITHER_LIMIT_CODES} codes peak to peak", dither <= DITHER_LIMIT_CODES,
+                   f"{dither} codes")
+    last = record.words.shape[0] - 1
+    print(f"# cold start: taps {taps_at(record, last)}, code {int(record['line_code'][last])}, "
+          f"{record.cpu_s:.1f} CPU-s")
+    return case, {"cold_start_training_ns": time_ns, "dither_pp_codes": dither}
+
+
+def idle_case(name, frontend, folder, limit_ns, offset_ppm, **options):
+    """Train, go idle, exit; checks shared by every idle-exit case. Returns the case, record and time."""
+    case = Case(name)
+    record = simulate("idle_exit", frontend, folder, options=options, offset_ppm=offset_ppm,
+                      name=name.replace(" ", "_"))
+    lines_sound(case, record)
+    request = record.event("request")
+    stop = min(record.events.get(name, np.inf) for name in ("far_end_quiet", "idle_request"))
+    error_free(case, record, request, "cold start", stop_ps=stop)
+    if not case.check("IDLE reached", "idle" in record.events):
+        return case, record, None
+    exit_ps = record.event("exit")
+    time_ns = error_free(case, record, exit_ps, "exit", limit_ns)
+    return case, record, time_ns
+
+
+def held_codes(case, record):
+    """Taps stay as they were held through IDLE, the exit starts from them and skips TRAIN."""
+    rows = np.flatnonzero(record["state"] == IDLE)
+    held = taps_at(record, rows[0])
+    case.check("taps held through IDLE", all(taps_at(record, row) == held for row in rows), f"held {held}")
+    exit_ps = record.event("exit")
+    first = record.first(record["time_ps"] >= exit_ps)
+    case.check("exit starts from the held taps", first is not None and taps_at(record, first) == held,
+               "" if first is None else f"{taps_at(record, first)}")
+    after = record["time_ps"] >= exit_ps
+    case.check("no fallback to TRAIN after the exit", not np.any(record["state"][after] == TRAIN))
+    case.check("no time-out", record["timeout"].max() == 0)
+
+
+def idle_exit(frontend, folder):
+    case, record, time_ns = idle_case("idle exit", frontend, folder, TRAINING_ROW_NS, 0.0,
+                                      idle_ns=2000)
+    if "idle" in record.events:
+        held_codes(case, record)
+    return case, {"idle_exit_training_ns": time_ns}
+
+
+def offset_idle(frontend, folder):
+    ppm = frontends.load(frontend).offset_ppm
+    case, record, time_ns = idle_case("offset idle", frontend, folder, TRAINING_ROW_NS, ppm, idle_ns=20000)
+    if "idle" in record.events:
+        held_codes(case, record)
+        rows = np.flatnonzero(record["state"] == IDLE)
+        turn = record.unwrapped_codes(rows)
+        print(f"# offset idle: far end at {ppm:g} ppm, held code turned {turn[-1] - turn[0]} steps in IDLE")
+    return case, {"offset_idle_exit_training_ns": time_ns}
+
+
+def quiet_before_idle(frontend, folder):
+    case, record, time_ns = idle_case("quiet before idle", frontend, folder, TRAINING_ROW_NS, 0.0,
+                                      idle_ns=1000, quiet_before_idle_ns=1000)
+    if "idle" not in record.events:
+        return case, {}
+
+    # Taps once a whole word of decisions is quiet, to the exit
+    active = np.flatnonzero(record["rx_valid"] == 1)
+    latency = record.align(active[-32:])
+    quiet_ps = record.event("far_end_quiet")
+    rows = np.flatnonzero(record["time_ps"] >= quiet_ps)
+    quiet_rows = [row for row in rows if record["en_afe"][row] == 1
+                  and np.all(record.expected[record.decisions([row])[1] - latency] == -1)]
+    if case.check("far end quiet seen in the decisions", len(quiet_rows) > 0):
+        reference = taps_at(record, quiet_rows[0])
+        exit_ps = record.event("exit")
+        span = np.flatnonzero((record["time_ps"] >= record["time_ps"][quiet_rows[0]])
+                              & (record["time_ps"] < exit_ps))
+        moved = [taps_at(record, row) for row in span if taps_at(record, row) != reference]
+        case.check("taps frozen from the first quiet word to the exit", not moved,
+                   f"{reference}, then {moved[0]}" if moved else f"{reference}")
+    exit_ps = record.event("exit")
+    case.check("no fallback to TRAIN after the exit",
+               not np.any(record["state"][record["time_ps"] >= exit_ps] == TRAIN))
+    return case, {"quiet_idle_exit_training_ns": time_ns}
+
+
+def failed_exit(frontend, folder):
+    case, record, _ = idle_case("failed exit", frontend, folder, None, 0.0, idle_ns=1000, absent_at_exit=True,
+                                absent_margin_words=48)
+    if "idle" not in record.events:
+        return case, {}
+    exit_ps = record.event("exit")
+    order = states_after(record, exit_ps)
+    case.check("exactly one fallback to cold training", order.count(TRAIN) == 1, str(order))
+    case.check("no return to OFF", OFF not in order, str(order))
+    case.check("no time-out flag", record["timeout"].max() == 0)
+    case.check("ends in ACTIVE", order[-1] == ACTIVE, str(order))
+    return case, {}
+
+
+def beyond_reach(frontend, folder):
+    case = Case("beyond reach")
+    far = stretched(frontends.load(frontend), REACH_STRETCH)
+    eye = best_ffe_eye(far)
+    case.check("no 4-tap FFE opens the stretched pulse", eye < 0, f"best eye {eye:.2f} of the main cursor")
+    record = simulate("cold_start", far, folder, name="beyond_reach", offset_ppm=0.0)
+    request = record.event("request")
+    lines_sound(case, record)
+    case.check("timeout set", record["timeout"].max() == 1)
+    row = record.first(record["timeout"] == 1)
+    case.check("back in OFF after the time-out", row is not None and np.all(record["state"][row:] == OFF))
+    case.check("never in ACTIVE", not np.any(record["state"][record["time_ps"] >= request] == ACTIVE))
+    status = [value for _, address, value in record.reads if address == STATUS]
+    case.check("status register shows the time-out",
+               bool(status) and (status[-1] >> STATUS_TIMEOUT_BIT) & 1 == 1,
+               f"status {status[-1]:#06x}" if status else "not read")
+    if row is not None:
+        print(f"# beyond reach: time-out {(record['time_ps'][row] - request) / 1e3:.0f} ns after the request, "
+              f"states {states_after(record, request)}")
+    return case, {"timeout_case_ok": int(case.failures == 0)}
+
+
+def payload(frontend, folder):
+    case = Case("payload")
+    record = simulate("payload", frontend, folder, options={"payload_words": 256}, offset_ppm=0.0)
+    lines_sound(case, record)
+    error_free(case, record, record.event("request"), "cold start")
+    if not case.check("payload sent in ACTIVE", "payload" in record.events):
+        return case, {}
+    switch = record.event("payload")
+    after = record["time_ps"] >= switch
+    case.check("ACTIVE throughout the payload", np.all(record["state"][after] == ACTIVE),
+               f"states {sorted(set(record['state'][after].tolist()))}")
+    rows = np.flatnonzero(after & (record["rx_valid"] == 1))[8:]
+    if case.check("payload decisions recorded", rows.size > 64):
+        latency = record.align(rows)
+        wrong = int(np.sum(~record.correct(rows, latency)))
+        case.check("payload decisions match the random data", wrong == 0,
+                   f"{wrong} of {32 * rows.size} wrong")
+    return case, {}
+
+
+def reset_in_training(frontend, folder):
+    case = Case("reset in training")
+    record = simulate("reset_in_training", frontend, folder, options={"train_for_words": 16}, offset_ppm=0.0)
+    case.check("TRAIN reached before the reset", "train_seen" in record.events)
+    released = record.event("reset_released")
+    first = record.first(record["time_ps"] >= released)
+    case.check("OFF with the taps of the first reset after the second",
+               first is not None and record["state"][first] == OFF and taps_at(record, first) == taps_at(record, 0),
+               "" if first is None else f"state {record['state'][first]}, taps {taps_at(record, first)} "
+               f"against {taps_at(record, 0)}")
+    lines_sound(case, record)
+    error_free(case, record, record.event("request"), "cold start after reset")
+    case.check("no time-out", record["timeout"].max() == 0)
+    return case, {}
+
+
+def override(frontend, folder):
+    case = Case("override")
+    record = simulate("override", frontend, folder, options={"override_offset": 10, "override_words": 64},
+                      offset_ppm=0.0)
+    lines_sound(case, record)
+    if not case.check("override set in ACTIVE", "override_target" in record.events):
+        return case, {}
+    target = record.event("override_target")
+    loop_code = None
+    for phase, start, stop in (("set", "override_set", "override_release"),
+                               ("release", "override_release", "override_done")):
+        rows = np.flatnonzero((record["time_ps"] >= record.event(start)) & (record["time_ps"] < record.event(stop)))
+        codes = record.unwrapped_codes(rows)
+
+        # The first row is the word whose edge took the write. The loop code
+        # stays put under the override, and the loop takes over again once
+        # the release has walked back to it.
+        if phase == "set":
+            loop_code = int(codes[0]) % 128
+        goal = target if phase == "set" else loop_code
+        distance = (goal - int(codes[0]) + 64) % 128 - 64
+        steps = np.diff(codes)
+        moving = np.flatnonzero(steps)
+        lead = int(moving[0]) if moving.size else 0
+        walk = steps[lead:lead + abs(distance)]
+        case.check(f"{phase}: one step every word from {int(codes[0]) % 128} to {goal}",
+                   distance != 0 and lead <= 2 and walk.size == abs(distance) and np.all(walk == np.sign(distance)),
+                   f"{lead} words before the first step, then {walk.tolist()}")
+    return case, {}
+
+
+def active_hold(frontend, folder):
+    case = Case("active hold")
+    record = simulate("active_hold", frontend, folder, offset_ppm=0.0)
+    lines_sound(case, record)
+    reads = {address: value for _, address, value in record.reads}
+    limits = [reads.get(address) for address in (TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD)]
+    case.check("time-outs read", None not in limits and reads.get(TIMEOUT_BIAS) == max(limits),
+               f"CDR_LOCK, TRAIN, DECISION_DIRECTED {limits}, BIAS_SETTLE {reads.get(TIMEOUT_BIAS)}")
+    if "hold_start" not in record.events:
+        case.check("ACTIVE reached", False)
+        return case, {}
+    rows = np.flatnonzero((record["time_ps"] >= record.event("hold_start"))
+                          & (record["time_ps"] <= record.event("hold_end")))
+    words = rows.size
+    case.check("held longer than every time-out", words > max(limits), f"{words} words")
+    case.check("ACTIVE throughout", np.all(record["state"][rows] == ACTIVE))
+    latency = record.align(rows[-32:])
+    wrong = int(np.sum(~record.correct(rows, latency)))
+    case.check("no error while held", wrong == 0, f"{wrong} wrong")
+    return case, {}
+
+
+# CHANNEL BEYOND REACH
+
+def stretched(frontend, factor):
+    """The pulse spread over `factor` times its length and delay, at 1/sqrt(factor) of its height."""
+    t = frontend.pulse_t0 + frontend.pulse_dt * np.arange(frontend.pulse.size * factor)
+    data = frontend.as_dict()
+    data["generated_by"] += f", pulse stretched {factor} times"
+    data["pulse"]["h_v"] = (frontend.h(t / factor) / np.sqrt(factor)).tolist()
+    return frontends.check(data)
+
+
+def best_ffe_eye(frontend, phases=32):
+    """Best peak-distortion eye after a least-squares 4-tap FFE, as a share of the equalised main cursor."""
+    ui = frontend.ui
+    span = frontend.pulse_t0 + frontend.pulse_dt * (frontend.pulse.size - 1)
+    best = -np.inf
+    for offset in np.arange(phases) * ui / phases:
+        cursors = frontend.h(frontend.pulse_t0 + offset + ui * np.arange(int(span / ui)))
+        matrix = np.zeros((cursors.size + 3, 4))
+        for tap in range(4):
+            matrix[tap:tap + cursors.size, tap] = cursors
+        for main in range(1, cursors.size):
+            if abs(cursors[main]) < 0.05 * np.abs(cursors).max():
+                continue
+            target = np.zeros(cursors.size + 3)
+            target[main + 1] = 1.0
+            weights, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+            response = matrix @ weights
+            peak = response[main + 1]
+            if peak > 0:
+                best = max(best, (2 * peak - np.sum(np.abs(response))) / peak)
+    return best
+
+
+# RESET TEST
+
+def reset_test(folder):
+    case = Case("reset")
+    image = Path(folder) / "reset_tb.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb", *map(str, sources()[:-1]),
+                               str(RESET_TB)], capture_output=True, text=True)
+    if not case.check("reset testbench compiles", compiled.returncode == 0, compiled.stderr.strip()[-300:]):
+        return case, {}
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    figures = {name: int(value) for name, value in
+               re.findall(r"^(reset_unknown_bits|reset_checked_bits) = (\d+)$", run.stdout, re.M)}
+    for line in run.stdout.splitlines():
+        if line.startswith("unknown after reset"):
+            print(f"# reset: {line}")
+    complete = run.returncode == 0 and set(figures) == {"reset_unknown_bits", "reset_checked_bits"}
+    case.check("reset test ran to its figures", complete, run.stderr.strip()[-300:])
+    if complete:
+        case.check("no unknown output bit", figures["reset_unknown_bits"] == 0,
+                   f"{figures['reset_unknown_bits']} of {figures['reset_checked_bits']}")
+    return case, figures
+
+
+# BENCH
+
+CASES = (cold_start, idle_exit, beyond_reach, payload, quiet_before_idle, failed_exit, reset_in_training,
+         override, offset_idle, active_hold)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="figrix-logic-"))
+    folder.mkdir(parents=True, exist_ok=True)
+    frontend = frontends.load(CASE)
+    print(f"# front end: {CASE.relative_to(ROOT)} ({frontend.generated_by})")
+
+    # Only the cold-start case waits for the input common mode. The others
+    # start with it settled, because the wait bears on none of their checks
+    # and would cost each of them a long stretch of simulated BIAS_SETTLE.
+    settled = dataclasses.replace(frontend, cm_wait_ns=0.0)
+
+    # Case names on the command line run those alone, while developing
+    chosen = [run for run in CASES if not sys.argv[1:] or run.__name__ in sys.argv[1:]]
+    cases, figures, crashed = [], {}, 0
+    before = os.times()
+    for run in chosen:
+        try:
+            case, found = run(frontend if run is cold_start else settled, folder)
+        except Exception as error:  # noqa: BLE001, a case that crashes is counted and the others still run
+            case, found = Case(run.__name__.replace("_", " ")), {}
+            case.check("ran to its end", False, f"{type(error).__name__}: {error}")
+            crashed += 1
+        cases.append(case)
+        figures.update(found)
+
+    reset, found = reset_test(folder)
+    figures.update(found)
+    after = os.times()
+    cpu = sum(getattr(after, name) - getattr(before, name)
+              for name in ("user", "system", "children_user", "children_system"))
+
+    print(f"failures = {sum(case.failures for case in cases) + reset.failures}")
+    print(f"cases = {len(cases)}")
+    print(f"timeout_case_ok = {figures.get('timeout_case_ok', 0)}")
+    for name in ("dither_pp_codes", "reset_unknown_bits", "reset_checked_bits"):
+        if figures.get(name) is not None:
+            print(f"{name} = {figures[name]}")
+    for name in ("cold_start_training_ns", "idle_exit_training_ns", "quiet_idle_exit_training_ns",
+                 "offset_idle_exit_training_ns"):
+        if figures.get(name) is not None:
+            print(f"{name} = {figures[name]:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
+    # A logic that never reaches ACTIVE gives no dither, which its failed checks already count.
+    return 1 if crashed or any(name not in figures for name in ("reset_unknown_bits", "reset_checked_bits")) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

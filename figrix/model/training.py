@@ -1,0 +1,293 @@
+import dataclasses
+import json
+import logging
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from figrix.model.frontend import load
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCH = ROOT / "benches" / "logic"
+TOP = "logic_tb"
+TEST_MODULE = "logic_scenarios"
+RUN_BITS = 127                  # consecutive error-free decisions that count as trained
+WORD_NS = 16
+LATENCY_SEARCH = 1024           # samples between a sample and its decision, at most
+ACTIVE = 5
+TRAIN = 3
+IDLE = 6
+
+DEFAULTS = {
+    "train_words": 2000,        # beyond the cold path's time-outs together, less the common-mode wait
+    "active_words": 64,
+}
+
+
+class TrainingError(RuntimeError):
+    pass
+
+
+# SIMULATION
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise TrainingError("no logic sources in rtl/")
+    return files + [BENCH / "logic_tb.sv"]
+
+
+def _runner():
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise TrainingError(f"cocotb is not installed: {error}") from None
+    runner = get_runner("icarus")
+
+    # The runner's own log says only which commands it ran and that a build was up to date.
+    runner.log.setLevel(logging.ERROR)
+    return runner
+
+
+def build(build_dir):
+    """Compile the logic and its testbench into build_dir/sim."""
+    build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    runner = _runner()
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build_dir / "sim",
+                     timescale=("1ps", "1ps"), log_file=build_dir / "build.log")
+    except (RuntimeError, SystemExit) as error:
+        raise TrainingError(f"the logic did not compile ({error}); see {build_dir / 'build.log'}") from None
+    return runner
+
+
+def simulate(scenario, frontend, build_dir, options=None, seed=1, offset_ppm=None, far_end="prbs7",
+             max_ns=None, name=None):
+    """Run one scenario of the harness and return its Record."""
+    frontend = load(frontend)
+    build_dir = Path(build_dir)
+    folder = build_dir / (name or f"{scenario}_{seed}")
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in ("record.npz", "record.json"):
+        (folder / stale).unlink(missing_ok=True)
+    options = {**DEFAULTS, **(options or {})}
+
+    # Cold start waits for the input common mode before anything else happens
+    options["train_words"] += int(np.ceil(frontend.cm_wait_ns / WORD_NS))
+    if max_ns is None:
+        max_ns = WORD_NS * (sum(value for key, value in options.items() if key.endswith("_words")) + 256)
+        max_ns += sum(value for key, value in options.items() if key.endswith("_ns"))
+    frontend_path = folder / "frontend.json"
+    frontend_path.write_text(json.dumps(frontend.as_dict()))
+    setup = {
+        "scenario": scenario, "options": options, "seed": seed, "far_end": far_end, "max_ns": max_ns,
+        "offset_ppm": frontend.offset_ppm if offset_ppm is None else offset_ppm,
+        "frontend": str(frontend_path),
+    }
+    (folder / "setup.json").write_text(json.dumps(setup, indent=1))
+
+    runner = build(build_dir)
+    before = os.times()
+    # The runner hands its own sys.path to the simulator's Python.
+    paths = [str(BENCH), str(ROOT)]
+    sys.path[:0] = paths
+    try:
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=build_dir / "sim", test_dir=folder,
+                    extra_env={"FIGRIX_LOGIC_RUN": str(folder)}, log_file=folder / "sim.log")
+    except (RuntimeError, SystemExit) as error:
+        raise TrainingError(f"simulation of {scenario} failed ({error}); see {folder / 'sim.log'}") from None
+    finally:
+        for path in paths:
+            sys.path.remove(path)
+    after = os.times()
+    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+    return Record.read(folder, cpu)
+
+
+# RECORD OF A RUN
+
+class Record:
+    """Words seen by the harness (one row per word clock edge) and the bit each sample should give."""
+
+    def __init__(self, words, columns, expected, events, reads=(), errors=(), cpu_s=0.0, folder=None):
+        self.words = np.asarray(words, dtype=np.int64).reshape(-1, len(columns))
+        self.columns = {name: index for index, name in enumerate(columns)}
+        self.expected = np.asarray(expected, dtype=np.int8)
+        self.events = dict(events)
+        self.reads = [tuple(read) for read in reads]
+        self.errors = list(errors)
+        self.cpu_s = cpu_s
+        self.folder = folder
+
+    @classmethod
+    def read(cls, folder, cpu_s=0.0):
+        folder = Path(folder)
+        if not (folder / "record.json").is_file() or not (folder / "record.npz").is_file():
+            raise TrainingError(f"the harness wrote no record in {folder}; see {folder / 'sim.log'}")
+        meta = json.loads((folder / "record.json").read_text())
+        arrays = np.load(folder / "record.npz")
+        return cls(arrays["words"], meta["columns"], arrays["expected"], meta["events"], meta["reads"],
+                   meta["errors"], cpu_s, folder)
+
+    def __getitem__(self, name):
+        return self.words[:, self.columns[name]]
+
+    def event(self, name):
+        if name not in self.events:
+            raise TrainingError(f"the run never reached {name}")
+        return self.events[name]
+
+    def first(self, condition, after_ps=0):
+        """Index of the first word at or after after_ps where condition (a boolean array) holds, or None."""
+        hits = np.flatnonzero(condition & (self["time_ps"] >= after_ps))
+        return int(hits[0]) if hits.size else None
+
+    # DECISIONS
+
+    def decisions(self, rows):
+        """Bits and sample numbers of the decisions in the given word rows, earliest first."""
+        rows = np.asarray(rows, dtype=np.int64)
+        data = self["rx_data"][rows]
+        bits = ((data[:, None] >> np.arange(32)) & 1).ravel()
+        samples = (4 * self["period"][rows][:, None] + np.arange(32)).ravel()
+        return bits, samples
+
+    def align(self, rows):
+        """Latency in samples that best matches the decisions of `rows` with the transmitted bits."""
+        bits, samples = self.decisions(rows)
+        if bits.size == 0:
+            raise TrainingError("no decisions to align")
+        best = None
+        for latency in range(min(LATENCY_SEARCH, int(samples.min()) + 1)):
+            index = samples - latency
+            expected = self.expected[np.clip(index, 0, self.expected.size - 1)]
+            errors = int(np.sum(expected != bits))
+            if best is None or errors < best[1]:
+                best = (latency, errors)
+        return best[0]
+
+    def correct(self, rows, latency):
+        """One flag per decision of `rows`: it equals the bit sent."""
+        bits, samples = self.decisions(rows)
+        index = samples - latency
+        inside = (index >= 0) & (index < self.expected.size)
+        expected = np.where(inside, self.expected[np.clip(index, 0, self.expected.size - 1)], -3)
+        return expected == bits
+
+    def error_free(self, after_ps, latency, run=RUN_BITS, stop_ps=None):
+        """Time of the word holding the first of `run` error-free decisions in ACTIVE after after_ps.
+
+        Returns (time_ps or None, errors after that decision up to stop_ps or the end of the run).
+        """
+        window = (self["rx_valid"] == 1) & (self["time_ps"] >= after_ps)
+        if stop_ps is not None:
+            window &= self["time_ps"] < stop_ps
+        rows = np.flatnonzero(window)
+        if rows.size == 0:
+            return None, 0
+        flags = self.correct(rows, latency)
+
+        # Decisions of words that are not consecutive cannot make one run.
+        periods = np.repeat(self["period"][rows], 32)
+        broken = np.concatenate(([False], np.diff(periods) > 8))
+        good = 0
+        for index, flag in enumerate(flags):
+            good = good + 1 if flag and not broken[index] else int(flag)
+            if good >= run:
+                start = index - run + 1
+                return int(self["time_ps"][rows[start // 32]]), int(np.sum(~flags[start:]))
+        return None, int(np.sum(~flags))
+
+    def unwrapped_codes(self, rows):
+        codes = self["line_code"][rows]
+        if np.any(codes < 0):
+            raise TrainingError("interpolator lines that no code gives")
+        steps = (np.diff(codes) + 64) % 128 - 64
+        return np.concatenate(([codes[0]], codes[0] + np.cumsum(steps)))
+
+
+def peak_to_peak(values):
+    values = np.asarray(values)
+    if values.size == 0:
+        raise TrainingError("no values for a peak-to-peak figure")
+    return int(values.max() - values.min())
+
+
+# FIGURES FOR CALLERS
+
+def _trained(record, start_ps, window_words=32):
+    """Alignment from the last words of ACTIVE, then the first error-free run after start_ps."""
+    active = np.flatnonzero((record["rx_valid"] == 1) & (record["time_ps"] >= start_ps))
+    if active.size < 8:
+        return None, None, 0
+    latency = record.align(active[-window_words:])
+    time_ps, errors = record.error_free(start_ps, latency)
+    return time_ps, latency, errors
+
+
+def cold_start(frontend, build_dir, seed=1, offset_ppm=None):
+    """Power-up request to the first of 127 error-free decisions, with the taps and code found."""
+    record = simulate("cold_start", frontend, build_dir, seed=seed, offset_ppm=offset_ppm)
+    request = record.event("request")
+    time_ps, latency, errors = _trained(record, request)
+    last = record.words[-1]
+    return {
+        "cold_start_training_ns": None if time_ps is None else round((time_ps - request) / 1e3),
+        "taps": [int(last[record.columns[name]]) for name in ("tap_pre", "tap_main", "tap_post1", "tap_post2")],
+        "phase_code": int(last[record.columns["phase_code"]]),
+        "timeout": bool(record["timeout"].max() == 1),
+        "errors_after": errors,
+        "latency_samples": latency,
+        "cpu_s": round(record.cpu_s, 1),
+        "run": str(record.folder),
+    }
+
+
+def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
+    """link_en rising out of IDLE to the first of 127 error-free decisions, with the held codes.
+
+    The input common mode is taken as settled from the start: its wait only
+    delays the cold start ahead of the idle, and the figure counts from the exit.
+    """
+    frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
+    record = simulate("idle_exit", frontend, build_dir, options={"idle_ns": idle_ns}, seed=seed,
+                      offset_ppm=offset_ppm)
+    exit_ps = record.event("exit")
+    time_ps, latency, errors = _trained(record, exit_ps)
+    after = record["time_ps"] >= exit_ps
+    idle_row = record.first(record["state"] == IDLE)
+    held = None if idle_row is None else [int(record[name][idle_row])
+                                          for name in ("tap_pre", "tap_main", "tap_post1", "tap_post2")]
+    return {
+        "idle_exit_training_ns": None if time_ps is None else round((time_ps - exit_ps) / 1e3),
+        "held_taps": held,
+        "fallback": bool(np.any(record["state"][after] == TRAIN)),
+        "timeout": bool(record["timeout"].max() == 1),
+        "errors_after": errors,
+        "latency_samples": latency,
+        "cpu_s": round(record.cpu_s, 1),
+        "run": str(record.folder),
+    }
+
+
+def dither(frontend, build_dir, words=512, settle_words=64, seed=1):
+    """Peak-to-peak applied code in ACTIVE with the far end at the receiver's own frequency.
+
+    The input common mode is taken as settled, because its wait has no bearing on ACTIVE.
+    """
+    frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
+    record = simulate("cold_start", frontend, build_dir, options={"active_words": settle_words + words},
+                      seed=seed, offset_ppm=0.0, name=f"dither_{seed}")
+    active = np.flatnonzero(record["rx_valid"] == 1)
+    if active.size < settle_words + words:
+        raise TrainingError(f"ACTIVE held {active.size} words, short of {settle_words + words}")
+    rows = active[settle_words:settle_words + words]
+    return {
+        "dither_pp_codes": peak_to_peak(record.unwrapped_codes(rows)),
+        "words": words,
+        "cpu_s": round(record.cpu_s, 1),
+        "run": str(record.folder),
+    }

@@ -1,0 +1,298 @@
+// Receive lane logic: data path, adaptation, phase loop, sequencer and registers.
+module rx_logic (
+  input  logic [3:0]  ck,
+  input  logic [3:0]  ck_capture,
+  input  logic        rst_n,
+  input  logic [6:0]  d0,
+  input  logic [6:0]  d1,
+  input  logic [6:0]  d2,
+  input  logic [6:0]  d3,
+  output logic        en_afe,
+  output logic        en_clk,
+  output logic [1:0]  pi_quad_i,
+  output logic [30:0] pi_weight_i,
+  output logic [1:0]  pi_quad_q,
+  output logic [30:0] pi_weight_q,
+  input  logic        link_en,
+  input  logic        cm_valid,
+  input  logic        reg_en,
+  input  logic        reg_we,
+  input  logic [7:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic        word_clk,
+  output logic [31:0] rx_data,
+  output logic        rx_valid,
+  output logic [2:0]  state,
+  output logic [6:0]  phase_code,
+  output logic [5:0]  tap_pre,
+  output logic [5:0]  tap_main,
+  output logic [5:0]  tap_post1,
+  output logic [5:0]  tap_post2,
+  output logic        timeout
+);
+
+  localparam logic [2:0] ACTIVE = 3'd5;
+
+  logic [3:0]              rst_n_ck;
+  logic                    rst_n_word;
+  logic [1:0]              link_en_sync, cm_valid_sync;
+  logic [3:0][6:0]         group;
+
+  logic [31:0]             decision;
+  logic [31:0][2:0]        code;
+  logic [31:0][10:0]       y_next;
+  logic                    reference_lock;
+  logic [31:0]             reference;
+  logic [5:0]              word_errors;
+  logic [15:0]             error_count;
+
+  logic signed [9:0]       timing_error;
+  logic                    quiet;
+  logic [2:0]              small_count;
+  logic [3:0][5:0]         lms_tap;
+  logic [3:0][5:0]         tap;
+  logic                    step_up, step_down, tracking;
+  logic signed [10:0]      rate;
+  logic                    loop_locked, loop_stuck;
+
+  logic                    warm, lms_enable, lms_train, load_initial;
+  logic                    loop_update, loop_fast, loop_rotate, clear_rate, clear_lock;
+
+  logic                    prbs_mode, restart, clear_errors, clear_timeout;
+  logic                    phase_override, tap_override;
+  logic [3:0][5:0]         tap_value;
+  logic [6:0]              phase_value;
+  logic [5:0]              lms_threshold, initial_main, min_transitions;
+  logic [2:0]              eye_limit;
+  logic [2:0]              lms_divider;
+  logic [9:0]              lms_target;
+  logic [3:0]              agree_words, integral_gain, tracking_gain;
+  logic [7:0]              stuck_words, bias_words, train_words, dd_words, loss_words;
+  logic [15:0]             timeout_bias, timeout_cdr, timeout_train, timeout_dd;
+
+  // RESETS
+  for (genvar k = 0; k < 4; k++) begin : g_reset_ck
+    rx_reset_sync u_reset_sync (.clk(ck[k]), .rst_n(rst_n), .rst_n_sync(rst_n_ck[k]));
+  end
+
+  rx_reset_sync u_reset_sync_word (.clk(word_clk), .rst_n(rst_n), .rst_n_sync(rst_n_word));
+
+  // CHIP INPUTS
+  // link_en and cm_valid come from outside the recovered clock's domain.
+  always_ff @(posedge word_clk or negedge rst_n_word) begin
+    if (!rst_n_word) begin
+      link_en_sync  <= '0;
+      cm_valid_sync <= '0;
+    end else begin
+      link_en_sync  <= {link_en_sync[0], link_en};
+      cm_valid_sync <= {cm_valid_sync[0], cm_valid};
+    end
+  end
+
+  // CAPTURE AND RETIMING
+  rx_capture u_capture (
+    .ck         (ck[2:0]),
+    .ck_capture (ck_capture),
+    .rst_n      (rst_n_ck),
+    .d0         (d0),
+    .d1         (d1),
+    .d2         (d2),
+    .d3         (d3),
+    .group      (group)
+  );
+
+  // DECISIONS
+  rx_decision_path u_decision_path (
+    .ck0          (ck[0]),
+    .rst_n_ck0    (rst_n_ck[0]),
+    .rst_n_word   (rst_n_word),
+    .group        (group),
+    .tap_pre      (tap[0]),
+    .tap_main     (tap[1]),
+    .tap_post1    (tap[2]),
+    .tap_post2    (tap[3]),
+    .count_enable (prbs_mode),
+    .clear_errors (clear_errors),
+    .word_clk     (word_clk),
+    .decision     (decision),
+    .code         (code),
+    .y_next       (y_next),
+    .lock         (reference_lock),
+    .reference    (reference),
+    .word_errors  (word_errors),
+    .error_count  (error_count)
+  );
+
+  // WORD MEASURES
+  rx_mm_detector u_mm_detector (
+    .word_clk (word_clk),
+    .rst_n    (rst_n_word),
+    .code     (code),
+    .decision (decision),
+    .error    (timing_error)
+  );
+
+  rx_quiet_detector u_quiet_detector (
+    .word_clk        (word_clk),
+    .rst_n           (rst_n_word),
+    .code            (code),
+    .decision        (decision),
+    .min_transitions (min_transitions),
+    .quiet           (quiet)
+  );
+
+  // TAP ADAPTATION
+  rx_lms u_lms (
+    .word_clk      (word_clk),
+    .rst_n         (rst_n_word),
+    .y_next        (y_next),
+    .decision      (decision),
+    .code          (code),
+    .reference     (reference),
+    .use_reference (lms_train),
+    .enable        (lms_enable && !quiet && !tap_override),
+    .load_initial  (load_initial),
+    .initial_main  (initial_main),
+    .target        (lms_target),
+    .threshold     (lms_threshold),
+    .divider       (lms_divider),
+    .tap_pre       (lms_tap[0]),
+    .tap_main      (lms_tap[1]),
+    .tap_post1     (lms_tap[2]),
+    .tap_post2     (lms_tap[3]),
+    .small_count   (small_count)
+  );
+
+  // Tap overrides apply at once. The adaptation stops meanwhile and goes
+  // on from its own taps on release.
+  assign tap = tap_override ? tap_value : lms_tap;
+
+  // PHASE LOOP
+  rx_phase_loop u_phase_loop (
+    .word_clk      (word_clk),
+    .rst_n         (rst_n_word),
+    .error         (timing_error),
+    .update        (loop_update && !quiet && tracking),
+    .rotate        (loop_rotate && tracking),
+    .fast          (loop_fast),
+    .clear_rate    (clear_rate),
+    .clear_lock    (clear_lock),
+    .agree_words   (agree_words),
+    .integral_gain (state == ACTIVE ? tracking_gain : integral_gain),
+    .stuck_words   (stuck_words),
+    .step_up       (step_up),
+    .step_down     (step_down),
+    .rate          (rate),
+    .locked        (loop_locked),
+    .stuck         (loop_stuck)
+  );
+
+  rx_phase_code u_phase_code (
+    .word_clk        (word_clk),
+    .rst_n           (rst_n_word),
+    .step_up         (step_up),
+    .step_down       (step_down),
+    .override_enable (phase_override),
+    .override_code   (phase_value),
+    .tracking        (tracking),
+    .code            (phase_code),
+    .pi_quad_i       (pi_quad_i),
+    .pi_weight_i     (pi_weight_i),
+    .pi_quad_q       (pi_quad_q),
+    .pi_weight_q     (pi_weight_q)
+  );
+
+  // SEQUENCER
+  rx_sequencer u_sequencer (
+    .word_clk        (word_clk),
+    .rst_n           (rst_n_word),
+    .link_en         (link_en_sync[1]),
+    .cm_valid        (cm_valid_sync[1]),
+    .restart         (restart),
+    .clear_timeout   (clear_timeout),
+    .quiet           (quiet),
+    .loop_locked     (loop_locked),
+    .loop_stuck      (loop_stuck),
+    .reference_lock  (reference_lock),
+    .reference_clean (word_errors == 6'd0),
+    .eye_good        (small_count <= eye_limit),
+    .bias_words      (bias_words),
+    .timeout_bias    (timeout_bias),
+    .timeout_cdr     (timeout_cdr),
+    .timeout_train   (timeout_train),
+    .timeout_dd      (timeout_dd),
+    .train_words     (train_words),
+    .dd_words        (dd_words),
+    .loss_words      (loss_words),
+    .state           (state),
+    .en_afe          (en_afe),
+    .en_clk          (en_clk),
+    .timeout         (timeout),
+    .warm            (warm),
+    .lms_enable      (lms_enable),
+    .lms_train       (lms_train),
+    .load_initial    (load_initial),
+    .loop_update     (loop_update),
+    .loop_fast       (loop_fast),
+    .loop_rotate     (loop_rotate),
+    .clear_rate      (clear_rate),
+    .clear_lock      (clear_lock)
+  );
+
+  // REGISTERS
+  rx_registers u_registers (
+    .word_clk        (word_clk),
+    .rst_n           (rst_n_word),
+    .reg_en          (reg_en),
+    .reg_we          (reg_we),
+    .reg_addr        (reg_addr),
+    .reg_wdata       (reg_wdata),
+    .reg_rdata       (reg_rdata),
+    .state           (state),
+    .timeout         (timeout),
+    .loop_locked     (loop_locked),
+    .reference_lock  (reference_lock),
+    .quiet           (quiet),
+    .warm            (warm),
+    .tap             (tap),
+    .phase_code      (phase_code),
+    .rate            (rate),
+    .error_count     (error_count),
+    .prbs_mode       (prbs_mode),
+    .restart         (restart),
+    .clear_errors    (clear_errors),
+    .clear_timeout   (clear_timeout),
+    .phase_override  (phase_override),
+    .tap_override    (tap_override),
+    .tap_value       (tap_value),
+    .phase_value     (phase_value),
+    .lms_threshold   (lms_threshold),
+    .lms_divider     (lms_divider),
+    .lms_target      (lms_target),
+    .initial_main    (initial_main),
+    .agree_words     (agree_words),
+    .integral_gain   (integral_gain),
+    .tracking_gain   (tracking_gain),
+    .stuck_words     (stuck_words),
+    .bias_words      (bias_words),
+    .timeout_bias    (timeout_bias),
+    .timeout_cdr     (timeout_cdr),
+    .timeout_train   (timeout_train),
+    .timeout_dd      (timeout_dd),
+    .min_transitions (min_transitions),
+    .eye_limit       (eye_limit),
+    .train_words     (train_words),
+    .dd_words        (dd_words),
+    .loss_words      (loss_words)
+  );
+
+  // OUTPUTS
+  assign rx_data   = decision;
+  assign rx_valid  = state == ACTIVE;
+  assign tap_pre   = tap[0];
+  assign tap_main  = tap[1];
+  assign tap_post1 = tap[2];
+  assign tap_post2 = tap[3];
+
+endmodule

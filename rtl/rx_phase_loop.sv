@@ -1,0 +1,113 @@
+// Phase loop filter with proportional and integral paths and gear shifting.
+module rx_phase_loop (
+  input  logic               word_clk,
+  input  logic               rst_n,
+  input  logic signed [9:0]  error,            // detector sum of this word
+  input  logic               update,           // detector may move the loop this word
+  input  logic               rotate,           // held rate turns the code this word
+  input  logic               fast,             // one step per word on the detector's sign
+  input  logic               clear_rate,
+  input  logic               clear_lock,
+  input  logic [3:0]         agree_words,      // agreeing words before a slow step
+  input  logic [3:0]         integral_gain,    // rate LSBs per word
+  input  logic [7:0]         stuck_words,      // words of one sign that mean loss of lock
+  output logic               step_up,
+  output logic               step_down,
+  output logic signed [10:0] rate,             // steps per word, 10 fractional bits
+  output logic               locked,
+  output logic               stuck
+);
+
+  localparam int LOCK_REVERSALS = 4;
+  localparam int SLEW_WORDS     = 16;          // longer runs of one sign mean the loop still slews
+
+  logic              positive, negative;
+  logic              last_positive;            // sign of the last word with a nonzero sum
+  logic [3:0]        agree;
+  logic [3:0]        agree_now;                // agreeing words including this one
+  logic [7:0]        run;
+  logic [2:0]        reversals;
+  logic signed [1:0] proportional;
+  logic signed [1:0] integral;
+  logic signed [10:0] phase;                   // fraction of a step, 10 fractional bits
+  logic signed [11:0] phase_sum;
+  logic signed [12:0] rate_sum;
+  logic signed [2:0]  step;
+
+  assign positive = error > 0;
+  assign negative = error < 0;
+
+  // PROPORTIONAL PATH
+  // The detector sees a code change four to five words later, so in the
+  // slow gear a step needs more agreeing words than that to avoid hunting.
+  always_comb begin
+    agree_now = positive != last_positive ? 4'd1 : agree + {3'd0, agree != 4'hf};
+    proportional = '0;
+    if (update && (positive || negative) && (fast || agree_now >= agree_words))
+      proportional = positive ? 2'sd1 : -2'sd1;
+  end
+
+  // INTEGRAL PATH
+  always_comb begin
+    rate_sum = 13'(rate);
+    if (update && positive) rate_sum = rate_sum + 13'(integral_gain);
+    if (update && negative) rate_sum = rate_sum - 13'(integral_gain);
+    if (rate_sum > 13'sd1023)  rate_sum = 13'sd1023;
+    if (rate_sum < -13'sd1023) rate_sum = -13'sd1023;
+  end
+
+  // PHASE ACCUMULATOR
+  // The rate and the proportional step share one step per word, so a step
+  // of both in the same direction loses one of them.
+  always_comb begin
+    phase_sum = 12'(phase) + (rotate ? 12'(rate) : 12'sd0);
+    integral  = '0;
+    if (phase_sum >= 12'sd1024)  integral = 2'sd1;
+    if (phase_sum <= -12'sd1024) integral = -2'sd1;
+    step = 3'(proportional) + 3'(integral);
+  end
+
+  assign step_up   = step > 0;
+  assign step_down = step < 0;
+
+  // LOOP STATE
+  always_ff @(posedge word_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rate          <= '0;
+      phase         <= '0;
+      agree         <= '0;
+      last_positive <= 1'b0;
+      run           <= '0;
+      reversals     <= '0;
+    end else begin
+      if (clear_rate) begin
+        rate  <= '0;
+        phase <= '0;
+      end else begin
+        rate  <= 11'(rate_sum);
+        phase <= 11'(phase_sum - 12'(integral) * 12'sd1024);
+      end
+
+      if (update && (positive || negative)) begin
+        agree <= proportional != 0 ? 4'd0 : agree_now;
+        if (positive != last_positive) begin
+          run       <= 8'd1;
+          reversals <= reversals + {2'd0, reversals != 3'(LOCK_REVERSALS)};
+        end else begin
+          run <= run + {7'd0, run != 8'hff};
+          if (run >= 8'(SLEW_WORDS)) reversals <= '0;
+        end
+        last_positive <= positive;
+      end
+
+      if (clear_lock) begin
+        reversals <= '0;
+        run       <= '0;
+      end
+    end
+  end
+
+  assign locked = reversals == 3'(LOCK_REVERSALS);
+  assign stuck  = run >= stuck_words;
+
+endmodule

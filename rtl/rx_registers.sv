@@ -1,0 +1,199 @@
+// Register block of the lane on the word clock.
+module rx_registers (
+  input  logic               word_clk,
+  input  logic               rst_n,
+  input  logic               reg_en,
+  input  logic               reg_we,
+  input  logic [7:0]         reg_addr,
+  input  logic [15:0]        reg_wdata,
+  output logic [15:0]        reg_rdata,
+
+  // STATUS
+  input  logic [2:0]         state,
+  input  logic               timeout,
+  input  logic               loop_locked,
+  input  logic               reference_lock,
+  input  logic               quiet,
+  input  logic               warm,
+  input  logic [3:0][5:0]    tap,               // applied pre, main, post1, post2
+  input  logic [6:0]         phase_code,
+  input  logic [10:0]        rate,
+  input  logic [15:0]        error_count,
+
+  // CONTROL
+  output logic               prbs_mode,
+  output logic               restart,           // one word
+  output logic               clear_errors,      // one word
+  output logic               clear_timeout,     // one word
+  output logic               phase_override,
+  output logic               tap_override,
+  output logic [3:0][5:0]    tap_value,
+  output logic [6:0]         phase_value,
+  output logic [5:0]         lms_threshold,
+  output logic [2:0]         lms_divider,
+  output logic [9:0]         lms_target,
+  output logic [5:0]         initial_main,
+  output logic [3:0]         agree_words,
+  output logic [3:0]         integral_gain,
+  output logic [3:0]         tracking_gain,     // integral gain in ACTIVE
+  output logic [7:0]         stuck_words,
+  output logic [7:0]         bias_words,
+  output logic [15:0]        timeout_bias,
+  output logic [15:0]        timeout_cdr,
+  output logic [15:0]        timeout_train,
+  output logic [15:0]        timeout_dd,
+  output logic [5:0]         min_transitions,
+  output logic [2:0]         eye_limit,
+  output logic [7:0]         train_words,
+  output logic [7:0]         dd_words,
+  output logic [7:0]         loss_words
+);
+
+  localparam logic [7:0] CONTROL       = 8'h00;
+  localparam logic [7:0] STATUS        = 8'h01;
+  localparam logic [7:0] TAP_PRE       = 8'h02;
+  localparam logic [7:0] TAP_MAIN      = 8'h03;
+  localparam logic [7:0] TAP_POST1     = 8'h04;
+  localparam logic [7:0] TAP_POST2     = 8'h05;
+  localparam logic [7:0] PHASE         = 8'h06;
+  localparam logic [7:0] LMS_STEP      = 8'h07;
+  localparam logic [7:0] LMS_TARGET    = 8'h08;
+  localparam logic [7:0] INITIAL_TAP   = 8'h09;
+  localparam logic [7:0] LOOP_GAIN     = 8'h0a;
+  localparam logic [7:0] BIAS_LENGTH   = 8'h0b;
+  localparam logic [7:0] TIMEOUT_BIAS  = 8'h0c;
+  localparam logic [7:0] TIMEOUT_CDR   = 8'h0d;
+  localparam logic [7:0] TIMEOUT_TRAIN = 8'h0e;
+  localparam logic [7:0] TIMEOUT_DD    = 8'h0f;
+  localparam logic [7:0] QUIET         = 8'h10;
+  localparam logic [7:0] ERRORS        = 8'h11;
+  localparam logic [7:0] LOCK_WORDS    = 8'h12;
+  localparam logic [7:0] LOSS          = 8'h13;
+  localparam logic [7:0] RATE          = 8'h14;
+  localparam logic [7:0] TRACK_GAIN    = 8'h15;
+
+  logic        write;
+  logic [15:0] read_value;
+  logic [15:0] tap_read [4];
+  logic [15:0] rate_read;
+
+  assign write = reg_en && reg_we;
+
+  // WRITES
+  always_ff @(posedge word_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      prbs_mode       <= 1'b0;
+      restart         <= 1'b0;
+      clear_errors    <= 1'b0;
+      clear_timeout   <= 1'b0;
+      phase_override  <= 1'b0;
+      tap_override    <= 1'b0;
+      tap_value       <= {6'd0, 6'd0, 6'd16, 6'd0};
+      phase_value     <= '0;
+      lms_threshold   <= 6'd10;
+      lms_divider     <= 3'd0;
+      lms_target      <= 10'd80;
+      initial_main    <= 6'd16;
+      agree_words     <= 4'd5;
+      integral_gain   <= 4'd4;
+      tracking_gain   <= 4'd1;
+      stuck_words     <= 8'd64;
+      bias_words      <= 8'd5;
+      timeout_bias    <= 16'hffff;
+      timeout_cdr     <= 16'd128;
+      timeout_train   <= 16'd512;
+      timeout_dd      <= 16'd128;
+      min_transitions <= 6'd4;
+      eye_limit       <= 3'd1;
+      train_words     <= 8'd32;
+      dd_words        <= 8'd8;
+      loss_words      <= 8'd16;
+    end else begin
+      restart       <= write && reg_addr == CONTROL && reg_wdata[1];
+      clear_errors  <= write && reg_addr == CONTROL && reg_wdata[4];
+      clear_timeout <= write && reg_addr == STATUS && reg_wdata[3];
+      if (write) begin
+        case (reg_addr)
+          CONTROL: begin
+            prbs_mode      <= reg_wdata[0];
+            phase_override <= reg_wdata[2];
+            tap_override   <= reg_wdata[3];
+          end
+          TAP_PRE:       tap_value[0]  <= reg_wdata[5:0];
+          TAP_MAIN:      tap_value[1]  <= reg_wdata[5:0];
+          TAP_POST1:     tap_value[2]  <= reg_wdata[5:0];
+          TAP_POST2:     tap_value[3]  <= reg_wdata[5:0];
+          PHASE:         phase_value   <= reg_wdata[6:0];
+          LMS_STEP: begin
+            lms_threshold <= reg_wdata[5:0];
+            lms_divider   <= reg_wdata[10:8];
+          end
+          LMS_TARGET:    lms_target    <= reg_wdata[9:0];
+          INITIAL_TAP:   initial_main  <= reg_wdata[5:0];
+          LOOP_GAIN: begin
+            agree_words   <= reg_wdata[3:0];
+            integral_gain <= reg_wdata[7:4];
+            stuck_words   <= reg_wdata[15:8];
+          end
+          BIAS_LENGTH:   bias_words    <= reg_wdata[7:0];
+          TIMEOUT_BIAS:  timeout_bias  <= reg_wdata;
+          TIMEOUT_CDR:   timeout_cdr   <= reg_wdata;
+          TIMEOUT_TRAIN: timeout_train <= reg_wdata;
+          TIMEOUT_DD:    timeout_dd    <= reg_wdata;
+          QUIET: begin
+            min_transitions <= reg_wdata[5:0];
+            eye_limit       <= reg_wdata[10:8];
+          end
+          LOCK_WORDS: begin
+            train_words <= reg_wdata[7:0];
+            dd_words    <= reg_wdata[15:8];
+          end
+          LOSS:          loss_words    <= reg_wdata[7:0];
+          TRACK_GAIN:    tracking_gain <= reg_wdata[3:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // READS
+  for (genvar j = 0; j < 4; j++) begin : g_tap_read
+    assign tap_read[j] = {2'd0, tap[j], 2'd0, tap_value[j]};
+  end
+
+  assign rate_read = {{5{rate[10]}}, rate};
+
+  always_comb begin
+    case (reg_addr)
+      CONTROL:       read_value = {11'd0, 1'b0, tap_override, phase_override, 1'b0, prbs_mode};
+      STATUS:        read_value = {8'd0, warm, quiet, reference_lock, loop_locked, timeout, state};
+      TAP_PRE:       read_value = tap_read[0];
+      TAP_MAIN:      read_value = tap_read[1];
+      TAP_POST1:     read_value = tap_read[2];
+      TAP_POST2:     read_value = tap_read[3];
+      PHASE:         read_value = {1'b0, phase_code, 1'b0, phase_value};
+      LMS_STEP:      read_value = {5'd0, lms_divider, 2'd0, lms_threshold};
+      LMS_TARGET:    read_value = {6'd0, lms_target};
+      INITIAL_TAP:   read_value = {10'd0, initial_main};
+      LOOP_GAIN:     read_value = {stuck_words, integral_gain, agree_words};
+      BIAS_LENGTH:   read_value = {8'd0, bias_words};
+      TIMEOUT_BIAS:  read_value = timeout_bias;
+      TIMEOUT_CDR:   read_value = timeout_cdr;
+      TIMEOUT_TRAIN: read_value = timeout_train;
+      TIMEOUT_DD:    read_value = timeout_dd;
+      QUIET:         read_value = {5'd0, eye_limit, 2'd0, min_transitions};
+      ERRORS:        read_value = error_count;
+      LOCK_WORDS:    read_value = {dd_words, train_words};
+      LOSS:          read_value = {8'd0, loss_words};
+      RATE:          read_value = rate_read;
+      TRACK_GAIN:    read_value = {12'd0, tracking_gain};
+      default:       read_value = '0;
+    endcase
+  end
+
+  always_ff @(posedge word_clk or negedge rst_n) begin
+    if (!rst_n)      reg_rdata <= '0;
+    else if (reg_en) reg_rdata <= read_value;
+  end
+
+endmodule

@@ -1,0 +1,738 @@
+import random
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from figrix.picode import code_to_lines
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "rtl"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE, IDLE = range(7)
+
+
+def build(tmp_path, bench):
+    image = tmp_path / f"{bench}.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image),
+         str(CASES / f"{bench}.sv"), *map(str, RTL)],
+        check=True, capture_output=True, text=True)
+    return image
+
+
+def run(image, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs],
+                            capture_output=True, text=True, cwd=image.parent)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "FATAL" not in result.stdout, result.stdout
+    return [line.split() for line in result.stdout.splitlines() if line[:1].isdigit()]
+
+
+def prbs7(count, seed=0x7F):
+    history = [(seed >> i) & 1 for i in range(7)]
+    bits = []
+    for _ in range(count):
+        bit = history[-6] ^ history[-7]
+        bits.append(bit)
+        history = history[1:] + [bit]
+    return bits
+
+
+def pack(values, width):
+    """Hex of values packed with index 0 in the low bits."""
+    total = sum((value & ((1 << width) - 1)) << (width * i) for i, value in enumerate(values))
+    return format(total, f"0{(width * len(values) + 3) // 4}x")
+
+
+def lines_of(row):
+    q0, q1, weight = row
+    return [int(q0), int(q1)] + [int(bit) for bit in weight]
+
+
+# INTERPOLATOR CODE
+
+@pytest.fixture(scope="module")
+def picode_table(tmp_path_factory):
+    rows = run(build(tmp_path_factory.mktemp("picode"), "picode_tb"))
+    return {int(row[0]): lines_of(row[1:]) for row in rows}
+
+
+def test_code_to_lines_matches_picode(picode_table):
+    assert sorted(picode_table) == list(range(128))
+    for code in range(128):
+        q0, q1, lines = code_to_lines(code)
+        assert picode_table[code] == [q0, q1, *lines], code
+
+
+def test_one_line_per_step(picode_table):
+    for code in range(128):
+        after = picode_table[(code + 1) % 128]
+        changed = sum(a != b for a, b in zip(picode_table[code], after))
+        assert changed == 1, code
+
+
+def phase_code_run(tmp_path, stimulus):
+    (tmp_path / "stimulus.hex").write_text(
+        "".join(f"{(up << 9) | (down << 8) | (override << 7) | target:03x}\n"
+                for up, down, override, target in stimulus))
+    rows = run(build(tmp_path, "phase_code_tb"), "+stimulus=stimulus.hex", f"+count={len(stimulus)}")
+    assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
+    codes = [int(row[1]) for row in rows]
+    tracking = [int(row[2]) for row in rows]
+    lines_i = [lines_of(row[3:6]) for row in rows]
+    lines_q = [lines_of(row[6:9]) for row in rows]
+    return codes, tracking, lines_i, lines_q
+
+
+def test_override_approaches_one_step_per_word_when_set_and_released(tmp_path):
+    # The loop walks to 10, an override asks for 100 while the loop keeps
+    # asking for steps, and the release returns to the loop's 10.
+    stimulus = [(1, 0, 0, 0)] * 10 + [(1, 0, 1, 100)] * 50 + [(0, 0, 0, 100)] * 50
+    codes, tracking, lines_i, lines_q = phase_code_run(tmp_path, stimulus)
+    assert codes[9] == 10
+    expected = [10]
+    for _ in range(38):
+        expected.append((expected[-1] - 1) % 128)
+    assert expected[-1] == 100
+    assert codes[10:10 + 38] == expected[1:]
+    assert codes[48:60] == [100] * 12
+    back = [100]
+    for _ in range(38):
+        back.append((back[-1] + 1) % 128)
+    assert back[-1] == 10
+    assert codes[60:60 + 38] == back[1:]
+    assert codes[98:] == [10] * 12
+    assert tracking[:9] == [1] * 9 and not any(tracking[10:97]) and all(tracking[98:])
+
+    previous = None
+    for code, line_i, line_q in zip(codes, lines_i, lines_q):
+        q0, q1, weight = code_to_lines(code)
+        assert line_i == [q0, q1, *weight]
+        q0, q1, weight = code_to_lines((code + 32) % 128)
+        assert line_q == [q0, q1, *weight]
+        if previous is not None:
+            step = (code - previous[0]) % 128
+            assert step in (0, 1, 127)
+            assert sum(a != b for a, b in zip(line_i, previous[1])) == (step != 0)
+            assert sum(a != b for a, b in zip(line_q, previous[2])) == (step != 0)
+        previous = (code, line_i, line_q)
+
+
+def test_loop_steps_move_the_code_both_ways(tmp_path):
+    stimulus = [(1, 0, 0, 0)] * 3 + [(0, 1, 0, 0)] * 5 + [(0, 0, 0, 0)] * 2
+    codes, _, _, _ = phase_code_run(tmp_path, stimulus)
+    assert codes == [1, 2, 3, 2, 1, 0, 127, 126, 126, 126]
+
+
+# PRBS7 REFERENCE
+
+def checker_run(tmp_path, bits, *plusargs):
+    words = [sum(bit << i for i, bit in enumerate(bits[w:w + 32])) for w in range(0, len(bits), 32)]
+    (tmp_path / "words.hex").write_text("".join(f"{word:08x}\n" for word in words))
+    rows = run(build(tmp_path, "prbs7_tb"), "+words=words.hex", f"+count={len(words)}", *plusargs)
+    assert [int(row[0]) for row in rows] == list(range(len(words)))
+    return rows
+
+
+def test_reference_seeds_verifies_and_runs_ahead(tmp_path):
+    bits = prbs7(32 * 6 + 17)[17:]
+    rows = checker_run(tmp_path, bits)
+    assert [int(row[1]) for row in rows] == [0, 1, 1, 1, 1, 1]
+    for w in range(1, 6):
+        reference = int(rows[w][3], 16)
+        assert [(reference >> i) & 1 for i in range(32)] == bits[32 * w:32 * w + 32]
+        assert int(rows[w][4]) == 0
+
+
+def test_reference_retries_after_a_wrong_seed(tmp_path):
+    generator = random.Random(11)
+    bits = [generator.randrange(2) for _ in range(32)] + prbs7(32 * 6, seed=0x2B)
+    bits[31] = 1
+    rows = checker_run(tmp_path, bits)
+    lock = [int(row[1]) for row in rows]
+    assert lock[0] == 0
+    assert lock[1] == 0 and int(rows[1][4]) > 0
+    assert lock[2:] == [1] * 5
+
+
+def test_errors_count_only_in_test_mode(tmp_path):
+    bits = prbs7(32 * 8)
+    bits[3 * 32 + 4] ^= 1
+    counted = checker_run(tmp_path, bits, "+enable=1")
+    assert [int(row[2]) for row in counted] == [0] * 3 + [1] * 5
+    not_counted = checker_run(tmp_path, bits, "+enable=0")
+    assert [int(row[2]) for row in not_counted] == [0] * 8
+    assert [row[1] for row in not_counted] == [row[1] for row in counted]
+    cleared = checker_run(tmp_path, bits, "+enable=1", "+clear=5")
+    assert [int(row[2]) for row in cleared] == [0] * 3 + [1] * 2 + [0] * 3
+
+
+# WORD MEASURES AND LMS
+
+def lms_model(words, target, threshold, divider=0, initial_main=16):
+    """Sign-sign LMS as the logic does it: taps after each word.
+
+    A word's steps land at the edge of the next word, and only when that
+    word is enabled too.
+    """
+    taps = [0, 16, 0, 0]
+    tail = [0, 0]
+    count = 0
+    pending = [0, 0, 0, 0]
+    history = []
+    for y, codes, decisions, reference, use_reference, enable, load in words:
+        x_positive = [int(code >= 4) for code in tail + codes]
+        if load:
+            taps = [0, initial_main, 0, 0]
+            pending = [0, 0, 0, 0]
+            count = 0
+        elif enable:
+            taps = [min(max(tap + step, -32), 31) for tap, step in zip(taps, pending)]
+            pending = [0, 0, 0, 0]
+            if count % (1 << divider) == 0:
+                e_positive = []
+                for n in range(32):
+                    expected = reference[n] if use_reference else decisions[n]
+                    target_symbol = target if expected else -target
+                    e_positive.append(int(y[n] - target_symbol >= 0))
+                for j in range(4):
+                    agree = sum(e_positive[n] == x_positive[n + 3 - j] for n in range(31))
+                    correlation = 2 * agree - 31
+                    pending[j] = -1 if correlation > threshold else 1 if correlation < -threshold else 0
+            count += 1
+        else:
+            pending = [0, 0, 0, 0]
+        tail = codes[30:32]
+        history.append(list(taps))
+    return history
+
+
+def mm_model(words):
+    previous = (0, 0)
+    sums = []
+    for codes, decisions in words:
+        x = [2 * previous[0] - 7] + [2 * code - 7 for code in codes]
+        d = [2 * previous[1] - 1] + [2 * bit - 1 for bit in decisions]
+        sums.append(sum(x[n] * d[n - 1] - x[n - 1] * d[n] for n in range(1, 33)))
+        previous = (codes[31], decisions[31])
+    return sums
+
+
+def word_run(tmp_path, words, *plusargs):
+    lines = []
+    for y, codes, decisions, reference, use_reference, enable, load in words:
+        lines.append(" ".join([pack(y, 11), pack(codes, 3), pack(decisions, 1), pack(reference, 1),
+                               str(use_reference * 4 + enable * 2 + load)]))
+    (tmp_path / "words.txt").write_text("\n".join(lines) + "\n")
+    rows = run(build(tmp_path, "word_tb"), "+stimulus=words.txt", *plusargs)
+    assert [int(row[0]) for row in rows] == list(range(len(words)))
+    return ([int(row[1]) for row in rows], [int(row[2]) for row in rows],
+            [int(row[3]) for row in rows], [[int(value) for value in row[4:8]] for row in rows])
+
+
+def sampled_word(bits, pulse, offset):
+    """Codes and decisions of 32 bits through a three-term pulse (h(-1), h(0), h(+1))."""
+    codes = []
+    for n in range(offset, offset + 32):
+        symbols = [2 * bits[n + 1] - 1, 2 * bits[n] - 1, 2 * bits[n - 1] - 1]
+        x = sum(h * b for h, b in zip(pulse, symbols))
+        assert x % 2 == 1 and -7 <= x <= 7
+        codes.append((x + 7) // 2)
+    return codes, bits[offset:offset + 32]
+
+
+def pulse_words(pulse, count, seed=0x7F):
+    bits = prbs7(32 * count + 2, seed=seed)
+    return [sampled_word(bits, pulse, 1 + 32 * w) for w in range(count)]
+
+
+@pytest.mark.parametrize("first, second", [
+    ((1, 4, 2), (2, 4, 1)),    # early, then late
+    ((2, 4, 1), (1, 4, 2)),    # late, then early
+    ((0, 5, 2), (2, 5, 0)),
+    ((2, 5, 0), (0, 5, 2)),
+])
+def test_mm_sign_early_and_late(tmp_path, first, second):
+    pulses = [first] * 8 + [second] * 8
+    measured = pulse_words(first, 8) + pulse_words(second, 8, seed=0x35)
+    words = [([0] * 32, codes, decisions, [0] * 32, 0, 0, 0) for codes, decisions in measured]
+    sums, _, _, _ = word_run(tmp_path, words)
+    assert sums == mm_model(measured)
+    # The first word of each pulse carries the boundary with the one before.
+    for w in (*range(1, 8), *range(9, 16)):
+        early = pulses[w][2] > pulses[w][0]
+        assert (sums[w] > 0) == early and sums[w] != 0, (w, pulses[w], sums[w])
+
+
+def test_mm_sum_matches_model_on_random_words(tmp_path):
+    generator = random.Random(5)
+    measured = [([generator.randrange(8) for _ in range(32)], [generator.randrange(2) for _ in range(32)])
+                for _ in range(12)]
+    # Codes one sample behind the decisions, and one ahead, at full scale.
+    measured.append(([0, 7, 7, 0] * 8, [1, 1, 0, 0] * 8))
+    measured.append(([7, 0, 0, 7] * 8, [1, 1, 0, 0] * 8))
+    words = [([0] * 32, codes, decisions, [0] * 32, 0, 0, 0) for codes, decisions in measured]
+    sums, _, _, _ = word_run(tmp_path, words)
+    assert sums == mm_model(measured)
+    assert sums[-2] > 400 and sums[-1] < -400
+
+
+def prbs_word(w, level=5, seed=0x7F):
+    bits = prbs7(32 * (w + 1), seed=seed)[32 * w:]
+    codes = [3 + (level + 1) // 2 if bit else 3 - (level - 1) // 2 for bit in bits]
+    return codes, bits
+
+
+def test_quiet_on_middle_codes_and_few_transitions(tmp_path):
+    generator = random.Random(8)
+    middle = [generator.choice((3, 4)) for _ in range(32)]
+    busy_codes, busy_bits = prbs_word(0)
+    words = [
+        (middle, [int(code == 4) for code in middle]),           # every code 3 or 4
+        (busy_codes, busy_bits),                                  # PRBS7, about 16 transitions
+        ([6] * 32, [1] * 32),                                     # no transition
+        ([6] * 16 + [1] * 16, [1] * 16 + [0] * 16),               # one
+        ([6, 6, 1, 1] * 8, [1, 1, 0, 0] * 8),                     # 16
+    ]
+    stream = [([0] * 32, codes, bits, [0] * 32, 0, 0, 0) for codes, bits in words]
+    _, quiet, _, _ = word_run(tmp_path, stream, "+min_transitions=4")
+    assert quiet == [1, 0, 1, 1, 0]
+    # Exactly the threshold is busy and one more quiet. The first bit is
+    # compared with the decision 0 out of reset, so the word has four.
+    pattern = [1] * 10 + [0] * 8 + [1] * 7 + [0] * 7
+    stream = [([0] * 32, [6 if bit else 1 for bit in pattern], pattern, [0] * 32, 0, 0, 0)]
+    transitions = sum(a != b for a, b in zip([0] + pattern, pattern))
+    assert transitions == 4
+    _, quiet_at, _, _ = word_run(tmp_path, stream, f"+min_transitions={transitions}")
+    _, quiet_above, _, _ = word_run(tmp_path, stream, f"+min_transitions={transitions + 1}")
+    assert quiet_at == [0] and quiet_above == [1]
+
+
+def lms_words(count, magnitude, mode="dd", enable=1, seed=0x7F):
+    words = []
+    for w in range(count):
+        codes, bits = prbs_word(w % 8, seed=seed)
+        y = [magnitude if bit else -magnitude for bit in bits]
+        words.append((y, codes, bits, bits, int(mode == "train"), enable, 0))
+    return words
+
+
+def test_lms_main_tap_sign_and_both_rails(tmp_path):
+    # |y| above the target drives the main tap down, below it up, one LSB
+    # a word from the word after, and each stops at its rail.
+    words = lms_words(60, 120) + lms_words(80, 20)
+    _, _, _, taps = word_run(tmp_path, words, "+target=80", "+threshold=20")
+    main = [row[1] for row in taps]
+    assert main[:3] == [16, 15, 14]
+    assert main[48:61] == [-32] * 13
+    assert main[61:64] == [-31, -30, -29]
+    assert main[-1] == 31 and main.count(31) > 10
+    assert taps == lms_model(words, target=80, threshold=20)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_lms_matches_model_on_random_words(tmp_path, seed):
+    generator = random.Random(seed)
+    words = []
+    for w in range(40):
+        codes = [generator.randrange(8) for _ in range(32)]
+        y = [generator.randrange(-200, 200) for _ in range(32)]
+        decisions = [int(value > 0) for value in y]
+        reference = [generator.randrange(2) for _ in range(32)]
+        words.append((y, codes, decisions, reference, int(w < 20), int(w % 7 != 3), int(w == 30)))
+    plusargs = ["+target=70", f"+threshold={2 * seed}", f"+divider={seed - 1}", "+initial_main=12"]
+    _, _, _, taps = word_run(tmp_path, words, *plusargs)
+    assert taps == lms_model(words, target=70, threshold=2 * seed, divider=seed - 1, initial_main=12)
+
+
+def test_lms_training_follows_the_reference(tmp_path):
+    # Decisions all wrong against the reference: in training every error
+    # has the sign of its decision, so the main tap falls; directed by the
+    # decisions themselves the same words raise it.
+    words = []
+    for w in range(6):
+        codes, bits = prbs_word(w)
+        wrong = [1 - bit for bit in bits]
+        y = [30 if bit else -30 for bit in wrong]
+        words.append((y, [7 - code for code in codes], wrong, bits, 1, 1, 0))
+    _, _, _, trained = word_run(tmp_path, words, "+target=80", "+threshold=10")
+    directed = [(y, codes, d, ref, 0, enable, load) for y, codes, d, ref, _, enable, load in words]
+    _, _, _, decided = word_run(tmp_path, directed, "+target=80", "+threshold=10")
+    assert [row[1] for row in trained] == [16, 15, 14, 13, 12, 11]
+    assert [row[1] for row in decided] == [16, 17, 18, 19, 20, 21]
+
+
+def test_lms_drops_the_steps_of_a_word_before_a_frozen_one(tmp_path):
+    words = lms_words(4, 120)
+    words[1] = words[1][:5] + (0, 0)
+    _, _, _, taps = word_run(tmp_path, words, "+target=80", "+threshold=20")
+    assert [row[1] for row in taps] == [16, 16, 16, 15]
+    assert taps == lms_model(words, target=80, threshold=20)
+
+
+def test_lms_holds_when_disabled_and_counts_small_outputs(tmp_path):
+    words = lms_words(5, 120, enable=0)
+    y = [30, -30, 39, -39, 41, -41, 100] * 4 + [0] * 4
+    codes, bits = prbs_word(0)
+    words.append((y, codes, bits, bits, 0, 0, 0))
+    _, _, small, taps = word_run(tmp_path, words, "+target=80")
+    assert taps == [[0, 16, 0, 0]] * 6
+    # Samples 0, 5, .. 30 are counted: y = 30, -41, 39, -30, 41, 100, -39.
+    assert small[-1] == 4 and small[:5] == [0] * 5
+
+
+# PHASE LOOP
+
+def loop_run(tmp_path, stimulus, *plusargs):
+    (tmp_path / "loop.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
+    rows = run(build(tmp_path, "phase_loop_tb"), "+stimulus=loop.txt", *plusargs)
+    assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
+    return [[int(value) for value in row[1:]] for row in rows]
+
+
+def test_loop_fast_gear_steps_every_word_on_the_sign(tmp_path):
+    errors = [40, 2, 100, -6, -300, 0, 8]
+    rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0) for e in errors], "+gain=0")
+    assert [row[0] for row in rows] == [1, 1, 1, -1, -1, 0, 1]
+
+
+def test_loop_slow_gear_waits_for_agreeing_words(tmp_path):
+    errors = [10] * 7 + [-10] * 2 + [10] * 3 + [-10] * 4
+    rows = loop_run(tmp_path, [(e, 1, 1, 0, 0, 0) for e in errors], "+agree=3", "+gain=0")
+    assert [row[0] for row in rows] == [0, 0, 1, 0, 0, 1, 0, 0, 0, 0, 0, 1, 0, 0, -1, 0]
+    frozen = loop_run(tmp_path, [(10, 0, 1, 0, 0, 0)] * 6, "+agree=3")
+    assert [row[0] for row in frozen] == [0] * 6 and [row[1] for row in frozen] == [0] * 6
+
+
+def test_loop_integral_rate_and_rotation(tmp_path):
+    # 51 positive words at gain 4 give a rate of 204/1024 step per word,
+    # which then turns the code about one step in five words with the
+    # detector frozen, and the other way after the rate is mirrored.
+    stimulus = [(50, 1, 0, 0, 0, 0)] * 51 + [(0, 0, 1, 0, 0, 0)] * 50
+    rows = loop_run(tmp_path, stimulus, "+gain=4", "+agree=15")
+    assert rows[50][1] == 204
+    assert [row[1] for row in rows[51:]] == [204] * 50
+    steps = [row[0] for row in rows[51:]]
+    assert steps.count(1) == 9 and steps.count(-1) == 0
+    stimulus = [(-50, 1, 0, 0, 0, 0)] * 51 + [(0, 0, 1, 0, 0, 0)] * 50
+    rows = loop_run(tmp_path, stimulus, "+gain=4", "+agree=15")
+    assert rows[50][1] == -204
+    steps = [row[0] for row in rows[51:]]
+    assert steps.count(-1) == 9 and steps.count(1) == 0
+    cleared = loop_run(tmp_path, stimulus[:51] + [(0, 0, 1, 0, 1, 0)] + stimulus[51:60])
+    assert [row[1] for row in cleared[51:]] == [0] * 10
+
+
+def test_loop_lock_on_reversals_and_stuck_on_one_sign(tmp_path):
+    # The sign before the first word counts as negative.
+    errors = [10, 10, -10, 10, -10, 10, -10]
+    rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0) for e in errors], "+gain=0")
+    assert [row[2] for row in rows] == [0, 0, 0, 0, 1, 1, 1]
+    rows = loop_run(tmp_path, [(10, 1, 1, 0, 0, 0)] * 20, "+gain=0", "+stuck=12")
+    assert [row[3] for row in rows] == [0] * 11 + [1] * 9
+    assert not any(row[2] for row in rows)
+
+
+# SEQUENCER
+
+FIELDS = ("link_en", "cm_valid", "restart", "clear_timeout", "quiet", "loop_locked", "loop_stuck",
+          "reference_lock", "reference_clean", "eye_good")
+
+
+def sequence(steps):
+    """Rows of the ten inputs from (count, {name: value}) steps, everything else 0."""
+    rows = []
+    for count, values in steps:
+        unknown = set(values) - set(FIELDS)
+        assert not unknown, unknown
+        rows += [[values.get(name, 0) for name in FIELDS]] * count
+    return rows
+
+
+def sequencer_run(tmp_path, steps, *plusargs):
+    stimulus = sequence(steps)
+    (tmp_path / "sequence.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
+    rows = run(build(tmp_path, "sequencer_tb"), "+stimulus=sequence.txt", *plusargs)
+    assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
+    keys = ("load_initial", "lms_enable", "state", "en_afe", "en_clk", "timeout", "warm")
+    return {key: [int(row[i + 1]) for row in rows] for i, key in enumerate(keys)}
+
+
+GOOD = {"link_en": 1, "cm_valid": 1, "loop_locked": 1, "reference_lock": 1, "reference_clean": 1,
+        "eye_good": 1}
+
+
+def first(values, wanted, start=0):
+    return values.index(wanted, start)
+
+
+def test_cold_start_walks_every_state_with_enables_in_order(tmp_path):
+    out = sequencer_run(tmp_path, [(3, {}), (40, GOOD)], "+bias=4")
+    state = out["state"]
+    start = first(state, BIAS_SETTLE)
+    assert start == 3
+    assert state[start:start + 4] == [BIAS_SETTLE] * 4
+    assert state[start + 4] == CDR_LOCK and state[start + 5] == TRAIN
+    assert state[start + 5:start + 10] == [TRAIN] * 5
+    assert state[start + 10:start + 13] == [DECISION_DIRECTED] * 3
+    assert state[start + 13:] == [ACTIVE] * (40 - 13)
+    assert first(out["en_afe"], 1) == start
+    assert first(out["en_clk"], 1) == start + 4
+    assert not any(out["timeout"])
+
+
+def test_enable_of_clocks_waits_two_words_whatever_the_register(tmp_path):
+    out = sequencer_run(tmp_path, [(2, {}), (10, GOOD)], "+bias=0")
+    assert first(out["en_clk"], 1) - first(out["en_afe"], 1) == 2
+
+
+def timed_out(out, state, length):
+    """Checks that the lane sat length + 1 words in state and then went to OFF with the flag."""
+    states = out["state"]
+    start = first(states, state)
+    assert states[start:start + length + 1] == [state] * (length + 1)
+    assert states[start + length + 1] == OFF
+    assert out["timeout"][start + length] == 0 and out["timeout"][start + length + 1] == 1
+    return start + length + 1
+
+
+@pytest.mark.parametrize("state, inputs", [
+    (BIAS_SETTLE, {"link_en": 1}),
+    (CDR_LOCK, {"link_en": 1, "cm_valid": 1}),
+    (TRAIN, {"link_en": 1, "cm_valid": 1, "loop_locked": 1}),
+    (DECISION_DIRECTED, {**GOOD, "eye_good": 0}),
+])
+def test_time_out_on_each_timed_state(tmp_path, state, inputs):
+    limits = {BIAS_SETTLE: 30, CDR_LOCK: 40, TRAIN: 50, DECISION_DIRECTED: 60}
+    out = sequencer_run(tmp_path, [(2, {}), (200, inputs)])
+    end = timed_out(out, state, limits[state])
+    # Stays in OFF with the flag while link_en stays high.
+    assert out["state"][end:] == [OFF] * (len(out["state"]) - end)
+    assert all(out["timeout"][end:])
+
+
+def test_time_out_waits_for_link_enable_toggle_or_restart(tmp_path):
+    waiting = {"link_en": 1, "cm_valid": 1}
+    out = sequencer_run(tmp_path, [(2, {}), (60, waiting), (2, {}), (10, waiting),
+                                   (60, waiting), (1, {**waiting, "restart": 1}), (5, waiting)])
+    states = out["state"]
+    assert states[61] == OFF and out["timeout"][61] == 1
+    assert states[63] == OFF and states[64] == BIAS_SETTLE
+    assert out["timeout"][64] == 1
+    restart = 2 + 60 + 2 + 10 + 60
+    assert states[restart - 1] == OFF
+    assert states[restart] == OFF and out["timeout"][restart] == 0
+    assert states[restart + 1] == BIAS_SETTLE
+
+
+def test_active_outlasts_every_time_out_and_leaves_on_loss_of_lock(tmp_path):
+    out = sequencer_run(tmp_path, [(2, {}), (400, GOOD), (30, {**GOOD, "quiet": 1, "eye_good": 0}),
+                                   (5, {**GOOD, "eye_good": 0}), (3, GOOD), (10, {**GOOD, "eye_good": 0})],
+                        "+loss=6")
+    states = out["state"]
+    active = first(states, ACTIVE)
+    assert states[active:402 + 30 + 5 + 3] == [ACTIVE] * (402 + 30 + 5 + 3 - active)
+    loss = 402 + 30 + 5 + 3 + 5
+    assert states[loss - 1] == ACTIVE and states[loss] == CDR_LOCK and out["warm"][loss] == 1
+    assert not any(out["timeout"])
+
+
+def test_stuck_detector_leaves_active_unless_quiet(tmp_path):
+    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "loop_stuck": 1, "quiet": 1}),
+                                   (2, {**GOOD, "loop_stuck": 1})])
+    states = out["state"]
+    assert states[41] == ACTIVE and states[42] == CDR_LOCK
+
+
+def test_idle_entry_freezes_then_drops_clock_then_bias(tmp_path):
+    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (400, {**GOOD, "link_en": 0}), (4, GOOD)])
+    states = out["state"]
+    leave = 32
+    assert states[leave - 1] == ACTIVE
+    assert states[leave] == ACTIVE and out["lms_enable"][leave] == 0
+    assert states[leave + 1] == IDLE and out["en_clk"][leave + 1] == 0 and out["en_afe"][leave + 1] == 1
+    assert out["en_afe"][leave + 2] == 0
+    assert states[leave + 1:432] == [IDLE] * (432 - leave - 1)
+    assert states[432] == BIAS_SETTLE and out["warm"][432] == 1 and out["en_afe"][432] == 1
+    assert not any(out["load_initial"][leave:])
+
+
+def test_failed_idle_exit_falls_back_once_to_cold_training(tmp_path):
+    absent = {"link_en": 1, "cm_valid": 1}
+    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (200, absent)])
+    states, warm, load = out["state"], out["warm"], out["load_initial"]
+    exit_word = 42
+    assert states[exit_word] == BIAS_SETTLE and warm[exit_word] == 1
+    cdr = first(states, CDR_LOCK, exit_word)
+    assert cdr == exit_word + 4
+    # Warm CDR_LOCK times out, then one cold CDR_LOCK with the initial taps.
+    fallback = cdr + 40
+    assert states[cdr:fallback + 1] == [CDR_LOCK] * (fallback + 1 - cdr)
+    assert warm[fallback] == 1 and warm[fallback + 1] == 0
+    assert load[exit_word:fallback + 42].count(1) == 1 and load[fallback + 1] == 1
+    assert out["timeout"][fallback + 1] == 0
+    assert states[fallback + 1:fallback + 42] == [CDR_LOCK] * 41
+    assert states[fallback + 42] == OFF and out["timeout"][fallback + 42] == 1
+    assert states[fallback + 42:] == [OFF] * (len(states) - fallback - 42)
+
+
+def test_idle_exit_with_held_codes_skips_training(tmp_path):
+    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (20, GOOD)])
+    states = out["state"]
+    exit_word = 42
+    assert states[exit_word:exit_word + 4] == [BIAS_SETTLE] * 4
+    assert states[exit_word + 4] == CDR_LOCK
+    assert states[exit_word + 5:exit_word + 8] == [DECISION_DIRECTED] * 3
+    assert states[exit_word + 8] == ACTIVE
+    assert TRAIN not in states[exit_word:]
+    assert not any(out["load_initial"][exit_word:])
+
+
+def test_link_enable_low_in_cold_training_returns_to_off(tmp_path):
+    out = sequencer_run(tmp_path, [(2, {}), (8, {"link_en": 1, "cm_valid": 1, "loop_locked": 1}),
+                                   (3, {"cm_valid": 1})])
+    assert TRAIN in out["state"][:10]
+    assert out["state"][10:] == [OFF] * 3 and not any(out["timeout"])
+
+
+# RESET
+
+def test_every_output_known_in_and_after_reset(tmp_path):
+    result = subprocess.run(["vvp", "-n", str(build(tmp_path, "reset_tb"))],
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()
+            if line.startswith(("reset ", "released "))}
+    assert rows == {"reset": ["0", "153"], "released": ["0", "153"]}
+
+
+# CLOSED LOOP
+# A behavioural front end in the testbench: PRBS7 through a fixed pulse
+# (300 mV main cursor, post-cursor tail), sampled at the applied code and
+# quantised by the slice thresholds.
+
+@pytest.fixture(scope="module")
+def lane(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("lane"), "lane_tb")
+
+
+def lane_run(image, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs],
+                            capture_output=True, text=True, cwd=image.parent)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] != "state" and not line.startswith(("/", "VCD")):
+            figures[fields[0]] = [float(value) for value in fields[1:]]
+    return figures
+
+
+@pytest.mark.parametrize("offset_ui", [0.3, 0.8])
+def test_cold_start_and_idle_exit_error_free(lane, offset_ui):
+    figures = lane_run(lane, f"+offset_ui={offset_ui}", "+noise_mv=10", "+seed=3")
+    assert 0 < figures["cold_start_ns"][0] < 3000
+    assert figures["active_errors"] == [0] and figures["active_state"] == [ACTIVE]
+    assert figures["active_held"] == [64, 64]
+    assert figures["active_code_pp"][0] <= 4
+    assert 0 < figures["idle_exit_ns"][0] < 2000
+    assert figures["exit_errors"] == [0] and figures["timeout"] == [0]
+
+
+def test_idle_rotation_follows_frequency_offset(lane):
+    # 100 ppm is 0.1 step a word, 102 in the rate's LSBs of 1/1024 step. The
+    # held rate turns the code through 3 us of idle (187.5 words).
+    figures = lane_run(lane, "+offset_ui=0.5", "+ppm=100", "+active_ns=3000", "+idle_ns=3000")
+    rate = figures["idle_rate"][0]
+    assert 50 <= rate <= 125
+    turned = (figures["idle_exit_code"][0] - figures["idle_code"][0]) % 128
+    assert abs(turned - rate * 187.5 / 1024) <= 2
+    assert 0 < figures["idle_exit_ns"][0] < 2000 and figures["exit_errors"] == [0]
+    assert figures["timeout"] == [0]
+
+
+def test_quiet_far_end_before_idle_keeps_the_taps(lane):
+    figures = lane_run(lane, "+offset_ui=0.3", "+quiet_ns=1000")
+    assert figures["quiet_taps"] == figures["idle_taps"]
+    assert 0 < figures["idle_exit_ns"][0] < 2000 and figures["exit_errors"] == [0]
+
+
+def test_payload_after_training_keeps_active(lane):
+    figures = lane_run(lane, "+offset_ui=0.3", "+payload=1", "+active_ns=3200", "+noise_mv=10")
+    assert figures["active_held"] == [200, 200]
+    assert figures["active_code_pp"][0] <= 4
+
+
+def test_channel_beyond_reach_times_out(lane):
+    figures = lane_run(lane, "+offset_ui=0.3", "+scale=0.3")
+    assert figures["cold_start_ns"] == [-1] and figures["timeout"] == [1]
+
+
+# REGISTERS
+
+def register_table():
+    """Fields of the register map: (address, high, low, reset, access)."""
+    fields = []
+    address = None
+    for line in (ROOT / "rtl" / "REGISTERS.md").read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 6 or not cells[2][:1].isdigit():
+            continue
+        if cells[0]:
+            address = int(cells[0], 16)
+        high, _, low = cells[2].partition(":")
+        fields.append((address, int(high), int(low or high), int(cells[3]), cells[4]))
+    return fields
+
+
+@pytest.fixture(scope="module")
+def register_rows(tmp_path_factory):
+    rows = run_tagged(build(tmp_path_factory.mktemp("registers"), "registers_tb"))
+    return rows
+
+
+def run_tagged(image):
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=image.parent)
+    assert result.returncode == 0, result.stdout + result.stderr
+    rows = {}
+    for line in result.stdout.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("reset", "written"):
+            rows[(fields[0], int(fields[1], 16))] = int(fields[2], 16)
+        elif fields and fields[0] == "pulses":
+            rows["pulses"] = [int(value) for value in fields[1:]]
+    return rows
+
+
+def test_register_map_has_every_address_once():
+    fields = register_table()
+    addresses = sorted({field[0] for field in fields})
+    assert addresses == list(range(0x16))
+    for address in addresses:
+        bits = [bit for a, high, low, _, _ in fields if a == address for bit in range(low, high + 1)]
+        assert len(bits) == len(set(bits)) and max(bits) < 16
+
+
+def test_reset_values_match_the_register_map(register_rows):
+    expected = {address: 0 for address in range(24)}
+    for address, high, low, reset, access in register_table():
+        if access != "W":
+            assert reset < 1 << (high - low + 1)
+            expected[address] |= reset << low
+    assert {address: register_rows[("reset", address)] for address in range(24)} == expected
+
+
+def test_writable_bits_match_the_register_map(register_rows):
+    # All ones written: RW fields read back full, R fields keep their
+    # status value, W and W1C bits read as the status shows.
+    expected = {address: 0 for address in range(24)}
+    for address, high, low, reset, access in register_table():
+        mask = ((1 << (high - low + 1)) - 1) << low
+        if access == "RW":
+            expected[address] |= mask
+        elif access.startswith("R"):
+            expected[address] |= reset << low
+    assert {address: register_rows[("written", address)] for address in range(24)} == expected
+    assert register_rows["pulses"] == [1, 1, 1]

@@ -1,0 +1,245 @@
+import dataclasses
+import importlib.util
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from figrix import picode
+from figrix.model import training
+from figrix.model.frontend import load
+from figrix.model.training import Record, TrainingError, peak_to_peak
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "logic" / "frontend_tt.json"
+COLUMNS = ("time_ps", "period", "state", "rx_valid", "en_afe", "en_clk", "timeout", "phase_code",
+           "line_code", "q_ok", "tap_pre", "tap_main", "tap_post1", "tap_post2", "rx_data", "reg_rdata",
+           "unknown")
+
+
+def scenarios_module():
+    spec = importlib.util.spec_from_file_location("logic_scenarios", ROOT / "benches" / "logic" / "logic_scenarios.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def synthetic_record(latency, words=40, first_period=100, flips=(), valid_from=0, seed=3, gap_after=None):
+    """Words whose decisions are the expected bits `latency` samples earlier, with chosen decisions flipped."""
+    random = np.random.default_rng(seed)
+    expected = random.integers(0, 2, 4 * (first_period + 8 * words + 80)).astype(np.int8)
+    rows = []
+    for word in range(words):
+        period = first_period + 8 * word + (40 if gap_after is not None and word > gap_after else 0)
+        samples = 4 * period + np.arange(32) - latency
+        bits = expected[samples].astype(np.int64)
+        for flip in flips:
+            if word * 32 <= flip < (word + 1) * 32:
+                bits[flip - word * 32] ^= 1
+        data = int(np.sum(bits << np.arange(32)))
+        row = dict.fromkeys(COLUMNS, 0)
+        row.update(time_ps=1000 + 2000 * period, period=period, state=5, rx_valid=int(word >= valid_from),
+                   rx_data=data, line_code=40, phase_code=40, q_ok=1)
+        rows.append([row[name] for name in COLUMNS])
+    return Record(rows, COLUMNS, expected, {"request": 0})
+
+
+# ALIGNMENT
+
+@pytest.mark.parametrize("latency", [3, 84, 300])
+def test_alignment_finds_the_latency(latency):
+    record = synthetic_record(latency)
+    assert record.align(np.arange(8, 40)) == latency
+
+
+def test_alignment_picks_the_best_match_not_the_first_good_one():
+    record = synthetic_record(84, flips=range(0, 1280, 9))
+    assert record.align(np.arange(40)) == 84
+
+
+def test_correct_flags_exactly_the_flipped_decisions():
+    record = synthetic_record(50, flips=(5, 70))
+    flags = record.correct(np.arange(4), 50)
+    assert np.flatnonzero(~flags).tolist() == [5, 70]
+
+
+# ERROR-FREE RUN
+
+def test_error_free_run_starts_at_the_first_valid_word():
+    record = synthetic_record(20, valid_from=3)
+    time_ps, errors = record.error_free(0, 20)
+    assert time_ps == 1000 + 2000 * (100 + 8 * 3)
+    assert errors == 0
+
+
+def test_an_error_moves_the_run_past_it():
+    # An error in word 6 leaves words 0 to 5 (192 bits) clean, so the run starts at word 0
+    early = synthetic_record(20, flips=(6 * 32 + 4,))
+    assert early.error_free(0, 20) == (1000 + 2000 * 100, 1)
+
+    # Errors every 100 bits up to bit 1000 leave no 127 clean bits before it
+    spread = synthetic_record(20, flips=range(50, 1001, 100))
+    time_ps, errors = spread.error_free(0, 20)
+    assert time_ps == 1000 + 2000 * (100 + 8 * (951 // 32))
+    assert errors == 0
+
+
+def test_errors_after_the_run_are_counted_up_to_the_stop():
+    record = synthetic_record(20, flips=(900, 1100))
+    assert record.error_free(0, 20) == (1000 + 2000 * 100, 2)
+    stop = 1000 + 2000 * (100 + 8 * (1000 // 32))
+    assert record.error_free(0, 20, stop_ps=stop) == (1000 + 2000 * 100, 1)
+
+
+def test_words_that_are_not_consecutive_make_no_run():
+    # Three clean words (96 bits) on each side of a gap
+    record = synthetic_record(20, words=6, gap_after=2)
+    assert record.error_free(0, 20) == (None, 0)
+    assert record.error_free(0, 20, run=96)[0] == record["time_ps"][0]
+
+
+def test_no_valid_word_gives_no_time():
+    record = synthetic_record(20, valid_from=99)
+    assert record.error_free(0, 20) == (None, 0)
+
+
+def test_wrong_latency_gives_no_run():
+    record = synthetic_record(20)
+    assert record.error_free(0, 21)[0] is None
+
+
+# CODES
+
+def test_codes_unwrap_through_both_ends():
+    record = synthetic_record(20, words=4)
+    record.words[:, record.columns["line_code"]] = [126, 127, 0, 1]
+    assert record.unwrapped_codes(np.arange(4)).tolist() == [126, 127, 128, 129]
+    record.words[:, record.columns["line_code"]] = [1, 0, 127, 126]
+    assert record.unwrapped_codes(np.arange(4)).tolist() == [1, 0, -1, -2]
+
+
+def test_undecodable_lines_fail():
+    record = synthetic_record(20, words=4)
+    record.words[2, record.columns["line_code"]] = -1
+    with pytest.raises(TrainingError, match="no code"):
+        record.unwrapped_codes(np.arange(4))
+
+
+@pytest.mark.parametrize("values", [[3, 7, 4, 5], [7, 3, 5, 4], [4, 5, 3, 7]])
+def test_peak_to_peak_in_any_order(values):
+    assert peak_to_peak(values) == 4
+
+
+def test_peak_to_peak_of_nothing_fails():
+    with pytest.raises(TrainingError):
+        peak_to_peak([])
+
+
+# HARNESS PIECES
+
+def test_monitor_fields_unpack_from_their_places():
+    module = scenarios_module()
+    value = ((0xBEEF << 136) | (0x12345678 << 104) | (1 << 103) | (0 << 102) | (1 << 101) | (1 << 100)
+             | (5 << 97) | (77 << 90) | (0b111101 << 84) | (18 << 78) | (0b111100 << 72) | (1 << 66)
+             | (2 << 64) | (0x7 << 33) | (3 << 31) | 0x1F)
+    fields = module.unpack(value)
+    assert fields["reg_rdata"] == 0xBEEF and fields["rx_data"] == 0x12345678
+    assert (fields["timeout"], fields["en_clk"], fields["en_afe"], fields["rx_valid"]) == (1, 0, 1, 1)
+    assert fields["state"] == 5 and fields["phase_code"] == 77
+    assert module.signed6(fields["tap_pre"]) == -3 and fields["tap_main"] == 18
+    assert module.signed6(fields["tap_post1"]) == -4 and fields["tap_post2"] == 1
+    assert (fields["quad_q"], fields["weight_q"], fields["quad_i"], fields["weight_i"]) == (2, 7, 3, 0x1F)
+
+
+@pytest.mark.parametrize("code", [0, 5, 31, 32, 63, 64, 100, 127])
+def test_line_decoder_inverts_the_code_map(code):
+    module = scenarios_module()
+    q0, q1, lines = picode.code_to_lines(code)
+    weight = sum(bit << k for k, bit in enumerate(lines))
+    assert module.LineDecoder()(q0 | (q1 << 1), weight) == code
+
+
+def test_line_decoder_flags_a_broken_thermometer():
+    module = scenarios_module()
+    assert module.LineDecoder()(0, 0b101) == -1
+
+
+def test_record_without_its_files_fails(tmp_path):
+    with pytest.raises(TrainingError, match="no record"):
+        Record.read(tmp_path)
+
+
+def test_missing_event_fails():
+    with pytest.raises(TrainingError, match="never reached"):
+        synthetic_record(20).event("exit")
+
+
+def test_front_end_passes_to_the_harness_unchanged():
+    frontend = load(CASE)
+    again = load(json.loads(json.dumps(frontend.as_dict())))
+    assert np.array_equal(again.pulse, frontend.pulse)
+    assert again.edge(17) == pytest.approx(frontend.edge(17))
+    assert again.offset_ppm == frontend.offset_ppm
+
+
+def test_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module rx_logic(; endmodule\n")
+    monkeypatch.setattr(training, "sources", lambda: [broken, training.BENCH / "logic_tb.sv"])
+    with pytest.raises(TrainingError, match="did not compile"):
+        training.build(tmp_path / "build")
+
+
+# THE LOGIC AROUND THE MODEL
+
+def test_cold_start_on_the_committed_case(tmp_path):
+    # With the common mode settled, so the test skips the long BIAS_SETTLE wait
+    frontend = dataclasses.replace(load(CASE), cm_wait_ns=0.0)
+    result = training.cold_start(frontend, tmp_path, offset_ppm=0.0)
+    assert not result["timeout"]
+    assert 100 < result["cold_start_training_ns"] < 5000
+    assert result["errors_after"] == 0
+    assert result["taps"][1] > 0
+    assert 0 <= result["phase_code"] < 128
+
+
+# CHANNEL BEYOND REACH
+
+def bench_module():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def with_cursors(cursors, ui=500e-12):
+    """A pulse that is exactly `cursors` (volts) at 1 ns + n UI, and linear between."""
+    frontend = load(CASE)
+    t = np.arange(0, 20e-9, 1e-12)
+    points = 1e-9 + ui * np.arange(len(cursors))
+    data = frontend.as_dict()
+    data["pulse"] = {"t0_s": 0.0, "dt_s": 1e-12,
+                     "h_v": np.interp(t, np.concatenate(([0.0, 0.5e-9], points, [points[-1] + ui])),
+                                      np.concatenate(([0.0, 0.0], cursors, [0.0]))).tolist()}
+    return load(data)
+
+
+def test_a_clean_pulse_gives_a_full_eye():
+    assert bench_module().best_ffe_eye(with_cursors([0.3])) == pytest.approx(1.0, abs=0.02)
+
+
+def test_a_pulse_the_ffe_can_cancel_opens_and_a_long_tail_does_not():
+    bench = bench_module()
+    assert bench.best_ffe_eye(with_cursors([0.3, 0.1])) > 0.8
+    spread = [0.1, 0.2, 0.3, 0.3, 0.3, 0.2, 0.1]
+    assert bench.best_ffe_eye(with_cursors(spread)) < 0
+
+
+def test_stretching_spreads_the_pulse_and_lowers_it():
+    bench = bench_module()
+    frontend = load(CASE)
+    far = bench.stretched(frontend, 4)
+    peak = frontend.pulse_dt * np.argmax(frontend.pulse)
+    assert far.pulse_dt * np.argmax(far.pulse) == pytest.approx(4 * peak, abs=4e-12)
+    assert far.pulse.max() == pytest.approx(frontend.pulse.max() / 2, rel=1e-3)
