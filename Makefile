@@ -77,8 +77,9 @@ pytest: venv netlists rtl
 signoff: venv netlists rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-plots: venv
+plots: venv rtl
 	$(PYTHON) scripts/plot_channel.py
+	$(PYTHON) scripts/plot_training.py
 
 clean:
 	rm -rf build

@@ -50,7 +50,19 @@ Logic
 -----
 
 - **FFE area.** 128 signed 6-by-4 multipliers came to 12,773 cells. The products of each tap with 1, 3, 5 and 7 are formed once per word and selected per sample, which gives 8,200 cells.
+- **Detector size.** The first Mueller-Muller detector, with signed terms per sample, took 2,006 generic cells. Writing -c as (c xor 7) - 7 turns the word's sum into 2S - 448 over 64 three-bit values, which takes 1,240.
+- **LMS size.** The first update took the exact magnitude of every equaliser output and ran two comparators on each sample, 4,583 cells. A ones'-complement magnitude, the small-output count on 7 samples and registering only the comparisons brought it to about 2,980.
+- **Quiet far end moved the taps.** The word in which the far end goes quiet is not itself quiet, and its LMS steps moved the taps by one LSB. Each word's steps now land one word later and are dropped when that word is frozen.
+- **Integral wander at 100 ppm.** With an integral gain of 4 in ACTIVE the held rate ranged from 48 to 108 against the true 102. ACTIVE now has its own gain of 1, which narrows it to about 70 to 100.
+- **Code wrap in a behavioural testbench.** A testbench that took the sampling time from the code modulo 2 ns skipped or repeated four bits at every wrap between codes 127 and 0. The model's harness unwraps the code, as the real clocks move continuously.
 - **Simulator limits.** Icarus rejects a variable index into the first dimension of a multi-dimensional packed array, constant bit selects inside ``always_comb`` and function output arguments. The logic uses unpacked arrays, continuous assigns in generate loops and return values instead.
+
+Model harness
+-------------
+
+- **Reset at time zero.** ``rst_n`` started low in its declaration, so Icarus saw no falling edge, the word clock stayed stopped and 152 of 153 output bits of the first reset test were unknown. The testbenches now start ``rst_n`` high and lower it after the first clock edges, as a power-on reset does.
+- **Batch off by one period.** Each word's thermometers first covered the eight periods after the word edge, so the next word's write landed before the last period's slices had taken their values and TRAIN timed out. The batch now covers the edge's own period and the seven after it.
+- **Cost of the common-mode wait.** A cold start through the 581 us wait took 67 CPU-s, mostly Python reads and writes of wide signals every word. 32-bit integer signals brought it to 44 CPU-s.
 
 Measurements and lane bench
 ---------------------------
@@ -58,3 +70,5 @@ Measurements and lane bench
 - **wrdata headers.** The first reader split names on spaces, but ngspice pads each name to a fixed field that grows with ``numdgt``, and an expression name holds spaces. The reader takes the field width from the header and strips the names.
 - **Time step.** ngspice takes the printing step of ``.tran`` as its largest step, so a 1 ps step made a 6 ns interpolator run take 40 CPU-s. The lane decks use a 10 to 20 ps step and let the truncation error set the rest, which moves edges by less than 1 ps, and KLU halves the time of the whole lane.
 - **Negative pulse.** The phase choice searched around the largest sample of the pulse response, so an inverted response started the search at time zero. It now searches around the largest magnitude, and an inverted chain shows as inverted decisions, which the lane refuses.
+- **Lane too slow for CI.** At reltol=1e-4 the lane took 71 CPU-minutes at tt. The characterising run ``lane_tolerance`` (``make characterise``) simulates 40 bits of the lane deck at both tolerances. At reltol=1e-3 it gave 299 CPU-s against 869, with the ck[3:0] edges within 2.12 ps, every sampled CTLE value within 1.84 mV and every latch decision unchanged, so the lane decks run at 1e-3.
+- **Looser absolute tolerances.** vntol=1e-5 with abstol=1e-9 cut Newton's iterations from about nine a time point to six and the lane's CPU time by a further fifth, but moved the sampled CTLE values by 2.02 to 2.2 mV against reltol=1e-4, above the 2 mV that the lane may move. The lane keeps the default absolute tolerances. Gear integration and sine-wave bench clocks were slower or no faster.

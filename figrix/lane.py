@@ -25,7 +25,7 @@ CAP_LIMIT_MV = 5.0
 
 # The header sets reltol=1e-4 for the block benches. The lane decks run at 1e-3,
 # which moved the clock edges and the sampled eye by less than the bounds of the
-# tolerance run (benches/lane_tolerance.py) and cuts the lane's CPU time by four.
+# tolerance run (benches/lane_tolerance.py) and cuts the lane's CPU time by three.
 LANE_OPTIONS = "reltol=1e-3"
 
 

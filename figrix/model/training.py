@@ -53,7 +53,7 @@ def _runner():
 
 def build(build_dir):
     """Compile the logic and its testbench into build_dir/sim."""
-    build_dir = Path(build_dir)
+    build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
     runner = _runner()
     try:
@@ -67,6 +67,7 @@ def build(build_dir):
 def simulate(scenario, frontend, build_dir, options=None, seed=1, offset_ppm=None, far_end="prbs7",
              max_ns=None, name=None):
     """Run one scenario of the harness and return its Record."""
+    build_dir = Path(build_dir).resolve()  # the simulator runs from its own folder
     frontend = load(frontend)
     build_dir = Path(build_dir)
     folder = build_dir / (name or f"{scenario}_{seed}")
