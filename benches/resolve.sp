@@ -1,40 +1,40 @@
-Figrix flash slice resolve time, 20 mV beyond each threshold
+Figrix flash slice resolve time behind a clocked track-and-hold, 20 mV beyond each threshold
 
-* SLICE
+* SLICE BEHIND ITS TRACK-AND-HOLD
+* Wired as slice 0 of the lane: the track pulse runs from the rise of ck3 to the rise of ck0,
+* and the track-and-hold hands the comparator clock to the slice.
 .include ../build/xschem/flash_slice.spice
-Xslice inp inn refp refn ckc d0 d1 d2 d3 d4 d5 d6 vdd 0 flash_slice
+xth ctlep ctlen sp sn ck3 ck0 en_afe en_clk ckc vdd 0 rx_track_hold
+xslice sp sn refp refn ckc d0 d1 d2 d3 d4 d5 d6 vdd 0 flash_slice
 
-* SUPPLY AND LADDER REFERENCES
+* SUPPLY, ENABLES AND LADDER REFERENCES
 Vdd vdd 0 {vdd}
+Venafe enafe_src 0 {vdd}
+Renafe enafe_src en_afe 1k
+Venclk enclk_src 0 {vdd}
+Renclk enclk_src en_clk 1k
 Vrefp refp 0 1.4
 Vrefn refn 0 1.0
 
-* HELD INPUT
-* Each step sits 20 mV to one side of a threshold and changes in the reset phase, so every
-* measured decision flips the latch. The source resistance and capacitor stand for the
-* track-and-hold switch and hold capacitor.
-Vinp inp_src 0 PWL(0n 1.2000 2.5n 1.2000 2.55n 1.0400 4.5n 1.0400 4.55n 1.0600 6.5n
-+ 1.0600 6.55n 1.0400 8.5n 1.0400 8.55n 1.0900 10.5n 1.0900 10.55n 1.1100 12.5n 1.1100
-+ 12.55n 1.0900 14.5n 1.0900 14.55n 1.1400 16.5n 1.1400 16.55n 1.1600 18.5n 1.1600 18.55n
-+ 1.1400 20.5n 1.1400 20.55n 1.1900 22.5n 1.1900 22.55n 1.2100 24.5n 1.2100 24.55n 1.1900
-+ 26.5n 1.1900 26.55n 1.2400 28.5n 1.2400 28.55n 1.2600 30.5n 1.2600 30.55n 1.2400 32.5n
-+ 1.2400 32.55n 1.2900 34.5n 1.2900 34.55n 1.3100 36.5n 1.3100 36.55n 1.2900 38.5n 1.2900
-+ 38.55n 1.3400 40.5n 1.3400 40.55n 1.3600 42.5n 1.3600 42.55n 1.3400)
-Vinn inn_src 0 PWL(0n 1.2000 2.5n 1.2000 2.55n 1.3600 4.5n 1.3600 4.55n 1.3400 6.5n
-+ 1.3400 6.55n 1.3600 8.5n 1.3600 8.55n 1.3100 10.5n 1.3100 10.55n 1.2900 12.5n 1.2900
-+ 12.55n 1.3100 14.5n 1.3100 14.55n 1.2600 16.5n 1.2600 16.55n 1.2400 18.5n 1.2400 18.55n
-+ 1.2600 20.5n 1.2600 20.55n 1.2100 22.5n 1.2100 22.55n 1.1900 24.5n 1.1900 24.55n 1.2100
-+ 26.5n 1.2100 26.55n 1.1600 28.5n 1.1600 28.55n 1.1400 30.5n 1.1400 30.55n 1.1600 32.5n
-+ 1.1600 32.55n 1.1100 34.5n 1.1100 34.55n 1.0900 36.5n 1.0900 36.55n 1.1100 38.5n 1.1100
-+ 38.55n 1.0600 40.5n 1.0600 40.55n 1.0400 42.5n 1.0400 42.55n 1.0600)
-Rinp inp_src inp 300
-Rinn inn_src inn 300
-Chold_p inp 0 200f
-Chold_n inn 0 200f
+* SAMPLING PHASES
+* ck3 and ck0 of the lane's four 500 MHz phases, 100 ps edges through 50 ohm. ck0 rises at
+* 1 ns and every 2 ns after, ck3 half a period earlier.
+Vck3 ck3_src 0 pulse(0 {vdd} 0.5n 100p 100p 900p 2n)
+Rck3 ck3_src ck3 50
+Vck0 ck0_src 0 pulse(0 {vdd} 1.0n 100p 100p 900p 2n)
+Rck0 ck0_src ck0 50
 
-* COMPARATOR CLOCK
-Vck ck_src 0 PULSE(0 {vdd} 1n 40p 40p 0.96n 2n)
-Rck ck_src ckc 50
+* CTLE OUTPUT
+* The CTLE's output resistance per side at the ladder centre. Its output pole with one
+* track-and-hold tracking lies near 1.6 GHz at tt, about 370 fF against 270 ohm, of which about
+* 290 fF sit behind the switch (hold capacitor, comparator gates, wire). The other 80 fF stand
+* for the CTLE drains and output wire and the three idle track-and-holds.
+Vinp inp_src 0 DC 1.2
+Vinn inn_src 0 DC 1.2
+Rinp inp_src ctlep 270
+Rinn inn_src ctlen 270
+Cctlep ctlep 0 80f
+Cctlen ctlen 0 80f
 
 * FLIP-FLOP INPUTS AND WIRE
 Cload0 d0 0 10f
@@ -47,39 +47,106 @@ Cload6 d6 0 10f
 
 .control
 set num_threads=1
-tran 2p 45.5n
-let half = v(vdd)[0] / 2
-meas tran d0_rise trig v(ckc) val=$&half rise=1 td=4.7n targ v(d0) val=$&half rise=1 td=4.7n
-meas tran d0_fall trig v(ckc) val=$&half rise=1 td=6.7n targ v(d0) val=$&half fall=1 td=6.7n
-meas tran d1_rise trig v(ckc) val=$&half rise=1 td=10.7n targ v(d1) val=$&half rise=1 td=10.7n
-meas tran d1_fall trig v(ckc) val=$&half rise=1 td=12.7n targ v(d1) val=$&half fall=1 td=12.7n
-meas tran d2_rise trig v(ckc) val=$&half rise=1 td=16.7n targ v(d2) val=$&half rise=1 td=16.7n
-meas tran d2_fall trig v(ckc) val=$&half rise=1 td=18.7n targ v(d2) val=$&half fall=1 td=18.7n
-meas tran d3_rise trig v(ckc) val=$&half rise=1 td=22.7n targ v(d3) val=$&half rise=1 td=22.7n
-meas tran d3_fall trig v(ckc) val=$&half rise=1 td=24.7n targ v(d3) val=$&half fall=1 td=24.7n
-meas tran d4_rise trig v(ckc) val=$&half rise=1 td=28.7n targ v(d4) val=$&half rise=1 td=28.7n
-meas tran d4_fall trig v(ckc) val=$&half rise=1 td=30.7n targ v(d4) val=$&half fall=1 td=30.7n
-meas tran d5_rise trig v(ckc) val=$&half rise=1 td=34.7n targ v(d5) val=$&half rise=1 td=34.7n
-meas tran d5_fall trig v(ckc) val=$&half rise=1 td=36.7n targ v(d5) val=$&half fall=1 td=36.7n
-meas tran d6_rise trig v(ckc) val=$&half rise=1 td=40.7n targ v(d6) val=$&half rise=1 td=40.7n
-meas tran d6_fall trig v(ckc) val=$&half rise=1 td=42.7n targ v(d6) val=$&half fall=1 td=42.7n
-let worst = 0
-let worst = max(worst, d0_rise)
-let worst = max(worst, d0_fall)
-let worst = max(worst, d1_rise)
-let worst = max(worst, d1_fall)
-let worst = max(worst, d2_rise)
-let worst = max(worst, d2_fall)
-let worst = max(worst, d3_rise)
-let worst = max(worst, d3_fall)
-let worst = max(worst, d4_rise)
-let worst = max(worst, d4_fall)
-let worst = max(worst, d5_rise)
-let worst = max(worst, d5_fall)
-let worst = max(worst, d6_rise)
-let worst = max(worst, d6_fall)
-let resolve_ps = worst * 1e12
-echo "resolve_time_ps = $&resolve_ps"
+set wr_singlescale
+set wr_vecnames
+
+* THRESHOLDS AND RESOLVE STEPS
+* The overdrive is taken from each comparator's own threshold, found behind the track-and-hold
+* by a seven-step binary search to within 1.25 mV. Inputs are set in the hold phase, 1 ns before
+* the deciding rise of ck0, and tracked onto the hold capacitors, so the kickback stays on the
+* held signal as in the lane. Two cycles at zero input follow the operating point, and each
+* search starts with one cycle at the ideal level to settle the jump from the previous one.
+* Right after its search each comparator gets three decisions, 20 mV below its threshold,
+* 20 mV above and 20 mV below again, so the second sets the latch and the third clears it.
+* They follow the search directly because the track-and-hold settles a full-scale step only to
+* about 2 %, and a jump across the full scale would eat the overdrive. Each measured decision is
+* logged with a window around its clock edge, and resolve_post.py takes the times from the
+* waveforms.
+let window = 0.16
+let period = 2n
+let edge = 5n
+let short_runs = 0
+stop when time > 4n
+tran 10p 400n
+foreach j 0 1 2 3 4 5 6
+  let ideal = ($j - 3) * 0.1
+  let lo = ideal - window
+  let hi = ideal + window
+  let vp = 1.2 + ideal / 2
+  let vn = 1.2 - ideal / 2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  let edge = edge + period
+  let tnext = edge - 1n
+  delete all
+  stop when time > $&tnext
+  resume
+  repeat 7
+    let mid = (lo + hi) / 2
+    let vp = 1.2 + mid / 2
+    let vn = 1.2 - mid / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    let tread = edge + 0.95n
+    delete all
+    stop when time > $&tread
+    resume
+    let last = length(time) - 1
+    if time[last] < tread
+      let short_runs = short_runs + 1
+    end
+    if v(d$j)[last] > v(vdd)[last] / 2
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let edge = edge + period
+    let tnext = edge - 1n
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+  let found = (lo + hi) / 2
+  let found_mv = found * 1000
+  echo "threshold_mv_d$j = $&found_mv"
+
+  foreach step 1 2 3
+    let side = -1
+    if $step = 2
+      let side = 1
+    end
+    let level = found + side * 0.02
+    let vp = 1.2 + level / 2
+    let vn = 1.2 - level / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    let from_ns = (edge - 0.5n) * 1e9
+    let to_ns = (edge + 1.5n) * 1e9
+    if $step = 2
+      echo "resolve step d$j rise $&from_ns $&to_ns"
+    end
+    if $step = 3
+      echo "resolve step d$j fall $&from_ns $&to_ns"
+    end
+    let edge = edge + period
+    let tnext = edge - 1n
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+let tend = edge
+delete all
+stop when time > $&tend
+resume
+let last = length(time) - 1
+if time[last] < tend
+  let short_runs = short_runs + 1
+end
+if short_runs > 0
+  echo "resolve bench failed: the transient stopped short $&short_runs times"
+end
+wrdata resolve_wave.txt v(vdd) v(ckc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 
 * NODE VOLTAGES
 * Highest and lowest voltage reached by the comparator and latch nets of the slice, to hold
