@@ -1,0 +1,278 @@
+import math
+
+import numpy as np
+from scipy.special import erfc
+
+from figrix import prbs
+
+UI = 500e-12
+T_LAUNCH = 2e-9
+TAP_LIMIT = 31  # 6-bit signed taps, -32..31
+TAP_SCALE = 24  # largest tap after least squares, leaving room for adaptation
+TARGET_BER = 1e-12
+
+
+class EyeError(ValueError):
+    pass
+
+
+# INPUT CHECKS
+
+def check_pulse(grid, h):
+    grid = np.asarray(grid, dtype=float) if grid is not None else None
+    h = np.asarray(h, dtype=float) if h is not None else None
+    if grid is None or h is None or grid.ndim != 1 or grid.shape != h.shape or grid.size < 2:
+        raise EyeError("pulse grid and values must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(grid)) and np.all(np.isfinite(h))):
+        raise EyeError("pulse holds a value that is not finite")
+    if np.any(np.diff(grid) <= 0):
+        raise EyeError("pulse grid must rise")
+    return grid, h
+
+
+def pulse_at(grid, h, times):
+    """h at the given delays after a launch, zero outside the measured span."""
+    return np.interp(np.asarray(times, dtype=float), grid, h, left=0.0, right=0.0)
+
+
+def cursor_range(grid, phase, ui=UI):
+    """Cursor indices k whose instants phase + k ui fall inside the pulse."""
+    first = int(math.ceil((grid[0] - phase) / ui - 1e-9))
+    last = int(math.floor((grid[-1] - phase) / ui + 1e-9))
+    return np.arange(first, last + 1)
+
+
+def cursors(grid, h, phase, ui=UI):
+    """(k, h(phase + k ui)) for every cursor inside the pulse."""
+    grid, h = check_pulse(grid, h)
+    k = cursor_range(grid, phase, ui)
+    return k, pulse_at(grid, h, phase + k * ui)
+
+
+def main_peak(grid, h):
+    grid, h = check_pulse(grid, h)
+    index = int(np.argmax(h))
+    if h[index] <= 0:
+        raise EyeError("the pulse has no positive peak")
+    return float(grid[index])
+
+
+# LOCK PHASE
+
+def mm_lock_phase(grid, h, ui=UI, step=1e-12):
+    """Phase where the Mueller-Muller detector settles, h(-1) = h(+1), nearest the peak within a UI.
+
+    The detector's error h(+1) - h(-1) falls through zero there as the phase moves later.
+    """
+    grid, h = check_pulse(grid, h)
+    peak = main_peak(grid, h)
+    phases = np.arange(peak - ui, peak + ui + step / 2, step)
+    error = pulse_at(grid, h, phases + ui) - pulse_at(grid, h, phases - ui)
+    signed = np.flatnonzero(error != 0)
+    falls = [(a, b) for a, b in zip(signed[:-1], signed[1:]) if error[a] > 0 > error[b]]
+    if not falls:
+        raise EyeError("h(+1) - h(-1) does not fall through zero within a UI of the peak")
+    a, b = min(falls, key=lambda pair: abs(phases[pair[0]] - peak))
+    share = error[a] / (error[a] - error[b])
+    return float(phases[a] + share * (phases[b] - phases[a]))
+
+
+# PEAK DISTORTION
+
+def pda_eye(grid, h, phase, ui=UI):
+    """Worst-case eye opening over every pattern at one phase: 2 (h0 - sum of |h_k|, k != 0)."""
+    k, values = cursors(grid, h, phase, ui)
+    if 0 not in k:
+        raise EyeError(f"phase {phase:g} s lies outside the pulse")
+    main = values[k == 0][0]
+    return float(2 * (main - np.sum(np.abs(values[k != 0]))))
+
+
+def pda_eye_height(grid, h, ui=UI, step=1e-12):
+    """Best peak-distortion eye within half a UI of the peak: (height, phase)."""
+    grid, h = check_pulse(grid, h)
+    peak = main_peak(grid, h)
+    phases = np.arange(peak - ui / 2, peak + ui / 2 + step / 2, step)
+    phases = phases[(phases >= grid[0]) & (phases <= grid[-1])]
+    heights = np.array([pda_eye(grid, h, phase, ui) for phase in phases])
+    best = int(np.argmax(heights))
+    return float(heights[best]), float(phases[best])
+
+
+# SUPERPOSITION
+
+def check_bits(bits):
+    try:
+        bits = np.asarray(bits, dtype=float)
+    except (TypeError, ValueError):
+        raise EyeError("bits must be 0 and 1") from None
+    if bits.ndim != 1 or bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
+        raise EyeError("bits must be a non-empty sequence of 0 and 1")
+    return bits.astype(int)
+
+
+def superposition(grid, h, bits, times, offset=0.0, t_launch=T_LAUNCH, ui=UI):
+    """v(t) = offset + sum_n b_n h(t - t_n), b_n = 2 bit_n - 1, t_n = t_launch + n ui."""
+    grid, h = check_pulse(grid, h)
+    symbols = 2 * check_bits(bits) - 1
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or not np.all(np.isfinite(times)):
+        raise EyeError("sampling times must be a 1-D array of finite numbers")
+    launches = t_launch + ui * np.arange(symbols.size)
+    delays = times[:, None] - launches[None, :]
+    return offset + pulse_at(grid, h, delays) @ symbols
+
+
+def superposition_eye(grid, h, bits, times, first_bit, offset=0.0, t_launch=T_LAUNCH, ui=UI):
+    """Eye height over the transmitted bits, sample i deciding bit first_bit + i.
+
+    Returns (eye height, samples): the smallest sample of the ones less the largest of the zeros.
+    """
+    bits = check_bits(bits)
+    times = np.asarray(times, dtype=float)
+    decided = first_bit + np.arange(times.size)
+    if first_bit < 0 or decided[-1] >= bits.size:
+        raise EyeError("the sampling times decide bits outside the transmitted sequence")
+    samples = superposition(grid, h, bits, times, offset, t_launch, ui)
+    sent = bits[decided]
+    if sent.min() == sent.max():
+        raise EyeError("the decided bits hold only one value")
+    return float(samples[sent == 1].min() - samples[sent == 0].max()), samples
+
+
+# EQUALISER
+
+def ffe_taps(grid, h, phase, span=12, ui=UI):
+    """6-bit taps (pre, main, post1, post2) by least squares on the cursors at one phase."""
+    values = pulse_at(grid, h, phase + ui * np.arange(-1, span))
+    length = values.size + 3
+    matrix = np.zeros((length, 4))
+    for column in range(4):
+        matrix[column:column + values.size, column] = values
+    target = np.zeros(length)
+    target[2] = 1.0
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if not np.all(np.isfinite(solution)) or np.max(np.abs(solution)) == 0:
+        raise EyeError("no equaliser solves the pulse at this phase")
+    taps = np.round(solution * TAP_SCALE / np.max(np.abs(solution)))
+    return [int(t) for t in np.clip(taps, -TAP_LIMIT - 1, TAP_LIMIT)]
+
+
+# STATISTICAL EYE
+
+def code_probabilities(mean, thresholds, sigma):
+    """P(code = c), c = 0..7, the number of thresholds below the sample plus Gaussian noise."""
+    mean = np.asarray(mean, dtype=float)[..., None]
+    thresholds = np.sort(np.asarray(thresholds, dtype=float))
+    if sigma > 0:
+        above = 0.5 * erfc((thresholds - mean) / (sigma * math.sqrt(2)))
+    else:
+        above = (mean > thresholds).astype(float)
+    ones = np.ones(mean.shape[:-1] + (1,))
+    zeros = np.zeros(mean.shape[:-1] + (1,))
+    at_least = np.concatenate([ones, above, zeros], axis=-1)
+    return at_least[..., :-1] - at_least[..., 1:]
+
+
+def decision_table(taps):
+    """FFE output y for every combination of the four codes (next, this, previous, one before)."""
+    levels = 2 * np.arange(8) - 7
+    w = np.asarray(taps, dtype=float)
+    return (w[0] * levels[:, None, None, None] + w[1] * levels[None, :, None, None]
+            + w[2] * levels[None, None, :, None] + w[3] * levels[None, None, None, :])
+
+
+def error_probability(grid, h, phase, taps, thresholds, sigma, offset=0.0, bits=None, ui=UI):
+    """Mean probability of a wrong FFE decision at one phase, over one PRBS7 period.
+
+    The decision is 1 when y > 0, as in the logic, so y = 0 decides 0.
+    """
+    if bits is None:
+        bits = prbs.prbs7(127)
+    symbols = 2 * check_bits(bits) - 1
+    count = symbols.size
+    k, values = cursors(grid, h, phase, ui)
+    means = np.full(count, float(offset))
+    for cursor, value in zip(k, values):
+        means += value * np.roll(symbols, cursor)
+    codes = code_probabilities(means, thresholds, sigma)
+    table = decision_table(taps)
+    joint = np.einsum("na,nb,nc,nd->nabcd", np.roll(codes, -1, axis=0), codes,
+                      np.roll(codes, 1, axis=0), np.roll(codes, 2, axis=0))
+    ones = np.einsum("nabcd,abcd->n", joint, (table > 0).astype(float))
+    wrong = np.where(symbols > 0, 1 - ones, ones)
+    return float(np.mean(np.clip(wrong, 0, 1)))
+
+
+def bathtub(grid, h, lock_phase, taps, thresholds, sigma, offset=0.0, span=UI, step=2e-12, ui=UI):
+    """(phase offsets from the lock phase, error probability) over +-span, noise only."""
+    offsets = np.arange(-span, span + step / 2, step)
+    ber = np.array([error_probability(grid, h, lock_phase + delta, taps, thresholds, sigma, offset, ui=ui)
+                    for delta in offsets])
+    return offsets, ber
+
+
+def with_jitter(offsets, ber, rj_rms, dj_pp):
+    """Bathtub with random jitter (Gaussian, rms) and bounded jitter (peak to peak, worst case)."""
+    offsets = np.asarray(offsets, dtype=float)
+    ber = np.asarray(ber, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != ber.shape or offsets.size < 3:
+        raise EyeError("bathtub offsets and error probabilities must be 1-D arrays of one length")
+    step = float(np.median(np.diff(offsets)))
+    if rj_rms < 0 or dj_pp < 0:
+        raise EyeError("jitter must not be negative")
+    result = ber.copy()
+    if rj_rms > 0:
+        reach = int(math.ceil(8 * rj_rms / step))
+        shifts = step * np.arange(-reach, reach + 1)
+        weights = np.exp(-0.5 * (shifts / rj_rms) ** 2)
+        weights /= weights.sum()
+        padded = np.pad(result, reach, mode="edge")
+        result = np.convolve(padded, weights[::-1], mode="valid")
+    half = int(round(dj_pp / 2 / step))
+    if half > 0:
+        padded = np.pad(result, half, mode="edge")
+        result = np.max(np.lib.stride_tricks.sliding_window_view(padded, 2 * half + 1), axis=1)
+    return result
+
+
+# TIMING MARGIN
+
+def bathtub_edges(offsets, ber, lock_offset=0.0, target=TARGET_BER):
+    """Nearest offsets on each side of the lock phase where the bathtub rises above target."""
+    offsets = np.asarray(offsets, dtype=float)
+    ber = np.asarray(ber, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != ber.shape or offsets.size < 3:
+        raise EyeError("bathtub offsets and error probabilities must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(ber))):
+        raise EyeError("bathtub holds a value that is not finite")
+    if np.any(np.diff(offsets) <= 0):
+        raise EyeError("bathtub offsets must rise")
+    if not offsets[0] < lock_offset < offsets[-1]:
+        raise EyeError("the lock phase lies outside the bathtub")
+    centre = int(np.searchsorted(offsets, lock_offset))
+    if np.interp(lock_offset, offsets, ber) > target:
+        return lock_offset, lock_offset
+    log = np.log10(np.maximum(ber, 1e-300))
+    goal = math.log10(target)
+
+    def crossing(indices):
+        previous = None
+        for index in indices:
+            if log[index] > goal:
+                if previous is None:
+                    return float(offsets[index])
+                share = (goal - log[previous]) / (log[index] - log[previous])
+                return float(offsets[previous] + share * (offsets[index] - offsets[previous]))
+            previous = index
+        raise EyeError("the bathtub stays below the target BER to the end of the sweep")
+
+    left = crossing(range(centre - 1, -1, -1))
+    right = crossing(range(centre, offsets.size))
+    return left, right
+
+
+def timing_margin_ui(offsets, ber, lock_offset=0.0, target=TARGET_BER, ui=UI):
+    """Twice the smaller distance from the lock phase to a bathtub edge, in UI."""
+    left, right = bathtub_edges(offsets, ber, lock_offset, target)
+    return 2 * min(lock_offset - left, right - lock_offset) / ui
