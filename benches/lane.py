@@ -1,25 +1,80 @@
-"""Lane bench: PRBS7 through TX, channel and the transistor front end, replayed through the logic."""
-
+import importlib.util
+import os
 import sys
+import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+VENV_PYTHON = ROOT / ".venv" / "bin" / "python"
 
-from figrix.lane import CAP_LIMIT_MV, LaneError, Setup, run_lane  # noqa: E402
+# signoff starts python3 from PATH, which lacks scipy and cocotb outside make, so the bench
+# moves to the project's environment when it has one.
+if importlib.util.find_spec("cocotb_tools") is None and VENV_PYTHON.exists() \
+        and Path(sys.prefix).resolve() != VENV_PYTHON.parent.parent.resolve():
+    os.execv(str(VENV_PYTHON), [str(VENV_PYTHON), *sys.argv])
+
+sys.path.insert(0, str(ROOT))
+
+from figrix import lane, measure, prbs  # noqa: E402
+from figrix.model import blocks, eye, frontend, training  # noqa: E402
+from figrix.model.bench import print_figures, run_model  # noqa: E402
+
+
+def log(line):
+    print(line, flush=True)
+
+
+# COMPARISON
+
+def model_eye(measured, bits, eye_times):
+    """The model's eye over the lane's own bits at the transistors' own sampling instants."""
+    height, _ = eye.superposition_eye(measured["grid"], measured["h"], bits, eye_times,
+                                      lane.PREAMBLE_BITS, measured["offset"])
+    return height
 
 
 def main():
+    python_start = time.process_time()
     try:
-        setup = Setup.from_environment()
-        figures = run_lane(setup)
-    except (LaneError, ValueError, KeyError) as error:
+        bench = blocks.Bench.from_environment()
+        bench.prepare()
+        model_figures, measured, frontend_path, budget_lines, failure = run_model(bench, log, python_start)
+        if failure:
+            log(f"# model: {failure}")
+        trained = lane.codes_from_model(frontend_path, bench.workdir / "lane_training")
+        code, taps = trained["phase_code"], trained["taps"]
+        log(f"# codes found by the logic on the model: interpolator {code}, taps {taps}")
+
+        setup = lane.Setup(bench.header, bench.netlist, bench.workdir, bench.corner, bench.vdd)
+        setup.prepare()
+        bits = prbs.prbs7(lane.PREAMBLE_BITS + lane.COMPARED_BITS + lane.TRAILING_BITS)
+        data, lane_cpu = lane.run_transistor_lane(setup, code, bits)
+        figures, eye_times = lane.evaluate(setup, data, bits, taps, float(eye.main_peak(measured["grid"],
+                                                                                         measured["h"])))
+        model_height = model_eye(measured, bits, eye_times)
+    except (lane.LaneError, blocks.BlockError, eye.EyeError, frontend.FrontEndError,
+            training.TrainingError, ValueError, KeyError, OSError) as error:
         print(f"# lane failed: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    if figures["coupling_cap_diff_mv"] > CAP_LIMIT_MV:
+
+    transistor_height = figures["transistor_eye_height_mv"] / 1e3
+    figures["model_eye_height_mv"] = round(1e3 * model_height, 2)
+    figures["eye_height_error_pct"] = round(measure.eye_height_error_pct(model_height, transistor_height), 2)
+    figures["interpolator_code"] = code
+    figures["simulated_bits"] = len(bits)
+    figures["transistor_lane_cpu_s"] = round(lane_cpu, 1)
+    figures["lane_cpu_s"] = round(lane_cpu + model_figures["model_cpu_s"], 1)
+    figures["training_cpu_s"] = round(model_figures["training_cpu_s"] + trained["cpu_s"], 1)
+
+    for line in budget_lines:
+        print(line)
+    print(f"# model at this corner: peak-distortion eye {model_figures.get('pda_eye_height_mv')} mV, "
+          f"timing margin {model_figures.get('timing_margin_ui')} UI")
+    print_figures(figures)
+    print(f"# taps {taps}")
+    if figures["coupling_cap_diff_mv"] > lane.CAP_LIMIT_MV:
         print(f"# coupling capacitors hold {figures['coupling_cap_diff_mv']} mV at the first bit, "
-              f"above {CAP_LIMIT_MV} mV")
+              f"above {lane.CAP_LIMIT_MV} mV")
         return 1
     return 0
 

@@ -1,13 +1,24 @@
-"""Lane deck at the lane's tolerance against reltol=1e-4 over the same stretch: clock edges, sampled eye, latch decisions."""
-
+import importlib.util
+import os
 import sys
+import time
 from pathlib import Path
 
-import numpy as np
+ROOT = Path(__file__).resolve().parent.parent
+VENV_PYTHON = ROOT / ".venv" / "bin" / "python"
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+# signoff starts python3 from PATH, which lacks scipy and cocotb outside make
+if importlib.util.find_spec("cocotb_tools") is None and VENV_PYTHON.exists() \
+        and Path(sys.prefix).resolve() != VENV_PYTHON.parent.parent.resolve():
+    os.execv(str(VENV_PYTHON), [str(VENV_PYTHON), *sys.argv])
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
 
 from figrix import lane, measure, prbs, spicedata  # noqa: E402
+from figrix.model import blocks  # noqa: E402
+from figrix.model.bench import run_model  # noqa: E402
 
 FINE_OPTIONS = "reltol=1e-4"
 STRETCH_BITS = 40
@@ -37,14 +48,14 @@ def sampled_eye(data, edges):
 
 
 def main():
-    setup = lane.Setup.from_environment()
-    setup.prepare()
+    bench = blocks.Bench.from_environment()
+    bench.prepare()
 
-    # CODE AND PHASE
-    grid, response, _ = lane.pulse_response(setup)
-    _, offset, _, _ = lane.choose_phase_and_taps(grid, response)
-    zero, _ = lane.sampling_edges(setup, 0)
-    code = lane.choose_code(offset, zero)
+    # CODE FROM THE LOGIC ON THE MODEL
+    _, _, frontend_path, _, _ = run_model(bench, lambda line: None, time.process_time())
+    code = lane.codes_from_model(frontend_path, bench.workdir / "lane_training")["phase_code"]
+    setup = lane.Setup(bench.header, bench.netlist, bench.workdir, bench.corner, bench.vdd)
+    setup.prepare()
     print(f"# interpolator code {code}, {STRETCH_BITS} bits of PRBS7")
 
     # BOTH TOLERANCES

@@ -1,6 +1,4 @@
 import importlib.util
-import json
-import math
 import os
 import sys
 import time
@@ -15,96 +13,14 @@ if importlib.util.find_spec("cocotb_tools") is None and VENV_PYTHON.exists() \
         and Path(sys.prefix).resolve() != VENV_PYTHON.parent.parent.resolve():
     os.execv(str(VENV_PYTHON), [str(VENV_PYTHON), *sys.argv])
 
-import numpy as np  # noqa: E402
-
 sys.path.insert(0, str(ROOT))
 
-from figrix.model import blocks, budget, eye  # noqa: E402
-
-UI = blocks.UI
-PI_STEP = UI / 32
-
-
-def phase_deviation(phase):
-    """Each measured code's edge against equal steps through the first code's edge."""
-    codes = np.array(phase["codes"])
-    edges = np.array(phase["ck0_edge"])
-    ideal = edges[0] + codes * PI_STEP
-    return [float(value) for value in blocks.wrapped(edges - ideal)]
-
-
-# TRAINING
-
-def run_training(frontend_path, build_dir, log):
-    """Idle exit, cold start and the loop's dither from the logic around the model."""
-    from figrix.model import frontend as frontend_model
-    from figrix.model import training
-
-    start = time.process_time()
-    frontend = frontend_model.load(frontend_path)
-    figures = {}
-    idle = training.idle_exit(frontend, build_dir)
-    cold = training.cold_start(frontend, build_dir)
-    shake = training.dither(frontend, build_dir)
-    for name, result in (("idle exit", idle), ("cold start", cold)):
-        log(f"# {name}: timeout {result['timeout']}, errors after {result['errors_after']}, "
-            f"{result['cpu_s']} CPU-s")
-    if idle["fallback"]:
-        log("# idle exit fell back to cold training")
-    figures["idle_exit_training_ns"] = idle["idle_exit_training_ns"]
-    figures["cold_start_training_ns"] = cold["cold_start_training_ns"]
-    figures["trained_phase_code"] = cold["phase_code"]
-    figures["trained_taps"] = cold["taps"]
-    figures["dither_pp_codes"] = shake["dither_pp_codes"]
-    cpu = idle["cpu_s"] + cold["cpu_s"] + shake["cpu_s"] + (time.process_time() - start)
-    return figures, cpu
-
-
-# MODEL
-
-def model_figures(measured, terms):
-    grid, h = measured["grid"], measured["h"]
-    pda, pda_phase = eye.pda_eye_height(grid, h)
-    lock = eye.mm_lock_phase(grid, h)
-    k, values = eye.cursors(grid, h, lock)
-    taps = eye.ffe_taps(grid, h, lock)
-    thresholds = measured["slice"]["thresholds"]
-    sigma = budget.noise_rms(terms)
-    offsets, ber = eye.bathtub(grid, h, lock, taps, thresholds, sigma, measured["offset"])
-    jittered = eye.with_jitter(offsets, ber, budget.RANDOM_JITTER, budget.bounded_jitter(terms))
-    left, right = eye.bathtub_edges(offsets, jittered)
-    margin = eye.timing_margin_ui(offsets, jittered)
-    at_lock = float(np.interp(0.0, offsets, ber))
-    return {
-        "pulse_main_mv": 1e3 * values[k == 0][0],
-        "pulse_pre_mv": 1e3 * values[k == -1][0],
-        "pulse_post_mv": 1e3 * values[k == 1][0],
-        "pda_eye_height_mv": 1e3 * pda,
-        "pda_phase_ps": 1e12 * pda_phase,
-        "lock_phase_ps": 1e12 * lock,
-        "ffe_taps": taps,
-        "ber_at_lock_log10": math.log10(max(at_lock, 1e-300)),
-        "bathtub_left_ui": left / UI,
-        "bathtub_right_ui": right / UI,
-        "timing_margin_ui": margin,
-    }
-
-
-def print_figures(figures):
-    for name, value in figures.items():
-        if value is None:
-            continue
-        if isinstance(value, (list, tuple)):
-            print(f"# {name}: {value}")
-        elif isinstance(value, float):
-            print(f"{name} = {value:.4g}")
-        else:
-            print(f"{name} = {value}")
+from figrix.model import blocks, eye  # noqa: E402
+from figrix.model.bench import print_figures, run_model  # noqa: E402
 
 
 def main():
     python_start = time.process_time()
-    figures = {}
 
     def log(line):
         print(line, flush=True)
@@ -112,93 +28,17 @@ def main():
     try:
         bench = blocks.Bench.from_environment()
         bench.prepare()
-        measured = blocks.measure_front_end(bench, log)
+        figures, _, _, lines, failure = run_model(bench, log, python_start)
     except (blocks.BlockError, eye.EyeError, ValueError, KeyError, OSError) as error:
         print(f"# model failed in the block measurements: {error}")
         return 1
 
-    cpu = measured["cpu"]
-    for name, seconds in cpu.items():
-        log(f"# ngspice {name}: {seconds:.1f} CPU-s")
-    slices = measured["slice"]
-    phase = measured["phase"]
-    thresholds = slices["thresholds"]
-    errors = thresholds - np.array(blocks.IDEAL_THRESHOLDS)
-    deviation = phase_deviation(phase)
-    log("# clocked track-and-holds move the cursors -1 to 6 by "
-        + " ".join(f"{1e3 * measured['steps'][cursor]:+.1f}" for cursor in range(-1, 7)) + " mV")
-
-    figures.update({
-        "pulse_bench_phase_ps": 1e12 * measured["bench_phase"],
-        "ctle_offset_mv": 1e3 * measured["offset"],
-        "threshold_worst_error_mv": 1e3 * float(np.max(np.abs(errors))),
-        "thresholds_beyond_swing": len(slices["beyond_swing"]),
-        "threshold_hysteresis_mv": 1e3 * max(slices["hysteresis"], 0.0),
-        "thresholds_mv": [round(1e3 * float(value), 1) for value in thresholds],
-        "ctle_noise_mv": 1e3 * measured["ctle_noise"],
-        "pedestal_mv": 1e3 * slices["pedestal"],
-        "kickback_mv": 1e3 * slices["kickback"],
-        "wakeup_ns": 1e9 * slices["wakeup_s"],
-        "ck0_edges_ps": [round(1e12 * float(edge), 1) for edge in phase["ck0_edge"]],
-        "clock_path_delay_ps": 1e12 * float(blocks.wrapped(phase["ck0_edge"][0] - phase["reference_edge"])),
-        "skew_ps": [round(1e12 * float(value), 2) for value in phase["skew"]],
-        "ck0_duty_pct": 100 * phase["duty"],
-    })
-
-    if slices["beyond_swing"]:
-        listed = ", ".join(str(j) for j in slices["beyond_swing"])
-        log(f"# comparators {listed} decided one way over the CTLE's whole swing: their thresholds lie "
-            "beyond the outermost level reached, which stands in for them, and the worst threshold error "
-            "is a lower bound")
-
-    voltage = budget.voltage_terms(measured["ctle_noise"], bench.temperature, slices["pedestal"],
-                                   slices["kickback"], float(np.max(np.abs(errors))))
-    noise_rms = budget.noise_rms(voltage)
-    figures["noise_rms_mv"] = 1e3 * noise_rms
-    frontend_path = bench.workdir / "frontend.json"
-    frontend_path.write_text(json.dumps(blocks.frontend_parameters(bench, measured, noise_rms)))
-    log(f"# front-end parameters written to {frontend_path.name}")
-
-    training_failure = None
-    training_cpu = 0.0
-    try:
-        trained, training_cpu = run_training(frontend_path, bench.workdir / "training", log)
-        figures.update(trained)
-        dither_steps = trained["dither_pp_codes"]
-        dither_origin = ("measured", "peak-to-peak applied code in ACTIVE, logic bench on this run's model")
-    except Exception as error:  # the training harness is another module; any failure of it is reported
-        training_failure = f"{type(error).__name__}: {error}"
-        dither_steps = budget.DITHER_STEPS_PP
-        dither_origin = ("assumed", "architecture timing budget, two steps each side, because the logic "
-                                    "bench's dither run failed")
-
-    timing = budget.timing_terms(dither_steps, dither_origin, list(phase["skew"]), phase["duty"], deviation)
-    model_failure = None
-    try:
-        figures.update(model_figures(measured, voltage + timing))
-    except eye.EyeError as error:
-        model_failure = str(error)
-
-    figures["model_cpu_s"] = round(sum(cpu.values()), 1)
-    figures["training_cpu_s"] = round(training_cpu, 1)
-    figures["python_cpu_s"] = round(time.process_time() - python_start, 1)
-
     print("# BUDGET")
-    for term in voltage + timing:
-        print("# " + budget.format_term(term))
-    print(f"# noise in the eye {1e3 * noise_rms:.2f} mV rms; bounded jitter "
-          f"{1e12 * budget.bounded_jitter(timing):.1f} ps pp; random jitter {1e12 * budget.RANDOM_JITTER:.1f} ps rms")
+    for line in lines:
+        print(line)
     print_figures(figures)
-    if model_failure:
-        print(f"# model failed, so the eye figures and timing_margin_ui are not formed: {model_failure}")
-        return 1
-
-    missing = [name for name in ("idle_exit_training_ns", "cold_start_training_ns")
-               if figures.get(name) is None]
-    if training_failure or missing:
-        reason = training_failure or ("no error-free stretch for " + ", ".join(missing))
-        print(f"# training on the model failed, so idle_exit_training_ns and cold_start_training_ns "
-              f"are not formed: {reason}")
+    if failure:
+        print(f"# {failure}")
         return 1
     return 0
 

@@ -1,21 +1,22 @@
-"""The lane bench: block measurements, first-cut codes, the transistor deck and the comparison."""
-
+import dataclasses
 import os
 import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from figrix import measure, picode, prbs, spicedata, tx
+from figrix import measure, picode, spicedata, tx
+from figrix.model import frontend, training
 from figrix.netlist import strip_subckts
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 PERIOD = 4 * UI
-PREAMBLE_BITS = 33
+PREAMBLE_BITS = 16
 COMPARED_BITS = 127
+TRAILING_BITS = 4  # the last compared bit's pre-cursor sample and the replay's held last line
+TAIL_UI = 6  # channel delay and the capture edge of the last sample
 LSB = 0.1
 CELLS = ["rx_pad", "rx_termination", "rx_ctle", "rx_track_hold", "strongarm", "sr_latch",
          "phase_interpolator", "clock_buffer"]
@@ -160,152 +161,10 @@ def tx_lines(bits, t_start, t_stop):
     return "\n".join(lines)
 
 
-# BLOCK MEASUREMENTS
-
-def pulse_pwl(t_pulse, t_stop, amplitude=1.0):
-    """Both legs at the common mode, then one UI of amplitude volts differential (Thevenin), edges as the transmitter's."""
-    ramp = 100e-12
-    shape = [(0.0, 0.0), (t_pulse, 0.0), (t_pulse + ramp, 1.0), (t_pulse + UI, 1.0),
-             (t_pulse + UI + ramp, 0.0), (t_stop, 0.0)]
-    positive = [(t, TX_COMMON_MODE + amplitude / 2 * level) for t, level in shape]
-    negative = [(t, TX_COMMON_MODE - amplitude / 2 * level) for t, level in shape]
-    return positive, negative
-
-
-def pulse_response(setup):
-    """CTLE output for a one-UI pulse of 1.0 V (Thevenin, differential) through TX and channel."""
-    t_pulse = 2e-9
-    t_stop = 22e-9
-    legs = pulse_pwl(t_pulse, t_stop)
-    lines = []
-    for name, points in zip(("txp", "txn"), legs):
-        pairs = " ".join(f"{t:.5e} {v:.5f}" for t, v in points)
-        lines.append(f"v{name} {name}_s 0 pwl({pairs})")
-        lines.append(f"r{name} {name}_s {name} 50")
-    body = "\n".join(lines) + f"""
-xch txp txn rxp rxn 0 channel
-xpadp rxp vdd vss rx_pad
-xpadn rxn vdd vss rx_pad
-xterm rxp rxn vdd vss rx_termination
-xctle rxp rxn ctlep ctlen refp refn ibias vbn en_afe vdd vss rx_ctle
-cwctlep ctlep vss 25f
-cwctlen ctlen vss 25f
-"""
-    for k in range(4):
-        body += (f"xth{k} ctlep ctlen s{k}p s{k}n ckoff ckoff en_afe en_clk ckc{k} vdd vss "
-                 f"rx_track_hold\n")
-    body += "vckoff ckoff 0 0\n" + supply_lines(en_clk=False) + f"""
-.save v(ctlep) v(ctlen)
-.tran 10p {t_stop:.4e}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata pulse.txt v(ctlep) v(ctlen)
-.endc
-"""
-    cpu = run_ngspice(setup, "pulse", body)
-    data = spicedata.read_wrdata(setup.workdir / "pulse.txt")
-    t = data["time"]
-    diff = data["v(ctlep)"] - data["v(ctlen)"]
-    baseline = np.median(diff[t < t_pulse])
-    grid = np.arange(0, t_stop - t_pulse - 1e-9, 1e-12)
-    response = np.interp(grid + t_pulse, t, diff) - baseline
-    return grid, response, cpu
-
-
-def sampling_edges(setup, code):
-    """Rising edges of ck[3:0] at one interpolator code, relative to the bench I clock."""
-    t_stop = 24e-9
-    body = "\n".join([clock_lines(), code_lines(code), supply_lines()]) + "\n"
-    body += "vin ctlep_s 0 1.25\nrin ctlep_s ctlep 300\nvinn ctlen_s 0 1.15\nrinn ctlen_s ctlen 300\n"
-    body += ("xpii cki_p cki_n ckq_p ckq_n pi_quad_i0 pi_quad_i1 "
-             + " ".join(f"pi_weight_i{i}" for i in range(31)) + " pii_p pii_n vbn vdd vss phase_interpolator\n")
-    body += ("xpiq cki_p cki_n ckq_p ckq_n pi_quad_q0 pi_quad_q1 "
-             + " ".join(f"pi_weight_q{i}" for i in range(31)) + " piq_p piq_n vbn vdd vss phase_interpolator\n")
-    body += "xcbi pii_p pii_n ck0 ck2 vbn vdd vss clock_buffer\nxcbq piq_p piq_n ck1 ck3 vbn vdd vss clock_buffer\n"
-    body += ("xctle rxp rxn ctlex ctlexn refp refn ibias vbn en_afe vdd vss rx_ctle\n"
-             "vrxp rxp 0 1.1\nvrxn rxn 0 1.1\n")
-    for k in range(4):
-        previous = (k - 1) % 4
-        body += (f"xth{k} ctlep ctlen s{k}p s{k}n ck{previous} ck{k} en_afe en_clk ckc{k} vdd vss "
-                 f"rx_track_hold\n")
-        body += f"cslice{k} ckc{k} vss 80f\n"
-    body += "\n".join(f"cwck{k} ck{k} vss 30f\nclck{k} ck{k} 0 10f" for k in range(4))
-    body += f"""
-.save v(cki_p) v(ck0) v(ck1) v(ck2) v(ck3)
-.tran 20p {t_stop:.4e}
-.control
-run
-set wr_singlescale
-set wr_vecnames
-wrdata clocks.txt v(cki_p) v(ck0) v(ck1) v(ck2) v(ck3)
-.endc
-"""
-    cpu = run_ngspice(setup, f"clocks_{code}", body)
-    data = spicedata.read_wrdata(setup.workdir / "clocks.txt")
-    t = data["time"]
-    half = setup.vdd / 2
-    reference = measure.rising_edges(t, data["v(cki_p)"], half)
-    reference = reference[reference > t_stop - 8e-9]
-    if len(reference) < 2:
-        raise LaneError("bench I clock has too few edges in the clock run")
-    offsets = []
-    for k in range(4):
-        edges = measure.rising_edges(t, data[f"v(ck{k})"], half)
-        edges = edges[edges > t_stop - 8e-9]
-        if len(edges) < 2:
-            raise LaneError(f"ck{k} does not toggle at code {code}")
-        offsets.append(float(np.median((edges - reference[0]) % PERIOD)))
-    return offsets, cpu
-
-
-# FIRST-CUT CHOICES
-
-def equalised_eye(cursors, taps):
-    """Peak-distortion eye of the FFE output for sampled cursors (pre-cursor first)."""
-    response = np.convolve(cursors, taps)
-    main = int(np.argmax(np.abs(response)))
-    return response[main] - (np.sum(np.abs(response)) - abs(response[main])), response
-
-
-def choose_phase_and_taps(grid, response, span=12):
-    """Sampling offset in the pulse and FFE taps by least squares, best peak-distortion eye."""
-    peak = float(grid[int(np.argmax(np.abs(response)))])
-    best = None
-    for offset in np.arange(peak - UI / 2, peak + UI / 2, UI / 32):
-        times = offset + UI * np.arange(-1, span)
-        if times[0] < 0 or times[-1] > grid[-1]:
-            continue
-        cursors = np.interp(times, grid, response) / (LSB / 2)
-        length = len(cursors) + 3
-        matrix = np.zeros((length, 4))
-        for column in range(4):
-            matrix[column:column + len(cursors), column] = cursors
-        target = np.zeros(length)
-        target[2] = 1.0
-        solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-        scaled = np.clip(np.round(solution * 24.0 / np.max(np.abs(solution))), -32, 31)
-        eye, _ = equalised_eye(cursors, scaled)
-        if best is None or eye > best[0]:
-            best = (eye, float(offset), [int(t) for t in scaled], cursors)
-    if best is None:
-        raise LaneError("pulse response too short to choose a sampling phase")
-    return best
-
-
-def choose_code(offset, measured_zero):
-    """Interpolator code whose slice-0 edge lands at the chosen offset within a UI."""
-    target = (T_START + offset) % UI
-    step = UI / 32
-    code = int(round(((target - measured_zero[0]) % UI) / step)) % 128
-    return code
-
-
 # THE LANE
 
 def lane_deck(setup, code, bits):
-    t_stop = T_START + (len(bits) + 10) * UI
+    t_stop = T_START + (len(bits) + TAIL_UI) * UI
     body = "\n".join([tx_lines(bits, T_START, t_stop), clock_lines(), code_lines(code),
                       supply_lines(), afe_instance(), logic_loads()])
     vectors = " ".join([f"v(d{k}_{j})" for k in range(4) for j in range(7)]
@@ -402,38 +261,6 @@ def read_decisions(path):
     return decisions
 
 
-def run_lane(setup, log=print):
-    wall = time.time()
-    setup.prepare()
-    cpu = 0.0
-
-    grid, response, used = pulse_response(setup)
-    cpu += used
-    eye, offset, taps, cursors = choose_phase_and_taps(grid, response)
-    log(f"# pulse peak {1e3 * response.max():.1f} mV at {1e12 * grid[np.argmax(response)]:.0f} ps; "
-        f"sampling offset {1e12 * offset:.0f} ps; taps {taps}; first-cut eye {eye:.2f} half-LSB")
-
-    zero, used = sampling_edges(setup, 0)
-    cpu += used
-    code = choose_code(offset, zero)
-    edges, used = sampling_edges(setup, code)
-    cpu += used
-    error = ((edges[0] - (T_START + offset)) % UI + UI / 2) % UI - UI / 2
-    code = (code - int(round(error / (UI / 32)))) % 128
-    log(f"# interpolator code {code} (ck0 edge {1e12 * zero[0]:.0f} ps at code 0, residual {1e12 * error:.0f} ps)")
-
-    bits = prbs.prbs7(PREAMBLE_BITS + COMPARED_BITS + 6)
-    body, t_stop = lane_deck(setup, code, bits)
-    used = run_ngspice(setup, "lane", body)
-    cpu += used
-    data = spicedata.read_wrdata(setup.workdir / "lane.txt")
-    figures, compared, t0 = evaluate(setup, data, bits, taps, offset)
-    log(f"# compared bits start at sample {compared}, {t0 * 1e9:.2f} ns; lane run {used:.0f} CPU-s")
-    figures.update({"interpolator_code": code, "simulated_bits": len(bits), "lane_cpu_s": round(cpu, 1),
-                    "wall_s": round(time.time() - wall, 1)})
-    return figures
-
-
 def evaluate(setup, data, bits, taps, offset):
     """Replay, alignment, energy and eye of one lane run."""
     t = data["time"]
@@ -467,8 +294,8 @@ def evaluate(setup, data, bits, taps, offset):
     energy = measure.energy_pj_per_bit(t, sources, t0, t1, COMPARED_BITS)
 
     diff = data["v(xafe.ctlep)"] - data["v(xafe.ctlen)"]
-    eye_samples = np.interp(sample_times[compared:compared + COMPARED_BITS], t, diff)
-    eye_height = measure.eye_height(eye_samples, sent)
+    eye_times = sample_times[compared:compared + COMPARED_BITS]
+    eye_height = measure.eye_height(np.interp(eye_times, t, diff), sent)
 
     figures = {
         "bit_errors": int(errors),
@@ -477,4 +304,48 @@ def evaluate(setup, data, bits, taps, offset):
         "coupling_cap_diff_mv": round(1e3 * abs(cap_diff), 3),
         "transistor_eye_height_mv": round(1e3 * eye_height, 2),
     }
-    return figures, compared, t0
+    figures.update(latch_timing(data, setup.vdd, t0))
+    return figures, eye_times
+
+
+def latch_timing(data, vdd, t_first):
+    """Each slice's earliest and latest latch change after its sampling edge, from the first compared bit on."""
+    t = data["time"]
+    figures = {}
+    for k in range(4):
+        edges = measure.rising_edges(t, data[f"v(ck{k})"], vdd / 2)
+        edges = edges[edges >= t_first - PERIOD]
+        outputs = [data[f"v(d{k}_{j})"] for j in range(7)]
+        earliest, latest = measure.latch_change_window(t, outputs, edges, vdd / 2, PERIOD)
+        figures[f"latch_earliest_ps_slice{k}"] = round(1e12 * earliest, 1)
+        figures[f"latch_latest_ps_slice{k}"] = round(1e12 * latest, 1)
+    return figures
+
+
+def check_rails(data, vdd, margin=0.3):
+    """A node far outside the supplies marks a false operating point or a diverged run."""
+    for name in ("v(xafe.ctlep)", "v(xafe.ctlen)", "v(ck0)", "v(d0_0)"):
+        values = data[name]
+        if values.max() > vdd + margin or values.min() < -margin:
+            raise LaneError(f"{name} spans {values.min():.2f} V to {values.max():.2f} V, outside the supplies")
+
+
+def codes_from_model(frontend_path, folder):
+    """Cold start of the real logic on the corner's model, the far end at the receiver's frequency.
+
+    The common-mode wait only delays the start, so it is left out here.
+    """
+    model = dataclasses.replace(frontend.load(frontend_path), cm_wait_ns=0.0)
+    result = training.cold_start(model, folder, offset_ppm=0.0)
+    if result["timeout"] or result["cold_start_training_ns"] is None:
+        raise LaneError("the logic found no error-free codes on the model")
+    return result
+
+
+def run_transistor_lane(setup, code, bits):
+    """The whole front end on transistors with static codes; returns the waveforms and ngspice's CPU time."""
+    body, _ = lane_deck(setup, code, bits)
+    cpu = run_ngspice(setup, "lane", body)
+    data = spicedata.read_wrdata(setup.workdir / "lane.txt")
+    check_rails(data, setup.vdd)
+    return data, cpu

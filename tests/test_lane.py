@@ -70,32 +70,13 @@ def test_decisions_are_read_and_garbled_ones_fail(tmp_path):
         lane.read_decisions(tmp_path / "absent.txt")
 
 
-def test_equalised_eye_known_answers():
-    eye, _ = lane.equalised_eye(np.array([0.0, 4.0, 0.0]), np.array([0, 24, 0, 0]))
-    assert eye == pytest.approx(96.0)
-    early, _ = lane.equalised_eye(np.array([1.0, 4.0, 2.0]), np.array([0, 1, 0, 0]))
-    late, _ = lane.equalised_eye(np.array([2.0, 4.0, 1.0]), np.array([0, 1, 0, 0]))
-    assert early == pytest.approx(1.0) and late == pytest.approx(1.0)
-
-
-def test_phase_and_taps_follow_the_pulse():
-    grid = np.arange(0, 12e-9, 1e-12)
-    peak = 3.1e-9
-    response = 0.2 * np.exp(-((grid - peak) / 180e-12) ** 2) + 0.08 * np.exp(-((grid - peak - 600e-12) / 300e-12) ** 2)
-    eye, offset, taps, cursors = lane.choose_phase_and_taps(grid, response)
-    assert abs(offset - peak) < 120e-12
-    assert taps[1] == max(taps, key=abs) and taps[1] > 0
-    assert taps[2] < 0
-    assert eye > 0
-    flipped, _, flipped_taps, _ = lane.choose_phase_and_taps(grid, -response)
-    assert flipped_taps[1] < 0
-
-
-def test_pulse_is_one_volt_differential_for_one_ui():
-    positive, negative = lane.pulse_pwl(2e-9, 10e-9)
-    t = np.array([p[0] for p in positive])
-    diff = np.array([p[1] for p in positive]) - np.array([n[1] for n in negative])
-    assert diff.max() == pytest.approx(1.0)
-    high = t[diff == diff.max()]
-    assert high[-1] - high[0] == pytest.approx(lane.UI - 100e-12)
-    assert np.interp(1.9e-9, t, diff) == 0.0
+def test_rails_check_refuses_a_false_operating_point():
+    t = np.linspace(0, 1e-9, 11)
+    good = {name: np.full_like(t, 0.9) for name in ("v(xafe.ctlep)", "v(xafe.ctlen)", "v(ck0)", "v(d0_0)")}
+    lane.check_rails(good, 1.8)
+    high = dict(good, **{"v(xafe.ctlep)": np.full_like(t, 6.0)})
+    with pytest.raises(lane.LaneError, match="outside the supplies"):
+        lane.check_rails(high, 1.8)
+    low = dict(good, **{"v(d0_0)": np.full_like(t, -0.5)})
+    with pytest.raises(lane.LaneError, match="outside the supplies"):
+        lane.check_rails(low, 1.8)
