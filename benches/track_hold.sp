@@ -40,10 +40,26 @@ xthb inp inn outpb outnb ph1 ph2 en_afe en_clk ckcmpb vdd 0 rx_track_hold
 .include ../build/xschem/flash_slice.spice
 xslicea outpa outna refp refn ckcmpa da0 da1 da2 da3 da4 da5 da6 vdd 0 flash_slice
 xsliceb outpb outnb refp refn ckcmpb db0 db1 db2 db3 db4 db5 db6 vdd 0 flash_slice
+* Each latch output sees a flip-flop input and its wire, as in the lane.
+Clda0 da0 0 8f
+Clda1 da1 0 8f
+Clda2 da2 0 8f
+Clda3 da3 0 8f
+Clda4 da4 0 8f
+Clda5 da5 0 8f
+Clda6 da6 0 8f
+Cldb0 db0 0 8f
+Cldb1 db1 0 8f
+Cldb2 db2 0 8f
+Cldb3 db3 0 8f
+Cldb4 db4 0 8f
+Cldb5 db5 0 8f
+Cldb6 db6 0 8f
 Cidlep inp 0 20f
 Cidlen inn 0 20f
 
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 

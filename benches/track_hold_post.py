@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from figrix.stress import LIMIT_1V8, StressError, node_voltage, read_wrdata, stress_from_files, within_rating  # noqa: E402
 
 NETLIST = Path("build/xschem/rx_track_hold.spice")
+SLICE_NETLIST = Path("build/xschem/flash_slice.spice")
 SETTLE_FROM = 3e-9  # skip the first clock periods
 RESOLVED_DELAY = 150e-12  # about 100 ps into the comparator evaluation
 
@@ -175,13 +176,18 @@ def main():
         values = figures(read_wrdata(folder / "stress_biased.txt"))
         biased = stress_from_files(NETLIST, deck, folder / "stress_biased.txt", "rx_track_hold")
         unbiased = stress_from_files(NETLIST, deck, folder / "stress_unbiased.txt", "rx_track_hold")
+        slice_biased = stress_from_files(SLICE_NETLIST, deck, folder / "stress_biased.txt", "flash_slice")
+        slice_unbiased = stress_from_files(SLICE_NETLIST, deck, folder / "stress_unbiased.txt", "flash_slice")
+        slice_worst = max(slice_biased["1v8"], slice_unbiased["1v8"])
         for name, value in values.items():
             print("%s = %.4g" % (name, value))
         print("worst_device_v_biased = %.4g" % biased["1v8"][0])
         print("worst_device_v_unbiased = %.4g" % unbiased["1v8"][0])
         print("worst_5v_device_v = %.4g" % max(biased.get("5v", (0.0,))[0], unbiased.get("5v", (0.0,))[0]))
+        print("worst_slice_device_v = %.4g" % slice_worst[0])
         print("# worst 1.8 V device, biased: %s" % biased["1v8"][1])
         print("# worst 1.8 V device, unbiased: %s" % unbiased["1v8"][1])
+        print("# worst 1.8 V device of the slices: %s" % slice_worst[1])
         ok = within_rating(biased) and within_rating(unbiased)
     except StressError as error:
         print("track_hold_post: %s" % error, file=sys.stderr)

@@ -6,6 +6,7 @@ import numpy as np
 LIMIT_1V8 = 1.95  # V across any two terminals of a 1.8 V device at ff
 
 CLASSES = {"01v8": "1v8", "g5v0d10v5": "5v"}
+GLOBAL_NETS = ("0", "gnd")
 
 
 class StressError(Exception):
@@ -40,41 +41,81 @@ def _logical_lines(text):
     return [_QUOTED.sub("x", _BRACED.sub("x", _ASSIGN.sub("=", line))) for line in lines]
 
 
-def read_subckt(text, name):
-    """Ports and transistors of one subcircuit as (ports, [(device, model, nets)])."""
-    ports, devices, inside = None, [], False
+def _subckt_bodies(text):
+    """Every subcircuit of a netlist as {name: (ports, [logical lines])}."""
+    bodies, current = {}, None
     for line in _logical_lines(text):
         tokens = line.split()
         keyword = tokens[0].lower()
-        if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name.lower():
-            ports, inside = [t.lower() for t in tokens[2:] if "=" not in t], True
-            continue
-        if not inside:
-            continue
-        if keyword.startswith(".ends"):
-            break
+        if keyword == ".subckt":
+            if current is not None:
+                raise StressError("subckt %s opens inside %s" % (tokens[1], current))
+            if len(tokens) < 2:
+                raise StressError("subckt line without a name: %r" % line)
+            current = tokens[1].lower()
+            bodies[current] = ([t.lower() for t in tokens[2:] if "=" not in t], [])
+        elif keyword.startswith(".ends"):
+            if current is None:
+                raise StressError(".ends with no open subckt")
+            current = None
+        elif current is not None:
+            bodies[current][1].append(line)
+    if current is not None:
+        raise StressError("subckt %s has no .ends" % current)
+    return bodies
+
+
+def _devices(bodies, name, prefix, mapping, depth):
+    """Transistors of one subcircuit, with instance paths and nets seen from the top subcircuit."""
+    if depth > 8:
+        raise StressError("subckt %s nests deeper than 8 levels" % name)
+    devices = []
+    for line in bodies[name][1]:
+        tokens = line.split()
+        keyword = tokens[0].lower()
         if keyword.startswith("."):
             raise StressError("unexpected %r inside %s" % (tokens[0], name))
         nodes = [t for t in tokens[1:] if "=" not in t]
+        nets = [n.lower() for n in nodes[:-1]]
+        seen = [net if net in GLOBAL_NETS else mapping.get(net, prefix + net) for net in nets]
         if keyword[0] == "x":
             if len(nodes) < 2:
                 raise StressError("instance without nets or model: %r" % line)
-            model, nets = nodes[-1].lower(), [n.lower() for n in nodes[:-1]]
+            model = nodes[-1].lower()
             kind = device_class(model)
-            if kind is None and ("fet" in model):
-                raise StressError("transistor model of no known class: %s" % model)
             if kind is not None:
                 if len(nets) != 4:
                     raise StressError("transistor %s has %d nets, not 4" % (tokens[0], len(nets)))
-                devices.append((keyword, model, nets))
+                devices.append((prefix + keyword, model, seen))
+            elif "fet" in model:
+                raise StressError("transistor model of no known class: %s" % model)
+            elif model in bodies:
+                ports = bodies[model][0]
+                if len(nets) != len(ports):
+                    raise StressError("%s has %d nets for the %d ports of %s" % (tokens[0], len(nets), len(ports), model))
+                devices += _devices(bodies, model, prefix + keyword + ".", dict(zip(ports, seen)), depth + 1)
+            elif not model.startswith("sky130_fd_pr__"):
+                raise StressError("instance of a cell the netlist does not define: %r" % line)
         elif keyword[0] in "crdl":
             if len(nodes) < 3:
                 raise StressError("element line too short: %r" % line)
         else:
             raise StressError("element the stress check does not know: %r" % line)
-    if ports is None:
+    return devices
+
+
+def read_subckt(text, name):
+    """Ports and transistors of one subcircuit and the subcircuits it places, as (ports, [(device, model, nets)]).
+
+    A transistor inside a placed subcircuit is named by its instance path (xc0.xm1), and its
+    inner nets likewise (xc0.tail), as ngspice names them below the top instance.
+    """
+    bodies = _subckt_bodies(text)
+    if name.lower() not in bodies:
         raise StressError("no subckt %s in the netlist" % name)
-    if not inside or not devices:
+    ports = bodies[name.lower()][0]
+    devices = _devices(bodies, name.lower(), "", {port: port for port in ports}, 0)
+    if not devices:
         raise StressError("subckt %s has no transistors" % name)
     return ports, devices
 

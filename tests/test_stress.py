@@ -156,3 +156,58 @@ def test_hold_instant_is_the_next_clock_edge():
     assert post.hold_instant(time, clock, 0.18, 1.2e-9) == pytest.approx(1.6e-9, abs=2e-12)
     with pytest.raises(StressError, match="no comparator clock edge"):
         post.hold_instant(time, clock, 0.18, 2.7e-9)
+
+
+# PLACED CELLS
+
+def test_hierarchy_flattens_with_instance_paths():
+    ports, devices = read_subckt((CASES / "hierarchy.spice").read_text(), "top")
+    assert ports == ["in", "out", "vdd", "vss"]
+    assert devices == [("x1.xm1", "sky130_fd_pr__nfet_01v8", ["in", "out", "x1.mid", "vss"]),
+                       ("x1.xm2", "sky130_fd_pr__pfet_01v8", ["x1.mid", "out", "vdd", "vdd"]),
+                       ("x2.xm1", "sky130_fd_pr__nfet_01v8", ["out", "in", "x2.mid", "vss"]),
+                       ("x2.xm2", "sky130_fd_pr__pfet_01v8", ["x2.mid", "in", "vdd", "vdd"])]
+
+
+def test_hierarchy_known_case():
+    worst = stress_from_files(CASES / "hierarchy.spice", CASES / "hierarchy_deck.sp",
+                              CASES / "hierarchy_waves.txt", "top")
+    assert worst["1v8"][0] == pytest.approx(2.1)
+    assert worst["1v8"][1].startswith("xdut.x1.xm2 d-s at 1e-09")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_hierarchy_worst_in_both_orders(order):
+    lines = (CASES / "hierarchy.spice").read_text().splitlines()
+    first, second = lines.index("x1 in out vdd vss cell"), lines.index("x2 out in vdd vss cell")
+    placed = [lines[first], lines[second]]
+    lines[first], lines[second] = placed[order[0]], placed[order[1]]
+    ports, devices = read_subckt("\n".join(lines), "top")
+    worst = device_stress(ports, devices, {"xdut": ["ina", "inb", "vdd", "0"]},
+                          read_wrdata(CASES / "hierarchy_waves.txt"))
+    assert worst["1v8"][0] == pytest.approx(2.1)
+    assert worst["1v8"][1].startswith("xdut.x1.xm2")
+
+
+def test_hierarchy_child_alone():
+    ports, devices = read_subckt((CASES / "hierarchy.spice").read_text(), "cell")
+    assert ports == ["a", "b", "vdd", "vss"]
+    assert [name for name, _, _ in devices] == ["xm1", "xm2"]
+
+
+def test_undefined_cell_fails():
+    text = (CASES / "hierarchy.spice").read_text().replace("x2 out in vdd vss cell", "x2 out in vdd vss nocell")
+    with pytest.raises(StressError, match="does not define"):
+        read_subckt(text, "top")
+
+
+def test_wrong_port_count_of_a_placed_cell_fails():
+    text = (CASES / "hierarchy.spice").read_text().replace("x2 out in vdd vss cell", "x2 out in vdd cell")
+    with pytest.raises(StressError, match="3 nets for the 4 ports of cell"):
+        read_subckt(text, "top")
+
+
+def test_unclosed_subckt_fails():
+    text = (CASES / "hierarchy.spice").read_text().rsplit(".ends", 1)[0]
+    with pytest.raises(StressError, match="has no .ends"):
+        read_subckt(text, "top")

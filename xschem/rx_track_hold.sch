@@ -69,12 +69,12 @@ C {lab_pin.sym} 20 -220 0 0 {name=l45 lab=prev_s}
 C {lab_pin.sym} -20 -250 0 0 {name=l46 lab=en}
 C {lab_pin.sym} 20 -250 0 0 {name=l47 lab=vss}
 T {fast fall of prev_n starts the pulse} 40 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=M10 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -250 0 0 {name=M10 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l48 lab=prev_s}
 C {lab_pin.sym} 220 -220 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 180 -250 0 0 {name=l50 lab=ckprev}
 C {lab_pin.sym} 220 -250 0 0 {name=l51 lab=vss}
-T {as above} 240 -210 0 0 0.2 0.2 {}
+T {as M9, low threshold so prev_n falls early in the ckprev edge, before M7's kick lifts it} 240 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -250 0 0 {name=M11 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l52 lab=prev_s}
 C {lab_pin.sym} 420 -220 0 0 {name=l53 lab=vss}
@@ -87,42 +87,42 @@ C {lab_pin.sym} 620 -430 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 580 -400 0 0 {name=l58 lab=prev_n}
 C {lab_pin.sym} 620 -400 0 0 {name=l59 lab=vdd}
 T {NOR2, wide so the track pulse starts soon after the gap} 640 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M13 L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M13 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 0 {name=l60 lab=track}
 C {lab_pin.sym} 820 -430 0 0 {name=l61 lab=track_s}
 C {lab_pin.sym} 780 -400 0 0 {name=l62 lab=ck}
 C {lab_pin.sym} 820 -400 0 0 {name=l63 lab=vdd}
-T {sized with M12 for a fast pulse start} 840 -360 0 0 0.2 0.2 {}
+T {with M12 for a fast pulse start. At 12 um its channel charge lifted track to 2.02 V at ff as ck rose} 840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l64 lab=track}
 C {lab_pin.sym} 620 -220 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 580 -250 0 0 {name=l66 lab=prev_n}
 C {lab_pin.sym} 620 -250 0 0 {name=l67 lab=vss}
 T {only holds track low while disabled} 640 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -250 0 0 {name=M15 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -250 0 0 {name=M15 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -280 0 0 {name=l68 lab=track}
 C {lab_pin.sym} 820 -220 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 780 -250 0 0 {name=l70 lab=ck}
 C {lab_pin.sym} 820 -250 0 0 {name=l71 lab=vss}
-T {ends the pulse: ck through this gate alone} 840 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M16 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ends the pulse. Low threshold, so it takes over from M13 early in the ck edge and shunts the kick on track} 840 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M16 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l72 lab=track_s}
 C {lab_pin.sym} 620 -70 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 580 -100 0 0 {name=l74 lab=prev_n}
 C {lab_pin.sym} 620 -100 0 0 {name=l75 lab=vss}
-T {keeper: grounds the stack node whenever its upper device is off, so ck edges cannot lift it above vdd} 640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M17 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {keeper: grounds the stack node whenever its upper device is off, so ck edges cannot lift it above vdd. 10 um holds it near vss as prev_n falls} 640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -370 0 0 {name=l76 lab=track_1}
 C {lab_pin.sym} 1020 -430 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 980 -400 0 0 {name=l78 lab=track}
 C {lab_pin.sym} 1020 -400 0 0 {name=l79 lab=vdd}
-T {releases the bottom plates one gate after the pulse starts} 1040 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {releases the bottom plates one gate after the pulse starts. 1.5 um, because a wider one pulls track_1 below vss as track falls} 1040 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -250 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -280 0 0 {name=l80 lab=track_1}
 C {lab_pin.sym} 1020 -220 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 980 -250 0 0 {name=l82 lab=track}
 C {lab_pin.sym} 1020 -250 0 0 {name=l83 lab=vss}
-T {minimum} 1040 -210 0 0 0.2 0.2 {}
+T {minimum, low threshold so it shunts the kick of the rising track} 1040 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=M23 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -370 0 0 {name=l100 lab=cmp_n}
 C {lab_pin.sym} 1820 -430 0 0 {name=l101 lab=vdd}
@@ -189,12 +189,12 @@ C {lab_pin.sym} 220 230 0 0 {name=l139 lab=inp}
 C {lab_pin.sym} 180 200 0 0 {name=l140 lab=gate_p}
 C {lab_pin.sym} 220 200 0 0 {name=l141 lab=bottom_p}
 T {brings the bottom plate to the input} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l142 lab=pgate_p}
 C {lab_pin.sym} 620 230 0 0 {name=l143 lab=bottom_p}
 C {lab_pin.sym} 580 200 0 0 {name=l144 lab=track}
 C {lab_pin.sym} 620 200 0 0 {name=l145 lab=bottom_p}
-T {starts the pass device quickly} 640 240 0 0 0.2 0.2 {}
+T {starts the pass device quickly. Low threshold, so it pulls pgate_p down early in the track edge, which lifted pgate_p above vdd} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M33 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l146 lab=pgate_p}
 C {lab_pin.sym} 820 170 0 0 {name=l147 lab=vdd}
@@ -269,12 +269,12 @@ C {lab_pin.sym} 1620 230 0 0 {name=l195 lab=inn}
 C {lab_pin.sym} 1580 200 0 0 {name=l196 lab=gate_n}
 C {lab_pin.sym} 1620 200 0 0 {name=l197 lab=bottom_n}
 T {brings the bottom plate to the input} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 200 0 0 {name=M44 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 200 0 0 {name=M44 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l198 lab=pgate_n}
 C {lab_pin.sym} 2020 230 0 0 {name=l199 lab=bottom_n}
 C {lab_pin.sym} 1980 200 0 0 {name=l200 lab=track}
 C {lab_pin.sym} 2020 200 0 0 {name=l201 lab=bottom_n}
-T {starts the pass device quickly} 2040 240 0 0 0.2 0.2 {}
+T {as M32} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 200 0 0 {name=M45 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 230 0 0 {name=l202 lab=pgate_n}
 C {lab_pin.sym} 2220 170 0 0 {name=l203 lab=vdd}
