@@ -13,10 +13,10 @@ from figrix.netlist import strip_subckts
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 PERIOD = 4 * UI
-PREAMBLE_BITS = 16
+PREAMBLE_BITS = 12
 COMPARED_BITS = 127
 TRAILING_BITS = 4  # the last compared bit's pre-cursor sample and the replay's held last line
-TAIL_UI = 10  # channel delay, the capture edge and the replay of the last compared sample
+TAIL_UI = 8  # channel delay, the capture edge and the replay of the last compared sample
 LSB = 0.1
 CELLS = ["rx_pad", "rx_termination", "rx_ctle", "rx_track_hold", "strongarm", "sr_latch",
          "phase_interpolator", "clock_buffer"]
