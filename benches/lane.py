@@ -15,9 +15,14 @@ if importlib.util.find_spec("cocotb_tools") is None and VENV_PYTHON.exists() \
 
 sys.path.insert(0, str(ROOT))
 
+import numpy as np  # noqa: E402
+
 from figrix import lane, measure, prbs  # noqa: E402
 from figrix.model import blocks, eye, frontend, training  # noqa: E402
 from figrix.model.bench import print_figures, run_model  # noqa: E402
+
+
+PHASE_TOLERANCE = 5e-12
 
 
 def log(line):
@@ -26,11 +31,31 @@ def log(line):
 
 # COMPARISON
 
-def model_eye(measured, bits, eye_times):
-    """The model's eye over the lane's own bits at the transistors' own sampling instants."""
-    height, _ = eye.superposition_eye(measured["grid"], measured["h"], bits, eye_times,
-                                      lane.PREAMBLE_BITS, measured["offset"])
-    return height
+def lane_phase(eye_times):
+    """Time from each compared bit's launch to the instant that samples it, over the compared bits."""
+    launches = lane.T_START + lane.UI * (lane.PREAMBLE_BITS + np.arange(len(eye_times)))
+    return float(np.median(eye_times - launches))
+
+
+def model_eye(bench, measured, bits, eye_times):
+    """The model's eye over the lane's own bits at the transistors' own sampling instants.
+
+    The clocked track-and-holds' charge on the CTLE moves with the sampling clocks, so the
+    clocked pulse pair is taken again at the lane's own phase when the loop settled away
+    from the phase that the model's block measurement used.
+    """
+    phase = lane_phase(eye_times)
+    h, cpu = measured["h"], 0.0
+    if abs(phase - measured["bench_phase"]) > PHASE_TOLERANCE:
+        decks = blocks.pulse_decks(bench, "pulse_lane", phase % blocks.PERIOD, blocks.CLOCKED_SPAN_UI)
+        cpu = sum(blocks.run_decks(bench, decks).values())
+        _, clocked, _ = blocks.read_pulse(bench, "pulse_lane", blocks.CLOCKED_SPAN_UI)
+        h, _ = blocks.clocked_correction(measured["grid"], measured["smooth"], clocked, phase)
+    log(f"# lane samples {1e12 * phase:.0f} ps after launch, the model's pulse was clocked at "
+        f"{1e12 * measured['bench_phase']:.0f} ps" + (", so it was taken again there" if cpu else ""))
+    height, _ = eye.superposition_eye(measured["grid"], h, bits, eye_times, lane.PREAMBLE_BITS,
+                                      measured["offset"])
+    return height, cpu
 
 
 def main():
@@ -51,7 +76,7 @@ def main():
         data, lane_cpu = lane.run_transistor_lane(setup, code, bits)
         figures, eye_times = lane.evaluate(setup, data, bits, taps, float(eye.main_peak(measured["grid"],
                                                                                          measured["h"])))
-        model_height = model_eye(measured, bits, eye_times)
+        model_height, pulse_cpu = model_eye(bench, measured, bits, eye_times)
     except (lane.LaneError, blocks.BlockError, eye.EyeError, frontend.FrontEndError,
             training.TrainingError, ValueError, KeyError, OSError) as error:
         print(f"# lane failed: {error}")
@@ -63,7 +88,7 @@ def main():
     figures["interpolator_code"] = code
     figures["simulated_bits"] = len(bits)
     figures["transistor_lane_cpu_s"] = round(lane_cpu, 1)
-    figures["lane_cpu_s"] = round(lane_cpu + model_figures["model_cpu_s"], 1)
+    figures["lane_cpu_s"] = round(lane_cpu + model_figures["model_cpu_s"] + pulse_cpu, 1)
     figures["training_cpu_s"] = round(model_figures["training_cpu_s"] + trained["cpu_s"], 1)
 
     for line in budget_lines:
