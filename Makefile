@@ -11,7 +11,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl lane benches characterise wakeup test pytest signoff plots clean
+.PHONY: all venv netlists rtl lane benches characterise wakeup crossed test pytest signoff plots clean
 
 all: venv netlists rtl
 
@@ -57,8 +57,8 @@ benches: venv netlists
 	$(PYTHON) benches/blocks.py
 
 # CHARACTERISING RUNS
-# Outside CI. The lane's tolerance against reltol=1e-4 takes about 30 CPU-minutes,
-# the full interpolator sweep about 10.
+# Outside CI. The lane's tolerance against reltol=1e-4 takes about 25 CPU-minutes,
+# the full interpolator sweep about 5.
 characterise: venv netlists rtl
 	signoff sim benches/characterise.toml lane_tolerance --corner tt
 	signoff sim benches/characterise.toml pi_phase --corner tt
@@ -67,6 +67,14 @@ characterise: venv netlists rtl
 wakeup: venv netlists
 	for corner in tt ss ff; do signoff sim benches/characterise.toml wakeup --corner $$corner || exit 1; done
 	signoff sim benches/characterise.toml cm_step --corner tt
+
+# Every short block bench at the crossings of the specification's ranges, about 40 CPU-minutes
+CROSSINGS := ss_cold ff_hot_low_supply ss_low_passives ff_high_passives
+CROSSED_BENCHES := return_loss resolve thresholds ctle track_hold pi_boundary
+crossed: venv netlists
+	for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
+	  signoff sim benches/crossed_corners.toml $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner || exit 1; \
+	done; done
 
 # TESTS AND SIGN-OFF
 test: pytest signoff

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C5. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Where the covering part is not built yet, the row names the part, and the part stands in ``signoff/pending``.
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases by hand. A second reading of the plan added cases C1 to C5. Each row gives the failing case, its severity, the fix taken into the plan, and the test or run that covers it. Where the covering part is not built yet, the row names the part, and the part stands in ``signoff/pending``. The logic bench is ``benches/logic.py`` (bench ``logic``), with its cases in ``benches/logic/logic_scenarios.py``.
 
 Findings of the first review
 ----------------------------
@@ -19,7 +19,7 @@ Findings of the first review
      - The model's peak-distortion eye was to be compared with 127 bits of PRBS7. PRBS7 holds runs of seven at most, so a 14 dB channel's tail never lines up and a perfect linear model still differs by 17 to 37 %.
      - Blocks ``eye_agreement``
      - The model's figure for the row is the superposition of its pulse response over the lane's own transmitted bits at the lane's sampling phase. Peak distortion is printed apart as ``pda_eye_height``.
-     - The lane already prints the transistor eye over its compared bits (``transistor_eye_height_mv``). The model test and ``eye_height_error_pct`` come with the model (pending ``model``).
+     - ``tests/test_model_eye.py`` holds a known pulse and bit sequence with a hand-computed eye. The lane prints ``eye_height_error_pct`` at every corner, the model's superposed eye against the transistors' over the same bits at the same sampling instants.
    * - R2
      - If the operating point charges the 100 nF coupling capacitors to the first bit's level, the line sits about 0.5 V off zero for the whole run and about 30 of 127 bits fail.
      - Blocks ``prbs_errors``
@@ -34,12 +34,12 @@ Findings of the first review
      - Time-outs on every sequencer state drop a working link in ACTIVE, turn a long idle into a cold start and never retrain after a failed idle exit.
      - Blocks ``logic_failures``
      - Time-outs only on BIAS_SETTLE, CDR_LOCK, TRAIN and DECISION_DIRECTED. ACTIVE leaves on loss of lock, IDLE on the enable, and a failed idle exit falls back once to cold training.
-     - Logic bench cases with ACTIVE and IDLE held past every time-out and a failed idle exit (pending ``sequencer``).
+     - Logic bench cases: ACTIVE held for 1,088 words, a 20 us idle, and a failed idle exit that falls back exactly once. In the ACTIVE case the bench sets BIAS_SETTLE's time-out to 512 words, because its default of 65,535 words (which covers the common-mode wait) would take about 1 ms of simulation, so ACTIVE is held past every time-out in effect but not past that default.
    * - R5
      - A far end that goes quiet before idle entry gives constant codes, and sign-sign LMS walks every tap away within about 60 updates.
      - Idle exit fails in use
      - A quiet-line detector freezes LMS and both loop paths, and idle entry freezes them before holding the codes.
-     - Logic bench case: far end quiet for 1 us before idle entry, then idle exit within the training-time row (pending ``sequencer``).
+     - Logic bench case: far end quiet for 1 us before idle entry. The taps freeze from the first quiet word and idle exit meets the training-time row.
    * - R6
      - The bootstrapped switch's gate reaches about Vin + VDD, so a two-device pull-down sees up to 2.1 V at ff, and 2.45 V when the CTLE is unbiased while the track-and-holds are clocked.
      - Reliability
@@ -54,7 +54,7 @@ Findings of the first review
      - The phase loop sees a code change two to three words later and hunts over five to seven steps at one step per word.
      - Degrades ``timing_margin``
      - Gear shifting, with one step only after agreeing words in ACTIVE. The budget carries two steps of dither each side and 180 ns of re-lock.
-     - The logic bench's dither figure, carried by the model as jitter (pending ``phase_loop``).
+     - The logic bench prints ``dither_pp_codes`` (2 codes on the committed tt case), and the model runs the same measurement on its own corner and carries it as jitter. The loop's delay measured 4 to 5 words, not 2 to 3, because of the deserialiser's latency, so ACTIVE steps only after five agreeing words.
    * - R9
      - A 13-transistor comparator and a capacitor per tap gave 162 devices against the limit of 150.
      - Breaks the device limit
@@ -74,7 +74,7 @@ Findings of the first review
      - The logic estimate of 8,000 cells was low. The 32-wide FFE alone gives 11,000 to 13,000.
      - Budget only
      - About 12,000 cells and up to 20 minutes of flow.
-     - The flow bench prints its cell count (pending ``flow``).
+     - Yosys maps the logic to about 15,400 sky130hd cells, above the estimate, most of them the FFE and the LMS. The flow bench will print its routed count (pending ``flow``).
    * - R13
      - A StrongARM with a signal pair and a reference pair sets its threshold by the ratio of the pairs' transconductance, so a CTLE output common mode away from the ladder centre moves the thresholds.
      - Blocks ``threshold_error`` in the lane
@@ -102,24 +102,62 @@ Cases of the second reading
      - After training the far end sends payload, the PRBS7 checker counts about half of it as errors, and a loss-of-lock rule built on checker errors throws a working lane out of ACTIVE.
      - Drops the link in use
      - In ACTIVE, loss of lock is judged from data-independent measures (FFE error magnitude and a phase detector stuck at one sign). Checker errors count only in a PRBS test mode.
-     - A logic case that changes to non-PRBS data in ACTIVE (pending ``sequencer``, ``case_payload_in_active``).
+     - Logic bench case: random data in ACTIVE for 256 words, and the lane stays in ACTIVE.
    * - C2
      - The idle-exit time rests on a 150 ns bias-settling entry that no bench measures. A slow CTLE bias or common-mode loop would pass both training rows and miss the specification in silicon.
      - Hides a miss of ``idle_exit_training``
      - A front-end bench from idle at each corner, with en_afe and en_clk sequenced as the logic does, measures the time to valid slice codes. The model uses it and the BIAS_SETTLE count is set from it.
-     - ``benches/wakeup.sp`` (``make wakeup``). On the schematic with the first-cut track-and-hold, the front end gave valid codes 23.5 ns after en_afe at tt, 27.1 ns at ss and 20.8 ns at ff, with en_clk one word after en_afe. The clocks then start while the CTLE output common mode is still 180 to 385 mV high, so BIAS_SETTLE must last at least two words before en_clk. The model's use of the figure is pending (``model``, ``sequencer``).
+     - ``benches/wakeup.sp`` (``make wakeup``) first showed that the clocks must wait at least two words. The model now measures the wake-up at each corner in a short run with en_clk two words after en_afe (36.5 ns at tt and ss, 34.5 ns at ff on the schematic), and its idle-exit figure includes it. BIAS_SETTLE lasts five words by default.
    * - C3
      - A far end that powers up or re-enables its driver steps its common mode. Both coupling capacitors pass the step and the line recovers through the centre-tap divider in tens of microseconds, far beyond the training time.
      - Cold start times out in use
      - Cold start waits for a valid input common mode, the model's cold-start figure includes that time, and the integration guide requires the far end to hold its common mode through idle.
-     - ``benches/cm_step.sp`` shows the case at tt on the schematic: after a 0.9 V far-end step the pins peak at 2.0 V and need 581 us to come within 50 mV, which the RC estimate of the centre-tap divider and 2 x 100 nF confirms (582 us). For that time the CTLE's input pair sees about 2.0 V from gate to bulk. The fix is pending (``input_common_mode_wait``). The lane bench avoids the case by holding the transmitter's common mode, which R2 requires.
+     - ``benches/cm_step.sp`` (``make wakeup``) shows the case at tt on the schematic: after a 0.9 V far-end step the pins peak at 2.0 V and need 581 us to come within 50 mV. The sequencer waits in BIAS_SETTLE for ``cm_valid``, the model's cold-start figure includes the 581 us, and the logic bench's cold start checks that CDR_LOCK starts only after it. The lane bench avoids the case by holding the transmitter's common mode, which R2 requires.
    * - C4
      - The timing margin was a total eye width, so a lock point near one edge of the eye passes while the early side has less than the jitter terms.
      - Hides a miss of ``timing_margin``
      - The margin is twice the smaller distance from the loop's lock phase to either bathtub edge, after jitter and the other terms.
-     - A model test with an off-centre eye (pending ``model``).
+     - ``tests/test_model_eye.py`` holds an off-centre eye that a total-width margin passes and this margin fails.
    * - C5
      - A host override of the phase code jumps both Gray quadrant bits at once, inverting ck[0] in mid-cycle, and the logic clocked from it can be corrupted.
      - Corrupts the logic in use
      - An override is a target that the applied code approaches one step per word, when set and when released.
-     - A logic case that checks single-step movement of the applied code (pending ``register_block``).
+     - Logic bench case: an override from code 8 to 18 and its release, one step a word both times.
+
+Second round: the landed lane
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The model's pulse response was taken with the track-and-hold clocks tied low and a 0 to 1 V step, while in the lane one track-and-hold always tracks onto about 210 fF. At ss the superposed eye was 51 % from the transistors'.
+     - Fails ``eye_agreement``
+     - The model takes half the difference of two PRBS7 runs that differ in one bit, at the lane's levels, with all four track-and-holds clocked from bench phases at the loop's lock phase. The clocked runs' difference from a smooth pulse at each sampling instant corrects that cursor (at ss the main cursor drops by 55 to 78 mV).
+     - The lane's ``eye_height_error_pct``, the model's eye over the lane's own bits at its own sampling instants against the transistors': 6.9 % at tt, 0.2 % at ss and 10.6 % at ff in ``signoff sim`` runs of the bench on the schematic.
+   * - D2
+     - The threshold and resolve benches drove the slice through 300 ohm that stays connected, which restores the comparators' kickback.
+     - Rows pass on a source the lane does not have
+     - Both benches drive the slice through a clocked ``rx_track_hold``, input set in track and decided in hold, and so do the model's threshold runs.
+     - ``thresholds`` and ``resolve`` behind the track-and-hold, with the shift recorded in ``doc/slice_benches.rst``. The threshold row, met on the old form at 35.5 mV, fails on the new one (96.25 mV worst over 30 samples at ss) and stands in ``signoff/pending``.
+   * - D3
+     - Each lane corner took 45 to 81 CPU-minutes at reltol=1e-4, so CI could not finish in its aim.
+     - CI aim missed, met rows turn into time-outs
+     - The lane decks run at reltol=1e-3, the characterising sweeps moved to ``make characterise`` and ``make wakeup``, and the lane's preamble is 12 bits.
+     - The characterising run ``lane_tolerance`` (edges within 2.12 ps, sampled values within 1.84 mV, the same decisions), the goal on ``lane_cpu_s`` (994 CPU-s at tt, 853 at ss and 1,336 at ff in ``signoff sim`` runs, against 900, so the goal is still missed at tt and ff) and the timed ``.ci/run`` in the README.
+   * - D4
+     - A slice's latch output is valid until the slice decides again, and a capture flop behind a deep clock tree captures it too late.
+     - Slips at ss in silicon
+     - The capture flops take their own clock port, ``ck_capture``, apart from the deserialiser's tree.
+     - The lane prints each slice's earliest and latest latch change after its sampling edge (earliest 272 to 438 ps and latest 344 to 665 ps over the three corners, well inside the 1.5 ns capture edge and the 2 ns to the next decision). The flow's input delays and slack come with the flow (pending ``flow``).
+   * - D5
+     - A held phase code drifts through idle at the far end's frequency offset, 0.5 UI after 2.5 us at 100 ppm.
+     - ``idle_exit_training`` passes falsely
+     - The model states 100 ppm, the code keeps turning through IDLE at the held integral rate, and CDR_LOCK is sized for a start anywhere within +-0.5 UI.
+     - Logic bench case: the far end at 100 ppm through a 20 us idle exits within the training-time row with no fallback.
