@@ -5,6 +5,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Two cores are left to the benches' own helper processes (Icarus, a second ngspice run),
+# because the CPU budgets of the lane and the model are judged on CPU time, which grows
+# when every core is busy.
+SIGNOFF_JOBS := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 2)); else echo $$n; fi)
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -83,7 +87,7 @@ pytest: venv netlists rtl
 	$(PYTHON) -m pytest -q tests
 
 signoff: venv netlists rtl
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 plots: venv rtl
 	$(PYTHON) scripts/plot_channel.py

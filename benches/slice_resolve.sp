@@ -1,4 +1,4 @@
-Figrix flash slice alone, resolve time 20 mV beyond each ideal threshold
+Figrix flash slice alone, resolve time 20 mV beyond each ladder reference
 
 * SLICE
 Xslice inp inn refp refn ckc d0 d1 d2 d3 d4 d5 d6 vdd 0 flash_slice
@@ -9,24 +9,27 @@ Vrefp refp 0 1.4
 Vrefn refn 0 1.0
 
 * HELD INPUT
-* Each step sits 20 mV to one side of a threshold and changes in the reset phase, so every
-* measured decision flips the latch. The source resistance and capacitor stand for the
-* track-and-hold switch and hold capacitor. Unlike the lane's hold capacitor the source stays
-* connected, so the comparators' kickback is restored within about 80 ps.
-Vinp inp_src 0 PWL(0n 1.2000 2.5n 1.2000 2.55n 1.0400 4.5n 1.0400 4.55n 1.0600 6.5n
-+ 1.0600 6.55n 1.0400 8.5n 1.0400 8.55n 1.0900 10.5n 1.0900 10.55n 1.1100 12.5n 1.1100
-+ 12.55n 1.0900 14.5n 1.0900 14.55n 1.1400 16.5n 1.1400 16.55n 1.1600 18.5n 1.1600 18.55n
-+ 1.1400 20.5n 1.1400 20.55n 1.1900 22.5n 1.1900 22.55n 1.2100 24.5n 1.2100 24.55n 1.1900
-+ 26.5n 1.1900 26.55n 1.2400 28.5n 1.2400 28.55n 1.2600 30.5n 1.2600 30.55n 1.2400 32.5n
-+ 1.2400 32.55n 1.2900 34.5n 1.2900 34.55n 1.3100 36.5n 1.3100 36.55n 1.2900 38.5n 1.2900
-+ 38.55n 1.3400 40.5n 1.3400 40.55n 1.3600 42.5n 1.3600 42.55n 1.3400)
-Vinn inn_src 0 PWL(0n 1.2000 2.5n 1.2000 2.55n 1.3600 4.5n 1.3600 4.55n 1.3400 6.5n
-+ 1.3400 6.55n 1.3600 8.5n 1.3600 8.55n 1.3100 10.5n 1.3100 10.55n 1.2900 12.5n 1.2900
-+ 12.55n 1.3100 14.5n 1.3100 14.55n 1.2600 16.5n 1.2600 16.55n 1.2400 18.5n 1.2400 18.55n
-+ 1.2600 20.5n 1.2600 20.55n 1.2100 22.5n 1.2100 22.55n 1.1900 24.5n 1.1900 24.55n 1.2100
-+ 26.5n 1.2100 26.55n 1.1600 28.5n 1.1600 28.55n 1.1400 30.5n 1.1400 30.55n 1.1600 32.5n
-+ 1.1600 32.55n 1.1100 34.5n 1.1100 34.55n 1.0900 36.5n 1.0900 36.55n 1.1100 38.5n 1.1100
-+ 38.55n 1.0600 40.5n 1.0600 40.55n 1.0400 42.5n 1.0400 42.55n 1.0600)
+* Each step sits 20 mV to one side of a ladder reference (0, +-108, +-212 and +-300 mV
+* differential) and changes in the reset phase, so every measured decision flips the latch.
+* The source resistance and capacitor stand for the track-and-hold switch and hold capacitor.
+* Unlike the lane's hold capacitor the source stays connected, so the comparators' kickback is
+* restored within about 80 ps.
+Vinp inp_src 0 PWL(0n 1.2000 2.5n 1.2000 2.55n 1.0400 4.5n 1.0400 4.55n 1.0600 6.5n 1.0600 6.55n 1.0400
++ 8.5n 1.0400 8.55n 1.0840 10.5n 1.0840 10.55n 1.1040 12.5n 1.1040 12.55n 1.0840
++ 14.5n 1.0840 14.55n 1.1360 16.5n 1.1360 16.55n 1.1560 18.5n 1.1560 18.55n 1.1360
++ 20.5n 1.1360 20.55n 1.1900 22.5n 1.1900 22.55n 1.2100 24.5n 1.2100 24.55n 1.1900
++ 26.5n 1.1900 26.55n 1.2440 28.5n 1.2440 28.55n 1.2640 30.5n 1.2640 30.55n 1.2440
++ 32.5n 1.2440 32.55n 1.2960 34.5n 1.2960 34.55n 1.3160 36.5n 1.3160 36.55n 1.2960
++ 38.5n 1.2960 38.55n 1.3400 40.5n 1.3400 40.55n 1.3600 42.5n 1.3600 42.55n 1.3400
++ 44.5n 1.3400)
+Vinn inn_src 0 PWL(0n 1.2000 2.5n 1.2000 2.55n 1.3600 4.5n 1.3600 4.55n 1.3400 6.5n 1.3400 6.55n 1.3600
++ 8.5n 1.3600 8.55n 1.3160 10.5n 1.3160 10.55n 1.2960 12.5n 1.2960 12.55n 1.3160
++ 14.5n 1.3160 14.55n 1.2640 16.5n 1.2640 16.55n 1.2440 18.5n 1.2440 18.55n 1.2640
++ 20.5n 1.2640 20.55n 1.2100 22.5n 1.2100 22.55n 1.1900 24.5n 1.1900 24.55n 1.2100
++ 26.5n 1.2100 26.55n 1.1560 28.5n 1.1560 28.55n 1.1360 30.5n 1.1360 30.55n 1.1560
++ 32.5n 1.1560 32.55n 1.1040 34.5n 1.1040 34.55n 1.0840 36.5n 1.0840 36.55n 1.1040
++ 38.5n 1.1040 38.55n 1.0600 40.5n 1.0600 40.55n 1.0400 42.5n 1.0400 42.55n 1.0600
++ 44.5n 1.0600)
 Rinp inp_src inp 300
 Rinn inn_src inn 300
 Chold_p inp 0 200f

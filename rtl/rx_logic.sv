@@ -57,7 +57,7 @@ module rx_logic (
   logic                    loop_locked, loop_stuck;
 
   logic                    warm, lms_enable, lms_train, load_initial;
-  logic                    loop_update, loop_fast, loop_rotate, clear_rate, clear_lock;
+  logic                    loop_update, loop_fast, loop_rotate, loop_search, clear_rate, clear_lock;
 
   logic                    prbs_mode, restart, clear_errors, clear_timeout;
   logic                    phase_override, tap_override;
@@ -68,6 +68,7 @@ module rx_logic (
   logic [2:0]              lms_divider;
   logic [9:0]              lms_target;
   logic [3:0]              agree_words, integral_gain, tracking_gain;
+  logic signed [7:0]       lock_offset;
   logic [7:0]              stuck_words, bias_words, train_words, dd_words, loss_words;
   logic [15:0]             timeout_bias, timeout_cdr, timeout_train, timeout_dd;
 
@@ -130,6 +131,7 @@ module rx_logic (
     .rst_n    (rst_n_word),
     .code     (code),
     .decision (decision),
+    .offset   (lock_offset),
     .error    (timing_error)
   );
 
@@ -176,6 +178,7 @@ module rx_logic (
     .update        (loop_update && !quiet && tracking),
     .rotate        (loop_rotate && tracking),
     .fast          (loop_fast),
+    .search        (loop_search && tracking),
     .clear_rate    (clear_rate),
     .clear_lock    (clear_lock),
     .agree_words   (agree_words),
@@ -236,6 +239,7 @@ module rx_logic (
     .loop_update     (loop_update),
     .loop_fast       (loop_fast),
     .loop_rotate     (loop_rotate),
+    .loop_search     (loop_search),
     .clear_rate      (clear_rate),
     .clear_lock      (clear_lock)
   );
@@ -274,6 +278,7 @@ module rx_logic (
     .agree_words     (agree_words),
     .integral_gain   (integral_gain),
     .tracking_gain   (tracking_gain),
+    .lock_offset     (lock_offset),
     .stuck_words     (stuck_words),
     .bias_words      (bias_words),
     .timeout_bias    (timeout_bias),

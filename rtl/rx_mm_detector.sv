@@ -4,7 +4,8 @@ module rx_mm_detector (
   input  logic                rst_n,
   input  logic [31:0][2:0]    code,        // index 0 earliest
   input  logic [31:0]         decision,    // 1 for +1, 0 for -1
-  output logic signed [9:0]   error        // sum over the word of x[n] d[n-1] - x[n-1] d[n]
+  input  logic signed [7:0]   offset,      // lock offset, in units of the sum
+  output logic signed [9:0]   error        // sum over the word of x[n] d[n-1] - x[n-1] d[n], less the offset
 );
 
   logic [2:0]        last_code;            // sample 31 of the previous word
@@ -13,6 +14,7 @@ module rx_mm_detector (
   logic [32:0]       d;
   logic [8:0]        sum;
   logic [8:0]        centred;              // S - 224, two's complement
+  logic signed [10:0] shifted;
 
   assign c = {code, last_code};
   assign d = {decision, last_decision};
@@ -23,7 +25,7 @@ module rx_mm_detector (
   //
   // Writing -c as (c xor 7) - 7, the sum telescopes to 2 S - 448, where S
   // adds 64 three-bit values: c[n] flipped when d[n-1] is -1 and c[n-1]
-  // flipped when d[n] is +1. This takes no negation and no signed adder.
+  // flipped when d[n] is +1. The sum takes no negation and no signed adder.
   always_comb begin
     sum = '0;
     for (int n = 1; n <= 32; n++)
@@ -31,7 +33,17 @@ module rx_mm_detector (
   end
 
   assign centred = sum - 9'd224;
-  assign error   = {centred, 1'b0};
+
+  // OFFSET
+  // The loop settles where the sum equals the offset, so a positive offset
+  // locks earlier than h(-1) = h(+1). The difference saturates, which keeps
+  // its sign.
+  assign shifted = 11'($signed({centred, 1'b0})) - 11'(offset);
+  always_comb begin
+    if (shifted > 11'sd511)       error = 10'sd511;
+    else if (shifted < -11'sd512) error = -10'sd512;
+    else                          error = 10'(shifted);
+  end
 
   always_ff @(posedge word_clk or negedge rst_n) begin
     if (!rst_n) begin

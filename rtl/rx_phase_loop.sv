@@ -6,6 +6,7 @@ module rx_phase_loop (
   input  logic               update,           // detector may move the loop this word
   input  logic               rotate,           // held rate turns the code this word
   input  logic               fast,             // one step per word on the detector's sign
+  input  logic               search,           // one step up per word, whatever the detector says
   input  logic               clear_rate,
   input  logic               clear_lock,
   input  logic [3:0]         agree_words,      // agreeing words before a slow step
@@ -43,7 +44,9 @@ module rx_phase_loop (
   always_comb begin
     agree_now = positive != last_positive ? 4'd1 : agree + {3'd0, agree != 4'hf};
     proportional = '0;
-    if (update && (positive || negative) && (fast || agree_now >= agree_words))
+    if (search)
+      proportional = 2'sd1;
+    else if (update && (positive || negative) && (fast || agree_now >= agree_words))
       proportional = positive ? 2'sd1 : -2'sd1;
   end
 

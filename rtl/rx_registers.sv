@@ -36,6 +36,7 @@ module rx_registers (
   output logic [3:0]         agree_words,
   output logic [3:0]         integral_gain,
   output logic [3:0]         tracking_gain,     // integral gain in ACTIVE
+  output logic signed [7:0]  lock_offset,       // detector sum where the loop settles
   output logic [7:0]         stuck_words,
   output logic [7:0]         bias_words,
   output logic [15:0]        timeout_bias,
@@ -71,6 +72,8 @@ module rx_registers (
   localparam logic [7:0] LOSS          = 8'h13;
   localparam logic [7:0] RATE          = 8'h14;
   localparam logic [7:0] TRACK_GAIN    = 8'h15;
+  localparam logic [7:0] LOCK_OFFSET   = 8'h16;
+  localparam logic signed [7:0] LOCK_OFFSET_RESET = 8'sd5;
 
   logic        write;
   logic [15:0] read_value;
@@ -97,6 +100,7 @@ module rx_registers (
       agree_words     <= 4'd5;
       integral_gain   <= 4'd4;
       tracking_gain   <= 4'd1;
+      lock_offset     <= LOCK_OFFSET_RESET;
       stuck_words     <= 8'd64;
       bias_words      <= 8'd5;
       timeout_bias    <= 16'hffff;
@@ -150,6 +154,7 @@ module rx_registers (
           end
           LOSS:          loss_words    <= reg_wdata[7:0];
           TRACK_GAIN:    tracking_gain <= reg_wdata[3:0];
+          LOCK_OFFSET:   lock_offset   <= reg_wdata[7:0];
           default: ;
         endcase
       end
@@ -187,6 +192,7 @@ module rx_registers (
       LOSS:          read_value = {8'd0, loss_words};
       RATE:          read_value = rate_read;
       TRACK_GAIN:    read_value = {12'd0, tracking_gain};
+      LOCK_OFFSET:   read_value = {8'd0, lock_offset};
       default:       read_value = '0;
     endcase
   end

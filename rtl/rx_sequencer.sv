@@ -31,6 +31,7 @@ module rx_sequencer (
   output logic        loop_update,
   output logic        loop_fast,
   output logic        loop_rotate,
+  output logic        loop_search,        // step up every word, past the detector's unstable zero
   output logic        clear_rate,
   output logic        clear_lock
 );
@@ -42,6 +43,7 @@ module rx_sequencer (
   localparam logic [2:0] DECISION_DIRECTED = 3'd4;
   localparam logic [2:0] ACTIVE            = 3'd5;
   localparam logic [2:0] IDLE              = 3'd6;
+  localparam int         WARM_LOCK_WORDS   = 4;
 
   logic [2:0]  state_next;
   logic [15:0] words;                     // words spent in this state
@@ -91,8 +93,16 @@ module rx_sequencer (
       BIAS_SETTLE:
         if (words + 16'd1 >= {8'd0, settle} && (warm || cm_valid)) state_next = CDR_LOCK;
 
+      // Half a UI from the lock the detector's sign flips at random, which
+      // looks like lock. With held taps the eye tells the two apart, so the
+      // idle-exit path also waits for a few good words in a row.
       CDR_LOCK:
-        if (loop_locked) state_next = warm ? DECISION_DIRECTED : TRAIN;
+        if (warm) begin
+          run_next = loop_locked && eye_good ? run + {7'd0, run != 8'hff} : 8'd0;
+          if (run_next >= 8'(WARM_LOCK_WORDS)) state_next = DECISION_DIRECTED;
+        end else if (loop_locked) begin
+          state_next = TRAIN;
+        end
 
       TRAIN: begin
         run_next = reference_lock && reference_clean ? run + {7'd0, run != 8'hff} : 8'd0;
@@ -167,6 +177,7 @@ module rx_sequencer (
                                            || state == DECISION_DIRECTED || state == ACTIVE);
     loop_fast    = state == CDR_LOCK;
     loop_rotate  = state != OFF && !(state == BIAS_SETTLE && !warm);
+    loop_search  = link_en && state == CDR_LOCK && warm && loop_locked && !eye_good && !quiet;
     clear_rate   = cold_start;
     clear_lock   = state_next == CDR_LOCK && (state != CDR_LOCK || fallback);
   end

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from figrix.model import budget, eye
+from figrix.model import budget, eye, frontend
 
 UI = eye.UI
 STEP = 1e-12
@@ -48,6 +48,61 @@ def test_lock_needs_a_zero_of_the_detector():
     h = np.where((grid >= 4e-9) & (grid <= 4e-9 + 3 * UI), 1.0, 0.0)
     with pytest.raises(eye.EyeError):
         eye.mm_lock_phase(grid, h)
+
+
+# LOCK PHASE OF THE LOOP
+
+def linear_front_end(first_edge=230e-12, skew=(0.0, 0.0, 0.0, 0.0), peak=2.75e-9):
+    """Triangle pulse peaking at `peak`, and an interpolator of exactly UI / 32 a step."""
+    grid, h = triangle(peak=peak, width=1.6 * UI, span=16e-9)
+    codes = [0, 32, 64, 96]
+    return frontend.check({
+        "generated_by": "test", "corner": "tt", "ui_s": UI,
+        "pulse": {"t0_s": 0.0, "dt_s": STEP, "h_v": h.tolist()},
+        "v_offset_v": 0.0, "thresholds_v": [[0.1 * (j - 3) for j in range(7)]] * 4,
+        "noise_rms_v": 0.0, "pedestal_v": 0.0, "kickback_v": 0.0,
+        "phase": {"codes": codes, "ck0_edge_s": [first_edge + code * UI / 32 for code in codes]},
+        "skew_s": list(skew), "rj_rms_s": 0.0, "wakeup_ns": 0.0, "cm_wait_ns": 0.0, "offset_ppm": 0.0,
+    })
+
+
+def test_code_maps_to_its_phase_in_the_pulse():
+    # code 8 samples at 230 + 8 x 15.625 = 355 ps, which is 2.855 ns after the launch of bit -3
+    front = linear_front_end()
+    assert eye.code_phase(front, 8) == pytest.approx(2.855e-9, abs=0.1e-12)
+    assert eye.code_phase(front, 8, slice_index=2) == pytest.approx(2.855e-9, abs=0.1e-12)
+
+
+def test_a_code_one_ui_on_gives_the_same_phase():
+    front = linear_front_end()
+    for code in (3, 20, 90):
+        assert eye.code_phase(front, code + 32) == pytest.approx(eye.code_phase(front, code), abs=0.1e-12)
+    assert eye.code_phase(front, 9) - eye.code_phase(front, 8) == pytest.approx(UI / 32, abs=0.1e-12)
+
+
+def test_phase_stays_within_half_a_ui_of_the_peak():
+    front = linear_front_end()
+    phases = [eye.code_phase(front, code) for code in range(128)]
+    assert min(phases) >= 2.75e-9 - UI / 2 - 1e-15 and max(phases) < 2.75e-9 + UI / 2
+
+
+def test_skew_moves_only_its_own_slice():
+    front = linear_front_end(skew=(0.0, 3e-12, -2e-12, 0.0))
+    assert eye.code_phase(front, 8, slice_index=1) - eye.code_phase(front, 8) == pytest.approx(3e-12, abs=0.1e-12)
+    assert eye.code_phase(front, 8, slice_index=2) - eye.code_phase(front, 8) == pytest.approx(-2e-12, abs=0.1e-12)
+
+
+def test_loop_lock_phase_weights_codes_by_their_words():
+    front = linear_front_end(skew=(0.0, 4e-12, 0.0, 0.0))
+    lock = eye.loop_lock_phase(front, [8, 8, 8, 9])
+    assert lock == pytest.approx(2.855e-9 + 1e-12 + UI / 32 / 4, abs=0.1e-12)
+    assert eye.loop_lock_phase(front, [9, 8, 8, 8]) == pytest.approx(lock, abs=1e-18)
+
+
+@pytest.mark.parametrize("codes", [[], [8.5, 9.0], [[8, 9]]])
+def test_loop_lock_phase_of_garbled_codes_fails(codes):
+    with pytest.raises(eye.EyeError):
+        eye.loop_lock_phase(linear_front_end(), codes)
 
 
 # PEAK DISTORTION
@@ -222,3 +277,23 @@ def test_bounded_jitter_sums_peak_to_peak_terms():
     terms = budget.timing_terms(4, ("assumed", "test"), [0.0, 1e-12, -1e-12, 0.5e-12], 0.5, [0.0, 2e-12])
     expected = budget.PI_STEP + 4 * budget.PI_STEP + budget.PI_NONLINEARITY + 2e-12
     assert budget.bounded_jitter(terms) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("lock", [None, float("nan")])
+def test_model_figures_need_the_loops_lock_phase(lock):
+    from figrix.model import bench
+    grid, h = triangle(width=1.6 * UI)
+    measured = {"grid": grid, "h": h, "slice": {"thresholds": np.array([0.1 * (j - 3) for j in range(7)])},
+                "offset": 0.0}
+    with pytest.raises(eye.EyeError):
+        bench.model_figures(measured, [], lock)
+
+
+def test_a_loop_that_never_locked_has_no_margin():
+    from figrix.model import bench
+    grid, h = triangle(width=1.6 * UI)
+    measured = {"grid": grid, "h": h, "slice": {"thresholds": np.array([0.1 * (j - 3) for j in range(7)])},
+                "offset": 0.0}
+    figures = bench.model_figures(measured, [], None, unlocked=True)
+    assert figures["timing_margin_ui"] == 0.0
+    assert figures["pda_eye_height_mv"] > 0

@@ -279,6 +279,19 @@ def test_mm_sum_matches_model_on_random_words(tmp_path):
     assert sums[-2] > 400 and sums[-1] < -400
 
 
+@pytest.mark.parametrize("offset", [40, -40, 127, -128])
+def test_mm_offset_comes_off_the_sum_and_saturates(tmp_path, offset):
+    measured = pulse_words((1, 4, 2), 4) + pulse_words((2, 4, 1), 4, seed=0x35)
+    measured.append(([0, 7, 7, 0] * 8, [1, 1, 0, 0] * 8))
+    measured.append(([7, 0, 0, 7] * 8, [1, 1, 0, 0] * 8))
+    words = [([0] * 32, codes, decisions, [0] * 32, 0, 0, 0) for codes, decisions in measured]
+    sums, _, _, _ = word_run(tmp_path, words, f"+lock_offset={offset}")
+    expected = [min(max(value - offset, -512), 511) for value in mm_model(measured)]
+    assert sums == expected
+    assert sums[-2] == (511 if offset < -91 else 420 - offset)
+    assert sums[-1] == (-512 if offset > 78 else -434 - offset)
+
+
 def prbs_word(w, level=5, seed=0x7F):
     bits = prbs7(32 * (w + 1), seed=seed)[32 * w:]
     codes = [3 + (level + 1) // 2 if bit else 3 - (level - 1) // 2 for bit in bits]
@@ -386,6 +399,8 @@ def test_lms_holds_when_disabled_and_counts_small_outputs(tmp_path):
 # PHASE LOOP
 
 def loop_run(tmp_path, stimulus, *plusargs):
+    """Rows of (sum, update, rotate, fast, clear_rate, clear_lock), with search as a seventh field or 0."""
+    stimulus = [tuple(row) + (0,) * (7 - len(row)) for row in stimulus]
     (tmp_path / "loop.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
     rows = run(build(tmp_path, "phase_loop_tb"), "+stimulus=loop.txt", *plusargs)
     assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
@@ -396,6 +411,13 @@ def test_loop_fast_gear_steps_every_word_on_the_sign(tmp_path):
     errors = [40, 2, 100, -6, -300, 0, 8]
     rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0) for e in errors], "+gain=0")
     assert [row[0] for row in rows] == [1, 1, 1, -1, -1, 0, 1]
+
+
+def test_loop_search_steps_up_whatever_the_sum(tmp_path):
+    errors = [-40, 0, -300, 60, -8, -8]
+    search = [1, 1, 1, 1, 0, 0]
+    rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0, s) for e, s in zip(errors, search)], "+gain=0")
+    assert [row[0] for row in rows] == [1, 1, 1, 1, -1, -1]
 
 
 def test_loop_slow_gear_waits_for_agreeing_words(tmp_path):
@@ -456,7 +478,7 @@ def sequencer_run(tmp_path, steps, *plusargs):
     (tmp_path / "sequence.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
     rows = run(build(tmp_path, "sequencer_tb"), "+stimulus=sequence.txt", *plusargs)
     assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
-    keys = ("load_initial", "lms_enable", "state", "en_afe", "en_clk", "timeout", "warm")
+    keys = ("load_initial", "lms_enable", "loop_search", "state", "en_afe", "en_clk", "timeout", "warm")
     return {key: [int(row[i + 1]) for row in rows] for i, key in enumerate(keys)}
 
 
@@ -583,11 +605,30 @@ def test_idle_exit_with_held_codes_skips_training(tmp_path):
     states = out["state"]
     exit_word = 42
     assert states[exit_word:exit_word + 4] == [BIAS_SETTLE] * 4
-    assert states[exit_word + 4] == CDR_LOCK
-    assert states[exit_word + 5:exit_word + 8] == [DECISION_DIRECTED] * 3
-    assert states[exit_word + 8] == ACTIVE
+    assert states[exit_word + 4:exit_word + 8] == [CDR_LOCK] * 4
+    assert states[exit_word + 8:exit_word + 11] == [DECISION_DIRECTED] * 3
+    assert states[exit_word + 11] == ACTIVE
     assert TRAIN not in states[exit_word:]
     assert not any(out["load_initial"][exit_word:])
+    assert not any(out["loop_search"])
+
+
+def test_idle_exit_searches_until_the_eye_is_good_for_four_words(tmp_path):
+    # Locked with a bad eye is the detector's unstable zero: the loop steps
+    # on, and CDR_LOCK ends only after four locked words with a good eye.
+    locked_bad = {**GOOD, "eye_good": 0}
+    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (8, GOOD),
+                                   (6, locked_bad), (2, GOOD), (1, locked_bad), (3, GOOD), (1, {**GOOD, "loop_locked": 0}),
+                                   (10, GOOD)])
+    states, search = out["state"], out["loop_search"]
+    cdr = first(states, CDR_LOCK, 42)
+    assert cdr == 46
+    # inputs of word w act at its edge, so state[w] is the state after word w
+    assert all(states[w] == CDR_LOCK for w in range(cdr, 63))
+    assert [search[w] for w in range(47, 64)] == [0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 1, 0, 0, 0, 0, 0]
+    assert states[66] == DECISION_DIRECTED and states[65] == CDR_LOCK
+    assert TRAIN not in states[42:]
+    assert ACTIVE in states[66:]
 
 
 def test_link_enable_low_in_cold_training_returns_to_off(tmp_path):
@@ -709,7 +750,7 @@ def run_tagged(image):
 def test_register_map_has_every_address_once():
     fields = register_table()
     addresses = sorted({field[0] for field in fields})
-    assert addresses == list(range(0x16))
+    assert addresses == list(range(0x17))
     for address in addresses:
         bits = [bit for a, high, low, _, _ in fields if a == address for bit in range(low, high + 1)]
         assert len(bits) == len(set(bits)) and max(bits) < 16

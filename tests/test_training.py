@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from figrix import picode
-from figrix.model import training
+from figrix.model import eye, training
 from figrix.model.frontend import load
 from figrix.model.training import Record, TrainingError, peak_to_peak
 
@@ -202,6 +202,19 @@ def test_cold_start_on_the_committed_case(tmp_path):
     assert result["errors_after"] == 0
     assert result["taps"][1] > 0
     assert 0 <= result["phase_code"] < 128
+
+
+def test_loop_locks_earlier_than_the_mm_zero_on_the_committed_case(tmp_path):
+    # The default lock offset moves the loop off h(-1) = h(+1), which sits
+    # late in this eye, towards the best peak-distortion phase.
+    frontend = load(CASE)
+    result = training.dither(frontend, tmp_path, words=256)
+    grid = frontend.pulse_t0 + frontend.pulse_dt * np.arange(frontend.pulse.size)
+    mm_zero = eye.mm_lock_phase(grid, frontend.pulse)
+    _, best = eye.pda_eye_height(grid, frontend.pulse)
+    assert mm_zero - result["lock_phase_s"] > 15e-12
+    assert abs(result["lock_phase_s"] - best) < 0.15 * frontend.ui
+    assert result["dither_pp_codes"] <= 4
 
 
 # CHANNEL BEYOND REACH

@@ -22,28 +22,31 @@ C {sky130_fd_pr/res_high_po.sym} -300 600 0 0 {name=R0 W=8 L=2 model=res_high_po
 C {lab_pin.sym} -300 570 0 0 {name=p15 lab=t1}
 C {lab_pin.sym} -300 630 0 0 {name=p16 lab=refn}
 C {lab_pin.sym} -320 600 0 0 {name=p17 lab=vss}
-T {134 ohm: tap kickback balanced against the held input} -280 635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 500 0 0 {name=R1 W=8 L=2 model=res_high_po spiceprefix=X mult=1}
+T {134 ohm: tap kickback balanced against the held input. The ends stay at 50 mV so the outer taps sit at +-150 mV} -280 635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 500 0 0 {name=R1 W=8 L=1.61 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 470 0 0 {name=p18 lab=t2}
 C {lab_pin.sym} -300 530 0 0 {name=p19 lab=t1}
 C {lab_pin.sym} -320 500 0 0 {name=p20 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 400 0 0 {name=R2 W=8 L=2 model=res_high_po spiceprefix=X mult=1}
+T {118 ohm, 44 mV: with R2 and R3 the inner taps are spread to +-54 and +-106 mV, which cancels the gain of 0.92 to 0.94 that the held signal still has at ss and tt} -280 535 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 400 0 0 {name=R2 W=8 L=2.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 370 0 0 {name=p21 lab=t3}
 C {lab_pin.sym} -300 430 0 0 {name=p22 lab=t2}
 C {lab_pin.sym} -320 400 0 0 {name=p23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 300 0 0 {name=R3 W=8 L=2 model=res_high_po spiceprefix=X mult=1}
+T {139 ohm, 52 mV} -280 435 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 300 0 0 {name=R3 W=8 L=2.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 270 0 0 {name=p24 lab=t4}
 C {lab_pin.sym} -300 330 0 0 {name=p25 lab=t3}
 C {lab_pin.sym} -320 300 0 0 {name=p26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 200 0 0 {name=R4 W=8 L=2 model=res_high_po spiceprefix=X mult=1}
+T {145 ohm, 54 mV} -280 335 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -300 200 0 0 {name=R4 W=8 L=2.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 170 0 0 {name=p27 lab=t5}
 C {lab_pin.sym} -300 230 0 0 {name=p28 lab=t4}
 C {lab_pin.sym} -320 200 0 0 {name=p29 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 100 0 0 {name=R5 W=8 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 100 0 0 {name=R5 W=8 L=2.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 70 0 0 {name=p30 lab=t6}
 C {lab_pin.sym} -300 130 0 0 {name=p31 lab=t5}
 C {lab_pin.sym} -320 100 0 0 {name=p32 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -300 0 0 0 {name=R6 W=8 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 0 0 0 {name=R6 W=8 L=1.61 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -30 0 0 {name=p33 lab=t7}
 C {lab_pin.sym} -300 30 0 0 {name=p34 lab=t6}
 C {lab_pin.sym} -320 0 0 0 {name=p35 lab=vss}

@@ -350,3 +350,11 @@ C {lab_pin.sym} 2600 670 0 0 {name=l250 lab=pull_n}
 C {lab_pin.sym} 2600 730 0 0 {name=l251 lab=vss}
 T {as C10} 2640 740 0 0 0.2 0.2 {}
 T {Cw2 to Cw5 are wire estimates: switch gate and the held output routed to seven comparators} 0 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 450 0 0 {name=C12 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 420 0 0 {name=l252 lab=outp}
+C {lab_pin.sym} 2800 480 0 0 {name=l253 lab=ckcmp}
+T {about 25 fF: the rising comparator clock returns the charge that the seven signal gates draw from the hold node as their channels form, so the held common mode stays near the ladder centre} 2840 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 450 0 0 {name=C13 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 420 0 0 {name=l254 lab=outn}
+C {lab_pin.sym} 3000 480 0 0 {name=l255 lab=ckcmp}
+T {as C12} 3040 490 0 0 0.2 0.2 {}

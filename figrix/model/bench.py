@@ -21,36 +21,68 @@ def phase_deviation(phase):
 # TRAINING
 
 def run_training(frontend_path, build_dir, log):
-    """Idle exit, cold start and the loop's dither from the logic around the model."""
+    """Idle exit, cold start and the loop's dither from the logic around the model.
+
+    Each run stands alone, so the loop's lock phase is still formed when training
+    from idle fails. Returns (figures, CPU seconds, failures).
+    """
     from figrix.model import frontend as frontend_model
     from figrix.model import training
 
     start = time.process_time()
     frontend = frontend_model.load(frontend_path)
+    runs = {
+        "idle exit": lambda: training.idle_exit(frontend, build_dir),
+        "cold start": lambda: training.cold_start(frontend, build_dir),
+        "dither": lambda: training.dither(frontend, build_dir),
+    }
+    results, failures = {}, []
+    for name, run in runs.items():
+        try:
+            results[name] = run()
+        except Exception as error:  # the training harness is another module; any failure of it is reported
+            failures.append(f"{name}: {type(error).__name__}: {error}")
+
     figures = {}
-    idle = training.idle_exit(frontend, build_dir)
-    cold = training.cold_start(frontend, build_dir)
-    shake = training.dither(frontend, build_dir)
-    for name, result in (("idle exit", idle), ("cold start", cold)):
-        log(f"# {name}: timeout {result['timeout']}, errors after {result['errors_after']}, "
-            f"{result['cpu_s']} CPU-s")
-    if idle["fallback"]:
-        log("# idle exit fell back to cold training")
-    figures["idle_exit_training_ns"] = idle["idle_exit_training_ns"]
-    figures["cold_start_training_ns"] = cold["cold_start_training_ns"]
-    figures["trained_phase_code"] = cold["phase_code"]
-    figures["trained_taps"] = cold["taps"]
-    figures["dither_pp_codes"] = shake["dither_pp_codes"]
-    cpu = idle["cpu_s"] + cold["cpu_s"] + shake["cpu_s"] + (time.process_time() - start)
-    return figures, cpu
+    for name in ("idle exit", "cold start"):
+        if name in results:
+            result = results[name]
+            log(f"# {name}: timeout {result['timeout']}, errors after {result['errors_after']}, "
+                f"{result['cpu_s']} CPU-s")
+    if "idle exit" in results:
+        idle = results["idle exit"]
+        if idle["fallback"]:
+            log("# idle exit fell back to cold training")
+        figures["idle_exit_training_ns"] = idle["idle_exit_training_ns"]
+    if "cold start" in results:
+        cold = results["cold start"]
+        figures["cold_start_training_ns"] = cold["cold_start_training_ns"]
+        figures["trained_phase_code"] = cold["phase_code"]
+        figures["trained_taps"] = cold["taps"]
+    if "dither" in results:
+        if results["dither"]["lock_phase_s"] is None:
+            log("# the loop never reached ACTIVE on this model, so it has no lock phase")
+        else:
+            figures["dither_pp_codes"] = results["dither"]["dither_pp_codes"]
+        figures["loop_lock_phase_s"] = results["dither"]["lock_phase_s"]
+    cpu = sum(result["cpu_s"] for result in results.values()) + (time.process_time() - start)
+    return figures, cpu, failures
 
 
 # MODEL
 
-def model_figures(measured, terms):
+def model_figures(measured, terms, lock, unlocked=False):
+    """Eye figures around the lock phase that the logic's loop settled to on this model.
+
+    A loop that ran and never locked (unlocked) has no timing margin, which is given as 0.
+    """
     grid, h = measured["grid"], measured["h"]
     pda, pda_phase = eye.pda_eye_height(grid, h)
-    lock = eye.mm_lock_phase(grid, h)
+    if unlocked:
+        return {"pda_eye_height_mv": 1e3 * pda, "pda_phase_ps": 1e12 * pda_phase, "timing_margin_ui": 0.0}
+    if lock is None or not math.isfinite(lock):
+        raise eye.EyeError("no lock phase from the loop, so the bathtub has no centre")
+    mm_zero = eye.mm_lock_phase(grid, h)
     k, values = eye.cursors(grid, h, lock)
     taps = eye.ffe_taps(grid, h, lock)
     thresholds = measured["slice"]["thresholds"]
@@ -67,6 +99,7 @@ def model_figures(measured, terms):
         "pda_eye_height_mv": 1e3 * pda,
         "pda_phase_ps": 1e12 * pda_phase,
         "lock_phase_ps": 1e12 * lock,
+        "mm_zero_phase_ps": 1e12 * mm_zero,
         "ffe_taps": taps,
         "ber_at_lock_log10": math.log10(max(at_lock, 1e-300)),
         "bathtub_left_ui": left / UI,
@@ -141,12 +174,18 @@ def run_model(bench, log, python_start):
     training_failure = None
     training_cpu = 0.0
     try:
-        trained, training_cpu = run_training(frontend_path, bench.workdir / "training", log)
-        figures.update(trained)
+        trained, training_cpu, failures = run_training(frontend_path, bench.workdir / "training", log)
+        training_failure = "; ".join(failures) or None
+    except Exception as error:  # the training harness is another module; any failure of it is reported
+        trained = {}
+        training_failure = f"{type(error).__name__}: {error}"
+    unlocked = "loop_lock_phase_s" in trained and trained["loop_lock_phase_s"] is None
+    lock = trained.pop("loop_lock_phase_s", None)
+    figures.update(trained)
+    if "dither_pp_codes" in trained:
         dither_steps = trained["dither_pp_codes"]
         dither_origin = ("measured", "peak-to-peak applied code in ACTIVE, logic bench on this run's model")
-    except Exception as error:  # the training harness is another module; any failure of it is reported
-        training_failure = f"{type(error).__name__}: {error}"
+    else:
         dither_steps = budget.DITHER_STEPS_PP
         dither_origin = ("assumed", "architecture timing budget, two steps each side, because the logic "
                                     "bench's dither run failed")
@@ -154,7 +193,7 @@ def run_model(bench, log, python_start):
     timing = budget.timing_terms(dither_steps, dither_origin, list(phase["skew"]), phase["duty"], deviation)
     model_failure = None
     try:
-        figures.update(model_figures(measured, voltage + timing))
+        figures.update(model_figures(measured, voltage + timing, lock, unlocked))
     except eye.EyeError as error:
         model_failure = str(error)
 
@@ -170,12 +209,18 @@ def run_model(bench, log, python_start):
     failure = None
     if model_failure:
         failure = f"the eye figures and timing_margin_ui are not formed: {model_failure}"
+        if training_failure:
+            failure += f" (training on the model failed: {training_failure})"
+    elif training_failure:
+        failure = ("training on the model failed, so idle_exit_training_ns and cold_start_training_ns are "
+                   f"not formed: {training_failure}")
     else:
+        # A logic that ran and never trained is a result, not a failure of the bench: its
+        # figures are left out, so their rows fail as not measured.
         missing = [name for name in ("idle_exit_training_ns", "cold_start_training_ns")
                    if figures.get(name) is None]
-        if training_failure or missing:
-            reason = training_failure or ("no error-free stretch for " + ", ".join(missing))
-            failure = f"training on the model failed, so idle_exit_training_ns and cold_start_training_ns are not formed: {reason}"
+        if missing:
+            log("# no error-free stretch on the model, so " + " and ".join(missing) + " are not formed")
     return figures, measured, frontend_path, lines, failure
 
 

@@ -77,6 +77,31 @@ def mm_lock_phase(grid, h, ui=UI, step=1e-12):
     return float(phases[a] + share * (phases[b] - phases[a]))
 
 
+def code_phase(frontend, code, slice_index=0):
+    """Phase in the pulse where slice k samples at an interpolator code.
+
+    The instant e0(code) + k UI + skew_k is taken less the launch of the bit
+    whose main cursor it samples, the one that leaves it within half a UI of
+    the pulse's peak.
+    """
+    grid = frontend.pulse_t0 + frontend.pulse_dt * np.arange(frontend.pulse.size)
+    peak = main_peak(grid, frontend.pulse)
+    ui = frontend.ui
+    instant = frontend.edge_unwrapped(code) + slice_index * ui + float(frontend.skew[slice_index])
+    delay = instant - T_LAUNCH
+    return float(peak + (delay - peak + ui / 2) % ui - ui / 2)
+
+
+def loop_lock_phase(frontend, codes):
+    """Mean sampling phase over the applied codes of a settled loop and over the four slices."""
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or codes.size == 0 or not np.issubdtype(codes.dtype, np.integer):
+        raise EyeError("the loop's lock phase needs a non-empty list of integer codes")
+    values, counts = np.unique(codes, return_counts=True)
+    phases = [np.mean([code_phase(frontend, int(value), k) for k in range(frontend.skew.size)]) for value in values]
+    return float(np.average(phases, weights=counts))
+
+
 # PEAK DISTORTION
 
 def pda_eye(grid, h, phase, ui=UI):

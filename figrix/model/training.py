@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from figrix.model import eye
 from figrix.model.frontend import load
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -256,6 +257,11 @@ def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
     frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
     record = simulate("idle_exit", frontend, build_dir, options={"idle_ns": idle_ns}, seed=seed,
                       offset_ppm=offset_ppm)
+    if "exit" not in record.events:
+        # cold training ahead of the idle never reached ACTIVE
+        return {"idle_exit_training_ns": None, "held_taps": None, "fallback": False,
+                "timeout": bool(record["timeout"].max() == 1), "errors_after": 0, "latency_samples": None,
+                "cpu_s": round(record.cpu_s, 1), "run": str(record.folder)}
     exit_ps = record.event("exit")
     time_ps, latency, errors = _trained(record, exit_ps)
     after = record["time_ps"] >= exit_ps
@@ -275,19 +281,26 @@ def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
 
 
 def dither(frontend, build_dir, words=512, settle_words=64, seed=1):
-    """Peak-to-peak applied code in ACTIVE with the far end at the receiver's own frequency.
+    """Peak-to-peak applied code in ACTIVE, and the mean phase it samples, with the far end at the
+    receiver's own frequency.
 
     The input common mode is taken as settled, because its wait has no bearing on ACTIVE.
+    A logic that never reaches ACTIVE gives None for both, and one that leaves it early fails.
     """
     frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
     record = simulate("cold_start", frontend, build_dir, options={"active_words": settle_words + words},
                       seed=seed, offset_ppm=0.0, name=f"dither_{seed}")
     active = np.flatnonzero(record["rx_valid"] == 1)
+    if active.size == 0:
+        return {"dither_pp_codes": None, "lock_phase_s": None, "words": 0, "cpu_s": round(record.cpu_s, 1),
+                "run": str(record.folder)}
     if active.size < settle_words + words:
         raise TrainingError(f"ACTIVE held {active.size} words, short of {settle_words + words}")
     rows = active[settle_words:settle_words + words]
+    codes = record.unwrapped_codes(rows)
     return {
-        "dither_pp_codes": peak_to_peak(record.unwrapped_codes(rows)),
+        "dither_pp_codes": peak_to_peak(codes),
+        "lock_phase_s": eye.loop_lock_phase(frontend, codes),
         "words": words,
         "cpu_s": round(record.cpu_s, 1),
         "run": str(record.folder),

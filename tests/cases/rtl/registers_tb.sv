@@ -14,6 +14,7 @@ module registers_tb;
   logic [2:0]      lms_divider, eye_limit;
   logic [9:0]      lms_target;
   logic [3:0]      agree_words, integral_gain, tracking_gain;
+  logic [7:0]      lock_offset;
   logic [7:0]      stuck_words, bias_words, train_words, dd_words, loss_words;
   logic [15:0]     timeout_bias, timeout_cdr, timeout_train, timeout_dd;
   int              pulses [3];
@@ -52,6 +53,7 @@ module registers_tb;
     .agree_words     (agree_words),
     .integral_gain   (integral_gain),
     .tracking_gain   (tracking_gain),
+    .lock_offset     (lock_offset),
     .stuck_words     (stuck_words),
     .bias_words      (bias_words),
     .timeout_bias    (timeout_bias),

@@ -8,7 +8,7 @@ module sequencer_tb;
   logic        loop_locked, loop_stuck, reference_lock, reference_clean, eye_good;
   logic [2:0]  state;
   logic        en_afe, en_clk, timeout, warm, lms_enable, lms_train, load_initial;
-  logic        loop_update, loop_fast, loop_rotate, clear_rate, clear_lock;
+  logic        loop_update, loop_fast, loop_rotate, loop_search, clear_rate, clear_lock;
   int          bias_words, timeout_bias, timeout_cdr, timeout_train, timeout_dd;
   int          train_words, dd_words, loss_words;
 
@@ -44,14 +44,16 @@ module sequencer_tb;
     .loop_update     (loop_update),
     .loop_fast       (loop_fast),
     .loop_rotate     (loop_rotate),
+    .loop_search     (loop_search),
     .clear_rate      (clear_rate),
     .clear_lock      (clear_lock)
   );
 
   // Input lines: ten 0 or 1 fields, link_en cm_valid restart clear_timeout
   // quiet loop_locked loop_stuck reference_lock reference_clean eye_good.
-  // Prints per word the word number, load_initial and lms_enable of that
-  // word, then state, en_afe, en_clk, timeout and warm after its edge.
+  // Prints per word the word number, load_initial, lms_enable and
+  // loop_search of that word, then state, en_afe, en_clk, timeout and warm
+  // after its edge.
   initial begin
     string name;
     int    file, status, w;
@@ -81,7 +83,7 @@ module sequencer_tb;
       {link_en, cm_valid, restart, clear_timeout, quiet, loop_locked, loop_stuck,
        reference_lock, reference_clean, eye_good}
         = {v[0][0], v[1][0], v[2][0], v[3][0], v[4][0], v[5][0], v[6][0], v[7][0], v[8][0], v[9][0]};
-      #5 $write("%0d %0d %0d", w, load_initial, lms_enable);
+      #5 $write("%0d %0d %0d %0d", w, load_initial, lms_enable, loop_search);
       #5 word_clk = 1;
       #10 word_clk = 0;
       $write(" %0d %0d %0d %0d %0d\n", state, en_afe, en_clk, timeout, warm);

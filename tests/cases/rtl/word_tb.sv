@@ -13,13 +13,14 @@ module word_tb;
   logic               quiet;
   logic signed [5:0]  tap_pre, tap_main, tap_post1, tap_post2;
   logic [2:0]         small_count;
-  int                 target, threshold, divider, initial_main, min_transitions;
+  int                 target, threshold, divider, initial_main, min_transitions, lock_offset;
 
   rx_mm_detector u_mm_detector (
     .word_clk (word_clk),
     .rst_n    (rst_n),
     .code     (code),
     .decision (decision),
+    .offset   (8'(lock_offset)),
     .error    (timing_error)
   );
 
@@ -75,6 +76,7 @@ module word_tb;
     if (!$value$plusargs("divider=%d", divider)) divider = 0;
     if (!$value$plusargs("initial_main=%d", initial_main)) initial_main = 16;
     if (!$value$plusargs("min_transitions=%d", min_transitions)) min_transitions = 4;
+    if (!$value$plusargs("lock_offset=%d", lock_offset)) lock_offset = 0;
     file = $fopen(name, "r");
     if (file == 0) $fatal(1, "word_tb: cannot open %s", name);
     count = 0;

@@ -47,6 +47,11 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | 0x13 | LOSS | 7:0 | 16 | RW | Words in ACTIVE that are not good, in a row, that mean loss of lock |
 | 0x14 | RATE | 15:0 | 0 | R | Integral rate of the phase loop in 1/1024 step per word, two's complement |
 | 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE |
+| 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, at which the phase loop settles. A positive value locks earlier than h(-1) = h(+1) |
+
+## Lock offset
+
+The Mueller-Muller zero (h(-1) = h(+1) on the unequalised pulse) lies 40 to 100 ps after the centre of the bathtub in the model at tt, ss and ff, close to its right-hand edge. The loop therefore settles where the detector's word sum equals LOCK_OFFSET, and a positive value moves the lock earlier. The sum comes from 3-bit codes and moves in steps of 2, so its response to phase is far from linear: a value of a few units moves the lock by two to nine interpolator steps, depending on where the thresholds lie. The default of 5 keeps the lock within 55 ps of the bathtub's centre in the model at all three corners.
 
 ## Overrides
 
@@ -56,4 +61,4 @@ A phase override is a target. The applied code moves one step per word the short
 
 ## Sequencer
 
-The cold path is OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE. A time-out on it sets the time-out flag and returns to OFF, where the lane waits for `link_en` low or a restart. With `link_en` low in ACTIVE, the adaptation and the loop freeze for one word, then IDLE drops `en_clk` and one word later `en_afe`. The taps are held and the phase code keeps turning at the held integral rate. With `link_en` high again the lane goes through BIAS_SETTLE, CDR_LOCK with the held codes and a short DECISION_DIRECTED check to ACTIVE. A time-out on that path falls back once to a cold CDR_LOCK and TRAIN with the initial taps. ACTIVE is left for CDR_LOCK with the held taps on loss of lock (LOSS bad words in a row, or the detector stuck at one sign), and quiet words count towards neither.
+The cold path is OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE. A time-out on it sets the time-out flag and returns to OFF, where the lane waits for `link_en` low or a restart. With `link_en` low in ACTIVE, the adaptation and the loop freeze for one word, then IDLE drops `en_clk` and one word later `en_afe`. The taps are held and the phase code keeps turning at the held integral rate. With `link_en` high again the lane goes through BIAS_SETTLE, CDR_LOCK with the held codes and a short DECISION_DIRECTED check to ACTIVE. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good word, because half a UI from the lock the detector's sign flips at random and looks like lock. While the loop is locked and the word is bad (and not quiet) the code steps up one step a word, which carries it off that unstable zero. A time-out on that path falls back once to a cold CDR_LOCK and TRAIN with the initial taps. ACTIVE is left for CDR_LOCK with the held taps on loss of lock (LOSS bad words in a row, or the detector stuck at one sign), and quiet words count towards neither.
