@@ -117,7 +117,7 @@ Cases of the second reading
      - The timing margin was a total eye width, so a lock point near one edge of the eye passes while the early side has less than the jitter terms.
      - Hides a miss of ``timing_margin``
      - The margin is twice the smaller distance from the loop's lock phase to either bathtub edge, after jitter and the other terms.
-     - ``tests/test_model_eye.py`` holds an off-centre eye that a total-width margin passes and this margin fails.
+     - ``tests/test_model_eye.py`` holds an off-centre eye that a total-width margin passes and this margin fails, and a known code-to-phase case. The model takes the lock phase from the codes that the real loop settles to in ACTIVE on the corner's model, not from h(-1) = h(+1), and the loop's lock offset register centres it.
    * - C5
      - A host override of the phase code jumps both Gray quadrant bits at once, inverting ck[0] in mid-cycle, and the logic clocked from it can be corrupted.
      - Corrupts the logic in use
@@ -145,7 +145,7 @@ Second round: the landed lane
      - The threshold and resolve benches drove the slice through 300 ohm that stays connected, which restores the comparators' kickback.
      - Rows pass on a source the lane does not have
      - Both benches drive the slice through a clocked ``rx_track_hold``, input set in track and decided in hold, and so do the model's threshold runs.
-     - ``thresholds`` and ``resolve`` behind the track-and-hold, with the shift recorded in ``doc/slice_benches.rst``. The threshold row, met on the old form at 35.5 mV, fails on the new one (96.25 mV worst over 30 samples at ss) and stands in ``signoff/pending``.
+     - ``thresholds`` and ``resolve`` behind the track-and-hold, with the shift recorded in ``doc/slice_benches.rst``. The threshold row, met on the old form at 35.5 mV, failed on the new one at 96.25 mV over 30 samples at ss. Compensation capacitors from the comparator clock onto the hold nodes and a ladder that cancels the remaining gain bring it to 38.75 mV (``doc/threshold_attempts.rst``).
    * - D3
      - Each lane corner took 45 to 81 CPU-minutes at reltol=1e-4, so CI could not finish in its aim.
      - CI aim missed, met rows turn into time-outs
@@ -160,4 +160,4 @@ Second round: the landed lane
      - A held phase code drifts through idle at the far end's frequency offset, 0.5 UI after 2.5 us at 100 ppm.
      - ``idle_exit_training`` passes falsely
      - The model states 100 ppm, the code keeps turning through IDLE at the held integral rate, and CDR_LOCK is sized for a start anywhere within +-0.5 UI.
-     - Logic bench case: the far end at 100 ppm through a 20 us idle exits within the training-time row with no fallback.
+     - Logic bench case: the far end at 100 ppm through a 20 us idle exits within the training-time row with no fallback. A warm CDR_LOCK ends only on four locked words with a good eye, because half a UI from the lock the detector declared a false lock and the exit fell back at ss. Idle lengths from 4 to 26 us at 100 ppm exited within 1.2 us at every corner on the model.

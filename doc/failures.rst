@@ -30,6 +30,9 @@ Track-and-hold
 - **Model fault.** A 5 V nfet of 4 um fingers stops ngspice at tt with a negative Pclm in BSIM4. It uses 8 um fingers.
 - **Hold capacitor too small.** With 64 fF against about 60 fF of comparator gates, kickback moved the held signal by 46 mV and the pedestal was 15 mV. The hold capacitor is about 210 fF, with the switch, the bootstrap capacitor and the pass device scaled with it.
 - **Stress cures that broke ss.** A larger capacitor on the track node brought the ff stress within 1.95 V, but at ss the pulse shrank to 273 ps and settling fell to 19.5 %. It was reverted, and the ff stress stays open.
+- **Reservoir on the NOR stack.** Moving the ck device to vdd's side with 140 fF on the stack node, and capacitors on the bootstrap gate, the track node and the previous phase, brought the worst device to 1.945 V at ff. The pulse at ss fell to 300 ps, settling rose to 2.6 %, and the slice thresholds behind the track-and-hold moved by 22 mV at ss. It was reverted.
+- **Thresholds follow the pulse start.** Every change that started the track pulse a few ps later moved the threshold bench by 5 mV or more at ss. Faster NOR devices (a narrower ck PMOS, low-Vt devices on the pulse path) keep the start and brought the ff stress from 2.024 to 1.964 V and the ss settling from 2.05 to 1.14 %, still above 1.95 V. Slowing the ck edge to the clock buffer's own 45 ps moved the stress by only 10 mV.
+- **Kickback on the floating hold capacitor.** Behind a clocked track-and-hold the seven signal gates drew their channel charge from the hold nodes when the comparator clock rose, lowered the held common mode by 105 to 155 mV and scaled every threshold by 1.2 to 1.4 (96 mV worst at ss over 30 samples). Two 25 fF capacitors from the rising comparator clock onto the hold nodes return that charge, and the ladder's unequal segments take out the remaining gain (38.75 mV worst over 30 samples at ss). The attempts are in ``doc/threshold_attempts.rst``.
 
 Flash slice
 -----------
@@ -37,6 +40,10 @@ Flash slice
 - **Latch hysteresis.** The NAND latch's input capacitance depended on its state and gave the comparators +-40 mV of hysteresis. The set and reset inputs moved to the bottom of the NMOS stack and the latch PMOS shrank to 0.7 um, which leaves +-1.5 mV at tt.
 - **Ladder too weak.** 1.35 kohm segments moved the thresholds by about 100 mV, through reference sag and tap kickback in common mode. The segments are 134 ohm.
 - **Offset above plan.** 0.6 um2 input devices gave 15 mV of offset sigma, not 10 mV, and 2.4 um2 doubled the kickback. The inputs are 1.2 um2.
+- **Unloaded latch outputs.** With nothing on the latch outputs, q rose to 2.11 V at ff. The track-and-hold bench now loads each latch output with the lane's 8 fF.
+- **Latch stacked node below vss.** The SR latch's stacked node is pulled 0.2 V below vss when the comparator output falls, while the comparator outputs rise 0.12 V above vdd on the clock edge, so a 1.8 V device sees 2.1 V at ff. A latch with no stacked node, 5 V devices over the node and a slower comparator clock pull-up gave 1.97 to 2.31 V or cost the resolve row its margin at ss. It stays open.
+- **Resolve steps after a full-scale jump.** The first resolve deck behind the track-and-hold ran all seven searches first and the resolve steps afterwards, and what the hold capacitors kept of the previous sample made d0 decide 20 mV below its threshold. Each comparator's three decisions now follow its own search.
+- **Search window too narrow.** A +-64 mV search clipped the outer thresholds behind the track-and-hold and printed an underestimate. The window is +-160 mV, and a threshold in the outermost bin suppresses the figure.
 
 Interpolator and clock buffer
 -----------------------------
@@ -53,6 +60,8 @@ Logic
 - **Detector size.** The first Mueller-Muller detector, with signed terms per sample, took 2,006 generic cells. Writing -c as (c xor 7) - 7 turns the word's sum into 2S - 448 over 64 three-bit values, which takes 1,240.
 - **LMS size.** The first update took the exact magnitude of every equaliser output and ran two comparators on each sample, 4,583 cells. A ones'-complement magnitude, the small-output count on 7 samples and registering only the comparisons brought it to about 2,980.
 - **Quiet far end moved the taps.** The word in which the far end goes quiet is not itself quiet, and its LMS steps moved the taps by one LSB. Each word's steps now land one word later and are dropped when that word is frozen.
+- **False warm lock.** Half a UI from the lock the detector's sign flips at random, so four reversals declared lock there after a long idle, DECISION_DIRECTED's slow gear hardly moved the code and the exit fell back to cold training at ss (3,824 ns after a 13 us idle). A warm CDR_LOCK now ends only after four words in a row that are locked and have a good eye with the held taps, and a locked word with a bad eye steps the code on.
+- **Lock off the eye's centre.** The detector settles where h(-1) = h(+1), which at ff is 86 ps after the eye's centre and left 0.118 UI to the right-hand edge. The detector now settles where its word sum equals a register-set offset (LOCK_OFFSET, default 5), chosen so that the loop's own lock is centred at all three corners. A first predictor that treated the thermometers as codes suggested offsets near 80, at which the loop walked through every code.
 - **Integral wander at 100 ppm.** With an integral gain of 4 in ACTIVE the held rate ranged from 48 to 108 against the true 102. ACTIVE now has its own gain of 1, which narrows it to about 70 to 100.
 - **Code wrap in a behavioural testbench.** A testbench that took the sampling time from the code modulo 2 ns skipped or repeated four bits at every wrap between codes 127 and 0. The model's harness unwraps the code, as the real clocks move continuously.
 - **Simulator limits.** Icarus rejects a variable index into the first dimension of a multi-dimensional packed array, constant bit selects inside ``always_comb`` and function output arguments. The logic uses unpacked arrays, continuous assigns in generate loops and return values instead.
@@ -64,6 +73,15 @@ Model harness
 - **Batch off by one period.** Each word's thermometers first covered the eight periods after the word edge, so the next word's write landed before the last period's slices had taken their values and TRAIN timed out. The batch now covers the edge's own period and the seven after it.
 - **Cost of the common-mode wait.** A cold start through the 581 us wait took 67 CPU-s, mostly Python reads and writes of wide signals every word. 32-bit integer signals brought it to 44 CPU-s.
 
+Model
+-----
+
+- **Pads on a DC source.** A DC source through 50 ohm straight onto the pads stopped ngspice's time step within a few ns at the kit's ESD diode. The slice deck leaves the pads out, where they are reverse biased and carry no signal current.
+- **Pulse that moved with the clocks.** Each track-and-hold dumps charge onto the CTLE right after its sampling edge, so the clocked pulse changed with the bench clock's phase (main cursor 190 to 174 mV for a 240 ps move). The model takes a smooth pulse and corrects each cursor by the clocked pair's difference at the sampling instant, and the lane takes the clocked pair again at its own sampling phase, which brought the eye agreement at tt from 22.4 % to 1.5 %.
+- **False operating point.** With all four track-and-holds in hold at t = 0, a clocked pulse run settled with the CTLE outputs at 6 V. The phases that are high at t = 0 now start high, and every run whose nodes leave the rails is refused, in the model and in the lane.
+- **Interpolator jump.** A code jump of 2 UI had not settled after 6.5 ns (37 ps drift). The phase deck steps 1 UI at a time after a 6.5 ns start-up.
+- **Thresholds beyond the swing.** A +-36 mV threshold search missed the outer thresholds, and at ff the CTLE could not reach them at all. The search covers +-150 mV, and a comparator that never decides within the swing is reported as such.
+
 Measurements and lane bench
 ---------------------------
 
@@ -71,4 +89,5 @@ Measurements and lane bench
 - **Time step.** ngspice takes the printing step of ``.tran`` as its largest step, so a 1 ps step made a 6 ns interpolator run take 40 CPU-s. The lane decks use a 10 to 20 ps step and let the truncation error set the rest, which moves edges by less than 1 ps, and KLU halves the time of the whole lane.
 - **Negative pulse.** The phase choice searched around the largest sample of the pulse response, so an inverted response started the search at time zero. It now searches around the largest magnitude, and an inverted chain shows as inverted decisions, which the lane refuses.
 - **Lane too slow for CI.** At reltol=1e-4 the lane took 71 CPU-minutes at tt. The characterising run ``lane_tolerance`` (``make characterise``) simulates 40 bits of the lane deck at both tolerances. At reltol=1e-3 it gave 299 CPU-s against 869, with the ck[3:0] edges within 2.12 ps, every sampled CTLE value within 1.84 mV and every latch decision unchanged, so the lane decks run at 1e-3.
+- **Lane's own CPU budget.** At reltol=1e-3 the lane bench took 994 CPU-s at tt, 853 at ss and 1,336 at ff (the transistor lane alone 880, 747 and 1,197), against 900. The preamble went from 33 to 12 bits and the tail from 10 to 8 UI, which the alignment of the compared bits still covers, and CI leaves two cores to the benches' helper processes. The budget is still missed at tt and ff.
 - **Looser absolute tolerances.** vntol=1e-5 with abstol=1e-9 cut Newton's iterations from about nine a time point to six and the lane's CPU time by a further fifth, but moved the sampled CTLE values by 2.02 to 2.2 mV against reltol=1e-4, above the 2 mV that the lane may move. The lane keeps the default absolute tolerances. Gear integration and sine-wave bench clocks were slower or no faster.

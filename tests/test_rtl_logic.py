@@ -714,10 +714,13 @@ def test_channel_beyond_reach_times_out(lane):
 # REGISTERS
 
 def register_table():
-    """Fields of the register map: (address, high, low, reset, access)."""
+    """Fields of the README's register map: (address, high, low, reset, access)."""
     fields = []
     address = None
-    for line in (ROOT / "rtl" / "REGISTERS.md").read_text().splitlines():
+    text = (ROOT / "README.md").read_text()
+    section = text[text.index("### Register map"):]
+    section = section[:section.index("\n## ")]
+    for line in section.splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 6 or not cells[2][:1].isdigit():
             continue
