@@ -89,9 +89,13 @@ pytest: venv netlists rtl
 signoff: venv netlists rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
-plots: venv rtl
+# The bathtubs take the bench model at each corner, about 3 CPU-minutes each.
+plots: venv netlists rtl
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_training.py
+	for corner in tt ss ff; do signoff sim signoff/figrix.toml model --corner $$corner --out build/signoff/bathtub_$$corner || exit 1; done
+	$(PYTHON) scripts/plot_bathtub.py $(foreach corner,tt ss ff,$(corner)=build/signoff/bathtub_$(corner)/spec/model/$(corner)) \
+	  --caption "Model at tt, ss and ff on the schematic's block measurements: bench model (signoff sim signoff/figrix.toml model --corner C), noise and jitter of its budget, FFE taps by least squares at the loop's lock; the dashed line is the estimated BER of 1e-12. Drawn by scripts/plot_bathtub.py."
 
 clean:
 	rm -rf build

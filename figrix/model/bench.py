@@ -71,10 +71,11 @@ def run_training(frontend_path, build_dir, log):
 
 # MODEL
 
-def model_figures(measured, terms, lock, unlocked=False):
+def model_figures(measured, terms, lock, unlocked=False, record=None):
     """Eye figures around the lock phase that the logic's loop settled to on this model.
 
     A loop that ran and never locked (unlocked) has no timing margin, which is given as 0.
+    With a record path the bathtub is written there, for the plots.
     """
     grid, h = measured["grid"], measured["h"]
     pda, pda_phase = eye.pda_eye_height(grid, h)
@@ -92,6 +93,9 @@ def model_figures(measured, terms, lock, unlocked=False):
     left, right = eye.bathtub_edges(offsets, jittered)
     margin = eye.timing_margin_ui(offsets, jittered)
     at_lock = float(np.interp(0.0, offsets, ber))
+    if record is not None:
+        np.savetxt(record, np.column_stack([offsets / UI, ber, jittered]),
+                   header="offset_from_lock_ui ber_noise ber_noise_and_jitter")
     return {
         "pulse_main_mv": 1e3 * values[k == 0][0],
         "pulse_pre_mv": 1e3 * values[k == -1][0],
@@ -193,7 +197,8 @@ def run_model(bench, log, python_start):
     timing = budget.timing_terms(dither_steps, dither_origin, list(phase["skew"]), phase["duty"], deviation)
     model_failure = None
     try:
-        figures.update(model_figures(measured, voltage + timing, lock, unlocked))
+        figures.update(model_figures(measured, voltage + timing, lock, unlocked,
+                                     record=bench.workdir / "bathtub.txt"))
     except eye.EyeError as error:
         model_failure = str(error)
 

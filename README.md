@@ -1,40 +1,58 @@
 # Figrix
 
-Figrix is the receive half of a 2 GBd NRZ serial port on SKY130 at 1.8 V, for a network switch or retimer chip. It is a baud-rate ADC receiver: one CTLE stage drives four time-interleaved 3-bit flash slices, and equalisation and timing recovery are digital. The logic keeps its trained FFE taps and phase code through idle, so a port comes back quickly instead of re-adapting analog loops.
+Figrix is the receive half of a 2 GBd NRZ serial port on SKY130 at 1.8 V, for a network switch or retimer chip. It is a baud-rate ADC receiver: one CTLE stage drives four time-interleaved 3-bit flash slices, and equalisation and timing recovery are digital. The logic keeps its trained FFE taps and phase code through idle, so a port comes back in under a microsecond instead of re-adapting analog loops. A Python model of the front end, built from block simulations at each corner, trains the real logic and predicts the eye, the bathtub and the training times.
 
 ```
-bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0..3] -> flash_slice[0..3] -> rx_datapath
- PRBS7      RLGC        ESD      100 ohm diff.              |        ^ ck[k-1], ck[k]      ^ comparator clock
- 1.0 Vppd   14 dB@1GHz                                      |  clock_buffer[I,Q] <- phase_interpolator[I,Q] <- bench I/Q 500 MHz
+bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0..3] -> flash_slice[0..3] -> rx_logic
+ PRBS7      RLGC        ESD      100 ohm diff.              |        ^ ck[k-1], ck[k]      ^ comparator clock      |
+ 1.0 Vppd   14 dB@1GHz                                      |  clock_buffer[I,Q] <- phase_interpolator[I,Q] <- codes
+                                                            |        bench I/Q 500 MHz          taps, phase code, sequencer
 ```
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), and none comes from the model yet. The rows marked signoff run are from `signoff run signoff/figrix.toml` on a clean clone (the lane at ff had not finished when this table was written), the block figures from `make benches`, and the coupling-capacitor figure from a development run of the lane bench at tt (`benches/dev/lane_dev.py`) on the same blocks.
+All figures are from the schematic (no layout is drawn yet) or from the model, as the last column says. Unless another run is named, they come from `signoff run signoff/figrix.toml` in `.ci/run` on a clean clone at commit 95e96ba, before the documents were finished (the CI run below).
 
-| Row or figure | Limit | tt | ss | ff | Run |
+| Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, 127 compared bits | 0 | 0 | 0 | | signoff run, bench `lane` |
-| Front-end energy | 25 pJ/bit at tt | 11.0 pJ/bit | | | signoff run, bench `lane` |
-| Coupling-capacitor voltage at the first bit | 5 mV max | 0.0 mV | | | lane bench, development run |
-| Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | signoff run, bench `return_loss` |
-| Comparator resolve, 20 mV beyond threshold | 600 ps max | 366 ps | 449 ps | 318 ps | signoff run, bench `resolve` |
-| Threshold error, 30 mismatch samples | 43 mV max | | 35.5 mV | | signoff run, bench `thresholds` |
-| Slice devices | 150 max | 145 | | | `tests/test_slice_devices.py` |
-| CTLE DC gain and peaking at 1 GHz | about 0.6, 8 dB | 0.60, 8.1 dB | 0.67, 8.5 dB | 0.55, 7.2 dB | make benches, `ctle` |
-| CTLE output common mode against ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | make benches, `ctle` |
-| Track pulse and gap to neighbour | gap 30 ps min | 433 ps, 66 ps | 419 ps, 80 ps | 449 ps, 50 ps | make benches, `track_hold` |
-| Worst 1.8 V device voltage, biased and unbiased | 1.95 V | 1.94 V, 1.86 V | 1.85 V, 1.78 V | 2.02 V, 1.94 V | make benches, `track_hold` |
-| Interpolator step, INL, monotonic | | 11.4 to 16.9 ps, 5.8 ps, yes | | | make benches, `pi_phase` |
-| Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | | | make benches, `pi_boundary` |
-| Logic cells, generic after Yosys synthesis | | 13,262 | | | `make rtl` |
+| PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | schematic, bench `lane` |
+| Interpolator code and taps found by the logic on the model | | 7; -1, 23, -2, 0 | 119; 0, 19, -1, 0 | 12; 0, 28, 0, 0 | model, bench `lane` |
+| Eye height at the CTLE output, model against transistors | 20 % | 2.6 % | 0.3 % | 1.1 % | model and schematic, bench `lane` |
+| Eye height at the CTLE output over the compared bits, transistors | | 251 mV | 195 mV | 117 mV | schematic, bench `lane` |
+| Front-end energy | 25 pJ/bit at tt | 11.2 pJ/bit | 9.4 pJ/bit | 13.7 pJ/bit | schematic, bench `lane` |
+| Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | schematic, bench `lane` |
+| Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | schematic, bench `return_loss` |
+| Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 347 ps | 455 ps | 271 ps | schematic, bench `resolve` |
+| Comparator resolve, slice alone | 600 ps | | 449 ps | | schematic, `signoff sim signoff/flash_slice.toml resolve` |
+| Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | schematic, bench `thresholds` |
+| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 672 ns | 576 ns | 528 ns | model, bench `model` |
+| Timing margin at an estimated BER of 1e-12 | 0.25 UI (0.35 stretch) | 0.340 UI | 0.431 UI | 0.407 UI | model, bench `model` |
+| Bathtub edges from the loop's lock | | -0.397, +0.170 UI | -0.216, +0.239 UI | -0.203, +0.393 UI | model, bench `model` |
+| Peak-distortion eye at the CTLE output | | 164 mV | 143 mV | 134 mV | model, bench `model` |
+| Cold-start training time, with the 581 us common-mode wait | | 582.1 us | 581.9 us | 582.1 us | model, bench `model` |
+| Logic bench failures over 10 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
+| Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
+| Loop dither in ACTIVE, peak to peak | | 2 codes | 2 codes | 2 codes | model, benches `logic` and `model` |
+| Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.88, 1.86 V | 1.79, 1.78 V | 1.96, 1.94 V | schematic, bench `track_hold` |
+| Worst 1.8 V device voltage in the slice | 1.95 V | 1.99 V | 1.87 V | 2.11 V | schematic, bench `track_hold` |
+| Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 128 ps | 422 ps, 78 ps | schematic, bench `track_hold` |
+| Kickback on the held signal, differential and common mode | | 20.5, 7.6 mV | 18.1, 16.7 mV | 19.2, -29.3 mV | schematic, bench `track_hold` |
+| CTLE DC gain and peaking at 1 GHz | about 0.6, 8 dB | 0.60, 8.1 dB | 0.67, 8.5 dB | 0.55, 7.2 dB | schematic, bench `ctle` |
+| CTLE output common mode against the ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | schematic, bench `ctle` |
+| Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | 0.48 | 0.47 | schematic, bench `pi_boundary` |
+| Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
+| Lane bench CPU time (transistor lane alone) | 900 s | 1,390 s (1,192 s) | 1,294 s (1,090 s) | 1,727 s (1,493 s) | bench `lane` under CI's load |
+| Model bench CPU time | 180 s | 166 s | 154 s | 197 s | bench `model` under CI's load |
+| Slice devices | 150 | 145 | | | `tests/test_slice_devices.py` |
+| Logic cells, generic after Yosys synthesis | | 20,039 | | | `make rtl` |
 
+The design review's bounds that are missed (device stress at ff, the lane's and the model's CPU time) are listed in `signoff/pending` with their attempts.
 
-Rows of the specification that are not met yet, and parts not built yet, are listed in `signoff/pending`, which CI prints.
+Rows of the specification that are not met yet, the design review's bounds that are missed, and parts not built yet are listed in `signoff/pending`, which CI prints. The short lane run shows no low error rate: it compares 127 bits, and every rate below 1e-3 is an estimate of the model.
 
 ## Blocks
 
-Every analog block is a leaf xschem schematic in `xschem/`, with the reason for each size beside the device. The build writes their netlists to `build/xschem/`. `spice/rx_afe.spice` places them with the ports below. The channel model is `channel/channel.spice`, and the logic is SystemVerilog in `rtl/`.
+Every analog block is a leaf xschem schematic in `xschem/`, with the reason for each size beside the device. The build writes their netlists to `build/xschem/`. `spice/rx_afe.spice` places them with the ports below. The channel model is `channel/channel.spice`, the logic is SystemVerilog in `rtl/`, and the model is Python in `figrix/model/`.
 
 | Block | Count | Function |
 |---|---|---|
@@ -45,7 +63,7 @@ Every analog block is a leaf xschem schematic in `xschem/`, with the reason for 
 | `flash_slice` | 4 | Ladder, seven `strongarm` comparators and seven `sr_latch`, 145 devices |
 | `phase_interpolator` | 2 | Current-mode interpolator, Gray quadrant and 31-line thermometer weight |
 | `clock_buffer` | 2 | CML to CMOS with duty-cycle correction, two of the four phases each |
-| `rx_datapath` | 1 | Capture and retiming, thermometer decoding, deserialisation, 4-tap FFE, PRBS7 checker |
+| `rx_logic` | 1 | Capture and retiming, thermometer decoding, deserialisation, 4-tap FFE, sign-sign LMS, Mueller-Muller phase loop, PRBS7 reference and checker, quiet-line detector, sequencer, registers |
 
 ### Ports of `rx_afe`
 
@@ -61,13 +79,141 @@ Every analog block is a leaf xschem schematic in `xschem/`, with the reason for 
 | `d0_0..d0_6` .. `d3_0..d3_6` | out | Latched thermometer outputs of slices 0 to 3 |
 | `ck0..ck3` | out | Buffered sampling phases for the logic |
 
+### Ports of `rx_logic`
+
+| Port | Dir | Description |
+|---|---|---|
+| `ck[3:0]` | in | Sampling phases for the deserialiser, the word clock and all other logic |
+| `ck_capture[3:0]` | in | The same phases on the capture flops' own short branches |
+| `rst_n` | in | Asynchronous reset, released in step with each clock |
+| `d0[6:0]` .. `d3[6:0]` | in | Latched thermometers of the slices |
+| `en_afe`, `en_clk` | out | Front-end enables |
+| `pi_quad_i[1:0]`, `pi_weight_i[30:0]`, `pi_quad_q[1:0]`, `pi_weight_q[30:0]` | out | Interpolator codes, Q 32 steps on |
+| `link_en` | in | High to power up or wake, low to enter idle with the codes held |
+| `cm_valid` | in | Line input common mode in range, from the chip |
+| `reg_en`, `reg_we`, `reg_addr[7:0]`, `reg_wdata[15:0]`, `reg_rdata[15:0]` | in, out | Register port in the word-clock domain |
+| `word_clk` | out | ck[0] divided by eight, 62.5 MHz |
+| `rx_data[31:0]`, `rx_valid` | out | Decisions (index 0 earliest), high in ACTIVE |
+| `state[2:0]`, `phase_code[6:0]`, `tap_pre` .. `tap_post2`, `timeout` | out | Sequencer state, applied codes and the sticky time-out flag |
+
+## Clocking
+
+Slice k samples at the rising edge of ck[k] and is captured on ck_capture[(k+3) mod 4], 1.5 ns later. Retiming then walks each slice from ck[p] to ck[p-1], 1.5 ns a hop, until it reaches ck[0], and the word clock is ck[0] divided by eight. The lane bench measures when the latch outputs change after their sampling edge, which bounds the capture flops' clock latency:
+
+| Corner | Earliest change | Latest change |
+|---|---|---|
+| tt | 356 ps | 538 ps |
+| ss | 447 ps | 663 ps |
+| ff | 271 ps | 466 ps |
+
+These are the extremes over the four slices in the CI run's lane bench, on the schematic. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.8 ns of setup at ss and 0.77 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
+
+## Training
+
+The sequencer walks OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED and ACTIVE on a cold start. BIAS_SETTLE raises `en_afe`, waits for `cm_valid` and for the front end's wake-up, and raises `en_clk` at least two words after `en_afe`. CDR_LOCK steps the phase code one step a word on the Mueller-Muller detector's sign. TRAIN adapts the taps by sign-sign LMS against a local PRBS7 reference, which seeds itself from seven decisions and verifies over 32 more. DECISION_DIRECTED follows, then ACTIVE, where the loop steps only after five agreeing words and an integral path follows the far end's frequency offset. ACTIVE is left only on loss of lock judged from the equaliser output and the detector, so payload after training keeps the lane up. With `link_en` low the lane freezes the loops, holds the taps and the phase code and enters IDLE, where the code keeps turning at the held integral rate. Idle exit goes through BIAS_SETTLE and CDR_LOCK with the held codes, and falls back once to cold training on a time-out.
+
+The plots show both from the model at tt, drawn by `make plots`:
+
+- `doc/plots/training_cold_start.png`: training from cold start, with the 581 us common-mode wait cut out of the time axis;
+- `doc/plots/training_idle_exit.png`: training from idle exit with held codes after 20 us in IDLE with the far end 100 ppm off.
+
+### Register map
+
+The register block sits in the word-clock domain (62.5 MHz). An access is one `word_clk` cycle with `reg_en` high, a write when `reg_we` is also high, and `reg_rdata` holds the read value from the following cycle until the next access. Unused bits read as zero and ignore writes, and an address that is not listed reads as zero.
+
+Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement. Phase codes are 0 to 127 at 32 steps per UI, and a larger code samples later.
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | 0 | 0 | RW | PRBS test mode: the checker counts errors only while set |
+| | | 1 | 0 | W | Restart: sequencer to OFF, clears the time-out flag and the wait for `link_en` low, then starts cold if `link_en` is high. Reads as 0 |
+| | | 2 | 0 | RW | Phase override enable |
+| | | 3 | 0 | RW | Tap override enable |
+| | | 4 | 0 | W | Clear the error counter. Reads as 0 |
+| 0x01 | STATUS | 2:0 | 0 | R | Sequencer state: OFF 0, BIAS_SETTLE 1, CDR_LOCK 2, TRAIN 3, DECISION_DIRECTED 4, ACTIVE 5, IDLE 6 |
+| | | 3 | 0 | R, W1C | Time-out: a time-out ended training on the cold path. Sticky, cleared by writing 1 or by a restart |
+| | | 4 | 0 | R | Phase loop locked: four reversals of the detector's sign without a run of 16 words of one sign |
+| | | 5 | 0 | R | PRBS7 checker locked |
+| | | 6 | 0 | R | Quiet line in the current word |
+| | | 7 | 0 | R | On the idle-exit path with the fallback to cold training still unused |
+| 0x02 | TAP_PRE | 5:0 | 0 | RW | Override value of the pre-cursor tap |
+| | | 13:8 | 0 | R | Applied pre-cursor tap |
+| 0x03 | TAP_MAIN | 5:0 | 16 | RW | Override value of the main tap |
+| | | 13:8 | 16 | R | Applied main tap |
+| 0x04 | TAP_POST1 | 5:0 | 0 | RW | Override value of the first post-cursor tap |
+| | | 13:8 | 0 | R | Applied first post-cursor tap |
+| 0x05 | TAP_POST2 | 5:0 | 0 | RW | Override value of the second post-cursor tap |
+| | | 13:8 | 0 | R | Applied second post-cursor tap |
+| 0x06 | PHASE | 6:0 | 0 | RW | Phase override target |
+| | | 14:8 | 0 | R | Applied phase code of the I interpolator |
+| 0x07 | LMS_STEP | 5:0 | 10 | RW | A tap steps by one LSB when the sum of its 31 sign products in a word exceeds this count |
+| | | 10:8 | 0 | RW | Adaptation only in every 2^n-th word |
+| 0x08 | LMS_TARGET | 9:0 | 80 | RW | Target amplitude of the equaliser output at the decisions, in units of the equaliser sum |
+| 0x09 | INITIAL_TAP | 5:0 | 16 | RW | Main tap for a cold start, the other taps start at 0 |
+| 0x0A | LOOP_GAIN | 3:0 | 5 | RW | Agreeing words of the detector before one step outside CDR_LOCK |
+| | | 7:4 | 4 | RW | Integral gain outside ACTIVE, in 1/1024 step per word per word |
+| | | 15:8 | 64 | RW | Words of one detector sign in ACTIVE that mean loss of lock |
+| 0x0B | BIAS_LENGTH | 7:0 | 5 | RW | Words in BIAS_SETTLE before the sampling clocks start, which covers a front-end wake-up of up to 48 ns with two words to spare. Values below 2 act as 2 |
+| 0x0C | TIMEOUT_BIAS | 15:0 | 65535 | RW | Time-out of BIAS_SETTLE, which covers the wait for `cm_valid` on a cold start |
+| 0x0D | TIMEOUT_CDR | 15:0 | 128 | RW | Time-out of CDR_LOCK |
+| 0x0E | TIMEOUT_TRAIN | 15:0 | 512 | RW | Time-out of TRAIN |
+| 0x0F | TIMEOUT_DD | 15:0 | 128 | RW | Time-out of DECISION_DIRECTED |
+| 0x10 | QUIET | 5:0 | 4 | RW | A word with fewer decision transitions than this is quiet |
+| | | 10:8 | 1 | RW | A word is good when at most this many of its samples 0, 5, 10 .. 30 have an equaliser output below half the target |
+| 0x11 | ERRORS | 15:0 | 0 | R | Checker errors in PRBS test mode, saturating |
+| 0x12 | LOCK_WORDS | 7:0 | 32 | RW | Error-free words against the PRBS7 reference that end TRAIN |
+| | | 15:8 | 8 | RW | Good words in a row that end DECISION_DIRECTED |
+| 0x13 | LOSS | 7:0 | 16 | RW | Words in ACTIVE that are not good, in a row, that mean loss of lock |
+| 0x14 | RATE | 15:0 | 0 | R | Integral rate of the phase loop in 1/1024 step per word, two's complement |
+| 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE |
+| 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, at which the phase loop settles. A positive value locks earlier than h(-1) = h(+1) |
+
+#### Lock offset
+
+The Mueller-Muller zero (h(-1) = h(+1) on the unequalised pulse) lies 40 to 100 ps after the centre of the bathtub in the model at tt, ss and ff, close to its right-hand edge. The loop therefore settles where the detector's word sum equals LOCK_OFFSET, and a positive value moves the lock earlier. The sum comes from 3-bit codes and moves in steps of 2, so its response to phase is far from linear: a value of a few units moves the lock by two to nine interpolator steps, depending on where the thresholds lie. The default of 5 keeps the lock within 55 ps of the bathtub's centre in the model at all three corners.
+
+#### Overrides
+
+A tap override applies its four values at once while CONTROL bit 3 is set. The adaptation stops meanwhile and continues from its own taps on release.
+
+A phase override is a target. The applied code moves one step per word the short way round to it, so the interpolator lines never change by more than one line a word. The phase loop holds its own code through the override, and on release the applied code walks back to that code, again one step per word, before the loop moves again.
+
+#### Sequencer
+
+The cold path is OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE. A time-out on it sets the time-out flag and returns to OFF, where the lane waits for `link_en` low or a restart. With `link_en` low in ACTIVE, the adaptation and the loop freeze for one word, then IDLE drops `en_clk` and one word later `en_afe`. The taps are held and the phase code keeps turning at the held integral rate. With `link_en` high again the lane goes through BIAS_SETTLE, CDR_LOCK with the held codes and a short DECISION_DIRECTED check to ACTIVE. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good word, because half a UI from the lock the detector's sign flips at random and looks like lock. While the loop is locked and the word is bad (and not quiet) the code steps up one step a word, which carries it off that unstable zero. A time-out on that path falls back once to a cold CDR_LOCK and TRAIN with the initial taps. ACTIVE is left for CDR_LOCK with the held taps on loss of lock (LOSS bad words in a row, or the detector stuck at one sign), and quiet words count towards neither.
+
+## Model
+
+The model (`figrix/model/`) takes its parameters from block simulations at the corner in the same bench run: the pulse response at the CTLE output at the lane's own levels with the track-and-holds clocked, the slice thresholds behind a clocked track-and-hold, the interpolator's code-to-phase curve with the clock buffers, the CTLE noise from `.noise`, and the front end's wake-up. It gives the peak-distortion eye, the eye over the lane's own bits by superposition, a statistical eye after the FFE and the 3-bit quantiser, and the bathtub at an estimated BER of 1e-12. The timing margin is twice the smaller distance from the loop's lock phase to a bathtub edge. The training times come from the real logic in Icarus running around the model.
+
+`doc/plots/bathtub.png` shows the bathtub at each corner, and `doc/plots/lane_eye_tt.png` the CTLE output over the lane's compared bits at tt, transistors against the model's superposition.
+
+These are the noise and jitter terms that the model assumes, as its benches print them:
+
+| Term | Value at ss | Source |
+|---|---|---|
+| CTLE output noise | 0.74 mV rms | measured, `.noise` of the CTLE with channel, pads and one track-and-hold in track, 1 MHz to 20 GHz |
+| Comparator noise | 1.50 mV rms | assumed from the architecture's voltage budget, because ngspice's transient devices are silent |
+| kT/C | 0.23 mV rms | calculated for the 210 fF hold capacitors at the corner's temperature |
+| Pedestal | -0.04 mV | measured, inside the measured thresholds |
+| Kickback | -14.6 mV | measured, inside the measured thresholds |
+| Threshold error, systematic | 29.4 mV | measured behind the clocked track-and-hold |
+| Threshold offsets, mismatch | 12 mV rms | assumed from the threshold bench's 30 samples at ss, static in a part, so not in the bathtub |
+| Random jitter | 1.5 ps rms | assumed from the architecture's timing budget |
+| Interpolator quantisation | 15.6 ps pp | one step of 32 per UI |
+| Loop dither | 31.3 ps pp | measured, peak-to-peak applied code in ACTIVE on this corner's model |
+| Interpolator nonlinearity | 15 ps pp | assumed from the architecture's budget (3.1 ps measured at three codes) |
+| Slice skew | 1.7 ps pp | measured |
+| Duty-cycle error | 14.3 ps | measured, reaches the slices as the skew of ck[2], not added again |
+| Far-end frequency offset | 100 ppm | assumed, followed by the loop's integral path |
+
+The noise in the eye sums to 1.69 mV rms, and the bounded jitter to 63.6 ps peak to peak. These figures are from the lane bench's own model run at ss (`signoff sim signoff/figrix.toml lane --corner ss`), which runs the same steps as the bench `model`.
+
 ## Lane bench
 
-The lane bench (`benches/lane.py`, bench `lane` of `signoff/figrix.toml`) measures the blocks of the corner, chooses the interpolator code and the FFE taps by a first-cut calculation, and then simulates the whole transistor deck. It launches a 33-bit PRBS7 preamble and 127 compared bits through the bench transmitter, the channel, the pads and `rx_afe`. Each slice's latch outputs are read at its capture edge and replayed through the logic in Icarus, and the decisions are compared with the transmitted bits.
+The lane bench (`benches/lane.py`, bench `lane`) first runs the model's block measurements and the model at its corner, then lets the real logic train on the model from a cold start with the far end at the receiver's own frequency. The transistor lane then runs with the taps and the interpolator code that the logic found. It launches a 12-bit PRBS7 preamble and 127 compared bits through the bench transmitter, the channel, the pads and `rx_afe`. Each slice's latch outputs are read at its capture edge and replayed through the logic in Icarus, and the decisions are compared with the transmitted bits. The model's eye over the same bits at the same sampling instants is compared with the transistors' eye at the CTLE output.
 
-The lane simulates 166 bits (about 87 ns). It took 71 CPU-minutes at tt and 55 at ss in the sign-off run, far above the 6 CPU-minute budget, mostly in the two interpolators and the four slices.
-
-The first-cut calculation reads the CTLE output's pulse response for a one-UI pulse, picks the sampling phase and the 6-bit FFE taps that give the widest peak-distortion eye after a least-squares FFE, and finds the interpolator code from two short clock runs. The taps and code found by the logic on the model replace it once the model and the adaptation are built.
+The lane decks run at reltol=1e-3. The characterising run `lane_tolerance` (`signoff sim benches/characterise.toml lane_tolerance --corner tt`, part of `make characterise`) showed, over 40 bits at tt, that this moves the ck[3:0] edges by at most 2.12 ps and every sampled CTLE value by at most 1.84 mV against reltol=1e-4, with every latch decision unchanged, at 299 CPU-s against 869. That run took its interpolator code from the first-cut calculation that the lane used then, and the design has changed since; the bench now takes the code from the logic on the model, and it has not been run again.
 
 ## Tools and set-up
 
@@ -77,12 +223,16 @@ Two commands do all set-up and work on a fresh machine. Each makes the Python en
 
 ```
 make lane     # the lane at the typical corner, through signoff sim
-make test     # pytest, the block benches, then signoff run on every configuration in signoff/
+make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the system tools and calls `make test`. `make benches` runs the block benches alone and holds them to the design review's own bounds, `make wakeup` runs the review-case benches (about 40 CPU-minutes), and `make plots` redraws the channel plot.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone took 2,309 s (38.5 minutes) with an empty HOME up to the end of the lane configuration's `signoff run`, before the slice's own configuration, which adds about 2 minutes: about 3 minutes of set-up and netlists, 2 minutes of pytest (570 cases) and the rest in `signoff run`, whose longest benches are the three lane corners at about 25 minutes each, run side by side. `signoff run` uses all cores but two (`-j`), and a machine with 2 cores takes it about three times as long.
+
+Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, and `make plots` redraws the channel, training and bathtub plots.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/slice_benches.rst`: the threshold and resolve benches behind the track-and-hold, against their earlier form.
+- `doc/crossed_corners.rst`: the blocks at the crossings of the specification's ranges.
