@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Two cores are left to the benches' own helper processes (Icarus, a second ngspice run),
+# Two cores are left to the benches' own side processes (Icarus, a second ngspice run),
 # because the CPU budgets of the lane and the model are judged on CPU time, which grows
 # when every core is busy.
 SIGNOFF_JOBS := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 2)); else echo $$n; fi)

@@ -89,5 +89,5 @@ Measurements and lane bench
 - **Time step.** ngspice takes the printing step of ``.tran`` as its largest step, so a 1 ps step made a 6 ns interpolator run take 40 CPU-s. The lane decks use a 10 to 20 ps step and let the truncation error set the rest, which moves edges by less than 1 ps, and KLU halves the time of the whole lane.
 - **Negative pulse.** The phase choice searched around the largest sample of the pulse response, so an inverted response started the search at time zero. It now searches around the largest magnitude, and an inverted chain shows as inverted decisions, which the lane refuses.
 - **Lane too slow for CI.** At reltol=1e-4 the lane took 71 CPU-minutes at tt. The characterising run ``lane_tolerance`` (``make characterise``) simulates 40 bits of the lane deck at both tolerances. At reltol=1e-3 it gave 299 CPU-s against 869, with the ck[3:0] edges within 2.12 ps, every sampled CTLE value within 1.84 mV and every latch decision unchanged, so the lane decks run at 1e-3.
-- **Lane's own CPU budget.** At reltol=1e-3 the lane bench took 994 CPU-s at tt, 853 at ss and 1,336 at ff (the transistor lane alone 880, 747 and 1,197), against 900. The preamble went from 33 to 12 bits and the tail from 10 to 8 UI, which the alignment of the compared bits still covers, and CI leaves two cores to the benches' helper processes. The budget is still missed at tt and ff.
+- **Lane's own CPU budget.** At reltol=1e-3 the lane bench took 994 CPU-s at tt, 853 at ss and 1,336 at ff (the transistor lane alone 880, 747 and 1,197), against 900. The preamble went from 33 to 12 bits and the tail from 10 to 8 UI, which the alignment of the compared bits still covers, and CI leaves two cores to the benches' side processes. The budget is still missed at tt and ff.
 - **Looser absolute tolerances.** vntol=1e-5 with abstol=1e-9 cut Newton's iterations from about nine a time point to six and the lane's CPU time by a further fifth, but moved the sampled CTLE values by 2.02 to 2.2 mV against reltol=1e-4, above the 2 mV that the lane may move. The lane keeps the default absolute tolerances. Gear integration and sine-wave bench clocks were slower or no faster.
