@@ -3,7 +3,7 @@ Crossed corners
 
 The locked corners pair slow devices with heat, the low supply and high passives (ss), and fast devices with cold, the high supply and low passives (ff). The specification's ranges (1.71 to 1.89 V, -40 to 125 C, either passive corner) also allow the other pairings. We ran each block's shortest bench once at four of them, on the schematic, outside CI. The configuration is ``benches/crossed_corners.toml``. It lives outside ``signoff/``, so CI does not run it, and it holds the same cells and benches as the sign-off configuration with rows for the specification's limits and the design review's bounds.
 
-Every figure below comes from the schematic netlists (no layout), with the track-and-hold as changed for its device stress at ff (see Design failures, Track-and-hold). The threshold bench ran with nominal devices, without mismatch samples, so its figure is the systematic part of the threshold error alone.
+Every figure below comes from the schematic netlists (no layout), with the track-and-hold as changed for its device stress at ff (see Design failures, Track-and-hold). The threshold bench ran with nominal devices, without mismatch samples, so its figure is the systematic part of the threshold error alone. These runs predate the kickback compensation in the track-and-hold and the slice's unequal ladder (``doc/threshold_attempts.rst``), which took the systematic threshold error at the locked corners from 39 to 101 mV down to 1 to 16 mV. The crossings have not been run again since, so their threshold figures describe the earlier design.
 
 Crossings
 ---------
