@@ -226,7 +226,7 @@ make lane     # the lane at the typical corner, through signoff sim
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone took 2,309 s (38.5 minutes) with an empty HOME up to the end of the lane configuration's `signoff run`, before the slice's own configuration, which adds about 2 minutes: about 3 minutes of set-up and netlists, 2 minutes of pytest (570 cases) and the rest in `signoff run`, whose longest benches are the three lane corners at about 25 minutes each, run side by side. `signoff run` uses all cores but two (`-j`), and a machine with 2 cores takes it about three times as long.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone took 2,348 s (39 minutes) with an empty HOME, of which about 3 minutes were set-up and netlists, 2.5 minutes pytest (572 cases), 35 minutes the lane configuration's `signoff run` (its longest benches are the three lane corners, run side by side, and its faults took 6 minutes) and 1 minute the slice's configuration. `signoff run` uses all cores but two (`-j`), and a machine with 2 cores takes it about three times as long.
 
 Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, and `make plots` redraws the channel, training and bathtub plots.
 
