@@ -641,12 +641,17 @@ def test_link_enable_low_in_cold_training_returns_to_off(tmp_path):
 # RESET
 
 def test_every_output_known_in_and_after_reset(tmp_path):
-    result = subprocess.run(["vvp", "-n", str(build(tmp_path, "reset_tb"))],
-                            capture_output=True, text=True, cwd=tmp_path)
+    """The logic bench's own reset testbench: in held reset and every nanosecond after release."""
+    image = tmp_path / "reset_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "reset_tb", "-o", str(image),
+                    str(ROOT / "benches" / "logic" / "reset_tb.sv"), *map(str, RTL)],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
-    rows = {line.split()[0]: line.split()[1:] for line in result.stdout.splitlines()
-            if line.startswith(("reset ", "released "))}
-    assert rows == {"reset": ["0", "153"], "released": ["0", "153"]}
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert figures["reset_unknown_bits"] == "0", result.stdout
+    assert figures["reset_checked_bits"] == "153"
+    assert int(figures["reset_checks"]) > 1
 
 
 # CLOSED LOOP
