@@ -56,7 +56,7 @@ Every analog block is a leaf xschem schematic in `xschem/`, with the reason for 
 
 | Block | Count | Function |
 |---|---|---|
-| `rx_pad` | 2 | ESD diode pair, about 60 fF at 1.1 V |
+| `rx_pad` | 2 | ESD diode pair (the kit's ESD models), about 60 fF at 1.1 V |
 | `rx_termination` | 1 | 50 ohm per side of `res_high_po` segments to a centre tap held at 1.1 V |
 | `rx_ctle` | 1 | Source-degenerated NMOS pair with common-mode feedback to the ladder centre, and the lane's bias master (`vbn`) |
 | `rx_track_hold` | 4 | Bootstrapped switches onto MIM hold capacitors, own track pulse from ck[k-1] and ck[k], comparator clock for its slice |
