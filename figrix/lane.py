@@ -24,10 +24,11 @@ TX_COMMON_MODE = 0.9
 T_START = 2e-9
 CAP_LIMIT_MV = 5.0
 
-# The header sets reltol=1e-4 for the block benches. The lane decks run at 1e-3,
-# which moved the clock edges and the sampled eye by less than the bounds of the
-# tolerance run (benches/lane_tolerance.py) and cuts the lane's CPU time by three.
+# The header sets reltol=1e-4 for the block benches. The lane decks run at 1e-3 with
+# a 10 ps largest step. At 1e-3 the step sits at its largest most of the time, and a
+# 20 ps step moved the sampled CTLE values by 2.8 mV against 1e-4 (benches/lane_tolerance.py).
 LANE_OPTIONS = "reltol=1e-3"
+LANE_STEP = "10p"
 
 
 class LaneError(RuntimeError):
@@ -174,7 +175,7 @@ def lane_deck(setup, code, bits):
                           "i(vvdd)", "i(vrefp)", "i(vrefn)"])
     body += f"""
 .save {vectors}
-.tran 20p {t_stop:.4e}
+.tran {LANE_STEP} {t_stop:.4e}
 .control
 run
 set wr_singlescale
