@@ -89,7 +89,7 @@ def test_clocked_correction_rejects_a_longer_clocked_run():
 # THRESHOLD SEARCH
 
 TRUE_THRESHOLDS = np.array([-0.33, -0.21, -0.1, 0.005, 0.1, 0.21, 0.33])
-PROBES = np.array([-40e-3, -20e-3, 12e-3, -6e-3, 3e-3, -1.5e-3])
+PROBES = np.array([-20e-3, 12e-3, -6e-3, 3e-3, -1.5e-3])
 
 
 def search_case():
@@ -122,9 +122,9 @@ def test_search_that_never_crosses_fails():
 
 def test_search_past_a_saturated_ctle_lists_the_comparator():
     levels, decisions = search_case()
-    levels[:PROBES.size] = [-0.28, -0.32, -0.331, -0.3335, -0.334, -0.3341]
+    levels[:PROBES.size] = [-0.32, -0.331, -0.3335, -0.334, -0.3341]
     decisions[:PROBES.size] = 1
-    levels[-PROBES.size:] = [0.28, 0.32, 0.331, 0.3335, 0.334, 0.3341]
+    levels[-PROBES.size:] = [0.32, 0.331, 0.3335, 0.334, 0.3341]
     decisions[-PROBES.size:] = 0
     found, beyond, _ = blocks.search_thresholds(levels, decisions)
     assert beyond == [0, 6]
@@ -134,8 +134,8 @@ def test_search_past_a_saturated_ctle_lists_the_comparator():
 
 def test_search_takes_the_middle_of_a_small_crossing():
     levels, decisions = search_case()
-    levels[:PROBES.size] = [-0.3, -0.34, -0.36, -0.351, -0.3481, -0.35]
-    decisions[:PROBES.size] = [1, 1, 0, 1, 0, 1]
+    levels[:PROBES.size] = [-0.34, -0.36, -0.351, -0.3481, -0.35]
+    decisions[:PROBES.size] = [1, 0, 1, 0, 1]
     found, _, crossing = blocks.search_thresholds(levels, decisions)
     assert found[0] == pytest.approx((-0.3481 - 0.351) / 2)
     assert crossing == pytest.approx(2.9e-3)
@@ -318,3 +318,31 @@ def test_code_lines_step_only_where_a_line_changes():
     assert "9.00000e-09 0" in line and "9.05000e-09 {vdd}" in line
     line = next(entry for entry in text.splitlines() if entry.startswith("vpi_weight_i5 "))
     assert line.count("e-") == 0
+
+
+def test_bench_clocks_start_high_on_their_steady_edges():
+    rises = {}
+    for line in blocks.bench_clock_lines().splitlines():
+        if line.startswith("vck"):
+            first, second, delay = line.split("pulse(")[1].split()[:3]
+            assert (first, second) == ("{vdd}", "0")
+            rises[line.split()[0][1:]] = (float(delay) + 1e-9) % blocks.PERIOD
+    assert rises == pytest.approx({"cki_p": 1e-9, "cki_n": 0.0, "ckq_p": 1.5e-9, "ckq_n": 0.5e-9}, abs=1e-15)
+
+
+def test_phase_deck_evaluates_every_device_and_others_bypass(tmp_path):
+    bench = blocks.Bench(tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, "tt", VDD)
+    phase = blocks.phase_deck(bench)
+    assert blocks.BYPASS_OPTION not in phase
+    assert blocks.PHASE_OPERATING_POINT in phase
+    one, _ = blocks.pulse_patterns(blocks.CLOCKED_SPAN_UI)
+    pulse = blocks.pulse_deck(bench, one, "pulse_clocked_one", 1e-9, blocks.CLOCKED_SPAN_UI)
+    assert blocks.BYPASS_OPTION in pulse
+    assert blocks.PHASE_OPERATING_POINT not in pulse
+    assert f"tran 20p {blocks.pulse_stop(blocks.CLOCKED_SPAN_UI):.5e}" in pulse
+
+
+def test_pulse_runs_stop_just_past_the_span():
+    for span in (blocks.CLOCKED_SPAN_UI, blocks.PULSE_SPAN_UI):
+        flip = blocks.T_LAUNCH + blocks.FLIPPED_BIT * UI
+        assert flip + span * UI + blocks.PULSE_MARGIN < blocks.pulse_stop(span) < flip + (span + 0.1) * UI

@@ -26,6 +26,12 @@ WORD = 32 * UI
 # pulse's cursors by at most 0.2 mV at tt against reltol=1e-3 alone.
 TOLERANCE_OPTIONS = ".options reltol=1e-3 abstol=1e-10 vntol=1e-5"
 
+# Device bypass keeps a transistor's last evaluation while its terminal voltages stay within
+# the tolerances above. It takes a third to a half off the pulse runs and moves their cursors
+# by at most 0.4 mV. The phase deck runs without it, because at ff it moved the clock edges by
+# 1.7 ps, and the loop on the model settles on another lock for a shift of 1 ps.
+BYPASS_OPTION = ".options bypass=1"
+
 
 class BlockError(RuntimeError):
     pass
@@ -71,12 +77,16 @@ class Bench:
             if not path.exists():
                 raise BlockError(f"missing file {path}")
 
-    def deck(self, title, body, klu=True):
+    def deck(self, title, body, klu=True, bypass=True, options=None):
         lines = [f"* figrix model {title}"]
         lines += [f".include {path}" for path in self.includes]
         lines.append(TOLERANCE_OPTIONS)
+        if bypass:
+            lines.append(BYPASS_OPTION)
         if klu:
             lines.append(".options klu")
+        if options:
+            lines.append(options)
         return "\n".join(lines) + "\n" + body + "\n.end\n"
 
 
@@ -173,10 +183,17 @@ def phase_lines(first_edge):
 
 
 def bench_clock_lines():
-    """Bench I and Q clocks for the interpolators, as the lane drives them."""
+    """Bench I and Q clocks for the interpolators, as the lane drives them once they run.
+
+    Every clock starts high and falls first at its own steady falling edge, so that both
+    inputs of each interpolator pair are high at the operating point. Started low, the pairs'
+    tails kicked vbn up by about 20 mV as the clocks began, and its slow recovery held the
+    clock edges up to 6 ps off their steady values through the whole phase run.
+    """
     lines = []
     for name, delay in (("cki_p", 0.0), ("cki_n", 1e-9), ("ckq_p", 0.5e-9), ("ckq_n", 1.5e-9)):
-        lines.append(f"v{name} {name}_s 0 pulse(0 {{vdd}} {1e-9 + delay:.4e} 100p 100p 900p 2n)")
+        fall = (delay + 1e-9 + PERIOD / 2) % PERIOD
+        lines.append(f"v{name} {name}_s 0 pulse({{vdd}} 0 {fall:.4e} 100p 100p 900p 2n)")
         lines.append(f"r{name} {name}_s {name} 50")
     return "\n".join(lines)
 
@@ -277,7 +294,7 @@ def read_table(bench, filename, names):
 # PULSE RESPONSE
 
 FLIPPED_BIT = 4  # history ahead of the flipped bit
-PULSE_SPAN_UI = 30  # pulse kept after the flipped bit's launch, and one UI more is simulated
+PULSE_SPAN_UI = 30  # pulse kept after the flipped bit's launch
 CLOCKED_SPAN_UI = 12  # the track-and-holds' charge sharing has died out well before this
 CLOCK_EDGE_DELAY = 50e-12  # bench phase start to its 50 % point
 PULSE_MARGIN = 10e-12  # kept past the span, so that rounding never shortens it
@@ -285,7 +302,7 @@ PULSE_MARGIN = 10e-12  # kept past the span, so that rounding never shortens it
 
 def pulse_patterns(span_ui=PULSE_SPAN_UI):
     """Two PRBS7 patterns that differ in bit FLIPPED_BIT only: (pattern with a one, with a zero)."""
-    bits = prbs.prbs7(FLIPPED_BIT + span_ui + 1)
+    bits = prbs.prbs7(FLIPPED_BIT + span_ui)
     one = bits.copy()
     zero = bits.copy()
     one[FLIPPED_BIT] = 1
@@ -294,7 +311,7 @@ def pulse_patterns(span_ui=PULSE_SPAN_UI):
 
 
 def pulse_stop(span_ui=PULSE_SPAN_UI):
-    return T_LAUNCH + (FLIPPED_BIT + span_ui + 1) * UI
+    return T_LAUNCH + (FLIPPED_BIT + span_ui) * UI + 2 * PULSE_MARGIN
 
 
 def static_track_lines():
@@ -407,7 +424,13 @@ def ctle_offset(time, diff):
 
 PHASE_CODES = [0, 32, 64]
 PHASE_DWELL = 6.5e-9  # each code's stretch; the last edge is read, and the one before it must agree
-PHASE_START = 6.5e-9  # start-up of the clocks on the first code, ahead of its stretch
+PHASE_START = 4.5e-9  # start-up of the clocks on the first code, ahead of its stretch
+
+# The phase deck goes straight to source stepping for its operating point. Dynamic gmin
+# stepping took 1,200 Newton iterations (8 CPU-s) at ff and gave the same node voltages within
+# 1.2 mV at every corner. Source stepping warns of a singular matrix at the CTLE's vcm on its
+# first, unpowered step, and then converges.
+PHASE_OPERATING_POINT = ".options noopiter gminsteps=0"
 
 
 def phase_windows(count, dwell=PHASE_DWELL):
@@ -434,7 +457,7 @@ def phase_deck(bench, codes=PHASE_CODES, dwell=PHASE_DWELL):
     body = "\n".join(lines)
     vectors = ["v(cki_p)"] + [f"v(ck{k})" for k in range(4)]
     body += wrdata_control("phase.txt", vectors, f"tran 20p {t_stop:.5e}")
-    return bench.deck("interpolator phase", body)
+    return bench.deck("interpolator phase", body, bypass=False, options=PHASE_OPERATING_POINT)
 
 
 # SLICE: WAKE-UP, THRESHOLDS, PEDESTAL AND KICKBACK
@@ -443,8 +466,8 @@ EN_AFE_TIME = 1e-9
 EN_CLK_TIME = EN_AFE_TIME + 2 * WORD  # the sequencer's two words
 WAKE_INPUT = 0.5  # V differential at the bench source, about +150 mV at the slice
 SEARCH_START = 50e-9  # first sampling edge of the threshold search
-SEARCH_STEPS = 6
-SEARCH_HALF_WIDTH = 0.5  # V at the bench source, about 150 mV at the slice
+SEARCH_STEPS = 5
+SEARCH_HALF_WIDTH = 0.25  # V at the bench source, about 75 mV at the slice
 READ_DELAY = 0.9e-9  # sampling edge to latch read, past the slowest resolve
 ALTER_LEAD = 1.1e-9  # input change ahead of the sampling edge, in the slice's hold phase
 INPUT_COMMON_MODE = 1.1  # termination centre tap
