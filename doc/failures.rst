@@ -81,6 +81,7 @@ Model
 - **False operating point.** With all four track-and-holds in hold at t = 0, a clocked pulse run settled with the CTLE outputs at 6 V. The phases that are high at t = 0 now start high, and every run whose nodes leave the rails is refused, in the model and in the lane.
 - **Interpolator jump.** A code jump of 2 UI had not settled after 6.5 ns (37 ps drift). The phase deck steps 1 UI at a time after a 6.5 ns start-up.
 - **Thresholds beyond the swing.** A +-36 mV threshold search missed the outer thresholds, and at ff the CTLE could not reach them at all. The search covers +-150 mV, and a comparator that never decides within the swing is reported as such.
+- **Unsettled first step of the threshold search.** Each comparator's search began one period after the input jumped from the previous comparator's last level, or from the wake-up input for comparator 0, before the held value had settled. At ss a wrong first decision sent four of the seven searches into the wrong half, and their brackets at the slice were 20 to 77 mV wide (comparator 0 at -265 mV with the threshold near -278 mV). Each comparator's first level is now applied one period before its search and that sample is not read. At ss the brackets are 3 to 9 mV (``signoff sim signoff/figrix.toml model --corner ss``).
 
 Measurements and lane bench
 ---------------------------

@@ -167,7 +167,8 @@ def slice_case(first_valid_edge=36e-9):
     stop = blocks.slice_stop()
     time = np.arange(0, stop + STEP / 2, STEP)
     edges = 2e-9 * np.arange(1, int(stop / 2e-9) + 1)
-    searched = edges[edges >= blocks.SEARCH_START - 1e-12][:7 * blocks.SEARCH_STEPS]
+    stretch = edges[edges >= blocks.SEARCH_START - 1e-12]
+    searched = stretch[blocks.search_edge_rows()]
     levels, _ = search_case()
     ctle = np.full_like(time, 0.15)
     ctle[time < first_valid_edge - 1e-9] = 0.05

@@ -467,6 +467,7 @@ EN_CLK_TIME = EN_AFE_TIME + 2 * WORD  # the sequencer's two words
 WAKE_INPUT = 0.5  # V differential at the bench source, about +150 mV at the slice
 SEARCH_START = 50e-9  # first sampling edge of the threshold search
 SEARCH_STEPS = 5
+SETTLE_STEPS = 1  # periods at each comparator's first level ahead of its search, never read
 SEARCH_HALF_WIDTH = 0.25  # V at the bench source, about 75 mV at the slice
 READ_DELAY = 0.9e-9  # sampling edge to latch read, past the slowest resolve
 ALTER_LEAD = 1.1e-9  # input change ahead of the sampling edge, in the slice's hold phase
@@ -474,7 +475,13 @@ INPUT_COMMON_MODE = 1.1  # termination centre tap
 
 
 def slice_stop():
-    return SEARCH_START + (7 * SEARCH_STEPS - 1) * PERIOD + READ_DELAY + 0.2e-9
+    return SEARCH_START + (7 * (SETTLE_STEPS + SEARCH_STEPS) - 1) * PERIOD + READ_DELAY + 0.2e-9
+
+
+def search_edge_rows():
+    """Indices of the searched edges among the search stretch's sampling edges, comparator 0 first."""
+    per = SETTLE_STEPS + SEARCH_STEPS
+    return np.array([j * per + SETTLE_STEPS + step for j in range(7) for step in range(SEARCH_STEPS)])
 
 
 def slice_deck(bench):
@@ -515,6 +522,11 @@ foreach j 0 1 2 3 4 5 6
   let centre = ($j - 3) * 0.1 / gain
   let lo = centre - {SEARCH_HALF_WIDTH}
   let hi = centre + {SEARCH_HALF_WIDTH}
+  let vp = {INPUT_COMMON_MODE} + centre / 2
+  let vn = {INPUT_COMMON_MODE} - centre / 2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  let edge = edge + {SETTLE_STEPS * PERIOD:.4e}
   repeat {SEARCH_STEPS}
     let mid = (lo + hi) / 2
     let vp = {INPUT_COMMON_MODE} + mid / 2
@@ -632,9 +644,11 @@ def measure_slice(bench, data):
         raise BlockError(f"wake-up settles at code {code}, at a rail of the slice")
 
     # threshold search
-    search = edges[edges > SEARCH_START - 0.2e-9][:7 * SEARCH_STEPS]
-    if search.size != 7 * SEARCH_STEPS:
-        raise BlockError(f"the search has {search.size} sampling edges, short of {7 * SEARCH_STEPS}")
+    stretch = edges[edges > SEARCH_START - 0.2e-9][:7 * (SETTLE_STEPS + SEARCH_STEPS)]
+    if stretch.size != 7 * (SETTLE_STEPS + SEARCH_STEPS):
+        raise BlockError(f"the search has {stretch.size} sampling edges, short of "
+                         f"{7 * (SETTLE_STEPS + SEARCH_STEPS)}")
+    search = stretch[search_edge_rows()]
     levels = sampled_values(t, ctle, search)
     decisions = np.zeros(search.size, dtype=int)
     for j in range(7):
