@@ -112,11 +112,16 @@ def supply_lines(en_clk=True, en_afe=True):
 
 
 def clock_lines(first_edge=1e-9):
-    """Bench I and Q clocks, 60 ps 20-80 % edges through 50 ohm."""
+    """Bench I and Q clocks, 60 ps 20-80 % edges through 50 ohm.
+
+    Every clock starts high and falls first at its own steady falling edge, as in the model's
+    phase deck. Started low, the interpolator tails kicked vbn as the clocks began, and the
+    sampling edges drifted by several ps over the first 30 ns of the run.
+    """
     lines = []
     for name, delay in (("cki_p", 0.0), ("cki_n", 1e-9), ("ckq_p", 0.5e-9), ("ckq_n", 1.5e-9)):
-        start = first_edge + delay
-        lines.append(f"v{name} {name}_s 0 pulse(0 {{vdd}} {start:.4e} 100p 100p 900p 2n)")
+        fall = (first_edge + delay + PERIOD / 2) % PERIOD
+        lines.append(f"v{name} {name}_s 0 pulse({{vdd}} 0 {fall:.4e} 100p 100p 900p 2n)")
         lines.append(f"r{name} {name}_s {name} 50")
     return "\n".join(lines)
 
