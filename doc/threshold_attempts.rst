@@ -1,7 +1,7 @@
 Slice thresholds and device stress
 ==================================
 
-The flash slice decides on a signal that floats on the track-and-hold's hold capacitors. When the comparator clock rises, the tails turn on and the seven signal-pair devices form their channels, which draws charge from each hold node. We return the common-mode part of that charge from the comparator clock in the track-and-hold, and take out the remaining gain error in the ladder taps. The device stress of the slice and of the track-and-hold at ff is still above the design review's bound, and the attempts are listed below.
+The flash slice decides on a signal that floats on the track-and-hold's hold capacitors. When the comparator clock rises, the tails turn on and the seven signal-pair devices form their channels, which draws charge from each hold node. We return the common-mode part of that charge from the comparator clock in the track-and-hold, and take out the remaining gain error in the ladder taps. The device stress of the slice at ff is still above the design review's bound, that of the track-and-hold is now within it, and the attempts are listed below.
 
 Every figure is from the schematic, from ``signoff sim`` of the lane configuration with the bench and corner named, without mismatch unless 30 samples are given. "Before" is the design as it stood at the start of this work, run the same way, except where noted.
 
@@ -37,6 +37,15 @@ Two changes bring the row within the specification's limit:
    * - T2 (kept)
      - ff
      - -316, -209, -101, +1, +101, +209, +316
+   * - T2 with H11 (kept)
+     - tt
+     - -296, -199, -99, +1, +99, +199, +296
+   * - T2 with H11 (kept)
+     - ss
+     - -289, -196, -99, +1, +99, +196, +289
+   * - T2 with H11 (kept)
+     - ff
+     - -309, -209, -101, +1, +101, +209, +309
 
 .. list-table:: ``worst_error_mv`` of bench ``thresholds`` (limit 43 mV at ss with 30 samples)
    :header-rows: 1
@@ -67,12 +76,19 @@ Two changes bring the row within the specification's limit:
      - 3.75
      - 18.75
      - 38.75
+   * - T2 with the track-and-hold of H11 (kept)
+     - 3.75
+     - 11.25
+     - 8.75
+     - 38.75
 
 The 30-sample figure before is the one in Slice threshold and resolve benches (Results), taken with an earlier version of the track-and-hold's pulse logic. It was not rerun. The 30 samples of T2 range from 11.25 to 38.75 mV, and the worst is an outer threshold at -261.25 mV, where one sample's offset adds to the nominal -8.75 mV. T3 moved the outer references out by 5 mV to centre them. Another sample then gave 38.75 mV at the same threshold, and ff moved to 18.75 mV, so T3 was dropped.
 
+With the track-and-hold change H11 (Track-and-hold device stress) the outer thresholds move inwards by one search step (2.5 mV) at tt and ss and by 7.5 mV at ff. Its 30 samples at ss range from 8.75 to 38.75 mV, and two of them leave one of their 49 decisions unresolved. The design before H11, rerun the same way, gave 11.25 to 38.75 mV, and four of its samples left one or two decisions unresolved.
+
 The compensation capacitors take a fixed fraction of the clock swing, while the channel charge follows the threshold voltage, so the kick now lifts the held common mode by 17 mV at ss and lowers it by 29 mV at ff. That is most of what remains between the corners at the outer thresholds. A compensation device that tracks the process, for example a small PMOS whose channel collapses on the clock edge, could narrow it further but was not tried.
 
-The capacitors also load the held nodes during track through the comparator clock driver. The track_hold bench gives the cost:
+The capacitors also load the held nodes during track through the comparator clock driver. The track_hold bench gives the cost, and the third figure in each cell is the design with the track-and-hold change H11:
 
 .. list-table:: Bench ``track_hold``, before and after
    :header-rows: 1
@@ -83,27 +99,27 @@ The capacitors also load the held nodes during track through the comparator cloc
      - ss
      - ff
    * - ``kickback_mv``
-     - 22.7 / 20.5
-     - 20.6 / 18.1
-     - 25.6 / 19.2
+     - 22.7 / 20.5 / 20.9
+     - 20.6 / 18.1 / 18.0
+     - 25.6 / 19.2 / 19.1
    * - ``kickback_cm_mv``
-     - -123.1 / 7.6
-     - -104.5 / 16.7
-     - -155.1 / -29.3
+     - -123.1 / 7.6 / 7.5
+     - -104.5 / 16.7 / 16.1
+     - -155.1 / -29.3 / -28.7
    * - ``settle_error_pct``
-     - 0.29 / 0.37
-     - 1.14 / 1.38
-     - 0.21 / 0.35
+     - 0.29 / 0.37 / 0.36
+     - 1.14 / 1.38 / 1.11
+     - 0.21 / 0.35 / 0.37
    * - ``track_bw_ghz``
-     - 5.69 / 5.23
-     - 3.32 / 3.13
-     - 9.12 / 8.48
+     - 5.69 / 5.23 / 5.25
+     - 3.32 / 3.13 / 3.16
+     - 9.12 / 8.48 / 8.43
    * - ``gap_ps``
-     - 102.1 / 102.1
-     - 127.5 / 127.5
-     - 77.8 / 77.9
+     - 102.1 / 102.1 / 102.0
+     - 127.5 / 127.5 / 127.3
+     - 77.8 / 77.9 / 78.3
 
-The comparators now resolve faster, because the signal pair no longer loses overdrive at the decision. ``resolve_time_ps`` of bench ``resolve`` went from 361.9, 477.2 and 287.0 ps to 347.2, 455.4 and 270.7 ps at tt, ss and ff (limit 600 ps).
+The comparators now resolve faster, because the signal pair no longer loses overdrive at the decision. ``resolve_time_ps`` of bench ``resolve`` went from 361.9, 477.2 and 287.0 ps to 347.2, 455.4 and 270.7 ps at tt, ss and ff (limit 600 ps). With H11 it is 345.0, 455.9 and 271.4 ps.
 
 Slice device stress
 -------------------
@@ -143,7 +159,26 @@ Earlier tries in the same direction, not rerun here (0.42 um set devices, 0.42 u
 Track-and-hold device stress
 ----------------------------
 
-The track node overshoots vdd at the sampling edge of ``ck`` by the same mechanism as the comparator outputs. ``M13`` is on when ``ck`` rises, and its gate current through the ``M13`` and ``M12`` channels lifts the node to 1.964 V at ff. The worst device is ``M14`` (drain to source), and ``M15`` and ``M18`` see the same voltage. The limit is still missed, and 1.964 V at ff is the kept figure.
+Four mechanisms put 1.8 V devices of the track-and-hold at or near the 1.95 V bound at ff. Before this work the figure was 1.964 V, and the overshoot of the track node hid the other three, which stood at 1.947 to 1.956 V:
+
+- ``M13`` is on when ``ck`` rises, and its gate current through the ``M13`` and ``M12`` channels lifted ``track`` to 1.964 V (``M14`` and ``M15`` from drain to source, ``M18`` from gate to source).
+- As ``track`` falls at the end of the pulse, ``M18`` gives its channel charge to ``track_1`` and ``M17`` forms its channel from it. ``track_1`` fell to -0.066 V, so ``M17`` saw 1.956 V from drain to source.
+- As ``prev_n`` falls at the start of the pulse, the overlap of ``M12`` pulls ``track_s`` down against the keeper ``M16``. It reached -0.062 V, 1.952 V on ``M12`` and ``M13``.
+- As ``track`` rises, the channel of ``M45`` and the drain overlap of ``M44`` lift ``pgate_n`` about 85 mV above vdd while the bottom plate is still held at vss. ``M44`` saw 1.947 V from drain to source, and ``M32`` the same on the other side.
+
+The kept design (H11) deals with each of them:
+
+- The gate of ``M13`` follows ``ck`` through ``R1``, a 0.35 um by 0.75 um ``res_high_po`` of about 1.5 kohm at ff and 2 kohm at ss. ``M13`` then turns off after ``M15`` has taken the track node, and its channel charge goes into a falling node. The overshoot is cancelled only in part, from 74 to 51 mV above vdd (1.941 V). A larger resistor cancels more, but it holds the gate of ``M13`` less firmly while the channel under it rises at the pulse start. 2.5 kohm held the track node to 1.926 V and cost 10 ps of pulse start at ss.
+- ``M54`` is an NMOS dummy of half the width of ``M18``, with source and drain on ``track_1`` and gate on ``ck``. It forms its channel on the same edge and takes the charge back, so ``track_1`` stays above -0.034 V. While ``track_1`` is high the dummy has no channel, so it neither loads the falling ``track_1`` at the pulse start nor kicks ``track_1`` while the block is disabled.
+- ``M16`` is 12 um instead of 10 um and holds ``track_s`` above -0.056 V (1.946 V, the kept worst device).
+- ``M32`` and ``M44`` are 3 um instead of 4 um, which brings the bootstrap gate pair to 1.942 V.
+- ``R1``, ``M16`` and the narrower pull-downs delay the switch gate at ss by about 10 ps, which would cost about 0.4 % of settling. ``C9`` shrinks from 3 to 2.4 um square to win it back.
+
+The unbiased figure rises from 1.942 to 1.945 V, because with the smaller ``C9`` the falling ``ck`` edge pulls the track node a little further below vss through the overlap of ``M15`` (-0.055 V).
+
+The kept figures at ff are 1.946 V biased and 1.945 V unbiased, from ``signoff sim signoff/figrix.toml track_hold --corner ff`` on the schematic. The worst device is ``M12`` from drain to source over ``track_s``, and unbiased it is ``M13`` from drain to bulk over the track node. Several other pairs stand within 5 mV of the bound: the track node at the falling ``ck`` edge (1.946 V), ``M32`` and ``M44`` from gate to drain (1.945 V) and ``M37`` from gate to drain (1.945 V, as before this work).
+
+H1 to H3 and H11 were run with ``signoff sim`` as above. H4 to H10 were run in ngspice on a 6.2 ns cut of ``benches/track_hold.sp`` at ff with the schematic netlist and the same models and cells, and at ss for the pulse start. On the design before this work the cut gives the same track node peak as the full bench (1.964 V) and reads the bootstrap gate pair 3.5 mV high. Their pulse start is the time from ``ckprev`` at half supply to ``gate_p`` at vdd + 0.5 V at ss, 295.6 ps before this work.
 
 .. list-table::
    :header-rows: 1
@@ -161,5 +196,29 @@ The track node overshoots vdd at the sampling edge of ``ck`` by the same mechani
    * - H3: ``M15`` from 6 to 8 um, to pull the track node down earlier in the ``ck`` edge
      - 1.966 V
      - The larger overlap capacitance adds about as much kick as the earlier pull-down removes, and the unbiased figure rose from 1.942 to 1.954 V. Dropped.
+   * - H4: 5 fF from ``pull_p`` onto the track node. ``pull_p`` is the inverted ``ck`` of the sampling devices and falls when ``ck`` rises
+     - 1.962 V
+     - The overshoot peaks 17 ps into the edge, at ``ck`` = 0.6 V. ``pull_p`` first rises by 50 mV and falls only after ``ck`` has passed 0.9 V, so the capacitor cancels 2.6 mV of the 74 mV. Dropped.
+   * - H5: PMOS dummy of half ``M13`` (3 um) on the track node, driven by a local inverter of ``ck`` (4 um low-Vt NMOS, 1 um PMOS)
+     - 2.059 V
+     - ``ck`` lifts the inverter output to 2.06 V through its gate overlaps, and the output falls only after ``ck`` has passed 0.75 V, again after the peak. The track node reached 1.960 V. Dropped.
+   * - H6: ``M13`` on the vdd side of the stack, ``M12`` next to the track node, ``M16`` removed
+     - 1.982 V
+     - The track node peaked at 1.924 V, but ``M12`` now couples the track node into ``prev_n``, which fell to -0.09 V as the pulse ended, and the track node fell to -0.083 V as it started. While disabled the stack node floats and rose to 2.10 V. ``M12`` at 8 um with a 1 um keeper on ``en`` gave 1.982 V, and 2.036 V unbiased. Dropped.
+   * - H7: gate of ``M13`` from a delayed ``ck``, one inverter from ``pull_p`` or two inverters from ``ck``
+     - 2.01 to 2.11 V
+     - The track node peaked at 1.912 V. While the track node falls, the channel of ``M13`` pulls the new gate node to -0.14 to -0.22 V, and the edges of ``ck`` lift the outputs of the two inverters to 2.01 to 2.05 V. Dropped.
+   * - H8: gate of ``M13`` through 1 kohm or 2.5 kohm (ideal resistors)
+     - 1.955 V, 1.953 V
+     - The track node peaked at 1.939 and 1.926 V, and the worst device moved to ``track_1`` and ``track_s`` as described above. The pulse start at ss was 3.4 and 10 ps later. Led to H11.
+   * - H9: ``track_1`` and ``track_s`` by sizes alone, ``M17`` at 1 or 3 um, ``M18`` at 0.5 or 2 um, ``M16`` at 4 or 14 um, with 1 to 2.5 kohm on the gate of ``M13`` except for ``M16`` at 4 um
+     - 1.948 to 2.006 V
+     - ``M17`` hardly matters (1.953 V at 1 um, 1.963 V at 3 um). ``M18`` at 0.5 um gave 1.948 V but slowed the falling ``track_1`` by 70 ps at ss, and 2 um pulled ``pgate_n`` to -0.068 V. ``M16`` at 4 um let ``track_s`` fall to -0.115 V, and 14 um cost 4 ps of pulse start at ss for 0.6 mV on the worst device against 12 um. Dropped for ``M54`` and ``M16`` at 12 um.
+   * - H10: the bootstrap gate by about 10 fF MIM on ``pgate_p`` and ``pgate_n``, or ``M33`` and ``M45`` at 3 um, or ``M32`` and ``M44`` at 6 um (with 1 kohm on ``M13``, ``M54``, ``M16`` at 12 um, and ``C9`` at 2.5 um square for the capacitors and the 6 um pull-downs)
+     - 1.946 V, 1.946 V, 1.959 V
+     - The capacitors made the pulse start at ss 24 ps later than before this work, and the wider ``M33`` and ``M45`` 13 ps later, against 10 ps with ``M32`` and ``M44`` at 3 um. Wider pull-downs add overlap kick. Dropped for ``M32`` and ``M44`` at 3 um.
+   * - H11: ``R1`` on the gate of ``M13``, ``M54``, ``M16`` at 12 um, ``M32`` and ``M44`` at 3 um, ``C9`` at 2.4 um square
+     - 1.946 V
+     - 1.945 V unbiased. ``settle_error_pct`` at ss is 1.11 % (1.38 % before), and the other figures are in the tables of Threshold error. Kept.
 
-A slower ``ck`` edge would remove the overshoot, but the edges come from the interpolators and the clock buffers. Inside the track-and-hold the kick can only be absorbed on the track node, which shortens the track pulse at ss by about as much as it helps at ff.
+Inside the block the ``ck`` kick on the track node can be moved in time, as ``R1`` does, but not returned. Every node that falls on the ``ck`` edge falls after the peak, because it is driven from ``ck`` through at least one gate. Full neutralisation would need the complementary phase ``ck[k+2]``, which falls on the same edge, as a port of the block, and that changes the lane's wiring.

@@ -90,9 +90,9 @@ T {NOR2, wide so the track pulse starts soon after the gap} 640 -360 0 0 0.2 0.2
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M13 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -370 0 0 {name=l60 lab=track}
 C {lab_pin.sym} 820 -430 0 0 {name=l61 lab=track_s}
-C {lab_pin.sym} 780 -400 0 0 {name=l62 lab=ck}
+C {lab_pin.sym} 780 -400 0 0 {name=l62 lab=ck_slow}
 C {lab_pin.sym} 820 -400 0 0 {name=l63 lab=vdd}
-T {with M12 for a fast pulse start. At 12 um its channel charge lifted track to 2.02 V at ff as ck rose} 840 -360 0 0 0.2 0.2 {}
+T {with M12 for a fast pulse start. Its gate follows ck through R1, because driven from ck its channel charge lifted track to 1.96 V at ff before M15 took over} 840 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -250 0 0 {name=M14 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -280 0 0 {name=l64 lab=track}
 C {lab_pin.sym} 620 -220 0 0 {name=l65 lab=vss}
@@ -105,12 +105,12 @@ C {lab_pin.sym} 820 -220 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 780 -250 0 0 {name=l70 lab=ck}
 C {lab_pin.sym} 820 -250 0 0 {name=l71 lab=vss}
 T {ends the pulse. Low threshold, so it takes over from M13 early in the ck edge and shunts the kick on track} 840 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M16 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -100 0 0 {name=M16 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 0 {name=l72 lab=track_s}
 C {lab_pin.sym} 620 -70 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 580 -100 0 0 {name=l74 lab=prev_n}
 C {lab_pin.sym} 620 -100 0 0 {name=l75 lab=vss}
-T {keeper: grounds the stack node whenever its upper device is off, so ck edges cannot lift it above vdd. 10 um holds it near vss as prev_n falls} 640 -60 0 0 0.2 0.2 {}
+T {keeper: grounds the stack node whenever its upper device is off, so ck edges cannot lift it above vdd. 12 um holds it above -0.06 V at ff while M12's overlap pulls it down as prev_n falls} 640 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -400 0 0 {name=M17 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -370 0 0 {name=l76 lab=track_1}
 C {lab_pin.sym} 1020 -430 0 0 {name=l77 lab=vdd}
@@ -189,12 +189,12 @@ C {lab_pin.sym} 220 230 0 0 {name=l139 lab=inp}
 C {lab_pin.sym} 180 200 0 0 {name=l140 lab=gate_p}
 C {lab_pin.sym} 220 200 0 0 {name=l141 lab=bottom_p}
 T {brings the bottom plate to the input} 240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M32 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 200 0 0 {name=M32 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l142 lab=pgate_p}
 C {lab_pin.sym} 620 230 0 0 {name=l143 lab=bottom_p}
 C {lab_pin.sym} 580 200 0 0 {name=l144 lab=track}
 C {lab_pin.sym} 620 200 0 0 {name=l145 lab=bottom_p}
-T {starts the pass device quickly. Low threshold, so it pulls pgate_p down early in the track edge, which lifted pgate_p above vdd} 640 240 0 0 0.2 0.2 {}
+T {starts the pass device quickly. Low threshold, so it pulls pgate_p down early in the track edge. 3 um, because its drain overlap lifts pgate_p above vdd as track rises} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=M33 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 230 0 0 {name=l146 lab=pgate_p}
 C {lab_pin.sym} 820 170 0 0 {name=l147 lab=vdd}
@@ -269,7 +269,7 @@ C {lab_pin.sym} 1620 230 0 0 {name=l195 lab=inn}
 C {lab_pin.sym} 1580 200 0 0 {name=l196 lab=gate_n}
 C {lab_pin.sym} 1620 200 0 0 {name=l197 lab=bottom_n}
 T {brings the bottom plate to the input} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 200 0 0 {name=M44 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 200 0 0 {name=M44 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 170 0 0 {name=l198 lab=pgate_n}
 C {lab_pin.sym} 2020 230 0 0 {name=l199 lab=bottom_n}
 C {lab_pin.sym} 1980 200 0 0 {name=l200 lab=track}
@@ -337,10 +337,21 @@ C {lab_pin.sym} 2000 730 0 0 {name=l243 lab=vss}
 C {capa.sym} 2200 700 0 0 {name=Cw5 m=1 value=10f}
 C {lab_pin.sym} 2200 670 0 0 {name=l244 lab=outn}
 C {lab_pin.sym} 2200 730 0 0 {name=l245 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C9 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -400 0 0 {name=C9 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -430 0 0 {name=l246 lab=track}
 C {lab_pin.sym} 1200 -370 0 0 {name=l247 lab=vss}
-T {softens the ck kick on track through M13 and M15} 1240 -360 0 0 0.2 0.2 {}
+T {about 15 fF, softens the ck kick on track through M15. 2.4 um gains back at ss the pulse start that R1, M16, M32 and M44 cost} 1240 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=R1 W=0.35 L=0.75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 -430 0 0 {name=l256 lab=ck_slow}
+C {lab_pin.sym} 1400 -370 0 0 {name=l257 lab=ck}
+C {lab_pin.sym} 1380 -400 0 0 {name=l258 lab=vss}
+T {about 1.5 kohm at ff. With M13's gate it delays M13's turn-off until M15 holds track, so its channel charge lands on a falling node. More resistance slows the pulse start at ss} 1440 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=M54 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -130 0 0 {name=l259 lab=track_1}
+C {lab_pin.sym} 1220 -70 0 0 {name=l260 lab=track_1}
+C {lab_pin.sym} 1180 -100 0 0 {name=l261 lab=ck}
+C {lab_pin.sym} 1220 -100 0 0 {name=l262 lab=vss}
+T {dummy of half M18's width. Its channel forms as ck rises while track_1 is low and takes back the charge that M18 gives up as track falls. It has no channel while track_1 is high} 1240 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 700 0 0 {name=C10 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 670 0 0 {name=l248 lab=pull_p}
 C {lab_pin.sym} 1200 730 0 0 {name=l249 lab=vss}
