@@ -33,6 +33,7 @@ Track-and-hold
 - **Reservoir on the NOR stack.** Moving the ck device to vdd's side with 140 fF on the stack node, and capacitors on the bootstrap gate, the track node and the previous phase, brought the worst device to 1.945 V at ff. The pulse at ss fell to 300 ps, settling rose to 2.6 %, and the slice thresholds behind the track-and-hold moved by 22 mV at ss. It was reverted.
 - **Thresholds follow the pulse start.** Every change that started the track pulse a few ps later moved the threshold bench by 5 mV or more at ss. Faster NOR devices (a narrower ck PMOS, low-Vt devices on the pulse path) keep the start and brought the ff stress from 2.024 to 1.964 V and the ss settling from 2.05 to 1.14 %, still above 1.95 V. Slowing the ck edge to the clock buffer's own 45 ps moved the stress by only 10 mV.
 - **Kickback on the floating hold capacitor.** Behind a clocked track-and-hold the seven signal gates drew their channel charge from the hold nodes when the comparator clock rose, lowered the held common mode by 105 to 155 mV and scaled every threshold by 1.2 to 1.4 (96 mV worst at ss over 30 samples). Two 25 fF capacitors from the rising comparator clock onto the hold nodes return that charge, and the ladder's unequal segments take out the remaining gain (38.75 mV worst over 30 samples at ss). The attempts are in ``doc/threshold_attempts.rst``.
+- **Overshoot that hid three more kicks.** At ff the track node rose to 1.964 V on the ck edge, because M13's gate charge flowed through its own channel onto the node. A poly resistor of about 1.5 kohm now slows M13's gate, so M13 turns off after M15 has taken the node. That exposed three smaller kicks between 1.947 and 1.956 V: M18's channel charge pulling ``track_1`` below vss, M12's overlap pulling ``track_s`` below vss, and M44's overlap lifting ``pgate`` above vdd. A half-size dummy on ``track_1``, a wider keeper M16, narrower M32 and M44, and a smaller C9 that wins back the pulse start at ss brought the worst device to 1.946 V at ff. Capacitors or dummies driven from inside the block failed, because every node in the block that falls on the ck edge falls after the kick's peak (H4 to H10 in ``doc/threshold_attempts.rst``).
 
 Flash slice
 -----------
