@@ -25,9 +25,10 @@ T_START = 2e-9
 CAP_LIMIT_MV = 5.0
 
 # The header sets reltol=1e-4 for the block benches. The lane decks run at 1e-3 with
-# a 10 ps largest step. At 1e-3 the step sits at its largest most of the time, and a
-# 20 ps step moved the sampled CTLE values by 2.8 mV against 1e-4 (benches/lane_tolerance.py).
-LANE_OPTIONS = "reltol=1e-3"
+# a 10 ps largest step and device bypass. At 1e-3 the step sits at its largest most of
+# the time, and a 20 ps step moved the sampled CTLE values by 2.8 mV against 1e-4
+# (benches/lane_tolerance.py). Bypass saves about an eighth.
+LANE_OPTIONS = "reltol=1e-3 bypass=1"
 LANE_STEP = "10p"
 
 
