@@ -108,10 +108,14 @@ The comparators now resolve faster, because the signal pair no longer loses over
 Slice device stress
 -------------------
 
-Two mechanisms put 1.8 V devices of the slice above the 1.95 V bound at ff (design review, finding R6):
+Four mechanisms put 1.8 V devices of the slice above the 1.95 V bound at ff (design review, finding R6). The first two were known before S5. The other two were found in the runs of S5 to S11. They sit just below the first two, so they decide the figure once those are removed:
 
 - In the NAND latch, the set device ``MN1a`` (``MN2a``) turns off when its comparator output falls. Part of its channel charge goes into the stacked node ``n1`` (``n2``), which floats while ``MN1b`` is off, and pulls it about 0.21 V below vss. ``MN1b`` then holds 2.10 V from drain to source for the whole evaluation.
 - When the comparator clock rises, the reset devices ``M10`` and ``M11`` are still on, and the displacement current of their own gate charge flows through their channel resistance. This lifts both comparator outputs 0.11 to 0.13 V above vdd (2.00 to 2.02 V at ff). Gate capacitance and channel resistance scale inversely with width, so resizing the reset devices hardly changes it. A slower clock edge does, and a shorter channel would, but the channel is at its minimum already.
+- In the reset phase the losing output and its x node rise together through ``M6`` (``M7``), whose gate is the winning output. The gate-to-channel capacitance of that device lifts the winning output by about 0.07 V through its own reset device, to 1.96 V at ff.
+- When the latch output ``q`` rises slowly after a set, ``qb`` is still held only by ``MP2b``, which is turning off, and the Miller charge from ``q`` lifts it to 2.02 V before it falls.
+
+Any device that holds a node at a rail while its own gate moves on a fast edge kicks that node by roughly its gate current times its channel resistance, which is 0.05 to 0.1 V at ff whatever its width. The same effect appeared in every inverter that was tried for a complementary comparator clock inside the slice.
 
 The limit is still missed. The kept design gives 2.109 V at ff (1.991 V at tt, 1.873 V at ss, against 2.104, 1.988 and 1.872 V before), with ``MN1b`` over the stacked node as the worst device. The attempts, each at ff on bench ``track_hold`` with the threshold changes in place:
 
@@ -137,8 +141,35 @@ The limit is still missed. The kept design gives 2.109 V at ff (1.991 V at tt, 1
    * - S4: ``MN1b`` and ``MN2b`` as 5 V devices of 4 um in two fingers, ``M28`` at 5 um
      - 2.312 V
      - The resolve bench at ss failed: the latch output of d0 did not rise after its clock edge. Dropped.
+   * - S5: clock neutralisation. ``ckc`` inverted in the slice (6 um low-threshold NMOS in two fingers, 0.42 um PMOS) and a 0.5 um PMOS dummy from the inverted clock on each comparator output
+     - 2.104 V
+     - The outputs reach 1.95 V at the rising edge and 1.97 V in reset, against 2.01 V. The inverted clock starts to fall only once ``ckc`` passes the NMOS threshold, after a third of the overshoot has built up, and an ideal inverted clock (a controlled source) still left 1.94 V. The latch is unchanged. Dropped.
+   * - S6: S5 with a 0.5 um PMOS equaliser between the outputs, gated by ``ckc``, and 1 um low-threshold NMOS neutralisers (gate on the output, source and drain on the inverted clock)
+     - 2.100 V
+     - The equaliser removes the reset-phase rise (1.89 V), but its own gate charge adds to the rising-edge overshoot, 1.96 V. The inverted clock node itself rises to 1.96 V at the rising edge. Dropped.
+   * - S7: ``M10``, ``M11`` and a 0.42 um PMOS equaliser on a reset clock that rises late (``res_high_po`` 0.35 by 3.5 um from ``ckc``, with a 3 um low-threshold NMOS diode for a prompt fall), and a push-pull latch of 12 devices (input inverters, drivers, keeper pair)
+     - 1.939 V
+     - The reset devices turn off after the outputs have started to fall, so no output passes 1.94 V. The evaluation then runs with the reset devices on, which moves the worst threshold error to 13.75 mV at ss (outer thresholds at -286.25 and +286.25 mV) and 18.75 mV at ff, against 8.75 and 16.25 mV. ``resolve_time_ps`` at ss 391.8 ps. 182 devices. Dropped.
+   * - S8: reset clock through ``res_high_po`` 0.35 by 0.3 um (about 25 ps), 0.42 um PMOS equaliser on it, 1 um low-threshold NMOS neutralisers from an inverted clock (0.5 um PMOS, 4 um low-threshold NMOS in two fingers), and the push-pull latch of S7
+     - 1.936 V
+     - Meets the bound on the whole ``track_hold`` deck, biased and unbiased. The worst device is the 0.5 um PMOS of the inverter, gate to source, when ``ckc`` dips 46 mV below vss. ``resolve_time_ps`` 312.3, 411.8 and 242.0 ps at tt, ss and ff, thresholds 1.25, 8.75 and 18.75 mV, ``kickback_mv`` 18.4 mV against 19.2 mV, ``gap_ps`` and ``settle_error_pct`` unchanged. Dropped, because the slice grows to 197 devices against the specification's limit of 150.
+   * - S9: within 150 devices. One 2 um NMOS equaliser per comparator, gated by the inverted clock, whose overlap capacitance neutralises the rising edge and whose channel equalises the outputs in reset, with a ratioed latch of six to eight devices (L1, L1 with PMOS pull-downs from the opposite input, or L1 with an output inverter)
+     - 1.94 to 1.96 V
+     - The comparator outputs stay below 1.93 V. A ratioed latch needs input PMOS of 1.5 to 2 um, whose drain moves during slow decisions and feeds back into the comparator, so the thresholds depend on the previous decision. The threshold of d0 moved to -301.25 mV at ss, and the resolve bench failed at ff and at ss because a latch did not end in the state of its decision. Where it ran, ``resolve_time_ps`` at ss was 520 to 570 ps. 135 to 150 devices. Dropped.
+   * - S10: within 150 devices. One tail switch shared by the seven comparators (28 um in eight fingers, which frees six devices), the NMOS equaliser of S9 and the NAND latch
+     - 2.102 V
+     - 149 devices. The comparator outputs stay below 1.97 V, but the stacked node still falls 0.21 V below vss. With the stack reordered (set device next to the output) the node fell 0.24 V below vss (2.13 V, run with the comparator of S9), and with 5 V stacked devices ``resolve_time_ps`` at ss was 722.5 ps. Dropped.
+   * - S11: within 150 devices. No reset devices, a 1 to 8 um PMOS equaliser gated by ``ckc`` with ``M8`` and ``M9`` lifting the outputs, the shared tail of S10, and a latch with inverted inputs and NMOS drivers (10 devices)
+     - 1.96 V
+     - The outputs never pass vdd, but they rest at vdd minus a PMOS threshold and the equaliser fights ``M8`` and ``M9`` in reset. The thresholds at ss moved by up to 160 mV and the resolve bench failed. 146 devices. Dropped.
 
-Earlier tries in the same direction, not rerun here (0.42 um set devices, 0.42 um reset devices, 2 fF more output wire, half the comparator clock driver) gave 2.04, 1.985, 1.975 and 1.968 V. The analysis points at two changes that are needed together: a latch without a floating stacked node (or a 5 V device over it), and a comparator clock edge of about 100 ps at ff. Each of them costs resolve time at ss, and in S1 to S4 together they spent more than the margin that the resolve row has. A latch with other internal nets, such as L1, also needs the resolve bench to follow it.
+L1 and S1 to S4 are from ``signoff sim signoff/figrix.toml track_hold --corner ff`` on the schematic. S5 to S11 are scratch runs from the schematic netlists: the ff deck that that command writes, with the slice, ``strongarm`` and ``sr_latch`` subcircuits replaced by the variant, and the figure computed the same way as ``track_hold_post.py`` over the first 12 ns of the biased run. S8 was also run on the whole deck, biased and unbiased, and went through ``track_hold_post.py`` itself, which gave 1.936 V. The same replacement on the base design reproduces 2.109 V and every other figure of the bench. The resolve times and thresholds of S7 to S11 come from the deck of ``signoff sim signoff/figrix.toml resolve`` at the corner named, treated the same way, and ``resolve_post.py``. The 30-sample threshold run, the slice alone and the lane were not run for any of them.
+
+Earlier tries in the same direction, not rerun here (0.42 um set devices, 0.42 um reset devices, 2 fF more output wire, half the comparator clock driver) gave 2.04, 1.985, 1.975 and 1.968 V.
+
+The device limit decides the outcome. The ladder takes 12 of the 150 devices, which leaves 19 for each comparator with its latch, and the slice uses all of them today (11 and 8). Every latch within that budget failed. The NAND latch keeps its stacked node whatever its order or size, and a ratioed latch needs input devices large enough to give hysteresis and is slow to fall. A latch that holds the bound drives inverters or push-pull devices from the comparator outputs and needs 10 to 12 devices, and the comparator needs an equaliser (S6, S8) or a late reset (S7, which moves the thresholds). The smallest such slice would have about 163 devices (shared tail, NMOS equaliser and a ten-device latch), and it was not simulated. S8 is the design that holds the bound with the other rows intact.
+
+One side result may serve later work. With one tail switch shared by the seven comparators and nothing else changed, the thresholds at ss stayed as they are and the outer ones at ff moved from 316.25 to 308.75 mV, with ``resolve_time_ps`` of 460.9 and 275.6 ps at ss and ff (scratch runs of the resolve deck as above).
 
 Track-and-hold device stress
 ----------------------------
