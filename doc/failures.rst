@@ -42,7 +42,7 @@ Flash slice
 - **Ladder too weak.** 1.35 kohm segments moved the thresholds by about 100 mV, through reference sag and tap kickback in common mode. The segments are 134 ohm.
 - **Offset above plan.** 0.6 um2 input devices gave 15 mV of offset sigma, not 10 mV, and 2.4 um2 doubled the kickback. The inputs are 1.2 um2.
 - **Unloaded latch outputs.** With nothing on the latch outputs, q rose to 2.11 V at ff. The track-and-hold bench now loads each latch output with the lane's 8 fF.
-- **Latch stacked node below vss.** The SR latch's stacked node is pulled 0.2 V below vss when the comparator output falls, while the comparator outputs rise 0.12 V above vdd on the clock edge, so a 1.8 V device sees 2.1 V at ff. A latch with no stacked node, 5 V devices over the node and a slower comparator clock pull-up gave 1.97 to 2.31 V or cost the resolve row its margin at ss. It stays open.
+- **Latch stacked node below vss.** The SR latch's stacked node is pulled 0.2 V below vss when the comparator output falls, while the comparator outputs rise 0.12 V above vdd on the clock edge, so a 1.8 V device sees 2.1 V at ff. A latch with no stacked node, 5 V devices over the node and a slower comparator clock pull-up gave 1.97 to 2.31 V or cost the resolve row its margin at ss. It stays open. Later tries found two more kicks just below those two at ff, the reset creep of the losing output and an overshoot of the latch's ``qb``. A slice that removes all four (a late reset clock with an equaliser, neutralisers on each comparator and a push-pull latch with keepers) met the bound at 1.936 V, but with 197 devices against the specification's 150 a slice, and every design within 150 devices missed it (S5 to S11 in ``doc/threshold_attempts.rst``).
 - **Resolve steps after a full-scale jump.** The first resolve deck behind the track-and-hold ran all seven searches first and the resolve steps afterwards, and what the hold capacitors kept of the previous sample made d0 decide 20 mV below its threshold. Each comparator's three decisions now follow its own search.
 - **Search window too narrow.** A +-64 mV search clipped the outer thresholds behind the track-and-hold and printed an underestimate. The window is +-160 mV, and a threshold in the outermost bin suppresses the figure.
 
