@@ -70,8 +70,12 @@ def main():
     fine_eye = sampled_eye(fine, fine_edges)
     lane_eye = sampled_eye(lane_run, lane_edges)
     eye_shift = float(np.max(np.abs(fine_eye - lane_eye)))
-    fine_rows, _ = lane.read_samples(fine, setup.vdd)
-    lane_rows, _ = lane.read_samples(lane_run, setup.vdd)
+    # Rows before SETTLED sample the idle input ahead of the first bit, where the centre
+    # comparator decides on a few microvolts and the lane compares nothing.
+    fine_rows, fine_times = lane.read_samples(fine, setup.vdd)
+    lane_rows, lane_times = lane.read_samples(lane_run, setup.vdd)
+    fine_rows = [row for row, start in zip(fine_rows, fine_times[::4]) if start > SETTLED]
+    lane_rows = [row for row, start in zip(lane_rows, lane_times[::4]) if start > SETTLED]
     if len(fine_rows) != len(lane_rows) or not fine_rows:
         print(f"# {len(fine_rows)} decision rows at reltol=1e-4 against {len(lane_rows)} at the lane's tolerance")
         return 1
