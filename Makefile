@@ -5,10 +5,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Two cores are left to the benches' own side processes (Icarus, a second ngspice run),
-# because the CPU budgets of the lane and the model are judged on CPU time, which grows
-# when every core is busy.
-SIGNOFF_JOBS := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n - 2)); else echo $$n; fi)
+# Half the cores above four are left to the benches' own side processes (Icarus, a second
+# ngspice run), because the CPU budgets of the lane and the model are judged on CPU time,
+# which grows by a third or more when every core is busy.
+SIGNOFF_JOBS := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2 > 4 ? n / 2 : 4)); else echo $$n; fi)
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))

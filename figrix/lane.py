@@ -25,11 +25,12 @@ T_START = 2e-9
 CAP_LIMIT_MV = 5.0
 
 # The header sets reltol=1e-4 for the block benches. The lane decks run at 1e-3 with
-# a 10 ps largest step and device bypass. At 1e-3 the step sits at its largest most of
-# the time, and a 20 ps step moved the sampled CTLE values by 2.8 mV against 1e-4
-# (benches/lane_tolerance.py). Bypass saves about an eighth.
-LANE_OPTIONS = "reltol=1e-3 bypass=1"
-LANE_STEP = "10p"
+# a 12 ps largest step. At 1e-3 the step sits at its largest most of the time, and a
+# 20 ps step moved the sampled CTLE values by 2.8 mV against 1e-4 (benches/lane_tolerance.py).
+# Device bypass is left off, because at ff it held the clock buffers at their start-up
+# balance point for 48 ns.
+LANE_OPTIONS = "reltol=1e-3"
+LANE_STEP = "12p"
 
 
 class LaneError(RuntimeError):
