@@ -217,7 +217,7 @@ The block measurements run seven ngspice decks at each corner, two at a time, an
 
 The lane bench (`benches/lane.py`, bench `lane`) first runs the model's block measurements and the model at its corner, then lets the real logic train on the model from a cold start with the far end at the receiver's own frequency. The transistor lane then runs with the taps and the interpolator code that the logic found. It launches a 12-bit PRBS7 preamble and 127 compared bits through the bench transmitter, the channel, the pads and `rx_afe`. Each slice's latch outputs are read at its capture edge and replayed through the logic in Icarus, and the decisions are compared with the transmitted bits. The model's eye over the same bits at the same sampling instants is compared with the transistors' eye at the CTLE output.
 
-The lane decks run at reltol=1e-3. The characterising run `lane_tolerance` (`signoff sim benches/characterise.toml lane_tolerance --corner tt`, part of `make characterise`) showed, over 40 bits at tt, that this moves the ck[3:0] edges by at most 2.12 ps and every sampled CTLE value by at most 1.84 mV against reltol=1e-4, with every latch decision unchanged, at 299 CPU-s against 869. That run took its interpolator code from the first-cut calculation that the lane used then, and the design has changed since; the bench now takes the code from the logic on the model, and it has not been run again.
+The lane decks run at reltol=1e-3 with a 12 ps largest step. The characterising run `lane_tolerance` (`signoff sim benches/characterise.toml lane_tolerance --corner tt`, part of `make characterise`) simulates 40 bits of the lane deck at tt with the code that the logic found on the model, at these settings and at reltol=1e-4. On the design as it stands it gave ck[3:0] edges within 0.69 ps and every sampled CTLE value within 0.82 mV, with the same decisions in all 8 rows after the first bits arrive, at 166 CPU-s against 310. At a 20 ps step the sampled values moved by 2.8 mV, above the 2 mV that the lane may move (Design failures, Measurements and lane bench).
 
 ## Tools and set-up
 
