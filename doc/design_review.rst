@@ -140,7 +140,7 @@ Second round: the landed lane
      - The model's pulse response was taken with the track-and-hold clocks tied low and a 0 to 1 V step, while in the lane one track-and-hold always tracks onto about 210 fF. At ss the superposed eye was 51 % from the transistors'.
      - Fails ``eye_agreement``
      - The model takes half the difference of two PRBS7 runs that differ in one bit, at the lane's levels, with all four track-and-holds clocked from bench phases at the loop's lock phase. The clocked runs' difference from a smooth pulse at each sampling instant corrects that cursor (at ss the main cursor drops by 55 to 78 mV).
-     - The lane's ``eye_height_error_pct``, the model's eye over the lane's own bits at its own sampling instants against the transistors': 2.6 % at tt, 0.3 % at ss and 1.1 % at ff in the clean-clone CI run, on the schematic. The lane takes the clocked pulse pair again at its own sampling phase when the loop settled away from the phase of the model's measurement, which took tt from 22.4 % to 1.5 % in an earlier run.
+     - The lane's ``eye_height_error_pct``, the model's eye over the lane's own bits at its own sampling instants against the transistors': 1.4 % at tt, 3.3 % at ss and 0.9 % at ff in the clean-clone CI run, on the schematic. The lane takes the clocked pulse pair again at its own sampling phase when the loop settled away from the phase of the model's measurement, which took tt from 22.4 % to 1.5 % in an earlier run.
    * - D2
      - The threshold and resolve benches drove the slice through 300 ohm that stays connected, which restores the comparators' kickback.
      - Rows pass on a source the lane does not have
@@ -149,13 +149,13 @@ Second round: the landed lane
    * - D3
      - Each lane corner took 45 to 81 CPU-minutes at reltol=1e-4, so CI could not finish in its aim.
      - CI aim missed, met rows turn into time-outs
-     - The lane decks run at reltol=1e-3, the characterising sweeps moved to ``make characterise`` and ``make wakeup``, and the lane's preamble is 12 bits.
-     - The characterising run ``lane_tolerance`` (edges within 2.12 ps, sampled values within 1.84 mV, the same decisions), the goal on ``lane_cpu_s`` (1,390 CPU-s at tt, 1,294 at ss and 1,727 at ff in the clean-clone CI run, against 900, so the goal is still missed and stands in ``signoff/pending``) and the timed ``.ci/run`` in the README.
+     - The pads use the kit's ESD diode models, whose plain junction variants carried a near-zero series resistance that tripled ngspice's Newton iterations. The lane decks run at reltol=1e-3 with a 12 ps largest step, the characterising sweeps moved to ``make characterise`` and ``make wakeup``, and the lane's preamble is 12 bits.
+     - The characterising run ``lane_tolerance`` on the current design (edges within 0.69 ps, sampled values within 0.82 mV, the same decisions against reltol=1e-4), the goal on ``lane_cpu_s`` (510 CPU-s at tt, 501 at ss and 548 at ff in the clean-clone CI run, against 900) and the timed ``.ci/run`` in the README.
    * - D4
      - A slice's latch output is valid until the slice decides again, and a capture flop behind a deep clock tree captures it too late.
      - Slips at ss in silicon
      - The capture flops take their own clock port, ``ck_capture``, apart from the deserialiser's tree.
-     - The lane prints each slice's earliest and latest latch change after its sampling edge (earliest 271 to 447 ps and latest 343 to 663 ps over the three corners in the clean-clone CI run, inside the 1.5 ns capture edge and the 2 ns to the next decision). The flow's input delays and slack come with the flow (pending ``flow``).
+     - The lane prints each slice's earliest and latest latch change after its sampling edge (earliest 270 to 449 ps and latest 359 to 752 ps over the three corners in the clean-clone CI run, inside the 1.5 ns capture edge and the 2 ns to the next decision). The flow's input delays and slack come with the flow (pending ``flow``).
    * - D5
      - A held phase code drifts through idle at the far end's frequency offset, 0.5 UI after 2.5 us at 100 ppm.
      - ``idle_exit_training`` passes falsely

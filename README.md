@@ -11,42 +11,42 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) or from the model, as the last column says. Unless another run is named, they come from `signoff run signoff/figrix.toml` in `.ci/run` on a clean clone at commit 95e96ba, before the documents were finished (the CI run below).
+All figures are from the schematic (no layout is drawn yet) or from the model, as the last column says. Unless another run is named, they come from `signoff run signoff/figrix.toml` in `.ci/run` on a clean clone at commit a13c85f (the CI run below).
 
 | Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | schematic, bench `lane` |
-| Interpolator code and taps found by the logic on the model | | 7; -1, 23, -2, 0 | 119; 0, 19, -1, 0 | 12; 0, 28, 0, 0 | model, bench `lane` |
-| Eye height at the CTLE output, model against transistors | 20 % | 2.6 % | 0.3 % | 1.1 % | model and schematic, bench `lane` |
-| Eye height at the CTLE output over the compared bits, transistors | | 251 mV | 195 mV | 117 mV | schematic, bench `lane` |
+| Interpolator code found by the logic on the model | | 7 | 118 | 14 | model, bench `lane` |
+| Eye height at the CTLE output, model against transistors | 20 % | 1.4 % | 3.3 % | 0.9 % | model and schematic, bench `lane` |
+| Eye height at the CTLE output over the compared bits, transistors | | 250 mV | 168 mV | 143 mV | schematic, bench `lane` |
 | Front-end energy | 25 pJ/bit at tt | 11.2 pJ/bit | 9.4 pJ/bit | 13.7 pJ/bit | schematic, bench `lane` |
 | Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | schematic, bench `lane` |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | schematic, bench `return_loss` |
-| Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 347 ps | 455 ps | 271 ps | schematic, bench `resolve` |
+| Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 345 ps | 456 ps | 271 ps | schematic, bench `resolve` |
 | Comparator resolve, slice alone | 600 ps | | 449 ps | | schematic, `signoff sim signoff/flash_slice.toml resolve` |
 | Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | schematic, bench `thresholds` |
-| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 672 ns | 576 ns | 528 ns | model, bench `model` |
-| Timing margin at an estimated BER of 1e-12 | 0.25 UI (0.35 stretch) | 0.340 UI | 0.431 UI | 0.407 UI | model, bench `model` |
-| Bathtub edges from the loop's lock | | -0.397, +0.170 UI | -0.216, +0.239 UI | -0.203, +0.393 UI | model, bench `model` |
-| Peak-distortion eye at the CTLE output | | 164 mV | 143 mV | 134 mV | model, bench `model` |
-| Cold-start training time, with the 581 us common-mode wait | | 582.1 us | 581.9 us | 582.1 us | model, bench `model` |
+| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 896 ns | 608 ns | 832 ns | model, bench `model` |
+| Timing margin at an estimated BER of 1e-12 | 0.25 UI (0.35 stretch) | 0.338 UI | 0.392 UI | 0.342 UI | model, bench `model` |
+| Bathtub edges from the loop's lock | | -0.396, +0.169 UI | -0.196, +0.214 UI | -0.171, +0.370 UI | model, bench `model` |
+| Peak-distortion eye at the CTLE output | | 165 mV | 138 mV | 135 mV | model, bench `model` |
+| Cold-start training time, with the 581 us common-mode wait | | 582.1 us | 581.8 us | 582.0 us | model, bench `model` |
 | Logic bench failures over 10 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
 | Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
-| Loop dither in ACTIVE, peak to peak | | 2 codes | 2 codes | 2 codes | model, benches `logic` and `model` |
-| Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.88, 1.86 V | 1.79, 1.78 V | 1.96, 1.94 V | schematic, bench `track_hold` |
+| Loop dither in ACTIVE, peak to peak | | 2 codes | 3 codes | 4 codes | model, bench `model` (2 codes in bench `logic`) |
+| Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.86 V | 1.79, 1.79 V | 1.946, 1.945 V | schematic, bench `track_hold` |
 | Worst 1.8 V device voltage in the slice | 1.95 V | 1.99 V | 1.87 V | 2.11 V | schematic, bench `track_hold` |
-| Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 128 ps | 422 ps, 78 ps | schematic, bench `track_hold` |
-| Kickback on the held signal, differential and common mode | | 20.5, 7.6 mV | 18.1, 16.7 mV | 19.2, -29.3 mV | schematic, bench `track_hold` |
-| CTLE DC gain and peaking at 1 GHz | about 0.6, 8 dB | 0.60, 8.1 dB | 0.67, 8.5 dB | 0.55, 7.2 dB | schematic, bench `ctle` |
+| Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 127 ps | 421 ps, 78 ps | schematic, bench `track_hold` |
+| Kickback on the held signal, differential and common mode | | 20.9, 7.5 mV | 18.0, 16.1 mV | 19.1, -28.7 mV | schematic, bench `track_hold` |
+| CTLE DC gain and peaking at 1 GHz | about 0.6, 8 dB | 0.60, 8.1 dB | 0.68, 8.3 dB | 0.55, 7.2 dB | schematic, bench `ctle` |
 | CTLE output common mode against the ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | schematic, bench `ctle` |
 | Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | 0.48 | 0.47 | schematic, bench `pi_boundary` |
 | Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
-| Lane bench CPU time (transistor lane alone) | 900 s | 1,390 s (1,192 s) | 1,294 s (1,090 s) | 1,727 s (1,493 s) | bench `lane` under CI's load |
-| Model bench CPU time | 180 s | 166 s | 154 s | 197 s | bench `model` under CI's load |
+| Lane bench CPU time (transistor lane alone) | 900 s | 510 s (367 s) | 501 s (366 s) | 548 s (392 s) | bench `lane` under CI's load |
+| Model bench CPU time | 180 s | 108 s | 107 s | 108 s | bench `model` under CI's load |
 | Slice devices | 150 | 145 | | | `tests/test_slice_devices.py` |
 | Logic cells, generic after Yosys synthesis | | 20,039 | | | `make rtl` |
 
-The design review's bounds that are missed (device stress at ff, the lane's and the model's CPU time) are listed in `signoff/pending` with their attempts.
+The design review's bound on the slice's device stress is missed at ff and listed in `signoff/pending`, with the one design that met it and why it was not kept (more devices than the specification allows a slice).
 
 Rows of the specification that are not met yet, the design review's bounds that are missed, and parts not built yet are listed in `signoff/pending`, which CI prints. The short lane run shows no low error rate: it compares 127 bits, and every rate below 1e-3 is an estimate of the model.
 
@@ -102,11 +102,11 @@ Slice k samples at the rising edge of ck[k] and is captured on ck_capture[(k+3) 
 
 | Corner | Earliest change | Latest change |
 |---|---|---|
-| tt | 356 ps | 538 ps |
-| ss | 447 ps | 663 ps |
-| ff | 271 ps | 466 ps |
+| tt | 357 ps | 543 ps |
+| ss | 447 ps | 752 ps |
+| ff | 270 ps | 493 ps |
 
-These are the extremes over the four slices in the CI run's lane bench, on the schematic. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.8 ns of setup at ss and 0.77 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
+These are the extremes over the four slices in the CI run's lane bench, on the schematic. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.75 ns of setup at ss and 0.77 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
 
 ## Training
 
