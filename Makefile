@@ -61,7 +61,7 @@ benches: venv netlists
 	$(PYTHON) benches/blocks.py
 
 # CHARACTERISING RUNS
-# Outside CI. The lane's tolerance against reltol=1e-4 takes about 25 CPU-minutes,
+# Outside CI. The lane's tolerance against reltol=1e-4 takes about 12 CPU-minutes,
 # the full interpolator sweep about 5.
 characterise: venv netlists rtl
 	signoff sim benches/characterise.toml lane_tolerance --corner tt
@@ -72,7 +72,7 @@ wakeup: venv netlists
 	for corner in tt ss ff; do signoff sim benches/characterise.toml wakeup --corner $$corner || exit 1; done
 	signoff sim benches/characterise.toml cm_step --corner tt
 
-# Every short block bench at the crossings of the specification's ranges, about 40 CPU-minutes
+# Every short block bench at the crossings of the specification's ranges, about 30 CPU-minutes
 CROSSINGS := ss_cold ff_hot_low_supply ss_low_passives ff_high_passives
 CROSSED_BENCHES := return_loss resolve thresholds ctle track_hold pi_boundary
 crossed: venv netlists
