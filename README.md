@@ -230,7 +230,7 @@ make lane     # the lane at the typical corner, through signoff sim
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone took 2,348 s (39 minutes) with an empty HOME, of which about 3 minutes were set-up and netlists, 2.5 minutes pytest (572 cases), 35 minutes the lane configuration's `signoff run` (its longest benches are the three lane corners, run side by side, and its faults took 6 minutes) and 1 minute the slice's configuration. `signoff run` uses all cores but two (`-j`), and a machine with 2 cores takes it about three times as long.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit a13c85f took 2,164 s (36 minutes) with an empty HOME, of which about 5 minutes were set-up, netlists and pytest (575 cases), 31.5 minutes the lane configuration's `signoff run` (its longest benches are the three lane corners, run side by side, and its faults took 6.6 minutes) and 1.5 minutes the slice's configuration. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed.
 
 Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, and `make plots` redraws the channel, training and bathtub plots.
 
