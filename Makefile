@@ -5,9 +5,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Half the cores above four are left to the benches' own side processes (Icarus, a second
-# ngspice run), because the CPU budgets of the lane and the model are judged on CPU time,
-# which grows by a third or more when every core is busy.
+# Above four cores, signoff runs on half of them (at least four) and leaves the rest to the
+# benches' own side processes (Icarus, a second ngspice run), because the CPU budgets of the
+# lane and the model are judged on CPU time, which grows by a third or more when every core is busy.
 SIGNOFF_JOBS := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2 > 4 ? n / 2 : 4)); else echo $$n; fi)
 
 SCHEMATICS := $(wildcard xschem/*.sch)

@@ -8,6 +8,7 @@ import numpy as np
 
 from figrix import measure, picode, spicedata, tx
 from figrix.model import frontend, training
+from figrix.model.blocks import bench_clock_lines
 from figrix.netlist import strip_subckts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,21 +114,6 @@ def supply_lines(en_clk=True, en_afe=True):
     return "\n".join(lines)
 
 
-def clock_lines(first_edge=1e-9):
-    """Bench I and Q clocks, 60 ps 20-80 % edges through 50 ohm.
-
-    Every clock starts high and falls first at its own steady falling edge, as in the model's
-    phase deck. Started low, the interpolator tails kicked vbn as the clocks began, and the
-    sampling edges drifted by several ps over the first 30 ns of the run.
-    """
-    lines = []
-    for name, delay in (("cki_p", 0.0), ("cki_n", 1e-9), ("ckq_p", 0.5e-9), ("ckq_n", 1.5e-9)):
-        fall = (first_edge + delay + PERIOD / 2) % PERIOD
-        lines.append(f"v{name} {name}_s 0 pulse({{vdd}} 0 {fall:.4e} 100p 100p 900p 2n)")
-        lines.append(f"r{name} {name}_s {name} 50")
-    return "\n".join(lines)
-
-
 def code_lines(code_i):
     """Static interpolator codes through 1 kohm bench resistors; Q runs 32 steps ahead."""
     lines = []
@@ -173,7 +159,7 @@ def tx_lines(bits, t_start, t_stop):
 
 def lane_deck(setup, code, bits):
     t_stop = T_START + (len(bits) + TAIL_UI) * UI
-    body = "\n".join([tx_lines(bits, T_START, t_stop), clock_lines(), code_lines(code),
+    body = "\n".join([tx_lines(bits, T_START, t_stop), bench_clock_lines(), code_lines(code),
                       supply_lines(), afe_instance(), logic_loads()])
     vectors = " ".join([f"v(d{k}_{j})" for k in range(4) for j in range(7)]
                        + [f"v(ck{k})" for k in range(4)]
