@@ -33,7 +33,7 @@ Track-and-hold
 - **Reservoir on the NOR stack.** Moving the ck device to vdd's side with 140 fF on the stack node, and capacitors on the bootstrap gate, the track node and the previous phase, brought the worst device to 1.945 V at ff. The pulse at ss fell to 300 ps, settling rose to 2.6 %, and the slice thresholds behind the track-and-hold moved by 22 mV at ss. It was reverted.
 - **Thresholds follow the pulse start.** Every change that started the track pulse a few ps later moved the threshold bench by 5 mV or more at ss. Faster NOR devices (a narrower ck PMOS, low-Vt devices on the pulse path) keep the start and brought the ff stress from 2.024 to 1.964 V and the ss settling from 2.05 to 1.14 %, still above 1.95 V. Slowing the ck edge to the clock buffer's own 45 ps moved the stress by only 10 mV.
 - **Kickback on the floating hold capacitor.** Behind a clocked track-and-hold the seven signal gates drew their channel charge from the hold nodes when the comparator clock rose, lowered the held common mode by 105 to 155 mV and scaled every threshold by 1.2 to 1.4 (96 mV worst at ss over 30 samples). Two 25 fF capacitors from the rising comparator clock onto the hold nodes return that charge, and the ladder's unequal segments take out the remaining gain (38.75 mV worst over 30 samples at ss). The attempts are in ``doc/threshold_attempts.rst``.
-- **Overshoot that hid three more kicks.** At ff the track node rose to 1.964 V on the ck edge, because M13's gate charge flowed through its own channel onto the node. A poly resistor of about 1.5 kohm now slows M13's gate, so M13 turns off after M15 has taken the node. That exposed three smaller kicks between 1.947 and 1.956 V: M18's channel charge pulling ``track_1`` below vss, M12's overlap pulling ``track_s`` below vss, and M44's overlap lifting ``pgate`` above vdd. A half-size dummy on ``track_1``, a wider keeper M16, narrower M32 and M44, and a smaller C9 that wins back the pulse start at ss brought the worst device to 1.946 V at ff. Capacitors or dummies driven from inside the block failed, because every node in the block that falls on the ck edge falls after the kick's peak (H4 to H10 in ``doc/threshold_attempts.rst``).
+- **Overshoot that hid three more kicks.** At ff the track node rose to 1.964 V on the ck edge, because M13's gate charge flowed through its own channel onto the node. A poly resistor of about 1.5 kohm now slows M13's gate, so M13 turns off after M15 has taken the node. That exposed three smaller kicks between 1.947 and 1.956 V: M18's channel charge pulling ``track_1`` below vss, M12's overlap pulling ``track_s`` below vss, and M44's overlap lifting ``pgate`` above vdd. A half-size dummy on ``track_1``, a wider keeper M16, narrower M32 and M44, and a smaller C9 that wins back the pulse start at ss brought the worst device to 1.946 V at ff (schematic, ``signoff sim signoff/figrix.toml track_hold --corner ff``). Capacitors or dummies driven from inside the block failed, because every node in the block that falls on the ck edge falls after the kick's peak (H4 to H10 in ``doc/threshold_attempts.rst``).
 
 Flash slice
 -----------
@@ -42,7 +42,7 @@ Flash slice
 - **Ladder too weak.** 1.35 kohm segments moved the thresholds by about 100 mV, through reference sag and tap kickback in common mode. The segments are 134 ohm.
 - **Offset above plan.** 0.6 um2 input devices gave 15 mV of offset sigma, not 10 mV, and 2.4 um2 doubled the kickback. The inputs are 1.2 um2.
 - **Unloaded latch outputs.** With nothing on the latch outputs, q rose to 2.11 V at ff. The track-and-hold bench now loads each latch output with the lane's 8 fF.
-- **Latch stacked node below vss.** The SR latch's stacked node is pulled 0.2 V below vss when the comparator output falls, while the comparator outputs rise 0.12 V above vdd on the clock edge, so a 1.8 V device sees 2.1 V at ff. A latch with no stacked node, 5 V devices over the node and a slower comparator clock pull-up gave 1.97 to 2.31 V or cost the resolve row its margin at ss. It stays open. Later tries found two more kicks just below those two at ff, the reset creep of the losing output and an overshoot of the latch's ``qb``. A slice that removes all four (a late reset clock with an equaliser, neutralisers on each comparator and a push-pull latch with keepers) met the bound at 1.936 V, but with 197 devices against the specification's 150 a slice, and every design within 150 devices missed it (S5 to S11 in ``doc/threshold_attempts.rst``).
+- **Latch stacked node below vss.** The SR latch's stacked node is pulled 0.2 V below vss when the comparator output falls, while the comparator outputs rise 0.12 V above vdd on the clock edge, so a 1.8 V device sees 2.1 V at ff. A latch with no stacked node, 5 V devices over the node and a slower comparator clock pull-up gave 1.97 to 2.31 V or cost the resolve row its margin at ss. It stays open. Later tries found two more kicks just below those two at ff, the reset creep of the losing output and an overshoot of the latch's ``qb``. A slice that removes all four (a late reset clock with an equaliser, neutralisers on each comparator and a push-pull latch with keepers) met the bound at 1.936 V (schematic, a copy of the ``track_hold`` deck at ff with that slice's netlist), but with 197 devices against the specification's 150 a slice, and every design within 150 devices missed it (S5 to S11 in ``doc/threshold_attempts.rst``).
 - **Resolve steps after a full-scale jump.** The first resolve deck behind the track-and-hold ran all seven searches first and the resolve steps afterwards, and what the hold capacitors kept of the previous sample made d0 decide 20 mV below its threshold. Each comparator's three decisions now follow its own search.
 - **Search window too narrow.** A +-64 mV search clipped the outer thresholds behind the track-and-hold and printed an underestimate. The window is +-160 mV, and a threshold in the outermost bin suppresses the figure.
 
@@ -82,7 +82,7 @@ Model
 - **False operating point.** With all four track-and-holds in hold at t = 0, a clocked pulse run settled with the CTLE outputs at 6 V. The phases that are high at t = 0 now start high, and every run whose nodes leave the rails is refused, in the model and in the lane.
 - **Interpolator jump.** A code jump of 2 UI had not settled after 6.5 ns (37 ps drift). The phase deck steps 1 UI at a time after a 6.5 ns start-up.
 - **Thresholds beyond the swing.** A +-36 mV threshold search missed the outer thresholds, and at ff the CTLE could not reach them at all. The search covers +-150 mV, and a comparator that never decides within the swing is reported as such.
-- **Unsettled first step of the threshold search.** Each comparator's search began one period after the input jumped from the previous comparator's last level, or from the wake-up input for comparator 0, before the held value had settled. At ss a wrong first decision sent four of the seven searches into the wrong half, and their brackets at the slice were 20 to 77 mV wide (comparator 0 at -265 mV with the threshold near -278 mV). Each comparator's first level is now applied one period before its search and that sample is not read. At ss the brackets are 3 to 9 mV (``signoff sim signoff/figrix.toml model --corner ss``).
+- **Unsettled first step of the threshold search.** Each comparator's search began one period after the input jumped from the previous comparator's last level, or from the wake-up input for comparator 0, before the held value had settled. At ss a wrong first decision sent four of the seven searches into the wrong half, and their brackets at the slice were 20 to 77 mV wide (comparator 0 at -265 mV with the threshold near -278 mV). Each comparator's first level is now applied one period before its search and that sample is not read. At ss the brackets are 3 to 9 mV (model's block measurements on the schematic, ``signoff sim signoff/figrix.toml model --corner ss``).
 
 Measurements and lane bench
 ---------------------------
@@ -93,7 +93,7 @@ Measurements and lane bench
 - **Lane too slow for CI.** At reltol=1e-4 the lane took 71 CPU-minutes at tt. The characterising run ``lane_tolerance`` (``make characterise``) simulates 40 bits of the lane deck at both tolerances. At reltol=1e-3 it gave 299 CPU-s against 869, with the ck[3:0] edges within 2.12 ps, every sampled CTLE value within 1.84 mV and every latch decision unchanged, so the lane decks run at 1e-3.
 - **Lane's own CPU budget.** At reltol=1e-3 the lane bench took 994 CPU-s at tt, 853 at ss and 1,336 at ff (the transistor lane alone 880, 747 and 1,197), against 900. The preamble went from 33 to 12 bits and the tail from 10 to 8 UI, which the alignment of the compared bits still covers, and CI leaves two cores to the benches' side processes. The budget is still missed at tt and ff.
 - **Looser absolute tolerances.** vntol=1e-5 with abstol=1e-9 cut Newton's iterations from about nine a time point to six and the lane's CPU time by a further fifth, but moved the sampled CTLE values by 2.02 to 2.2 mV against reltol=1e-4, above the 2 mV that the lane may move. The lane keeps the default absolute tolerances. Gear integration and sine-wave bench clocks were slower or no faster.
-- **Series resistance of the pad diodes.** The lane still took about nine Newton iterations a time point. The plain junction model ``diode_pd2nw_05v5`` carries a series resistance that the kit enters per unit area, and at our 50 um2 junction it comes out at about 1e-11 ohm. That near-short internal node kept Newton from converging and cost the lane about three times its iterations (5,598 against 1,705 over the first 6 ns of the tt deck, with 1,683 once fixed). The pad now uses the kit's ESD variants ``diode_pd2nw_05v5_esd`` and ``diode_pw2nd_05v5_esd``, which place the junction behind a 1.1 ohm resistor, with the areas divided by the model's own factor of 1.54 so the junction capacitance stays at 30 fF. Return loss moved by less than 0.01 dB, and the transistor lane at tt fell from 1,227 to 317 CPU-s (``signoff sim signoff/figrix.toml lane --corner tt``, both under the same load).
-- **Largest step of the faster lane.** With the pad fixed, the characterising run ``lane_tolerance`` at tt gave 2.03 ps on the ck[3:0] edges but 2.8 mV on the sampled CTLE values against reltol=1e-4, above the 2 mV that the lane may move. At reltol=1e-3 the time step sits at its largest most of the time, so the largest step sets the error. Over the same 40 bits, a 12 ps step gave 0.8 mV and a 10 ps step 0.4 mV with every decision unchanged, while reltol=3e-4 and 5e-4 at 20 ps, and a 14 ps step, each changed one decision row. Those runs compared every decision row, also the rows before the first bit reaches the slices, where the centre comparator decides on an idle input. A later run on the final design differed in two such rows only, so the tolerance run now compares the rows after 6 ns, as the lane compares nothing earlier. Which rows the earlier runs changed was not looked at. The lane decks run at reltol=1e-3 with a 12 ps step, which costs about 1.2 times the CPU time of a 20 ps step.
-- **Device bypass in the lane.** Bypass took about an eighth off the lane and moved the sampled values by 0.9 mV at tt, but at ff it held the clock buffers at their start-up balance point for 48 ns, so the lane's decisions began at bit 50 and the bench failed. The lane runs without bypass.
-- **Clock start of the lane.** The lane's bench clocks started low, as the model's phase deck did, so the interpolator tails kicked vbn when the clocks began and the sampling edges drifted by several ps over the first 30 ns. Both decks now start every bench clock high, falling first at its own steady falling edge. At tt the lane stayed error-free and the eye agreement went from 2.3 to 1.8 %.
+- **Series resistance of the pad diodes.** The lane still took about nine Newton iterations a time point. The plain junction model ``diode_pd2nw_05v5`` carries a series resistance that the kit enters per unit area, and at our 50 um2 junction it comes out at about 1e-11 ohm. That near-short internal node kept Newton from converging and cost the lane about three times its iterations (5,598 against 1,705 over the first 6 ns of the tt lane deck run by ngspice alone with ``rusage``, with 1,683 once fixed). The pad now uses the kit's ESD variants ``diode_pd2nw_05v5_esd`` and ``diode_pw2nd_05v5_esd``, which place the junction behind a 1.1 ohm resistor, with the areas divided by the model's own factor of 1.54 so the junction capacitance stays at 30 fF. Return loss moved by less than 0.01 dB, and the transistor lane at tt fell from 1,227 to 317 CPU-s (schematic, ``signoff sim signoff/figrix.toml lane --corner tt``, both under the same load).
+- **Largest step of the faster lane.** With the pad fixed, the characterising run ``lane_tolerance`` on the schematic at tt (``signoff sim benches/characterise.toml lane_tolerance --corner tt``) gave 2.03 ps on the ck[3:0] edges but 2.8 mV on the sampled CTLE values against reltol=1e-4, above the 2 mV that the lane may move. At reltol=1e-3 the time step sits at its largest most of the time, so the largest step sets the error. Over the same 40 bits, rerun by ngspice alone from that run's decks, a 12 ps step gave 0.8 mV and a 10 ps step 0.4 mV with every decision unchanged, while reltol=3e-4 and 5e-4 at 20 ps, and a 14 ps step, each changed one decision row. Those runs compared every decision row, also the rows before the first bit reaches the slices, where the centre comparator decides on an idle input. A later run on the final design differed in two such rows only, so the tolerance run now compares the rows after 6 ns, as the lane compares nothing earlier. Which rows the earlier runs changed was not looked at. The lane decks run at reltol=1e-3 with a 12 ps step, which costs about 1.2 times the CPU time of a 20 ps step.
+- **Device bypass in the lane.** Bypass took about an eighth off the lane and moved the sampled values by 0.9 mV at tt, but at ff it held the clock buffers at their start-up balance point for 48 ns, so the lane's decisions began at bit 50 and the bench failed (schematic, ``signoff run signoff/figrix.toml`` on the working tree). The lane runs without bypass.
+- **Clock start of the lane.** The lane's bench clocks started low, as the model's phase deck did, so the interpolator tails kicked vbn when the clocks began and the sampling edges drifted by several ps over the first 30 ns. Both decks now start every bench clock high, falling first at its own steady falling edge. At tt the lane stayed error-free and the eye agreement went from 2.3 to 1.8 % (schematic against the model, ``signoff sim signoff/figrix.toml lane --corner tt``).
