@@ -95,5 +95,5 @@ Measurements and lane bench
 - **Looser absolute tolerances.** vntol=1e-5 with abstol=1e-9 cut Newton's iterations from about nine a time point to six and the lane's CPU time by a further fifth, but moved the sampled CTLE values by 2.02 to 2.2 mV against reltol=1e-4, above the 2 mV that the lane may move. The lane keeps the default absolute tolerances. Gear integration and sine-wave bench clocks were slower or no faster.
 - **Series resistance of the pad diodes.** The lane still took about nine Newton iterations a time point. The plain junction model ``diode_pd2nw_05v5`` carries a series resistance that the kit enters per unit area, and at our 50 um2 junction it comes out at about 1e-11 ohm. That near-short internal node kept Newton from converging and cost the lane about three times its iterations (5,598 against 1,705 over the first 6 ns of the tt lane deck run by ngspice alone with ``rusage``, with 1,683 once fixed). The pad now uses the kit's ESD variants ``diode_pd2nw_05v5_esd`` and ``diode_pw2nd_05v5_esd``, which place the junction behind a 1.1 ohm resistor, with the areas divided by the model's own factor of 1.54 so the junction capacitance stays at 30 fF. Return loss moved by less than 0.01 dB, and the transistor lane at tt fell from 1,227 to 317 CPU-s (schematic, ``signoff sim signoff/figrix.toml lane --corner tt``, both under the same load).
 - **Largest step of the faster lane.** With the pad fixed, the characterising run ``lane_tolerance`` on the schematic at tt (``signoff sim benches/characterise.toml lane_tolerance --corner tt``) gave 2.03 ps on the ck[3:0] edges but 2.8 mV on the sampled CTLE values against reltol=1e-4, above the 2 mV that the lane may move. At reltol=1e-3 the time step sits at its largest most of the time, so the largest step sets the error. Over the same 40 bits, rerun by ngspice alone from that run's decks, a 12 ps step gave 0.8 mV and a 10 ps step 0.4 mV with every decision unchanged, while reltol=3e-4 and 5e-4 at 20 ps, and a 14 ps step, each changed one decision row. Those runs compared every decision row, also the rows before the first bit reaches the slices, where the centre comparator decides on an idle input. A later run on the final design differed in two such rows only, so the tolerance run now compares the rows after 6 ns, as the lane compares nothing earlier. Which rows the earlier runs changed was not looked at. The lane decks run at reltol=1e-3 with a 12 ps step, which costs about 1.2 times the CPU time of a 20 ps step.
-- **Device bypass in the lane.** Bypass took about an eighth off the lane and moved the sampled values by 0.9 mV at tt, but at ff it held the clock buffers at their start-up balance point for 48 ns, so the lane's decisions began at bit 50 and the bench failed (schematic, ``signoff run signoff/figrix.toml`` on the working tree). The lane runs without bypass.
+- **Device bypass in the lane.** Bypass took about an eighth off the lane and moved the sampled values by 0.9 mV at tt (the 40-bit tolerance decks rerun by ngspice alone), but at ff it held the clock buffers at their start-up balance point for 48 ns, so the lane's decisions began at bit 50 and the bench failed (schematic, ``signoff run signoff/figrix.toml`` on the working tree). The lane runs without bypass.
 - **Clock start of the lane.** The lane's bench clocks started low, as the model's phase deck did, so the interpolator tails kicked vbn when the clocks began and the sampling edges drifted by several ps over the first 30 ns. Both decks now start every bench clock high, falling first at its own steady falling edge. At tt the lane stayed error-free and the eye agreement went from 2.3 to 1.8 % (schematic against the model, ``signoff sim signoff/figrix.toml lane --corner tt``).
