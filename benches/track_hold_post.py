@@ -6,10 +6,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from figrix.stress import LIMIT_1V8, StressError, node_voltage, read_wrdata, stress_from_files, within_rating  # noqa: E402
+from figrix.stress import LIMIT_1V8, StressError, node_voltage, read_wrdata, stress_from_text, within_rating  # noqa: E402
 
-NETLIST = Path("build/xschem/rx_track_hold.spice")
-SLICE_NETLIST = Path("build/xschem/flash_slice.spice")
+# signoff writes the listed cells of the corner (the extracted slice among them) into
+# cells.spice and the deck's own subcircuits into run.sp, so both are read.
+SIMULATED = ("cells.spice", "run.sp")
 SETTLE_FROM = 3e-9  # skip the first clock periods
 RESOLVED_DELAY = 150e-12  # about 100 ps into the comparator evaluation
 
@@ -171,13 +172,17 @@ def figures(biased):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    deck = folder / "run.sp"
     try:
+        missing = [name for name in SIMULATED if not (folder / name).is_file()]
+        if missing:
+            raise StressError("the run folder lacks " + ", ".join(missing))
+        deck = (folder / "run.sp").read_text()
+        netlist = "\n".join((folder / name).read_text() for name in SIMULATED)
         values = figures(read_wrdata(folder / "stress_biased.txt"))
-        biased = stress_from_files(NETLIST, deck, folder / "stress_biased.txt", "rx_track_hold")
-        unbiased = stress_from_files(NETLIST, deck, folder / "stress_unbiased.txt", "rx_track_hold")
-        slice_biased = stress_from_files(SLICE_NETLIST, deck, folder / "stress_biased.txt", "flash_slice")
-        slice_unbiased = stress_from_files(SLICE_NETLIST, deck, folder / "stress_unbiased.txt", "flash_slice")
+        biased = stress_from_text(netlist, deck, folder / "stress_biased.txt", "rx_track_hold")
+        unbiased = stress_from_text(netlist, deck, folder / "stress_unbiased.txt", "rx_track_hold")
+        slice_biased = stress_from_text(netlist, deck, folder / "stress_biased.txt", "flash_slice")
+        slice_unbiased = stress_from_text(netlist, deck, folder / "stress_unbiased.txt", "flash_slice")
         slice_worst = max(slice_biased["1v8"], slice_unbiased["1v8"])
         for name, value in values.items():
             print("%s = %.4g" % (name, value))

@@ -9,7 +9,7 @@ import numpy as np
 from figrix import measure, picode, spicedata, tx
 from figrix.model import frontend, training
 from figrix.model.blocks import bench_clock_lines
-from figrix.netlist import strip_subckts
+from figrix.netlist import missing_subckts
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
@@ -19,7 +19,7 @@ COMPARED_BITS = 127
 TRAILING_BITS = 4  # the last compared bit's pre-cursor sample and the replay's held last line
 TAIL_UI = 8  # channel delay, the capture edge and the replay of the last compared sample
 LSB = 0.1
-CELLS = ["rx_pad", "rx_termination", "rx_ctle", "rx_track_hold", "strongarm", "sr_latch",
+CELLS = ["rx_pad", "rx_termination", "rx_ctle", "rx_track_hold", "flash_slice",
          "phase_interpolator", "clock_buffer"]
 TX_COMMON_MODE = 0.9
 T_START = 2e-9
@@ -58,20 +58,17 @@ class Setup:
                    float(os.environ["SIGNOFF_VDD"]))
 
     def prepare(self):
-        """Write the parents above the listed cells into the run folder, without copies of the cells."""
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-        slice_path = ROOT / "build" / "xschem" / "flash_slice.spice"
-        if not slice_path.exists():
-            raise LaneError(f"missing netlist {slice_path.relative_to(ROOT)}: run make netlists")
-        parents = self.workdir / "parents.spice"
-        parents.write_text(strip_subckts(slice_path.read_text(), CELLS))
-        self.includes = [self.header, self.netlist, parents, ROOT / "spice" / "rx_afe.spice",
+        self.includes = [self.header, self.netlist, ROOT / "spice" / "rx_afe.spice",
                          ROOT / "channel" / "channel.spice"]
         for path in self.includes:
             if not path.exists():
                 raise LaneError(f"missing file {path}")
+        missing = missing_subckts(self.netlist, CELLS)
+        if missing:
+            raise LaneError(f"the corner's netlist {self.netlist} lacks " + ", ".join(missing))
 
     def include_lines(self):
         return "\n".join(f".include {path}" for path in self.includes)

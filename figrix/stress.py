@@ -206,10 +206,14 @@ def device_stress(ports, devices, instances, voltages):
     return worst
 
 
-def stress_from_files(netlist, deck, waveforms, subckt):
-    ports, devices = read_subckt(Path(netlist).read_text(), subckt)
-    instances = read_instances(Path(deck).read_text(), subckt)
+def stress_from_text(netlist_text, deck_text, waveforms, subckt):
+    ports, devices = read_subckt(netlist_text, subckt)
+    instances = read_instances(deck_text, subckt)
     return device_stress(ports, devices, instances, read_wrdata(waveforms))
+
+
+def stress_from_files(netlist, deck, waveforms, subckt):
+    return stress_from_text(Path(netlist).read_text(), Path(deck).read_text(), waveforms, subckt)
 
 
 def within_rating(worst):

@@ -1,45 +1,33 @@
 import pytest
 
-from figrix.netlist import count_devices, strip_subckts, subckt_names
+from figrix.netlist import missing_subckts, subckt_names
 
-PARENT = """* parent
+NETLIST = """* corner netlist
 .subckt flash_slice a b vdd vss
-x1 a n vdd vss strongarm
-x2 n b vdd vss sr_latch
-r1 a b 1k
+x1 a n vdd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends
-
-.subckt strongarm a y vdd vss
+.SUBCKT rx_ctle a y vdd vss
 m1 y a vss vss nfet
-.ends
-.subckt sr_latch a y vdd vss
-m1 y a vss vss nfet
-m2 y a vdd vdd pfet
-+ w=1
-.ends sr_latch
+.ends rx_ctle
+* .subckt nokit_cell a
 """
 
 
-def test_strip_keeps_parent_and_drops_cells():
-    text = strip_subckts(PARENT, ["strongarm", "sr_latch"])
-    assert subckt_names(text) == ["flash_slice"]
-    assert "x2 n b vdd vss sr_latch" in text
+def test_names_in_order_and_case():
+    assert subckt_names(NETLIST) == ["flash_slice", "rx_ctle"]
 
 
-def test_strip_of_an_absent_name_changes_nothing():
-    assert subckt_names(strip_subckts(PARENT, ["nokit_cell"])) == ["flash_slice", "strongarm", "sr_latch"]
+def test_no_subckt_gives_empty_list():
+    assert subckt_names("* nothing\nr1 a b 1k\n") == []
 
 
-def test_strip_fails_on_unclosed_subckt():
-    with pytest.raises(ValueError, match="no .ends"):
-        strip_subckts(".subckt strongarm a b\nm1 a b 0 0 n\n", ["strongarm"])
+def test_missing_subckts_of_a_file(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    assert missing_subckts(path, ["flash_slice", "RX_CTLE"]) == []
+    assert missing_subckts(path, ["rx_ctle", "strongarm", "nokit_cell"]) == ["strongarm", "nokit_cell"]
 
 
-def test_device_count_folds_continuations():
-    assert count_devices(PARENT, "flash_slice") == 3
-    assert count_devices(PARENT, "sr_latch") == 2
-
-
-def test_device_count_of_missing_subckt_fails():
-    with pytest.raises(ValueError, match="no subckt"):
-        count_devices(PARENT, "rx_ctle")
+def test_missing_subckts_of_an_absent_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        missing_subckts(tmp_path / "absent.spice", ["flash_slice"])

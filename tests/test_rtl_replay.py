@@ -1,12 +1,9 @@
 import random
 import subprocess
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "rtl"
-RTL = sorted((ROOT / "rtl").glob("*.sv"))
+from rtlsim import CASES, ROOT, RTL, prbs7
 
 
 @pytest.fixture(scope="module")
@@ -34,16 +31,6 @@ def replay_ok(image, tmp_path, samples, taps):
     rows = [[int(field) for field in line.split()] for line in lines[:-1]]
     assert [row[0] for row in rows] == list(range(len(rows)))
     return [row[1] for row in rows], [row[2] for row in rows]
-
-
-def prbs7(count, seed=0x7F):
-    history = [(seed >> i) & 1 for i in range(7)]
-    bits = []
-    for _ in range(count):
-        bit = history[-6] ^ history[-7]
-        bits.append(bit)
-        history = history[1:] + [bit]
-    return bits
 
 
 def thermometer(code):

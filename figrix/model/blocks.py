@@ -8,13 +8,13 @@ import numpy as np
 from figrix import measure, picode, prbs, spicedata, tx
 from figrix.model import budget
 from figrix.model.eye import mm_lock_phase
-from figrix.netlist import strip_subckts
+from figrix.netlist import missing_subckts
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 UI = 500e-12
 PERIOD = 4 * UI
 T_LAUNCH = 2e-9  # bit n leaves the transmitter at T_LAUNCH + n UI
-CELLS = ["rx_pad", "rx_termination", "rx_ctle", "rx_track_hold", "strongarm", "sr_latch",
+CELLS = ["rx_pad", "rx_termination", "rx_ctle", "rx_track_hold", "flash_slice",
          "phase_interpolator", "clock_buffer"]
 TX_COMMON_MODE = 0.9
 CTLE_COMMON_MODE = 1.2  # held at the ladder centre by the CTLE's common-mode feedback
@@ -65,17 +65,13 @@ class Bench:
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
-        slice_path = ROOT / "build" / "xschem" / "flash_slice.spice"
-        if not slice_path.exists():
-            raise BlockError("missing netlist build/xschem/flash_slice.spice: run make netlists")
-
-        # the slice's parent only: its leaf cells come from the corner's own netlist
-        parents = self.workdir / "slice_parent.spice"
-        parents.write_text(strip_subckts(slice_path.read_text(), CELLS))
-        self.includes = [self.header, self.netlist, parents, ROOT / "channel" / "channel.spice"]
+        self.includes = [self.header, self.netlist, ROOT / "channel" / "channel.spice"]
         for path in self.includes:
             if not path.exists():
                 raise BlockError(f"missing file {path}")
+        missing = missing_subckts(self.netlist, CELLS)
+        if missing:
+            raise BlockError(f"the corner's netlist {self.netlist} lacks " + ", ".join(missing))
 
     def deck(self, title, body, klu=True, bypass=True, options=None):
         lines = [f"* figrix model {title}"]
