@@ -15,7 +15,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl lane benches characterise wakeup crossed test pytest signoff plots clean
+.PHONY: all venv netlists rtl layout lane benches characterise wakeup crossed test pytest signoff plots clean
 
 all: venv netlists rtl
 
@@ -53,8 +53,15 @@ build/rtl/rx_logic_synth.log: $(RTL) build/rtl/lint.ok
 	@mv $@.part $@
 	@grep -E '^ +[0-9]+ cells$$' $@ | tail -1
 
+# LAYOUT
+layout: build/layout/flash_slice.mag
+
+build/layout/flash_slice.mag: layout/flash_slice.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/flash_slice.tcl
+
 # BENCHES
-lane: venv netlists rtl
+lane: venv netlists rtl layout
 	signoff sim signoff/figrix.toml lane --corner $(CORNER)
 
 benches: venv netlists
@@ -83,10 +90,10 @@ crossed: venv netlists
 # TESTS AND SIGN-OFF
 test: pytest signoff
 
-pytest: venv netlists rtl
+pytest: venv netlists rtl layout
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlists rtl
+signoff: venv netlists rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # The bathtubs take the bench model at each corner, about 3 CPU-minutes each.

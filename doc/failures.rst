@@ -46,6 +46,15 @@ Flash slice
 - **Resolve steps after a full-scale jump.** The first resolve deck behind the track-and-hold ran all seven searches first and the resolve steps afterwards, and what the hold capacitors kept of the previous sample made d0 decide 20 mV below its threshold. Each comparator's three decisions now follow its own search.
 - **Search window too narrow.** A +-64 mV search clipped the outer thresholds behind the track-and-hold and printed an underestimate. The window is +-160 mV, and a threshold in the outermost bin suppresses the figure.
 
+Flash slice layout
+------------------
+
+- **Two drops on one column.** The first capacitor row put the refn drop of the reference capacitor at x = 128.55 um, 0.05 um from comparator xc6's drop to t1, so t1 and refn were shorted and R0 vanished from the match (``signoff extract signoff/flash_slice.toml``). The capacitors now sit at a 28 um pitch chosen so that every fourth-metal drop is at least 2.3 um from every other one.
+- **Devices off their places.** ``magic::gencell`` does not put the lower left corner of the cell at the box, so every transistor landed beside its wiring and the extraction shorted ckc to vdd and to three latch outputs (``signoff extract signoff/flash_slice.toml``). The script now reads where the instance landed and moves the cell's own origin onto the device centre.
+- **Last run's cell painted over.** ``load`` read the previous run's ``flash_slice.mag`` from the output folder, so the wiring of the earlier capacitor places stayed in the cell and merged t1, t3 and t6 with the ends of the ladder (``signoff extract signoff/flash_slice.toml``). The script deletes the cells in its output folder before it starts.
+- **Ring contacts and via pads.** Magic's full rules, run on the built cell by hand, found the tap rings' local interconnect too narrow around the contacts at the corners (li.5) and the third-metal pads of the ladder's via stacks under the minimum area (met3.6). The rings carry 0.33 um of local interconnect all round and a stack through third metal gets a 0.5 um pad.
+- **Comparators stuck on one decision.** On the extracted slice no latch output changed where the resolve deck expects it, and comparator 0 decided high on every clock, so the resolve row measured nothing at tt, ss and ff (``signoff run signoff/flash_slice.toml``, DRC and LVS clean). The output tracks lay beside the internal nodes and the latch outputs of one side only, for instance 2.6 fF from outn to xl against 0.9 fF from outp to xr. Reordering the tracks so that each output has its counterpart's mirror as neighbour balanced those couplings and freed comparators 3 to 5 (``signoff sim signoff/flash_slice.toml resolve --corner tt``), but the clock still couples 1.66 fF into outp against 1.27 fF into outn, and comparators 0 to 2 still fail. This stays open.
+
 Interpolator and clock buffer
 -----------------------------
 

@@ -186,13 +186,3 @@ C {lab_pin.sym} 2780 270 2 0 {name=p148 lab=d6}
 C {lab_pin.sym} 2780 290 2 0 {name=p149 lab=db6}
 C {lab_pin.sym} 2620 310 0 0 {name=p150 lab=vdd}
 C {lab_pin.sym} 2620 330 0 0 {name=p151 lab=vss}
-C {capa.sym} 3400 600 0 0 {name=Cwinp value=10f m=1}
-C {lab_pin.sym} 3400 570 0 0 {name=p152 lab=inp}
-C {lab_pin.sym} 3400 630 0 0 {name=p153 lab=vss}
-T {wire estimates} 3420 635 0 0 0.2 0.2 {}
-C {capa.sym} 3500 600 0 0 {name=Cwinn value=10f m=1}
-C {lab_pin.sym} 3500 570 0 0 {name=p154 lab=inn}
-C {lab_pin.sym} 3500 630 0 0 {name=p155 lab=vss}
-C {capa.sym} 3600 600 0 0 {name=Cwckc value=15f m=1}
-C {lab_pin.sym} 3600 570 0 0 {name=p156 lab=ckc}
-C {lab_pin.sym} 3600 630 0 0 {name=p157 lab=vss}

@@ -216,11 +216,3 @@ C {lab_pin.sym} 420 -230 2 0 {name=p50 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=p51 lab=clk}
 C {lab_pin.sym} 420 -170 2 0 {name=p52 lab=outp}
 C {lab_pin.sym} 420 -200 2 0 {name=p53 lab=vdd}
-C {capa.sym} 900 -100 0 0 {name=Cwoutp value=1f m=1}
-C {lab_pin.sym} 900 -130 0 0 {name=p54 lab=outp}
-C {lab_pin.sym} 900 -70 0 0 {name=p55 lab=vss}
-T {wire estimate} 920 -65 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -100 0 0 {name=Cwoutn value=1f m=1}
-C {lab_pin.sym} 1000 -130 0 0 {name=p56 lab=outn}
-C {lab_pin.sym} 1000 -70 0 0 {name=p57 lab=vss}
-T {wire estimate} 1020 -65 0 0 0.2 0.2 {}
