@@ -17,7 +17,7 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all venv netlists rtl layout lane benches characterise wakeup crossed test pytest signoff plots clean
 
-all: venv netlists rtl
+all: venv netlists rtl layout
 
 # PYTHON
 venv: $(VENV)/installed
@@ -64,25 +64,25 @@ build/layout/flash_slice.mag: layout/flash_slice.tcl
 lane: venv netlists rtl layout
 	signoff sim signoff/figrix.toml lane --corner $(CORNER)
 
-benches: venv netlists
+benches: venv netlists layout
 	$(PYTHON) benches/blocks.py
 
 # CHARACTERISING RUNS
 # Outside CI. The lane's tolerance against reltol=1e-4 takes about 12 CPU-minutes,
 # the full interpolator sweep about 5.
-characterise: venv netlists rtl
+characterise: venv netlists rtl layout
 	signoff sim benches/characterise.toml lane_tolerance --corner tt
 	signoff sim benches/characterise.toml pi_phase --corner tt
 
 # Front-end wake-up at every corner and the input common-mode step, about 40 CPU-minutes
-wakeup: venv netlists
+wakeup: venv netlists layout
 	for corner in tt ss ff; do signoff sim benches/characterise.toml wakeup --corner $$corner || exit 1; done
 	signoff sim benches/characterise.toml cm_step --corner tt
 
 # Every short block bench at the crossings of the specification's ranges, about 30 CPU-minutes
 CROSSINGS := ss_cold ff_hot_low_supply ss_low_passives ff_high_passives
 CROSSED_BENCHES := return_loss resolve thresholds ctle track_hold pi_boundary
-crossed: venv netlists
+crossed: venv netlists layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
 	  signoff sim benches/crossed_corners.toml $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner || exit 1; \
 	done; done
@@ -97,12 +97,14 @@ signoff: venv netlists rtl layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # The bathtubs take the bench model at each corner, about 3 CPU-minutes each.
-plots: venv netlists rtl
+plots: venv netlists rtl layout
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_training.py
 	for corner in tt ss ff; do signoff sim signoff/figrix.toml model --corner $$corner --out build/signoff/bathtub_$$corner || exit 1; done
 	$(PYTHON) scripts/plot_bathtub.py $(foreach corner,tt ss ff,$(corner)=build/signoff/bathtub_$(corner)/spec/model/$(corner)) \
 	  --caption "Model at tt, ss and ff on the schematic's block measurements: bench model (signoff sim signoff/figrix.toml model --corner C), noise and jitter of its budget, FFE taps by least squares at the loop's lock; the dashed line is the estimated BER of 1e-12. Drawn by scripts/plot_bathtub.py."
+	signoff extract signoff/flash_slice.toml
+	$${PYTHON_EXE:?the kit's KLayout Python is needed for the layout picture} scripts/plot_layout.py build/extracted/flash_slice.gds doc/plots/flash_slice_layout.png
 
 clean:
 	rm -rf build

@@ -153,31 +153,31 @@ wrdata resolve_wave.txt v(vdd) v(ckc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 * against the rating of the 1.8 V devices.
 let peak = 0
 let low = 0
-foreach net d0 xslice.cp0 xslice.cn0 xslice.db0 xslice.xc0.xl xslice.xc0.xr xslice.xc0.tail xslice.xl0.n1 xslice.xl0.n2
+foreach net d0 xslice.cp0 xslice.cn0 xslice.db0 xslice.xc0_xl xslice.xc0_xr xslice.xc0_tail xslice.xl0_n1 xslice.xl0_n2
   let peak = max(peak, vecmax(v($net)))
   let low = min(low, vecmin(v($net)))
 end
-foreach net d1 xslice.cp1 xslice.cn1 xslice.db1 xslice.xc1.xl xslice.xc1.xr xslice.xc1.tail xslice.xl1.n1 xslice.xl1.n2
+foreach net d1 xslice.cp1 xslice.cn1 xslice.db1 xslice.xc1_xl xslice.xc1_xr xslice.xc1_tail xslice.xl1_n1 xslice.xl1_n2
   let peak = max(peak, vecmax(v($net)))
   let low = min(low, vecmin(v($net)))
 end
-foreach net d2 xslice.cp2 xslice.cn2 xslice.db2 xslice.xc2.xl xslice.xc2.xr xslice.xc2.tail xslice.xl2.n1 xslice.xl2.n2
+foreach net d2 xslice.cp2 xslice.cn2 xslice.db2 xslice.xc2_xl xslice.xc2_xr xslice.xc2_tail xslice.xl2_n1 xslice.xl2_n2
   let peak = max(peak, vecmax(v($net)))
   let low = min(low, vecmin(v($net)))
 end
-foreach net d3 xslice.cp3 xslice.cn3 xslice.db3 xslice.xc3.xl xslice.xc3.xr xslice.xc3.tail xslice.xl3.n1 xslice.xl3.n2
+foreach net d3 xslice.cp3 xslice.cn3 xslice.db3 xslice.xc3_xl xslice.xc3_xr xslice.xc3_tail xslice.xl3_n1 xslice.xl3_n2
   let peak = max(peak, vecmax(v($net)))
   let low = min(low, vecmin(v($net)))
 end
-foreach net d4 xslice.cp4 xslice.cn4 xslice.db4 xslice.xc4.xl xslice.xc4.xr xslice.xc4.tail xslice.xl4.n1 xslice.xl4.n2
+foreach net d4 xslice.cp4 xslice.cn4 xslice.db4 xslice.xc4_xl xslice.xc4_xr xslice.xc4_tail xslice.xl4_n1 xslice.xl4_n2
   let peak = max(peak, vecmax(v($net)))
   let low = min(low, vecmin(v($net)))
 end
-foreach net d5 xslice.cp5 xslice.cn5 xslice.db5 xslice.xc5.xl xslice.xc5.xr xslice.xc5.tail xslice.xl5.n1 xslice.xl5.n2
+foreach net d5 xslice.cp5 xslice.cn5 xslice.db5 xslice.xc5_xl xslice.xc5_xr xslice.xc5_tail xslice.xl5_n1 xslice.xl5_n2
   let peak = max(peak, vecmax(v($net)))
   let low = min(low, vecmin(v($net)))
 end
-foreach net d6 xslice.cp6 xslice.cn6 xslice.db6 xslice.xc6.xl xslice.xc6.xr xslice.xc6.tail xslice.xl6.n1 xslice.xl6.n2
+foreach net d6 xslice.cp6 xslice.cn6 xslice.db6 xslice.xc6_xl xslice.xc6_xr xslice.xc6_tail xslice.xl6_n1 xslice.xl6_n2
   let peak = max(peak, vecmax(v($net)))
   let low = min(low, vecmin(v($net)))
 end
