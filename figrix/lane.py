@@ -8,7 +8,7 @@ import numpy as np
 
 from figrix import measure, picode, spicedata, tx
 from figrix.model import frontend, training
-from figrix.model.blocks import bench_clock_lines
+from figrix.model.blocks import OPERATING_POINT_OPTIONS, bench_clock_lines
 from figrix.netlist import missing_subckts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -76,7 +76,8 @@ class Setup:
 
 def run_ngspice(setup, name, body, options=LANE_OPTIONS):
     deck = setup.workdir / f"{name}.sp"
-    deck.write_text(f"* figrix lane {name}\n{setup.include_lines()}\n.options klu {options}\n{body}\n.end\n")
+    deck.write_text(f"* figrix lane {name}\n{setup.include_lines()}\n.options klu {options}\n"
+                    f"{OPERATING_POINT_OPTIONS}\n{body}\n.end\n")
     log = setup.workdir / f"{name}.log"
     before = os.times()
     result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=setup.workdir,

@@ -458,6 +458,11 @@ def phase_deck(bench, codes=PHASE_CODES, dwell=PHASE_DWELL):
 
 # SLICE: WAKE-UP, THRESHOLDS, PEDESTAL AND KICKBACK
 
+# With the extracted slice the first direct Newton attempt at the operating point overshoots
+# into voltages where the kit's resistor expressions overflow, and ngspice prints an error.
+# Gmin stepping from the start reaches the operating point without it.
+OPERATING_POINT_OPTIONS = ".options noopiter"
+
 EN_AFE_TIME = 1e-9
 EN_CLK_TIME = EN_AFE_TIME + 2 * WORD  # the sequencer's two words
 WAKE_INPUT = 0.5  # V differential at the bench source, about +150 mV at the slice
@@ -548,7 +553,8 @@ set wr_vecnames
 wrdata slice.txt {names}
 .endc
 """
-    return bench.deck("wake-up and thresholds of slice 0", "\n".join(lines) + control)
+    return bench.deck("wake-up and thresholds of slice 0", "\n".join(lines) + control,
+                      options=OPERATING_POINT_OPTIONS)
 
 
 def sampled_values(time, value, instants):
