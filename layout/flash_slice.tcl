@@ -22,10 +22,11 @@ proc pad {layer x y half_x half_y} {
 }
 
 # Drawn via sizes include the cut's minimum enclosure, so only the extra end enclosure is added.
+# The first-metal via pads lie sideways so that they clear the gate contacts at a drain's end.
 proc via {level x y} {
     switch $level {
         0 {pad mcon $x $y 0.085 0.085; pad m1 $x $y 0.115 0.145}
-        1 {pad via1 $x $y 0.13 0.13; pad m1 $x $y 0.13 0.18; pad m2 $x $y 0.13 0.18}
+        1 {pad via1 $x $y 0.13 0.13; pad m1 $x $y 0.16 0.13; pad m2 $x $y 0.16 0.13}
         2 {pad via2 $x $y 0.14 0.14; pad m2 $x $y 0.14 0.19; pad m3 $x $y 0.19 0.165}
         3 {pad via3 $x $y 0.16 0.16; pad m4 $x $y 0.165 0.165; pad m3 $x $y 0.21 0.16}
     }
@@ -37,9 +38,13 @@ proc stack {x y from to} {
     if {$from <= 2 && $to >= 4} {pad m3 $x $y 0.25 0.25}
 }
 
-# Vertical wire on one metal between two heights
-proc riser {layer x y1 y2 {half 0.14}} {rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2}
-proc track {layer y x1 x2 {half 0.2}} {rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]}
+# Vertical and horizontal wires, each end carried on by half the width so that corners are square
+proc riser {layer x y1 y2 {half 0.14}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+proc track {layer y x1 x2 {half 0.2}} {
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
 
 proc port_label {name index layer x y} {
     pad $layer $x $y 0.2 0.2
@@ -69,27 +74,12 @@ proc generate {device name x y params} {
     place $name $x $y
 }
 
-# Transistor with its terminals taken out on first metal to via pads: gate on one side,
-# source and drain on the other. Returns the x of source, gate and drain.
-proc mos {type name x y w l gate_pad sd_pad} {
-    set pmos [string equal $type pfet]
-    generate sky130_fd_pr__${type}_01v8 $name $x $y \
-        [list w $w l $l nf 1 guard 0 topc [expr {!$pmos}] botc $pmos]
-    set sd [expr {$l / 2.0 + 0.145}]
-    set gate_y [expr {$pmos ? $y - $w / 2.0 - 0.14 : $y + $w / 2.0 + 0.12}]
-    foreach side [list [expr {$x - $sd}] [expr {$x + $sd}]] {
-        riser m1 $side $y $sd_pad 0.115
-        via 1 $side $sd_pad
-    }
-    riser m1 $x $gate_y $gate_pad 0.115
-    via 1 $x $gate_pad
-    return [list [expr {$x - $sd}] $x [expr {$x + $sd}]]
-}
-
-# Second metal from a via pad to a third-metal track
-proc drop {x from to} {
-    riser m2 $x $from $to
-    via 2 $x $to
+# Transistor placed by the centre of its diffusion, gate contact above or below
+proc mos {type name x y w l gate} {
+    set above [string equal $gate above]
+    set shift [expr {$type eq "pfet" ? 0.18 : 0.155}]
+    generate sky130_fd_pr__${type}_01v8 $name $x [expr {$above ? $y + $shift : $y - $shift}] \
+        [list w $w l $l nf 1 guard 0 topc $above botc [expr {!$above}]]
 }
 
 # Tap ring of one diffusion type, contacted all round on local interconnect
@@ -101,122 +91,176 @@ proc ring {diff contact x1 y1 x2 y2} {
     }
 }
 
+# Distance from the tile's axis to x on the side being drawn (-1 left, 1 right)
+proc at {distance} {
+    upvar side side
+    global axis
+    return [expr {$axis + $side * $distance}]
+}
+
 # TILE
-# Heights in the comparator and latch tile, from the ground strap up
-set tile_width 20.4
-set vss_y 1.5
-set vdd_y 33.7
-# Each output track has its counterpart's mirror as its other neighbour, to keep the
-# comparator's two output nodes loaded alike.
-set lower_tracks {xl 3.6 tail 4.4 xr 5.2 n1 6.0 q 6.8 outn 7.6 outp 8.4 qb 9.2 n2 10.0}
-set gate_tracks {clk 17.4 refn 18.2 inp 19.0 inn 19.8 refp 20.6 q 21.4 outn 22.2 outp 23.0 qb 23.8}
-set upper_tracks {q 29.0 outn 29.8 outp 30.6 qb 31.4}
-set link_x {refn 6.2 outp 8.2 clk 10.2 outn 12.2 refp 14.2 q 16.2 qb 17.2}
+# The tile is mirror-symmetric about its axis. Heights are from the tile's foot, and each
+# device is given by its distance from the axis, left partner first.
+set tile_width 20.4          ;# set by the capacitor row above; the tile itself needs 11 um
+set vss_y 1.4
+set vdd_y 5.3
+set strap_y 17.9
+set ref_y 14.6
+set input_y {13.9 15.3}
+set clock_y 4.38
+set tail_gate_y 20.275
 
-# Name, width, length, then the nets of the left terminal, gate and right terminal
-set nmos_row {
-    M5  4   0.15 {tail clk vss}
-    M6  2   0.15 {outn outp xl}
-    M3  2   0.6  {xl refn tail}
-    M1  2   0.6  {tail inp xl}
-    M2  2   0.6  {xr inn tail}
-    M4  2   0.6  {tail refp xr}
-    M7  2   0.15 {xr outn outp}
-    N1a 1   0.15 {vss outn n1}
-    N1b 1   0.15 {n1 qb q}
-    N2b 1   0.15 {qb q n2}
-    N2a 1   0.15 {n2 outp vss}
-}
-set pmos_row {
-    M10 1   0.15 {outn clk vdd}
-    M8  1   0.15 {vdd outp outn}
-    M9  1   0.15 {outp outn vdd}
-    M11 1   0.15 {vdd clk outp}
-    P1a 0.7 0.15 {q outn vdd}
-    P1b 0.7 0.15 {vdd qb q}
-    P2b 0.7 0.15 {qb q vdd}
-    P2a 0.7 0.15 {vdd outp qb}
-}
+# Row heights, at the centre of each row's diffusion
+set rows {latch {nfet 1.5} pmos {pfet 5.2} cross {nfet 9.3} input {nfet 11.9}}
 
-proc track_y {tracks net} {
-    global vss_y vdd_y
-    switch $net {vss {return $vss_y} vdd {return $vdd_y}}
-    return [dict get $tracks $net]
-}
-
-proc device_row {type row x0 y gate_pad sd_pad sd_tracks tile} {
-    global gate_tracks
-    set x $x0
-    foreach {name w l nets} $row {
-        set pins [mos $type ${name}_$tile $x $y $w $l $gate_pad $sd_pad]
-        foreach pin_x $pins net $nets pad [list $sd_pad $gate_pad $sd_pad] \
-                tracks [list $sd_tracks $gate_tracks $sd_tracks] {
-            drop $pin_x $pad [track_y $tracks $net]
-        }
-        set x [expr {$x + 1.6}]
-    }
-}
-
-# Ring tie from local interconnect to a supply strap on third metal
-proc tie {x y strap_y} {
-    stack $x $y 0 2
-    riser m2 $x $y $strap_y
-    via 2 $x $strap_y
+set pairs {
+    M1  M2  1.475 input 2   0.6  above
+    M3  M4  2.975 input 2   0.6  above
+    M6  M7  1.7   cross 2   0.15 below
+    M8  M9  1.7   pmos  1   0.15 above
+    M10 M11 0.6   pmos  1   0.15 below
+    P1a P2a 2.9   pmos  0.7 0.15 below
+    P1b P2b 4.0   pmos  0.7 0.15 below
+    N1a N2a 2.9   latch 1   0.15 above
+    N1b N2b 4.0   latch 1   0.15 above
 }
 
 proc tile {index} {
-    global tile_width vss_y vdd_y lower_tracks gate_tracks upper_tracks link_x nmos_row pmos_row
+    global tile_width axis vss_y vdd_y strap_y ref_y input_y clock_y tail_gate_y rows pairs
     set x0 [expr {$index * $tile_width}]
     set x1 [expr {$x0 + $tile_width}]
+    set axis [expr {$x0 + $tile_width / 2.0}]
 
-    device_row nfet $nmos_row [expr {$x0 + 2.2}] 13.8 16.5 10.8 $lower_tracks $index
-    device_row pfet $pmos_row [expr {$x0 + 3.0}] 26.2 24.8 27.5 $upper_tracks $index
-
-    # Guard rings and the well
-    ring psd psc [expr {$x0 + 1.0}] 11.0 [expr {$x1 - 1.0}] 16.6
-    ring nsd nsc [expr {$x0 + 1.0}] 24.9 [expr {$x1 - 1.0}] 27.9
-    rect nwell $x0 24.4 $x1 28.4
-    foreach x [list [expr {$x0 + 1.0}] [expr {$x1 - 1.0}]] {
-        tie $x 11.0 $vss_y
-        tie $x 27.9 $vdd_y
-    }
-
-    # Tracks; the input pair runs on through every tile
-    foreach tracks [list $lower_tracks $gate_tracks $upper_tracks] {
-        foreach {net y} $tracks {
-            if {$net in {inp inn}} {
-                track m3 $y $x0 $x1
-            } else {
-                track m3 $y [expr {$x0 + 1.5}] [expr {$x1 - 1.5}]
-            }
+    # Devices
+    foreach {left right distance row w l gate} $pairs {
+        lassign [dict get $rows $row] type y
+        foreach side {-1 1} name [list $left $right] {
+            mos $type ${name}_$index [at $distance] $y $w $l $gate
         }
     }
-    track m3 $vss_y $x0 $x1 1.5
-    track m3 $vdd_y $x0 $x1 1.5
+    mos nfet M5_$index $axis 18.0 4 0.15 above     ;# one finger, as two would extract as two devices
 
-    # Outputs joined across the three channels on fourth metal
-    foreach net {outp outn q qb} {
-        set x [expr {$x0 + [dict get $link_x $net]}]
-        set ys [list [dict get $lower_tracks $net] [dict get $gate_tracks $net] [dict get $upper_tracks $net]]
-        riser m4 $x [lindex $ys 0] [lindex $ys 2] 0.15
-        foreach y $ys {via 3 $x $y}
+    # Dummy gates beside the reference devices; they cross no diffusion, so they are no devices
+    foreach side {-1 1} {rect poly [at 4.175] 10.77 [at 4.775] 13.03}
+
+    # Wells, rings and supply straps
+    rect nwell [expr {$axis - 5.4}] 3.4 [expr {$axis + 5.4}] 6.9
+    ring psd psc [expr {$axis - 5.0}] 0.4 [expr {$axis + 5.0}] 2.85
+    ring nsd nsc [expr {$axis - 5.0}] 3.8 [expr {$axis + 5.0}] 6.5
+    ring psd psc [expr {$axis - 5.3}] 7.45 [expr {$axis + 5.3}] 20.9
+    track m3 $vss_y $x0 $x1 0.75
+    track m3 $vdd_y $x0 $x1 0.3
+    track m3 $strap_y $x0 $x1 1.7
+    foreach side {-1 1} {
+        stack [at 5.0] $vss_y 0 3
+        stack [at 5.0] $vdd_y 0 3
+        stack [at 5.3] $strap_y 0 3
     }
+
+    # The two ground straps are joined on fourth metal at the tile's edge.
+    riser m4 $x0 $vss_y $strap_y 0.3
+    via 3 $x0 $vss_y
+    via 3 $x0 $strap_y
+
+    # Sources to the straps
+    foreach side {-1 1} {
+        foreach distance {0.38 1.92} {stack [at $distance] $vdd_y 1 3}
+        foreach distance {2.68 4.22} {stack [at $distance] 5.2 1 3}
+        stack [at 2.68] $vss_y 1 3
+    }
+    stack [expr {$axis + 0.22}] $strap_y 1 3
+
+    # Inputs and references
+    foreach y $input_y {track m3 $y $x0 $x1 0.15}
+    foreach side {-1 1} y $input_y {
+        via 1 [at 1.475] 13.175
+        riser m2 [at 1.475] 13.175 $y 0.07
+        via 2 [at 1.475] $y
+        via 1 [at 2.975] 13.175
+        riser m2 [at 2.975] 13.175 $ref_y 0.07
+        via 2 [at 2.975] $ref_y
+        track m3 $ref_y [at 2.975] [at 4.0] 0.15
+        via 3 [at 4.0] $ref_y
+    }
+
+    # Tail: outer sources of the reference pair and inner sources of the input pair
+    track m2 12.5 [expr {$axis - 3.42}] [expr {$axis + 3.42}] 0.07
+    foreach side {-1 1} {
+        via 1 [at 1.03] 12.5
+        via 1 [at 3.42] 12.5
+    }
+    riser m2 $axis 12.5 16.6 0.07
+    via 1 [expr {$axis - 0.22}] 16.6
+    track m2 16.6 [expr {$axis - 0.22}] $axis 0.13
+
+    # xl and xr: input and reference drains onto the source of M6 or M7
+    foreach side {-1 1} {
+        riser m1 [at 1.92] 10.3 10.9 0.115
+        track m1 11.3 [at 1.92] [at 2.53] 0.115
+    }
+
+    # Comparator outputs. The crossings to the opposite gates sit at two heights, the only
+    # departure from mirror symmetry in the comparator. They lie in the gap between the two
+    # rings, and each output runs 0.55 um clear of the other output's gate line.
+    foreach side {-1 1} crossing_y {6.75 7.15} {
+        via 1 [at 1.48] 9.0
+        track m2 9.0 [at 1.48] [at 1.15] 0.13
+        via 1 [at 1.15] 5.35
+        riser m2 [at 1.15] 3.3 9.0 0.07
+        track m1 5.35 [at 0.82] [at 1.48] 0.13
+        riser m1 [at 1.7] 6.02 8.025 0.115
+        via 1 [at 1.15] $crossing_y
+        track m1 $crossing_y [at 1.15] [at -1.7] 0.07
+    }
+
+    # Latch: q on the left, qb on the right, crossed over on third metal
+    foreach side {-1 1} crossing_y {2.7 3.65} {
+        track m2 3.3 [at 1.15] [at 2.9] 0.07
+        via 1 [at 2.9] 3.3
+        riser m1 [at 2.9] 2.275 4.53 0.115
+        riser m1 [at 4.0] 2.275 4.53 0.115
+        track m1 1.3 [at 3.12] [at 3.78] 0.115
+        rect m1 [at 3.12] 5.0 [at 3.78] 5.4
+        via 1 [at 4.22] 1.7
+        track m2 1.7 [at 4.22] [at 3.45] 0.07
+        riser m2 [at 3.45] 1.7 5.2 0.07
+        via 1 [at 3.45] 5.2
+        via 2 [at 3.45] $crossing_y
+        track m3 $crossing_y [at 3.45] [at -4.0] 0.15
+        via 2 [at -4.0] $crossing_y
+        via 1 [at -4.0] $crossing_y
+    }
+
+    # Clock down the axis to M5, M10 and M11
+    track m1 $clock_y [expr {$axis - 0.6}] [expr {$axis + 0.6}] 0.115
+    stack $axis $clock_y 1 4
+    stack $axis $tail_gate_y 1 4
+    riser m4 $axis $clock_y $tail_gate_y 0.15
 }
 
 for {set index 0} {$index < 7} {incr index} {tile $index}
+set row_width [expr {7 * $tile_width}]
+riser m4 $row_width $vss_y $strap_y 0.3
+via 3 $row_width $vss_y
+via 3 $row_width $strap_y
 
 # LADDER, CAPACITORS AND CLOCK TREE
-set row_width [expr {7 * $tile_width}]
-set tree_y {36.4 37.6 38.8}
-set bus_tracks {refn 40.4 t1 41.2 t2 42.0 t3 42.8 t4 43.6 t5 44.4 t6 45.2 t7 46.0 refp 46.8}
-foreach {net y} $bus_tracks {track m3 $y 0 $row_width}
+# The clock tree runs below the row, so no reference drop crosses it.
+set tree_y {-1.6 -2.8 -4.0}
+# The reference bus is spaced wider than the rules need, because its capacitance to
+# ground holds the references still while the inputs dip at the clock edge, and the
+# outer comparators then read the difference as an offset.
+set bus_tracks {refn 22.6 t1 23.8 t2 25.0 t3 26.2 t4 27.4 t5 28.6 t6 29.8 t7 31.0 refp 32.2}
+set link_x {refn 6.2 clk 10.2 refp 14.2}
+set bus_reach {refn 0.5 refp 0.5}
 
 # Fourth-metal drop from (x, y) to a third-metal track
 proc tap {x y net} {
-    global bus_tracks
+    global bus_tracks bus_reach
     set bus_y [dict get $bus_tracks $net]
     riser m4 $x $y $bus_y 0.15
     via 3 $x $bus_y
+    dict lappend bus_reach $net $x
 }
 
 # References of each comparator from the tap bus
@@ -224,9 +268,7 @@ for {set index 0} {$index < 7} {incr index} {
     set x0 [expr {$index * $tile_width}]
     foreach {net tap_net} [list refp t[expr {$index + 1}] refn t[expr {7 - $index}]] {
         set x [expr {$x0 + [dict get $link_x $net]}]
-        set y [dict get $gate_tracks $net]
-        via 3 $x $y
-        tap $x $y $tap_net
+        tap $x $ref_y $tap_net
     }
 }
 
@@ -234,7 +276,7 @@ for {set index 0} {$index < 7} {incr index} {
 # at the top and the bottom, so refn and refp both end at the bottom next to the bus.
 set ladder_lengths {2 1.61 2.14 2.27 2.27 2.14 1.61 2}
 set ladder_pitch 9.0
-set ladder_bottom 48.0
+set ladder_bottom 33.4
 set ladder_x0 [expr {($row_width - 7 * $ladder_pitch - 8.0) / 2.0}]
 set segment 0
 foreach l $ladder_lengths {
@@ -262,7 +304,7 @@ foreach {segment net} {0 refn 7 refp} {
 
 # MIM capacitors above the ladder, top plate first
 # The places keep every drop at least 2 um from the comparators' and the ladder's drops.
-set cap_y 68.7
+set cap_y 54.1
 set cap_x 23.78
 foreach {top bottom} {t7 t1 t6 t2 t5 t3 refp refn} {
     set name C[incr cap_count]
@@ -270,6 +312,12 @@ foreach {top bottom} {t7 t1 t6 t2 t5 t3 refp refn} {
     tap [expr {$cap_x - 2.0}] [expr {$cap_y - 12.0}] $top
     tap [expr {$cap_x + 13.17}] [expr {$cap_y - 12.0}] $bottom
     set cap_x [expr {$cap_x + 28.0}]
+}
+
+# Each bus track runs only between its outermost taps
+foreach {net y} $bus_tracks {
+    set reach [lsort -real [dict get $bus_reach $net]]
+    track m3 $y [lindex $reach 0] [lindex $reach end] 0.15
 }
 
 # Clock tree: a binary tree over eight leaf places, the eighth left out, so every
@@ -288,9 +336,9 @@ foreach y $tree_y {
         track m3 $y [expr {$left - 0.2}] [expr {$right_end + 0.2}] 0.3
         foreach x [list $left $right] {
             if {$x > $row_width} continue
-            set below [expr {$y == [lindex $tree_y 0] ? [dict get $gate_tracks clk] : $y - 1.2}]
-            riser m4 $x $below $y 0.15
-            via 3 $x $below
+            set feed [expr {$y == [lindex $tree_y 0] ? $clock_y : $y + 1.2}]
+            riser m4 $x $feed $y 0.15
+            via 3 $x $feed
             via 3 $x $y
         }
     }
@@ -300,18 +348,18 @@ foreach y $tree_y {
 # PORTS
 set index 0
 foreach {name layer x y} [list \
-        inp m3 0.5 [dict get $gate_tracks inp] \
-        inn m3 0.5 [dict get $gate_tracks inn] \
+        inp m3 0.5 [lindex $input_y 0] \
+        inn m3 0.5 [lindex $input_y 1] \
         refp m3 0.5 [dict get $bus_tracks refp] \
         refn m3 0.5 [dict get $bus_tracks refn] \
         ckc m3 [lindex $level_nodes 0] [lindex $tree_y end]] {
     port_label $name [incr index] $layer $x $y
 }
 for {set bit 0} {$bit < 7} {incr bit} {
-    port_label d$bit [incr index] m3 [expr {$bit * $tile_width + 10.0}] [dict get $upper_tracks q]
+    port_label d$bit [incr index] m3 [expr {($bit + 0.5) * $tile_width - 2.0}] 2.7
 }
 port_label vdd [incr index] m3 0.5 $vdd_y
-port_label vss [incr index] m3 0.5 $vss_y
+port_label vss [incr index] m3 0.5 $strap_y
 
 select top cell
 writeall force
