@@ -54,8 +54,9 @@ Flash slice layout
 - **Last run's cell painted over.** ``load`` read the previous run's ``flash_slice.mag`` from the output folder, so the wiring of the earlier capacitor places stayed in the cell and merged t1, t3 and t6 with the ends of the ladder (``signoff extract signoff/flash_slice.toml``). The script deletes the cells in its output folder before it starts.
 - **Ring contacts and via pads.** Magic's full rules, run on the built cell by hand, found the tap rings' local interconnect too narrow around the contacts at the corners (li.5) and the third-metal pads of the ladder's via stacks under the minimum area (met3.6). The rings carry 0.33 um of local interconnect all round and a stack through third metal gets a 0.5 um pad.
 - **Comparators stuck on one decision.** On the extracted slice no latch output changed where the resolve deck expects it, and comparator 0 decided high on every clock, so the resolve row measured nothing at tt, ss and ff (``signoff run signoff/flash_slice.toml``, DRC and LVS clean). The output tracks lay beside the internal nodes and the latch outputs of one side only, for instance 2.6 fF from outn to xl against 0.9 fF from outp to xr. Reordering the tracks so that each output has its counterpart's mirror as neighbour balanced those couplings and freed comparators 3 to 5 (``signoff sim signoff/flash_slice.toml resolve --corner tt``), but the clock still couples 1.66 fF into outp against 1.27 fF into outn, and comparators 0 to 2 still fail.
-- **Unequal comparator halves.** Every internal net of the first tile ran on full-width third-metal tracks in three channels, so outp and outn, xl and xr and the clock's coupling into each output differed by up to 1.7 fF, and comparators repeated their previous decision (``signoff run signoff/flash_slice.toml``). The tile was redrawn mirror-symmetric with its internal nets on local interconnect, first and second metal, which brought the wiring from 1,297 to 681 fF and the two halves within 0.02 fF (``signoff extract signoff/flash_slice.toml``). The first symmetric tile still left xc6 stuck at tt, and xc5 and xc6 at ff, because the clock's via stack at the top of the PMOS row coupled 0.09 fF more into outn, whose crossing lay next to it. The gates of M10 and M11 are now contacted at the bottom of the row, and the difference is 0.015 fF.
-- **Outer comparators and the tap capacitance.** With the halves matched, xc0 and xc6 still hold one decision at ff, and resolve at 601 ps at tt and 616 ps at ss (``signoff run signoff/flash_slice.toml``). Removing the ladder taps' wiring capacitance from a copy of the extracted netlist frees them, and the schematic slice fails the same way at ff with 5 fF from each tap to vss. The taps' capacitance holds the references still while the kickback pulls the inputs down, and in the outer comparators the strongly driven input and reference devices sit in opposite halves, so the difference becomes an offset. Moving the clock tree below the row and spacing the reference bus wider gained a few ps at tt and ss and nothing at ff. This stays open and needs a change to the comparator or the ladder.
+- **Unequal comparator halves.** Every internal net of the first tile ran on full-width third-metal tracks in three channels, so outp and outn, xl and xr and the clock's coupling into each output differed by up to 1.7 fF, and comparators repeated their previous decision (``signoff run signoff/flash_slice.toml``). The tile was redrawn mirror-symmetric with its internal nets on local interconnect, first and second metal, which brought the wiring from 1,297 to 671 fF and the two halves within 0.02 fF (``signoff extract signoff/flash_slice.toml``). The first symmetric tile still left xc6 stuck at tt, and xc5 and xc6 at ff, because the clock's via stack at the top of the PMOS row coupled 0.09 fF more into outn, whose crossing lay next to it. The gates of M10 and M11 are now contacted at the bottom of the row, and the difference is 0.015 fF.
+- **Unequal input tracks.** With the upper vss strap 0.75 um from inn, inn carried 14.4 fF to vss against 9.2 fF on inp, so inp fell further at each clock edge and xc6 resolved in 601 ps at tt (``signoff run signoff/flash_slice.toml``). The strap now stays 2.3 um clear of inn, the figures are 10.3 and 9.2 fF, and xc6 resolves in 559 ps.
+- **Outer comparators and the tap capacitance.** With the halves matched, xc0 and xc6 still hold one decision at ff, and xc0 resolves in 612 ps at ss (``signoff run signoff/flash_slice.toml``). Removing the ladder taps' wiring capacitance from a copy of the extracted netlist frees them, and the schematic slice fails the same way at ff with 5 fF from each tap to vss. The taps' capacitance holds the references still while the kickback pulls the inputs down, and in the outer comparators the strongly driven input and reference devices sit in opposite halves, so the difference becomes an offset. Moving the clock tree below the row, spacing the reference bus wider and trimming the latch wiring gained a few ps at ss and nothing at ff. This stays open and needs a change to the comparator or the ladder.
 
 Interpolator and clock buffer
 -----------------------------

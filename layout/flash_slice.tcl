@@ -102,9 +102,9 @@ proc at {distance} {
 # The tile is mirror-symmetric about its axis. Heights are from the tile's foot, and each
 # device is given by its distance from the axis, left partner first.
 set tile_width 20.4          ;# set by the capacitor row above; the tile itself needs 11 um
-set vss_y 1.4
+set vss_y 1.35
 set vdd_y 5.3
-set strap_y 17.9
+set strap_y 18.7             ;# lower edge 2.3 um clear of inn, so that inp and inn load alike
 set ref_y 14.6
 set input_y {13.9 15.3}
 set clock_y 4.38
@@ -148,9 +148,9 @@ proc tile {index} {
     ring psd psc [expr {$axis - 5.0}] 0.4 [expr {$axis + 5.0}] 2.85
     ring nsd nsc [expr {$axis - 5.0}] 3.8 [expr {$axis + 5.0}] 6.5
     ring psd psc [expr {$axis - 5.3}] 7.45 [expr {$axis + 5.3}] 20.9
-    track m3 $vss_y $x0 $x1 0.75
+    track m3 $vss_y $x0 $x1 0.7
     track m3 $vdd_y $x0 $x1 0.3
-    track m3 $strap_y $x0 $x1 1.7
+    track m3 $strap_y $x0 $x1 0.9
     foreach side {-1 1} {
         stack [at 5.0] $vss_y 0 3
         stack [at 5.0] $vdd_y 0 3
@@ -206,19 +206,19 @@ proc tile {index} {
         via 1 [at 1.48] 9.0
         track m2 9.0 [at 1.48] [at 1.15] 0.13
         via 1 [at 1.15] 5.35
-        riser m2 [at 1.15] 3.3 9.0 0.07
+        riser m2 [at 1.15] 4.53 9.0 0.07
         track m1 5.35 [at 0.82] [at 1.48] 0.13
         riser m1 [at 1.7] 6.02 8.025 0.115
         via 1 [at 1.15] $crossing_y
         track m1 $crossing_y [at 1.15] [at -1.7] 0.07
     }
 
-    # Latch: q on the left, qb on the right, crossed over on third metal
-    foreach side {-1 1} crossing_y {2.7 3.65} {
-        track m2 3.3 [at 1.15] [at 2.9] 0.07
-        via 1 [at 2.9] 3.3
-        riser m1 [at 2.9] 2.275 4.53 0.115
-        riser m1 [at 4.0] 2.275 4.53 0.115
+    # Latch: outputs in at the PMOS gates, q on the left, qb on the right, crossed over on third metal
+    foreach side {-1 1} crossing_y {2.55 3.6} {
+        track m2 4.53 [at 1.15] [at 2.9] 0.07
+        via 1 [at 2.9] 4.53
+        # Gate lines as wide as the via pads that land on them
+        foreach distance {2.9 4.0} {rect m1 [at [expr {$distance - 0.16}]] 2.275 [at [expr {$distance + 0.16}]] 4.53}
         track m1 1.3 [at 3.12] [at 3.78] 0.115
         rect m1 [at 3.12] 5.0 [at 3.78] 5.4
         via 1 [at 4.22] 1.7
@@ -356,7 +356,7 @@ foreach {name layer x y} [list \
     port_label $name [incr index] $layer $x $y
 }
 for {set bit 0} {$bit < 7} {incr bit} {
-    port_label d$bit [incr index] m3 [expr {($bit + 0.5) * $tile_width - 2.0}] 2.7
+    port_label d$bit [incr index] m3 [expr {($bit + 0.5) * $tile_width - 2.0}] 2.55
 }
 port_label vdd [incr index] m3 0.5 $vdd_y
 port_label vss [incr index] m3 0.5 $strap_y
