@@ -1,4 +1,4 @@
-Figrix flash slice alone, resolve time 20 mV beyond each ladder reference
+Figrix flash slice alone, resolve time 20 mV beyond each comparator's threshold
 
 * SLICE
 Xslice inp inn refp refn ckc d0 d1 d2 d3 d4 d5 d6 vdd 0 flash_slice
@@ -9,27 +9,11 @@ Vrefp refp 0 1.4
 Vrefn refn 0 1.0
 
 * HELD INPUT
-* Each step sits 20 mV to one side of a ladder reference (0, +-108, +-212 and +-300 mV
-* differential) and changes in the reset phase, so every measured decision flips the latch.
 * The source resistance and capacitor stand for the track-and-hold switch and hold capacitor.
 * Unlike the lane's hold capacitor the source stays connected, so the comparators' kickback is
 * restored within about 80 ps.
-Vinp inp_src 0 PWL(0n 1.2000 2.5n 1.2000 2.55n 1.0400 4.5n 1.0400 4.55n 1.0600 6.5n 1.0600 6.55n 1.0400
-+ 8.5n 1.0400 8.55n 1.0840 10.5n 1.0840 10.55n 1.1040 12.5n 1.1040 12.55n 1.0840
-+ 14.5n 1.0840 14.55n 1.1360 16.5n 1.1360 16.55n 1.1560 18.5n 1.1560 18.55n 1.1360
-+ 20.5n 1.1360 20.55n 1.1900 22.5n 1.1900 22.55n 1.2100 24.5n 1.2100 24.55n 1.1900
-+ 26.5n 1.1900 26.55n 1.2440 28.5n 1.2440 28.55n 1.2640 30.5n 1.2640 30.55n 1.2440
-+ 32.5n 1.2440 32.55n 1.2960 34.5n 1.2960 34.55n 1.3160 36.5n 1.3160 36.55n 1.2960
-+ 38.5n 1.2960 38.55n 1.3400 40.5n 1.3400 40.55n 1.3600 42.5n 1.3600 42.55n 1.3400
-+ 44.5n 1.3400)
-Vinn inn_src 0 PWL(0n 1.2000 2.5n 1.2000 2.55n 1.3600 4.5n 1.3600 4.55n 1.3400 6.5n 1.3400 6.55n 1.3600
-+ 8.5n 1.3600 8.55n 1.3160 10.5n 1.3160 10.55n 1.2960 12.5n 1.2960 12.55n 1.3160
-+ 14.5n 1.3160 14.55n 1.2640 16.5n 1.2640 16.55n 1.2440 18.5n 1.2440 18.55n 1.2640
-+ 20.5n 1.2640 20.55n 1.2100 22.5n 1.2100 22.55n 1.1900 24.5n 1.1900 24.55n 1.2100
-+ 26.5n 1.2100 26.55n 1.1560 28.5n 1.1560 28.55n 1.1360 30.5n 1.1360 30.55n 1.1560
-+ 32.5n 1.1560 32.55n 1.1040 34.5n 1.1040 34.55n 1.0840 36.5n 1.0840 36.55n 1.1040
-+ 38.5n 1.1040 38.55n 1.0600 40.5n 1.0600 40.55n 1.0400 42.5n 1.0400 42.55n 1.0600
-+ 44.5n 1.0600)
+Vinp inp_src 0 DC 1.2
+Vinn inn_src 0 DC 1.2
 Rinp inp_src inp 300
 Rinn inn_src inn 300
 Chold_p inp 0 200f
@@ -50,39 +34,94 @@ Cload6 d6 0 10f
 
 .control
 set num_threads=1
-tran 2p 45.5n
-let half = v(vdd)[0] / 2
-meas tran d0_rise trig v(ckc) val=$&half rise=1 td=4.7n targ v(d0) val=$&half rise=1 td=4.7n
-meas tran d0_fall trig v(ckc) val=$&half rise=1 td=6.7n targ v(d0) val=$&half fall=1 td=6.7n
-meas tran d1_rise trig v(ckc) val=$&half rise=1 td=10.7n targ v(d1) val=$&half rise=1 td=10.7n
-meas tran d1_fall trig v(ckc) val=$&half rise=1 td=12.7n targ v(d1) val=$&half fall=1 td=12.7n
-meas tran d2_rise trig v(ckc) val=$&half rise=1 td=16.7n targ v(d2) val=$&half rise=1 td=16.7n
-meas tran d2_fall trig v(ckc) val=$&half rise=1 td=18.7n targ v(d2) val=$&half fall=1 td=18.7n
-meas tran d3_rise trig v(ckc) val=$&half rise=1 td=22.7n targ v(d3) val=$&half rise=1 td=22.7n
-meas tran d3_fall trig v(ckc) val=$&half rise=1 td=24.7n targ v(d3) val=$&half fall=1 td=24.7n
-meas tran d4_rise trig v(ckc) val=$&half rise=1 td=28.7n targ v(d4) val=$&half rise=1 td=28.7n
-meas tran d4_fall trig v(ckc) val=$&half rise=1 td=30.7n targ v(d4) val=$&half fall=1 td=30.7n
-meas tran d5_rise trig v(ckc) val=$&half rise=1 td=34.7n targ v(d5) val=$&half rise=1 td=34.7n
-meas tran d5_fall trig v(ckc) val=$&half rise=1 td=36.7n targ v(d5) val=$&half fall=1 td=36.7n
-meas tran d6_rise trig v(ckc) val=$&half rise=1 td=40.7n targ v(d6) val=$&half rise=1 td=40.7n
-meas tran d6_fall trig v(ckc) val=$&half rise=1 td=42.7n targ v(d6) val=$&half fall=1 td=42.7n
-let worst = 0
-let worst = max(worst, d0_rise)
-let worst = max(worst, d0_fall)
-let worst = max(worst, d1_rise)
-let worst = max(worst, d1_fall)
-let worst = max(worst, d2_rise)
-let worst = max(worst, d2_fall)
-let worst = max(worst, d3_rise)
-let worst = max(worst, d3_fall)
-let worst = max(worst, d4_rise)
-let worst = max(worst, d4_fall)
-let worst = max(worst, d5_rise)
-let worst = max(worst, d5_fall)
-let worst = max(worst, d6_rise)
-let worst = max(worst, d6_fall)
-let resolve_ps = worst * 1e12
-echo "resolve_time_ps = $&resolve_ps"
+set wr_singlescale
+set wr_vecnames
+
+* THRESHOLDS AND RESOLVE STEPS
+* The overdrive is taken from each comparator's own threshold, found by a seven-step binary
+* search over 160 mV around its ideal level to within 0.6 mV. A comparator's threshold can sit
+* 20 mV off its ladder tap at a corner (the outer pair at ff), which a step around the tap would
+* count as a slow decision. Inputs change 0.8 ns before each rising clock edge, in the reset
+* phase. Right after its search each comparator gets three decisions, 20 mV below its threshold,
+* 20 mV above and 20 mV below again, so the second sets the latch and the third clears it.
+* Each measured decision is logged with a window around its clock edge, and resolve_post.py
+* takes the times from the waveforms.
+let window = 0.08
+let period = 2n
+let edge = 3n
+let short_runs = 0
+stop when time > 2.2n
+tran 2p 160n
+foreach j 0 1 2 3 4 5 6
+  let ideal = ($j - 3) * 0.1
+  let lo = ideal - window
+  let hi = ideal + window
+  repeat 7
+    let mid = (lo + hi) / 2
+    let vp = 1.2 + mid / 2
+    let vn = 1.2 - mid / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    let tread = edge + 0.95n
+    delete all
+    stop when time > $&tread
+    resume
+    let last = length(time) - 1
+    if time[last] < tread
+      let short_runs = short_runs + 1
+    end
+    if v(d$j)[last] > v(vdd)[last] / 2
+      let hi = mid
+    else
+      let lo = mid
+    end
+    let edge = edge + period
+    let tnext = edge - 0.8n
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+  let found = (lo + hi) / 2
+  let found_mv = found * 1000
+  echo "threshold_mv_d$j = $&found_mv"
+
+  foreach step 1 2 3
+    let side = -1
+    if $step = 2
+      let side = 1
+    end
+    let level = found + side * 0.02
+    let vp = 1.2 + level / 2
+    let vn = 1.2 - level / 2
+    alter vinp dc = $&vp
+    alter vinn dc = $&vn
+    let from_ns = (edge - 0.5n) * 1e9
+    let to_ns = (edge + 1.5n) * 1e9
+    if $step = 2
+      echo "resolve step d$j rise $&from_ns $&to_ns"
+    end
+    if $step = 3
+      echo "resolve step d$j fall $&from_ns $&to_ns"
+    end
+    let edge = edge + period
+    let tnext = edge - 0.8n
+    delete all
+    stop when time > $&tnext
+    resume
+  end
+end
+let tend = edge
+delete all
+stop when time > $&tend
+resume
+let last = length(time) - 1
+if time[last] < tend
+  let short_runs = short_runs + 1
+end
+if short_runs > 0
+  echo "resolve bench failed: the transient stopped short $&short_runs times"
+end
+wrdata resolve_wave.txt v(vdd) v(ckc) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6)
 .endc
 
 .end
