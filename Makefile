@@ -30,7 +30,8 @@ $(VENV)/installed: requirements.txt
 # NETLISTS
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch $(SYMBOLS) xschemrc
+# A parent netlist carries copies of its children, so each netlist is remade after any schematic changes.
+build/xschem/%.spice: xschem/%.sch $(SCHEMATICS) $(SYMBOLS) xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt line"; rm -f $@; exit 1; }
