@@ -10,15 +10,17 @@ The slice is one row of seven comparator tiles at a 20.4 um pitch, in threshold 
 
 Each tile holds one StrongARM comparator and its SR latch, mirror-symmetric about the tile's vertical axis. The left half holds M1, M3, M6, M8, M10 and the latch's q side (P1a, P1b, N1a, N1b), and the right half holds their partners. From the bottom up the tile contains:
 
-- the latch NMOS inside its own p+ ring, under a 1.4 um vss strap on third metal,
+- the latch NMOS inside its own p+ ring, with a 0.7 um vss strap on third metal along the ring's lower side,
 - one PMOS row in an n-well with an n+ ring, the comparator's M10 and M8 next to the axis and the latch PMOS outside them, under a 0.6 um vdd strap,
-- the comparator NMOS inside a second p+ ring: M6 and M7, then the input row with M1 and M2 next to the axis and M3 and M4 outside them, then M5 on the axis under a 1.8 um vss strap.
+- the comparator NMOS inside a second p+ ring: M6 and M7 0.4 um above the n-well, then the input row with M1 and M2 next to the axis and M3 and M4 outside them, then M5 on the axis under a 1.8 um vss strap.
+
+The rings are left open where the tile's own wiring passes between the rows. The latch ring has no upper side and the n+ ring no lower side, apart from short stubs at the corners. The n+ ring's upper side is open for 2.3 um either side of the axis and the upper p+ ring's lower side for 2.7 um. No output or latch wire therefore crosses a tap, and only the gate contacts of M8 and M6 and the two output crossings lie between the PMOS row and M6.
 
 The two vss straps are joined on fourth metal at every tile edge. The input row's drains sit directly above the source of M6 or M7, so xl is one first-metal strip from M1 down to M6 with a short bar to M3. The tail joins the four sources on a second-metal bar and rises on the axis to M5. M5 is one device (W = 4 um) with its gate on the axis, because two fingers would extract as two devices. Its drain and source therefore sit 0.22 um either side of the axis.
 
-The comparator outputs run on second metal from the drains of M6 and M8 down to the gate contacts of the latch PMOS, and cross to the opposite gates on first metal between the two rings. The two crossings sit at 6.75 and 7.15 um, which is the only departure from mirror symmetry inside the comparator. The latch outputs cross on third metal between the latch rows, and only q leaves the tile, as ``d``.
+Each comparator output joins the drains of M10 and M8 on first metal and rises on second metal, 1.0 um from the axis, to the drain of M6. It reaches the gate line of its latch half on first metal just below the PMOS row. The crossings to the opposite gates run on first metal at the heights of the gate contacts of M8 (6.02 um) and M6 (7.025 um), which is the only departure from mirror symmetry inside the comparator. The latch outputs cross on third metal at 2.45 and 3.6 um, and only q leaves the tile, as ``d``. The lower crossing lies as low as the gate lines reach, and the upper one keeps the third-metal spacing to the clock's via pad on the axis.
 
-Every internal net of the comparator (xl, xr, tail, outp, outn) and of the latch (n1, n2) stays on local interconnect, first and second metal. Only inp, inn, the two references, ckc, vdd, vss and d leave the tile. inp and inn run through every tile on third metal with the references' short third-metal stubs between them. The upper vss strap stays 2.3 um clear of inn, so that inn carries 10.3 fF to vss against 9.2 fF on inp. With the strap 0.75 um from inn the figures were 14.4 and 9.2 fF, inp fell further than inn at every clock edge, and xc6 took 601 ps at tt. The clock rises from the tree on fourth metal along the axis, lands on the gates of M10 and M11 and continues to the gate of M5.
+Every internal net of the comparator (xl, xr, tail, outp, outn) and of the latch (n1, n2) stays on local interconnect, first and second metal. Only inp, inn, the two references, ckc, vdd, vss and d leave the tile. inp and inn run through every tile on third metal with the references' short third-metal stubs between them. The upper vss strap stays 2.3 um clear of inn, so that inn carries 10.3 fF to the supplies against 8.8 fF on inp (7.2 fF to vss and 1.6 fF to vdd, as the extraction splits it). With the strap 0.75 um from inn the figures were 14.4 and 9.2 fF, inp fell further than inn at every clock edge, and xc6 took 601 ps at tt. The clock rises from the tree on fourth metal along the axis, lands on the gates of M10 and M11 and continues to the gate of M5.
 
 The ladder is one straight row of the eight ``res_high_po`` segments, all 8 um wide at a 9 um pitch, joined alternately at the top and the bottom so that refn and refp both end at the bottom. Each tap drops on fourth metal to its bus track, and each comparator takes its two references from the bus on fourth metal. The bus tracks are 0.3 um wide at a 1.2 um pitch and run only between their outermost taps. The MIM capacitors sit above the ladder at a 28 um pitch.
 
@@ -51,8 +53,8 @@ We took these measures:
 
 - The seven comparators are drawn from one tile at one pitch, so each sees the same wiring.
 - Every wire of a left net has a mirror image on its partner net. The exceptions are the output and latch crossings, which sit at two heights each, the input tracks, the d port, and M5's drain and source.
-- Each output runs 0.55 um clear of the other output's gate line, and the crossings lie between the two rings, away from their local interconnect.
-- The gates of M10 and M11 are contacted at the bottom of the PMOS row, so the clock's via stack sits 2.4 um below the crossings. With the contacts at the top, the stack sat next to the lower crossing and the clock coupled 0.09 fF more into outn than into outp.
+- Each output rises 0.5 um clear of the other output's gate line, and the two crossings lie 1 um apart.
+- The gates of M10 and M11 are contacted at the bottom of the PMOS row, so the clock's via stack sits 1.6 um below the lower crossing. With the contacts at the top, the stack sat next to the lower crossing and the clock coupled 0.09 fF more into outn than into outp.
 - A 0.6 um poly stripe is drawn 1.5 um outside the gate of M3 and of M4, the same pitch as M3 to M1. It crosses no diffusion, so it is no device and the slice keeps its 145 devices. The stripes float.
 - The ladder segments share one width and one pitch.
 - The clock reaches the comparators through a binary tree over eight leaf places with the eighth left out, so every comparator sees the same length of wire from the root.
@@ -74,28 +76,32 @@ The symmetry was checked on the extracted slice (``signoff extract signoff/flash
      - Right
      - Difference
    * - outn, outp (total wiring)
-     - 4.18 fF
-     - 4.19 fF
-     - 0.02 fF
+     - 3.33 fF
+     - 3.32 fF
+     - 0.01 fF
    * - xl, xr (total wiring)
      - 1.32 fF
      - 1.32 fF
      - 0.00 fF
    * - ckc into outn, outp
-     - 0.108 fF
-     - 0.093 fF
-     - 0.015 fF
+     - 0.105 fF
+     - 0.081 fF
+     - 0.024 fF
    * - q, qb (total wiring)
-     - 4.09 fF
-     - 3.79 fF
-     - 0.30 fF
+     - 3.26 fF
+     - 3.31 fF
+     - 0.05 fF
+   * - n1, n2 (total wiring)
+     - 0.60 fF
+     - 0.60 fF
+     - 0.00 fF
 
-The clock still favours outp, through the lower crossing. The q side carries the d port and its label pad.
+The clock still favours outn, through the lower crossing. The tail carries 4.13 fF.
 
 Results
 -------
 
-These figures come from the extracted layout, by ``signoff run -j 4 signoff/flash_slice.toml``.
+These figures come from the extracted layout, by ``signoff run -j 4 signoff/flash_slice.toml``. The resolve times are those of the slice-alone bench, each comparator stepped 20 mV beyond its own threshold with 10 fF on its output.
 
 .. list-table::
    :header-rows: 1
@@ -111,22 +117,22 @@ These figures come from the extracted layout, by ``signoff run -j 4 signoff/flas
      - match, 145 devices
      -
    * - ``flash_slice.area_um2``
-     - 10,281
+     - 10,136
      -
    * - ``flash_slice.wiring_fF``
-     - 671
+     - 645
      -
    * - ``comparator_resolve`` at tt
-     - 559 ps (xc6, d6 rising)
+     - 416 ps (xc0, d0 falling)
      - 600 ps
    * - ``comparator_resolve`` at ss
-     - 612 ps (xc0, d0 falling)
+     - 549 ps (xc6, d6 falling)
      - 600 ps
    * - ``comparator_resolve`` at ff
-     - no value (xc0 and xc6 never change)
+     - 312 ps (xc2, d2 falling)
      - 600 ps
 
-The resolve row is met at tt only. Every step is measured at tt and ss, and twelve of fourteen at ff. Each comparator's rise and fall times, in ps, are:
+Each comparator's rise and fall times, in ps, are:
 
 .. list-table::
    :header-rows: 1
@@ -141,31 +147,31 @@ The resolve row is met at tt only. Every step is measured at tt and ss, and twel
      - xc5
      - xc6
    * - tt
-     - 382, 511
-     - 401, 440
-     - 409, 431
-     - 406, 433
-     - 403, 437
-     - 415, 428
-     - 559, 411
+     - 381, 416
+     - 382, 414
+     - 379, 415
+     - 384, 408
+     - 383, 411
+     - 382, 414
+     - 388, 410
    * - ss
-     - 493, 612
-     - 512, 578
-     - 517, 571
-     - 513, 573
-     - 510, 577
-     - 520, 571
-     - 564, 555
+     - 486, 548
+     - 484, 546
+     - 483, 545
+     - 481, 546
+     - 482, 546
+     - 483, 548
+     - 485, 549
    * - ff
-     - none
-     - 309, 334
-     - 317, 324
-     - 315, 325
-     - 313, 327
-     - 325, 319
-     - none
+     - 299, 307
+     - 301, 305
+     - 294, 312
+     - 300, 304
+     - 297, 308
+     - 298, 308
+     - 299, 308
 
-xc1 to xc5 resolve within 440 ps at tt and 578 ps at ss, and fall about 60 ps later than they rise, because a falling d passes through both halves of the latch. The outer comparators xc0 and xc6 are the slow ones, and at ff each of them holds one decision throughout. At the clock edge the comparators' kickback pulls the held inputs down by about 75 mV, while the ladder taps, held by their wiring capacitance to ground (22 fF on t1, 15 fF on t7), fall less. In xc0 and xc6 the strongly driven input device and the strongly driven reference device sit in opposite halves, so this common-mode difference acts as an offset of more than the 20 mV step. It is a property of the slice's design rather than of this drawing. The schematic slice also loses xc0 and xc6 at ff with only 5 fF from each tap to vss (a copy of the resolve deck at ff, run by hand with ngspice), and every tap wire of a real ladder carries more than that. The remedy has to come from the comparator or the ladder.
+The seven comparators lie within 9 ps of each other at every corner. d falls about 30 ps later than it rises at tt and 60 ps later at ss, because a falling d passes through both halves of the latch.
 
 The planted fault ``layout_contact`` leaves out the via at the ladder's middle tap, and LVS fails on it as it should.
 

@@ -82,9 +82,20 @@ proc mos {type name x y w l gate} {
         [list w $w l $l nf 1 guard 0 topc $above botc [expr {!$above}]]
 }
 
-# Tap ring of one diffusion type, contacted all round on local interconnect
-proc ring {diff contact x1 y1 x2 y2} {
-    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+# Tap ring of one diffusion type, contacted all round on local interconnect. Each side named
+# in openings (bottom or top, with a half width) is left open around the middle.
+proc ring {diff contact x1 y1 x2 y2 {openings {}}} {
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set sides [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2]
+    foreach {side y} [list bottom $y1 top $y2] {
+        if {[dict exists $openings $side]} {
+            set gap [dict get $openings $side]
+            lappend sides $x1 $y [expr {$middle - $gap}] $y  [expr {$middle + $gap}] $y $x2 $y
+        } else {
+            lappend sides $x1 $y $x2 $y
+        }
+    }
+    foreach {a b c d} $sides {
         rect $diff [expr {$a - 0.205}] [expr {$b - 0.205}] [expr {$c + 0.205}] [expr {$d + 0.205}]
         rect $contact [expr {$a - 0.085}] [expr {$b - 0.085}] [expr {$c + 0.085}] [expr {$d + 0.085}]
         rect li [expr {$a - 0.165}] [expr {$b - 0.165}] [expr {$c + 0.165}] [expr {$d + 0.165}]
@@ -102,16 +113,16 @@ proc at {distance} {
 # The tile is mirror-symmetric about its axis. Heights are from the tile's foot, and each
 # device is given by its distance from the axis, left partner first.
 set tile_width 20.4          ;# set by the capacitor row above; the tile itself needs 11 um
-set vss_y 1.35
+set vss_y 0.4
 set vdd_y 5.3
-set strap_y 18.7             ;# lower edge 2.3 um clear of inn, so that inp and inn load alike
-set ref_y 14.6
-set input_y {13.9 15.3}
+set strap_y 17.7             ;# lower edge 2.3 um clear of inn, so that inp and inn load alike
+set ref_y 13.6
+set input_y {12.9 14.3}
 set clock_y 4.38
-set tail_gate_y 20.275
+set tail_gate_y 19.275
 
 # Row heights, at the centre of each row's diffusion
-set rows {latch {nfet 1.5} pmos {pfet 5.2} cross {nfet 9.3} input {nfet 11.9}}
+set rows {latch {nfet 1.5} pmos {pfet 5.2} cross {nfet 8.3} input {nfet 10.9}}     ;# cross row 0.4 um above the n-well
 
 set pairs {
     M1  M2  1.475 input 2   0.6  above
@@ -138,17 +149,17 @@ proc tile {index} {
             mos $type ${name}_$index [at $distance] $y $w $l $gate
         }
     }
-    mos nfet M5_$index $axis 18.0 4 0.15 above     ;# one finger, as two would extract as two devices
+    mos nfet M5_$index $axis 17.0 4 0.15 above     ;# one finger, as two would extract as two devices
 
     # Dummy gates beside the reference devices; they cross no diffusion, so they are no devices
-    foreach side {-1 1} {rect poly [at 4.175] 10.77 [at 4.775] 13.03}
+    foreach side {-1 1} {rect poly [at 4.175] 9.77 [at 4.775] 12.03}
 
     # Wells, rings and supply straps
     rect nwell [expr {$axis - 5.4}] 3.4 [expr {$axis + 5.4}] 6.9
-    ring psd psc [expr {$axis - 5.0}] 0.4 [expr {$axis + 5.0}] 2.85
-    ring nsd nsc [expr {$axis - 5.0}] 3.8 [expr {$axis + 5.0}] 6.5
-    ring psd psc [expr {$axis - 5.3}] 7.45 [expr {$axis + 5.3}] 20.9
-    track m3 $vss_y $x0 $x1 0.7
+    ring psd psc [expr {$axis - 5.0}] 0.4 [expr {$axis + 5.0}] 2.85 {top 4.6}     ;# no tap under the latch wiring
+    ring nsd nsc [expr {$axis - 5.0}] 3.8 [expr {$axis + 5.0}] 6.5 {bottom 4.6 top 2.3}     ;# nor under the outputs
+    ring psd psc [expr {$axis - 5.3}] 7.45 [expr {$axis + 5.3}] 19.9 {bottom 2.7}     ;# M6 and M7 sit in the opening
+    track m3 $vss_y $x0 $x1 0.35     ;# on the ring's lower side, away from the latch crossings
     track m3 $vdd_y $x0 $x1 0.3
     track m3 $strap_y $x0 $x1 0.9
     foreach side {-1 1} {
@@ -166,6 +177,7 @@ proc tile {index} {
     foreach side {-1 1} {
         foreach distance {0.38 1.92} {stack [at $distance] $vdd_y 1 3}
         foreach distance {2.68 4.22} {stack [at $distance] 5.2 1 3}
+        riser m1 [at 2.68] $vss_y 1.5 0.115
         stack [at 2.68] $vss_y 1 3
     }
     stack [expr {$axis + 0.22}] $strap_y 1 3
@@ -173,58 +185,57 @@ proc tile {index} {
     # Inputs and references
     foreach y $input_y {track m3 $y $x0 $x1 0.15}
     foreach side {-1 1} y $input_y {
-        via 1 [at 1.475] 13.175
-        riser m2 [at 1.475] 13.175 $y 0.07
+        via 1 [at 1.475] 12.175
+        riser m2 [at 1.475] 12.175 $y 0.07
         via 2 [at 1.475] $y
-        via 1 [at 2.975] 13.175
-        riser m2 [at 2.975] 13.175 $ref_y 0.07
+        via 1 [at 2.975] 12.175
+        riser m2 [at 2.975] 12.175 $ref_y 0.07
         via 2 [at 2.975] $ref_y
         track m3 $ref_y [at 2.975] [at 4.0] 0.15
         via 3 [at 4.0] $ref_y
     }
 
     # Tail: outer sources of the reference pair and inner sources of the input pair
-    track m2 12.5 [expr {$axis - 3.42}] [expr {$axis + 3.42}] 0.07
+    track m2 11.5 [expr {$axis - 3.42}] [expr {$axis + 3.42}] 0.07
     foreach side {-1 1} {
-        via 1 [at 1.03] 12.5
-        via 1 [at 3.42] 12.5
+        via 1 [at 1.03] 11.5
+        via 1 [at 3.42] 11.5
     }
-    riser m2 $axis 12.5 16.6 0.07
-    via 1 [expr {$axis - 0.22}] 16.6
-    track m2 16.6 [expr {$axis - 0.22}] $axis 0.13
+    riser m2 $axis 11.5 15.6 0.07
+    via 1 [expr {$axis - 0.22}] 15.6
+    track m2 15.6 [expr {$axis - 0.22}] $axis 0.13
 
     # xl and xr: input and reference drains onto the source of M6 or M7
     foreach side {-1 1} {
-        riser m1 [at 1.92] 10.3 10.9 0.115
-        track m1 11.3 [at 1.92] [at 2.53] 0.115
+        riser m1 [at 1.92] 9.3 9.9 0.115
+        track m1 10.3 [at 1.92] [at 2.53] 0.115
     }
 
-    # Comparator outputs. The crossings to the opposite gates sit at two heights, the only
-    # departure from mirror symmetry in the comparator. They lie in the gap between the two
-    # rings, and each output runs 0.55 um clear of the other output's gate line.
-    foreach side {-1 1} crossing_y {6.75 7.15} {
-        via 1 [at 1.48] 9.0
-        track m2 9.0 [at 1.48] [at 1.15] 0.13
-        via 1 [at 1.15] 5.35
-        riser m2 [at 1.15] 4.53 9.0 0.07
+    # Comparator outputs. The crossings to the opposite gates sit at the heights of the two
+    # gate contacts, the only departure from mirror symmetry in the comparator, and each
+    # output rises 0.5 um clear of the other output's gate line.
+    foreach side {-1 1} crossing_y {6.02 7.025} {
+        via 1 [at 1.48] 7.45
+        track m2 7.45 [at 1.48] [at 1.0] 0.13
+        via 1 [at 1.0] 5.35
+        riser m2 [at 1.0] 5.35 7.45 0.07
         track m1 5.35 [at 0.82] [at 1.48] 0.13
-        riser m1 [at 1.7] 6.02 8.025 0.115
-        via 1 [at 1.15] $crossing_y
-        track m1 $crossing_y [at 1.15] [at -1.7] 0.07
+        riser m1 [at 1.7] 6.02 7.025 0.115
+        via 1 [at 1.0] $crossing_y
+        track m1 $crossing_y [at 1.0] [at -1.7] 0.07
     }
 
     # Latch: outputs in at the PMOS gates, q on the left, qb on the right, crossed over on third metal
-    foreach side {-1 1} crossing_y {2.55 3.6} {
-        track m2 4.53 [at 1.15] [at 2.9] 0.07
-        via 1 [at 2.9] 4.53
-        # Gate lines as wide as the via pads that land on them
-        foreach distance {2.9 4.0} {rect m1 [at [expr {$distance - 0.16}]] 2.275 [at [expr {$distance + 0.16}]] 4.53}
-        track m1 1.3 [at 3.12] [at 3.78] 0.115
-        rect m1 [at 3.12] 5.0 [at 3.78] 5.4
+    foreach side {-1 1} crossing_y {2.45 3.6} {
+        riser m1 [at 1.48] 4.45 4.7 0.07
+        track m1 4.45 [at 1.48] [at 2.9] 0.07
+        foreach distance {2.9 4.0} {riser m1 [at $distance] 2.345 4.46 0.07}
+        track m1 1.3 [at 3.12] [at 3.78] 0.07
+        rect m1 [at 3.12] 4.85 [at 3.78] 5.11     ;# along the foot of the drains, clear of the vdd strap
         via 1 [at 4.22] 1.7
         track m2 1.7 [at 4.22] [at 3.45] 0.07
-        riser m2 [at 3.45] 1.7 5.2 0.07
-        via 1 [at 3.45] 5.2
+        riser m2 [at 3.45] 1.7 4.98 0.07
+        via 1 [at 3.45] 4.98
         via 2 [at 3.45] $crossing_y
         track m3 $crossing_y [at 3.45] [at -4.0] 0.15
         via 2 [at -4.0] $crossing_y
@@ -250,7 +261,7 @@ set tree_y {-1.6 -2.8 -4.0}
 # The reference bus is spaced wider than the rules need, because its capacitance to
 # ground holds the references still while the inputs dip at the clock edge, and the
 # outer comparators then read the difference as an offset.
-set bus_tracks {refn 22.6 t1 23.8 t2 25.0 t3 26.2 t4 27.4 t5 28.6 t6 29.8 t7 31.0 refp 32.2}
+set bus_tracks {refn 21.6 t1 22.8 t2 24.0 t3 25.2 t4 26.4 t5 27.6 t6 28.8 t7 30.0 refp 31.2}
 set link_x {refn 6.2 clk 10.2 refp 14.2}
 set bus_reach {refn 0.5 refp 0.5}
 
@@ -276,7 +287,7 @@ for {set index 0} {$index < 7} {incr index} {
 # at the top and the bottom, so refn and refp both end at the bottom next to the bus.
 set ladder_lengths {2 1.61 2.14 2.27 2.27 2.14 1.61 2}
 set ladder_pitch 9.0
-set ladder_bottom 33.4
+set ladder_bottom 32.4
 set ladder_x0 [expr {($row_width - 7 * $ladder_pitch - 8.0) / 2.0}]
 set segment 0
 foreach l $ladder_lengths {
@@ -304,7 +315,7 @@ foreach {segment net} {0 refn 7 refp} {
 
 # MIM capacitors above the ladder, top plate first
 # The places keep every drop at least 2 um from the comparators' and the ladder's drops.
-set cap_y 54.1
+set cap_y 53.1
 set cap_x 23.78
 foreach {top bottom} {t7 t1 t6 t2 t5 t3 refp refn} {
     set name C[incr cap_count]
@@ -356,7 +367,7 @@ foreach {name layer x y} [list \
     port_label $name [incr index] $layer $x $y
 }
 for {set bit 0} {$bit < 7} {incr bit} {
-    port_label d$bit [incr index] m3 [expr {($bit + 0.5) * $tile_width - 2.0}] 2.55
+    port_label d$bit [incr index] m3 [expr {($bit + 0.5) * $tile_width - 2.0}] 2.45
 }
 port_label vdd [incr index] m3 0.5 $vdd_y
 port_label vss [incr index] m3 0.5 $strap_y
