@@ -171,7 +171,7 @@ Each comparator's rise and fall times, in ps, are:
      - 298, 308
      - 299, 308
 
-The seven comparators lie within 9 ps of each other at every corner. d falls about 30 ps later than it rises at tt and 60 ps later at ss, because a falling d passes through both halves of the latch.
+The seven comparators lie within 9 ps of each other at every corner. d falls about 30 ps later than it rises at tt and 60 ps later at ss, because a falling d passes through both halves of the latch. The schematic slice resolves in 419 ps at ss (``signoff sim signoff/flash_slice.toml resolve --corner ss --schematic``), so the wiring still costs 130 ps there. It sits mostly on the comparator outputs and on q and qb, about 3.3 fF on each. In a copy of the previous drawing's extracted ss deck, run by hand with ngspice, halving every wiring capacitor of outp and outn gained 47 ps and halving those of q, qb, n1 and n2 gained 50 ps, against 3 ps for the tail, xl and xr.
 
 The planted fault ``layout_contact`` leaves out the via at the ladder's middle tap, and LVS fails on it as it should.
 
