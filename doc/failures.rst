@@ -56,7 +56,7 @@ Flash slice layout
 - **Comparators stuck on one decision.** On the extracted slice no latch output changed where the resolve deck expects it, and comparator 0 decided high on every clock, so the resolve row measured nothing at tt, ss and ff (``signoff run signoff/flash_slice.toml``, DRC and LVS clean). The output tracks lay beside the internal nodes and the latch outputs of one side only, for instance 2.6 fF from outn to xl against 0.9 fF from outp to xr. Reordering the tracks so that each output has its counterpart's mirror as neighbour balanced those couplings and freed comparators 3 to 5 (``signoff sim signoff/flash_slice.toml resolve --corner tt``), but the clock still couples 1.66 fF into outp against 1.27 fF into outn, and comparators 0 to 2 still fail.
 - **Unequal comparator halves.** Every internal net of the first tile ran on full-width third-metal tracks in three channels, so outp and outn, xl and xr and the clock's coupling into each output differed by up to 1.7 fF, and comparators repeated their previous decision (``signoff run signoff/flash_slice.toml``). The tile was redrawn mirror-symmetric with its internal nets on local interconnect, first and second metal, which brought the wiring from 1,297 to 671 fF and the two halves within 0.02 fF (``signoff extract signoff/flash_slice.toml``). The first symmetric tile still left xc6 stuck at tt, and xc5 and xc6 at ff, because the clock's via stack at the top of the PMOS row coupled 0.09 fF more into outn, whose crossing lay next to it. The gates of M10 and M11 are now contacted at the bottom of the row, and the difference is 0.015 fF.
 - **Unequal input tracks.** With the upper vss strap 0.75 um from inn, inn carried 14.4 fF to vss against 9.2 fF on inp, so inp fell further at each clock edge and xc6 resolved in 601 ps at tt (``signoff run signoff/flash_slice.toml``). The strap now stays 2.3 um clear of inn, the figures are 10.3 and 9.2 fF, and xc6 resolves in 559 ps.
-- **Outer comparators and the tap capacitance.** With the halves matched, xc0 and xc6 still hold one decision at ff, and xc0 resolves in 612 ps at ss (``signoff run signoff/flash_slice.toml``). Removing the ladder taps' wiring capacitance from a copy of the extracted netlist frees them, and the schematic slice fails the same way at ff with 5 fF from each tap to vss. The taps' capacitance holds the references still while the kickback pulls the inputs down, and in the outer comparators the strongly driven input and reference devices sit in opposite halves, so the difference becomes an offset. Moving the clock tree below the row, spacing the reference bus wider and trimming the latch wiring gained a few ps at ss and nothing at ff. This stays open and needs a change to the comparator or the ladder.
+- **Resolve measured from the ladder tap.** With the halves matched, xc0 and xc6 still held one decision at ff and xc0 took 612 ps at ss (``signoff run signoff/flash_slice.toml``). The slice-alone bench stepped its input 20 mV either side of each ladder tap, while on the extracted slice the outer thresholds sit 9 to 21 mV beyond their taps of -300 and +300 mV (-315.6 and +319.4 mV at tt, -309.4 and +311.9 mV at ss, -319.4 and +320.6 mV at ff). A step of 20 mV beyond the tap was then 0 to 11 mV beyond the threshold. Removing the taps' wiring capacitance from a copy of the extracted netlist freed the outer comparators at ff, so we take the cause to be the kickback, which pulls the held inputs down further than the taps while the outer comparators' strongly driven input and reference devices sit in opposite halves. The bench now finds each comparator's threshold by a binary search and steps 20 mV either side of it, as the bench behind the track-and-hold already did. On the same layout this gave 440, 580 and 330 ps at tt, ss and ff (``signoff sim signoff/flash_slice.toml resolve --corner C``). The thresholds themselves are held by the threshold bench's own limit.
 - **Latch crossing on the clock pad.** Raising the upper latch crossing to 4.1 um, away from the lower one, put it on the third-metal pad of the clock's via stack on the axis, and the extraction found qb shorted to ckc in every tile (``signoff extract signoff/flash_slice.toml``). The crossing stays at 3.6 um.
 - **Notch beside a gate contact.** An output crossing drawn 0.045 um above the gate contact of M9 left a notch narrower than the first-metal spacing beside the contact's wider pad (met1.2 and m1.2, ``signoff run signoff/flash_slice.toml --only drc,lvs``). The crossings now run at the heights of the gate contacts themselves.
 
