@@ -3,7 +3,7 @@ Crossed corners
 
 The locked corners pair slow devices with heat, the low supply and high passives (ss), and fast devices with cold, the high supply and low passives (ff). The specification's ranges (1.71 to 1.89 V, -40 to 125 C, either passive corner) also allow the other pairings. We ran each block's shortest bench once at four of them, on the schematic, outside CI (``make crossed``). The configuration is ``benches/crossed_corners.toml``. It lives outside ``signoff/``, so CI does not run it, and it holds the same cells and benches as the sign-off configuration with rows for the specification's limits and the design review's bounds.
 
-Every figure below comes from the schematic netlists (no layout) of the design as it stands, with the pads on the kit's ESD diode models and the track-and-hold as changed for its device stress at ff (Design failures, Track-and-hold). The threshold bench ran with nominal devices, without mismatch samples, so its figure is the systematic part of the threshold error alone.
+Every figure below comes from the schematic netlists of the design before the slice was drawn, with the pads on the kit's ESD diode models and the track-and-hold as changed for its device stress at ff (Design failures, Track-and-hold). The threshold bench ran with nominal devices, without mismatch samples, so its figure is the systematic part of the threshold error alone. The configuration now simulates the extracted slice, and the crossings have not been run again on it.
 
 Crossings
 ---------

@@ -24,6 +24,10 @@ Every internal net of the comparator (xl, xr, tail, outp, outn) and of the latch
 
 The ladder is one straight row of the eight ``res_high_po`` segments, all 8 um wide at a 9 um pitch, joined alternately at the top and the bottom so that refn and refp both end at the bottom. Each tap drops on fourth metal to its bus track, and each comparator takes its two references from the bus on fourth metal. The bus tracks are 0.3 um wide at a 1.2 um pitch and run only between their outermost taps. The MIM capacitors sit above the ladder at a 28 um pitch.
 
+``doc/plots/flash_slice_layout.png`` shows the slice as drawn, from the GDS that ``signoff extract signoff/flash_slice.toml`` writes, in the kit's layer colours (``scripts/plot_layout.py``, run by ``make plots``). Boxes mark each comparator (xc0 to xc6) and its latch (xl0 to xl6), the ladder and the MIM capacitors, and the clock net ckc, traced through the metal stack from its label, is drawn in red.
+
+.. image:: plots/flash_slice_layout.png
+
 Ports
 -----
 
@@ -63,7 +67,7 @@ We did not take these measures:
 
 - The pairs are not interdigitated or common-centroid. That needs two fingers a device, and Magic extracts each finger as a device, which would raise the slice from 145 to 173 devices against the specification's limit of 150. Whether LVS would merge a two-finger M5 against the schematic's single device was not tried.
 - The dummies stand only outside the reference devices. The gap between M1 and M2 holds the tail's contacts.
-- The tap routes are not of equal length. Each tap drops straight to its bus track, and the bus tracks of t1 and t7 run almost the whole row, because xc0 and xc6 at the two ends share them. Equal lengths would add capacitance to every tap, which the outer comparators cannot afford (see Results).
+- The tap routes are not of equal length. Each tap drops straight to its bus track, and the bus tracks of t1 and t7 run almost the whole row, because xc0 and xc6 at the two ends share them. Equal lengths would add capacitance to every tap, which moves the outer thresholds further out (see Against the schematic and in the lane).
 
 The symmetry was checked on the extracted slice (``signoff extract signoff/flash_slice.toml``) by summing the capacitors of ``build/extracted/flash_slice.spice`` per net with a short script. The seven tiles agree within 0.01 fF.
 
@@ -174,6 +178,64 @@ Each comparator's rise and fall times, in ps, are:
 The seven comparators lie within 9 ps of each other at every corner. d falls about 30 ps later than it rises at tt and 60 ps later at ss, because a falling d passes through both halves of the latch. The schematic slice resolves in 419 ps at ss (``signoff sim signoff/flash_slice.toml resolve --corner ss --schematic``), so the wiring still costs 130 ps there. It sits mostly on the comparator outputs and on q and qb, about 3.3 fF on each. In a copy of the previous drawing's extracted ss deck, run by hand with ngspice, halving every wiring capacitor of outp and outn gained 47 ps and halving those of q, qb, n1 and n2 gained 50 ps, against 3 ps for the tail, xl and xr.
 
 The planted fault ``layout_contact`` leaves out the via at the ladder's middle tap, and LVS fails on it as it should.
+
+Against the schematic and in the lane
+-------------------------------------
+
+The extracted slice replaces the schematic in every bench that places a slice, in all four slices of the lane and in the model's block measurements, so every slice figure in the README comes from it. The schematic figures below are of the schematic without its former estimated wire loads (``signoff sim ... --schematic`` at commit b50fad6), except where a CI run with the loads is named. The extracted figures are from the CI run at b50fad6 unless a ``signoff sim`` run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Resolve, slice alone, schematic
+     - 326 ps
+     - 419 ps
+     - 259 ps
+   * - Resolve, slice alone, extracted
+     - 416 ps
+     - 549 ps
+     - 312 ps
+   * - Resolve behind the track-and-hold, schematic with wire loads (CI at a13c85f)
+     - 345 ps
+     - 456 ps
+     - 271 ps
+   * - Resolve behind the track-and-hold, extracted
+     - 426 ps
+     - 585 ps
+     - 316 ps
+   * - Threshold error without mismatch behind the track-and-hold, schematic
+     - 8.75 mV
+     - 16.25 mV
+     - 8.75 mV
+   * - Threshold error without mismatch behind the track-and-hold, extracted (``signoff sim signoff/figrix.toml thresholds --samples 0``)
+     - 8.75 mV
+     - 8.75 mV
+     - 18.75 mV
+   * - Threshold error over 30 mismatch samples at ss
+     -
+     - 38.75 mV (schematic with wire loads, CI at a13c85f), 38.75 mV (extracted)
+     -
+   * - Eye at the CTLE output over the lane's compared bits, schematic with wire loads (CI at a13c85f)
+     - 250 mV
+     - 168 mV
+     - 143 mV
+   * - Eye at the CTLE output over the lane's compared bits, extracted
+     - 243 mV
+     - 193 mV
+     - 111 mV
+   * - Lane bench CPU time, extracted (transistor lane alone)
+     - 478 s (372 s)
+     - 448 s (339 s)
+     - 511 s (386 s)
+
+The layout costs 90 to 130 ps of resolve time, mostly through the 3.3 fF of wiring on each comparator output and each latch node. It leaves 15 ps of margin behind the track-and-hold at ss, where the held input keeps the comparators' kickback. The outer thresholds move outwards by 7.5 to 17.5 mV against the schematic (-318.75 and +318.75 mV against -308.75 and +308.75 mV at ff, -291.25 and +301.25 mV against -283.75 and +283.75 mV at ss), which we take to be the kickback on the held inputs, as in Design failures, Flash slice layout. At ss this brings the systematic error down, and at ff it raises it to 18.75 mV. The lane is error-free over its 127 compared bits at every corner on the extracted slice. At ff the eye over the compared bits is 111 mV against 143 mV in the schematic's CI run, at interpolator code 12 where that run had 14. We did not separate the effect of the code from that of the slice's load, and the model follows the transistors within 5.4 %.
+
+The mismatch samples are drawn device by device in netlist order, so a new drawing, whose extraction lists the devices in another order, draws a different set. On the drawing before the last wiring cut the 30 samples at ss gave 56.25 mV in one sample (comparator 5 of sample 12, 16.25 to 56.25 mV over the 30, ``signoff sim signoff/figrix.toml thresholds --corner ss --samples 30``), and a sweep of that comparator's input up and down in ngspice showed a threshold of 255 mV with 5 mV of hysteresis, so the offset was real. The spread over the 210 comparators was 14.0 mV rms there and 11.8 mV rms in the schematic's last 30-sample sign-off run, against the architecture's design target of 10 mV. A limit of 43 mV is therefore about 3 sigma, and a 30-sample run can land outside it on another drawing. The input and reference pairs (W = 2 um, L = 0.6 um) set most of the offset.
 
 Rebuild
 -------

@@ -11,39 +11,40 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) or from the model, as the last column says. Unless another run is named, they come from `signoff run signoff/figrix.toml` in `.ci/run` on a clean clone at commit a13c85f (the CI run below).
+The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` and `signoff/flash_slice.toml` in `.ci/run` on a clean clone at commit b50fad6.
 
 | Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | schematic, bench `lane` |
-| Interpolator code found by the logic on the model | | 7 | 118 | 14 | model, bench `lane` |
-| Eye height at the CTLE output, model against transistors | 20 % | 1.4 % | 3.3 % | 0.9 % | model and schematic, bench `lane` |
-| Eye height at the CTLE output over the compared bits, transistors | | 250 mV | 168 mV | 143 mV | schematic, bench `lane` |
-| Front-end energy | 25 pJ/bit at tt | 11.2 pJ/bit | 9.4 pJ/bit | 13.7 pJ/bit | schematic, bench `lane` |
-| Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | schematic, bench `lane` |
+| PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | extracted slice, bench `lane` |
+| Interpolator code found by the logic on the model | | 7 | 120 | 12 | model on the extracted slice's thresholds, bench `lane` |
+| Eye height at the CTLE output, model against transistors | 20 % | 1.4 % | 5.7 % | 5.4 % | model and extracted slice, bench `lane` |
+| Eye height at the CTLE output over the compared bits, transistors | | 243 mV | 193 mV | 111 mV | extracted slice, bench `lane` |
+| Front-end energy | 25 pJ/bit at tt | 11.4 pJ/bit | 9.6 pJ/bit | 13.9 pJ/bit | extracted slice, bench `lane` |
+| Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | extracted slice, bench `lane` |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | schematic, bench `return_loss` |
-| Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 345 ps | 456 ps | 271 ps | schematic, bench `resolve` |
-| Comparator resolve, slice alone | 600 ps | | 449 ps | | schematic, `signoff sim signoff/flash_slice.toml resolve` |
-| Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | schematic, bench `thresholds` |
-| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 896 ns | 608 ns | 832 ns | model, bench `model` |
-| Timing margin at an estimated BER of 1e-12 | 0.25 UI (0.35 stretch) | 0.338 UI | 0.392 UI | 0.342 UI | model, bench `model` |
-| Bathtub edges from the loop's lock | | -0.396, +0.169 UI | -0.196, +0.214 UI | -0.171, +0.370 UI | model, bench `model` |
+| Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 426 ps | 585 ps | 316 ps | extracted slice, bench `resolve` |
+| Comparator resolve, 20 mV beyond threshold, slice alone | 600 ps | 416 ps | 549 ps | 312 ps | extracted slice, bench `resolve` of `signoff run signoff/flash_slice.toml` |
+| Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | extracted slice, bench `thresholds` |
+| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 560 ns | 480 ns | 832 ns | model, bench `model` |
+| Timing margin at an estimated BER of 1e-12 | 0.25 UI (0.35 stretch) | 0.396 UI | 0.421 UI | 0.432 UI | model, bench `model` |
+| Bathtub edges from the loop's lock | | -0.399, +0.198 UI | -0.210, +0.231 UI | -0.216, +0.390 UI | model, bench `model` |
 | Peak-distortion eye at the CTLE output | | 165 mV | 138 mV | 135 mV | model, bench `model` |
-| Cold-start training time, with the 581 us common-mode wait | | 582.1 us | 581.8 us | 582.0 us | model, bench `model` |
+| Cold-start training time, with the 581 us common-mode wait | | 582.1 us | 582.0 us | 582.0 us | model, bench `model` |
 | Logic bench failures over 10 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
 | Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
-| Loop dither in ACTIVE, peak to peak | | 2 codes | 3 codes | 4 codes | model, bench `model` (2 codes in bench `logic`) |
-| Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.86 V | 1.79, 1.79 V | 1.946, 1.945 V | schematic, bench `track_hold` |
-| Worst 1.8 V device voltage in the slice | 1.95 V | 1.99 V | 1.87 V | 2.11 V | schematic, bench `track_hold` |
-| Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 127 ps | 421 ps, 78 ps | schematic, bench `track_hold` |
-| Kickback on the held signal, differential and common mode | | 20.9, 7.5 mV | 18.0, 16.1 mV | 19.1, -28.7 mV | schematic, bench `track_hold` |
+| Loop dither in ACTIVE, peak to peak | | 1 code | 2 codes | 2 codes | model, bench `model` (2 codes in bench `logic`) |
+| Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.86 V | 1.79, 1.79 V | 1.946, 1.945 V | schematic with the extracted slice, bench `track_hold` |
+| Worst 1.8 V device voltage in the slice | 1.95 V | 1.96 V | 1.85 V | 2.07 V | extracted slice, bench `track_hold` |
+| Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 127 ps | 421 ps, 78 ps | schematic with the extracted slice, bench `track_hold` |
+| Kickback on the held signal, differential and common mode | | -20.4, 4.4 mV | 15.3, 17.3 mV | -18.1, -23.6 mV | extracted slice, bench `track_hold` |
 | CTLE DC gain and peaking at 1 GHz | about 0.6, 8 dB | 0.60, 8.1 dB | 0.68, 8.3 dB | 0.55, 7.2 dB | schematic, bench `ctle` |
 | CTLE output common mode against the ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | schematic, bench `ctle` |
 | Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | 0.48 | 0.47 | schematic, bench `pi_boundary` |
 | Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
-| Lane bench CPU time (transistor lane alone) | 900 s | 510 s (367 s) | 501 s (366 s) | 548 s (392 s) | bench `lane` under CI's load |
-| Model bench CPU time | 180 s | 108 s | 107 s | 108 s | bench `model` under CI's load |
-| Slice devices | 150 | 145 | | | `tests/test_slice_devices.py` |
+| Lane bench CPU time (transistor lane alone) | 900 s | 478 s (372 s) | 448 s (339 s) | 511 s (386 s) | bench `lane` under CI's load |
+| Model bench CPU time | 180 s | 107 s | 96 s | 122 s | bench `model` under CI's load |
+| Slice devices | 150 | 145 | | | `tests/test_slice_devices.py`, and LVS of the drawn slice |
+| Slice area and wiring capacitance | | 10,136 um2, 645 fF | | | extracted slice, `signoff run signoff/flash_slice.toml` |
 | Logic cells, generic after Yosys synthesis | | 20,039 | | | `make rtl` |
 
 The design review's bound on the slice's device stress is missed at ff and listed in `signoff/pending`, with the one design that met it and why it was not kept (more devices than the specification allows a slice).
@@ -52,7 +53,7 @@ Rows of the specification that are not met yet, the design review's bounds that 
 
 ## Blocks
 
-Every analog block is a leaf xschem schematic in `xschem/`, with the reason for each size beside the device. The build writes their netlists to `build/xschem/`. `spice/rx_afe.spice` places them with the ports below. The channel model is `channel/channel.spice`, the logic is SystemVerilog in `rtl/`, and the model is Python in `figrix/model/`.
+Every analog block is a leaf xschem schematic in `xschem/`, with the reason for each size beside the device. The build writes their netlists to `build/xschem/`. The flash slice is also drawn, by the Magic script `layout/flash_slice.tcl` (`make layout` writes it to `build/layout/`), and `signoff` extracts it for every bench that places it (`doc/flash_slice_layout.rst`). `spice/rx_afe.spice` places them with the ports below. The channel model is `channel/channel.spice`, the logic is SystemVerilog in `rtl/`, and the model is Python in `figrix/model/`.
 
 | Block | Count | Function |
 |---|---|---|
@@ -60,7 +61,7 @@ Every analog block is a leaf xschem schematic in `xschem/`, with the reason for 
 | `rx_termination` | 1 | 50 ohm per side of `res_high_po` segments to a centre tap held at 1.1 V |
 | `rx_ctle` | 1 | Source-degenerated NMOS pair with common-mode feedback to the ladder centre, and the lane's bias master (`vbn`) |
 | `rx_track_hold` | 4 | Bootstrapped switches onto MIM hold capacitors, own track pulse from ck[k-1] and ck[k], comparator clock for its slice |
-| `flash_slice` | 4 | Ladder, seven `strongarm` comparators and seven `sr_latch`, 145 devices |
+| `flash_slice` | 4 | Ladder, seven `strongarm` comparators and seven `sr_latch`, 145 devices, drawn in Magic and simulated as extracted |
 | `phase_interpolator` | 2 | Current-mode interpolator, Gray quadrant and 31-line thermometer weight |
 | `clock_buffer` | 2 | CML to CMOS with duty-cycle correction, two of the four phases each |
 | `rx_logic` | 1 | Capture and retiming, thermometer decoding, deserialisation, 4-tap FFE, sign-sign LMS, Mueller-Muller phase loop, PRBS7 reference and checker, quiet-line detector, sequencer, registers |
@@ -102,11 +103,11 @@ Slice k samples at the rising edge of ck[k] and is captured on ck_capture[(k+3) 
 
 | Corner | Earliest change | Latest change |
 |---|---|---|
-| tt | 357 ps | 543 ps |
-| ss | 447 ps | 752 ps |
-| ff | 270 ps | 493 ps |
+| tt | 393 ps | 723 ps |
+| ss | 494 ps | 862 ps |
+| ff | 304 ps | 478 ps |
 
-These are the extremes over the four slices in the CI run's lane bench, on the schematic. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.75 ns of setup at ss and 0.77 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
+These are the extremes over the four slices in the CI run's lane bench, with the extracted slice. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.64 ns of setup at ss and 0.80 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
 
 ## Training
 
@@ -195,19 +196,19 @@ These are the noise and jitter terms that the model assumes, as its benches prin
 | CTLE output noise | 0.74 mV rms | measured, `.noise` of the CTLE with channel, pads and one track-and-hold in track, 1 MHz to 20 GHz |
 | Comparator noise | 1.50 mV rms | assumed from the architecture's voltage budget, because ngspice's transient devices are silent |
 | kT/C | 0.23 mV rms | calculated for the 210 fF hold capacitors at the corner's temperature |
-| Pedestal | -0.04 mV | measured, inside the measured thresholds |
-| Kickback | -14.6 mV | measured, inside the measured thresholds |
-| Threshold error, systematic | 29.4 mV | measured behind the clocked track-and-hold |
+| Pedestal | -0.23 mV | measured, inside the measured thresholds |
+| Kickback | -13.6 mV | measured, inside the measured thresholds |
+| Threshold error, systematic | 22.4 mV | measured behind the clocked track-and-hold |
 | Threshold offsets, mismatch | 12 mV rms | assumed from the threshold bench's 30 samples at ss, static in a part, so not in the bathtub |
 | Random jitter | 1.5 ps rms | assumed from the architecture's timing budget |
 | Interpolator quantisation | 15.6 ps pp | one step of 32 per UI |
 | Loop dither | 31.3 ps pp | measured, peak-to-peak applied code in ACTIVE on this corner's model |
-| Interpolator nonlinearity | 15 ps pp | assumed from the architecture's budget (3.1 ps measured at three codes) |
-| Slice skew | 1.7 ps pp | measured |
-| Duty-cycle error | 14.3 ps | measured, reaches the slices as the skew of ck[2], not added again |
+| Interpolator nonlinearity | 15 ps pp | assumed from the architecture's budget (0.8 ps measured at three codes) |
+| Slice skew | 2.1 ps pp | measured |
+| Duty-cycle error | 10.9 ps | measured, reaches the slices as the skew of ck[2], not added again |
 | Far-end frequency offset | 100 ppm | assumed, followed by the loop's integral path |
 
-The noise in the eye sums to 1.69 mV rms, and the bounded jitter to 63.6 ps peak to peak. These figures are from the lane bench's own model run at ss (`signoff sim signoff/figrix.toml lane --corner ss`), which runs the same steps as the bench `model`.
+The noise in the eye sums to 1.69 mV rms, and the bounded jitter to 64.0 ps peak to peak. These figures are from the bench `model` at ss in the CI run at b50fad6, with the extracted slice.
 
 ### Run time of the block measurements
 
@@ -221,23 +222,24 @@ The lane decks run at reltol=1e-3 with a 12 ps largest step. The characterising 
 
 ## Tools and set-up
 
-The kit (sky130A under `PDK_ROOT`), ngspice, xschem, Icarus Verilog, Verilator and Yosys must be on the machine, as must `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The kit (sky130A under `PDK_ROOT`), ngspice, xschem, Magic, Icarus Verilog, Verilator and Yosys must be on the machine, with the kit's KLayout Python (`PYTHON_EXE`) for the layout picture, as must `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Two commands do all set-up and work on a fresh machine. Each makes the Python environment (`.venv`, from `requirements.txt`), the netlists and the logic first.
+Two commands do all set-up and work on a fresh machine. Each makes the Python environment (`.venv`, from `requirements.txt`), the netlists, the slice layout and the logic first.
 
 ```
 make lane     # the lane at the typical corner, through signoff sim
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit a13c85f took 2,164 s (36 minutes) with an empty HOME, of which about 5 minutes were set-up, netlists and pytest (575 cases), 31.5 minutes the lane configuration's `signoff run` (its longest benches are the three lane corners, run side by side, and its faults took 6.6 minutes) and 1.5 minutes the slice's configuration. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit b50fad6 took 2,159 s (36 minutes) with an empty HOME, while six other single-thread simulations ran beside it for about 12 minutes. About 3 minutes went to set-up, netlists, the slice layout and pytest (574 cases), 29 minutes to the lane configuration's `signoff run` (its specification rows 23 minutes, with the three lane corners run side by side as the longest benches, and its faults 6 minutes) and 4 minutes to the slice's configuration, whose resolve bench runs at three corners. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed.
 
-Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, and `make plots` redraws the channel, training and bathtub plots.
+Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, with the test or run that covers each finding.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/slice_benches.rst`: the threshold and resolve benches behind the track-and-hold, against their earlier form.
+- `doc/flash_slice_layout.rst`: the slice's floorplan, its matching, and its figures against the schematic.
 - `doc/crossed_corners.rst`: the blocks at the crossings of the specification's ranges.
 - `doc/model_runtime.rst`: the cuts in the model's block measurements and the figures they moved.
