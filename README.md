@@ -199,7 +199,7 @@ These are the noise and jitter terms that the model assumes, as its benches prin
 | Pedestal | -0.23 mV | measured, inside the measured thresholds |
 | Kickback | -13.6 mV | measured, inside the measured thresholds |
 | Threshold error, systematic | 22.4 mV | measured behind the clocked track-and-hold |
-| Threshold offsets, mismatch | 12 mV rms | assumed from the threshold bench's 30 samples at ss, static in a part, so not in the bathtub |
+| Threshold offsets, mismatch | 13.7 mV rms | assumed from the spread of the threshold bench's 30 samples at ss on the extracted slice (CI run at 5260a91), static in a part, so not in the bathtub |
 | Random jitter | 1.5 ps rms | assumed from the architecture's timing budget |
 | Interpolator quantisation | 15.6 ps pp | one step of 32 per UI |
 | Loop dither | 31.3 ps pp | measured, peak-to-peak applied code in ACTIVE on this corner's model |
@@ -231,7 +231,7 @@ make lane     # the lane at the typical corner, through signoff sim
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit b50fad6 took 2,159 s (36 minutes) with an empty HOME, while six other single-thread simulations ran beside it for about 12 minutes. About 3 minutes went to set-up, netlists, the slice layout and pytest (574 cases), 29 minutes to the lane configuration's `signoff run` (its specification rows 23 minutes, with the three lane corners run side by side as the longest benches, and its faults 6 minutes) and 4 minutes to the slice's configuration, whose resolve bench runs at three corners. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit 5260a91 took 2,211 s (37 minutes) with an empty HOME. About 3.5 minutes went to set-up, netlists, the slice layout and pytest (577 cases), 30 minutes to the lane configuration's `signoff run` (its specification rows 24 minutes, with the three lane corners run side by side as the longest benches, and its faults 6.5 minutes) and 3.3 minutes to the slice's configuration, whose resolve bench runs at three corners. An earlier clean-clone run at b50fad6, the source of the results above, took 2,159 s with six other simulations beside it and gave the same figures. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed.
 
 Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
