@@ -231,7 +231,7 @@ make lane     # the lane at the typical corner, through signoff sim
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit 5260a91 took 2,211 s (37 minutes) with an empty HOME. About 3.5 minutes went to set-up, netlists, the slice layout and pytest (577 cases), 30 minutes to the lane configuration's `signoff run` (its specification rows 24 minutes, with the three lane corners run side by side as the longest benches, and its faults 6.5 minutes) and 3.3 minutes to the slice's configuration, whose resolve bench runs at three corners. An earlier clean-clone run at b50fad6, the source of the results above, took 2,159 s with six other simulations beside it and gave the same figures. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit 5260a91 took 2,211 s (37 minutes) with an empty HOME. About 3.5 minutes went to set-up, netlists, the slice layout and pytest (577 cases), 30 minutes to the lane configuration's `signoff run` (its specification rows 24 minutes, with the three lane corners run side by side as the longest benches, and its faults 6.5 minutes) and 3.3 minutes to the slice's configuration, whose resolve bench runs at three corners. An earlier clean-clone run at b50fad6, the source of the results above, took 2,159 s with six other simulations beside it and gave the same figures apart from CPU times. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed.
 
 Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
