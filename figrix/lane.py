@@ -8,8 +8,7 @@ import numpy as np
 
 from figrix import measure, picode, spicedata, tx
 from figrix.model import frontend, training
-from figrix.model.blocks import OPERATING_POINT_OPTIONS, bench_clock_lines
-from figrix.netlist import missing_subckts
+from figrix.model.blocks import CELLS, OPERATING_POINT_OPTIONS, bench_clock_lines, prepare_run_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
@@ -19,8 +18,6 @@ COMPARED_BITS = 127
 TRAILING_BITS = 4  # the last compared bit's pre-cursor sample and the replay's held last line
 TAIL_UI = 8  # channel delay, the capture edge and the replay of the last compared sample
 LSB = 0.1
-CELLS = ["rx_pad", "rx_termination", "rx_ctle", "rx_track_hold", "flash_slice",
-         "phase_interpolator", "clock_buffer"]
 TX_COMMON_MODE = 0.9
 T_START = 2e-9
 CAP_LIMIT_MV = 5.0
@@ -58,17 +55,9 @@ class Setup:
                    float(os.environ["SIGNOFF_VDD"]))
 
     def prepare(self):
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        (self.workdir / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
         self.includes = [self.header, self.netlist, ROOT / "spice" / "rx_afe.spice",
                          ROOT / "channel" / "channel.spice"]
-        for path in self.includes:
-            if not path.exists():
-                raise LaneError(f"missing file {path}")
-        missing = missing_subckts(self.netlist, CELLS)
-        if missing:
-            raise LaneError(f"the corner's netlist {self.netlist} lacks " + ", ".join(missing))
+        prepare_run_folder(self.workdir, self.includes, self.netlist, LaneError)
 
     def include_lines(self):
         return "\n".join(f".include {path}" for path in self.includes)

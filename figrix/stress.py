@@ -212,10 +212,6 @@ def stress_from_text(netlist_text, deck_text, waveforms, subckt):
     return device_stress(ports, devices, instances, read_wrdata(waveforms))
 
 
-def stress_from_files(netlist, deck, waveforms, subckt):
-    return stress_from_text(Path(netlist).read_text(), Path(deck).read_text(), waveforms, subckt)
-
-
 def within_rating(worst):
     if "1v8" not in worst:
         raise StressError("no 1.8 V device was checked")

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from figrix.stress import (StressError, device_stress, read_instances, read_subckt, read_wrdata,
-                           stress_from_files, within_rating)
+                           stress_from_text, within_rating)
 
 CASES = Path(__file__).parent / "cases" / "track_hold"
 ROOT = Path(__file__).parent.parent
@@ -21,7 +21,7 @@ def load_post():
 # DEVICE STRESS
 
 def test_known_case():
-    worst = stress_from_files(CASES / "pair.spice", CASES / "deck.sp", CASES / "waves.txt", "pair")
+    worst = stress_from_text((CASES / "pair.spice").read_text(), (CASES / "deck.sp").read_text(), CASES / "waves.txt", "pair")
     assert worst["1v8"][0] == pytest.approx(1.9)
     assert worst["1v8"][1].startswith("xdut.xm1 g-b at 2e-09")
     assert worst["5v"][0] == pytest.approx(2.4)
@@ -55,7 +55,7 @@ def test_within_rating_limit():
 
 def test_missing_node_fails():
     with pytest.raises(StressError, match="xdut.n1 is missing"):
-        stress_from_files(CASES / "pair.spice", CASES / "deck.sp", CASES / "missing_node.txt", "pair")
+        stress_from_text((CASES / "pair.spice").read_text(), (CASES / "deck.sp").read_text(), CASES / "missing_node.txt", "pair")
 
 
 def test_garbled_waveform_fails():
@@ -170,7 +170,7 @@ def test_hierarchy_flattens_with_instance_paths():
 
 
 def test_hierarchy_known_case():
-    worst = stress_from_files(CASES / "hierarchy.spice", CASES / "hierarchy_deck.sp",
+    worst = stress_from_text((CASES / "hierarchy.spice").read_text(), (CASES / "hierarchy_deck.sp").read_text(),
                               CASES / "hierarchy_waves.txt", "top")
     assert worst["1v8"][0] == pytest.approx(2.1)
     assert worst["1v8"][1].startswith("xdut.x1.xm2 d-s at 1e-09")

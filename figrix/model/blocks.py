@@ -32,12 +32,30 @@ TOLERANCE_OPTIONS = ".options reltol=1e-3 abstol=1e-10 vntol=1e-5"
 # 1.7 ps, and the loop on the model settles on another lock for a shift of 1 ps.
 BYPASS_OPTION = ".options bypass=1"
 
+# With the extracted slice the first direct Newton attempt at the operating point of the lane
+# and of the slice deck overshoots into voltages where the kit's resistor expressions overflow,
+# and ngspice prints an error. Gmin stepping from the start reaches the operating point without it.
+OPERATING_POINT_OPTIONS = ".options noopiter"
+
 
 class BlockError(RuntimeError):
     pass
 
 
 # RUN SET-UP
+
+def prepare_run_folder(workdir, includes, netlist, error):
+    """Write the folder's .spiceinit and check that every include and every cell is there."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    for path in includes:
+        if not path.exists():
+            raise error(f"missing file {path}")
+    missing = missing_subckts(netlist, CELLS)
+    if missing:
+        raise error(f"the corner's netlist {netlist} lacks " + ", ".join(missing))
+
 
 @dataclass
 class Bench:
@@ -62,16 +80,8 @@ class Bench:
         return bench
 
     def prepare(self):
-        self.workdir.mkdir(parents=True, exist_ok=True)
-        (self.workdir / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
         self.includes = [self.header, self.netlist, ROOT / "channel" / "channel.spice"]
-        for path in self.includes:
-            if not path.exists():
-                raise BlockError(f"missing file {path}")
-        missing = missing_subckts(self.netlist, CELLS)
-        if missing:
-            raise BlockError(f"the corner's netlist {self.netlist} lacks " + ", ".join(missing))
+        prepare_run_folder(self.workdir, self.includes, self.netlist, BlockError)
 
     def deck(self, title, body, klu=True, bypass=True, options=None):
         lines = [f"* figrix model {title}"]
@@ -457,11 +467,6 @@ def phase_deck(bench, codes=PHASE_CODES, dwell=PHASE_DWELL):
 
 
 # SLICE: WAKE-UP, THRESHOLDS, PEDESTAL AND KICKBACK
-
-# With the extracted slice the first direct Newton attempt at the operating point overshoots
-# into voltages where the kit's resistor expressions overflow, and ngspice prints an error.
-# Gmin stepping from the start reaches the operating point without it.
-OPERATING_POINT_OPTIONS = ".options noopiter"
 
 EN_AFE_TIME = 1e-9
 EN_CLK_TIME = EN_AFE_TIME + 2 * WORD  # the sequencer's two words
