@@ -1,0 +1,537 @@
+Figrix datasheet
+================
+
+Figrix is the receive half of a 2 GBd NRZ serial port on SKY130 at 1.8 V, for a network switch or retimer chip. It is a baud-rate ADC receiver. A 100 ohm termination and one CTLE stage drive four bootstrapped track-and-holds and four time-interleaved 3-bit flash slices, and the equalisation (a 4-tap FFE adapted by sign-sign LMS) and the timing recovery (a Mueller-Muller loop steering two phase interpolators) are digital. A sequencer trains the lane on PRBS7 from cold and keeps the trained taps and phase code through idle, so on the model a port returns from idle in under a microsecond. The IP is delivered as the analog front end ``rx_afe`` (xschem schematics, with the flash slice also drawn in Magic), the logic ``rx_logic`` (SystemVerilog) and a Python model of the lane that trains the real logic and predicts the eye, the bathtub and the training times.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+   rx_afe
+   rxp, rxn -> rx_pad -> rx_termination -> rx_ctle -> rx_track_hold[0..3] -> flash_slice[0..3]
+                                                             ^ ck[k-1], ck[k]     | d0 .. d3
+   cki, ckq -> phase_interpolator[I,Q] -> clock_buffer[I,Q] -+                    |
+                 ^ codes                                     |                    |
+   --------------|-------------------------------------------|--------------------|--------------------
+   rx_logic      |                                           v ck[3:0]            v
+                 |            capture, retiming and thermometer decoding
+                 |            deserialiser, word_clk = ck[0] / 8
+                 |            4-tap FFE ---------------------------> rx_data[31:0], rx_valid
+                 |            sign-sign LMS, PRBS7 reference and checker
+                 +----------- Mueller-Muller phase loop
+                              sequencer ---------------------------> en_afe, en_clk to rx_afe
+                              sequencer <--------------------------- link_en, cm_valid, rst_n
+                              registers <--------------------------> reg_*
+
+Ports
+-----
+
+.. list-table:: ``rx_afe``
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Port
+     - Dir
+     - Description
+   * - ``rxp``, ``rxn``
+     - in
+     - Line inputs at the pad
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.8 V +-5 %
+   * - ``ibias``
+     - in
+     - 20 uA into the lane
+   * - ``refp``, ``refn``
+     - in
+     - Ladder references, 1.4 V and 1.0 V
+   * - ``cki_p``, ``cki_n``, ``ckq_p``, ``ckq_n``
+     - in
+     - 500 MHz at 0, 180, 90 and 270 degrees
+   * - ``pi_quad_i0..1``, ``pi_weight_i0..30``, ``pi_quad_q0..1``, ``pi_weight_q0..30``
+     - in
+     - Interpolator codes from ``rx_logic``
+   * - ``en_afe``, ``en_clk``
+     - in
+     - Bias enable and sampling-clock gate, from ``rx_logic``
+   * - ``d0_0..d0_6`` .. ``d3_0..d3_6``
+     - out
+     - Latched thermometers of slices 0 to 3
+   * - ``ck0..ck3``
+     - out
+     - Sampling phases for the logic
+
+.. list-table:: ``rx_logic``
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Port
+     - Dir
+     - Description
+   * - ``ck[3:0]``, ``ck_capture[3:0]``
+     - in
+     - Sampling phases, and the same phases on the capture flops' own branches
+   * - ``rst_n``
+     - in
+     - Asynchronous reset
+   * - ``d0[6:0]`` .. ``d3[6:0]``
+     - in
+     - Slice thermometers
+   * - ``en_afe``, ``en_clk``, ``pi_quad_*``, ``pi_weight_*``
+     - out
+     - Front-end enables and interpolator codes
+   * - ``link_en``, ``cm_valid``
+     - in
+     - Wake or idle request, and line common mode settled
+   * - ``reg_en``, ``reg_we``, ``reg_addr[7:0]``, ``reg_wdata[15:0]``, ``reg_rdata[15:0]``
+     - in, out
+     - Register port on ``word_clk``
+   * - ``word_clk``
+     - out
+     - ck[0] divided by eight, 62.5 MHz
+   * - ``rx_data[31:0]``, ``rx_valid``
+     - out
+     - Decisions, index 0 earliest, valid in ACTIVE
+   * - ``state[2:0]``, ``phase_code[6:0]``, ``tap_pre`` .. ``tap_post2``, ``timeout``
+     - out
+     - Sequencer state, applied codes and the sticky time-out flag
+
+The register map is in the README, and the training sequence, the enables and the far end's duties are in the Integration guide.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.8 V +-5 %
+   * - Temperature
+     - -40 to 125 C
+   * - Corners judged in CI
+     - tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors), ff (1.89 V, -40 C, low resistors and capacitors)
+   * - Data rate
+     - 2 GBd NRZ, 500 ps UI, 32 decisions per 16 ns word
+   * - Reference clocks
+     - Two 500 MHz pairs in quadrature. The benches drive them rail to rail with 100 ps edges through 50 ohm.
+   * - Bias and references
+     - 20 uA into ``ibias``, 1.4 V on ``refp`` and 1.0 V on ``refn``
+   * - Far end
+     - 1.0 Vppd into a matched 100 ohm load from 50 ohm per side, PRBS7 in training, up to 100 ppm off the receiver's clocks
+   * - Channel
+     - The project's own model of a 30 cm FR-4 stripline with two vias, 14 dB at 1 GHz, 100 nF AC coupling. No compliance with a standard is claimed.
+
+The other pairings of the supply, temperature and passive ranges were run once, on the schematic blocks before the slice was drawn and outside CI (note Crossed corners). Every block worked at each of the four crossings. At ff with high passives the track-and-hold missed the design review's device-stress bound by 1 mV, and the slice missed it as it does at the locked ff corner (Open items).
+
+Results
+-------
+
+The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's and the slice's configurations in CI on a clean clone at commit b50fad6, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 10 10 10 18 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source, bench
+     - Status
+   * - PRBS7 bit errors at typical, codes found by the logic on the model
+     - 0 at tt
+     - 0
+     -
+     -
+     - extracted slice, ``lane``
+     - met
+   * - PRBS7 bit errors at every corner
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted slice, ``lane``
+     - met
+   * - Bits compared after the 12-bit preamble
+     - 127 min
+     - 127
+     - 127
+     - 127
+     - extracted slice, ``lane``
+     - met
+   * - Front-end energy
+     - 25 pJ/bit at tt
+     - 11.4 pJ/bit
+     - 9.6 pJ/bit
+     - 13.9 pJ/bit
+     - extracted slice, ``lane``
+     - met
+   * - Worst-case eye height at the CTLE output, model against transistors
+     - 20 %
+     - 1.4 %
+     - 5.7 %
+     - 5.4 %
+     - model and extracted slice, ``lane``
+     - met
+   * - Threshold error, 30 mismatch samples, untrimmed
+     - 43 mV at ss
+     -
+     - 38.75 mV
+     -
+     - extracted slice, ``thresholds``
+     - met
+   * - Comparator resolve, 20 mV beyond threshold, behind the track-and-hold
+     - 600 ps
+     - 426 ps
+     - 585 ps
+     - 316 ps
+     - extracted slice, ``resolve``
+     - met
+   * - Comparator resolve, 20 mV beyond threshold, slice alone
+     - 600 ps
+     - 416 ps
+     - 549 ps
+     - 312 ps
+     - extracted slice, ``resolve`` of the slice's configuration
+     - met
+   * - Differential return loss to 1 GHz
+     - 12 dB min
+     - 27.6 dB
+     - 20.7 dB
+     - 21.4 dB
+     - schematic, ``return_loss``
+     - met
+   * - Training time from idle exit with held codes
+     - 2 us
+     - 560 ns
+     - 480 ns
+     - 832 ns
+     - model, ``model``
+     - met
+   * - Training time from idle exit, stretch
+     - 0.5 us
+     - 560 ns
+     - 480 ns
+     - 832 ns
+     - model, ``model``
+     - missed at tt and ff, gates nothing
+   * - Timing margin at an estimated BER of 1e-12
+     - 0.25 UI
+     - 0.396 UI
+     - 0.421 UI
+     - 0.432 UI
+     - model, ``model``
+     - met
+   * - Timing margin, stretch
+     - 0.35 UI
+     - 0.396 UI
+     - 0.421 UI
+     - 0.432 UI
+     - model, ``model``
+     - met
+   * - Peak-distortion eye at the CTLE output
+     -
+     - 165 mV
+     - 138 mV
+     - 135 mV
+     - model, ``model``
+     - printed
+   * - Cold-start training time, with the 581 us common-mode wait
+     -
+     - 582.1 us
+     - 582.0 us
+     - 582.0 us
+     - model, ``model``
+     - printed
+   * - Failed checks of the logic bench, its loops closed around the model
+     - 0
+     - 0
+     -
+     -
+     - Icarus around the model case at tt, ``logic``
+     - met
+   * - Logic bench cases
+     - 3 min
+     - 10
+     -
+     -
+     - Icarus, ``logic``
+     - met
+   * - Channel beyond reach times out and is reported
+     - yes
+     - yes
+     -
+     -
+     - Icarus, ``logic``
+     - met
+   * - Unknown output bits after reset, of those checked
+     - 0
+     - 0 of 153
+     -
+     -
+     - Icarus, ``logic``
+     - met
+   * - Worst setup and hold slack after routing at the slow and fast corners, 5 % derate
+     - 0 ns min
+     -
+     -
+     -
+     - flow
+     - open
+   * - Detailed-route violations
+     - 0
+     -
+     -
+     -
+     - flow
+     - open
+   * - Derate applied early and late at both corners
+     - 5 % min
+     -
+     -
+     -
+     - flow
+     - open
+
+The logic rows are judged at tt alone, because the logic runs in Icarus and no transistor corner bears on it. The energy row is judged at tt, and the ss and ff figures are printed beside it. The six flow rows (four slacks, the route violations and the derate) are open because the logic's place-and-route flow is not built yet.
+
+The design review added bounds of its own, which CI prints beside the specification's rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 12 18
+
+   * - Bound
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source, bench
+   * - Worst 1.8 V device voltage in the track-and-hold, biased and unbiased
+     - 1.95 V
+     - 1.87, 1.86 V
+     - 1.79, 1.79 V
+     - 1.946, 1.945 V
+     - schematic with the extracted slice, ``track_hold``
+   * - Worst 1.8 V device voltage in the slice
+     - 1.95 V
+     - 1.96 V
+     - 1.85 V
+     - 2.07 V
+     - extracted slice, ``track_hold``
+   * - Gap between neighbouring track pulses
+     - 30 ps min
+     - 102 ps
+     - 127 ps
+     - 78 ps
+     - schematic with the extracted slice, ``track_hold``
+   * - CTLE output common mode against the ladder centre
+     - 30 mV
+     - 4.5 mV
+     - 2.7 mV
+     - 4.4 mV
+     - schematic, ``ctle``
+   * - Shortest sampling-clock pulse across the quadrant boundaries, of the period
+     - 0.40 min
+     - 0.48
+     - 0.48
+     - 0.47
+     - schematic, ``pi_boundary``
+   * - Coupling-capacitor voltage at the first bit
+     - 5 mV
+     - 0 mV
+     - 0 mV
+     - 0 mV
+     - extracted slice, ``lane``
+
+The interpolator's phase rose with every code step around each quadrant boundary at all three corners (schematic, ``pi_monotonic``).
+
+Open items
+----------
+
+These are listed as open in the project's pending list:
+
+- The six flow rows above. The logic has not been through the kit's stock OpenROAD flow.
+- The design review's device-stress bound in the slice. At ff a 1.8 V device of the extracted slice sees 2.065 V (2.109 V on the schematic). The one design that met the bound needs 197 devices a slice against the specification's 150.
+- The design review's device-stress bound in the track-and-hold at one crossed corner, ff with high passives, where a 1.8 V device sees 1.951 V (``make crossed``, schematic).
+- Idle mode shown on transistors.
+
+The stretch row of the idle-exit training time is missed at tt and ff. It is printed and gates nothing.
+
+Error rates
+-----------
+
+A short run proves no low error rate. The lane on transistors compares 127 bits after a 12-bit preamble at each corner, 381 bits in all, with no error, and ngspice's devices are silent in transient. Every rate below 1e-3 is an estimate of the model. The bathtub and the timing margin at 1e-12 assume the noise and jitter of the budget below.
+
+Training
+--------
+
+The training times run from ``link_en`` rising to the word holding the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus, running around the model at each corner on that corner's block measurements (bench ``model``, CI run at b50fad6). They are in the Results table.
+
+- Cold start. The far end sends PRBS7 at +100 ppm, and ``cm_valid`` rises 581 us after ``link_en``, the time a 0.9 V far-end common-mode step took to settle within 50 mV at tt on the schematic (design review, C3). That wait makes up almost all of the 582 us.
+- Idle exit with held codes. The lane has trained from cold without the wait and spent 20 us in IDLE, with the far end at +100 ppm.
+
+Idle mode
+---------
+
+With ``link_en`` low the lane freezes its loops, holds the four taps, stops the track-and-holds' sampling clocks and removes the front-end bias, while ck[3:0] and ``word_clk`` keep running. The phase code keeps turning at the held integral rate, so it follows the far end's frequency offset. With ``link_en`` high again the lane goes through BIAS_SETTLE and CDR_LOCK with the held codes and a short DECISION_DIRECTED check to ACTIVE, and falls back once to cold training if that path times out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Idle exit to error-free data
+     - tt
+     - ss
+     - ff
+     - Source
+   * - After 20 us in IDLE, far end at +100 ppm
+     - 560 ns
+     - 480 ns
+     - 832 ns
+     - model, bench ``model``, CI run at b50fad6
+   * - After 2 us in IDLE, far end at the receiver's frequency
+     - 576 ns
+     -
+     -
+     - model case at tt, bench ``logic``
+   * - After 20 us in IDLE, far end at +100 ppm
+     - 688 ns
+     -
+     -
+     - model case at tt, bench ``logic``
+   * - Far end quiet from 1 us before idle entry
+     - 640 ns
+     -
+     -
+     - model case at tt, bench ``logic``
+   * - Far end absent past one time-out, through the fallback to cold training
+     - 3,904 ns
+     -
+     -
+     - model case at tt, bench ``logic``
+
+The ``logic`` figures are from ``signoff sim signoff/figrix.toml logic`` at commit 7901449. Its model case is a front-end file written by bench ``model`` at tt and kept with the tests, so its times differ from those of the CI run's own model at tt.
+
+Energy
+------
+
+The front end takes 11.4 pJ/bit at tt, 9.6 pJ/bit at ss and 13.9 pJ/bit at ff (extracted slice with the other blocks as schematics, bench ``lane``, CI run at b50fad6), against the specification's 25 pJ/bit at tt. The figure is the energy drawn from ``vdd`` and from the two ladder references over the 127 compared bits, divided by 127. The bench feeds the 20 uA of ``ibias`` from ``vdd``, so it is included. The power that the I and Q clock sources deliver into the interpolators and the power of the logic are not included.
+
+Flash slice
+-----------
+
+One slice holds the ladder, seven StrongARM comparators and seven SR latches in 145 devices, against the specification's 150. It is drawn as one row of seven mirror-symmetric comparator tiles (note Flash slice layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Area
+     - 10,136 um2
+   * - Wiring capacitance, extracted
+     - 645 fF
+   * - Devices, from the netlist and LVS
+     - 145
+   * - DRC, Magic and the kit's KLayout deck
+     - 0 errors
+   * - LVS against the schematic
+     - match
+
+The area and the wiring capacitance are from the slice's configuration in the CI run at b50fad6.
+
+Logic implementation
+--------------------
+
+The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 20,039 generic cells (``make rtl`` at commit 7901449, the figure that the README gives). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 862 ps after their sampling edge over the three corners (bench ``lane``, CI run at b50fad6), which bounds the capture branches' latency.
+
+Model budget
+------------
+
+The model's bathtub carries these noise and jitter terms. The figures are from bench ``model`` at ss with the extracted slice (``signoff sim signoff/figrix.toml model --corner ss`` at commit 7901449), whose margin, eye, dither and training times equal those of the CI run at b50fad6 at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 18 50
+
+   * - Term
+     - Value at ss
+     - Origin
+   * - CTLE output noise
+     - 0.74 mV rms
+     - measured, ``.noise`` of the CTLE with channel, pads and one track-and-hold in track, 1 MHz to 20 GHz
+   * - Comparator noise
+     - 1.50 mV rms
+     - assumed from the architecture's voltage budget, because ngspice's transient devices are silent
+   * - kT/C
+     - 0.23 mV rms
+     - calculated for the 210 fF hold capacitors at 125 C
+   * - Pedestal
+     - -0.23 mV
+     - measured, inside the measured thresholds
+   * - Kickback
+     - -13.6 mV
+     - measured, inside the measured thresholds
+   * - Threshold error, systematic
+     - 22.4 mV
+     - measured behind the clocked track-and-hold
+   * - Threshold offsets, mismatch
+     - 13.7 mV rms
+     - assumed from the spread of the threshold bench's 30 samples at ss on the extracted slice. Static in a part, so not in the bathtub.
+   * - Random jitter
+     - 1.5 ps rms
+     - assumed from the architecture's timing budget
+   * - Interpolator quantisation
+     - 15.6 ps pp
+     - one step of 32 per UI
+   * - Loop dither
+     - 31.3 ps pp
+     - measured, peak-to-peak applied code in ACTIVE on the corner's model
+   * - Interpolator nonlinearity
+     - 15 ps pp
+     - assumed from the architecture's budget, 0.8 ps measured at three codes
+   * - Slice skew
+     - 2.1 ps pp
+     - measured
+   * - Duty-cycle error
+     - 10.9 ps
+     - measured, reaches the slices as the skew of ck[2] and is not added again
+   * - Far-end frequency offset
+     - 100 ppm
+     - assumed, followed by the loop's integral path
+
+The noise in the eye sums to 1.69 mV rms and the bounded jitter to 64.0 ps peak to peak, with 1.5 ps rms of random jitter beside it.
+
+Plots
+-----
+
+.. figure:: plots/channel_loss.png
+
+   The channel model's insertion loss and one-UI pulse, from ngspice runs of the channel alone by ``scripts/plot_channel.py`` (``make plots``), as committed at 34bf487.
+
+.. figure:: plots/lane_eye_tt.png
+
+   The CTLE output over the lane's compared bits at tt, transistors with the extracted slice against the model's superposition, from bench ``lane`` at tt of the CI run at b50fad6.
+
+.. figure:: plots/bathtub.png
+
+   The model's bathtub after the FFE and the quantiser at tt, ss and ff, from bench ``model`` of the CI run at b50fad6.
+
+.. figure:: plots/training_cold_start.png
+
+   Cold start at tt, from the logic in Icarus around the logic bench's model case (``make plots`` at commit 2586561, before the slice was drawn). It shows 582.19 us, against 582.1 us in the CI run's model.
+
+.. figure:: plots/training_idle_exit.png
+
+   Idle exit after 20 us in IDLE at +100 ppm, from the same case and run. It shows 0.90 us, against 560 ns in the CI run's model.
+
+.. figure:: plots/flash_slice_layout.png
+
+   The drawn slice, from the GDS that ``signoff extract signoff/flash_slice.toml`` writes, by ``scripts/plot_layout.py`` (``make plots``), as committed at b50fad6.

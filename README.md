@@ -243,3 +243,5 @@ Other targets run benches for the designer and are not part of CI: `make benches
 - `doc/flash_slice_layout.rst`: the slice's floorplan, its matching, and its figures against the schematic.
 - `doc/crossed_corners.rst`: the blocks at the crossings of the specification's ranges.
 - `doc/model_runtime.rst`: the cuts in the model's block measurements and the figures they moved.
+- `doc/integration_guide.rst`: the training sequence as an integrating chip team uses it, with enables, registers, the far end's duties and time-outs.
+- `doc/datasheet.rst`: the lane for a buyer, with ports, operating conditions, every specification row at tt, ss and ff, the model's budget and the plots.
