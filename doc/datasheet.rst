@@ -438,14 +438,12 @@ One slice holds the ladder, seven StrongARM comparators and seven SR latches in 
      - 10,136 um2
    * - Wiring capacitance, extracted
      - 645 fF
-   * - Devices, from the netlist and LVS
-     - 145
-   * - DRC, Magic and the kit's KLayout deck
-     - 0 errors
+   * - DRC against the kit's rules, antenna rules not run
+     - no violation
    * - LVS against the schematic
-     - match
+     - 145 devices and 14 ports match
 
-The area and the wiring capacitance are from the slice's configuration in the CI run at b50fad6.
+The area and the wiring capacitance are from the slice's configuration in the CI run at b50fad6. DRC and LVS are from ``signoff run signoff/flash_slice.toml --only drc,lvs`` at commit 7901449, which gave the same area.
 
 Logic implementation
 --------------------

@@ -170,7 +170,7 @@ The enables are flops of the sequencer's next state and never glitch.
 
 ``cm_valid`` is read only in BIAS_SETTLE of a cold start. The lane does not check it on idle exit or in ACTIVE.
 
-The front end's wake-up, from ``en_afe`` with ``en_clk`` two words later to valid slice codes, is measured by the model's block measurements at each corner. It was 36.5 ns at tt and ss and 34.5 ns at ff on the schematic (``signoff sim signoff/figrix.toml model --corner C``, the runs recorded in the note Run time of the model's block measurements), inside the 48 ns that the reset value of BIAS_LENGTH covers.
+The front end's wake-up, from ``en_afe`` with ``en_clk`` two words later to valid slice codes, is measured by the model's block measurements at each corner. It was 36.5 ns at tt and ss and 34.5 ns at ff, with the extracted slice and the other blocks as schematics (``signoff sim signoff/figrix.toml model --corner C`` at commit 7901449), inside the 48 ns that the reset value of BIAS_LENGTH covers.
 
 What the far end must do
 ------------------------
