@@ -34,6 +34,7 @@ Track-and-hold
 - **Thresholds follow the pulse start.** Every change that started the track pulse a few ps later moved the threshold bench by 5 mV or more at ss. Faster NOR devices (a narrower ck PMOS, low-Vt devices on the pulse path) keep the start and brought the ff stress from 2.024 to 1.964 V and the ss settling from 2.05 to 1.14 %, still above 1.95 V. Slowing the ck edge to the clock buffer's own 45 ps moved the stress by only 10 mV.
 - **Kickback on the floating hold capacitor.** Behind a clocked track-and-hold the seven signal gates drew their channel charge from the hold nodes when the comparator clock rose, lowered the held common mode by 105 to 155 mV and scaled every threshold by 1.2 to 1.4 (96 mV worst at ss over 30 samples). Two 25 fF capacitors from the rising comparator clock onto the hold nodes return that charge, and the ladder's unequal segments take out the remaining gain (38.75 mV worst over 30 samples at ss). The attempts are in ``doc/threshold_attempts.rst``.
 - **Overshoot that hid three more kicks.** At ff the track node rose to 1.964 V on the ck edge, because M13's gate charge flowed through its own channel onto the node. A poly resistor of about 1.5 kohm now slows M13's gate, so M13 turns off after M15 has taken the node. That exposed three smaller kicks between 1.947 and 1.956 V: M18's channel charge pulling ``track_1`` below vss, M12's overlap pulling ``track_s`` below vss, and M44's overlap lifting ``pgate`` above vdd. A half-size dummy on ``track_1``, a wider keeper M16, narrower M32 and M44, and a smaller C9 that wins back the pulse start at ss brought the worst device to 1.946 V at ff (schematic, ``signoff sim signoff/figrix.toml track_hold --corner ff``). Capacitors or dummies driven from inside the block failed, because every node in the block that falls on the ck edge falls after the kick's peak (H4 to H10 in ``doc/threshold_attempts.rst``).
+- **Switch gate pulled below vss at the ff crossing with high passives.** At ``ff_high_passives`` (ff, 1.89 V, -40 C, high passives) a fast CTLE step during the hold coupled through the switch's overlap onto its held gate, which fell to -60 mV against the cascode M38 and put 1.951 V across M37 from drain to gate. A cascode of four 8 um fingers cured it but loaded the bootstrapped gate and slowed the resolve at ss to 606 ps. A 16 um M39 left the gate where it was and kicked ``pull_p`` to 1.962 V at ff. Two 12 um fingers on M38 met every locked-corner row but took the resolve at ``ss_cold`` to 607.5 ps. None was kept, and the row stays open (Crossed corners, Track-and-hold stress at ff with high passives).
 
 Flash slice
 -----------
