@@ -18,20 +18,33 @@ def _is_number(word):
     return True
 
 
-def _split_header(line, columns):
+def _split_header(line, columns, row=""):
     # Split on the fixed name fields first, because an expression name such as
     # "v(a) - v(b)" holds spaces. A name longer than the field runs on to the
-    # next space.
+    # next space, so the field width is taken from a data row, whose numbers
+    # never run on, before the header's own length.
     text = line.rstrip("\r\n")
-    width = NAME_WIDTH
-    if columns and len(text) % columns == 0 and len(text) // columns > 1:
-        width = len(text) // columns - 1  # the field grows with numdgt
+    widths = []
+    for sample in (row.rstrip("\r\n"), row.rstrip(), text):
+        if columns and sample and len(sample) % columns == 0 and len(sample) // columns > 1:
+            widths.append(len(sample) // columns - 1)  # the field grows with numdgt
+    widths.append(NAME_WIDTH)
+    for width in dict.fromkeys(widths):
+        names = _fixed_fields(text, width)
+        if names is not None and len(names) == columns and all(name == name.strip() for name in names):
+            return names
+    fallback = text.split()
+    if len(fallback) == columns:
+        return fallback
+    raise ValueError(f"header {text.strip()!r} does not name the {columns} data columns")
+
+
+def _fixed_fields(text, width):
     names = []
     position = 0
     while position < len(text):
         if text[position] != " ":
-            names = None
-            break
+            return None
         start = position + 1
         end = start + width
         if end >= len(text) or text[end] == " ":
@@ -44,12 +57,7 @@ def _split_header(line, columns):
             position = stop
         if name:
             names.append(name)
-    if names is not None and len(names) == columns:
-        return names
-    fallback = text.split()
-    if len(fallback) == columns:
-        return fallback
-    raise ValueError(f"header {text.strip()!r} does not name the {columns} data columns")
+    return names
 
 
 def _group_columns(names, path):
@@ -118,7 +126,7 @@ def read_wrdata(path):
     table = np.array(rows, dtype=float)
 
     try:
-        names = _split_header(lines[0], table.shape[1])
+        names = _split_header(lines[0], table.shape[1], lines[1])
     except ValueError as error:
         raise ValueError(f"{path}: {error}") from None
     groups = _group_columns(names, path)

@@ -145,3 +145,11 @@ def test_wider_fields_join_complex_pairs():
     assert list(data) == ["frequency", "v(b)"]
     expected = 1 / (1 + 2j * np.pi * data["frequency"] * 1e3 * 1e-12)
     assert np.allclose(data["v(b)"], expected, rtol=1e-6)
+
+
+def test_long_names_run_on_without_shifting_the_others():
+    data = read_wrdata(CASES / "wide_long_names.txt")
+    assert list(data) == ["time", "v(in)", "i(v.xblock.vsupply_interpolators)", "v(b)",
+                          "i(v.xbottom_of_the_stack.vsupply_interpolators)", "i(vin)"]
+    assert np.allclose(data["i(v.xblock.vsupply_interpolators)"], data["v(in)"] / 1e3, atol=1e-12)
+    assert np.allclose(data["i(v.xbottom_of_the_stack.vsupply_interpolators)"], data["v(b)"] / 1e3, atol=1e-12)
