@@ -83,19 +83,37 @@ def run_ngspice(setup, name, body, options=LANE_OPTIONS):
 
 # SOURCES
 
+SUPPLY_GROUPS = ("termination", "ctle", "track_hold", "slices", "interpolators", "clock_buffers")
+BIAS_METER = "i(vsupply_bias)"
+ENABLE_EDGE = 100e-12
+
+
+def supply_meter(group):
+    return f"i(v.xafe.vsupply_{group})"
+
+
+def enable_source(state):
+    """An enable held at a level (True or False), or rising at a time in seconds."""
+    if state is True or state is False:
+        return "{vdd}" if state else "0"
+    rise = float(state)
+    return f"pwl(0 0 {rise:.5e} 0 {rise + ENABLE_EDGE:.5e} {{vdd}})"
+
+
 def supply_lines(en_clk=True, en_afe=True):
-    level = "{vdd}"
+    # The bias current has its own meter, so the supply split closes on vvdd.
     lines = [
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
-        "iibias vdd ibias 20u",
+        "vsupply_bias vdd vdd_bias 0",
+        "iibias vdd_bias ibias 20u",
         "vrefp refp_s 0 1.4",
         "rrefp refp_s refp 5",
         "vrefn refn_s 0 1.0",
         "rrefn refn_s refn 5",
-        f"ven_afe en_afe_s 0 {level if en_afe else 0}",
+        f"ven_afe en_afe_s 0 {enable_source(en_afe)}",
         "ren_afe en_afe_s en_afe 1k",
-        f"ven_clk en_clk_s 0 {level if en_clk else 0}",
+        f"ven_clk en_clk_s 0 {enable_source(en_clk)}",
         "ren_clk en_clk_s en_clk 1k",
     ]
     return "\n".join(lines)
@@ -144,15 +162,16 @@ def tx_lines(bits, t_start, t_stop):
 
 # THE LANE
 
-def lane_deck(setup, code, bits):
-    t_stop = T_START + (len(bits) + TAIL_UI) * UI
-    body = "\n".join([tx_lines(bits, T_START, t_stop), bench_clock_lines(), code_lines(code),
-                      supply_lines(), afe_instance(), logic_loads()])
+def lane_deck(setup, code, bits, name="lane", t_start=T_START, en_afe=True, en_clk=True):
+    t_stop = t_start + (len(bits) + TAIL_UI) * UI
+    body = "\n".join([tx_lines(bits, t_start, t_stop), bench_clock_lines(), code_lines(code),
+                      supply_lines(en_clk, en_afe), afe_instance(), logic_loads()])
     vectors = " ".join([f"v(d{k}_{j})" for k in range(4) for j in range(7)]
                        + [f"v(ck{k})" for k in range(4)]
                        + ["v(xch.linep)", "v(xch.linen)", "v(rxp)", "v(rxn)",
-                          "v(xafe.ctlep)", "v(xafe.ctlen)", "v(refp)", "v(refn)",
-                          "i(vvdd)", "i(vrefp)", "i(vrefn)"])
+                          "v(xafe.ctlep)", "v(xafe.ctlen)", "v(refp)", "v(refn)", "v(en_afe)", "v(en_clk)",
+                          "i(vvdd)", "i(vrefp)", "i(vrefn)", BIAS_METER]
+                       + [supply_meter(group) for group in SUPPLY_GROUPS])
     body += f"""
 .save {vectors}
 .tran {LANE_STEP} {t_stop:.4e}
@@ -160,7 +179,7 @@ def lane_deck(setup, code, bits):
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lane.txt {vectors}
+wrdata {name}.txt {vectors}
 .endc
 """
     return body, t_stop
@@ -266,13 +285,8 @@ def evaluate(setup, data, bits, taps, offset):
 
     t0 = sample_times[compared]
     t1 = sample_times[compared + COMPARED_BITS]
-    sources = {
-        "vdd": (data["v(vdd)"] if "v(vdd)" in data else np.full_like(t, setup.vdd),
-                measure.delivered_current(data["i(vvdd)"])),
-        "refp": (data["v(refp)"], measure.delivered_current(data["i(vrefp)"])),
-        "refn": (data["v(refn)"], measure.delivered_current(data["i(vrefn)"])),
-    }
-    energy = measure.energy_pj_per_bit(t, sources, t0, t1, COMPARED_BITS)
+    energy = measure.energy_pj_per_bit(t, supply_sources(data, setup.vdd), t0, t1, COMPARED_BITS)
+    split = energy_split(data, setup.vdd, t0, t1, COMPARED_BITS)
 
     diff = data["v(xafe.ctlep)"] - data["v(xafe.ctlen)"]
     eye_times = sample_times[compared:compared + COMPARED_BITS]
@@ -282,11 +296,51 @@ def evaluate(setup, data, bits, taps, offset):
         "bit_errors": int(errors),
         "bits_compared": COMPARED_BITS,
         "afe_energy_pj_per_bit": round(energy, 3),
+        **{f"energy_{name}_pj_per_bit": round(value, 3) for name, value in split.items()},
         "coupling_cap_diff_mv": round(1e3 * abs(cap_diff), 3),
         "transistor_eye_height_mv": round(1e3 * eye_height, 2),
     }
     figures.update(latch_timing(data, setup.vdd, t0))
     return figures, eye_times
+
+
+# SUPPLY SPLIT
+
+def supply_sources(data, vdd):
+    """The front end's three supplies as (voltage, delivered current)."""
+    t = data["time"]
+    return {
+        "vdd": (data["v(vdd)"] if "v(vdd)" in data else np.full_like(t, vdd),
+                measure.delivered_current(data["i(vvdd)"])),
+        "refp": (data["v(refp)"], measure.delivered_current(data["i(vrefp)"])),
+        "refn": (data["v(refn)"], measure.delivered_current(data["i(vrefn)"])),
+    }
+
+
+def block_currents(data):
+    """Current that each block group and the bias source draw from vdd.
+
+    The meters must add up to the supply's own current, so that no block is left unmetered.
+    """
+    currents = {group: np.asarray(data[supply_meter(group)], dtype=float) for group in SUPPLY_GROUPS}
+    currents["bias"] = np.asarray(data[BIAS_METER], dtype=float)
+    supply = measure.delivered_current(data["i(vvdd)"])
+    unmetered = supply - sum(currents.values())
+    worst = float(np.max(np.abs(unmetered)))
+    if worst > 1e-7 + 1e-4 * float(np.max(np.abs(supply))):
+        raise LaneError(f"{1e6 * worst:.2f} uA of the vdd current passes no block meter")
+    return currents
+
+
+def energy_split(data, vdd, t0, t1, bits):
+    """Energy per bit of each block group, the bias and the references; they add up to the total."""
+    supplies = supply_sources(data, vdd)
+    volts = supplies["vdd"][0]
+    split = {name: measure.energy_pj_per_bit(data["time"], {name: (volts, current)}, t0, t1, bits)
+             for name, current in block_currents(data).items()}
+    split["references"] = measure.energy_pj_per_bit(
+        data["time"], {name: supplies[name] for name in ("refp", "refn")}, t0, t1, bits)
+    return split
 
 
 def latch_timing(data, vdd, t_first):
@@ -330,3 +384,4 @@ def run_transistor_lane(setup, code, bits):
     data = spicedata.read_wrdata(setup.workdir / "lane.txt")
     check_rails(data, setup.vdd)
     return data, cpu
+

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from figrix import lane
+from figrix import lane, measure
 
 
 def square(t, rise, period=2e-9, vdd=1.8, edge=40e-12):
@@ -80,3 +80,42 @@ def test_rails_check_refuses_a_false_operating_point():
     low = dict(good, **{"v(d0_0)": np.full_like(t, -0.5)})
     with pytest.raises(lane.LaneError, match="outside the supplies"):
         lane.check_rails(low, 1.8)
+
+
+# SUPPLY SPLIT
+
+def supply_data(groups, bias=20e-6, refp=0.4e-3, t_stop=12e-9, ripple=0.0, drift=0.0):
+    """Meter currents of the block groups, the bias and the references, and a supply that closes on them."""
+    t = np.linspace(0, t_stop, 6001)
+    swing = 1 + ripple * np.sin(2 * np.pi * t / lane.PERIOD) + drift * t / t_stop
+    data = {"time": t, "v(refp)": np.full_like(t, 1.4), "v(refn)": np.full_like(t, 1.0),
+            "i(vrefp)": -refp * np.ones_like(t), "i(vrefn)": refp * np.ones_like(t),
+            lane.BIAS_METER: np.full_like(t, bias)}
+    total = np.full_like(t, bias)
+    for group, current in zip(lane.SUPPLY_GROUPS, groups):
+        data[lane.supply_meter(group)] = current * swing
+        total = total + current * swing
+    data["i(vvdd)"] = -total
+    return data
+
+
+GROUPS = (0.45e-3, 4.6e-3, 0.5e-3, 1.0e-3, 2.5e-3, 0.9e-3)
+
+
+def test_energy_split_adds_up_to_the_total():
+    data = supply_data(GROUPS, ripple=0.3)
+    t0, t1 = 2e-9, 10e-9
+    total = measure.energy_pj_per_bit(data["time"], lane.supply_sources(data, 1.8), t0, t1, 16)
+    split = lane.energy_split(data, 1.8, t0, t1, 16)
+    assert set(split) == set(lane.SUPPLY_GROUPS) | {"bias", "references"}
+    assert sum(split.values()) == pytest.approx(total, rel=1e-9)
+    assert split["ctle"] == pytest.approx(1.8 * 4.6e-3 * 0.5e-9 * 1e12, rel=1e-3)
+    assert split["references"] == pytest.approx(0.4 * 0.4e-3 * 0.5e-9 * 1e12, rel=1e-3)
+    assert split["ctle"] > split["interpolators"] > split["slices"]
+
+
+def test_a_block_left_off_the_meters_fails():
+    data = supply_data(GROUPS)
+    data["i(vvdd)"] = data["i(vvdd)"] - 50e-6
+    with pytest.raises(lane.LaneError, match="no block meter"):
+        lane.block_currents(data)
