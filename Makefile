@@ -15,7 +15,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl layout lane benches characterise wakeup crossed test pytest signoff plots clean
+.PHONY: all venv netlists rtl layout lane idle benches characterise wakeup crossed test pytest signoff plots clean
 
 all: venv netlists rtl layout
 
@@ -64,6 +64,10 @@ build/layout/flash_slice.mag: layout/flash_slice.tcl
 # BENCHES
 lane: venv netlists rtl layout
 	signoff sim signoff/figrix.toml lane --corner $(CORNER)
+
+# Idle current at CORNER, and at tt also the exit from idle on transistors
+idle: venv netlists rtl layout
+	signoff sim signoff/figrix.toml idle --corner $(CORNER)
 
 benches: venv netlists layout
 	$(PYTHON) benches/blocks.py

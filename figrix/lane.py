@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from figrix import measure, picode, spicedata, tx
+from figrix import measure, picode, prbs, spicedata, tx
 from figrix.model import frontend, training
 from figrix.model.blocks import CELLS, OPERATING_POINT_OPTIONS, bench_clock_lines, prepare_run_folder
 
@@ -385,3 +385,109 @@ def run_transistor_lane(setup, code, bits):
     check_rails(data, setup.vdd)
     return data, cpu
 
+
+# IDLE
+
+IDLE_LEAD_PERIODS = 2       # idle on transistors ahead of the exit
+WAKE_BITS = 24              # en_clk to the first clean bit, at most
+IDLE_BITS = 12              # length of the idle-current run, 12 ns with the tail
+AVERAGE_PERIODS = 2         # averaged at the end of that run
+SETTLED_SHARE = 0.02        # last period against the one before
+
+
+def far_end_shift(offset_ppm, at_s):
+    """How late a far end offset_ppm fast or slow launches its bits at at_s, against one on frequency, within a UI."""
+    ratio = 1e-6 * offset_ppm
+    return ((at_s - frontend.FIRST_LAUNCH_S) * ratio / (1 + ratio)) % UI
+
+
+def idle_exit_bits(clock_on, t_start):
+    """PRBS7 from the far end's first launch to past the last compared bit behind en_clk."""
+    count = int(np.ceil((clock_on - t_start) / UI)) + WAKE_BITS + COMPARED_BITS + TRAILING_BITS
+    return prbs.prbs7(count)
+
+
+def run_idle_exit(setup, code, bits, t_start, afe_on, clock_on):
+    """The lane from idle with held codes, en_afe rising at afe_on and en_clk at clock_on."""
+    body, _ = lane_deck(setup, code, bits, name="idle_exit", t_start=t_start, en_afe=afe_on, en_clk=clock_on)
+    cpu = run_ngspice(setup, "idle_exit", body)
+    data = spicedata.read_wrdata(setup.workdir / "idle_exit.txt")
+    check_rails(data, setup.vdd)
+    return data, cpu
+
+
+def evaluate_idle_exit(setup, data, bits, taps, t_start, offset):
+    """Time from en_afe rising to the first of 127 error-free bits through the logic's FFE."""
+    t = data["time"]
+    rises = measure.rising_edges(t, data["v(en_afe)"], setup.vdd / 2)
+    if len(rises) != 1:
+        raise LaneError(f"en_afe rose {len(rises)} times in the idle-exit run")
+    afe_rise = float(rises[0])
+
+    rows, sample_times = read_samples(data, setup.vdd)
+    decisions = replay(setup, rows, taps)
+
+    # The last two decisions may see the replay's held last line as their pre-cursor.
+    reliable = min(max(decisions) - 1, len(sample_times) - 1)
+    if any(index not in decisions for index in range(reliable + 1)):
+        raise LaneError("the replay left out decisions")
+    received = np.array([decisions[index] for index in range(reliable + 1)])
+    nominal = np.rint((sample_times[:reliable + 1] - t_start - offset) / UI).astype(int)
+
+    # alignment from the last 127 decisions, which the lane samples awake
+    tail = np.arange(reliable + 1 - COMPARED_BITS, reliable + 1)
+    first_bit = nominal[tail[0]] - 3
+    if tail[0] < 0 or first_bit < 0 or first_bit + COMPARED_BITS + 6 > len(bits):
+        raise LaneError("the run's last decisions do not cover 127 sent bits")
+    shift, _, inverted = measure.align_bits(bits[first_bit:first_bit + COMPARED_BITS + 6], received[tail],
+                                            COMPARED_BITS)
+    if inverted:
+        raise LaneError("decisions match the inverted sequence: a sign is swapped")
+    sent = nominal + shift - 3
+
+    # search from the first decision sampled after the exit
+    start = int(np.searchsorted(sample_times, afe_rise))
+    start = max(start, int(np.searchsorted(sent, 0)))
+    expected = np.array(bits)[sent[start:]]
+    clean = start + measure.first_clean_run(received[start:], expected, COMPARED_BITS)
+    errors = int(np.count_nonzero(received[clean:] != np.array(bits)[sent[clean:]]))
+    return {
+        "idle_exit_transistor_ns": round(1e9 * (sample_times[clean] - afe_rise), 1),
+        "idle_exit_bit_errors": errors,
+        "idle_exit_bits_compared": int(reliable + 1 - clean),
+        "idle_exit_bits_simulated": len(bits),
+    }, afe_rise, sample_times[clean]
+
+
+def run_idle(setup, code):
+    """The lane held in idle, both enables low, with the bench clocks and the far end running."""
+    body, _ = lane_deck(setup, code, prbs.prbs7(IDLE_BITS), name="idle", en_afe=False, en_clk=False)
+    cpu = run_ngspice(setup, "idle", body)
+    data = spicedata.read_wrdata(setup.workdir / "idle.txt")
+    check_rails(data, setup.vdd)
+    return data, cpu
+
+
+def idle_currents(data, vdd, periods=AVERAGE_PERIODS):
+    """Mean current of each block group, the bias and refp over the run's last whole periods, in A.
+
+    The last period must agree with the one before, so that a run still waking fails.
+    """
+    t = data["time"]
+    t1 = float(t[-1])
+    t0 = t1 - periods * PERIOD
+    currents = block_currents(data)
+    currents["refp"] = measure.delivered_current(data["i(vrefp)"])
+    means = {name: measure.mean_over(t, current, t0, t1) for name, current in currents.items()}
+
+    supply = measure.delivered_current(data["i(vvdd)"])
+    last = measure.mean_over(t, supply, t1 - PERIOD, t1)
+    before = measure.mean_over(t, supply, t1 - 2 * PERIOD, t1 - PERIOD)
+    if abs(last - before) > SETTLED_SHARE * abs(last):
+        raise LaneError(f"the idle supply current still moves: {1e6 * before:.1f} uA, then {1e6 * last:.1f} uA")
+
+    supplies = supply_sources(data, vdd)
+    power = sum(np.asarray(voltage) * np.asarray(current) for voltage, current in supplies.values())
+    means["power"] = measure.mean_over(t, power, t0, t1)
+    means["vdd"] = measure.mean_over(t, supply, t0, t1)
+    return means

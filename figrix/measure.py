@@ -108,6 +108,25 @@ def delivered_current(branch_current):
     return -_array(branch_current, "branch_current")
 
 
+def mean_over(time_s, value, t0, t1):
+    """Time average of value between t0 and t1, by the trapezoid rule with the ends interpolated."""
+    time = _array(time_s, "time_s")
+    _ascending(time, "time_s", strict=False)
+    samples = _array(value, "value")
+    _same_length(time, "time_s", samples, "value")
+    start = _scalar(t0, "t0")
+    stop = _scalar(t1, "t1")
+    if not stop > start:
+        raise ValueError(f"t1 ({t1!r}) must be after t0 ({t0!r})")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:g} s to {stop:g} s lies outside the data, {time[0]:g} s to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    ends = np.interp([start, stop], time, samples)
+    points = np.concatenate(([ends[0]], samples[inside], [ends[1]]))
+    return float(np.sum(0.5 * (points[1:] + points[:-1]) * np.diff(grid)) / (stop - start))
+
+
 def energy_pj_per_bit(time_s, sources, t0, t1, bits):
     """Energy from the sources between t0 and t1, per bit, in pJ.
 
@@ -227,6 +246,24 @@ def align_bits(received, sent, window):
         )
     errors, offset, inverted = best
     return offset, errors, inverted
+
+
+def first_clean_run(received, expected, run):
+    """Index of the first of `run` consecutive positions where received equals expected.
+
+    A record with no such run raises, because the figure it would give does not exist.
+    """
+    got = _bits(received, "received")
+    want = _bits(expected, "expected")
+    _same_length(got, "received", want, "expected")
+    if isinstance(run, bool) or not isinstance(run, (int, np.integer)) or run <= 0:
+        raise ValueError(f"run must be a positive integer, got {run!r}")
+    clean = 0
+    for index, agree in enumerate(got == want):
+        clean = clean + 1 if agree else 0
+        if clean == run:
+            return index - run + 1
+    raise ValueError(f"no {run} consecutive bits agree in {got.size}")
 
 
 # WAVEFORM EDGES AND LEVELS

@@ -20,11 +20,12 @@ def phase_deviation(phase):
 
 # TRAINING
 
-def run_training(frontend_path, build_dir, log):
+def run_training(frontend_path, build_dir, log, runs=None):
     """Idle exit, cold start and the loop's dither from the logic around the model.
 
     Each run stands alone, so the loop's lock phase is still formed when training
-    from idle fails. Returns (figures, CPU seconds, failures).
+    from idle fails. Returns (figures, CPU seconds, failures); a runs dict receives
+    each run's whole result.
     """
     from figrix.model import frontend as frontend_model
     from figrix.model import training
@@ -42,6 +43,8 @@ def run_training(frontend_path, build_dir, log):
             results[name] = run()
         except Exception as error:  # the training harness is another module; any failure of it is reported
             failures.append(f"{name}: {type(error).__name__}: {error}")
+    if runs is not None:
+        runs.update(results)
 
     figures = {}
     for name in ("idle exit", "cold start"):
@@ -124,11 +127,12 @@ def print_figures(figures):
             print(f"{name} = {value}")
 
 
-def run_model(bench, log, python_start):
+def run_model(bench, log, python_start, runs=None):
     """Block measurements, the front-end file, training on the model and the model's figures.
 
     Returns (figures, measured, frontend path, budget lines, failure), where failure is
-    None or the reason that a figure of the model could not be formed.
+    None or the reason that a figure of the model could not be formed. A runs dict
+    receives each training run's whole result.
     """
     figures = {}
     measured = blocks.measure_front_end(bench, log)
@@ -178,7 +182,7 @@ def run_model(bench, log, python_start):
     training_failure = None
     training_cpu = 0.0
     try:
-        trained, training_cpu, failures = run_training(frontend_path, bench.workdir / "training", log)
+        trained, training_cpu, failures = run_training(frontend_path, bench.workdir / "training", log, runs)
         training_failure = "; ".join(failures) or None
     except Exception as error:  # the training harness is another module; any failure of it is reported
         trained = {}

@@ -248,6 +248,17 @@ def cold_start(frontend, build_dir, seed=1, offset_ppm=None):
     }
 
 
+def exit_enables(record, exit_ps):
+    """en_afe's rise after exit_ps and en_clk's after en_afe, in ns, as the sequencer raised them, or None."""
+    afe_row = record.first(record["en_afe"] == 1, exit_ps)
+    if afe_row is None:
+        return None, None
+    afe_ps = record["time_ps"][afe_row]
+    clock_row = record.first(record["en_clk"] == 1, afe_ps)
+    clock = None if clock_row is None else float(record["time_ps"][clock_row] - afe_ps) / 1e3
+    return float(afe_ps - exit_ps) / 1e3, clock
+
+
 def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
     """link_en rising out of IDLE to the first of 127 error-free decisions, with the held codes.
 
@@ -268,9 +279,20 @@ def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
     idle_row = record.first(record["state"] == IDLE)
     held = None if idle_row is None else [int(record[name][idle_row])
                                           for name in ("tap_pre", "tap_main", "tap_post1", "tap_post2")]
+    held_code = None
+    if idle_row is not None and record["line_code"][idle_row] >= 0:
+        held_code = int(record["line_code"][idle_row])
+
+    afe_after_exit, clock_after_afe = exit_enables(record, exit_ps)
     return {
         "idle_exit_training_ns": None if time_ps is None else round((time_ps - exit_ps) / 1e3),
         "held_taps": held,
+        "held_phase_code": held_code,
+        "idle_entry_ns": None if idle_row is None else float(record["time_ps"][idle_row]) / 1e3,
+        "afe_after_exit_ns": afe_after_exit,
+        "clock_after_afe_ns": clock_after_afe,
+        "offset_ppm": frontend.offset_ppm if offset_ppm is None else offset_ppm,
+        "idle_ns": idle_ns,
         "fallback": bool(np.any(record["state"][after] == TRAIN)),
         "timeout": bool(record["timeout"].max() == 1),
         "errors_after": errors,

@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from figrix import lane, measure, prbs
+from figrix.model.training import Record, exit_enables
+from test_lane import GROUPS, supply_data
+
+COLUMNS = ("time_ps", "period", "state", "rx_valid", "en_afe", "en_clk", "timeout", "phase_code",
+           "line_code", "q_ok", "tap_pre", "tap_main", "tap_post1", "tap_post2", "rx_data", "reg_rdata",
+           "unknown")
+
+
+# FIRST CLEAN RUN
+
+def received_with_errors(length, errors):
+    sent = np.array(prbs.prbs7(length))
+    received = sent.copy()
+    received[list(errors)] ^= 1
+    return received, sent
+
+
+def test_first_clean_run_known_answer():
+    received, sent = received_with_errors(160, [0, 5, 20])
+    assert measure.first_clean_run(received, sent, 127) == 21
+    assert measure.first_clean_run(sent, sent, 127) == 0
+
+
+def test_an_error_inside_the_window_moves_the_answer():
+    received, sent = received_with_errors(400, [20, 300])
+    assert measure.first_clean_run(received, sent, 127) == 21
+    received, sent = received_with_errors(400, [20, 100, 300])
+    assert measure.first_clean_run(received, sent, 127) == 101
+
+
+def test_a_run_one_short_fails():
+    received, sent = received_with_errors(200, [10, 137])
+    with pytest.raises(ValueError, match="no 127 consecutive"):
+        measure.first_clean_run(received, sent, 127)
+    received, sent = received_with_errors(100, [])
+    with pytest.raises(ValueError, match="no 127 consecutive"):
+        measure.first_clean_run(received, sent, 127)
+
+
+@pytest.mark.parametrize("received", [[], [0, 1, 2], [0, 1, np.nan], None, "0110"])
+def test_a_garbled_or_empty_record_fails(received):
+    with pytest.raises(ValueError):
+        measure.first_clean_run(received, [0, 1, 1], 2)
+
+
+def test_records_of_unequal_length_fail():
+    with pytest.raises(ValueError, match="points"):
+        measure.first_clean_run([0, 1, 1, 0], [0, 1, 1], 2)
+
+
+# MEAN AND IDLE CURRENT
+
+def test_mean_of_a_pulse_train():
+    t = np.linspace(0, 8e-9, 8001)
+    pulses = np.where((t % 2e-9) < 0.5e-9, 4e-3, 0.0)
+    assert measure.mean_over(t, pulses, 4e-9, 8e-9) == pytest.approx(1e-3, rel=2e-3)
+    assert measure.mean_over(t, 2 * t, 0, 8e-9) == pytest.approx(8e-9)
+
+
+def test_mean_outside_the_data_or_garbled_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="outside"):
+        measure.mean_over(t, t, 0, 2e-9)
+    with pytest.raises(ValueError, match="after"):
+        measure.mean_over(t, t, 0.5e-9, 0.5e-9)
+    with pytest.raises(ValueError):
+        measure.mean_over(t, np.full(11, np.nan), 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.mean_over(t, t[:5], 0, 1e-9)
+
+
+def test_idle_currents_known_answer():
+    data = supply_data(GROUPS, ripple=0.5)
+    means = lane.idle_currents(data, 1.8)
+    assert means["ctle"] == pytest.approx(4.6e-3, rel=1e-3)
+    assert means["clock_buffers"] == pytest.approx(0.9e-3, rel=1e-3)
+    assert means["refp"] == pytest.approx(0.4e-3, rel=1e-6)
+    assert means["vdd"] == pytest.approx(sum(GROUPS) + 20e-6, rel=1e-3)
+    assert means["power"] == pytest.approx(1.8 * means["vdd"] + 0.4 * 0.4e-3, rel=1e-3)
+
+
+def test_idle_current_still_moving_fails():
+    data = supply_data(GROUPS, drift=0.5)
+    with pytest.raises(lane.LaneError, match="still moves"):
+        lane.idle_currents(data, 1.8)
+
+
+# SOURCES AND PLACEMENT
+
+def test_enables_hold_or_rise():
+    assert lane.enable_source(True) == "{vdd}"
+    assert lane.enable_source(False) == "0"
+    assert lane.enable_source(84e-9) == "pwl(0 0 8.40000e-08 0 8.41000e-08 {vdd})"
+    with pytest.raises(ValueError):
+        lane.enable_source("soon")
+
+
+def test_far_end_shift_known_answer_and_sign():
+    start = lane.frontend.FIRST_LAUNCH_S
+    assert lane.far_end_shift(100, start + 1.5e-6) == pytest.approx(150e-12, abs=0.1e-12)
+    assert lane.far_end_shift(-100, start + 1.5e-6) == pytest.approx(350e-12, abs=0.1e-12)
+    assert lane.far_end_shift(100, start + 6.5e-6) == pytest.approx(150e-12, abs=0.2e-12)
+    assert lane.far_end_shift(0, start + 1.5e-6) == 0
+
+
+# ENABLES IN THE LOGIC'S RUN
+
+def enable_record(afe_word, clock_word, words=20):
+    rows = []
+    for word in range(words):
+        row = [0] * len(COLUMNS)
+        row[0] = 1000 + 16000 * word
+        row[COLUMNS.index("en_afe")] = int(word >= afe_word)
+        row[COLUMNS.index("en_clk")] = int(clock_word is not None and word >= clock_word)
+        rows.append(row)
+    return Record(rows, COLUMNS, [], {"exit": 1000 + 16000 * 2 + 500})
+
+
+def test_exit_enables_known_answer():
+    assert exit_enables(enable_record(4, 9), 1000 + 16000 * 2 + 500) == (31.5, 80.0)
+    assert exit_enables(enable_record(4, 6), 0) == (65.0, 32.0)
+
+
+def test_exit_enables_missing_edges():
+    assert exit_enables(enable_record(4, None), 0) == (65.0, None)
+    assert exit_enables(enable_record(30, None), 0) == (None, None)
+
+
+# IDLE EXIT ON A SYNTHETIC RECORD
+
+def exit_record(monkeypatch, flip=(), invert_all=False, awake=190, count=360, lag=1):
+    """Decisions that follow the sent bits `lag` bits behind the nominal timing from sample `awake` on."""
+    bits = prbs.prbs7(400)
+    t_start, offset = 2.1e-9, 2.8e-9
+    sample_times = 0.3e-9 + lane.UI * np.arange(count)
+    nominal = np.rint((sample_times - t_start - offset) / lane.UI).astype(int)
+    decisions = {}
+    for index in range(count):
+        bit = bits[max(nominal[index] + lag, 0)]
+        wrong = index < awake or index in flip or invert_all
+        decisions[index] = bit ^ int(wrong)
+    monkeypatch.setattr(lane, "read_samples", lambda data, vdd: ([], sample_times))
+    monkeypatch.setattr(lane, "replay", lambda setup, rows, taps: decisions)
+    t = np.linspace(0, 200e-9, 20001)
+    data = {"time": t, "v(en_afe)": np.interp(t, [0, 4.0e-9, 4.1e-9, 200e-9], [0, 0, 1.8, 1.8])}
+    setup = lane.Setup(None, None, None, "tt", 1.8)
+    return lane.evaluate_idle_exit(setup, data, bits, [0, 16, 0, 0], t_start, offset)
+
+
+def test_idle_exit_time_known_answer(monkeypatch):
+    figures, afe_rise, clean = exit_record(monkeypatch)
+    assert afe_rise == pytest.approx(4.05e-9, abs=1e-12)
+    assert clean == pytest.approx(0.3e-9 + 190 * lane.UI)
+    assert figures["idle_exit_transistor_ns"] == pytest.approx(1e9 * (clean - afe_rise), abs=0.06)
+    assert figures["idle_exit_bit_errors"] == 0
+    assert figures["idle_exit_bits_compared"] == 359 - 190
+    assert figures["idle_exit_bits_simulated"] == 400
+
+
+def test_idle_exit_error_in_the_window_moves_the_time(monkeypatch):
+    figures, _, clean = exit_record(monkeypatch, flip=(220,))
+    assert clean == pytest.approx(0.3e-9 + 221 * lane.UI)
+    assert figures["idle_exit_bits_compared"] == 359 - 221
+
+
+def test_idle_exit_alignment_follows_either_lag(monkeypatch):
+    early, _, _ = exit_record(monkeypatch, lag=-2)
+    late, _, _ = exit_record(monkeypatch, lag=2)
+    assert early["idle_exit_transistor_ns"] == late["idle_exit_transistor_ns"]
+
+
+def test_idle_exit_with_a_swapped_sign_or_too_few_clean_bits_fails(monkeypatch):
+    with pytest.raises(lane.LaneError, match="inverted"):
+        exit_record(monkeypatch, invert_all=True)
+    with pytest.raises(ValueError, match="no 127 consecutive"):
+        exit_record(monkeypatch, awake=250)
