@@ -113,7 +113,7 @@ Rinp inp_src rxp 50
 Rinn inn_src rxn 50
 
 * FRONT END
-xafe rxp rxn vdd 0 ibias refp refn cki_p cki_n ckq_p ckq_n
+xafe rxp rxn vdd vdd vdd vdd vdd vdd 0 ibias refp refn cki_p cki_n ckq_p ckq_n
 + pi_quad_i0 pi_quad_i1 pi_weight_i0 pi_weight_i1 pi_weight_i2 pi_weight_i3 pi_weight_i4 pi_weight_i5 pi_weight_i6 pi_weight_i7 pi_weight_i8 pi_weight_i9 pi_weight_i10 pi_weight_i11 pi_weight_i12 pi_weight_i13 pi_weight_i14 pi_weight_i15 pi_weight_i16 pi_weight_i17 pi_weight_i18 pi_weight_i19 pi_weight_i20 pi_weight_i21 pi_weight_i22 pi_weight_i23 pi_weight_i24 pi_weight_i25 pi_weight_i26 pi_weight_i27 pi_weight_i28 pi_weight_i29 pi_weight_i30
 + pi_quad_q0 pi_quad_q1 pi_weight_q0 pi_weight_q1 pi_weight_q2 pi_weight_q3 pi_weight_q4 pi_weight_q5 pi_weight_q6 pi_weight_q7 pi_weight_q8 pi_weight_q9 pi_weight_q10 pi_weight_q11 pi_weight_q12 pi_weight_q13 pi_weight_q14 pi_weight_q15 pi_weight_q16 pi_weight_q17 pi_weight_q18 pi_weight_q19 pi_weight_q20 pi_weight_q21 pi_weight_q22 pi_weight_q23 pi_weight_q24 pi_weight_q25 pi_weight_q26 pi_weight_q27 pi_weight_q28 pi_weight_q29 pi_weight_q30
 + en_afe en_clk

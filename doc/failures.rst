@@ -102,7 +102,8 @@ Measurements and lane bench
 ---------------------------
 
 - **wrdata headers.** The first reader split names on spaces, but ngspice pads each name to a fixed field that grows with ``numdgt``, and an expression name holds spaces. The reader takes the field width from the header and strips the names.
-- **Long vector names.** The block meters' currents carry names such as ``i(v.xafe.vsupply_interpolators)`` that run past ngspice's name field. The reader took the field width from the header's length, which with such names happened to divide by the number of columns and gave a wrong width, so every name after the fifth came back with leading spaces and the idle bench stopped on a missing ``v(xafe.ctlep)`` (``signoff sim signoff/figrix.toml idle --corner ff``). The reader now takes the width from a data row, whose numbers never run on, and accepts a width only when no name keeps a space at either end.
+- **Long vector names.** The first block meters' currents carried names such as ``i(v.xafe.vsupply_interpolators)`` that run past ngspice's name field. The reader took the field width from the header's length, which with such names happened to divide by the number of columns and gave a wrong width, so every name after the fifth came back with leading spaces and the idle bench stopped on a missing ``v(xafe.ctlep)`` (``signoff sim signoff/figrix.toml idle --corner ff``). The reader now takes the width from a data row, whose numbers never run on, and accepts a width only when no name keeps a space at either end.
+- **Floating supply meters.** The first supply split placed a 0 V source between the front end's vdd and each block group inside ``rx_afe``. The transistor lane at tt then took 1,180 CPU-s against about 370 (``signoff sim signoff/figrix.toml lane --corner tt``), and the first 4 ns of its deck, rerun by ngspice alone, took more than 8 CPU-minutes against 26 CPU-s. The same 4 ns with each group fed by its own source to ground took 27 CPU-s. A 10 mA loop current through each floating meter, which loosens Newton's test on its branch current, did not help, so the cause lies in the floating sources themselves and was not traced further inside ngspice. ``rx_afe`` now has a supply port for each block group, and the bench feeds each port from its own source.
 - **Time step.** ngspice takes the printing step of ``.tran`` as its largest step, so a 1 ps step made a 6 ns interpolator run take 40 CPU-s. The lane decks use a 10 to 20 ps step and let the truncation error set the rest, which moves edges by less than 1 ps, and KLU halves the time of the whole lane.
 - **Negative pulse.** The phase choice searched around the largest sample of the pulse response, so an inverted response started the search at time zero. It now searches around the largest magnitude, and an inverted chain shows as inverted decisions, which the lane refuses.
 - **Lane too slow for CI.** At reltol=1e-4 the lane took 71 CPU-minutes at tt. The characterising run ``lane_tolerance`` (``make characterise``) simulates 40 bits of the lane deck at both tolerances. At reltol=1e-3 it gave 299 CPU-s against 869, with the ck[3:0] edges within 2.12 ps, every sampled CTLE value within 1.84 mV and every latch decision unchanged, so the lane decks run at 1e-3.

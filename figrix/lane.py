@@ -84,12 +84,7 @@ def run_ngspice(setup, name, body, options=LANE_OPTIONS):
 # SOURCES
 
 SUPPLY_GROUPS = ("termination", "ctle", "track_hold", "slices", "interpolators", "clock_buffers")
-BIAS_METER = "i(vsupply_bias)"
 ENABLE_EDGE = 100e-12
-
-
-def supply_meter(group):
-    return f"i(v.xafe.vsupply_{group})"
 
 
 def enable_source(state):
@@ -101,12 +96,12 @@ def enable_source(state):
 
 
 def supply_lines(en_clk=True, en_afe=True):
-    # The bias current has its own meter, so the supply split closes on vvdd.
-    lines = [
+    # One source for each block group's supply port, and vvdd for the bias current alone
+    lines = [f"vsupply_{group} vdd_{group} 0 {{vdd}}" for group in SUPPLY_GROUPS]
+    lines += [
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
-        "vsupply_bias vdd vdd_bias 0",
-        "iibias vdd_bias ibias 20u",
+        "iibias vdd ibias 20u",
         "vrefp refp_s 0 1.4",
         "rrefp refp_s refp 5",
         "vrefn refn_s 0 1.0",
@@ -136,7 +131,8 @@ def afe_instance():
     weights_i = " ".join(f"pi_weight_i{i}" for i in range(31))
     weights_q = " ".join(f"pi_weight_q{i}" for i in range(31))
     outputs = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
-    return (f"xafe rxp rxn vdd vss ibias refp refn cki_p cki_n ckq_p ckq_n "
+    supplies = " ".join(f"vdd_{group}" for group in SUPPLY_GROUPS)
+    return (f"xafe rxp rxn {supplies} vss ibias refp refn cki_p cki_n ckq_p ckq_n "
             f"pi_quad_i0 pi_quad_i1 {weights_i} pi_quad_q0 pi_quad_q1 {weights_q} "
             f"en_afe en_clk {outputs} ck0 ck1 ck2 ck3 rx_afe")
 
@@ -170,8 +166,8 @@ def lane_deck(setup, code, bits, name="lane", t_start=T_START, en_afe=True, en_c
                        + [f"v(ck{k})" for k in range(4)]
                        + ["v(xch.linep)", "v(xch.linen)", "v(rxp)", "v(rxn)",
                           "v(xafe.ctlep)", "v(xafe.ctlen)", "v(refp)", "v(refn)", "v(en_afe)", "v(en_clk)",
-                          "i(vvdd)", "i(vrefp)", "i(vrefn)", BIAS_METER]
-                       + [supply_meter(group) for group in SUPPLY_GROUPS])
+                          "i(vvdd)", "i(vrefp)", "i(vrefn)"]
+                       + [f"i(vsupply_{group})" for group in SUPPLY_GROUPS])
     body += f"""
 .save {vectors}
 .tran {LANE_STEP} {t_stop:.4e}
@@ -307,39 +303,23 @@ def evaluate(setup, data, bits, taps, offset):
 # SUPPLY SPLIT
 
 def supply_sources(data, vdd):
-    """The front end's three supplies as (voltage, delivered current)."""
+    """Every supply of the front end as (voltage, delivered current): the block groups, the bias and the references."""
     t = data["time"]
-    return {
-        "vdd": (data["v(vdd)"] if "v(vdd)" in data else np.full_like(t, vdd),
-                measure.delivered_current(data["i(vvdd)"])),
-        "refp": (data["v(refp)"], measure.delivered_current(data["i(vrefp)"])),
-        "refn": (data["v(refn)"], measure.delivered_current(data["i(vrefn)"])),
-    }
-
-
-def block_currents(data):
-    """Current that each block group and the bias source draw from vdd.
-
-    The meters must add up to the supply's own current, so that no block is left unmetered.
-    """
-    currents = {group: np.asarray(data[supply_meter(group)], dtype=float) for group in SUPPLY_GROUPS}
-    currents["bias"] = np.asarray(data[BIAS_METER], dtype=float)
-    supply = measure.delivered_current(data["i(vvdd)"])
-    unmetered = supply - sum(currents.values())
-    worst = float(np.max(np.abs(unmetered)))
-    if worst > 1e-7 + 1e-4 * float(np.max(np.abs(supply))):
-        raise LaneError(f"{1e6 * worst:.2f} uA of the vdd current passes no block meter")
-    return currents
+    volts = data["v(vdd)"] if "v(vdd)" in data else np.full_like(t, vdd)
+    sources = {group: (volts, measure.delivered_current(data[f"i(vsupply_{group})"])) for group in SUPPLY_GROUPS}
+    sources["bias"] = (volts, measure.delivered_current(data["i(vvdd)"]))
+    sources["refp"] = (data["v(refp)"], measure.delivered_current(data["i(vrefp)"]))
+    sources["refn"] = (data["v(refn)"], measure.delivered_current(data["i(vrefn)"]))
+    return sources
 
 
 def energy_split(data, vdd, t0, t1, bits):
     """Energy per bit of each block group, the bias and the references; they add up to the total."""
-    supplies = supply_sources(data, vdd)
-    volts = supplies["vdd"][0]
-    split = {name: measure.energy_pj_per_bit(data["time"], {name: (volts, current)}, t0, t1, bits)
-             for name, current in block_currents(data).items()}
-    split["references"] = measure.energy_pj_per_bit(
-        data["time"], {name: supplies[name] for name in ("refp", "refn")}, t0, t1, bits)
+    sources = supply_sources(data, vdd)
+    references = {name: sources.pop(name) for name in ("refp", "refn")}
+    split = {name: measure.energy_pj_per_bit(data["time"], {name: pair}, t0, t1, bits)
+             for name, pair in sources.items()}
+    split["references"] = measure.energy_pj_per_bit(data["time"], references, t0, t1, bits)
     return split
 
 
@@ -471,23 +451,21 @@ def run_idle(setup, code):
 def idle_currents(data, vdd, periods=AVERAGE_PERIODS):
     """Mean current of each block group, the bias and refp over the run's last whole periods, in A.
 
-    The last period must agree with the one before, so that a run still waking fails.
+    The vdd current's last period must agree with the one before, so that a run still waking fails.
     """
     t = data["time"]
     t1 = float(t[-1])
     t0 = t1 - periods * PERIOD
-    currents = block_currents(data)
-    currents["refp"] = measure.delivered_current(data["i(vrefp)"])
-    means = {name: measure.mean_over(t, current, t0, t1) for name, current in currents.items()}
+    sources = supply_sources(data, vdd)
+    means = {name: measure.mean_over(t, sources[name][1], t0, t1) for name in (*SUPPLY_GROUPS, "bias", "refp")}
 
-    supply = measure.delivered_current(data["i(vvdd)"])
+    supply = sum(sources[name][1] for name in (*SUPPLY_GROUPS, "bias"))
     last = measure.mean_over(t, supply, t1 - PERIOD, t1)
     before = measure.mean_over(t, supply, t1 - 2 * PERIOD, t1 - PERIOD)
     if abs(last - before) > SETTLED_SHARE * abs(last):
         raise LaneError(f"the idle supply current still moves: {1e6 * before:.1f} uA, then {1e6 * last:.1f} uA")
 
-    supplies = supply_sources(data, vdd)
-    power = sum(np.asarray(voltage) * np.asarray(current) for voltage, current in supplies.values())
+    power = sum(np.asarray(voltage) * np.asarray(current) for voltage, current in sources.values())
     means["power"] = measure.mean_over(t, power, t0, t1)
     means["vdd"] = measure.mean_over(t, supply, t0, t1)
     return means

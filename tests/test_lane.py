@@ -85,17 +85,14 @@ def test_rails_check_refuses_a_false_operating_point():
 # SUPPLY SPLIT
 
 def supply_data(groups, bias=20e-6, refp=0.4e-3, t_stop=12e-9, ripple=0.0, drift=0.0):
-    """Meter currents of the block groups, the bias and the references, and a supply that closes on them."""
+    """Branch currents of the block groups' sources, the bias supply and the references, as ngspice signs them."""
     t = np.linspace(0, t_stop, 6001)
     swing = 1 + ripple * np.sin(2 * np.pi * t / lane.PERIOD) + drift * t / t_stop
     data = {"time": t, "v(refp)": np.full_like(t, 1.4), "v(refn)": np.full_like(t, 1.0),
             "i(vrefp)": -refp * np.ones_like(t), "i(vrefn)": refp * np.ones_like(t),
-            lane.BIAS_METER: np.full_like(t, bias)}
-    total = np.full_like(t, bias)
+            "i(vvdd)": np.full_like(t, -bias)}
     for group, current in zip(lane.SUPPLY_GROUPS, groups):
-        data[lane.supply_meter(group)] = current * swing
-        total = total + current * swing
-    data["i(vvdd)"] = -total
+        data[f"i(vsupply_{group})"] = -current * swing
     return data
 
 
@@ -114,8 +111,8 @@ def test_energy_split_adds_up_to_the_total():
     assert split["ctle"] > split["interpolators"] > split["slices"]
 
 
-def test_a_block_left_off_the_meters_fails():
+def test_a_group_source_with_its_sign_swapped_fails():
     data = supply_data(GROUPS)
-    data["i(vvdd)"] = data["i(vvdd)"] - 50e-6
-    with pytest.raises(lane.LaneError, match="no block meter"):
-        lane.block_currents(data)
+    data["i(vsupply_slices)"] = -data["i(vsupply_slices)"]
+    with pytest.raises(ValueError, match="absorb"):
+        lane.energy_split(data, 1.8, 2e-9, 10e-9, 16)
