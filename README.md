@@ -71,7 +71,7 @@ Every analog block is a leaf xschem schematic in `xschem/`, with the reason for 
 | Port | Dir | Description |
 |---|---|---|
 | `rxp`, `rxn` | in | Line inputs at the pad |
-| `vdd`, `vss` | supply | 1.8 V +-5 % |
+| `vdd_termination`, `vdd_ctle`, `vdd_track_hold`, `vdd_slices`, `vdd_interpolators`, `vdd_clock_buffers`, `vss` | supply | 1.8 V +-5 %, a supply port for each block group (pads and termination, CTLE, track-and-holds, slices, interpolators, clock buffers) |
 | `ibias` | in | 20 uA from the chip's bias block, into the lane |
 | `refp`, `refn` | in | Ladder references, 1.4 V and 1.0 V |
 | `cki_p`, `cki_n`, `ckq_p`, `ckq_n` | in | 500 MHz phases 0, 180, 90 and 270 degrees |
