@@ -42,11 +42,11 @@ def idle_figures(setup):
 
 # IDLE EXIT
 
-def held_state(runs):
+def held_state(outcomes):
     """Held codes and enable timing of the model's idle-exit run."""
-    if "idle exit" not in runs:
+    if "idle exit" not in outcomes:
         raise training.TrainingError("the model's idle-exit run gave no result")
-    idle = runs["idle exit"]
+    idle = outcomes["idle exit"]
     for key in ("held_taps", "held_phase_code", "idle_entry_ns", "afe_after_exit_ns", "clock_after_afe_ns"):
         if idle.get(key) is None:
             raise training.TrainingError(f"the model's idle-exit run gave no {key.replace('_', ' ')}")
@@ -54,11 +54,11 @@ def held_state(runs):
 
 
 def exit_figures(bench, setup, python_start):
-    runs = {}
-    model, measured, _, _, failure = run_model(bench, log, python_start, runs)
+    outcomes = {}
+    model, measured, _, _, failure = run_model(bench, log, python_start, outcomes)
     if failure:
         log(f"# model: {failure}")
-    idle = held_state(runs)
+    idle = held_state(outcomes)
     if model.get("idle_exit_training_ns") is None:
         raise training.TrainingError("the model gave no idle_exit_training_ns")
     code, taps = idle["held_phase_code"], idle["held_taps"]

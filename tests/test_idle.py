@@ -178,3 +178,23 @@ def test_idle_exit_with_a_swapped_sign_or_too_few_clean_bits_fails(monkeypatch):
         exit_record(monkeypatch, invert_all=True)
     with pytest.raises(ValueError, match="no 127 consecutive"):
         exit_record(monkeypatch, awake=250)
+
+
+# MODEL RUNS HANDED BACK
+
+def test_training_hands_back_every_run(monkeypatch, tmp_path):
+    from figrix.model import bench, frontend, training
+
+    monkeypatch.setattr(frontend, "load", lambda path: "model")
+    monkeypatch.setattr(training, "idle_exit", lambda model, folder: {
+        "idle_exit_training_ns": 560, "fallback": False, "timeout": False, "errors_after": 0, "cpu_s": 1.0})
+    monkeypatch.setattr(training, "cold_start", lambda model, folder: {
+        "cold_start_training_ns": 900, "phase_code": 7, "taps": [0, 16, 0, 0], "timeout": False,
+        "errors_after": 0, "cpu_s": 1.0})
+    monkeypatch.setattr(training, "dither", lambda model, folder: {"dither_pp_codes": 2, "lock_phase_s": 2.8e-9,
+                                                                    "cpu_s": 1.0})
+    outcomes = {}
+    figures, _, failures = bench.run_training(tmp_path / "frontend.json", tmp_path, lambda line: None, outcomes)
+    assert not failures
+    assert set(outcomes) == {"idle exit", "cold start", "dither"}
+    assert outcomes["idle exit"]["idle_exit_training_ns"] == figures["idle_exit_training_ns"] == 560

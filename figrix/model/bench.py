@@ -20,11 +20,11 @@ def phase_deviation(phase):
 
 # TRAINING
 
-def run_training(frontend_path, build_dir, log, runs=None):
+def run_training(frontend_path, build_dir, log, outcomes=None):
     """Idle exit, cold start and the loop's dither from the logic around the model.
 
     Each run stands alone, so the loop's lock phase is still formed when training
-    from idle fails. Returns (figures, CPU seconds, failures); a runs dict receives
+    from idle fails. Returns (figures, CPU seconds, failures); an outcomes dict receives
     each run's whole result.
     """
     from figrix.model import frontend as frontend_model
@@ -43,8 +43,8 @@ def run_training(frontend_path, build_dir, log, runs=None):
             results[name] = run()
         except Exception as error:  # the training harness is another module; any failure of it is reported
             failures.append(f"{name}: {type(error).__name__}: {error}")
-    if runs is not None:
-        runs.update(results)
+    if outcomes is not None:
+        outcomes.update(results)
 
     figures = {}
     for name in ("idle exit", "cold start"):
@@ -127,11 +127,11 @@ def print_figures(figures):
             print(f"{name} = {value}")
 
 
-def run_model(bench, log, python_start, runs=None):
+def run_model(bench, log, python_start, outcomes=None):
     """Block measurements, the front-end file, training on the model and the model's figures.
 
     Returns (figures, measured, frontend path, budget lines, failure), where failure is
-    None or the reason that a figure of the model could not be formed. A runs dict
+    None or the reason that a figure of the model could not be formed. An outcomes dict
     receives each training run's whole result.
     """
     figures = {}
@@ -182,7 +182,7 @@ def run_model(bench, log, python_start, runs=None):
     training_failure = None
     training_cpu = 0.0
     try:
-        trained, training_cpu, failures = run_training(frontend_path, bench.workdir / "training", log, runs)
+        trained, training_cpu, failures = run_training(frontend_path, bench.workdir / "training", log, outcomes)
         training_failure = "; ".join(failures) or None
     except Exception as error:  # the training harness is another module; any failure of it is reported
         trained = {}
