@@ -411,8 +411,15 @@ def evaluate_idle_exit(setup, data, bits, taps, t_start, offset):
     reliable = min(max(decisions) - 1, len(sample_times) - 1)
     if any(index not in decisions for index in range(reliable + 1)):
         raise LaneError("the replay left out decisions")
-    received = np.array([decisions[index] for index in range(reliable + 1)])
     nominal = np.rint((sample_times[:reliable + 1] - t_start - offset) / UI).astype(int)
+
+    # The alignment looks three bits either side, so the last decisions keep three sent bits behind them.
+    inside = np.flatnonzero(nominal + 3 < len(bits))
+    if inside.size == 0:
+        raise LaneError("no decision samples a sent bit")
+    reliable = int(inside[-1])
+    nominal = nominal[:reliable + 1]
+    received = np.array([decisions[index] for index in range(reliable + 1)])
 
     # alignment from the last 127 decisions, which the lane samples awake
     tail = np.arange(reliable + 1 - COMPARED_BITS, reliable + 1)
@@ -432,7 +439,7 @@ def evaluate_idle_exit(setup, data, bits, taps, t_start, offset):
     clean = start + measure.first_clean_run(received[start:], expected, COMPARED_BITS)
     errors = int(np.count_nonzero(received[clean:] != np.array(bits)[sent[clean:]]))
     return {
-        "idle_exit_transistor_ns": round(1e9 * (sample_times[clean] - afe_rise), 1),
+        "idle_exit_transistor_ns": round(1e9 * float(sample_times[clean] - afe_rise), 1),
         "idle_exit_bit_errors": errors,
         "idle_exit_bits_compared": int(reliable + 1 - clean),
         "idle_exit_bits_simulated": len(bits),

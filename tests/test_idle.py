@@ -134,13 +134,14 @@ def test_exit_enables_missing_edges():
 
 def exit_record(monkeypatch, flip=(), invert_all=False, awake=190, count=360, lag=1):
     """Decisions that follow the sent bits `lag` bits behind the nominal timing from sample `awake` on."""
-    bits = prbs.prbs7(400)
+    far_end = prbs.prbs7(600)
+    bits = far_end[:400]
     t_start, offset = 2.1e-9, 2.8e-9
     sample_times = 0.3e-9 + lane.UI * np.arange(count)
     nominal = np.rint((sample_times - t_start - offset) / lane.UI).astype(int)
     decisions = {}
     for index in range(count):
-        bit = bits[max(nominal[index] + lag, 0)]
+        bit = far_end[max(nominal[index] + lag, 0)]
         wrong = index < awake or index in flip or invert_all
         decisions[index] = bit ^ int(wrong)
     monkeypatch.setattr(lane, "read_samples", lambda data, vdd: ([], sample_times))
@@ -159,6 +160,12 @@ def test_idle_exit_time_known_answer(monkeypatch):
     assert figures["idle_exit_bit_errors"] == 0
     assert figures["idle_exit_bits_compared"] == 359 - 190
     assert figures["idle_exit_bits_simulated"] == 400
+
+
+def test_idle_exit_stops_three_bits_short_of_the_last_sent_bit(monkeypatch):
+    figures, _, _ = exit_record(monkeypatch, count=420)
+    assert figures["idle_exit_bits_compared"] == 400 - 3 + 9 - 190
+    assert figures["idle_exit_bit_errors"] == 0
 
 
 def test_idle_exit_error_in_the_window_moves_the_time(monkeypatch):
