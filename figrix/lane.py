@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from figrix import measure, picode, spicedata, tx
+from figrix import measure, picode, prbs, spicedata, tx
 from figrix.model import frontend, training
 from figrix.model.blocks import CELLS, OPERATING_POINT_OPTIONS, bench_clock_lines, prepare_run_folder
 
@@ -83,9 +83,22 @@ def run_ngspice(setup, name, body, options=LANE_OPTIONS):
 
 # SOURCES
 
+SUPPLY_GROUPS = ("termination", "ctle", "track_hold", "slices", "interpolators", "clock_buffers")
+ENABLE_EDGE = 100e-12
+
+
+def enable_source(state):
+    """An enable held at a level (True or False), or rising at a time in seconds."""
+    if state is True or state is False:
+        return "{vdd}" if state else "0"
+    rise = float(state)
+    return f"pwl(0 0 {rise:.5e} 0 {rise + ENABLE_EDGE:.5e} {{vdd}})"
+
+
 def supply_lines(en_clk=True, en_afe=True):
-    level = "{vdd}"
-    lines = [
+    # One source for each block group's supply port, and vvdd for the bias current alone
+    lines = [f"vsupply_{group} vdd_{group} 0 {{vdd}}" for group in SUPPLY_GROUPS]
+    lines += [
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
         "iibias vdd ibias 20u",
@@ -93,9 +106,9 @@ def supply_lines(en_clk=True, en_afe=True):
         "rrefp refp_s refp 5",
         "vrefn refn_s 0 1.0",
         "rrefn refn_s refn 5",
-        f"ven_afe en_afe_s 0 {level if en_afe else 0}",
+        f"ven_afe en_afe_s 0 {enable_source(en_afe)}",
         "ren_afe en_afe_s en_afe 1k",
-        f"ven_clk en_clk_s 0 {level if en_clk else 0}",
+        f"ven_clk en_clk_s 0 {enable_source(en_clk)}",
         "ren_clk en_clk_s en_clk 1k",
     ]
     return "\n".join(lines)
@@ -118,7 +131,8 @@ def afe_instance():
     weights_i = " ".join(f"pi_weight_i{i}" for i in range(31))
     weights_q = " ".join(f"pi_weight_q{i}" for i in range(31))
     outputs = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
-    return (f"xafe rxp rxn vdd vss ibias refp refn cki_p cki_n ckq_p ckq_n "
+    supplies = " ".join(f"vdd_{group}" for group in SUPPLY_GROUPS)
+    return (f"xafe rxp rxn {supplies} vss ibias refp refn cki_p cki_n ckq_p ckq_n "
             f"pi_quad_i0 pi_quad_i1 {weights_i} pi_quad_q0 pi_quad_q1 {weights_q} "
             f"en_afe en_clk {outputs} ck0 ck1 ck2 ck3 rx_afe")
 
@@ -144,15 +158,16 @@ def tx_lines(bits, t_start, t_stop):
 
 # THE LANE
 
-def lane_deck(setup, code, bits):
-    t_stop = T_START + (len(bits) + TAIL_UI) * UI
-    body = "\n".join([tx_lines(bits, T_START, t_stop), bench_clock_lines(), code_lines(code),
-                      supply_lines(), afe_instance(), logic_loads()])
+def lane_deck(setup, code, bits, name="lane", t_start=T_START, en_afe=True, en_clk=True):
+    t_stop = t_start + (len(bits) + TAIL_UI) * UI
+    body = "\n".join([tx_lines(bits, t_start, t_stop), bench_clock_lines(), code_lines(code),
+                      supply_lines(en_clk, en_afe), afe_instance(), logic_loads()])
     vectors = " ".join([f"v(d{k}_{j})" for k in range(4) for j in range(7)]
                        + [f"v(ck{k})" for k in range(4)]
                        + ["v(xch.linep)", "v(xch.linen)", "v(rxp)", "v(rxn)",
-                          "v(xafe.ctlep)", "v(xafe.ctlen)", "v(refp)", "v(refn)",
-                          "i(vvdd)", "i(vrefp)", "i(vrefn)"])
+                          "v(xafe.ctlep)", "v(xafe.ctlen)", "v(refp)", "v(refn)", "v(en_afe)", "v(en_clk)",
+                          "i(vvdd)", "i(vrefp)", "i(vrefn)"]
+                       + [f"i(vsupply_{group})" for group in SUPPLY_GROUPS])
     body += f"""
 .save {vectors}
 .tran {LANE_STEP} {t_stop:.4e}
@@ -160,7 +175,7 @@ def lane_deck(setup, code, bits):
 run
 set wr_singlescale
 set wr_vecnames
-wrdata lane.txt {vectors}
+wrdata {name}.txt {vectors}
 .endc
 """
     return body, t_stop
@@ -266,13 +281,8 @@ def evaluate(setup, data, bits, taps, offset):
 
     t0 = sample_times[compared]
     t1 = sample_times[compared + COMPARED_BITS]
-    sources = {
-        "vdd": (data["v(vdd)"] if "v(vdd)" in data else np.full_like(t, setup.vdd),
-                measure.delivered_current(data["i(vvdd)"])),
-        "refp": (data["v(refp)"], measure.delivered_current(data["i(vrefp)"])),
-        "refn": (data["v(refn)"], measure.delivered_current(data["i(vrefn)"])),
-    }
-    energy = measure.energy_pj_per_bit(t, sources, t0, t1, COMPARED_BITS)
+    energy = measure.energy_pj_per_bit(t, supply_sources(data, setup.vdd), t0, t1, COMPARED_BITS)
+    split = energy_split(data, setup.vdd, t0, t1, COMPARED_BITS)
 
     diff = data["v(xafe.ctlep)"] - data["v(xafe.ctlen)"]
     eye_times = sample_times[compared:compared + COMPARED_BITS]
@@ -282,11 +292,35 @@ def evaluate(setup, data, bits, taps, offset):
         "bit_errors": int(errors),
         "bits_compared": COMPARED_BITS,
         "afe_energy_pj_per_bit": round(energy, 3),
+        **{f"energy_{name}_pj_per_bit": round(value, 3) for name, value in split.items()},
         "coupling_cap_diff_mv": round(1e3 * abs(cap_diff), 3),
         "transistor_eye_height_mv": round(1e3 * eye_height, 2),
     }
     figures.update(latch_timing(data, setup.vdd, t0))
     return figures, eye_times
+
+
+# SUPPLY SPLIT
+
+def supply_sources(data, vdd):
+    """Every supply of the front end as (voltage, delivered current): the block groups, the bias and the references."""
+    t = data["time"]
+    volts = data["v(vdd)"] if "v(vdd)" in data else np.full_like(t, vdd)
+    sources = {group: (volts, measure.delivered_current(data[f"i(vsupply_{group})"])) for group in SUPPLY_GROUPS}
+    sources["bias"] = (volts, measure.delivered_current(data["i(vvdd)"]))
+    sources["refp"] = (data["v(refp)"], measure.delivered_current(data["i(vrefp)"]))
+    sources["refn"] = (data["v(refn)"], measure.delivered_current(data["i(vrefn)"]))
+    return sources
+
+
+def energy_split(data, vdd, t0, t1, bits):
+    """Energy per bit of each block group, the bias and the references; they add up to the total."""
+    sources = supply_sources(data, vdd)
+    references = {name: sources.pop(name) for name in ("refp", "refn")}
+    split = {name: measure.energy_pj_per_bit(data["time"], {name: pair}, t0, t1, bits)
+             for name, pair in sources.items()}
+    split["references"] = measure.energy_pj_per_bit(data["time"], references, t0, t1, bits)
+    return split
 
 
 def latch_timing(data, vdd, t_first):
@@ -330,3 +364,115 @@ def run_transistor_lane(setup, code, bits):
     data = spicedata.read_wrdata(setup.workdir / "lane.txt")
     check_rails(data, setup.vdd)
     return data, cpu
+
+
+# IDLE
+
+IDLE_LEAD_PERIODS = 2       # idle on transistors ahead of the exit
+WAKE_BITS = 24              # en_clk to the first clean bit, at most
+IDLE_BITS = 12              # length of the idle-current run, 12 ns with the tail
+AVERAGE_PERIODS = 2         # averaged at the end of that run
+SETTLED_SHARE = 0.02        # last period against the one before
+
+
+def far_end_shift(offset_ppm, at_s):
+    """How late a far end offset_ppm fast or slow launches its bits at at_s, against one on frequency, within a UI."""
+    ratio = 1e-6 * offset_ppm
+    return ((at_s - frontend.FIRST_LAUNCH_S) * ratio / (1 + ratio)) % UI
+
+
+def idle_exit_bits(clock_on, t_start):
+    """PRBS7 from the far end's first launch to past the last compared bit behind en_clk."""
+    count = int(np.ceil((clock_on - t_start) / UI)) + WAKE_BITS + COMPARED_BITS + TRAILING_BITS
+    return prbs.prbs7(count)
+
+
+def run_idle_exit(setup, code, bits, t_start, afe_on, clock_on):
+    """The lane from idle with held codes, en_afe rising at afe_on and en_clk at clock_on."""
+    body, _ = lane_deck(setup, code, bits, name="idle_exit", t_start=t_start, en_afe=afe_on, en_clk=clock_on)
+    cpu = run_ngspice(setup, "idle_exit", body)
+    data = spicedata.read_wrdata(setup.workdir / "idle_exit.txt")
+    check_rails(data, setup.vdd)
+    return data, cpu
+
+
+def evaluate_idle_exit(setup, data, bits, taps, t_start, offset):
+    """Time from en_afe rising to the first of 127 error-free bits through the logic's FFE."""
+    t = data["time"]
+    rises = measure.rising_edges(t, data["v(en_afe)"], setup.vdd / 2)
+    if len(rises) != 1:
+        raise LaneError(f"en_afe rose {len(rises)} times in the idle-exit run")
+    afe_rise = float(rises[0])
+
+    rows, sample_times = read_samples(data, setup.vdd)
+    decisions = replay(setup, rows, taps)
+
+    # The last two decisions may see the replay's held last line as their pre-cursor.
+    reliable = min(max(decisions) - 1, len(sample_times) - 1)
+    if any(index not in decisions for index in range(reliable + 1)):
+        raise LaneError("the replay left out decisions")
+    nominal = np.rint((sample_times[:reliable + 1] - t_start - offset) / UI).astype(int)
+
+    # The alignment looks three bits either side, so the last decisions keep three sent bits behind them.
+    inside = np.flatnonzero(nominal + 3 < len(bits))
+    if inside.size == 0:
+        raise LaneError("no decision samples a sent bit")
+    reliable = int(inside[-1])
+    nominal = nominal[:reliable + 1]
+    received = np.array([decisions[index] for index in range(reliable + 1)])
+
+    # alignment from the last 127 decisions, which the lane samples awake
+    tail = np.arange(reliable + 1 - COMPARED_BITS, reliable + 1)
+    first_bit = nominal[tail[0]] - 3
+    if tail[0] < 0 or first_bit < 0 or first_bit + COMPARED_BITS + 6 > len(bits):
+        raise LaneError("the run's last decisions do not cover 127 sent bits")
+    shift, _, inverted = measure.align_bits(bits[first_bit:first_bit + COMPARED_BITS + 6], received[tail],
+                                            COMPARED_BITS)
+    if inverted:
+        raise LaneError("decisions match the inverted sequence: a sign is swapped")
+    sent = nominal + shift - 3
+
+    # search from the first decision sampled after the exit
+    start = int(np.searchsorted(sample_times, afe_rise))
+    start = max(start, int(np.searchsorted(sent, 0)))
+    expected = np.array(bits)[sent[start:]]
+    clean = start + measure.first_clean_run(received[start:], expected, COMPARED_BITS)
+    errors = int(np.count_nonzero(received[clean:] != np.array(bits)[sent[clean:]]))
+    return {
+        "idle_exit_transistor_ns": round(1e9 * float(sample_times[clean] - afe_rise), 1),
+        "idle_exit_bit_errors": errors,
+        "idle_exit_bits_compared": int(reliable + 1 - clean),
+        "idle_exit_bits_simulated": len(bits),
+    }, afe_rise, sample_times[clean]
+
+
+def run_idle(setup, code):
+    """The lane held in idle, both enables low, with the bench clocks and the far end running."""
+    body, _ = lane_deck(setup, code, prbs.prbs7(IDLE_BITS), name="idle", en_afe=False, en_clk=False)
+    cpu = run_ngspice(setup, "idle", body)
+    data = spicedata.read_wrdata(setup.workdir / "idle.txt")
+    check_rails(data, setup.vdd)
+    return data, cpu
+
+
+def idle_currents(data, vdd, periods=AVERAGE_PERIODS):
+    """Mean current of each block group, the bias and refp over the run's last whole periods, in A.
+
+    The vdd current's last period must agree with the one before, so that a run still waking fails.
+    """
+    t = data["time"]
+    t1 = float(t[-1])
+    t0 = t1 - periods * PERIOD
+    sources = supply_sources(data, vdd)
+    means = {name: measure.mean_over(t, sources[name][1], t0, t1) for name in (*SUPPLY_GROUPS, "bias", "refp")}
+
+    supply = sum(sources[name][1] for name in (*SUPPLY_GROUPS, "bias"))
+    last = measure.mean_over(t, supply, t1 - PERIOD, t1)
+    before = measure.mean_over(t, supply, t1 - 2 * PERIOD, t1 - PERIOD)
+    if abs(last - before) > SETTLED_SHARE * abs(last):
+        raise LaneError(f"the idle supply current still moves: {1e6 * before:.1f} uA, then {1e6 * last:.1f} uA")
+
+    power = sum(np.asarray(voltage) * np.asarray(current) for voltage, current in sources.values())
+    means["power"] = measure.mean_over(t, power, t0, t1)
+    means["vdd"] = measure.mean_over(t, supply, t0, t1)
+    return means
