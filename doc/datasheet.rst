@@ -37,9 +37,9 @@ Ports
    * - ``rxp``, ``rxn``
      - in
      - Line inputs at the pad
-   * - ``vdd``, ``vss``
+   * - ``vdd_termination``, ``vdd_ctle``, ``vdd_track_hold``, ``vdd_slices``, ``vdd_interpolators``, ``vdd_clock_buffers``, ``vss``
      - supply
-     - 1.8 V +-5 %
+     - 1.8 V +-5 %, a supply port for each block group
    * - ``ibias``
      - in
      - 20 uA into the lane

@@ -17,9 +17,9 @@ Connections
    * - Signal
      - From, to
      - Requirement
-   * - ``vdd``, ``vss``
+   * - ``vdd_termination`` .. ``vdd_clock_buffers``, ``vss``
      - chip to ``rx_afe``
-     - 1.8 V +-5 %, present whenever ``rst_n`` is released
+     - 1.8 V +-5 % on each of the six block supplies, present whenever ``rst_n`` is released
    * - ``ibias``
      - chip to ``rx_afe``
      - 20 uA into the lane. It also biases the interpolators, so it must flow in OFF and IDLE too.
