@@ -15,14 +15,19 @@ module rx_deserialiser (
   logic [6:0]            hold_next;
 
   // WORD CLOCK
-  // word_clk is count[2] straight from its flop, rising on the ck[0] edge
-  // where count goes from 3 to 4.
+  // word_clk is count[2], rising on the ck[0] edge where count goes from 3 to 4.
   always_ff @(posedge ck0 or negedge rst_n_ck0) begin
     if (!rst_n_ck0) count <= '0;
     else            count <= count + 3'd1;
   end
 
+  // The flow puts the word clock's generated clock on this buffer's output,
+  // because one on the divider flop's own output stops the clock tree builder.
+`ifdef FIGRIX_KIT_CELLS
+  sky130_fd_sc_hd__clkbuf_4 u_word_clock_buffer (.A(count[2]), .X(word_clk));
+`else
   assign word_clk = count[2];
+`endif
 
   // GROUP HISTORY
   always_ff @(posedge ck0 or negedge rst_n_ck0) begin
