@@ -1,0 +1,69 @@
+current_design rx_logic
+
+# SAMPLING CLOCKS
+# ck[k] and ck_capture[k] come from the same interpolator phase, k x 0.5 ns after ck[0].
+set period 2.0
+set phase_step 0.5
+
+for {set k 0} {$k < 4} {incr k} {
+  set rise [expr {$k * $phase_step}]
+  set waveform [list $rise [expr {$rise + $period / 2}]]
+  create_clock -name ck$k -period $period -waveform $waveform [get_ports "ck\[$k\]"]
+  create_clock -name ck_capture$k -period $period -waveform $waveform [get_ports "ck_capture\[$k\]"]
+}
+
+# WORD CLOCK
+# Created on the buffer after the divider flop, because a generated clock on the
+# flop's own output stops the clock tree builder.
+create_generated_clock -name word_clk -source [get_ports {ck[0]}] -divide_by 8 \
+  [get_pins -hierarchical *u_word_clock_buffer/X]
+
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+  set_propagated_clock [all_clocks]
+}
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# LATCH INPUTS
+# Slice k's latch outputs change 0.304 ns (ff) at the earliest and 0.862 ns (ss)
+# at the latest after ck[k] rises, from the lane bench's latch timing (README,
+# Clocking section).
+set latch_earliest 0.304
+set latch_latest 0.862
+set_input_delay -clock ck0 -max $latch_latest [get_ports {d0[*]}]
+set_input_delay -clock ck0 -min $latch_earliest [get_ports {d0[*]}]
+set_input_delay -clock ck1 -max $latch_latest [get_ports {d1[*]}]
+set_input_delay -clock ck1 -min $latch_earliest [get_ports {d1[*]}]
+set_input_delay -clock ck2 -max $latch_latest [get_ports {d2[*]}]
+set_input_delay -clock ck2 -min $latch_earliest [get_ports {d2[*]}]
+set_input_delay -clock ck3 -max $latch_latest [get_ports {d3[*]}]
+set_input_delay -clock ck3 -min $latch_earliest [get_ports {d3[*]}]
+
+# REGISTER PORT AND WORD OUTPUTS
+# Half the word period each side of the port.
+set word_budget 8.0
+set register_inputs [get_ports {reg_en reg_we reg_addr[*] reg_wdata[*]}]
+set word_outputs [get_ports {reg_rdata[*] rx_data[*] rx_valid state[*] phase_code[*] tap_*[*] timeout}]
+set_input_delay -clock word_clk -max $word_budget $register_inputs
+set_input_delay -clock word_clk -min 0 $register_inputs
+set_output_delay -clock word_clk -max $word_budget $word_outputs
+set_output_delay -clock word_clk -min 0 $word_outputs
+
+# The interpolator code changes once a word and the enables change only in the
+# wake-up sequence, so they are timed as word outputs too.
+set analog_controls [get_ports {en_afe en_clk pi_quad_i[*] pi_weight_i[*] pi_quad_q[*] pi_weight_q[*]}]
+set_output_delay -clock word_clk -max $word_budget $analog_controls
+set_output_delay -clock word_clk -min 0 $analog_controls
+
+# ASYNCHRONOUS INPUTS
+# rst_n is released through rx_reset_sync in every domain, and link_en and
+# cm_valid pass two word_clk flops.
+set_false_path -from [get_ports {rst_n link_en cm_valid}]
+
+# HOLD TO WORD
+# The hold register loads one ck[0] cycle before word_clk rises and then stays
+# for eight cycles, so its word_clk capture has 14 ns of hold.
+set_multicycle_path -hold 7 -start -from [get_cells -hierarchical *u_deserialiser.hold*] \
+  -to [get_clocks word_clk]
