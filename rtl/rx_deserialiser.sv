@@ -13,6 +13,7 @@ module rx_deserialiser (
   logic [7:0][3:0][6:0]  history;        // index 0 oldest period
   logic [31:0][6:0]      hold;
   logic [6:0]            hold_next;
+  logic                  load;             // count is 2
 
   // WORD CLOCK
   // word_clk is count[2], rising on the ck[0] edge where count goes from 3 to 4.
@@ -41,11 +42,19 @@ module rx_deserialiser (
   // of hold. Timing analysis sees the hold check of every ck[0] edge on
   // hold -> word, so the flow must declare it a multicycle path and not
   // repair it.
+  // The load is decoded a cycle early into a flop of its own, because it
+  // fans out to every hold flop and count's decoder on top does not fit in
+  // one ck[0] cycle at the slow corner.
+  always_ff @(posedge ck0 or negedge rst_n_ck0) begin
+    if (!rst_n_ck0) load <= 1'b0;
+    else            load <= count == 3'd1;
+  end
+
   always_ff @(posedge ck0 or negedge rst_n_ck0) begin
     if (!rst_n_ck0) begin
       hold      <= '0;
       hold_next <= '0;
-    end else if (count == 3'd2) begin
+    end else if (load) begin
       hold      <= history;
       hold_next <= group[0];
     end
