@@ -1,2 +1,2 @@
 # conb_1 beside some cells breaks the poly rule npc.2, so it keeps a site free each side.
-set_placement_padding -masters [get_lib_cells sky130_fd_sc_hd__conb_1] -left 1 -right 1
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
