@@ -15,7 +15,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl layout lane benches characterise wakeup crossed test pytest signoff plots clean
+.PHONY: all venv netlists rtl layout flow lane benches characterise wakeup crossed test pytest signoff plots clean
 
 all: venv netlists rtl layout
 
@@ -53,6 +53,11 @@ build/rtl/rx_logic_synth.log: $(RTL) build/rtl/lint.ok
 	TMPDIR=/tmp yosys -q -l $@.part -p 'read_slang $(RTL); synth -top rx_logic; stat'
 	@mv $@.part $@
 	@grep -E '^ +[0-9]+ cells$$' $@ | tail -1
+
+# LOGIC FLOW
+# rx_logic through the kit's OpenROAD flow into build/flow, on all cores unless NUM_CORES says otherwise
+flow: rtl
+	python3 flow/run_flow.py
 
 # LAYOUT
 layout: build/layout/flash_slice.mag
