@@ -162,11 +162,16 @@ def latch_input_delays(sdc):
 
 
 # FLOW
-def run_flow(cores):
+def run_flow(cores, resume):
     pdk = os.environ.get("PDK_ROOT")
     flow_home = os.environ.get("FLOW_HOME")
     if not pdk or not flow_home:
         raise FlowError("PDK_ROOT and FLOW_HOME must be set")
+
+    # The flow's make follows the RTL but not the hooks or the constraints,
+    # so a run starts from an empty folder unless told to resume.
+    if not resume:
+        shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores))
     make = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
@@ -193,12 +198,13 @@ def main():
     parser = argparse.ArgumentParser(description="rx_logic through the kit's OpenROAD flow")
     parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES", os.cpu_count() or 1)))
     parser.add_argument("--check-only", action="store_true", help="check the constraints and stop")
+    parser.add_argument("--resume", action="store_true", help="keep what an earlier run left in build/flow")
     args = parser.parse_args()
     try:
         windows = latch_input_delays(CONSTRAINTS)
         print(f"latch inputs: {len(windows)} bits with -max and -min input delays")
         if not args.check_only:
-            run_flow(args.cores)
+            run_flow(args.cores, args.resume)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
