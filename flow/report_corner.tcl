@@ -3,7 +3,11 @@ read_liberty $::env(FIGRIX_LIB)
 read_db $::env(FIGRIX_ODB)
 set ::clock_tree_built 1
 source $::env(FIGRIX_SDC)
-read_spef $::env(FIGRIX_SPEF)
+
+# The flow's SPEF names the tree's bracketed nets so that read_spef misses
+# them, so the routed nets are extracted again here with the same rules.
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(FIGRIX_RCX_RULES)
 
 proc worst_slack {delay args} {
   set worst ""

@@ -184,7 +184,8 @@ def run_flow(cores, resume):
     for corner, lib in CORNER_LIBS.items():
         report = REPORTS / f"figrix_{corner}.rpt"
         report.unlink(missing_ok=True)
-        environment.update(FIGRIX_ODB=str(RESULTS / "6_final.odb"), FIGRIX_SPEF=str(RESULTS / "6_final.spef"),
+        environment.update(FIGRIX_ODB=str(RESULTS / "6_final.odb"),
+                           FIGRIX_RCX_RULES=str(Path(flow_home) / "platforms" / "sky130hd" / "rcx_patterns.rules"),
                            FIGRIX_LIB=str(Path(pdk) / LIB_DIR / lib), FIGRIX_SDC=str(CONSTRAINTS),
                            FIGRIX_CORNER=corner)
         with open(report, "w") as out:
