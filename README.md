@@ -109,6 +109,19 @@ Slice k samples at the rising edge of ck[k] and is captured on ck_capture[(k+3) 
 
 These are the extremes over the four slices in the CI run's lane bench, with the extracted slice. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.64 ns of setup at ss and 0.80 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
 
+The routed logic keeps the capture branches well inside that window. The figures below are from the flow at commit 8be9363 (`make flow`, the routed `rx_logic` on sky130hd), with each Liberty corner timed alone after extraction with the flow's rules and with a 5 % derate. Latencies count from the clock ports.
+
+| Routed logic | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|
+| ck_capture[k] branches (capture flops) | 0.37 to 0.40 ns | 0.14 to 0.16 ns |
+| ck[0] tree | 0.77 to 0.93 ns | 0.31 to 0.38 ns |
+| ck[1] to ck[3] trees | 0.36 to 0.42 ns | 0.14 to 0.16 ns |
+| word_clk, through the divider | 4.52 to 5.16 ns | 1.67 to 1.92 ns |
+| Capture paths, worst setup and hold slack | 0.43 and 0.75 ns | 0.60 and 0.76 ns |
+| Hop paths, worst setup and hold slack | 0.25 and 0.15 ns | 1.19 and 0.11 ns |
+
+The word clock's own logic still misses setup at ss by 9.9 ns, and the hold register's load on ck[0] by 0.68 ns (Design failures, Logic).
+
 ## Training
 
 The sequencer walks OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED and ACTIVE on a cold start. BIAS_SETTLE raises `en_afe`, waits for `cm_valid` and for the front end's wake-up, and raises `en_clk` at least two words after `en_afe`. CDR_LOCK steps the phase code one step a word on the Mueller-Muller detector's sign. TRAIN adapts the taps by sign-sign LMS against a local PRBS7 reference, which seeds itself from seven decisions and verifies over 32 more. DECISION_DIRECTED follows, then ACTIVE, where the loop steps only after five agreeing words and an integral path follows the far end's frequency offset. ACTIVE is left only on loss of lock judged from the equaliser output and the detector, so payload after training keeps the lane up. With `link_en` low the lane freezes the loops, holds the taps and the phase code and enters IDLE, where the code keeps turning at the held integral rate. Idle exit goes through BIAS_SETTLE and CDR_LOCK with the held codes, and falls back once to cold training on a time-out.
