@@ -37,8 +37,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FIGRIX_ROOT)/flow/post_cts.tcl
 
 # After the clock tree the word clock misses setup at the slow corner by about
-# 11 ns, and repair
-# over all 502 failing endpoints gained under 0.5 ns in 8 minutes.
+# 11 ns, and repair over all 502 failing endpoints gained under 0.5 ns in 8 minutes.
 # Repair takes the worst tenth of them and is not repeated after global routing.
 export TNS_END_PERCENT = 10
 export SKIP_LAST_GASP = 1
