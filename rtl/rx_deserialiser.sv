@@ -13,16 +13,22 @@ module rx_deserialiser (
   logic [7:0][3:0][6:0]  history;        // index 0 oldest period
   logic [31:0][6:0]      hold;
   logic [6:0]            hold_next;
+  logic                  load;             // count is 2
 
   // WORD CLOCK
-  // word_clk is count[2] straight from its flop, rising on the ck[0] edge
-  // where count goes from 3 to 4.
+  // word_clk is count[2], rising on the ck[0] edge where count goes from 3 to 4.
   always_ff @(posedge ck0 or negedge rst_n_ck0) begin
     if (!rst_n_ck0) count <= '0;
     else            count <= count + 3'd1;
   end
 
+  // The flow puts the word clock's generated clock on this buffer's output,
+  // because one on the divider flop's own output stops the clock tree builder.
+`ifdef FIGRIX_KIT_CELLS
+  sky130_fd_sc_hd__clkbuf_4 u_word_clock_buffer (.A(count[2]), .X(word_clk));
+`else
   assign word_clk = count[2];
+`endif
 
   // GROUP HISTORY
   always_ff @(posedge ck0 or negedge rst_n_ck0) begin
@@ -36,11 +42,19 @@ module rx_deserialiser (
   // of hold. Timing analysis sees the hold check of every ck[0] edge on
   // hold -> word, so the flow must declare it a multicycle path and not
   // repair it.
+  // The load is decoded a cycle early into a flop of its own, because it
+  // fans out to every hold flop and count's decoder on top does not fit in
+  // one ck[0] cycle at the slow corner.
+  always_ff @(posedge ck0 or negedge rst_n_ck0) begin
+    if (!rst_n_ck0) load <= 1'b0;
+    else            load <= count == 3'd1;
+  end
+
   always_ff @(posedge ck0 or negedge rst_n_ck0) begin
     if (!rst_n_ck0) begin
       hold      <= '0;
       hold_next <= '0;
-    end else if (count == 3'd2) begin
+    end else if (load) begin
       hold      <= history;
       hold_next <= group[0];
     end
