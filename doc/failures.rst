@@ -35,6 +35,44 @@ Track-and-hold
 - **Kickback on the floating hold capacitor.** Behind a clocked track-and-hold the seven signal gates drew their channel charge from the hold nodes when the comparator clock rose, lowered the held common mode by 105 to 155 mV and scaled every threshold by 1.2 to 1.4 (96 mV worst at ss over 30 samples). Two 25 fF capacitors from the rising comparator clock onto the hold nodes return that charge, and the ladder's unequal segments take out the remaining gain (38.75 mV worst over 30 samples at ss). The attempts are in ``doc/threshold_attempts.rst``.
 - **Overshoot that hid three more kicks.** At ff the track node rose to 1.964 V on the ck edge, because M13's gate charge flowed through its own channel onto the node. A poly resistor of about 1.5 kohm now slows M13's gate, so M13 turns off after M15 has taken the node. That exposed three smaller kicks between 1.947 and 1.956 V: M18's channel charge pulling ``track_1`` below vss, M12's overlap pulling ``track_s`` below vss, and M44's overlap lifting ``pgate`` above vdd. A half-size dummy on ``track_1``, a wider keeper M16, narrower M32 and M44, and a smaller C9 that wins back the pulse start at ss brought the worst device to 1.946 V at ff (schematic, ``signoff sim signoff/figrix.toml track_hold --corner ff``). Capacitors or dummies driven from inside the block failed, because every node in the block that falls on the ck edge falls after the kick's peak (H4 to H10 in ``doc/threshold_attempts.rst``).
 - **Switch gate pulled below vss at the ff crossing with high passives.** At ``ff_high_passives`` (ff, 1.89 V, -40 C, high passives) a fast CTLE step during the hold coupled through the switch's overlap onto its held gate, which fell to -60 mV against the cascode M38 and put 1.951 V across M37 from drain to gate. A cascode of four 8 um fingers cured it but loaded the bootstrapped gate and slowed the resolve at ss to 606 ps. A 16 um M39 left the gate where it was and kicked ``pull_p`` to 1.962 V at ff. Two 12 um fingers on M38 met every locked-corner row but took the resolve at ``ss_cold`` to 607.5 ps. None was kept, and the row stays open (Crossed corners, Track-and-hold stress at ff with high passives).
+- **Bootstrap pull-down left running in idle.** In idle the four track-and-holds drew 1,065 uA at ss and 1,508 uA at ff (``signoff sim signoff/figrix.toml idle --corner C``, schematic). The enable stops the track pulse and the comparator clock, but not the inverters on ck that drive the sources of the switch-gate cascodes (M39 and M40, M51 and M52). We metered every supply connection of one track-and-hold in a copy of the ss idle deck. M40 and M52 carried 133 uA each and no other device more than 0.2 uA. In every low half of ck, M40 lifted ``pull_p`` to 1.6 V while M41, which ``prev_n`` holds on through idle, kept the switch gate low. The cascode M38 then passed about 107 uA from one to the other and raised the switch gate to 0.6 V, which is 53 uA on average. The other 80 uA charged ``pull_p``, with C10 and the cascode's source, and crossed the inverter on the ck edges. The half-open switches also let 2.9 uA a side flow from the CTLE outputs through the bottom-plate switches, and that current appears on the CTLE's supply (ss). With the bench clocks stopped, which left every sampling clock high, the same deck gave 0.14 uA for one track-and-hold. M55, a 16 um PMOS gated by ``en_n``, now supplies M40 and M52, so they have no supply while the block is disabled.
+
+  .. list-table:: Idle current and track-and-hold figures without and with M55 (schematic, ``signoff sim signoff/figrix.toml BENCH --corner C``, ``thresholds`` with ``--samples 0``)
+     :header-rows: 1
+     :widths: 40 30 30
+
+     * - Figure
+       - Without M55
+       - With M55
+     * - Idle current of the four track-and-holds, ss and ff
+       - 1,065 and 1,508 uA
+       - 0.77 and 0.14 uA
+     * - Idle current of the CTLE, ss and ff
+       - 95.7 and 232.2 uA
+       - 73.3 and 131.3 uA
+     * - Idle current of the clock buffers, ss and ff
+       - 838.6 and 971.0 uA
+       - 810.6 and 943.3 uA
+     * - Worst 1.8 V device, CTLE biased and unbiased, at tt, ss and ff
+       - 1.869 and 1.864, 1.790 and 1.786, 1.946 and 1.945 V
+       - 1.869 and 1.865, 1.790 and 1.787, 1.947 and 1.946 V
+     * - Gap at tt, ss and ff
+       - 102, 127.3 and 78.3 ps
+       - 102.1, 127.4 and 78.3 ps
+     * - Settling error at tt, ss and ff
+       - 0.35, 1.32 and 0.36 %
+       - 0.34, 1.30 and 0.35 %
+     * - Tracking bandwidth at tt, ss and ff
+       - 4.98, 3.06 and 7.87 GHz
+       - 5.02, 3.09 and 7.92 GHz
+     * - Resolve at ss
+       - 585.2 ps
+       - 583.7 ps
+     * - Threshold error at ss, nominal devices
+       - 8.75 mV
+       - 8.75 mV
+
+  The track pulse (397, 372 and 421 ps) and the slice stress (1.957, 1.847 and 2.065 V) did not move. Pedestals and kickback moved by 1.1 mV at most (the common-mode pedestal at ff), and the worst pedestal at ss changed sign (+2.39 to -2.38 mV). The cascode path still conducts in operation between the fall of ck and the rise of ``ckprev``, a quarter of every period, when ``prev_n`` turns M41 on while M40 holds ``pull_p`` high. That current was not measured.
 
 Flash slice
 -----------

@@ -233,7 +233,7 @@ C {lab_pin.sym} 620 450 0 0 {name=l173 lab=vss}
 T {sampling edge, 8 um pulls the cascode source down in about 10 ps} 640 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=M40 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 730 0 0 {name=l174 lab=pull_p}
-C {lab_pin.sym} 1020 670 0 0 {name=l175 lab=vdd}
+C {lab_pin.sym} 1020 670 0 0 {name=l175 lab=park_s}
 C {lab_pin.sym} 980 700 0 0 {name=l176 lab=ck}
 C {lab_pin.sym} 1020 700 0 0 {name=l177 lab=vdd}
 T {inverter with the sampling device, the one gate between ck and the sampling edge. It parks the cascode off while ck is low} 1040 740 0 0 0.2 0.2 {}
@@ -313,7 +313,7 @@ C {lab_pin.sym} 2020 450 0 0 {name=l229 lab=vss}
 T {sampling edge, 8 um pulls the cascode source down in about 10 ps} 2040 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 700 0 0 {name=M52 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 730 0 0 {name=l230 lab=pull_n}
-C {lab_pin.sym} 2420 670 0 0 {name=l231 lab=vdd}
+C {lab_pin.sym} 2420 670 0 0 {name=l231 lab=park_s}
 C {lab_pin.sym} 2380 700 0 0 {name=l232 lab=ck}
 C {lab_pin.sym} 2420 700 0 0 {name=l233 lab=vdd}
 T {inverter with the sampling device, the one gate between ck and the sampling edge. It parks the cascode off while ck is low} 2440 740 0 0 0.2 0.2 {}
@@ -369,3 +369,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 450 0 0 {name=C13 model=cap_mim_m3_1 W=3.
 C {lab_pin.sym} 3000 420 0 0 {name=l254 lab=outn}
 C {lab_pin.sym} 3000 480 0 0 {name=l255 lab=ckcmp}
 T {as C12} 3040 490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 950 0 0 {name=M55 L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 980 0 0 {name=l263 lab=park_s}
+C {lab_pin.sym} 1020 920 0 0 {name=l264 lab=vdd}
+C {lab_pin.sym} 980 950 0 0 {name=l265 lab=en_n}
+C {lab_pin.sym} 1020 950 0 0 {name=l266 lab=vdd}
+T {cuts M40 and M52 while disabled. In idle M41 holds gate_p low, so each low half of ck would drive current from M40 through the cascode into M41 and swing pull_p with C10, 133 uA a side at ss} 1040 990 0 0 0.2 0.2 {}
