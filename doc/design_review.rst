@@ -145,7 +145,7 @@ Second round: the landed lane
      - The threshold and resolve benches drove the slice through 300 ohm that stays connected, which restores the comparators' kickback.
      - Rows pass on a source the lane does not have
      - Both benches drive the slice through a clocked ``rx_track_hold``, input set in track and decided in hold, and so do the model's threshold runs.
-     - ``thresholds`` and ``resolve`` behind the track-and-hold, with the shift recorded in ``doc/slice_benches.rst``. The threshold row, met on the old form at 35.5 mV, failed on the new one at 96.25 mV over 30 samples at ss. Compensation capacitors from the comparator clock onto the hold nodes and a ladder that cancels the remaining gain bring it to 38.75 mV (``doc/threshold_attempts.rst``).
+     - ``thresholds`` and ``resolve`` behind the track-and-hold, with the shift recorded in the note Slice threshold and resolve benches. The threshold row, met on the old form at 35.5 mV, failed on the new one at 96.25 mV over 30 samples at ss. Compensation capacitors from the comparator clock onto the hold nodes and a ladder that cancels the remaining gain bring it to 38.75 mV (note Slice thresholds and device stress).
    * - D3
      - Each lane corner took 45 to 81 CPU-minutes at reltol=1e-4, so CI could not finish in its aim.
      - CI aim missed, met rows turn into time-outs

@@ -32,8 +32,8 @@ Track-and-hold
 - **Stress cures that broke ss.** A larger capacitor on the track node brought the ff stress within 1.95 V, but at ss the pulse shrank to 273 ps and settling fell to 19.5 %. It was reverted, and the ff stress stays open.
 - **Reservoir on the NOR stack.** Moving the ck device to vdd's side with 140 fF on the stack node, and capacitors on the bootstrap gate, the track node and the previous phase, brought the worst device to 1.945 V at ff. The pulse at ss fell to 300 ps, settling rose to 2.6 %, and the slice thresholds behind the track-and-hold moved by 22 mV at ss. It was reverted.
 - **Thresholds follow the pulse start.** Every change that started the track pulse a few ps later moved the threshold bench by 5 mV or more at ss. Faster NOR devices (a narrower ck PMOS, low-Vt devices on the pulse path) keep the start and brought the ff stress from 2.024 to 1.964 V and the ss settling from 2.05 to 1.14 %, still above 1.95 V. Slowing the ck edge to the clock buffer's own 45 ps moved the stress by only 10 mV.
-- **Kickback on the floating hold capacitor.** Behind a clocked track-and-hold the seven signal gates drew their channel charge from the hold nodes when the comparator clock rose, lowered the held common mode by 105 to 155 mV and scaled every threshold by 1.2 to 1.4 (96 mV worst at ss over 30 samples). Two 25 fF capacitors from the rising comparator clock onto the hold nodes return that charge, and the ladder's unequal segments take out the remaining gain (38.75 mV worst over 30 samples at ss). The attempts are in ``doc/threshold_attempts.rst``.
-- **Overshoot that hid three more kicks.** At ff the track node rose to 1.964 V on the ck edge, because M13's gate charge flowed through its own channel onto the node. A poly resistor of about 1.5 kohm now slows M13's gate, so M13 turns off after M15 has taken the node. That exposed three smaller kicks between 1.947 and 1.956 V: M18's channel charge pulling ``track_1`` below vss, M12's overlap pulling ``track_s`` below vss, and M44's overlap lifting ``pgate`` above vdd. A half-size dummy on ``track_1``, a wider keeper M16, narrower M32 and M44, and a smaller C9 that wins back the pulse start at ss brought the worst device to 1.946 V at ff (schematic, ``signoff sim signoff/figrix.toml track_hold --corner ff``). Capacitors or dummies driven from inside the block failed, because every node in the block that falls on the ck edge falls after the kick's peak (H4 to H10 in ``doc/threshold_attempts.rst``).
+- **Kickback on the floating hold capacitor.** Behind a clocked track-and-hold the seven signal gates drew their channel charge from the hold nodes when the comparator clock rose, lowered the held common mode by 105 to 155 mV and scaled every threshold by 1.2 to 1.4 (96 mV worst at ss over 30 samples). Two 25 fF capacitors from the rising comparator clock onto the hold nodes return that charge, and the ladder's unequal segments take out the remaining gain (38.75 mV worst over 30 samples at ss). The attempts are in the note Slice thresholds and device stress.
+- **Overshoot that hid three more kicks.** At ff the track node rose to 1.964 V on the ck edge, because M13's gate charge flowed through its own channel onto the node. A poly resistor of about 1.5 kohm now slows M13's gate, so M13 turns off after M15 has taken the node. That exposed three smaller kicks between 1.947 and 1.956 V: M18's channel charge pulling ``track_1`` below vss, M12's overlap pulling ``track_s`` below vss, and M44's overlap lifting ``pgate`` above vdd. A half-size dummy on ``track_1``, a wider keeper M16, narrower M32 and M44, and a smaller C9 that wins back the pulse start at ss brought the worst device to 1.946 V at ff (schematic, ``signoff sim signoff/figrix.toml track_hold --corner ff``). Capacitors or dummies driven from inside the block failed, because every node in the block that falls on the ck edge falls after the kick's peak (H4 to H10 in the note Slice thresholds and device stress).
 - **Switch gate pulled below vss at the ff crossing with high passives.** At ``ff_high_passives`` (ff, 1.89 V, -40 C, high passives) a fast CTLE step during the hold coupled through the switch's overlap onto its held gate, which fell to -60 mV against the cascode M38 and put 1.951 V across M37 from drain to gate. A cascode of four 8 um fingers cured it but loaded the bootstrapped gate and slowed the resolve at ss to 606 ps. A 16 um M39 left the gate where it was and kicked ``pull_p`` to 1.962 V at ff. Two 12 um fingers on M38 met every locked-corner row but took the resolve at ``ss_cold`` to 607.5 ps. None was kept, and the row stays open (Crossed corners, Track-and-hold stress at ff with high passives).
 - **Bootstrap pull-down left running in idle.** In idle the four track-and-holds drew 1,065 uA at ss and 1,508 uA at ff (``signoff sim signoff/figrix.toml idle --corner C``, schematic). The enable stops the track pulse and the comparator clock, but not the inverters on ck that drive the sources of the switch-gate cascodes (M39 and M40, M51 and M52). We metered every supply connection of one track-and-hold in a copy of the ss idle deck. M40 and M52 carried 133 uA each and no other device more than 0.2 uA. In every low half of ck, M40 lifted ``pull_p`` to 1.6 V while M41, which ``prev_n`` holds on through idle, kept the switch gate low. The cascode M38 then passed about 107 uA from one to the other and raised the switch gate to 0.6 V, which is 53 uA on average. The other 80 uA charged ``pull_p``, with C10 and the cascode's source, and crossed the inverter on the ck edges. The half-open switches also let 2.9 uA a side flow from the CTLE outputs through the bottom-plate switches, and that current appears on the CTLE's supply (ss). With the bench clocks stopped, which left every sampling clock high, the same deck gave 0.14 uA for one track-and-hold. M55, a 16 um PMOS gated by ``en_n``, now supplies M40 and M52, so they have no supply while the block is disabled.
 
@@ -81,7 +81,7 @@ Flash slice
 - **Ladder too weak.** 1.35 kohm segments moved the thresholds by about 100 mV, through reference sag and tap kickback in common mode. The segments are 134 ohm.
 - **Offset above plan.** 0.6 um2 input devices gave 15 mV of offset sigma, not 10 mV, and 2.4 um2 doubled the kickback. The inputs are 1.2 um2.
 - **Unloaded latch outputs.** With nothing on the latch outputs, q rose to 2.11 V at ff. The track-and-hold bench now loads each latch output with the lane's 8 fF.
-- **Latch stacked node below vss.** The SR latch's stacked node is pulled 0.2 V below vss when the comparator output falls, while the comparator outputs rise 0.12 V above vdd on the clock edge, so a 1.8 V device sees 2.1 V at ff. A latch with no stacked node, 5 V devices over the node and a slower comparator clock pull-up gave 1.97 to 2.31 V or cost the resolve row its margin at ss. It stays open. Later tries found two more kicks just below those two at ff, the reset creep of the losing output and an overshoot of the latch's ``qb``. A slice that removes all four (a late reset clock with an equaliser, neutralisers on each comparator and a push-pull latch with keepers) met the bound at 1.936 V (schematic, a copy of the ``track_hold`` deck at ff with that slice's netlist), but with 197 devices against the specification's 150 a slice, and every design within 150 devices missed it (S5 to S11 in ``doc/threshold_attempts.rst``).
+- **Latch stacked node below vss.** The SR latch's stacked node is pulled 0.2 V below vss when the comparator output falls, while the comparator outputs rise 0.12 V above vdd on the clock edge, so a 1.8 V device sees 2.1 V at ff. A latch with no stacked node, 5 V devices over the node and a slower comparator clock pull-up gave 1.97 to 2.31 V or cost the resolve row its margin at ss. It stays open. Later tries found two more kicks just below those two at ff, the reset creep of the losing output and an overshoot of the latch's ``qb``. A slice that removes all four (a late reset clock with an equaliser, neutralisers on each comparator and a push-pull latch with keepers) met the bound at 1.936 V (schematic, a copy of the ``track_hold`` deck at ff with that slice's netlist), but with 197 devices against the specification's 150 a slice, and every design within 150 devices missed it (S5 to S11 in the note Slice thresholds and device stress).
 - **Resolve steps after a full-scale jump.** The first resolve deck behind the track-and-hold ran all seven searches first and the resolve steps afterwards, and what the hold capacitors kept of the previous sample made d0 decide 20 mV below its threshold. Each comparator's three decisions now follow its own search.
 - **Search window too narrow.** A +-64 mV search clipped the outer thresholds behind the track-and-hold and printed an underestimate. The window is +-160 mV, and a threshold in the outermost bin suppresses the figure.
 

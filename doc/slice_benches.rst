@@ -53,7 +53,7 @@ The slice alone
 Results
 -------
 
-All figures are from the schematic. The former form is the pair of decks as last committed before this change, run from a copy of the project. The new form is the decks as described here. Each run is ``signoff sim`` of the lane configuration (``thresholds`` or ``resolve``) at the corner named, with ``--samples 0`` except where 30 samples are given, and the slice-alone runs are ``signoff sim`` of the slice's configuration, bench ``resolve``. Both forms used the same slice, StrongARM and latch schematics. The track-and-hold was the working version of its pulse logic at the time of the runs, with the switches and hold capacitors as committed. Since these runs the track-and-hold has gained its kickback compensation and the slice an unequal ladder, which brought the threshold row to 38.75 mV over 30 samples at ss and the resolve times on the schematic slice to 347, 455 and 271 ps at tt, ss and ff (``doc/threshold_attempts.rst``). The slice is now simulated as extracted from its layout, and the README's results give the resolve times of the extracted slice.
+All figures are from the schematic. The former form is the pair of decks as last committed before this change, run from a copy of the project. The new form is the decks as described here. Each run is ``signoff sim`` of the lane configuration (``thresholds`` or ``resolve``) at the corner named, with ``--samples 0`` except where 30 samples are given, and the slice-alone runs are ``signoff sim`` of the slice's configuration, bench ``resolve``. Both forms used the same slice, StrongARM and latch schematics. The track-and-hold was the working version of its pulse logic at the time of the runs, with the switches and hold capacitors as committed. Since these runs the track-and-hold has gained its kickback compensation and the slice an unequal ladder, which brought the threshold row to 38.75 mV over 30 samples at ss and the resolve times on the schematic slice to 347, 455 and 271 ps at tt, ss and ff (note Slice thresholds and device stress). The slice is now simulated as extracted from its layout, and the README's results give the resolve times of the extracted slice.
 
 .. list-table::
    :header-rows: 1

@@ -53,7 +53,7 @@ Rows of the specification that are not met yet, the design review's bounds that 
 
 ## Blocks
 
-Every analog block is a leaf xschem schematic in `xschem/`, with the reason for each size beside the device. The build writes their netlists to `build/xschem/`. The flash slice is also drawn, by the Magic script `layout/flash_slice.tcl` (`make layout` writes it to `build/layout/`), and `signoff` extracts it for every bench that places it (`doc/flash_slice_layout.rst`). `spice/rx_afe.spice` places them with the ports below. The channel model is `channel/channel.spice`, the logic is SystemVerilog in `rtl/`, and the model is Python in `figrix/model/`.
+Every analog block is a leaf xschem schematic in `xschem/`, with the reason for each size beside the device. The build writes their netlists to `build/xschem/`. The flash slice is also drawn, by the Magic script `layout/flash_slice.tcl` (`make layout` writes it to `build/layout/`), and `signoff` extracts it for every bench that places it (note Flash slice layout). `spice/rx_afe.spice` places them with the ports below. The channel model is `channel/channel.spice`, the logic is SystemVerilog in `rtl/`, and the model is Python in `figrix/model/`.
 
 | Block | Count | Function |
 |---|---|---|
@@ -225,7 +225,7 @@ The noise in the eye sums to 1.69 mV rms, and the bounded jitter to 64.0 ps peak
 
 ### Run time of the block measurements
 
-The block measurements run seven ngspice decks at each corner, two at a time, and bench `model` prints each deck's CPU time and their sum, `model_cpu_s`, which the design review holds to 180 s under CI's load. The pads use the kit's ESD diode models, the phase deck starts its clocks high and finds its operating point by source stepping, the threshold search covers 75 mV either side of each ideal threshold in five steps after one settling period, and the pulse, slice and noise decks run with device bypass. The note Run time of the model's block measurements (`doc/model_runtime.rst`) gives each cut with the figures it moved.
+The block measurements run seven ngspice decks at each corner, two at a time, and bench `model` prints each deck's CPU time and their sum, `model_cpu_s`, which the design review holds to 180 s under CI's load. The pads use the kit's ESD diode models, the phase deck starts its clocks high and finds its operating point by source stepping, the threshold search covers 75 mV either side of each ideal threshold in five steps after one settling period, and the pulse, slice and noise decks run with device bypass. The note Run time of the model's block measurements gives each cut with the figures it moved.
 
 ## Lane bench
 
