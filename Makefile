@@ -115,7 +115,7 @@ plots: venv netlists rtl layout
 	$(PYTHON) scripts/plot_bathtub.py $(foreach corner,tt ss ff,$(corner)=build/signoff/bathtub_$(corner)/spec/model/$(corner)) \
 	  --caption "Model at tt, ss and ff on the block measurements with the extracted slice: bench model (signoff sim signoff/figrix.toml model --corner C), noise and jitter of its budget, FFE taps by least squares at the loop's lock; the dashed line is the estimated BER of 1e-12. Drawn by scripts/plot_bathtub.py."
 	signoff extract signoff/flash_slice.toml
-	$${PYTHON_EXE:?the kit's KLayout Python is needed for the layout picture} scripts/plot_layout.py build/extracted/flash_slice.gds doc/plots/flash_slice_layout.png
+	$${PYTHON_EXE:?names the KLayout Python of the kit, which draws the layout picture} scripts/plot_layout.py build/extracted/flash_slice.gds doc/plots/flash_slice_layout.png
 
 clean:
 	rm -rf build

@@ -125,12 +125,12 @@ Operating conditions
    * - Channel
      - The project's own model of a 30 cm FR-4 stripline with two vias, 14 dB at 1 GHz, 100 nF AC coupling. No compliance with a standard is claimed.
 
-The other pairings of the supply, temperature and passive ranges were run once, on the schematic blocks before the slice was drawn and outside CI (note Crossed corners). Every block worked at each of the four crossings. At ff with high passives the track-and-hold missed the design review's device-stress bound by 1 mV, and the slice missed it as it does at the locked ff corner (Open items).
+The other pairings of the supply, temperature and passive ranges were run once, with the extracted slice and outside CI (note Crossed corners). Every block worked at each of the four crossings. At ff with high passives the track-and-hold missed the design review's device-stress bound by 1 mV, and the slice missed it as it does at the locked ff corner (Open items).
 
 Results
 -------
 
-The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's and the slice's configurations in CI on a clean clone at commit b50fad6, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
+The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's and the slice's configurations in CI on a clean clone at commit 62d155b, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -167,15 +167,15 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
    * - Front-end energy
      - 25 pJ/bit at tt
      - 11.4 pJ/bit
-     - 9.6 pJ/bit
+     - 9.5 pJ/bit
      - 13.9 pJ/bit
      - extracted slice, ``lane``
      - met
    * - Worst-case eye height at the CTLE output, model against transistors
      - 20 %
-     - 1.4 %
-     - 5.7 %
-     - 5.4 %
+     - 1.3 %
+     - 4.9 %
+     - 4.2 %
      - model and extracted slice, ``lane``
      - met
    * - Threshold error, 30 mismatch samples, untrimmed
@@ -187,8 +187,8 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - met
    * - Comparator resolve, 20 mV beyond threshold, behind the track-and-hold
      - 600 ps
-     - 426 ps
-     - 585 ps
+     - 427 ps
+     - 584 ps
      - 316 ps
      - extracted slice, ``resolve``
      - met
@@ -208,43 +208,43 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - met
    * - Training time from idle exit with held codes
      - 2 us
-     - 560 ns
-     - 480 ns
-     - 832 ns
+     - 432 ns
+     - 768 ns
+     - 576 ns
      - model, ``model``
      - met
    * - Training time from idle exit, stretch
      - 0.5 us
-     - 560 ns
-     - 480 ns
-     - 832 ns
+     - 432 ns
+     - 768 ns
+     - 576 ns
      - model, ``model``
-     - missed at tt and ff, gates nothing
+     - missed at ss and ff, gates nothing
    * - Timing margin at an estimated BER of 1e-12
      - 0.25 UI
      - 0.396 UI
-     - 0.421 UI
-     - 0.432 UI
+     - 0.297 UI
+     - 0.402 UI
      - model, ``model``
      - met
    * - Timing margin, stretch
      - 0.35 UI
      - 0.396 UI
-     - 0.421 UI
-     - 0.432 UI
+     - 0.297 UI
+     - 0.402 UI
      - model, ``model``
-     - met
+     - missed at ss, gates nothing
    * - Peak-distortion eye at the CTLE output
      -
      - 165 mV
-     - 138 mV
+     - 137 mV
      - 135 mV
      - model, ``model``
      - printed
    * - Cold-start training time, with the 581 us common-mode wait
      -
      - 582.1 us
-     - 582.0 us
+     - 581.9 us
      - 582.0 us
      - model, ``model``
      - printed
@@ -279,26 +279,26 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
    * - Worst setup and hold slack after routing at the slow and fast corners, 5 % derate
      - 0 ns min
      -
-     -
-     -
-     - flow
-     - open
+     - -9.94 ns, +0.007 ns
+     - +0.603 ns, +0.030 ns
+     - routed logic, ``make flow``
+     - open: setup missed at slow, and the flow runs outside CI
    * - Detailed-route violations
+     - 0
      - 0
      -
      -
-     -
-     - flow
-     - open
+     - routed logic, ``make flow``
+     - met in that run, open because the flow runs outside CI
    * - Derate applied early and late at both corners
      - 5 % min
+     - 5 %
      -
      -
-     -
-     - flow
-     - open
+     - routed logic, ``make flow``
+     - met in that run, open because the flow runs outside CI
 
-The logic rows are judged at tt alone, because the logic runs in Icarus and no transistor corner bears on it. The energy row is judged at tt, and the ss and ff figures are printed beside it. The six flow rows (four slacks, the route violations and the derate) are open because the logic's place-and-route flow is not built yet.
+The logic rows are judged at tt alone, because the logic runs in Icarus and no transistor corner bears on it. The energy row is judged at tt, and the ss and ff figures are printed beside it. The six flow rows (four slacks, the route violations and the derate) come from one run of ``make flow`` (``signoff sim benches/characterise.toml flow``), outside CI, because the flow takes about 50 minutes on 4 cores. Setup at the slow corner is missed there, and the rows stay open.
 
 The design review added bounds of its own, which CI prints beside the specification's rows:
 
@@ -314,9 +314,9 @@ The design review added bounds of its own, which CI prints beside the specificat
      - Source, bench
    * - Worst 1.8 V device voltage in the track-and-hold, biased and unbiased
      - 1.95 V
-     - 1.87, 1.86 V
+     - 1.87, 1.87 V
      - 1.79, 1.79 V
-     - 1.946, 1.945 V
+     - 1.947, 1.946 V
      - schematic with the extracted slice, ``track_hold``
    * - Worst 1.8 V device voltage in the slice
      - 1.95 V
@@ -356,12 +356,11 @@ Open items
 
 These are listed as open in the project's pending list:
 
-- The six flow rows above. The logic has not been through the kit's stock OpenROAD flow.
+- The six flow rows above. The routed logic misses setup at the slow corner, and the flow runs outside CI because it takes about 50 minutes on 4 cores.
 - The design review's device-stress bound in the slice. At ff a 1.8 V device of the extracted slice sees 2.065 V (2.109 V on the schematic). The one design that met the bound needs 197 devices a slice against the specification's 150.
-- The design review's device-stress bound in the track-and-hold at one crossed corner, ff with high passives, where a 1.8 V device sees 1.951 V (``make crossed``, schematic).
-- Idle mode shown on transistors.
+- The design review's device-stress bound in the track-and-hold at one crossed corner, ff with high passives, where a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix).
 
-The stretch row of the idle-exit training time is missed at tt and ff. It is printed and gates nothing.
+The stretch rows of the idle-exit training time (missed at ss and ff) and of the timing margin (missed at ss) are printed and gate nothing.
 
 Error rates
 -----------
@@ -371,7 +370,7 @@ A short run proves no low error rate. The lane on transistors compares 127 bits 
 Training
 --------
 
-The training times run from ``link_en`` rising to the word holding the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus, running around the model at each corner on that corner's block measurements (bench ``model``, CI run at b50fad6). They are in the Results table.
+The training times run from ``link_en`` rising to the word holding the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus, running around the model at each corner on that corner's block measurements (bench ``model``, CI run at 62d155b). They are in the Results table.
 
 - Cold start. The far end sends PRBS7 at +100 ppm, and ``cm_valid`` rises 581 us after ``link_en``, the time a 0.9 V far-end common-mode step took to settle within 50 mV at tt on the schematic (design review, C3). That wait makes up almost all of the 582 us.
 - Idle exit with held codes. The lane has trained from cold without the wait and spent 20 us in IDLE, with the far end at +100 ppm.
@@ -379,7 +378,7 @@ The training times run from ``link_en`` rising to the word holding the first of 
 Idle mode
 ---------
 
-With ``link_en`` low the lane freezes its loops, holds the four taps, stops the track-and-holds' sampling clocks and removes the front-end bias, while ck[3:0] and ``word_clk`` keep running. The phase code keeps turning at the held integral rate, so it follows the far end's frequency offset. With ``link_en`` high again the lane goes through BIAS_SETTLE and CDR_LOCK with the held codes and a short DECISION_DIRECTED check to ACTIVE, and falls back once to cold training if that path times out.
+With ``link_en`` low the lane freezes its loops, holds the four taps, gates the track-and-holds' sampling and the comparator clocks and removes the CTLE's and the track-and-holds' bias, while the interpolators, the clock buffers, ck[3:0] and ``word_clk`` keep running. The phase code keeps turning at the held integral rate, so it follows the far end's frequency offset. With ``link_en`` high again the lane goes through BIAS_SETTLE and CDR_LOCK with the held codes and a short DECISION_DIRECTED check to ACTIVE, and falls back once to cold training if that path times out.
 
 .. list-table::
    :header-rows: 1
@@ -391,10 +390,10 @@ With ``link_en`` low the lane freezes its loops, holds the four taps, stops the 
      - ff
      - Source
    * - After 20 us in IDLE, far end at +100 ppm
-     - 560 ns
-     - 480 ns
-     - 832 ns
-     - model, bench ``model``, CI run at b50fad6
+     - 432 ns
+     - 768 ns
+     - 576 ns
+     - model, bench ``model``, CI run at 62d155b
    * - After 2 us in IDLE, far end at the receiver's frequency
      - 576 ns
      -
@@ -416,12 +415,106 @@ With ``link_en`` low the lane freezes its loops, holds the four taps, stops the 
      -
      - model case at tt, bench ``logic``
 
+On transistors the lane was started in IDLE at tt with the codes that the logic held on the model (interpolator 22, taps -1, 23, -3, 1), ``en_afe`` was raised, and ``en_clk`` five words (80 ns) later, as in the logic's own idle exit. The front end was awake before ``en_clk`` rose, and the first of 127 error-free bits was sampled 80.5 ns after ``en_afe``, with no error over 157 compared bits of 319 simulated (extracted slice with the other blocks as schematics, bench ``idle``, CI run at 62d155b). The codes stay held on transistors, so this time contains no phase re-lock or checker verification, which the model's 432 ns does contain.
+
+The front end's supply current in IDLE, with the bench's I and Q clocks running, is given below (bench ``idle``, tt from the CI run at 62d155b, ss and ff from ``signoff sim signoff/figrix.toml idle`` at 7fb45bc). The interpolators and the clock buffers must keep running, because the logic and the register port run on ck[3:0]. The ladders' current from ``refp`` is shown apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block group
+     - tt
+     - ss
+     - ff
+   * - Pads and termination
+     - 439 uA
+     - 364 uA
+     - 542 uA
+   * - CTLE
+     - 101 uA
+     - 73 uA
+     - 131 uA
+   * - Track-and-holds
+     - 0.2 uA
+     - 0.8 uA
+     - 0.1 uA
+   * - Slices
+     - 0.0 uA
+     - 0.2 uA
+     - 0.0 uA
+   * - Interpolators
+     - 2,491 uA
+     - 2,419 uA
+     - 2,546 uA
+   * - Clock buffers
+     - 841 uA
+     - 811 uA
+     - 943 uA
+   * - Bias
+     - 20 uA
+     - 20 uA
+     - 20 uA
+   * - Total from the supplies
+     - 3.89 mA
+     - 3.69 mA
+     - 4.18 mA
+   * - Ladders, from ``refp``
+     - 1.44 mA
+     - 1.23 mA
+     - 1.70 mA
+   * - Power, supplies and references
+     - 7.6 mW
+     - 6.8 mW
+     - 8.6 mW
+
 The ``logic`` figures are from ``signoff sim signoff/figrix.toml logic`` at commit 7901449. Its model case is a front-end file written by bench ``model`` at tt and kept with the tests, so its times differ from those of the CI run's own model at tt.
 
 Energy
 ------
 
-The front end takes 11.4 pJ/bit at tt, 9.6 pJ/bit at ss and 13.9 pJ/bit at ff (extracted slice with the other blocks as schematics, bench ``lane``, CI run at b50fad6), against the specification's 25 pJ/bit at tt. The figure is the energy drawn from ``vdd`` and from the two ladder references over the 127 compared bits, divided by 127. The bench feeds the 20 uA of ``ibias`` from ``vdd``, so it is included. The power that the I and Q clock sources deliver into the interpolators and the power of the logic are not included.
+The front end takes 11.4 pJ/bit at tt, 9.5 pJ/bit at ss and 13.9 pJ/bit at ff (extracted slice with the other blocks as schematics, bench ``lane``, CI run at 62d155b), against the specification's 25 pJ/bit at tt. The figure is the energy drawn from ``vdd`` and from the two ladder references over the 127 compared bits, divided by 127. The bench feeds the 20 uA of ``ibias`` from ``vdd``, so it is included. The power that the I and Q clock sources deliver into the interpolators and the power of the logic are not included.
+
+.. list-table:: Energy by block group, pJ/bit (bench ``lane``, CI run at 62d155b)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block group
+     - tt
+     - ss
+     - ff
+   * - Pads and termination
+     - 0.40
+     - 0.31
+     - 0.51
+   * - CTLE
+     - 4.10
+     - 2.87
+     - 5.78
+   * - Track-and-holds
+     - 2.58
+     - 2.37
+     - 2.90
+   * - Slices
+     - 0.91
+     - 0.90
+     - 0.92
+   * - Interpolators
+     - 2.26
+     - 2.08
+     - 2.42
+   * - Clock buffers
+     - 0.82
+     - 0.75
+     - 0.97
+   * - Bias and references
+     - 0.30
+     - 0.26
+     - 0.34
+   * - Total
+     - 11.35
+     - 9.53
+     - 13.85
 
 Flash slice
 -----------
@@ -443,17 +536,47 @@ One slice holds the ladder, seven StrongARM comparators and seven SR latches in 
    * - LVS against the schematic
      - 145 devices and 14 ports match
 
-The area and the wiring capacitance are from the slice's configuration in the CI run at b50fad6. DRC and LVS are from ``signoff run signoff/flash_slice.toml --only drc,lvs`` at commit 7901449, which gave the same area.
+The area and the wiring capacitance are from the slice's configuration in the CI run at 62d155b. DRC and LVS are from ``signoff run signoff/flash_slice.toml --only drc,lvs`` at commit 7901449, which gave the same area.
 
 Logic implementation
 --------------------
 
-The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 20,039 generic cells (``make rtl`` at commit 7901449, the figure that the README gives). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 862 ps after their sampling edge over the three corners (bench ``lane``, CI run at b50fad6), which bounds the capture branches' latency.
+The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 20,267 generic cells (``make rtl`` in the CI run at 62d155b, the figure that the README gives). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 856 ps after their sampling edge over the three corners (bench ``lane``, CI run at 62d155b), which bounds the capture branches' latency.
+
+The logic was placed and routed by the kit's stock OpenROAD flow on sky130hd (``make flow``, outside CI), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Routed logic
+     - slow
+     - fast
+   * - Worst setup slack
+     - -9.94 ns
+     - +0.603 ns
+   * - Worst hold slack
+     - +0.007 ns
+     - +0.030 ns
+   * - Capture paths, worst setup and hold slack
+     - 0.43, 0.75 ns
+     - 0.60, 0.76 ns
+   * - ck_capture branch latency
+     - 0.37 to 0.40 ns
+     - 0.14 to 0.16 ns
+   * - Detailed-route violations
+     - 0
+     -
+   * - Cells, without fill and tap cells
+     - 16,795
+     -
+
+The setup miss at the slow corner lies on word-clock paths from the FFE's decisions through the detector into the phase code, and from the FFE into the LMS comparisons, which need a pipeline stage, and on the hold register's load on ck[0] (0.68 ns). These figures come from the flow run whose clocking figures the README gives.
 
 Model budget
 ------------
 
-The model's bathtub carries these noise and jitter terms. The figures are from bench ``model`` at ss with the extracted slice (``signoff sim signoff/figrix.toml model --corner ss`` at commit 7901449), whose margin, eye, dither and training times equal those of the CI run at b50fad6 at ss.
+The model's bathtub carries these noise and jitter terms. The figures are from bench ``model`` at ss with the extracted slice, in the CI run at 62d155b.
 
 .. list-table::
    :header-rows: 1
@@ -472,13 +595,13 @@ The model's bathtub carries these noise and jitter terms. The figures are from b
      - 0.23 mV rms
      - calculated for the 210 fF hold capacitors at 125 C
    * - Pedestal
-     - -0.23 mV
+     - -0.26 mV
      - measured, inside the measured thresholds
    * - Kickback
-     - -13.6 mV
+     - -13.5 mV
      - measured, inside the measured thresholds
    * - Threshold error, systematic
-     - 22.4 mV
+     - 22.5 mV
      - measured behind the clocked track-and-hold
    * - Threshold offsets, mismatch
      - 13.7 mV rms
@@ -490,7 +613,7 @@ The model's bathtub carries these noise and jitter terms. The figures are from b
      - 15.6 ps pp
      - one step of 32 per UI
    * - Loop dither
-     - 31.3 ps pp
+     - 62.5 ps pp
      - measured, peak-to-peak applied code in ACTIVE on the corner's model
    * - Interpolator nonlinearity
      - 15 ps pp
@@ -499,13 +622,13 @@ The model's bathtub carries these noise and jitter terms. The figures are from b
      - 2.1 ps pp
      - measured
    * - Duty-cycle error
-     - 10.9 ps
+     - 11.0 ps
      - measured, reaches the slices as the skew of ck[2] and is not added again
    * - Far-end frequency offset
      - 100 ppm
      - assumed, followed by the loop's integral path
 
-The noise in the eye sums to 1.69 mV rms and the bounded jitter to 64.0 ps peak to peak, with 1.5 ps rms of random jitter beside it.
+The noise in the eye sums to 1.69 mV rms and the bounded jitter to 95.2 ps peak to peak, with 1.5 ps rms of random jitter beside it.
 
 Plots
 -----
@@ -516,19 +639,19 @@ Plots
 
 .. figure:: plots/lane_eye_tt.png
 
-   The CTLE output over the lane's compared bits at tt, transistors with the extracted slice against the model's superposition, from bench ``lane`` at tt of the CI run at b50fad6.
+   The CTLE output over the lane's compared bits at tt, transistors with the extracted slice against the model's superposition, from bench ``lane`` at tt of the CI run at b50fad6, before the track-and-hold's idle fix (``scripts/plot_lane_eye.py``, not redrawn since).
 
 .. figure:: plots/bathtub.png
 
-   The model's bathtub after the FFE and the quantiser at tt, ss and ff, from bench ``model`` of the CI run at b50fad6.
+   The model's bathtub after the FFE and the quantiser at tt, ss and ff, from bench ``model`` at each corner run by ``make plots`` at commit 3d4992c.
 
 .. figure:: plots/training_cold_start.png
 
-   Cold start at tt, from the logic in Icarus around the logic bench's model case (``make plots`` at commit 2586561, before the slice was drawn). It shows 582.19 us, against 582.1 us in the CI run's model.
+   Cold start at tt, from the logic in Icarus around the logic bench's model case, a front-end file written by bench ``model`` at tt before the slice was drawn and kept with the tests (``make plots`` at commit 3d4992c). It shows 582.18 us, against 582.1 us in the CI run's model.
 
 .. figure:: plots/training_idle_exit.png
 
-   Idle exit after 20 us in IDLE at +100 ppm, from the same case and run. It shows 0.90 us, against 560 ns in the CI run's model.
+   Idle exit after 20 us in IDLE at +100 ppm, from the same case and run. It shows 688 ns, against 432 ns in the CI run's model at tt.
 
 .. figure:: plots/flash_slice_layout.png
 

@@ -58,7 +58,7 @@ The interpolators take their bias from the CTLE's bias master, which ``en_afe`` 
 
 ``word_clk`` follows the applied phase code. It moves by one interpolator step (15.6 ps) at most per word and runs at the far end's rate once the loop has locked, so the chip takes ``rx_data`` and the register port in that clock's domain or crosses them into its own.
 
-The capture flops take slice k on ck_capture[(k+3) mod 4], 1.5 ns after its sampling edge. In the CI run at b50fad6 (bench ``lane``, extracted slice with the other blocks as schematics) the latch outputs changed between 304 and 862 ps after their sampling edge over the three corners. The capture branches must keep their clock inside the window this leaves (design review, D4, and the README's Clocking section).
+The capture flops take slice k on ck_capture[(k+3) mod 4], 1.5 ns after its sampling edge. In the CI run at 62d155b (bench ``lane``, extracted slice with the other blocks as schematics) the latch outputs changed between 304 and 856 ps after their sampling edge over the three corners. The capture branches must keep their clock inside the window this leaves (design review, D4, and the README's Clocking section).
 
 Power-up and cold start
 -----------------------
@@ -204,7 +204,7 @@ Status and training times
    * - 7
      - On the idle-exit path, fallback to cold training still unused
 
-The training times run from ``link_en`` rising to the word that holds the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus around the model at each corner, in the CI run at b50fad6 (bench ``model``, block measurements with the extracted slice).
+The training times run from ``link_en`` rising to the word that holds the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus around the model at each corner, in the CI run at 62d155b (bench ``model``, block measurements with the extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -217,13 +217,13 @@ The training times run from ``link_en`` rising to the word that holds the first 
      - Limit
    * - Cold start, far end at +100 ppm, ``cm_valid`` 581 us after ``link_en``
      - 582.1 us
-     - 582.0 us
+     - 581.9 us
      - 582.0 us
      -
    * - Idle exit with held codes, after 20 us in IDLE with the far end at +100 ppm
-     - 560 ns
-     - 480 ns
-     - 832 ns
+     - 432 ns
+     - 768 ns
+     - 576 ns
      - 2 us
 
 The logic bench runs the logic around a model case at tt with its own front-end file (``signoff sim signoff/figrix.toml logic`` at commit 7901449, 0 failures over 10 cases). It gave these times:
@@ -255,6 +255,8 @@ The chip lowers ``link_en`` in ACTIVE. The lane freezes LMS and the loop for one
 When ``link_en`` rises again the lane goes through BIAS_SETTLE and CDR_LOCK with the held codes, skips TRAIN, and reaches ACTIVE after a short DECISION_DIRECTED check. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good eye. A locked word with a bad eye steps the code on, because half a UI from the lock the detector's sign flips at random and looks like lock.
 
 If a time-out ends any state of the idle-exit path, the lane falls back once to a cold CDR_LOCK and TRAIN with the initial taps, and STATUS bit 7 falls. No flag is set. A time-out after the fallback ends in OFF with the flag, as on a cold start.
+
+In IDLE the front end draws 3.7 to 4.2 mA from its supplies and 1.2 to 1.7 mA from ``refp`` over the three corners, most of it in the interpolators and the clock buffers, which keep ck[3:0] running for the logic (bench ``idle``, tt in the CI run at 62d155b, ss and ff by ``signoff sim`` at 7fb45bc). On transistors at tt, with the codes that the logic held on the model and ``en_clk`` five words after ``en_afe``, the first of 127 error-free bits came 80.5 ns after ``en_afe`` (same CI run). The codes were held there, so that figure leaves out the phase re-lock that the model's idle-exit time contains.
 
 Special cases
 -------------

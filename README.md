@@ -11,41 +11,62 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` and `signoff/flash_slice.toml` in `.ci/run` on a clean clone at commit b50fad6.
+The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` and `signoff/flash_slice.toml` in `.ci/run` on a clean clone at commit 62d155b.
 
 | Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | extracted slice, bench `lane` |
-| Interpolator code found by the logic on the model | | 7 | 120 | 12 | model on the extracted slice's thresholds, bench `lane` |
-| Eye height at the CTLE output, model against transistors | 20 % | 1.4 % | 5.7 % | 5.4 % | model and extracted slice, bench `lane` |
-| Eye height at the CTLE output over the compared bits, transistors | | 243 mV | 193 mV | 111 mV | extracted slice, bench `lane` |
-| Front-end energy | 25 pJ/bit at tt | 11.4 pJ/bit | 9.6 pJ/bit | 13.9 pJ/bit | extracted slice, bench `lane` |
+| Interpolator code found by the logic on the model | | 7 | 120 | 14 | model on the extracted slice's thresholds, bench `lane` |
+| Eye height at the CTLE output, model against transistors | 20 % | 1.3 % | 4.9 % | 4.2 % | model and extracted slice, bench `lane` |
+| Eye height at the CTLE output over the compared bits, transistors | | 243 mV | 193 mV | 139 mV | extracted slice, bench `lane` |
+| Front-end energy | 25 pJ/bit at tt | 11.4 pJ/bit | 9.5 pJ/bit | 13.9 pJ/bit | extracted slice, bench `lane` |
 | Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | extracted slice, bench `lane` |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | schematic, bench `return_loss` |
-| Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 426 ps | 585 ps | 316 ps | extracted slice, bench `resolve` |
+| Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 427 ps | 584 ps | 316 ps | extracted slice, bench `resolve` |
 | Comparator resolve, 20 mV beyond threshold, slice alone | 600 ps | 416 ps | 549 ps | 312 ps | extracted slice, bench `resolve` of `signoff run signoff/flash_slice.toml` |
 | Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | extracted slice, bench `thresholds` |
-| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 560 ns | 480 ns | 832 ns | model, bench `model` |
-| Timing margin at an estimated BER of 1e-12 | 0.25 UI (0.35 stretch) | 0.396 UI | 0.421 UI | 0.432 UI | model, bench `model` |
-| Bathtub edges from the loop's lock | | -0.399, +0.198 UI | -0.210, +0.231 UI | -0.216, +0.390 UI | model, bench `model` |
-| Peak-distortion eye at the CTLE output | | 165 mV | 138 mV | 135 mV | model, bench `model` |
-| Cold-start training time, with the 581 us common-mode wait | | 582.1 us | 582.0 us | 582.0 us | model, bench `model` |
+| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 432 ns | 768 ns | 576 ns | model, bench `model` |
+| Timing margin at an estimated BER of 1e-12 | 0.25 UI (0.35 stretch) | 0.396 UI | 0.297 UI | 0.402 UI | model, bench `model` |
+| Bathtub edges from the loop's lock | | -0.399, +0.198 UI | -0.149, +0.229 UI | -0.201, +0.373 UI | model, bench `model` |
+| Peak-distortion eye at the CTLE output | | 165 mV | 137 mV | 135 mV | model, bench `model` |
+| Cold-start training time, with the 581 us common-mode wait | | 582.1 us | 581.9 us | 582.0 us | model, bench `model` |
 | Logic bench failures over 10 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
 | Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
-| Loop dither in ACTIVE, peak to peak | | 1 code | 2 codes | 2 codes | model, bench `model` (2 codes in bench `logic`) |
-| Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.86 V | 1.79, 1.79 V | 1.946, 1.945 V | schematic with the extracted slice, bench `track_hold` |
+| Loop dither in ACTIVE, peak to peak | | 1 code | 4 codes | 3 codes | model, bench `model` (2 codes in bench `logic`) |
+| Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.87 V | 1.79, 1.79 V | 1.947, 1.946 V | schematic with the extracted slice, bench `track_hold` |
 | Worst 1.8 V device voltage in the slice | 1.95 V | 1.96 V | 1.85 V | 2.07 V | extracted slice, bench `track_hold` |
 | Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 127 ps | 421 ps, 78 ps | schematic with the extracted slice, bench `track_hold` |
-| Kickback on the held signal, differential and common mode | | -20.4, 4.4 mV | 15.3, 17.3 mV | -18.1, -23.6 mV | extracted slice, bench `track_hold` |
+| Kickback on the held signal, differential and common mode | | -20.5, 4.3 mV | 15.4, 17.6 mV | -18.1, -24.1 mV | extracted slice, bench `track_hold` |
 | CTLE DC gain and peaking at 1 GHz | about 0.6, 8 dB | 0.60, 8.1 dB | 0.68, 8.3 dB | 0.55, 7.2 dB | schematic, bench `ctle` |
 | CTLE output common mode against the ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | schematic, bench `ctle` |
 | Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | 0.48 | 0.47 | schematic, bench `pi_boundary` |
 | Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
-| Lane bench CPU time (transistor lane alone) | 900 s | 478 s (372 s) | 448 s (339 s) | 511 s (386 s) | bench `lane` under CI's load |
-| Model bench CPU time | 180 s | 107 s | 96 s | 122 s | bench `model` under CI's load |
+| Lane bench CPU time (transistor lane alone) | 900 s | 491 s (360 s) | 494 s (369 s) | 553 s (406 s) | bench `lane` under CI's load |
+| Model bench CPU time | 180 s | 122 s | 110 s | 124 s | bench `model` under CI's load |
 | Slice devices | 150 | 145 | | | `tests/test_slice_devices.py`, and LVS of the drawn slice |
 | Slice area and wiring capacitance | | 10,136 um2, 645 fF | | | extracted slice, `signoff run signoff/flash_slice.toml` |
-| Logic cells, generic after Yosys synthesis | | 20,039 | | | `make rtl` |
+| Logic cells, generic after Yosys synthesis | | 20,267 | | | `make rtl` |
+| Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model | | 80.5 ns, 0 errors | | | extracted slice, bench `idle` |
+| Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` (ss and ff: `signoff sim signoff/figrix.toml idle` at commit 7fb45bc) |
+| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | -9.94, +0.007 ns | +0.603, +0.030 ns | routed logic, `make flow` (Clocking) |
+| Logic after routing, route violations and cells | 0 | 0, 16,795 cells | | | routed logic, `make flow` |
+
+The front end's energy splits by block as follows (pJ/bit over the compared bits, same run, bench `lane`). Each block group has its own supply port on `rx_afe`, and the references are the ladders' current from `refp` and `refn`.
+
+| Block group | tt | ss | ff |
+|---|---|---|---|
+| Pads and termination | 0.40 | 0.31 | 0.51 |
+| CTLE | 4.10 | 2.87 | 5.78 |
+| Track-and-holds | 2.58 | 2.37 | 2.90 |
+| Slices | 0.91 | 0.90 | 0.92 |
+| Interpolators | 2.26 | 2.08 | 2.42 |
+| Clock buffers | 0.82 | 0.75 | 0.97 |
+| Bias and references | 0.30 | 0.26 | 0.34 |
+| Total | 11.35 | 9.53 | 13.85 |
+
+In IDLE the interpolators and the clock buffers keep running, because the logic runs on the recovered clock, and they draw most of the idle current. The termination's centre-tap divider holds the line's common mode.
+
+The logic misses setup at the slow corner after routing by 9.94 ns, on word-clock paths from the FFE's decisions through the detector into the phase code and from the FFE into the LMS comparisons, which need a pipeline stage. The flow takes about 50 minutes on 4 cores, so it runs by `make flow` outside CI, and its six rows stand in `signoff/pending`.
 
 The design review's bound on the slice's device stress is missed at ff and listed in `signoff/pending`, with the one design that met it and why it was not kept (more devices than the specification allows a slice).
 
@@ -103,11 +124,11 @@ Slice k samples at the rising edge of ck[k] and is captured on ck_capture[(k+3) 
 
 | Corner | Earliest change | Latest change |
 |---|---|---|
-| tt | 393 ps | 723 ps |
-| ss | 494 ps | 862 ps |
-| ff | 304 ps | 478 ps |
+| tt | 393 ps | 632 ps |
+| ss | 494 ps | 856 ps |
+| ff | 304 ps | 530 ps |
 
-These are the extremes over the four slices in the CI run's lane bench, with the extracted slice. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.64 ns of setup at ss and 0.80 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
+These are the extremes over the four slices in the CI run's lane bench, with the extracted slice. The flow's constraints take 0.862 ns and 0.304 ns from the CI run at b50fad6. In the run at 62d155b the earliest change at ff came at 303.9 ps, 0.1 ps before the constraint's -min delay. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.64 ns of setup at ss and 0.80 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
 
 The routed logic keeps the capture branches well inside that window. The figures below are from the flow at commit 8be9363 (`make flow`, the routed `rx_logic` on sky130hd), with each Liberty corner timed alone after extraction with the flow's rules and with a 5 % derate. Latencies count from the clock ports.
 
@@ -233,6 +254,10 @@ The lane bench (`benches/lane.py`, bench `lane`) first runs the model's block me
 
 The lane decks run at reltol=1e-3 with a 12 ps largest step. The characterising run `lane_tolerance` (`signoff sim benches/characterise.toml lane_tolerance --corner tt`, part of `make characterise`) simulates 40 bits of the lane deck at tt with the code that the logic found on the model, at these settings and at reltol=1e-4. On the design as it stands it gave ck[3:0] edges within 0.69 ps and every sampled CTLE value within 0.82 mV, with the same decisions in all 8 rows after the first bits arrive, at 166 CPU-s against 310. At a 20 ps step the sampled values moved by 2.8 mV, above the 2 mV that the lane may move (Design failures, Measurements and lane bench).
 
+## Idle bench
+
+The idle bench (`benches/idle.py`, bench `idle`) measures the front end in IDLE at every corner, with `en_afe` and `en_clk` low, the codes held and the bench's I and Q clocks running, and gives the supply current of each block group. At tt it also runs the model, lets the real logic train on it and enter IDLE with the far end 100 ppm off, and takes the taps and the interpolator code that the logic holds. The transistor lane then starts in IDLE with those codes, raises `en_afe`, raises `en_clk` as many words later as the logic's own idle exit did (five words, 80 ns), and compares PRBS7 from then on through the logic's FFE. It prints the time from `en_afe` to the first of 127 error-free bits beside the model's `idle_exit_training_ns`. On transistors the codes stay held, so the phase loop's re-lock and the checker's verification that the model's figure contains are not simulated, and the held code is not turned through IDLE. In the CI run at 62d155b the front end was awake before `en_clk` rose, and the first error-free bit came 0.5 ns after it (80.5 ns from `en_afe`, 157 bits compared and 319 simulated), against 432 ns on the model.
+
 ## Tools and set-up
 
 The kit (sky130A under `PDK_ROOT`), ngspice, xschem, Magic, Icarus Verilog, Verilator and Yosys must be on the machine, with the kit's KLayout Python (`PYTHON_EXE`) for the layout picture, as must `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -244,9 +269,9 @@ make lane     # the lane at the typical corner, through signoff sim
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit 5260a91 took 2,211 s (37 minutes) with an empty HOME. About 3.5 minutes went to set-up, netlists, the slice layout and pytest (577 cases), 30 minutes to the lane configuration's `signoff run` (its specification rows 24 minutes, with the three lane corners run side by side as the longest benches, and its faults 6.5 minutes) and 3.3 minutes to the slice's configuration, whose resolve bench runs at three corners. An earlier clean-clone run at b50fad6, the source of the results above, took 2,159 s with six other simulations beside it and gave the same figures apart from CPU times. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit 62d155b, the source of the results above, took 3,325 s (55 minutes) with an empty HOME, while a run of `make flow` on 3 cores and other simulations ran beside it. About 4 minutes went to set-up, netlists, the slice layout and pytest (622 cases), 48 minutes to the lane configuration's `signoff run` (its specification rows 41 minutes, with the three lane corners and the idle bench at tt as the longest benches, and its faults 6.7 minutes) and 4 minutes to the slice's configuration. That is well over CI's aim of 30 minutes. The idle bench at tt (about 14 CPU-minutes, mostly its idle-exit transient) is the newest and longest single bench. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load. A machine with 2 cores should take about three times as long, which was not timed and may reach CI's cut-off of 120 minutes.
 
-Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
+Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make flow` the logic through the kit's OpenROAD flow, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
 ## Documents
 
