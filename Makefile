@@ -57,8 +57,10 @@ build/rtl/rx_logic_synth.log: $(RTL) build/rtl/lint.ok
 # LOGIC FLOW
 # rx_logic through the kit's OpenROAD flow into build/flow, on all cores unless NUM_CORES says
 # otherwise, then its slack, route violations, derate and cells. About 50 minutes on 4 cores.
+# One corner is named because signoff sim runs a bench without rows at every corner of the
+# configuration, and three flows would share build/flow.
 flow: venv netlists rtl layout
-	signoff sim benches/characterise.toml flow --out build/signoff/flow
+	signoff sim benches/characterise.toml flow --corner tt --out build/signoff/flow
 
 # LAYOUT
 layout: build/layout/flash_slice.mag

@@ -120,6 +120,7 @@ Logic
 - **Code wrap in a behavioural testbench.** A testbench that took the sampling time from the code modulo 2 ns skipped or repeated four bits at every wrap between codes 127 and 0. The model's harness unwraps the code, as the real clocks move continuously.
 - **Simulator limits.** Icarus rejects a variable index into the first dimension of a multi-dimensional packed array, constant bit selects inside ``always_comb`` and function output arguments. The logic uses unpacked arrays, continuous assigns in generate loops and return values instead.
 - **Hold load at 500 MHz.** The deserialiser decoded ``count == 2`` straight into the enables of its 231 hold flops, and in the flow that path missed setup by 1.5 ns at the slow corner before the clock tree. The load is now decoded a cycle early into a flop of its own, with the same timing of the hold register. After routing that flop's fanout still misses by 0.68 ns at the slow corner, so the load needs copies that each drive a part of the hold register.
+- **Three flows in one folder.** The first ``make flow`` ran the bench through ``signoff sim`` without a corner, which started it at all three corners of its configuration at once. Each run emptied ``build/flow`` at its start, so two of them failed and one finished. The target now names one corner.
 - **Word logic too deep for the slow corner.** In the flow at ss_100C_1v60 with a 5 % derate, the path from the FFE's decisions through the detector's sum, the phase loop and the interpolator decoders took 36.8 ns in the synthesised netlist against the word's 16 ns. The phase code now decodes its three candidate codes (code, code + 1 and code - 1) from its registers, and the loop's step only selects among them, which brought the path to about 30 ns with the same behaviour. A balanced tree for the detector's 64 terms gained nothing, because synthesis maps the chain and the tree to the same carry-save adders, so it was dropped. After routing the word logic still misses setup by 9.9 ns at 205 endpoints, on this path and on the FFE's path into the LMS comparisons, and needs a pipeline stage.
 
 Model harness

@@ -130,7 +130,7 @@ Slice k samples at the rising edge of ck[k] and is captured on ck_capture[(k+3) 
 
 These are the extremes over the four slices in the CI run's lane bench, with the extracted slice. The flow's constraints take 0.862 ns and 0.304 ns from the CI run at b50fad6. In the run at 62d155b the earliest change at ff came at 303.9 ps, 0.1 ps before the constraint's -min delay. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.64 ns of setup at ss and 0.80 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
 
-The routed logic keeps the capture branches well inside that window. The figures below are from the flow at commit 8be9363 (`make flow`, the routed `rx_logic` on sky130hd), with each Liberty corner timed alone after extraction with the flow's rules and with a 5 % derate. Latencies count from the clock ports.
+The routed logic keeps the capture branches well inside that window. The figures below are from the flow at commit 8be9363 (`make flow`, the routed `rx_logic` on sky130hd), and a second run at e2d632e with the same logic gave the same slacks, violations and cell count, with each Liberty corner timed alone after extraction with the flow's rules and with a 5 % derate. Latencies count from the clock ports.
 
 | Routed logic | ss_100C_1v60 | ff_n40C_1v95 |
 |---|---|---|
