@@ -55,7 +55,7 @@ def held_state(outcomes):
 
 def exit_figures(bench, setup, python_start):
     outcomes = {}
-    model, measured, _, _, failure = run_model(bench, log, python_start, outcomes)
+    model, measured, _, _, failure = run_model(bench, log, python_start, outcomes, runs=("idle exit",))
     if failure:
         log(f"# model: {failure}")
     idle = held_state(outcomes)

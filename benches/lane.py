@@ -63,7 +63,10 @@ def main():
     try:
         bench = blocks.Bench.from_environment()
         bench.prepare()
-        model_figures, measured, frontend_path, budget_lines, failure = run_model(bench, log, python_start)
+        # The lane takes its codes from its own cold start below, so the model's training runs
+        # are left out here, and with them its bathtub.
+        model_figures, measured, frontend_path, budget_lines, failure = run_model(bench, log, python_start,
+                                                                                   runs=())
         if failure:
             log(f"# model: {failure}")
         trained = lane.codes_from_model(frontend_path, bench.workdir / "lane_training")
@@ -93,8 +96,8 @@ def main():
 
     for line in budget_lines:
         print(line)
-    print(f"# model at this corner: peak-distortion eye {model_figures.get('pda_eye_height_mv')} mV, "
-          f"timing margin {model_figures.get('timing_margin_ui')} UI")
+    print(f"# model at this corner: peak-distortion eye {model_figures.get('pda_eye_height_mv')} mV; "
+          "the timing margin is bench model's")
     print_figures(figures)
     print(f"# taps {taps}")
     if figures["coupling_cap_diff_mv"] > lane.CAP_LIMIT_MV:

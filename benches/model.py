@@ -15,7 +15,7 @@ if importlib.util.find_spec("cocotb_tools") is None and VENV_PYTHON.exists() \
 
 sys.path.insert(0, str(ROOT))
 
-from figrix.model import blocks, eye  # noqa: E402
+from figrix.model import blocks, budget, eye  # noqa: E402
 from figrix.model.bench import print_figures, run_model  # noqa: E402
 
 
@@ -28,7 +28,7 @@ def main():
     try:
         bench = blocks.Bench.from_environment()
         bench.prepare()
-        figures, _, _, lines, failure = run_model(bench, log, python_start)
+        figures, _, _, lines, failure = run_model(bench, log, python_start, parts=budget.PARTS)
     except (blocks.BlockError, eye.EyeError, ValueError, KeyError, OSError) as error:
         print(f"# model failed in the block measurements: {error}")
         return 1

@@ -198,10 +198,28 @@ def test_training_hands_back_every_run(monkeypatch, tmp_path):
     monkeypatch.setattr(training, "cold_start", lambda model, folder: {
         "cold_start_training_ns": 900, "phase_code": 7, "taps": [0, 16, 0, 0], "timeout": False,
         "errors_after": 0, "cpu_s": 1.0})
-    monkeypatch.setattr(training, "dither", lambda model, folder: {"dither_pp_codes": 2, "lock_phase_s": 2.8e-9,
-                                                                    "cpu_s": 1.0})
+    monkeypatch.setattr(training, "dither", lambda model, folder: {
+        "dither_pp_codes": 2, "lock_phase_s": 2.8e-9, "tap_history": [([0, 16, 0, 0], 512)],
+        "taps_distinct_active": 1, "tap_ranges_active": [[0, 0], [16, 16], [0, 0], [0, 0]], "cpu_s": 1.0})
     outcomes = {}
     figures, _, failures = bench.run_training(tmp_path / "frontend.json", tmp_path, lambda line: None, outcomes)
     assert not failures
     assert set(outcomes) == {"idle exit", "cold start", "dither"}
+    assert figures["tap_history"] == [([0, 16, 0, 0], 512)]
+    assert figures["taps_distinct_active"] == 1
     assert outcomes["idle exit"]["idle_exit_training_ns"] == figures["idle_exit_training_ns"] == 560
+
+
+def test_training_runs_only_what_it_is_asked(monkeypatch, tmp_path):
+    from figrix.model import bench, frontend, training
+
+    ran = []
+    monkeypatch.setattr(frontend, "load", lambda path: "model")
+    monkeypatch.setattr(training, "idle_exit", lambda model, folder: ran.append("idle exit") or {
+        "idle_exit_training_ns": 560, "fallback": False, "timeout": False, "errors_after": 0, "cpu_s": 1.0})
+    monkeypatch.setattr(training, "cold_start", lambda model, folder: ran.append("cold start") or {})
+    monkeypatch.setattr(training, "dither", lambda model, folder: ran.append("dither") or {})
+    figures, _, failures = bench.run_training(tmp_path / "frontend.json", tmp_path, lambda line: None,
+                                              runs=("idle exit",))
+    assert ran == ["idle exit"] and not failures
+    assert "tap_history" not in figures

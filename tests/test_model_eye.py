@@ -181,27 +181,91 @@ def test_error_probability_is_the_gaussian_tail():
     grid, h = cursor_pulse([0.0, 0.02, 0.0])
     thresholds = [-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3]
     sigma = 0.01
-    ber = eye.error_probability(grid, h, 1e-9, [0, 1, 0, 0], thresholds, sigma)
+    ber = eye.error_probability(grid, h, 1e-9, eye.ones_table([0, 1, 0, 0]), thresholds, sigma)
     assert ber == pytest.approx(0.5 * math.erfc(2 / math.sqrt(2)), rel=1e-6)
 
 
 def test_error_probability_of_an_open_eye_without_noise_is_zero():
     grid, h = cursor_pulse([0.02, 0.25, 0.05])
     thresholds = [(j - 3) * 0.1 for j in range(7)]
-    assert eye.error_probability(grid, h, 1e-9, [0, 1, 0, 0], thresholds, 0.0) == 0.0
+    assert eye.error_probability(grid, h, 1e-9, eye.ones_table([0, 1, 0, 0]), thresholds, 0.0) == 0.0
 
 
 def test_a_wrong_tap_sign_gives_every_decision_wrong():
     grid, h = cursor_pulse([0.0, 0.25, 0.0])
     thresholds = [(j - 3) * 0.1 for j in range(7)]
-    assert eye.error_probability(grid, h, 1e-9, [0, -1, 0, 0], thresholds, 0.0) == 1.0
+    assert eye.error_probability(grid, h, 1e-9, eye.ones_table([0, -1, 0, 0]), thresholds, 0.0) == 1.0
 
 
-def test_ffe_taps_cancel_a_post_cursor():
-    grid, h = cursor_pulse([0.0, 1.0, 0.5])
-    taps = eye.ffe_taps(grid, h, 1e-9)
-    assert taps[1] == 24
-    assert taps[2] < 0
+# TAPS THE LOGIC HOLDS
+
+def test_held_decisions_weigh_each_tap_set_by_its_words():
+    # Codes 3 and 4 sit either side of zero. With taps [0, 1, 0, 0] the sample (this = code 4,
+    # level +1) decides 1; with [0, -1, 0, 0] it decides 0. Held 3 words and 1 word, the share
+    # that decides 1 is 3/4 there and 1/4 for this = code 3, whatever the neighbours.
+    table = eye.held_decisions([([0, 1, 0, 0], 3), ([0, -1, 0, 0], 1)])
+    assert table[5, 4, 2, 7] == pytest.approx(0.75)
+    assert table[0, 3, 6, 1] == pytest.approx(0.25)
+    # The order of the history does not matter.
+    assert np.array_equal(table, eye.held_decisions([([0, -1, 0, 0], 1), ([0, 1, 0, 0], 3)]))
+
+
+def test_error_probability_of_a_history_is_the_weighted_average():
+    # Worked by hand: a clean pulse of 0.25 V with no noise decides every bit right with the
+    # main tap +1 and every bit wrong with -1. Held 3 words against 1, the BER is 1/4.
+    grid, h = cursor_pulse([0.0, 0.25, 0.0])
+    thresholds = [(j - 3) * 0.1 for j in range(7)]
+    table = eye.held_decisions([([0, 1, 0, 0], 3), ([0, -1, 0, 0], 1)])
+    assert eye.error_probability(grid, h, 1e-9, table, thresholds, 0.0) == pytest.approx(0.25)
+    swapped = eye.held_decisions([([0, 1, 0, 0], 1), ([0, -1, 0, 0], 3)])
+    assert eye.error_probability(grid, h, 1e-9, swapped, thresholds, 0.0) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("history", [
+    [],
+    [([0, 1, 0], 3)],
+    [([0, 1, 0, 0], 0)],
+    [([0, 1, 0, 0], 2.5)],
+    [([0, 40, 0, 0], 1)],
+    [([0, 1, 0, 0],)],
+])
+def test_garbled_tap_history_fails(history):
+    with pytest.raises(eye.EyeError):
+        eye.held_decisions(history)
+
+
+# PARTS
+
+def test_a_slice_offset_reaches_only_its_own_samples():
+    # One slice of four has its middle threshold 0.2 V high: a one of 0.15 V that it samples
+    # reads as a zero. It takes a quarter of the samples, and over a PRBS7 period 64 of 127
+    # bits are ones, so the BER is 64 / 127 / 4.
+    grid, h = cursor_pulse([0.0, 0.15, 0.0])
+    nominal = np.array([(j - 3) * 0.1 for j in range(7)])
+    shifted = nominal.copy()
+    shifted[3] += 0.2
+    shifted[4] += 0.2
+    shifted[5] += 0.2
+    part = np.stack([nominal, nominal, shifted, nominal])
+    ber = eye.error_probability(grid, h, 1e-9, eye.ones_table([0, 1, 0, 0]), part, 0.0)
+    assert ber == pytest.approx(64 / 127 / 4)
+
+
+def test_parts_are_the_measured_thresholds_plus_repeatable_offsets():
+    nominal = [(j - 3) * 0.1 for j in range(7)]
+    parts = eye.part_thresholds(nominal, 200, 0.0126, seed=1)
+    assert parts.shape == (200, 4, 7)
+    spread = parts - np.array(nominal)
+    assert np.std(spread) == pytest.approx(0.0126, rel=0.05)
+    assert abs(np.mean(spread)) < 0.002
+    assert np.array_equal(parts, eye.part_thresholds(nominal, 200, 0.0126, seed=1))
+    assert not np.array_equal(parts, eye.part_thresholds(nominal, 200, 0.0126, seed=2))
+
+
+@pytest.mark.parametrize("thresholds", [[0.0] * 6, [[0.0] * 7] * 2, [0.0] * 6 + [float("nan")]])
+def test_parts_need_one_set_of_seven_finite_thresholds(thresholds):
+    with pytest.raises(eye.EyeError):
+        eye.part_thresholds(thresholds, 3, 0.01, seed=1)
 
 
 # BATHTUB AND MARGIN
@@ -294,6 +358,16 @@ def test_a_loop_that_never_locked_has_no_margin():
     grid, h = triangle(width=1.6 * UI)
     measured = {"grid": grid, "h": h, "slice": {"thresholds": np.array([0.1 * (j - 3) for j in range(7)])},
                 "offset": 0.0}
-    figures = bench.model_figures(measured, [], None, unlocked=True)
+    figures = bench.model_figures(measured, [], None, unlocked=True, parts=3)
     assert figures["timing_margin_ui"] == 0.0
+    assert figures["timing_margin_nominal_ui"] == 0.0
     assert figures["pda_eye_height_mv"] > 0
+
+
+def test_model_figures_need_the_logics_taps():
+    from figrix.model import bench
+    grid, h = triangle(width=1.6 * UI)
+    measured = {"grid": grid, "h": h, "slice": {"thresholds": np.array([0.1 * (j - 3) for j in range(7)])},
+                "offset": 0.0}
+    with pytest.raises(eye.EyeError):
+        bench.model_figures(measured, [], float(eye.main_peak(grid, h)), tap_history=[])

@@ -256,3 +256,26 @@ def test_stretching_spreads_the_pulse_and_lowers_it():
     peak = frontend.pulse_dt * np.argmax(frontend.pulse)
     assert far.pulse_dt * np.argmax(far.pulse) == pytest.approx(4 * peak, abs=4e-12)
     assert far.pulse.max() == pytest.approx(frontend.pulse.max() / 2, rel=1e-3)
+
+
+# TAPS HELD IN ACTIVE
+
+def tap_record(taps):
+    rows = []
+    for word, held in enumerate(taps):
+        row = dict.fromkeys(COLUMNS, 0)
+        row.update(time_ps=1000 + 16000 * word, period=100 + 8 * word, state=5, rx_valid=1,
+                   tap_pre=held[0], tap_main=held[1], tap_post1=held[2], tap_post2=held[3])
+        rows.append([row[name] for name in COLUMNS])
+    return Record(rows, COLUMNS, [], {"request": 0})
+
+
+def test_tap_history_counts_the_words_of_each_set_most_held_first():
+    record = tap_record([[0, 20, -4, 0]] * 2 + [[-1, 21, -3, 0]] * 5 + [[0, 20, -4, 0]])
+    assert training.tap_history(record, np.arange(8)) == [([-1, 21, -3, 0], 5), ([0, 20, -4, 0], 3)]
+    assert training.tap_history(record, np.arange(2)) == [([0, 20, -4, 0], 2)]
+
+
+def test_tap_history_of_no_words_fails():
+    with pytest.raises(TrainingError):
+        training.tap_history(tap_record([[0, 20, -4, 0]]), np.arange(0))

@@ -1,6 +1,7 @@
 import json
 import math
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -20,8 +21,12 @@ def phase_deviation(phase):
 
 # TRAINING
 
-def run_training(frontend_path, build_dir, log, outcomes=None):
-    """Idle exit, cold start and the loop's dither from the logic around the model.
+TRAINING_RUNS = ("idle exit", "cold start", "dither")
+
+
+def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUNS):
+    """Idle exit, cold start and the loop's dither from the logic around the model, or those of
+    them that runs names.
 
     Each run stands alone, so the loop's lock phase is still formed when training
     from idle fails. Returns (figures, CPU seconds, failures); an outcomes dict receives
@@ -32,13 +37,15 @@ def run_training(frontend_path, build_dir, log, outcomes=None):
 
     start = time.process_time()
     frontend = frontend_model.load(frontend_path)
-    runs = {
+    known = {
         "idle exit": lambda: training.idle_exit(frontend, build_dir),
         "cold start": lambda: training.cold_start(frontend, build_dir),
         "dither": lambda: training.dither(frontend, build_dir),
     }
     results, failures = {}, []
-    for name, run in runs.items():
+    for name, run in known.items():
+        if name not in runs:
+            continue
         try:
             results[name] = run()
         except Exception as error:  # the training harness is another module; any failure of it is reported
@@ -66,53 +73,93 @@ def run_training(frontend_path, build_dir, log, outcomes=None):
         if results["dither"]["lock_phase_s"] is None:
             log("# the loop never reached ACTIVE on this model, so it has no lock phase")
         else:
-            figures["dither_pp_codes"] = results["dither"]["dither_pp_codes"]
+            dither = results["dither"]
+            figures["dither_pp_codes"] = dither["dither_pp_codes"]
+            figures["taps_distinct_active"] = dither["taps_distinct_active"]
+            figures["tap_ranges_active"] = dither["tap_ranges_active"]
+            log("# tap sets held in ACTIVE (pre, main, post1, post2: words): "
+                + ", ".join(f"{taps}: {words}" for taps, words in dither["tap_history"]))
         figures["loop_lock_phase_s"] = results["dither"]["lock_phase_s"]
+        figures["tap_history"] = results["dither"]["tap_history"]
     cpu = sum(result["cpu_s"] for result in results.values()) + (time.process_time() - start)
     return figures, cpu, failures
 
 
 # MODEL
 
-def model_figures(measured, terms, lock, unlocked=False, record=None):
+def bathtub_margin(measured, decide, thresholds, sigma, dj, lock):
+    """Bathtub of one part around the lock: (margin in UI, left and right edges, offsets, ber, jittered)."""
+    offsets, ber = eye.bathtub(measured["grid"], measured["h"], lock, decide, thresholds, sigma, measured["offset"])
+    jittered = eye.with_jitter(offsets, ber, budget.RANDOM_JITTER, dj)
+    left, right = eye.bathtub_edges(offsets, jittered)
+    return eye.timing_margin_ui(offsets, jittered), left, right, offsets, ber, jittered
+
+
+def model_figures(measured, terms, lock, tap_history=None, unlocked=False, record=None, parts=0):
     """Eye figures around the lock phase that the logic's loop settled to on this model.
 
-    A loop that ran and never locked (unlocked) has no timing margin, which is given as 0.
-    With a record path the bathtub is written there, for the plots.
+    The equaliser is the tap sets that the logic held in ACTIVE, weighted by their words. The
+    nominal part has the measured thresholds in all four slices; with parts, each drawn part adds
+    its own offsets, and timing_margin_ui is the worst of them. Without parts only the nominal
+    margin is formed. A loop that ran and never locked (unlocked) has no timing margin, which is
+    given as 0. With a record path the nominal and worst parts' bathtubs are written there.
     """
     grid, h = measured["grid"], measured["h"]
     pda, pda_phase = eye.pda_eye_height(grid, h)
+    figures = {"pda_eye_height_mv": 1e3 * pda, "pda_phase_ps": 1e12 * pda_phase}
     if unlocked:
-        return {"pda_eye_height_mv": 1e3 * pda, "pda_phase_ps": 1e12 * pda_phase, "timing_margin_ui": 0.0}
+        figures["timing_margin_nominal_ui"] = 0.0
+        if parts:
+            figures["timing_margin_ui"] = 0.0
+        return figures
     if lock is None or not math.isfinite(lock):
         raise eye.EyeError("no lock phase from the loop, so the bathtub has no centre")
-    mm_zero = eye.mm_lock_phase(grid, h)
+    if not tap_history:
+        raise eye.EyeError("no tap history from the logic in ACTIVE, so the bathtub has no equaliser")
+    decide = eye.held_decisions(tap_history)
     k, values = eye.cursors(grid, h, lock)
-    taps = eye.ffe_taps(grid, h, lock)
     thresholds = measured["slice"]["thresholds"]
     sigma = budget.noise_rms(terms)
-    offsets, ber = eye.bathtub(grid, h, lock, taps, thresholds, sigma, measured["offset"])
-    jittered = eye.with_jitter(offsets, ber, budget.RANDOM_JITTER, budget.bounded_jitter(terms))
-    left, right = eye.bathtub_edges(offsets, jittered)
-    margin = eye.timing_margin_ui(offsets, jittered)
-    at_lock = float(np.interp(0.0, offsets, ber))
+    dj = budget.bounded_jitter(terms)
     if record is not None:
-        np.savetxt(record, np.column_stack([offsets / UI, ber, jittered]),
-                   header="offset_from_lock_ui ber_noise ber_noise_and_jitter")
-    return {
+        inputs = {"lock_phase_s": lock, "tap_history": tap_history, "noise_rms_v": sigma, "bounded_jitter_s": dj,
+                  "random_jitter_s": budget.RANDOM_JITTER, "thresholds_v": [float(value) for value in thresholds],
+                  "offset_v": float(measured["offset"])}
+        Path(record).with_name("margin_inputs.json").write_text(json.dumps(inputs, indent=1))
+    margin, left, right, offsets, ber, jittered = bathtub_margin(measured, decide, thresholds, sigma, dj, lock)
+    figures.update({
         "pulse_main_mv": 1e3 * values[k == 0][0],
         "pulse_pre_mv": 1e3 * values[k == -1][0],
         "pulse_post_mv": 1e3 * values[k == 1][0],
-        "pda_eye_height_mv": 1e3 * pda,
-        "pda_phase_ps": 1e12 * pda_phase,
         "lock_phase_ps": 1e12 * lock,
-        "mm_zero_phase_ps": 1e12 * mm_zero,
-        "ffe_taps": taps,
-        "ber_at_lock_log10": math.log10(max(at_lock, 1e-300)),
+        "mm_zero_phase_ps": 1e12 * eye.mm_lock_phase(grid, h),
+        "ber_at_lock_log10": math.log10(max(float(np.interp(0.0, offsets, ber)), 1e-300)),
         "bathtub_left_ui": left / UI,
         "bathtub_right_ui": right / UI,
-        "timing_margin_ui": margin,
-    }
+        "timing_margin_nominal_ui": margin,
+    })
+    columns = [offsets / UI, ber, jittered]
+    header = "offset_from_lock_ui ber_noise ber_noise_and_jitter"
+    if parts:
+        drawn = eye.part_thresholds(thresholds, parts, budget.MISMATCH_SIGMA, budget.PART_SEED)
+        results = [bathtub_margin(measured, decide, part, sigma, dj, lock) for part in drawn]
+        margins = np.array([result[0] for result in results])
+        worst = int(np.argmin(margins))
+        figures.update({
+            "timing_margin_ui": float(margins[worst]),
+            "worst_part": worst,
+            "worst_part_left_ui": results[worst][1] / UI,
+            "worst_part_right_ui": results[worst][2] / UI,
+            "parts": parts,
+            "parts_median_margin_ui": float(np.median(margins)),
+            "parts_below_0p25_ui": int(np.sum(margins < 0.25)),
+            "part_margins_ui": [round(float(value), 3) for value in margins],
+        })
+        columns.append(results[worst][5])
+        header += " ber_worst_part_noise_and_jitter"
+    if record is not None:
+        np.savetxt(record, np.column_stack(columns), header=header)
+    return figures
 
 
 def print_figures(figures):
@@ -127,10 +174,12 @@ def print_figures(figures):
             print(f"{name} = {value}")
 
 
-def run_model(bench, log, python_start, outcomes=None):
+def run_model(bench, log, python_start, outcomes=None, parts=0, runs=TRAINING_RUNS):
     """Block measurements, the front-end file, training on the model and the model's figures.
 
-    Returns (figures, measured, frontend path, budget lines, failure), where failure is
+    runs names the training runs; without the dither run there is no lock and no timing margin,
+    only the peak-distortion eye. parts is the number of drawn parts for timing_margin_ui; without
+    them only the nominal part's margin is formed. Returns (figures, measured, frontend path, budget lines, failure), where failure is
     None or the reason that a figure of the model could not be formed. An outcomes dict
     receives each training run's whole result.
     """
@@ -182,27 +231,37 @@ def run_model(bench, log, python_start, outcomes=None):
     training_failure = None
     training_cpu = 0.0
     try:
-        trained, training_cpu, failures = run_training(frontend_path, bench.workdir / "training", log, outcomes)
+        trained, training_cpu, failures = run_training(frontend_path, bench.workdir / "training", log, outcomes,
+                                                       runs)
         training_failure = "; ".join(failures) or None
     except Exception as error:  # the training harness is another module; any failure of it is reported
         trained = {}
         training_failure = f"{type(error).__name__}: {error}"
     unlocked = "loop_lock_phase_s" in trained and trained["loop_lock_phase_s"] is None
     lock = trained.pop("loop_lock_phase_s", None)
+    tap_history = trained.pop("tap_history", None)
     figures.update(trained)
     if "dither_pp_codes" in trained:
         dither_steps = trained["dither_pp_codes"]
         dither_origin = ("measured", "peak-to-peak applied code in ACTIVE, logic bench on this run's model")
     else:
         dither_steps = budget.DITHER_STEPS_PP
+        why = "failed" if "dither" in runs else "is not part of this bench"
         dither_origin = ("assumed", "architecture timing budget, two steps each side, because the logic "
-                                    "bench's dither run failed")
+                                    f"bench's dither run {why}")
 
     timing = budget.timing_terms(dither_steps, dither_origin, list(phase["skew"]), phase["duty"], deviation)
     model_failure = None
     try:
-        figures.update(model_figures(measured, voltage + timing, lock, unlocked,
-                                     record=bench.workdir / "bathtub.txt"))
+        if "dither" in runs:
+            figures.update(model_figures(measured, voltage + timing, lock, tap_history, unlocked,
+                                         record=bench.workdir / "bathtub.txt", parts=parts))
+        else:
+            pda, pda_phase = eye.pda_eye_height(measured["grid"], measured["h"])
+            figures.update({"pda_eye_height_mv": 1e3 * pda, "pda_phase_ps": 1e12 * pda_phase})
+            log("# the loop's dither run is not part of this bench, so it forms no bathtub")
+        if "dither" in runs and not parts:
+            log("# timing_margin_nominal_ui is the part without mismatch; the drawn parts run in bench model only")
     except eye.EyeError as error:
         model_failure = str(error)
 
@@ -217,17 +276,16 @@ def run_model(bench, log, python_start, outcomes=None):
 
     failure = None
     if model_failure:
-        failure = f"the eye figures and timing_margin_ui are not formed: {model_failure}"
+        failure = f"the eye figures and the timing margins are not formed: {model_failure}"
         if training_failure:
             failure += f" (training on the model failed: {training_failure})"
     elif training_failure:
-        failure = ("training on the model failed, so idle_exit_training_ns and cold_start_training_ns are "
-                   f"not formed: {training_failure}")
+        failure = f"training on the model failed, so some of its figures are not formed: {training_failure}"
     else:
         # A logic that ran and never trained is a result, not a failure of the bench: its
         # figures are left out, so their rows fail as not measured.
-        missing = [name for name in ("idle_exit_training_ns", "cold_start_training_ns")
-                   if figures.get(name) is None]
+        formed = {"idle exit": "idle_exit_training_ns", "cold start": "cold_start_training_ns"}
+        missing = [name for run, name in formed.items() if run in runs and figures.get(name) is None]
         if missing:
             log("# no error-free stretch on the model, so " + " and ".join(missing) + " are not formed")
     return figures, measured, frontend_path, lines, failure

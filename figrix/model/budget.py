@@ -10,7 +10,12 @@ COMPARATOR_NOISE = 1.5e-3  # V rms, architecture voltage budget; ngspice transie
 RANDOM_JITTER = 1.5e-12  # s rms, architecture timing budget: bench clock, interpolator and buffers
 PI_NONLINEARITY = 0.03 * UI  # architecture timing budget; pi_phase bench: 5.8 ps INL at tt
 DITHER_STEPS_PP = 4  # two steps each side, architecture timing budget (design review R8)
-MISMATCH_SIGMA = 13.7e-3  # V per comparator: spread of the 210 thresholds of 30 samples at ss, extracted slice
+# V rms per comparator: the threshold bench's spread at ss about each comparator's own mean
+# (design review, finding E2); the 13.7 mV of all 210 thresholds about one mean would count the
+# systematic spread, which the measured thresholds already hold, twice
+MISMATCH_SIGMA = 12.6e-3
+PARTS = 30  # drawn parts a corner in bench model
+PART_SEED = 1  # the same parts at every corner and in every run
 OFFSET_PPM = 100.0  # far-end frequency offset the model assumes
 CM_WAIT = 581e-6  # s, common-mode step bench at tt: a 0.9 V far-end step through the coupling capacitors
 HOLD_CAPACITANCE = 210e-15  # F per side, 10 um x 10 um MIM and its wire in rx_track_hold
@@ -53,9 +58,10 @@ def voltage_terms(ctle_noise, temperature_c, pedestal, kickback, threshold_error
              in_eye=False),
         Term("threshold error, systematic", threshold_error, "V", "measured",
              "worst of slice 0's seven thresholds behind its clocked track-and-hold, against (j - 3) x 100 mV"),
-        Term("threshold offsets, mismatch", MISMATCH_SIGMA, "V rms", "assumed",
-             "spread of the threshold bench's 30 samples of seven comparators at ss on the extracted "
-             "slice, 38.75 mV at worst; static in a part, so not in the bathtub",
+        Term("threshold offsets, mismatch", MISMATCH_SIGMA, "V rms", "measured",
+             "threshold bench's spread at ss about each comparator's own mean, extracted slice; static "
+             f"in a part, so drawn once a comparator and slice for each of {PARTS} parts (fixed seed) "
+             "in bench model, not added as noise",
              in_eye=False),
     ]
 

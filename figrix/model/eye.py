@@ -8,7 +8,6 @@ from figrix import prbs
 UI = 500e-12
 T_LAUNCH = 2e-9
 TAP_LIMIT = 31  # 6-bit signed taps, -32..31
-TAP_SCALE = 24  # largest tap after least squares, leaving room for adaptation
 TARGET_BER = 1e-12
 
 
@@ -165,25 +164,10 @@ def superposition_eye(grid, h, bits, times, first_bit, offset=0.0, t_launch=T_LA
     return float(samples[sent == 1].min() - samples[sent == 0].max()), samples
 
 
-# EQUALISER
-
-def ffe_taps(grid, h, phase, span=12, ui=UI):
-    """6-bit taps (pre, main, post1, post2) by least squares on the cursors at one phase."""
-    values = pulse_at(grid, h, phase + ui * np.arange(-1, span))
-    length = values.size + 3
-    matrix = np.zeros((length, 4))
-    for column in range(4):
-        matrix[column:column + values.size, column] = values
-    target = np.zeros(length)
-    target[2] = 1.0
-    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if not np.all(np.isfinite(solution)) or np.max(np.abs(solution)) == 0:
-        raise EyeError("no equaliser solves the pulse at this phase")
-    taps = np.round(solution * TAP_SCALE / np.max(np.abs(solution)))
-    return [int(t) for t in np.clip(taps, -TAP_LIMIT - 1, TAP_LIMIT)]
-
-
 # STATISTICAL EYE
+
+SLICES = 4  # a part's four slices take the samples in turn
+
 
 def code_probabilities(mean, thresholds, sigma):
     """P(code = c), c = 0..7, the number of thresholds below the sample plus Gaussian noise."""
@@ -199,42 +183,132 @@ def code_probabilities(mean, thresholds, sigma):
     return at_least[..., :-1] - at_least[..., 1:]
 
 
+def check_taps(taps):
+    """Four integer taps (pre, main, post1, post2) within the 6-bit range."""
+    values = np.asarray(taps)
+    if values.shape != (4,) or not np.issubdtype(values.dtype, np.integer):
+        raise EyeError("taps are four integers: pre, main, post1, post2")
+    if np.any(values < -TAP_LIMIT - 1) or np.any(values > TAP_LIMIT):
+        raise EyeError(f"taps lie within -{TAP_LIMIT + 1} .. {TAP_LIMIT}")
+    return [int(value) for value in values]
+
+
 def decision_table(taps):
     """FFE output y for every combination of the four codes (next, this, previous, one before)."""
     levels = 2 * np.arange(8) - 7
-    w = np.asarray(taps, dtype=float)
+    w = np.asarray(check_taps(taps), dtype=float)
     return (w[0] * levels[:, None, None, None] + w[1] * levels[None, :, None, None]
             + w[2] * levels[None, None, :, None] + w[3] * levels[None, None, None, :])
 
 
-def error_probability(grid, h, phase, taps, thresholds, sigma, offset=0.0, bits=None, ui=UI):
+def ones_table(taps):
+    """1 where the FFE decides 1 for a combination of four codes, else 0. The decision is 1 when
+    y > 0, as in the logic, so y = 0 decides 0."""
+    return (decision_table(taps) > 0).astype(float)
+
+
+def held_decisions(history):
+    """Share of the held words in which each combination of four codes decides 1.
+
+    history holds (taps, words) pairs: each tap set that the logic held and for how many words.
+    The error probability is linear in this table, so one sweep with it gives the average of
+    each tap set's sweep weighted by its words, which is what a long-run BER means.
+    """
+    history = list(history)
+    if not history:
+        raise EyeError("the tap history is empty")
+    table = np.zeros((8, 8, 8, 8))
+    total = 0
+    for entry in history:
+        if len(entry) != 2:
+            raise EyeError("a tap history entry is (taps, words)")
+        taps, words = entry
+        if isinstance(words, bool) or not isinstance(words, (int, np.integer)) or words <= 0:
+            raise EyeError("a tap set is held for a positive whole number of words")
+        table += int(words) * ones_table(taps)
+        total += int(words)
+    return table / total
+
+
+def check_decisions(decide):
+    decide = np.asarray(decide, dtype=float)
+    if decide.shape != (8, 8, 8, 8) or not np.all((decide >= 0) & (decide <= 1)):
+        raise EyeError("a decision table holds, for each of 8^4 code combinations, a share from 0 to 1")
+    return decide
+
+
+def check_thresholds(thresholds):
+    """Thresholds as (slices, 7): one row for a part whose slices are alike, else one a slice."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.ndim == 1:
+        thresholds = thresholds[None, :]
+    if thresholds.ndim != 2 or thresholds.shape[1] != 7 or thresholds.shape[0] < 1:
+        raise EyeError("thresholds are seven a slice")
+    if not np.all(np.isfinite(thresholds)):
+        raise EyeError("a threshold is not finite")
+    return thresholds
+
+
+def ones_probability(codes, decide):
+    """P(decision 1) at each sample from its code probabilities and its neighbours'.
+
+    Sample n is decided from codes n + 1, n, n - 1 and n - 2, taken round the sequence. The
+    pairs (n + 1, n) and (n - 1, n - 2) each form 64 joint codes, so the sum over the 8^4
+    combinations is one 64 by 64 product.
+    """
+    count = codes.shape[0]
+    ahead = (np.roll(codes, -1, axis=0)[:, :, None] * codes[:, None, :]).reshape(count, 64)
+    behind = (np.roll(codes, 1, axis=0)[:, :, None] * np.roll(codes, 2, axis=0)[:, None, :]).reshape(count, 64)
+    return np.sum((ahead @ decide.reshape(64, 64)) * behind, axis=1)
+
+
+def error_probability(grid, h, phase, decide, thresholds, sigma, offset=0.0, bits=None, ui=UI):
     """Mean probability of a wrong FFE decision at one phase, over one PRBS7 period.
 
-    The decision is 1 when y > 0, as in the logic, so y = 0 decides 0.
+    decide is the decision table (ones_table or held_decisions). With a row of thresholds for each
+    slice, sample n is quantised by slice n mod S and the sequence is repeated S times, so each bit
+    meets each slice once (127 and 4 share no factor).
     """
     if bits is None:
         bits = prbs.prbs7(127)
     symbols = 2 * check_bits(bits) - 1
-    count = symbols.size
+    decide = check_decisions(decide)
+    thresholds = check_thresholds(thresholds)
+    slices = thresholds.shape[0]
     k, values = cursors(grid, h, phase, ui)
-    means = np.full(count, float(offset))
+    means = np.full(symbols.size, float(offset))
     for cursor, value in zip(k, values):
         means += value * np.roll(symbols, cursor)
-    codes = code_probabilities(means, thresholds, sigma)
-    table = decision_table(taps)
-    joint = np.einsum("na,nb,nc,nd->nabcd", np.roll(codes, -1, axis=0), codes,
-                      np.roll(codes, 1, axis=0), np.roll(codes, 2, axis=0))
-    ones = np.einsum("nabcd,abcd->n", joint, (table > 0).astype(float))
-    wrong = np.where(symbols > 0, 1 - ones, ones)
+    means = np.tile(means, slices)
+    sent = np.tile(symbols, slices)
+    codes = np.empty((means.size, 8))
+    for index in range(slices):
+        codes[index::slices] = code_probabilities(means[index::slices], thresholds[index], sigma)
+    ones = ones_probability(codes, decide)
+    wrong = np.where(sent > 0, 1 - ones, ones)
     return float(np.mean(np.clip(wrong, 0, 1)))
 
 
-def bathtub(grid, h, lock_phase, taps, thresholds, sigma, offset=0.0, span=UI, step=2e-12, ui=UI):
+def bathtub(grid, h, lock_phase, decide, thresholds, sigma, offset=0.0, span=UI, step=2e-12, ui=UI):
     """(phase offsets from the lock phase, error probability) over +-span, noise only."""
     offsets = np.arange(-span, span + step / 2, step)
-    ber = np.array([error_probability(grid, h, lock_phase + delta, taps, thresholds, sigma, offset, ui=ui)
+    ber = np.array([error_probability(grid, h, lock_phase + delta, decide, thresholds, sigma, offset, ui=ui)
                     for delta in offsets])
     return offsets, ber
+
+
+# PARTS
+
+def part_thresholds(thresholds, count, sigma, seed, slices=SLICES):
+    """(count, slices, 7): the measured thresholds plus one Gaussian offset per comparator and per
+    slice, drawn from a fixed seed, so that a run repeats its parts."""
+    thresholds = check_thresholds(thresholds)
+    if thresholds.shape[0] != 1:
+        raise EyeError("parts are drawn about one measured set of seven thresholds")
+    if count < 1 or sigma < 0:
+        raise EyeError("parts need a count of at least one and a spread that is not negative")
+    rng = np.random.default_rng(seed)
+    return thresholds[0] + rng.normal(0.0, sigma, size=(count, slices, 7))
 
 
 def with_jitter(offsets, ber, rj_rms, dj_pp):

@@ -20,6 +20,7 @@ LATENCY_SEARCH = 1024           # samples between a sample and its decision, at 
 ACTIVE = 5
 TRAIN = 3
 IDLE = 6
+TAP_NAMES = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 
 DEFAULTS = {
     "train_words": 2000,        # beyond the cold path's time-outs together, less the common-mode wait
@@ -238,7 +239,7 @@ def cold_start(frontend, build_dir, seed=1, offset_ppm=None):
     last = record.words[-1]
     return {
         "cold_start_training_ns": None if time_ps is None else round((time_ps - request) / 1e3),
-        "taps": [int(last[record.columns[name]]) for name in ("tap_pre", "tap_main", "tap_post1", "tap_post2")],
+        "taps": [int(last[record.columns[name]]) for name in TAP_NAMES],
         "phase_code": int(last[record.columns["phase_code"]]),
         "timeout": bool(record["timeout"].max() == 1),
         "errors_after": errors,
@@ -277,8 +278,7 @@ def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
     time_ps, latency, errors = _trained(record, exit_ps)
     after = record["time_ps"] >= exit_ps
     idle_row = record.first(record["state"] == IDLE)
-    held = None if idle_row is None else [int(record[name][idle_row])
-                                          for name in ("tap_pre", "tap_main", "tap_post1", "tap_post2")]
+    held = None if idle_row is None else [int(record[name][idle_row]) for name in TAP_NAMES]
     held_code = None
     if idle_row is not None and record["line_code"][idle_row] >= 0:
         held_code = int(record["line_code"][idle_row])
@@ -302,27 +302,42 @@ def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
     }
 
 
+def tap_history(record, rows):
+    """The tap sets applied over the given word rows, each with the words it was held, most held first."""
+    taps = np.column_stack([record[name][rows] for name in TAP_NAMES])
+    if taps.shape[0] == 0:
+        raise TrainingError("no words for a tap history")
+    sets, counts = np.unique(taps, axis=0, return_counts=True)
+    history = [([int(value) for value in taps_held], int(count)) for taps_held, count in zip(sets, counts)]
+    return sorted(history, key=lambda entry: (-entry[1], entry[0]))
+
+
 def dither(frontend, build_dir, words=512, settle_words=64, seed=1):
-    """Peak-to-peak applied code in ACTIVE, and the mean phase it samples, with the far end at the
-    receiver's own frequency.
+    """Peak-to-peak applied code in ACTIVE, the mean phase it samples and the tap sets held, with
+    the far end at the receiver's own frequency.
 
     The input common mode is taken as settled, because its wait has no bearing on ACTIVE.
-    A logic that never reaches ACTIVE gives None for both, and one that leaves it early fails.
+    A logic that never reaches ACTIVE gives None for each, and one that leaves it early fails.
     """
     frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
     record = simulate("cold_start", frontend, build_dir, options={"active_words": settle_words + words},
                       seed=seed, offset_ppm=0.0, name=f"dither_{seed}")
     active = np.flatnonzero(record["rx_valid"] == 1)
     if active.size == 0:
-        return {"dither_pp_codes": None, "lock_phase_s": None, "words": 0, "cpu_s": round(record.cpu_s, 1),
-                "run": str(record.folder)}
+        return {"dither_pp_codes": None, "lock_phase_s": None, "tap_history": None, "words": 0,
+                "cpu_s": round(record.cpu_s, 1), "run": str(record.folder)}
     if active.size < settle_words + words:
         raise TrainingError(f"ACTIVE held {active.size} words, short of {settle_words + words}")
     rows = active[settle_words:settle_words + words]
     codes = record.unwrapped_codes(rows)
+    history = tap_history(record, rows)
     return {
         "dither_pp_codes": peak_to_peak(codes),
         "lock_phase_s": eye.loop_lock_phase(frontend, codes),
+        "tap_history": history,
+        "taps_distinct_active": len(history),
+        "tap_ranges_active": [[int(record[name][rows].min()), int(record[name][rows].max())]
+                              for name in TAP_NAMES],
         "words": words,
         "cpu_s": round(record.cpu_s, 1),
         "run": str(record.folder),
