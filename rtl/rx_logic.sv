@@ -70,9 +70,15 @@ module rx_logic (
   logic [5:0]              lms_threshold, initial_main, min_transitions;
   logic [2:0]              eye_limit;
   logic [2:0]              lms_divider;
+  logic [5:0]              lms_active_threshold;
+  logic [2:0]              lms_active_divider;
   logic [9:0]              lms_target;
   logic [3:0]              agree_words, integral_gain, tracking_gain;
-  logic signed [7:0]       lock_offset;
+  logic signed [7:0]       lock_offset, detector_offset, centre;
+  logic                    centred, centre_enable, centre_restart;
+  logic [3:0]              centre_step, centre_turns;
+  logic [2:0]              centre_length;
+  logic [7:0]              centre_hysteresis;
   logic [7:0]              stuck_words, bias_words, train_words, dd_words, loss_words;
   logic [15:0]             timeout_bias, timeout_cdr, timeout_train, timeout_dd;
 
@@ -142,7 +148,7 @@ module rx_logic (
     .word_clk (word_clk),
     .rst_n    (rst_n_word),
     .code     (word_code),
-    .offset   (lock_offset),
+    .offset   (detector_offset),
     .error    (timing_error)
   );
 
@@ -167,13 +173,30 @@ module rx_logic (
     .load_initial  (load_initial),
     .initial_main  (initial_main),
     .target        (lms_target),
-    .threshold     (lms_threshold),
-    .divider       (lms_divider),
+    .threshold     (state == ACTIVE ? lms_active_threshold : lms_threshold),
+    .divider       (state == ACTIVE ? lms_active_divider : lms_divider),
     .tap_pre       (lms_tap[0]),
     .tap_main      (lms_tap[1]),
     .tap_post1     (lms_tap[2]),
     .tap_post2     (lms_tap[3]),
     .small_count   (small_count)
+  );
+
+  // LOCK CENTRING
+  rx_lock_centre u_lock_centre (
+    .word_clk   (word_clk),
+    .rst_n      (rst_n_word),
+    .code       (word_code),
+    .enable     (centre_enable && state == ACTIVE && !quiet && !phase_override),
+    .load       (load_initial || centre_restart),
+    .start      (lock_offset),
+    .step       (centre_step),
+    .length     (centre_length),
+    .hysteresis (centre_hysteresis),
+    .turns      (centre_turns),
+    .offset     (detector_offset),
+    .centre     (centre),
+    .centred    (centred)
   );
 
   // Tap overrides apply at once. The adaptation stops meanwhile and goes
@@ -273,6 +296,8 @@ module rx_logic (
     .phase_code      (phase_code),
     .rate            (rate),
     .error_count     (error_count),
+    .centred         (centred),
+    .centre          (centre),
     .prbs_mode       (prbs_mode),
     .restart         (restart),
     .clear_errors    (clear_errors),
@@ -283,12 +308,20 @@ module rx_logic (
     .phase_value     (phase_value),
     .lms_threshold   (lms_threshold),
     .lms_divider     (lms_divider),
+    .lms_active_threshold (lms_active_threshold),
+    .lms_active_divider   (lms_active_divider),
     .lms_target      (lms_target),
     .initial_main    (initial_main),
     .agree_words     (agree_words),
     .integral_gain   (integral_gain),
     .tracking_gain   (tracking_gain),
     .lock_offset     (lock_offset),
+    .centre_enable   (centre_enable),
+    .centre_restart  (centre_restart),
+    .centre_step     (centre_step),
+    .centre_length   (centre_length),
+    .centre_turns    (centre_turns),
+    .centre_hysteresis (centre_hysteresis),
     .stuck_words     (stuck_words),
     .bias_words      (bias_words),
     .timeout_bias    (timeout_bias),

@@ -19,6 +19,8 @@ module rx_registers (
   input  logic [6:0]         phase_code,
   input  logic [10:0]        rate,
   input  logic [15:0]        error_count,
+  input  logic               centred,
+  input  logic [7:0]         centre,
 
   // CONTROL
   output logic               prbs_mode,
@@ -31,12 +33,20 @@ module rx_registers (
   output logic [6:0]         phase_value,
   output logic [5:0]         lms_threshold,
   output logic [2:0]         lms_divider,
+  output logic [5:0]         lms_active_threshold,
+  output logic [2:0]         lms_active_divider,
   output logic [9:0]         lms_target,
   output logic [5:0]         initial_main,
   output logic [3:0]         agree_words,
   output logic [3:0]         integral_gain,
   output logic [3:0]         tracking_gain,     // integral gain in ACTIVE
-  output logic signed [7:0]  lock_offset,       // detector sum where the loop settles
+  output logic signed [7:0]  lock_offset,       // detector sum where the loop settles, or starts its centring
+  output logic               centre_enable,
+  output logic               centre_restart,    // one word
+  output logic [3:0]         centre_step,
+  output logic [2:0]         centre_length,
+  output logic [3:0]         centre_turns,
+  output logic [7:0]         centre_hysteresis,
   output logic [7:0]         stuck_words,
   output logic [7:0]         bias_words,
   output logic [15:0]        timeout_bias,
@@ -73,6 +83,10 @@ module rx_registers (
   localparam logic [7:0] RATE          = 8'h14;
   localparam logic [7:0] TRACK_GAIN    = 8'h15;
   localparam logic [7:0] LOCK_OFFSET   = 8'h16;
+  localparam logic [7:0] LMS_ACTIVE    = 8'h17;
+  localparam logic [7:0] CENTRE        = 8'h18;
+  localparam logic [7:0] CENTRE_HYST   = 8'h19;
+  localparam logic [7:0] CENTRE_OFFSET = 8'h1a;
   localparam logic signed [7:0] LOCK_OFFSET_RESET = 8'sd5;
 
   logic        write;
@@ -95,12 +109,20 @@ module rx_registers (
       phase_value     <= '0;
       lms_threshold   <= 6'd10;
       lms_divider     <= 3'd0;
+      lms_active_threshold <= 6'd16;
+      lms_active_divider   <= 3'd2;
       lms_target      <= 10'd80;
       initial_main    <= 6'd16;
-      agree_words     <= 4'd5;
+      agree_words     <= 4'd6;
       integral_gain   <= 4'd4;
       tracking_gain   <= 4'd1;
       lock_offset     <= LOCK_OFFSET_RESET;
+      centre_enable   <= 1'b1;
+      centre_restart  <= 1'b0;
+      centre_step     <= 4'd2;
+      centre_length   <= 3'd3;
+      centre_turns    <= 4'd4;
+      centre_hysteresis <= 8'd8;
       stuck_words     <= 8'd64;
       bias_words      <= 8'd5;
       timeout_bias    <= 16'hffff;
@@ -116,6 +138,7 @@ module rx_registers (
       restart       <= write && reg_addr == CONTROL && reg_wdata[1];
       clear_errors  <= write && reg_addr == CONTROL && reg_wdata[4];
       clear_timeout <= write && reg_addr == STATUS && reg_wdata[3];
+      centre_restart <= write && reg_addr == CENTRE && reg_wdata[1];
       if (write) begin
         case (reg_addr)
           CONTROL: begin
@@ -155,6 +178,17 @@ module rx_registers (
           LOSS:          loss_words    <= reg_wdata[7:0];
           TRACK_GAIN:    tracking_gain <= reg_wdata[3:0];
           LOCK_OFFSET:   lock_offset   <= reg_wdata[7:0];
+          LMS_ACTIVE: begin
+            lms_active_threshold <= reg_wdata[5:0];
+            lms_active_divider   <= reg_wdata[10:8];
+          end
+          CENTRE: begin
+            centre_enable <= reg_wdata[0];
+            centre_step   <= reg_wdata[7:4];
+            centre_length <= reg_wdata[10:8];
+            centre_turns  <= reg_wdata[15:12];
+          end
+          CENTRE_HYST:   centre_hysteresis <= reg_wdata[7:0];
           default: ;
         endcase
       end
@@ -193,6 +227,10 @@ module rx_registers (
       RATE:          read_value = rate_read;
       TRACK_GAIN:    read_value = {12'd0, tracking_gain};
       LOCK_OFFSET:   read_value = {8'd0, lock_offset};
+      LMS_ACTIVE:    read_value = {5'd0, lms_active_divider, 2'd0, lms_active_threshold};
+      CENTRE:        read_value = {centre_turns, 1'b0, centre_length, centre_step, 1'b0, centred, 1'b0, centre_enable};
+      CENTRE_HYST:   read_value = {8'd0, centre_hysteresis};
+      CENTRE_OFFSET: read_value = {8'd0, centre};
       default:       read_value = '0;
     endcase
   end

@@ -283,8 +283,12 @@ async def train(bench, limit):
 
 async def cold_start(bench, options):
     await power_on(bench)
+    for address, value in options.get("writes", []):
+        await bench.write(address, value)
     if await train(bench, options["train_words"]):
         await bench.words(options["active_words"])
+        for address in options.get("final_reads", []):
+            await bench.read(address)
     else:
         await bench.words(8)
         await bench.read(STATUS)

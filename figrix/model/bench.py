@@ -77,6 +77,10 @@ def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUN
             figures["dither_pp_codes"] = dither["dither_pp_codes"]
             figures["taps_distinct_active"] = dither["taps_distinct_active"]
             figures["tap_ranges_active"] = dither["tap_ranges_active"]
+            figures["lock_offset"] = dither["lock_offset"]
+            figures["lock_centred"] = int(dither["centred"])
+            if not dither["centred"]:
+                log(f"# the lock centring had not finished after {training.CENTRING_WORDS} words of ACTIVE")
             log("# tap sets held in ACTIVE (pre, main, post1, post2: words): "
                 + ", ".join(f"{taps}: {words}" for taps, words in dither["tap_history"]))
         figures["loop_lock_phase_s"] = results["dither"]["lock_phase_s"]

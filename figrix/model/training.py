@@ -21,6 +21,9 @@ ACTIVE = 5
 TRAIN = 3
 IDLE = 6
 TAP_NAMES = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
+CENTRE, CENTRE_OFFSET = 0x18, 0x1A  # registers of the lock centring
+CENTRED = 0x4                   # CENTRE bit
+CENTRING_WORDS = 2560           # ACTIVE words for the lock centring, about twice the slowest run on the model
 
 DEFAULTS = {
     "train_words": 2000,        # beyond the cold path's time-outs together, less the common-mode wait
@@ -231,9 +234,11 @@ def _trained(record, start_ps, window_words=32):
     return time_ps, latency, errors
 
 
-def cold_start(frontend, build_dir, seed=1, offset_ppm=None):
-    """Power-up request to the first of 127 error-free decisions, with the taps and code found."""
-    record = simulate("cold_start", frontend, build_dir, seed=seed, offset_ppm=offset_ppm)
+def cold_start(frontend, build_dir, seed=1, offset_ppm=None, active_words=None):
+    """Power-up request to the first of 127 error-free decisions, with the taps and code of the
+    last word, after active_words of ACTIVE (the harness's default unless given)."""
+    options = None if active_words is None else {"active_words": active_words}
+    record = simulate("cold_start", frontend, build_dir, options=options, seed=seed, offset_ppm=offset_ppm)
     request = record.event("request")
     time_ps, latency, errors = _trained(record, request)
     last = record.words[-1]
@@ -312,15 +317,20 @@ def tap_history(record, rows):
     return sorted(history, key=lambda entry: (-entry[1], entry[0]))
 
 
-def dither(frontend, build_dir, words=512, settle_words=64, seed=1):
+def signed8(value):
+    return value - 256 if value & 0x80 else value
+
+
+def dither(frontend, build_dir, words=512, settle_words=CENTRING_WORDS, seed=1):
     """Peak-to-peak applied code in ACTIVE, the mean phase it samples and the tap sets held, with
-    the far end at the receiver's own frequency.
+    the far end at the receiver's own frequency, once the lock centring has had settle_words.
 
     The input common mode is taken as settled, because its wait has no bearing on ACTIVE.
     A logic that never reaches ACTIVE gives None for each, and one that leaves it early fails.
     """
     frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
-    record = simulate("cold_start", frontend, build_dir, options={"active_words": settle_words + words},
+    record = simulate("cold_start", frontend, build_dir,
+                      options={"active_words": settle_words + words, "final_reads": [CENTRE, CENTRE_OFFSET]},
                       seed=seed, offset_ppm=0.0, name=f"dither_{seed}")
     active = np.flatnonzero(record["rx_valid"] == 1)
     if active.size == 0:
@@ -328,6 +338,9 @@ def dither(frontend, build_dir, words=512, settle_words=64, seed=1):
                 "cpu_s": round(record.cpu_s, 1), "run": str(record.folder)}
     if active.size < settle_words + words:
         raise TrainingError(f"ACTIVE held {active.size} words, short of {settle_words + words}")
+    reads = {address: value for _, address, value in record.reads}
+    if CENTRE not in reads or CENTRE_OFFSET not in reads:
+        raise TrainingError("the dither run did not read back the lock centring")
     rows = active[settle_words:settle_words + words]
     codes = record.unwrapped_codes(rows)
     history = tap_history(record, rows)
@@ -338,6 +351,8 @@ def dither(frontend, build_dir, words=512, settle_words=64, seed=1):
         "taps_distinct_active": len(history),
         "tap_ranges_active": [[int(record[name][rows].min()), int(record[name][rows].max())]
                               for name in TAP_NAMES],
+        "lock_offset": signed8(reads[CENTRE_OFFSET] & 0xFF),
+        "centred": bool(reads[CENTRE] & CENTRED),
         "words": words,
         "cpu_s": round(record.cpu_s, 1),
         "run": str(record.folder),
