@@ -21,16 +21,30 @@ OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE, IDLE = range(7)
 
 # Registers of the logic
 CONTROL, STATUS, PHASE, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x00, 0x01, 0x06, 0x0C, 0x0D, 0x0E, 0x0F
+LOOP_GAIN = 0x0A
 PHASE_OVERRIDE = 0x4            # CONTROL bit
 
 # Word record columns
 COLUMNS = ("time_ps", "period", "state", "rx_valid", "en_afe", "en_clk", "timeout", "phase_code",
            "line_code", "q_ok", "tap_pre", "tap_main", "tap_post1", "tap_post2", "rx_data", "reg_rdata",
-           "unknown")
+           "detector_error", "lock_offset", "quiet", "loop_update", "codes0", "codes1", "codes2", "unknown")
+INNER_COLUMNS = COLUMNS[COLUMNS.index("detector_error"):COLUMNS.index("unknown")]
+NOT_RECORDED = -(1 << 40)       # an inner signal of a scenario that did not ask for them, outside every range
 
 
 def signed6(value):
     return value - 64 if value & 32 else value
+
+
+def signed(value, width):
+    value &= (1 << width) - 1
+    return value - (1 << width) if value >> (width - 1) else value
+
+
+def unpack_loop(value):
+    """Fields of the testbench's loop view, LSB first as logic_tb packs them."""
+    return {"detector_error": signed(value, 10), "lock_offset": signed(value >> 10, 8),
+            "quiet": (value >> 18) & 1, "loop_update": (value >> 19) & 1}
 
 
 def unpack(value):
@@ -86,6 +100,10 @@ class Bench:
         self.last = None
         self.mask = 0
         self.monitor = [getattr(dut, f"monitor{index}") for index in range(5)]
+        # The phase loop's inner signals cost a fifth more reads a word, so only the scenarios that ask get them.
+        self.inner = bool(setup["options"].get("inner_signals"))
+        self.loop_view = dut.loop_view
+        self.word_codes = [getattr(dut, f"word_codes{index}") for index in range(3)]
         self.batch = [getattr(dut, f"batch{slot}") for slot in range(WORD_PERIODS)]
 
     # DRIVER
@@ -105,6 +123,12 @@ class Bench:
                 continue
             fields = unpack(sum((int(signal.value) & 0xFFFFFFFF) << (32 * index)
                                 for index, signal in enumerate(self.monitor)))
+            if self.inner:
+                fields.update(unpack_loop(int(self.loop_view.value)))
+                for index, signal in enumerate(self.word_codes):
+                    fields[f"codes{index}"] = int(signal.value) & 0xFFFFFFFF
+            else:
+                fields.update(dict.fromkeys(INNER_COLUMNS, NOT_RECORDED))
             code = self.decode(fields["quad_i"], fields["weight_i"])
             code_q = self.decode(fields["quad_q"], fields["weight_q"])
             if code >= 0:
@@ -157,7 +181,8 @@ class Bench:
             row = [now, period, fields["state"], fields["rx_valid"], fields["en_afe"], fields["en_clk"],
                    fields["timeout"], fields["phase_code"], code, int(q_ok), signed6(fields["tap_pre"]),
                    signed6(fields["tap_main"]), signed6(fields["tap_post1"]), signed6(fields["tap_post2"]),
-                   fields["rx_data"], fields["reg_rdata"], 0]
+                   fields["rx_data"], fields["reg_rdata"], fields["detector_error"], fields["lock_offset"],
+                   fields["quiet"], fields["loop_update"], fields["codes0"], fields["codes1"], fields["codes2"], 0]
         self.rows.append(row)
         self.last = dict(zip(COLUMNS, row))
 
@@ -378,6 +403,67 @@ async def active_hold(bench, options):
     bench.mark("hold_end")
 
 
+async def loop_step(bench, options):
+    """Single steps of the applied code in ACTIVE under the phase override, one every word, at random.
+
+    Run with inner_signals, for the detector's error.
+
+    The override keeps the loop's own code and stops its updates and its
+    rotation, so the applied code moves only where the phase register asks,
+    one step a word. The register is written every word with the applied
+    code one step up or down, chosen at random, within `step_span` codes of
+    where the loop had locked.
+    """
+    await power_on(bench)
+    if not await train(bench, options["train_words"]):
+        return
+    await bench.words(options["active_words"])
+    await bench.read(LOOP_GAIN)
+    base = bench.last["line_code"]
+    await bench.write(PHASE, base)
+    await bench.write(CONTROL, PHASE_OVERRIDE)
+    bench.mark_word("override_set")
+    await bench.until(lambda w: w["line_code"] == base, 8)
+    await bench.words(4)
+
+    dut = bench.dut
+    random = np.random.default_rng(bench.setup["seed"] + 2000)
+    offset = 0
+    bench.mark("steps_start")
+    dut.reg_en.value = 1
+    dut.reg_we.value = 1
+    dut.reg_addr.value = PHASE
+    for _ in range(options["step_words"]):
+        step = 1 if random.random() < 0.5 else -1
+        if abs(offset + step) > options["step_span"]:
+            step = -step
+        offset += step
+        dut.reg_wdata.value = (base + offset) % 128
+        await bench.word()
+    dut.reg_en.value = 0
+    dut.reg_we.value = 0
+    await bench.words(options["lags"])
+    bench.mark("steps_end")
+    await bench.write(CONTROL, 0)
+    await bench.words(8)
+
+
+async def quiet_to_data(bench, options):
+    """In ACTIVE the far end falls quiet and then sends data again, `changes` times.
+
+    Run with inner_signals, for the detector's words and errors and the loop's updates.
+    """
+    await power_on(bench)
+    if not await train(bench, options["train_words"]):
+        return
+    await bench.words(options["active_words"])
+    for change in range(options["changes"]):
+        bench.far_end("quiet", f"far_end_quiet_{change}")
+        await bench.words(options["quiet_words"])
+        bench.far_end("prbs7", f"far_end_back_{change}")
+        await bench.words(options["data_words"])
+
+
 SCENARIOS = {
     "cold_start": cold_start,
     "idle_exit": idle_exit,
@@ -385,6 +471,8 @@ SCENARIOS = {
     "reset_in_training": reset_in_training,
     "override": override,
     "active_hold": active_hold,
+    "loop_step": loop_step,
+    "quiet_to_data": quiet_to_data,
 }
 
 

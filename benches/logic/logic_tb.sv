@@ -123,4 +123,21 @@ module logic_tb;
   assign monitor4 = {8'd0, monitor[151:128]};
   assign monitor_known = (^monitor) !== 1'bx;
 
+  // INNER SIGNALS OF THE PHASE LOOP
+  // For the loop-delay and quiet-to-data cases: the detector's error, the
+  // lock offset and the quiet flag as the loop takes them, the loop's own
+  // update input (whether the error may move it in this word), and the word
+  // of ADC codes that the detector and the quiet flag take in, sample 0 in
+  // the low bits.
+  int          loop_view;
+  int          word_codes0, word_codes1, word_codes2;
+  logic [95:0] word_codes;
+
+  assign loop_view   = {12'd0, u_logic.u_phase_loop.update, u_logic.quiet, u_logic.lock_offset,
+                        u_logic.timing_error};
+  assign word_codes  = u_logic.word_code;
+  assign word_codes0 = word_codes[31:0];
+  assign word_codes1 = word_codes[63:32];
+  assign word_codes2 = word_codes[95:64];
+
 endmodule
