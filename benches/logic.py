@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from figrix.model import frontend as frontends  # noqa: E402
-from figrix.model.training import ACTIVE, IDLE, TRAIN, peak_to_peak, simulate, sources  # noqa: E402
+from figrix.model.training import ACTIVE, IDLE, TRAIN, TrainingError, peak_to_peak, simulate, sources  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "logic" / "frontend_tt.json"
 RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
@@ -33,8 +33,30 @@ SETTLE_WORDS = 64               # ACTIVE words before the dither is taken
 OFF, BIAS_SETTLE, CDR_LOCK, DECISION_DIRECTED = 0, 1, 2, 4
 TAPS = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 REACH_STRETCH = 4               # the channel beyond reach spreads the pulse over four times its length
-STATUS, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x01, 0x0C, 0x0D, 0x0E, 0x0F
+STATUS, LOOP_GAIN, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x01, 0x0A, 0x0C, 0x0D, 0x0E, 0x0F
 STATUS_TIMEOUT_BIT = 3
+AGREE_WORDS_MASK = 0xF          # LOOP_GAIN bits of the slow gear's agreeing words
+
+# Loop delay: single code steps, one a word at random, and the detector's mean response to one step
+STEP_WORDS = 400                # words of steps: at tt each lag's response (a step moves the error by
+                                # about 2.5) is then known to about 0.2, and half a step is 6 of those
+STEP_SPAN = 3                   # the applied code stays within this many codes of the loop's lock
+STEP_LEAD = 2                   # lags before a step, where the error must not respond yet
+STEP_LAGS = 12                  # a step's response is taken as settled this many words after it
+STEP_MARGIN = 3.0               # standard errors between each lag's response and half the step
+MIN_STEPS = 20                  # steps each way, at least
+
+# Quiet to data: the detector's word and the stale error of a word without data
+QUIET_CHANGES = 2
+QUIET_WORDS = 12
+DATA_WORDS = 24
+WORD_SAMPLES = 32
+MIDDLE_CODES = (3, 4)           # a quiet line, as rx_quiet_detector reads it
+MAX_DETECTOR_LAG = 8            # words from the word register to the detector's error, at most
+ERROR_LIMITS = (-512, 511)      # the detector's 10-bit error saturates
+# The harness's columns of the loop's inner signals, and their value in a run that did not ask for them
+INNER_COLUMNS = ("detector_error", "lock_offset", "quiet", "loop_update", "codes0", "codes1", "codes2")
+NOT_RECORDED = -(1 << 40)
 
 
 class Case:
@@ -53,6 +75,10 @@ class Case:
 
 
 # COMMON CHECKS
+
+def count(number, noun):
+    return f"{number} {noun}" + ("" if number == 1 else "s")
+
 
 def taps_at(record, row):
     return [int(record[name][row]) for name in TAPS]
@@ -96,6 +122,190 @@ def states_after(record, start_ps):
     """States in the order they were entered after start_ps, repeats removed."""
     states = record["state"][record["time_ps"] >= start_ps]
     return [int(state) for index, state in enumerate(states) if index == 0 or state != states[index - 1]]
+
+
+# LOOP DELAY
+
+class MeasureError(ValueError):
+    """A record that does not give the measurement: missing, garbled or too noisy."""
+
+
+@dataclasses.dataclass
+class StepResponse:
+    lags: np.ndarray                # words after the word in which the code stepped
+    response: np.ndarray            # mean change of the detector error per code step, at each lag
+    covariance: np.ndarray
+    words: int                      # the delay found: the first lag past half the step
+
+
+def _series(values, name):
+    values = np.asarray(values)
+    if values.ndim != 1 or values.size == 0:
+        raise MeasureError(f"{name}: one value a word is needed, got shape {values.shape}")
+    if values.dtype.kind not in "iuf" or not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: not all finite numbers")
+    if values.dtype.kind == "f" and np.any(values != np.round(values)):
+        raise MeasureError(f"{name}: codes and errors are whole numbers")
+    return values.astype(float)
+
+
+def step_response(codes, errors, lead=STEP_LEAD, lags=STEP_LAGS):
+    """The detector error's mean response to one step of the applied code, at lags -lead to lags.
+
+    codes and errors hold one value a word over consecutive words: the applied
+    code (unwrapped) of the word and the detector's error in that word. The
+    code moves by one step a word at most. Each error is fitted by least
+    squares as a level, plus R_j times the code's step into the word j words
+    earlier for j from -lead to lags - 1, plus R_lags times the code lags
+    words earlier (the response to every older step). R_j is then the mean
+    change of the error j words after a single step, taken from every step
+    of the run at once, so the steps may follow each other word by word.
+    Returns the lags, R and its covariance.
+    """
+    codes, errors = _series(codes, "codes"), _series(errors, "errors")
+    if codes.size != errors.size:
+        raise MeasureError(f"{codes.size} codes against {errors.size} errors")
+    steps = np.diff(codes)
+    if np.any(np.abs(steps) > 1):
+        raise MeasureError(f"the applied code moves by up to {int(np.abs(steps).max())} steps in a word, not one")
+    ups, downs = int(np.sum(steps > 0)), int(np.sum(steps < 0))
+    if min(ups, downs) < MIN_STEPS:
+        raise MeasureError(f"{ups} steps up and {downs} down, fewer than {MIN_STEPS} each way")
+    into = np.concatenate(([0.0], steps))       # into[r]: the step from word r - 1 to word r
+    rows = np.arange(lags, codes.size - lead)
+    columns = [into[rows - j] for j in range(-lead, lags)] + [codes[rows - lags], np.ones(rows.size)]
+    matrix = np.column_stack(columns)
+    freedom = rows.size - matrix.shape[1]
+    if freedom < matrix.shape[1]:
+        raise MeasureError(f"{codes.size} words are too few for {matrix.shape[1]} fitted values")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise MeasureError("the steps do not tell the lags apart")
+    fit, *_ = np.linalg.lstsq(matrix, errors[rows], rcond=None)
+    residual = errors[rows] - matrix @ fit
+    covariance = residual @ residual / freedom * np.linalg.inv(matrix.T @ matrix)
+    size = lead + lags + 1
+    return np.arange(-lead, lags + 1), fit[:size], covariance[:size, :size]
+
+
+def loop_delay(codes, errors, lead=STEP_LEAD, lags=STEP_LAGS, margin=STEP_MARGIN):
+    """Words from the word in which the applied code steps to the first word whose detector error reflects it.
+
+    That is the first lag at which the step response (step_response) is past
+    half of its settled value R_lags. Every lag must lie clear of the half,
+    by `margin` standard errors, the lags before it on the near side and every
+    lag from it on the far side, or the record does not give one delay.
+    """
+    lag, response, covariance = step_response(codes, errors, lead, lags)
+    final = response[-1]
+    spread = float(np.sqrt(covariance[-1, -1]))
+    if abs(final) < 2 * margin * spread:
+        raise MeasureError(f"the error does not follow the code: a step moves it by {final:.2f} +- {spread:.2f}")
+    past = np.sign(final) * (response - final / 2)
+    variance = np.diag(covariance) + covariance[-1, -1] / 4 - covariance[:, -1]
+    unclear = np.flatnonzero(np.abs(past) < margin * np.sqrt(variance))
+    if unclear.size:
+        raise MeasureError(f"the response at lags {lag[unclear].tolist()} lies within {margin:g} standard errors "
+                           f"of half the step ({final:.2f})")
+    first = int(np.argmax(past > 0))
+    if not np.all(past[first:] > 0):
+        raise MeasureError("the response passes half the step and falls back")
+    if lag[first] < 0:
+        raise MeasureError(f"the error responds {-lag[first]} words before the code steps")
+    if first == lag.size - 1:
+        raise MeasureError(f"no response within {lags - 1} words of a step")
+    return StepResponse(lag, response, covariance, int(lag[first]))
+
+
+def recorded_inner(record, rows):
+    """Fail unless the run recorded the loop's inner signals (scenario option inner_signals) in `rows`."""
+    for name in INNER_COLUMNS:
+        if np.any(record[name][rows] == NOT_RECORDED):
+            raise MeasureError(f"the run did not record {name}: run its scenario with inner_signals")
+
+
+def recorded_loop_delay(record):
+    """The loop delay from the words between steps_start and steps_end of a loop_step run."""
+    rows = np.flatnonzero((record["time_ps"] >= record.event("steps_start"))
+                          & (record["time_ps"] < record.event("steps_end")))
+    if rows.size == 0:
+        raise MeasureError("no word between steps_start and steps_end")
+    if np.any(record["unknown"][rows] != 0):
+        raise MeasureError("unknown outputs among the words of steps")
+    recorded_inner(record, rows)
+    return loop_delay(record.unwrapped_codes(rows), record["detector_error"][rows])
+
+
+# DETECTOR WORDS
+
+def word_codes(record, rows):
+    """The 32 ADC codes of the word register in each of `rows`, sample 0 first."""
+    parts = [np.asarray(record[f"codes{index}"][rows], dtype=np.int64) & 0xFFFFFFFF for index in range(3)]
+    bits = np.concatenate([(part[:, None] >> np.arange(32)) & 1 for part in parts], axis=1)
+    return bits.reshape(-1, WORD_SAMPLES, 3) @ np.array([1, 2, 4])
+
+
+def with_previous(codes):
+    """Each word's codes after the last code of the word before, for every word but the first."""
+    return np.concatenate((codes[:-1, -1:], codes[1:]), axis=1)
+
+
+def mm_errors(codes, offset):
+    """The detector's error of each word from its codes (the previous word's last code first): the
+    Mueller-Muller sum of x[n] d[n-1] - x[n-1] d[n], x = 2 c - 7 and d the sign of x, less the offset."""
+    x = 2 * np.asarray(codes, dtype=np.int64) - 7
+    d = np.where(x > 0, 1, -1)
+    total = np.sum(x[:, 1:] * d[:, :-1] - x[:, :-1] * d[:, 1:], axis=1)
+    return np.clip(total - offset, *ERROR_LIMITS)
+
+
+def without_data(codes):
+    """Words (the previous word's last code first) whose detector sum is zero for want of data: every
+    code in the middle, as a quiet line gives, or every code the same, as held slices give."""
+    codes = np.asarray(codes)
+    return np.all(np.isin(codes, MIDDLE_CODES), axis=1) | np.all(codes == codes[:, :1], axis=1)
+
+
+def consecutive_words(record, rows):
+    rows = np.asarray(rows)
+    if rows.size < 2 * MAX_DETECTOR_LAG:
+        raise MeasureError(f"{rows.size} words are too few")
+    if np.any(np.diff(rows) != 1) or np.any(np.diff(record["period"][rows]) != 8):
+        raise MeasureError("the words are not consecutive")
+    if np.any(record["unknown"][rows] != 0):
+        raise MeasureError("unknown outputs among the words")
+    recorded_inner(record, rows)
+    return rows
+
+
+def detector_lag(record, rows):
+    """Words from a word in the word register to the detector error of that word, found by recomputing
+    every error from the recorded codes; exactly one lag must match every word."""
+    rows = consecutive_words(record, rows)
+    offsets = np.unique(record["lock_offset"][rows])
+    if offsets.size != 1:
+        raise MeasureError(f"the lock offset changes during the run: {offsets.tolist()}")
+    expected = mm_errors(with_previous(word_codes(record, rows)), int(offsets[0]))
+    errors = record["detector_error"][rows]
+    matching = [lag for lag in range(MAX_DETECTOR_LAG + 1)
+                if np.array_equal(errors[1 + lag:], expected[:expected.size - lag])]
+    if len(matching) != 1:
+        raise MeasureError(f"the detector's errors match its words' codes at lags {matching}, not at one lag")
+    return matching[0]
+
+
+def stale_words(record, rows, lag):
+    """Rows whose detector error is that of a word without data: the error is the stale -LOCK_OFFSET."""
+    rows = consecutive_words(record, rows)
+    source = np.flatnonzero(without_data(with_previous(word_codes(record, rows)))) + 1
+    source = source[source + lag < rows.size]
+    return rows[source + lag]
+
+
+def stale_updates(record, rows):
+    """The detector's lag, the rows of stale errors, and those of them on which the loop took an update."""
+    lag = detector_lag(record, rows)
+    stale = stale_words(record, rows, lag)
+    return lag, stale, stale[record["loop_update"][stale] == 1]
 
 
 # CASES
@@ -337,6 +547,86 @@ def active_hold(frontend, folder):
     return case, {}
 
 
+def loop_step(frontend, folder):
+    case = Case("loop delay")
+    record = simulate("loop_step", frontend, folder, offset_ppm=0.0,
+                      options={"active_words": SETTLE_WORDS, "step_words": STEP_WORDS, "step_span": STEP_SPAN,
+                               "lags": STEP_LAGS, "inner_signals": True})
+    lines_sound(case, record)
+    if not case.check("steps taken in ACTIVE", "steps_end" in record.events):
+        return case, {}
+    rows = np.flatnonzero((record["time_ps"] >= record.event("steps_start"))
+                          & (record["time_ps"] < record.event("steps_end")))
+    case.check("ACTIVE throughout the steps", np.all(record["state"][rows] == ACTIVE))
+    case.check("the loop takes no update under the override", np.all(record["loop_update"][rows] == 0),
+               f"{int(np.sum(record['loop_update'][rows]))} words")
+    try:
+        found = recorded_loop_delay(record)
+    except (MeasureError, TrainingError) as error:
+        case.check("one step's response gives one delay", False, str(error))
+        return case, {}
+    words = found.words
+    steps = int(np.sum(np.diff(record.unwrapped_codes(rows)) != 0))
+    case.check("one step's response gives one delay", True, f"{words} words, from {steps} steps")
+    print(f"# loop delay: error per code step at lags {found.lags[0]} to {found.lags[-1]}: "
+          f"{np.round(found.response, 2).tolist()}, +-{np.sqrt(np.diag(found.covariance)).max():.2f}")
+
+    # A slow-gear step waits for agreeing words from the word after the last
+    # step, and the errors of the first `words` of them still speak of the old code.
+    gain = [value for _, address, value in record.reads if address == LOOP_GAIN]
+    agree = gain[-1] & AGREE_WORDS_MASK if gain else None
+    case.check("the slow gear waits for more agreeing words than the loop's delay",
+               agree is not None and agree > words, f"{agree} agreeing words against a delay of {words}")
+    return case, {"loop_delay_words": words}
+
+
+def quiet_to_data(frontend, folder):
+    case = Case("quiet to data")
+    record = simulate("quiet_to_data", frontend, folder, offset_ppm=0.0,
+                      options={"active_words": SETTLE_WORDS // 2, "changes": QUIET_CHANGES,
+                               "quiet_words": QUIET_WORDS, "data_words": DATA_WORDS, "inner_signals": True})
+    lines_sound(case, record)
+    changes = [record.events.get(f"far_end_quiet_{change}") for change in range(QUIET_CHANGES)]
+    if not case.check(f"far end quiet and back {QUIET_CHANGES} times in ACTIVE", None not in changes):
+        return case, {}
+    time = record["time_ps"]
+    case.check("ACTIVE from the first quiet word to the end", np.all(record["state"][time >= changes[0]] == ACTIVE))
+
+    # Every word after reset, training included, where held slices give words without data too
+    rows = np.flatnonzero((time >= record.event("reset") + 100_000) & (record["unknown"] == 0))
+    try:
+        lag, stale, taken = stale_updates(record, rows)
+    except MeasureError as error:
+        case.check("detector errors recomputed from the word register's codes", False, str(error))
+        return case, {}
+    case.check("detector errors recomputed from the word register's codes", True, f"{lag} words after the word")
+    first = f", first at {time[taken[0]] / 1e3:.0f} ns" if taken.size else ""
+    case.check("no loop update on a stale detector word", taken.size == 0, f"{taken.size} of {stale.size} taken{first}")
+
+    # Each quiet stretch reaches the detector, and the loop takes the data again after it
+    resumed = []
+    for change, start in enumerate(changes):
+        stop = changes[change + 1] if change + 1 < len(changes) else np.inf
+        inside = stale[(time[stale] >= start) & (time[stale] < stop)]
+        if not case.check(f"quiet {change + 1}: stale detector words", inside.size > 0, f"{inside.size} words"):
+            continue
+        later = np.flatnonzero((np.arange(time.size) > inside[-1]) & (time < stop) & (record["loop_update"] == 1))
+        case.check(f"quiet {change + 1}: loop updates again once data is back", later.size > 0,
+                   f"{count(later[0] - inside[-1], 'word')} after the last stale one" if later.size else "never")
+        if later.size:
+            resumed.append(int(later[0] - inside[-1]))
+
+    back = record.event(f"far_end_back_{QUIET_CHANGES - 1}")
+    data = np.flatnonzero((time >= back) & (record["rx_valid"] == 1))[8:]
+    if case.check("decisions recorded after the last quiet stretch", data.size >= 8):
+        latency = record.align(data)
+        wrong = int(np.sum(~record.correct(data, latency)))
+        case.check("decisions match the sent bits after it", wrong == 0, f"{wrong} of {32 * data.size} wrong")
+    print(f"# quiet to data: detector error {lag} words after its word, {stale.size} stale words, "
+          f"{taken.size} taken by the loop, updates again {resumed} words after the last stale one")
+    return case, {}
+
+
 # CHANNEL BEYOND REACH
 
 def stretched(frontend, factor):
@@ -397,7 +687,7 @@ def reset_test(folder):
 # BENCH
 
 CASES = (cold_start, idle_exit, beyond_reach, payload, quiet_before_idle, failed_exit, reset_in_training,
-         override, offset_idle, active_hold)
+         override, offset_idle, active_hold, loop_step, quiet_to_data)
 
 
 def main():
@@ -434,7 +724,7 @@ def main():
     print(f"failures = {sum(case.failures for case in cases) + reset.failures}")
     print(f"cases = {len(cases)}")
     print(f"timeout_case_ok = {figures.get('timeout_case_ok', 0)}")
-    for name in ("dither_pp_codes", "reset_unknown_bits", "reset_checked_bits"):
+    for name in ("dither_pp_codes", "loop_delay_words", "reset_unknown_bits", "reset_checked_bits"):
         if figures.get(name) is not None:
             print(f"{name} = {figures[name]}")
     for name in ("cold_start_training_ns", "idle_exit_training_ns", "quiet_idle_exit_training_ns",
