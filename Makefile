@@ -17,7 +17,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl layout flow lane idle benches characterise wakeup crossed test pytest signoff plots clean
+.PHONY: all venv netlists rtl layout flow lane idle benches characterise wakeup crossed measured-parts test pytest signoff plots clean
 
 all: venv netlists rtl layout
 
@@ -99,6 +99,22 @@ crossed: venv netlists layout
 	for corner in $(CROSSINGS); do for bench in $(CROSSED_BENCHES); do \
 	  signoff sim benches/crossed_corners.toml $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner || exit 1; \
 	done; done
+
+# The model's timing margin for each part that the threshold bench measured at ss (note Measured
+# parts): bench model at ss, the threshold bench's 30 mismatch samples at ss on two cores, then
+# scripts/measured_parts.py over them, into build/measured_parts. About 20 minutes on 2 cores
+# (model 5, thresholds 15, the margins under a minute). signoff sim exits 1 on a missed row, and
+# the model's drawn parts miss timing_margin at ss, so the script judges both runs' files.
+MEASURED := build/measured_parts
+measured-parts: venv netlists rtl layout
+	@mkdir -p $(MEASURED)
+	signoff sim signoff/figrix.toml model --corner ss --out $(MEASURED)/model \
+	  || echo "# signoff sim exited $$? on a missed row or a failed bench; measured_parts.py judges the run's files"
+	signoff sim signoff/figrix.toml thresholds --corner ss --samples 30 -j 2 --out $(MEASURED)/thresholds \
+	  || echo "# signoff sim exited $$? on a missed row or a failed sample; measured_parts.py lists each failed sample"
+	$(PYTHON) scripts/measured_parts.py --model $(MEASURED)/model/spec/model/ss \
+	  --thresholds $(MEASURED)/thresholds/spec/thresholds --samples 30 | tee $(MEASURED)/parts.txt; \
+	  exit $${PIPESTATUS[0]}
 
 # TESTS AND SIGN-OFF
 test: pytest signoff
