@@ -102,9 +102,9 @@ crossed: venv netlists layout
 
 # The model's timing margin for each part that the threshold bench measured at ss (note Measured
 # parts): bench model at ss, the threshold bench's 30 mismatch samples at ss on two cores, then
-# scripts/measured_parts.py over them, into build/measured_parts. About 20 minutes on 2 cores
-# (model 5, thresholds 15, the margins under a minute). signoff sim exits 1 on a missed row, and
-# the model's drawn parts miss timing_margin at ss, so the script judges both runs' files.
+# scripts/measured_parts.py over them, into build/measured_parts. About 17 minutes on 2 cores and
+# 29 CPU-minutes (model 3, thresholds 13, the margins under one). signoff sim exits 1 on a missed
+# row, and the model's drawn parts miss timing_margin at ss, so the script judges both runs' files.
 MEASURED := build/measured_parts
 measured-parts: venv netlists rtl layout
 	@mkdir -p $(MEASURED)

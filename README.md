@@ -307,7 +307,7 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit 9b42a87, the source of the results above, took 3,723 s (62 minutes) with an empty HOME, while other simulations and a second flow on 5 cores ran beside it for part of the time. About 4 minutes went to set-up, netlists, the slice layout and pytest (634 cases), 54 minutes to the lane configuration's `signoff run` (its specification rows 48 minutes, with the logic flow on 4 cores, the three lane corners and the idle bench at tt as the longest benches, and its faults 6.5 minutes) and 3.4 minutes to the slice's configuration. That is about twice CI's aim of 30 minutes. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load, and the flow takes half the cores beside them. A machine with 2 cores should take about three times as long, which was not timed and may reach CI's cut-off of 120 minutes.
 
-Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make flow` the logic flow alone on every core, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
+Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make measured-parts` the model's timing margin at ss for each part that the threshold bench measures (about 17 minutes on 2 cores), `make flow` the logic flow alone on every core, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
 ## Documents
 
@@ -317,5 +317,6 @@ Other targets run benches for the designer and are not part of CI: `make benches
 - `doc/flash_slice_layout.rst`: the slice's floorplan, its matching, and its figures against the schematic.
 - `doc/crossed_corners.rst`: the blocks at the crossings of the specification's ranges.
 - `doc/model_runtime.rst`: the cuts in the model's block measurements and the figures they moved.
+- `doc/measured_parts.rst`: the model's timing margin at ss for each of the threshold bench's 30 measured parts.
 - `doc/integration_guide.rst`: the training sequence as an integrating chip team uses it, with enables, registers, the far end's duties and time-outs.
 - `doc/datasheet.rst`: the lane for a buyer, with ports, operating conditions, every specification row at tt, ss and ff, the model's budget and the plots.
