@@ -5,12 +5,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-# Above four cores, signoff runs on half of them (at least four) and leaves the rest to the
-# benches' own side processes (Icarus, a second ngspice run), because the CPU budgets of the
-# lane and the model are judged on CPU time, which grows by a third or more when every core is busy.
-SIGNOFF_JOBS := $(shell n=$$(nproc); if [ $$n -gt 4 ]; then echo $$((n / 2 > 4 ? n / 2 : 4)); else echo $$n; fi)
-# The logic flow runs inside signoff run as one of those jobs, on half the cores (at least two).
-FLOW_CORES := $(shell n=$$(nproc); echo $$((n / 2 > 2 ? n / 2 : 2)))
+# signoff starts the benches in the order of the specification's rows, in which the flow and the
+# idle bench come last, so it gets a job for every core: with fewer, both waited about 20 minutes
+# behind the threshold samples before they started.
+SIGNOFF_JOBS := $(shell nproc)
+# The logic flow runs inside signoff run as one of those jobs, on three quarters of the cores
+# (at least two), because its detailed routing is the longest single stretch of the run.
+FLOW_CORES := $(shell n=$$(nproc); echo $$((n * 3 / 4 > 2 ? n * 3 / 4 : 2)))
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -120,18 +121,20 @@ measured-parts: venv netlists rtl layout
 test: pytest signoff
 
 pytest: venv netlists rtl layout
+	@date -u +'== pytest from %T'
 	$(PYTHON) -m pytest -q tests
+	@date -u +'== pytest done at %T'
 
 signoff: venv netlists rtl layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; NUM_CORES=$(FLOW_CORES) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+	@for config in $(CONFIGS); do date -u +"== signoff run $$config from %T"; NUM_CORES=$(FLOW_CORES) signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; date -u +"== $$config done at %T"; done
 
-# The bathtubs take the bench model at each corner, about 3 CPU-minutes each.
+# The bathtubs take the bench model at each corner, about 6 CPU-minutes each.
 plots: venv netlists rtl layout
 	$(PYTHON) scripts/plot_channel.py
 	$(PYTHON) scripts/plot_training.py
 	for corner in tt ss ff; do signoff sim signoff/figrix.toml model --corner $$corner --out build/signoff/bathtub_$$corner || exit 1; done
 	$(PYTHON) scripts/plot_bathtub.py $(foreach corner,tt ss ff,$(corner)=build/signoff/bathtub_$(corner)/spec/model/$(corner)) \
-	  --caption "Model at tt, ss and ff on the block measurements with the extracted slice: bench model (signoff sim signoff/figrix.toml model --corner C), noise and jitter of its budget, FFE taps by least squares at the loop's lock; the dashed line is the estimated BER of 1e-12. Drawn by scripts/plot_bathtub.py."
+	  --caption "Model at tt, ss and ff on the block measurements with the extracted slice: bench model (signoff sim signoff/figrix.toml model --corner C), noise and jitter of its budget, the tap sets that the logic held in ACTIVE at its centred lock; solid the nominal part, dotted the worst of 30 drawn parts; the dashed line is the estimated BER of 1e-12. Drawn by scripts/plot_bathtub.py."
 	signoff extract signoff/flash_slice.toml
 	$${PYTHON_EXE:?names the KLayout Python of the kit, which draws the layout picture} scripts/plot_layout.py build/extracted/flash_slice.gds doc/plots/flash_slice_layout.png
 

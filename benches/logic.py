@@ -21,7 +21,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from figrix.model import frontend as frontends  # noqa: E402
-from figrix.model.training import ACTIVE, IDLE, TRAIN, TrainingError, peak_to_peak, simulate, sources  # noqa: E402
+from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, CENTRED, CENTRING_WORDS, IDLE,  # noqa: E402
+                                   TRAIN, TrainingError, peak_to_peak, signed8, simulate, sources)
 
 CASE = ROOT / "tests" / "cases" / "logic" / "frontend_tt.json"
 RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
@@ -29,7 +30,12 @@ RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
 TRAINING_ROW_NS = 2000          # the specification's training time from idle exit
 DITHER_LIMIT_CODES = 4          # the timing budget's two steps each side
 DITHER_WORDS = 512
-SETTLE_WORDS = 64               # ACTIVE words before the dither is taken
+SETTLE_WORDS = 64               # ACTIVE words before a case's own checks
+LOCK_OFFSET = 0x16
+CENTRE_START_SHIFT = -10        # the centring case starts this far from LOCK_OFFSET's default, later in the eye
+CENTRE_AGREEMENT = 3            # detector units between the centres found from the two starts, at most
+CENTRE_OFF = 0x4320             # CENTRE with its defaults and the centring off
+DEFAULT_LOCK_OFFSET = 5
 OFF, BIAS_SETTLE, CDR_LOCK, DECISION_DIRECTED = 0, 1, 2, 4
 TAPS = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 REACH_STRETCH = 4               # the channel beyond reach spreads the pulse over four times its length
@@ -55,7 +61,7 @@ MIDDLE_CODES = (3, 4)           # a quiet line, as rx_quiet_detector reads it
 MAX_DETECTOR_LAG = 8            # words from the word register to the detector's error, at most
 ERROR_LIMITS = (-512, 511)      # the detector's 10-bit error saturates
 # The harness's columns of the loop's inner signals, and their value in a run that did not ask for them
-INNER_COLUMNS = ("detector_error", "lock_offset", "quiet", "loop_update", "codes0", "codes1", "codes2")
+INNER_COLUMNS = ("detector_error", "detector_offset", "quiet", "loop_update", "codes0", "codes1", "codes2")
 NOT_RECORDED = -(1 << 40)
 
 
@@ -281,7 +287,7 @@ def detector_lag(record, rows):
     """Words from a word in the word register to the detector error of that word, found by recomputing
     every error from the recorded codes; exactly one lag must match every word."""
     rows = consecutive_words(record, rows)
-    offsets = np.unique(record["lock_offset"][rows])
+    offsets = np.unique(record["detector_offset"][rows])
     if offsets.size != 1:
         raise MeasureError(f"the lock offset changes during the run: {offsets.tolist()}")
     expected = mm_errors(with_previous(word_codes(record, rows)), int(offsets[0]))
@@ -312,8 +318,8 @@ def stale_updates(record, rows):
 
 def cold_start(frontend, folder):
     case = Case("cold start")
-    record = simulate("cold_start", frontend, folder, options={"active_words": SETTLE_WORDS + DITHER_WORDS},
-                      offset_ppm=0.0)
+    record = simulate("cold_start", frontend, folder, offset_ppm=0.0,
+                      options={"active_words": CENTRING_WORDS + DITHER_WORDS, "final_reads": [CENTRE, CENTRE_OFFSET]})
     request = record.event("request")
     lines_sound(case, record)
     time_ns = error_free(case, record, request, "cold start")
@@ -333,17 +339,54 @@ def cold_start(frontend, folder):
                "" if afe is None or clocks is None else f"{clocks - afe} words")
     case.check("en_clk only with en_afe", np.all(record["en_afe"][record["en_clk"] == 1] == 1))
 
+    # The dither is taken once the lock centring has ended
     active = np.flatnonzero(record["rx_valid"] == 1)
-    rows = active[SETTLE_WORDS:SETTLE_WORDS + DITHER_WORDS]
+    rows = active[CENTRING_WORDS:CENTRING_WORDS + DITHER_WORDS]
     dither = None
-    if case.check(f"ACTIVE held {SETTLE_WORDS + DITHER_WORDS} words", rows.size == DITHER_WORDS):
+    if case.check(f"ACTIVE held {CENTRING_WORDS + DITHER_WORDS} words", rows.size == DITHER_WORDS):
         dither = peak_to_peak(record.unwrapped_codes(rows))
         case.check(f"dither within {DITHER_LIMIT_CODES} codes peak to peak", dither <= DITHER_LIMIT_CODES,
                    f"{dither} codes")
+    centre, centred = centring_read(record)
+    case.check(f"lock centring ended within {CENTRING_WORDS} words of ACTIVE", centred, f"centre {centre}")
     last = record.words.shape[0] - 1
     print(f"# cold start: taps {taps_at(record, last)}, code {int(record['line_code'][last])}, "
-          f"{record.cpu_s:.1f} CPU-s")
-    return case, {"cold_start_training_ns": time_ns, "dither_pp_codes": dither}
+          f"lock offset {centre}, {record.cpu_s:.1f} CPU-s")
+    return case, {"cold_start_training_ns": time_ns, "dither_pp_codes": dither, "lock_offset": centre}
+
+
+def centring_read(record):
+    """The centre and the centred flag that the run read back at its end."""
+    reads = {address: value for _, address, value in record.reads}
+    if CENTRE not in reads or CENTRE_OFFSET not in reads:
+        raise TrainingError("the run did not read back the lock centring")
+    return signed8(reads[CENTRE_OFFSET] & 0xFF), bool(reads[CENTRE] & CENTRED)
+
+
+def lock_centring(frontend, folder, centre=None):
+    """From a lock offset well off the centre, with the far end off frequency, the centring ends near the
+    centre found from the default start, and the lane stays locked and error-free throughout."""
+    case = Case("lock centring")
+    start = DEFAULT_LOCK_OFFSET + CENTRE_START_SHIFT
+    record = simulate("cold_start", frontend, folder, name="lock_centring",
+                      options={"active_words": CENTRING_WORDS, "writes": [[LOCK_OFFSET, start & 0xFF]],
+                               "final_reads": [CENTRE, CENTRE_OFFSET]})
+    lines_sound(case, record)
+    request = record.event("request")
+    error_free(case, record, request, "cold start")
+    if not case.check("ACTIVE reached", "active" in record.events):
+        return case, {}
+    rows = np.flatnonzero(record["time_ps"] >= record.event("active"))
+    case.check("ACTIVE throughout the centring", np.all(record["state"][rows] == ACTIVE))
+    case.check("no time-out", record["timeout"].max() == 0)
+    found, centred = centring_read(record)
+    case.check(f"centring ended within {CENTRING_WORDS} words", centred, f"from {start} to {found}")
+    case.check(f"centre moved from its start by more than {CENTRE_AGREEMENT}", abs(found - start) > CENTRE_AGREEMENT,
+               f"{found - start:+d}")
+    case.check(f"centre within {CENTRE_AGREEMENT} of the one found from {DEFAULT_LOCK_OFFSET}",
+               centre is not None and abs(found - centre) <= CENTRE_AGREEMENT, f"{found} against {centre}")
+    print(f"# lock centring: from {start} to {found} at {frontend.offset_ppm:g} ppm, {record.cpu_s:.1f} CPU-s")
+    return case, {"centring_start": start, "centring_centre": found}
 
 
 def idle_case(name, frontend, folder, limit_ns, offset_ppm, **options):
@@ -584,7 +627,9 @@ def quiet_to_data(frontend, folder):
     case = Case("quiet to data")
     record = simulate("quiet_to_data", frontend, folder, offset_ppm=0.0,
                       options={"active_words": SETTLE_WORDS // 2, "changes": QUIET_CHANGES,
-                               "quiet_words": QUIET_WORDS, "data_words": DATA_WORDS, "inner_signals": True})
+                               "quiet_words": QUIET_WORDS, "data_words": DATA_WORDS, "inner_signals": True,
+                               # the detector's errors are recomputed with one offset for the whole run
+                               "writes": [[CENTRE, CENTRE_OFF]]})
     lines_sound(case, record)
     changes = [record.events.get(f"far_end_quiet_{change}") for change in range(QUIET_CHANGES)]
     if not case.check(f"far end quiet and back {QUIET_CHANGES} times in ACTIVE", None not in changes):
@@ -686,8 +731,8 @@ def reset_test(folder):
 
 # BENCH
 
-CASES = (cold_start, idle_exit, beyond_reach, payload, quiet_before_idle, failed_exit, reset_in_training,
-         override, offset_idle, active_hold, loop_step, quiet_to_data)
+CASES = (cold_start, lock_centring, idle_exit, beyond_reach, payload, quiet_before_idle, failed_exit,
+         reset_in_training, override, offset_idle, active_hold, loop_step, quiet_to_data)
 
 
 def main():
@@ -707,7 +752,10 @@ def main():
     before = os.times()
     for run in chosen:
         try:
-            case, found = run(frontend if run is cold_start else settled, folder)
+            if run is lock_centring:
+                case, found = run(settled, folder, figures.get("lock_offset"))
+            else:
+                case, found = run(frontend if run is cold_start else settled, folder)
         except Exception as error:  # noqa: BLE001, a case that crashes is counted and the others still run
             case, found = Case(run.__name__.replace("_", " ")), {}
             case.check("ran to its end", False, f"{type(error).__name__}: {error}")
@@ -724,7 +772,8 @@ def main():
     print(f"failures = {sum(case.failures for case in cases) + reset.failures}")
     print(f"cases = {len(cases)}")
     print(f"timeout_case_ok = {figures.get('timeout_case_ok', 0)}")
-    for name in ("dither_pp_codes", "loop_delay_words", "reset_unknown_bits", "reset_checked_bits"):
+    for name in ("dither_pp_codes", "loop_delay_words", "lock_offset", "centring_start", "centring_centre",
+                 "reset_unknown_bits", "reset_checked_bits"):
         if figures.get(name) is not None:
             print(f"{name} = {figures[name]}")
     for name in ("cold_start_training_ns", "idle_exit_training_ns", "quiet_idle_exit_training_ns",

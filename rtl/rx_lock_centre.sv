@@ -6,16 +6,17 @@ module rx_lock_centre (
   input  logic                  enable,         // ACTIVE with data and the loop free
   input  logic                  load,           // centre back to start
   input  logic signed [7:0]     start,
-  input  logic [3:0]            step,           // detector units each side of the centre
+  input  logic [3:0]            step,           // detector units each side of the centre at first, up to 11
   input  logic [2:0]            length,         // 2^(length + 3) words each side, 0 to 6
   input  logic [7:0]            hysteresis,     // amplitude sums closer than this are equal
-  input  logic [3:0]            turns,          // reversals and equal pairs before the centre holds
+  input  logic [3:0]            turns,          // reversals before the centre holds
   output logic signed [7:0]     offset,         // to the detector
   output logic signed [7:0]     centre,
   output logic                  centred
 );
 
   localparam logic signed [7:0] LIMIT = 8'sd96;
+  localparam logic [3:0]        WIDEN = 4'd4;   // units that equal sides may add to the step
 
   logic [31:0][1:0] magnitude;
   logic [6:0]       amplitude;                 // sum of the word's code magnitudes
@@ -28,6 +29,7 @@ module rx_lock_centre (
   logic signed [17:0] difference;
   logic signed [1:0]  move, last_move;
   logic [3:0]       count;
+  logic [3:0]       spread;                    // units each side of the centre
 
   // CODE MAGNITUDES
   // (|2c - 7| - 1) / 2 of a 3-bit code, 0 for codes 3 and 4 and 3 for 0 and 7.
@@ -71,6 +73,7 @@ module rx_lock_centre (
       early_sum <= '0;
       last_move <= '0;
       count     <= '0;
+      spread    <= '0;
     end else if (load) begin
       centre    <= start;
       centred   <= 1'b0;
@@ -79,6 +82,7 @@ module rx_lock_centre (
       sum       <= '0;
       last_move <= '0;
       count     <= '0;
+      spread    <= step;
     end else if (!enable || centred) begin
       position <= '0;
       late     <= 1'b0;
@@ -97,11 +101,22 @@ module rx_lock_centre (
           // with the larger amplitude.
           if (move == 2'sd1 && centre < LIMIT)   centre <= centre + 8'sd1;
           if (move == -2'sd1 && centre > -LIMIT) centre <= centre - 8'sd1;
-          if (move == 2'sd0 || (last_move != 2'sd0 && move != last_move)) begin
+          if (move != 2'sd0) last_move <= move;
+
+          // Equal sides widen the step until it finds a slope, because where the
+          // detector's gain is high a small offset barely moves the lock. They
+          // count as a turn only at the widest step. A reversal counts and
+          // brings the step back.
+          if (move == 2'sd0 && {1'b0, spread} < {1'b0, step} + {1'b0, WIDEN}) begin
+            spread <= spread + 4'd1;
+          end else if (move == 2'sd0) begin
             count   <= count + 4'd1;
             centred <= count + 4'd1 >= turns;
+          end else if (last_move != 2'sd0 && move != last_move) begin
+            count   <= count + 4'd1;
+            centred <= count + 4'd1 >= turns;
+            spread  <= step;
           end
-          if (move != 2'sd0) last_move <= move;
         end
       end
     end
@@ -110,7 +125,7 @@ module rx_lock_centre (
   // OFFSET
   always_comb begin
     offset = centre;
-    if (enable && !centred) offset = late ? centre - 8'(step) : centre + 8'(step);
+    if (enable && !centred) offset = late ? centre - 8'(spread) : centre + 8'(spread);
   end
 
 endmodule

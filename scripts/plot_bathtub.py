@@ -14,13 +14,14 @@ FLOOR = 1e-30
 
 
 def read_bathtub(path):
-    """Offsets from the lock (UI) and the BER with noise and jitter, from a model run's bathtub.txt."""
+    """Offsets from the lock (UI), the nominal part's BER with noise and jitter, and the worst drawn
+    part's, or None when the run drew no parts, from a model run's bathtub.txt."""
     table = np.loadtxt(path, comments="#", ndmin=2)
-    if table.shape[0] < 3 or table.shape[1] != 3 or not np.all(np.isfinite(table)):
-        raise ValueError(f"{path}: expected three finite columns over at least three offsets")
+    if table.shape[0] < 3 or table.shape[1] not in (3, 4) or not np.all(np.isfinite(table)):
+        raise ValueError(f"{path}: expected three or four finite columns over at least three offsets")
     if np.any(np.diff(table[:, 0]) <= 0):
         raise ValueError(f"{path}: offsets must rise")
-    return table[:, 0], table[:, 2]
+    return table[:, 0], table[:, 2], table[:, 3] if table.shape[1] == 4 else None
 
 
 def main():
@@ -35,8 +36,11 @@ def main():
         corner, _, folder = item.partition("=")
         if not folder:
             parser.error(f"{item}: give CORNER=FOLDER")
-        offsets, ber = read_bathtub(Path(folder) / "bathtub.txt")
-        axes.semilogy(offsets, np.maximum(ber, FLOOR), label=corner)
+        offsets, ber, worst = read_bathtub(Path(folder) / "bathtub.txt")
+        line, = axes.semilogy(offsets, np.maximum(ber, FLOOR), label=f"{corner}, nominal part")
+        if worst is not None:
+            axes.semilogy(offsets, np.maximum(worst, FLOOR), color=line.get_color(), ls=":",
+                          label=f"{corner}, worst part")
     axes.axhline(TARGET_BER, color="k", lw=0.8, ls="--")
     axes.axvline(0, color="0.6", lw=0.8)
     axes.set_ylim(FLOOR, 1)

@@ -220,7 +220,7 @@ def detector_record(words, lag, quiet_lag=None, offset=5):
     quiet = np.ones(count, dtype=np.int64)
     flags = [bool(np.all(np.isin(word, (3, 4)))) for word in words]
     quiet[quiet_lag:] = flags[:count - quiet_lag]
-    columns = {"detector_error": errors, "lock_offset": [offset] * count, "quiet": quiet, "loop_update": 1 - quiet}
+    columns = {"detector_error": errors, "detector_offset": [offset] * count, "quiet": quiet, "loop_update": 1 - quiet}
     columns.update({f"codes{part}": [packed(word)[part] for word in words] for part in range(3)})
     return record_of(columns)
 
@@ -289,9 +289,9 @@ def test_words_that_are_not_consecutive_fail():
         bench.detector_lag(record, np.r_[0:30, 31:60])
 
 
-def test_a_changing_lock_offset_fails():
+def test_a_changing_detector_offset_fails():
     record = detector_record(quiet_stretch(), 2)
-    record.words[30:, record.columns["lock_offset"]] = 6
+    record.words[30:, record.columns["detector_offset"]] = 6
     with pytest.raises(MeasureError, match="lock offset"):
         bench.detector_lag(record, np.arange(60))
 
@@ -300,8 +300,8 @@ def test_a_changing_lock_offset_fails():
 
 def test_loop_view_unpacks_signed_fields():
     value = (1 << 19) | (0 << 18) | ((-5 & 0xFF) << 10) | (-300 & 0x3FF)
-    assert scenarios.unpack_loop(value) == {"detector_error": -300, "lock_offset": -5, "quiet": 0, "loop_update": 1}
-    assert scenarios.unpack_loop((1 << 18) | (5 << 10) | 511) == {"detector_error": 511, "lock_offset": 5,
+    assert scenarios.unpack_loop(value) == {"detector_error": -300, "detector_offset": -5, "quiet": 0, "loop_update": 1}
+    assert scenarios.unpack_loop((1 << 18) | (5 << 10) | 511) == {"detector_error": 511, "detector_offset": 5,
                                                                   "quiet": 1, "loop_update": 0}
 
 

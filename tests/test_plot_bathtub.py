@@ -12,9 +12,16 @@ spec.loader.exec_module(plot_bathtub)
 
 
 def test_reads_the_jittered_column():
-    offsets, ber = plot_bathtub.read_bathtub(CASES / "bathtub.txt")
+    offsets, ber, worst = plot_bathtub.read_bathtub(CASES / "bathtub.txt")
     assert list(offsets) == [-0.5, -0.25, 0.0, 0.25, 0.5]
     assert ber[1] == pytest.approx(1e-15) and ber[3] == pytest.approx(1e-13)
+    assert worst is None
+
+
+def test_reads_the_worst_part_beside_the_nominal_one():
+    offsets, ber, worst = plot_bathtub.read_bathtub(CASES / "bathtub_parts.txt")
+    assert ber[1] == pytest.approx(1e-15) and worst[1] == pytest.approx(1e-9)
+    assert worst[3] == pytest.approx(1e-6)
 
 
 def test_garbled_or_missing_bathtub_fails(tmp_path):

@@ -27,7 +27,7 @@ PHASE_OVERRIDE = 0x4            # CONTROL bit
 # Word record columns
 COLUMNS = ("time_ps", "period", "state", "rx_valid", "en_afe", "en_clk", "timeout", "phase_code",
            "line_code", "q_ok", "tap_pre", "tap_main", "tap_post1", "tap_post2", "rx_data", "reg_rdata",
-           "detector_error", "lock_offset", "quiet", "loop_update", "codes0", "codes1", "codes2", "unknown")
+           "detector_error", "detector_offset", "quiet", "loop_update", "codes0", "codes1", "codes2", "unknown")
 INNER_COLUMNS = COLUMNS[COLUMNS.index("detector_error"):COLUMNS.index("unknown")]
 NOT_RECORDED = -(1 << 40)       # an inner signal of a scenario that did not ask for them, outside every range
 
@@ -43,7 +43,7 @@ def signed(value, width):
 
 def unpack_loop(value):
     """Fields of the testbench's loop view, LSB first as logic_tb packs them."""
-    return {"detector_error": signed(value, 10), "lock_offset": signed(value >> 10, 8),
+    return {"detector_error": signed(value, 10), "detector_offset": signed(value >> 10, 8),
             "quiet": (value >> 18) & 1, "loop_update": (value >> 19) & 1}
 
 
@@ -181,7 +181,7 @@ class Bench:
             row = [now, period, fields["state"], fields["rx_valid"], fields["en_afe"], fields["en_clk"],
                    fields["timeout"], fields["phase_code"], code, int(q_ok), signed6(fields["tap_pre"]),
                    signed6(fields["tap_main"]), signed6(fields["tap_post1"]), signed6(fields["tap_post2"]),
-                   fields["rx_data"], fields["reg_rdata"], fields["detector_error"], fields["lock_offset"],
+                   fields["rx_data"], fields["reg_rdata"], fields["detector_error"], fields["detector_offset"],
                    fields["quiet"], fields["loop_update"], fields["codes0"], fields["codes1"], fields["codes2"], 0]
         self.rows.append(row)
         self.last = dict(zip(COLUMNS, row))
@@ -306,10 +306,15 @@ async def train(bench, limit):
     return reached and bench.last["state"] == ACTIVE
 
 
-async def cold_start(bench, options):
-    await power_on(bench)
+async def configure(bench, options):
+    """Register writes of the run, in OFF ahead of training."""
     for address, value in options.get("writes", []):
         await bench.write(address, value)
+
+
+async def cold_start(bench, options):
+    await power_on(bench)
+    await configure(bench, options)
     if await train(bench, options["train_words"]):
         await bench.words(options["active_words"])
         for address in options.get("final_reads", []):
@@ -458,6 +463,7 @@ async def quiet_to_data(bench, options):
     Run with inner_signals, for the detector's words and errors and the loop's updates.
     """
     await power_on(bench)
+    await configure(bench, options)
     if not await train(bench, options["train_words"]):
         return
     await bench.words(options["active_words"])

@@ -125,15 +125,14 @@ module logic_tb;
 
   // INNER SIGNALS OF THE PHASE LOOP
   // For the loop-delay and quiet-to-data cases: the detector's error, the
-  // lock offset and the quiet flag as the loop takes them, the loop's own
-  // update input (whether the error may move it in this word), and the word
-  // of ADC codes that the detector and the quiet flag take in, sample 0 in
-  // the low bits.
+  // offset that the detector applies and the quiet flag as the loop takes
+  // them, the loop's own update input, and the word of ADC codes that the
+  // detector and the quiet flag take in, sample 0 in the low bits.
   int          loop_view;
   int          word_codes0, word_codes1, word_codes2;
   logic [95:0] word_codes;
 
-  assign loop_view   = {12'd0, u_logic.u_phase_loop.update, u_logic.quiet, u_logic.lock_offset,
+  assign loop_view   = {12'd0, u_logic.u_phase_loop.update, u_logic.quiet, u_logic.detector_offset,
                         u_logic.timing_error};
   assign word_codes  = u_logic.word_code;
   assign word_codes0 = word_codes[31:0];

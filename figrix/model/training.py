@@ -23,7 +23,8 @@ IDLE = 6
 TAP_NAMES = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 CENTRE, CENTRE_OFFSET = 0x18, 0x1A  # registers of the lock centring
 CENTRED = 0x4                   # CENTRE bit
-CENTRING_WORDS = 2560           # ACTIVE words for the lock centring, about twice the slowest run on the model
+CENTRING_WORDS = 4096           # ACTIVE words for the lock centring: about 2,200 from the default start on the
+                                # model and 2,600 from ten units off it in the logic bench
 
 DEFAULTS = {
     "train_words": 2000,        # beyond the cold path's time-outs together, less the common-mode wait
