@@ -200,13 +200,15 @@ def test_training_hands_back_every_run(monkeypatch, tmp_path):
         "errors_after": 0, "cpu_s": 1.0})
     monkeypatch.setattr(training, "dither", lambda model, folder: {
         "dither_pp_codes": 2, "lock_phase_s": 2.8e-9, "tap_history": [([0, 16, 0, 0], 512)],
-        "taps_distinct_active": 1, "tap_ranges_active": [[0, 0], [16, 16], [0, 0], [0, 0]], "cpu_s": 1.0})
+        "taps_distinct_active": 1, "tap_ranges_active": [[0, 0], [16, 16], [0, 0], [0, 0]], "lock_offset": 9,
+        "centred": True, "cpu_s": 1.0})
     outcomes = {}
     figures, _, failures = bench.run_training(tmp_path / "frontend.json", tmp_path, lambda line: None, outcomes)
     assert not failures
     assert set(outcomes) == {"idle exit", "cold start", "dither"}
     assert figures["tap_history"] == [([0, 16, 0, 0], 512)]
     assert figures["taps_distinct_active"] == 1
+    assert figures["lock_offset"] == 9 and figures["lock_centred"] == 1
     assert outcomes["idle exit"]["idle_exit_training_ns"] == figures["idle_exit_training_ns"] == 560
 
 
