@@ -130,6 +130,20 @@ Logic
 - **Crowded met1.** Most violations after the first pass were shorts and spacing on met1 (4,892 of 7,360). Global routing with 50 % of met1's tracks left 5,505 and with 30 % 4,709, against the kit's 80 %, and the first pass took 12.2 and 12.1 CPU-minutes against 14.5, so the flow gives it 30 %. The wire that moved up brought more antenna repairs: with the 20 % margin, global routing placed 233 diodes with 50 % of met1 and 412 with 30 %.
 - **Antenna repair after detailed routing.** With the 20 % margin global routing's repair (diodes and jumpers) still left 44 nets breaking the rule after detailed routing (4bf5a88), one repair round left 2, and the round cost a new pin access and a partial reroute (4.9 minutes on 5 cores, 22 CPU-minutes). Repairing by diodes alone in global routing (4b6644f) placed 704 diodes against 394 and left 23 nets after detailed routing and none after the round, but detailed routing took 68.7 CPU-minutes against 58.7, so it was reverted. The round is still needed, and a second round to clear the last nets is not allowed.
 - **Setup repair on an 11 ns miss.** After the clock tree, setup repair on the word path gained 0.67 ns in 20 iterations and 0.39 ns more in the next 1,000, which took 6 minutes on 5 cores. It stops after 100 iterations; hold repair, which takes seconds, is not bounded.
+- **Taps that wander in ACTIVE.** Before the gear, the model's dither run at 21e08aa held 39, 19 and 26 distinct tap sets over 512 words of ACTIVE at tt, ss and ff (the main tap from 24 to 27 at tt, the first post-cursor from -4 to -1 at ss). Averaged over the sets they held, the worst drawn part at ss had no margin at all, because the sets with a larger post-cursor tap misdecide whole patterns once a threshold is off. A step threshold of 16 in ACTIVE alone left 15 sets at tt, where the main tap still migrated for a few hundred words after DECISION_DIRECTED and then hunted between two values. With an update every fourth word as well, the taps stay within one LSB (LMS_ACTIVE).
+- **Equaliser error as the centring measure.** On the model at tt the mean of ||y| - target| over a PRBS7 period is set by the 3-bit quantiser more than by the phase, and its minimum lay 0.15 UI after the bathtub's centre, close to the right-hand edge. The mean code magnitude peaks within about 20 ps of the centre at tt, ss and ff, and the centring uses it.
+- **One word more on one side.** The first centring added the last word's magnitude to the early side and not to the late one, about 40 against a hysteresis of 8, and walked the lock 0.26 UI early at tt. Both sides now sum the same words.
+- **Centring that stopped where the detector is steep.** With a fixed step of 2 units either side and equal sides counted as turns, the centring ended within 2 units of any start where the detector's gain is high, and in the logic bench it stopped at -3 from a start of -5 while the default start ended at 10. Equal sides now widen the step up to 4 units more and count as a turn only at the widest step, and the centring then ended at 11 from -5.
+- **Centred lock and the idle exit.** The model's idle case leaves ACTIVE after 64 words, while the centring is still moving the offset to and fro. When the centring snapped back to its centre on idle entry, the held code no longer matched the detector's target and the warm CDR_LOCK at tt took 768 ns against 368 ns with the centring off (dither runs' front-end file of bench ``model`` at tt, 20 us of IDLE at 100 ppm). A pause now keeps the offset last applied, and the warm CDR_LOCK took 544 ns. The rest is the centring's to-and-fro at idle entry, which a longer ACTIVE ahead of the idle would end first.
+- **Late lock at ss.** With the lock at 2,786 ps or later at ss (LOCK_OFFSET 2 or less with the centring off), training ended with the first post-cursor tap at 0 and the second at -4, and the nominal part kept 0.02 UI. At ss the code magnitude is flat from about 2,750 to 2,815 ps, so a centring with a hysteresis of 4 drifted there. The hysteresis stays at 8.
+- **Worst part at ss.** The specification's 0.25 UI is met at ss by the nominal part with room (0.40 to 0.44 UI) and missed by the worst of the 30 drawn parts, whose own bathtub lies lopsided about any lock of the nominal part (part 14, about -0.19 and +0.12 UI). Each attempt below is the worst part at ss on the model bench's front-end files, with the other corners beside it (tt, ss, ff):
+
+  - LMS gear alone (threshold 16), lock offset fixed at 5: 0.272, 0.262, 0.207 UI, ff missed.
+  - Lock centring with a fixed step of 2 units, no gear divider: 0.409, 0.293, 0.333 UI, every corner met, but from ten units off the default the centring stopped two units from its start (above), and the main tap ranged over 4 LSB at tt.
+  - The widened centring with the gear divider of 4: 0.398, 0.239, 0.296 UI; with the offset snapping to the centre on a pause 0.452, 0.250, 0.329 UI; with the pause keeping the offset, as built, 0.389, 0.214, 0.296 UI. The differences come from the dither (2 or 3 codes at ss) and from where on the flat magnitude the centring stops (2,757 to 2,776 ps).
+  - No integral updates in ACTIVE (TRACK_GAIN 0), which brought the dither to 2 codes everywhere: 0.395, 0.248, 0.252 UI. More agreeing words after the centring (10 or 12) raised the dither at ss to 5 and 6 codes.
+
+  The part's lopsided bathtub and 2 to 3 codes of dither leave no lock of the nominal part with 0.25 UI for it, so the row stands in ``signoff/pending``. A loop filter that averages the detector over several words before it steps, in place of counting agreeing signs, is the next thing to try.
 
 Model harness
 -------------
@@ -141,6 +155,7 @@ Model harness
 Model
 -----
 
+- **Margin of an equaliser that no part has.** ``timing_margin_ui`` was formed with least-squares taps and the nominal thresholds. Formed again from the tap sets that the logic held in ACTIVE and from 30 drawn parts, with bench ``model``'s front-end files at 21e08aa and that commit's logic, the nominal part kept 0.354, 0.319 and 0.408 UI at tt, ss and ff and the worst part 0.272, 0 and 0.207 UI. The row now takes the worst part, on the logic's own taps and lock.
 - **Pads on a DC source.** A DC source through 50 ohm straight onto the pads stopped ngspice's time step within a few ns at the kit's ESD diode. The slice deck leaves the pads out, where they are reverse biased and carry no signal current.
 - **Pulse that moved with the clocks.** Each track-and-hold dumps charge onto the CTLE right after its sampling edge, so the clocked pulse changed with the bench clock's phase (main cursor 190 to 174 mV for a 240 ps move). The model takes a smooth pulse and corrects each cursor by the clocked pair's difference at the sampling instant, and the lane takes the clocked pair again at its own sampling phase, which brought the eye agreement at tt from 22.4 % to 1.5 %.
 - **False operating point.** With all four track-and-holds in hold at t = 0, a clocked pulse run settled with the CTLE outputs at 6 V. The phases that are high at t = 0 now start high, and every run whose nodes leave the rails is refused, in the model and in the lane.

@@ -111,7 +111,7 @@ The sequencer walks these states on a cold start:
    * - ACTIVE (5)
      - 1
      - 1
-     - ``rx_valid`` high. The loop tracks the far end's frequency through its integral path.
+     - ``rx_valid`` high. The loop tracks the far end's frequency through its integral path, LMS runs in its slow gear (LMS_ACTIVE), and the lock centring moves the detector's offset until it has found the eye's centre.
      - none
 
 A timed state times out when it has lasted its time-out count plus one word. In DECISION_DIRECTED and ACTIVE a quiet word (fewer decision transitions than QUIET[5:0]) neither counts towards a run of good or bad words nor breaks it.
@@ -144,7 +144,11 @@ Every run in this guide and in the datasheet used the reset values, apart from t
    * - 0x16
      - LOCK_OFFSET
      - 5
-     - Keep. It centres the loop's lock in the bathtub at tt, ss and ff on the model (README, Lock offset).
+     - Keep. The lock centring starts from it on every cold start and ends near the bathtub's centre on the model at tt, ss and ff (README, Lock centring).
+   * - 0x18
+     - CENTRE
+     - 0x4321
+     - Keep the centring on. Writing bit 1 starts it again from LOCK_OFFSET, for example after a large temperature change, and bit 2 tells that it has ended. While it runs the phase moves up to a few interpolator steps either side of the lock, which on the model left every decision correct.
 
 The remaining registers tune the LMS, the loop and the quiet and loss detectors, and no run has varied them at lane level. The sequencer compares its counts against the registers in every word, so we write them only in OFF or IDLE. Writes during training were not tested.
 

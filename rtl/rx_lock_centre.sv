@@ -30,6 +30,7 @@ module rx_lock_centre (
   logic signed [1:0]  move, last_move;
   logic [3:0]       count;
   logic [3:0]       spread;                    // units each side of the centre
+  logic signed [7:0] next_offset;
 
   // CODE MAGNITUDES
   // (|2c - 7| - 1) / 2 of a 3-bit code, 0 for codes 3 and 4 and 3 for 0 and 7.
@@ -123,9 +124,17 @@ module rx_lock_centre (
   end
 
   // OFFSET
+  // A pause keeps the offset last applied, so that the code held through
+  // IDLE still matches the detector's target when the lane wakes.
   always_comb begin
-    offset = centre;
-    if (enable && !centred) offset = late ? centre - 8'(spread) : centre + 8'(spread);
+    next_offset = centre;
+    if (!centred) next_offset = late ? centre - 8'(spread) : centre + 8'(spread);
+  end
+
+  always_ff @(posedge word_clk or negedge rst_n) begin
+    if (!rst_n)      offset <= '0;
+    else if (load)   offset <= start;
+    else if (enable) offset <= next_offset;
   end
 
 endmodule

@@ -819,30 +819,67 @@ def run_tagged(image):
 def test_register_map_has_every_address_once():
     fields = register_table()
     addresses = sorted({field[0] for field in fields})
-    assert addresses == list(range(0x17))
+    assert addresses == list(range(0x1B))
     for address in addresses:
         bits = [bit for a, high, low, _, _ in fields if a == address for bit in range(low, high + 1)]
         assert len(bits) == len(set(bits)) and max(bits) < 16
 
 
 def test_reset_values_match_the_register_map(register_rows):
-    expected = {address: 0 for address in range(24)}
+    expected = {address: 0 for address in range(27)}
     for address, high, low, reset, access in register_table():
         if access != "W":
             assert reset < 1 << (high - low + 1)
             expected[address] |= reset << low
-    assert {address: register_rows[("reset", address)] for address in range(24)} == expected
+    assert {address: register_rows[("reset", address)] for address in range(27)} == expected
 
 
 def test_writable_bits_match_the_register_map(register_rows):
     # All ones written: RW fields read back full, R fields keep their
     # status value, W and W1C bits read as the status shows.
-    expected = {address: 0 for address in range(24)}
+    expected = {address: 0 for address in range(27)}
     for address, high, low, reset, access in register_table():
         mask = ((1 << (high - low + 1)) - 1) << low
         if access == "RW":
             expected[address] |= mask
         elif access.startswith("R"):
             expected[address] |= reset << low
-    assert {address: register_rows[("written", address)] for address in range(24)} == expected
-    assert register_rows["pulses"] == [1, 1, 1]
+    assert {address: register_rows[("written", address)] for address in range(27)} == expected
+    assert register_rows["pulses"] == [1, 1, 1, 1]
+
+
+# LOCK CENTRING
+
+@pytest.fixture(scope="module")
+def centre_image(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("lock_centre"), "lock_centre_tb")
+
+
+def centring_run(image, *plusargs):
+    rows = [[int(value) for value in row] for row in run(image, *plusargs)]
+    assert rows, "the testbench printed no words"
+    return rows
+
+
+@pytest.mark.parametrize("start, peak", [(5, 12), (20, 12), (-5, 8)])
+def test_centring_ends_at_the_peak_from_either_side(centre_image, start, peak):
+    rows = centring_run(centre_image, f"+start={start}", f"+peak={peak}")
+    done = [index for index, row in enumerate(rows) if row[3] == 1]
+    assert done, "the centring never ended"
+    centre = rows[done[0]][2]
+    assert abs(centre - peak) <= 1
+    # The offset is registered, so it takes the centre one word after the end
+    assert all(row[1] == centre for row in rows[done[0] + 1:])
+
+
+def test_centring_widens_on_a_flat_plant_and_ends_where_it_started(centre_image):
+    rows = centring_run(centre_image, "+start=5", "+flat=1")
+    assert max(abs(row[1] - 5) for row in rows) == 6
+    done = [row for row in rows if row[3] == 1]
+    assert done and done[0][2] == 5
+
+
+def test_a_pause_keeps_the_offset_last_applied(centre_image):
+    rows = centring_run(centre_image, "+start=5", "+peak=12", "+pause_from=100", "+pause_words=40", "+words=200")
+    assert rows[100][1] != rows[100][2], "the pause should fall while the offset is off the centre"
+    assert {row[1] for row in rows[100:141]} == {rows[100][1]}

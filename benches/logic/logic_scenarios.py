@@ -326,6 +326,7 @@ async def cold_start(bench, options):
 
 async def idle_exit(bench, options):
     await power_on(bench)
+    await configure(bench, options)
     if not await train(bench, options["train_words"]):
         return
     await bench.words(options["active_words"])

@@ -17,7 +17,12 @@ module registers_tb;
   logic [7:0]      lock_offset;
   logic [7:0]      stuck_words, bias_words, train_words, dd_words, loss_words;
   logic [15:0]     timeout_bias, timeout_cdr, timeout_train, timeout_dd;
-  int              pulses [3];
+  logic [5:0]      lms_active_threshold;
+  logic [2:0]      lms_active_divider, centre_length;
+  logic            centre_enable, centre_restart;
+  logic [3:0]      centre_step, centre_turns;
+  logic [7:0]      centre_hysteresis;
+  int              pulses [4];
 
   // Status inputs at the values the lane shows out of reset.
   rx_registers dut (
@@ -38,6 +43,8 @@ module registers_tb;
     .phase_code      (7'd0),
     .rate            (11'd0),
     .error_count     (16'd0),
+    .centred         (1'b0),
+    .centre          (8'd5),
     .prbs_mode       (prbs_mode),
     .restart         (restart),
     .clear_errors    (clear_errors),
@@ -48,12 +55,20 @@ module registers_tb;
     .phase_value     (phase_value),
     .lms_threshold   (lms_threshold),
     .lms_divider     (lms_divider),
+    .lms_active_threshold (lms_active_threshold),
+    .lms_active_divider   (lms_active_divider),
     .lms_target      (lms_target),
     .initial_main    (initial_main),
     .agree_words     (agree_words),
     .integral_gain   (integral_gain),
     .tracking_gain   (tracking_gain),
     .lock_offset     (lock_offset),
+    .centre_enable   (centre_enable),
+    .centre_restart  (centre_restart),
+    .centre_step     (centre_step),
+    .centre_length   (centre_length),
+    .centre_turns    (centre_turns),
+    .centre_hysteresis (centre_hysteresis),
     .stuck_words     (stuck_words),
     .bias_words      (bias_words),
     .timeout_bias    (timeout_bias),
@@ -73,6 +88,7 @@ module registers_tb;
     pulses[0] += restart;
     pulses[1] += clear_errors;
     pulses[2] += clear_timeout;
+    pulses[3] += centre_restart;
   end
 
   task automatic access(input logic write, input logic [7:0] address, input logic [15:0] value,
@@ -92,19 +108,19 @@ module registers_tb;
     word_clk = 0;
     rst_n = 0;
     {reg_en, reg_we, reg_addr, reg_wdata} = '0;
-    pulses = '{0, 0, 0};
+    pulses = '{0, 0, 0, 0};
     #20000 rst_n = 1;
-    for (int address = 0; address < 24; address++) begin
+    for (int address = 0; address < 27; address++) begin
       access(1'b0, 8'(address), 16'h0000, value);
       $display("reset %02h %04h", address, value);
     end
-    for (int address = 0; address < 24; address++) begin
+    for (int address = 0; address < 27; address++) begin
       access(1'b1, 8'(address), 16'hffff, value);
       access(1'b0, 8'(address), 16'h0000, value);
       $display("written %02h %04h", address, value);
     end
     repeat (3) @(posedge word_clk);
-    $display("pulses %0d %0d %0d", pulses[0], pulses[1], pulses[2]);
+    $display("pulses %0d %0d %0d %0d", pulses[0], pulses[1], pulses[2], pulses[3]);
     $finish;
   end
 

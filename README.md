@@ -137,8 +137,8 @@ The word logic is cut into stages of one word (16 ns), because at ss_100C_1v60 a
 | Stage | Starts at | Ends at, registered |
 |---|---|---|
 | Decode | hold register (ck[0]) | word register of 32 codes |
-| W1 | word register, taps' multiples | FFE outputs and decisions, the detector's four partial sums, the quiet detector's counts |
-| W2 | W1's registers | the detector's sum less the lock offset, the quiet flag, the LMS error signs and count of small outputs, the checker's error count |
+| W1 | word register, taps' multiples | FFE outputs and decisions, the detector's four partial sums, the quiet detector's counts, the word's code magnitude for the lock centring |
+| W2 | W1's registers | the detector's sum less the lock offset, the quiet flag, the LMS error signs and count of small outputs, the checker's error count, the centring's sums |
 | W3 | W2's registers | the loop filter, the phase code and interpolator lines, the LMS steps, the sequencer |
 
 The detector and the quiet detector work on the word register's codes, ahead of the FFE, so the loop sees a code change four words after it is applied, as before the pipeline (Design failures, Logic). A tap reaches the LMS comparisons three words after it steps, and the LMS waits for it.
@@ -159,7 +159,7 @@ ck[3] clocks only slice 0's capture flop, on its capture branch. The worst setup
 
 ## Training
 
-The sequencer walks OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED and ACTIVE on a cold start. BIAS_SETTLE raises `en_afe`, waits for `cm_valid` and for the front end's wake-up, and raises `en_clk` at least two words after `en_afe`. CDR_LOCK steps the phase code one step a word on the Mueller-Muller detector's sign. The detector takes its decisions from the ADC codes' own signs, ahead of the FFE. TRAIN adapts the taps by sign-sign LMS against a local PRBS7 reference, which seeds itself from seven decisions and verifies over 32 more. A tap that steps takes no further step for three words, until its new value has reached the registered comparisons. DECISION_DIRECTED follows, then ACTIVE, where the loop steps only after five agreeing words and an integral path follows the far end's frequency offset. ACTIVE is left only on loss of lock judged from the equaliser output and the detector, so payload after training keeps the lane up. With `link_en` low the lane freezes the loops, holds the taps and the phase code and enters IDLE, where the code keeps turning at the held integral rate. Idle exit goes through BIAS_SETTLE and CDR_LOCK with the held codes, and falls back once to cold training on a time-out.
+The sequencer walks OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED and ACTIVE on a cold start. BIAS_SETTLE raises `en_afe`, waits for `cm_valid` and for the front end's wake-up, and raises `en_clk` at least two words after `en_afe`. CDR_LOCK steps the phase code one step a word on the Mueller-Muller detector's sign. The detector takes its decisions from the ADC codes' own signs, ahead of the FFE. TRAIN adapts the taps by sign-sign LMS against a local PRBS7 reference, which seeds itself from seven decisions and verifies over 32 more. A tap that steps takes no further step for three words, until its new value has reached the registered comparisons. DECISION_DIRECTED follows, then ACTIVE, where the loop steps only after six agreeing words and an integral path follows the far end's frequency offset. In ACTIVE LMS shifts gear to a threshold of 16 and an update every fourth word (LMS_ACTIVE), so that the taps stay within one LSB of where they settled, and the lock centring finds the detector offset that centres the lock on the eye (Lock centring). ACTIVE is left only on loss of lock judged from the equaliser output and the detector, so payload after training keeps the lane up. With `link_en` low the lane freezes the loops, holds the taps and the phase code and enters IDLE, where the code keeps turning at the held integral rate. Idle exit goes through BIAS_SETTLE and CDR_LOCK with the held codes, and falls back once to cold training on a time-out.
 
 The plots show both from the model at tt, drawn by `make plots`:
 
@@ -199,7 +199,7 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | | | 10:8 | 0 | RW | Adaptation only in every 2^n-th word |
 | 0x08 | LMS_TARGET | 9:0 | 80 | RW | Target amplitude of the equaliser output at the decisions, in units of the equaliser sum |
 | 0x09 | INITIAL_TAP | 5:0 | 16 | RW | Main tap for a cold start, the other taps start at 0 |
-| 0x0A | LOOP_GAIN | 3:0 | 5 | RW | Agreeing words of the detector before one step outside CDR_LOCK |
+| 0x0A | LOOP_GAIN | 3:0 | 6 | RW | Agreeing words of the detector before one step outside CDR_LOCK |
 | | | 7:4 | 4 | RW | Integral gain outside ACTIVE, in 1/1024 step per word per word |
 | | | 15:8 | 64 | RW | Words of one detector sign in ACTIVE that mean loss of lock |
 | 0x0B | BIAS_LENGTH | 7:0 | 5 | RW | Words in BIAS_SETTLE before the sampling clocks start, which covers a front-end wake-up of up to 48 ns with two words to spare. Values below 2 act as 2 |
@@ -215,12 +215,23 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | 0x13 | LOSS | 7:0 | 16 | RW | Words in ACTIVE that are not good, in a row, that mean loss of lock |
 | 0x14 | RATE | 15:0 | 0 | R | Integral rate of the phase loop in 1/1024 step per word, two's complement |
 | 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE |
-| 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, at which the phase loop settles. A positive value locks earlier than h(-1) = h(+1) |
+| 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, from which the lock centring starts on a cold start, and at which the loop settles with the centring off. A positive value locks earlier than h(-1) = h(+1) |
+| 0x17 | LMS_ACTIVE | 5:0 | 16 | RW | LMS_STEP's threshold in ACTIVE |
+| | | 10:8 | 2 | RW | LMS_STEP's divider in ACTIVE |
+| 0x18 | CENTRE | 0 | 1 | RW | Lock centring on |
+| | | 1 | 0 | W | Writing 1 starts the centring again from LOCK_OFFSET |
+| | | 2 | 0 | R | Centring ended, the centre holds |
+| | | 7:4 | 2 | RW | First step either side of the centre, in detector units, at most 11 |
+| | | 10:8 | 3 | RW | 2^(n + 3) words a side, the first quarter of them not measured, n at most 6 |
+| | | 15:12 | 4 | RW | Turns before the centre holds |
+| 0x19 | CENTRE_HYST | 7:0 | 8 | RW | Difference of the two sides' summed code magnitudes below which they count as equal |
+| 0x1A | CENTRE_OFFSET | 7:0 | 5 | R | Centre, two's complement, in detector units; the detector applies it once the centring has ended |
 
-#### Lock offset
+#### Lock centring
 
-The Mueller-Muller zero (h(-1) = h(+1) on the unequalised pulse) lies 40 to 100 ps after the centre of the bathtub in the model at tt, ss and ff, close to its right-hand edge. The loop therefore settles where the detector's word sum equals LOCK_OFFSET, and a positive value moves the lock earlier. The sum comes from 3-bit codes and moves in steps of 2, so its response to phase is far from linear: a value of a few units moves the lock by two to nine interpolator steps, depending on where the thresholds lie. The default of 5 keeps the lock within 55 ps of the bathtub's centre in the model at all three corners.
+The Mueller-Muller zero (h(-1) = h(+1) on the unequalised pulse) lies 40 to 100 ps after the centre of the bathtub in the model at tt, ss and ff, and the centre itself moves differently at each corner, so no fixed offset centres the lock everywhere. The loop settles where the detector's word sum equals an offset, and in ACTIVE the logic finds that offset on the trained eye. It moves the offset a step to each side of a centre in turn, 64 words a side, and compares the two sides' sums of code magnitude (|2c - 7| - 1) / 2 over the last 48 words of each. The centre moves one unit towards the larger sum. On the model the mean code magnitude peaks within about 20 ps of the bathtub's centre at every corner, while the mean equaliser error is set by the 3-bit quantiser and misses it by 0.15 UI (Design failures, Logic).
 
+The detector's sum comes from 3-bit codes, so its response to phase is far from linear, and where its gain is high a step of 2 units barely moves the lock. Two sides that come out equal therefore widen the step by one unit, up to 4 units more. The centring ends after four turns (a reversal, or equal sides at the widest step), and the offset then stays at the centre until the next cold start or a restart through CENTRE. Only the centring moves the phase beyond the loop's own dither, and it runs for about 2,200 words from the default offset on the model, so the dither and the margin are taken after it. It pauses on a quiet word or a phase override and starts its current pair again, and the warm path after idle keeps the centre.
 #### Overrides
 
 A tap override applies its four values at once while CONTROL bit 3 is set. The adaptation stops meanwhile and continues from its own taps on release.
