@@ -348,7 +348,8 @@ def cold_start(frontend, folder):
         case.check(f"dither within {DITHER_LIMIT_CODES} codes peak to peak", dither <= DITHER_LIMIT_CODES,
                    f"{dither} codes")
     centre, centred = centring_read(record)
-    case.check(f"lock centring ended within {CENTRING_WORDS} words of ACTIVE", centred, f"centre {centre}")
+    case.check(f"lock centring ended within {CENTRING_WORDS} words of ACTIVE", centred,
+               "not read back" if centre is None else f"centre {centre}")
     last = record.words.shape[0] - 1
     print(f"# cold start: taps {taps_at(record, last)}, code {int(record['line_code'][last])}, "
           f"lock offset {centre}, {record.cpu_s:.1f} CPU-s")
@@ -356,10 +357,11 @@ def cold_start(frontend, folder):
 
 
 def centring_read(record):
-    """The centre and the centred flag that the run read back at its end."""
+    """The centre and the centred flag that the run read back at its end, or None and False for a run
+    that ended before ACTIVE and read nothing back."""
     reads = {address: value for _, address, value in record.reads}
     if CENTRE not in reads or CENTRE_OFFSET not in reads:
-        raise TrainingError("the run did not read back the lock centring")
+        return None, False
     return signed8(reads[CENTRE_OFFSET] & 0xFF), bool(reads[CENTRE] & CENTRED)
 
 
@@ -380,6 +382,8 @@ def lock_centring(frontend, folder, centre=None):
     case.check("ACTIVE throughout the centring", np.all(record["state"][rows] == ACTIVE))
     case.check("no time-out", record["timeout"].max() == 0)
     found, centred = centring_read(record)
+    if not case.check("centring read back", found is not None):
+        return case, {}
     case.check(f"centring ended within {CENTRING_WORDS} words", centred, f"from {start} to {found}")
     case.check(f"centre moved from its start by more than {CENTRE_AGREEMENT}", abs(found - start) > CENTRE_AGREEMENT,
                f"{found - start:+d}")

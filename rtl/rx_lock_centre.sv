@@ -9,7 +9,7 @@ module rx_lock_centre (
   input  logic [3:0]            step,           // detector units each side of the centre at first, up to 11
   input  logic [2:0]            length,         // 2^(length + 3) words each side, 0 to 6
   input  logic [7:0]            hysteresis,     // amplitude sums closer than this are equal
-  input  logic [3:0]            turns,          // reversals before the centre holds
+  input  logic [3:0]            turns,          // turns before the centre holds
   output logic signed [7:0]     offset,         // to the detector
   output logic signed [7:0]     centre,
   output logic                  centred
@@ -34,8 +34,8 @@ module rx_lock_centre (
 
   // CODE MAGNITUDES
   // (|2c - 7| - 1) / 2 of a 3-bit code, 0 for codes 3 and 4 and 3 for 0 and 7.
-  // Its mean over the data is largest near the pulse's peak, where the model's
-  // bathtubs are centred within about two interpolator steps at every corner.
+  // Its mean over the data is largest near the pulse's peak, within about
+  // 20 ps of the centre of the model's bathtub at every corner.
   for (genvar n = 0; n < 32; n++) begin : g_magnitude
     assign magnitude[n] = code[n][2] ? code[n][1:0] : ~code[n][1:0];
   end
