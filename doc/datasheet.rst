@@ -130,7 +130,7 @@ The other pairings of the supply, temperature and passive ranges were run once, 
 Results
 -------
 
-The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's and the slice's configurations in CI on a clean clone at commit 9b42a87, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
+The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit 5ef4465, and of the slice's configuration in the CI run at 9b42a87, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -173,8 +173,8 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - met
    * - Worst-case eye height at the CTLE output, model against transistors
      - 20 %
-     - 1.5 %
-     - 6.9 %
+     - 1.2 %
+     - 4.7 %
      - 4.2 %
      - model and extracted slice, ``lane``
      - met
@@ -208,32 +208,39 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - met
    * - Training time from idle exit with held codes
      - 2 us
-     - 592 ns
-     - 592 ns
-     - 640 ns
+     - 800 ns
+     - 448 ns
+     - 544 ns
      - model, ``model``
      - met
    * - Training time from idle exit, stretch
      - 0.5 us
-     - 592 ns
-     - 592 ns
-     - 640 ns
+     - 800 ns
+     - 448 ns
+     - 544 ns
      - model, ``model``
-     - missed at every corner, gates nothing
-   * - Timing margin at an estimated BER of 1e-12
+     - met at ss, missed at tt and ff, gates nothing
+   * - Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts
      - 0.25 UI
-     - 0.354 UI
-     - 0.384 UI
-     - 0.408 UI
+     - 0.389 UI
+     - 0.214 UI
+     - 0.296 UI
      - model, ``model``
-     - met
-   * - Timing margin, stretch
+     - missed at ss, open
+   * - Timing margin, stretch, worst part
      - 0.35 UI
-     - 0.354 UI
-     - 0.384 UI
-     - 0.408 UI
+     - 0.389 UI
+     - 0.214 UI
+     - 0.296 UI
      - model, ``model``
-     - met, gates nothing
+     - met at tt, gates nothing
+   * - Timing margin of the nominal part
+     -
+     - 0.470 UI
+     - 0.404 UI
+     - 0.497 UI
+     - model, ``model``
+     - measured
    * - Peak-distortion eye at the CTLE output
      -
      - 165 mV
@@ -257,7 +264,7 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - met
    * - Logic bench cases
      - 3 min
-     - 10
+     - 13
      -
      -
      - Icarus, ``logic``
@@ -279,7 +286,7 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
    * - Worst setup and hold slack after routing at the slow and fast corners, 5 % derate
      - 0 ns min
      -
-     - +0.155 ns, +0.039 ns
+     - +0.156 ns, +0.039 ns
      - +0.604 ns, +0.044 ns
      - routed logic, bench ``flow``
      - met
@@ -356,11 +363,12 @@ Open items
 
 These are listed as open in the project's pending list:
 
-- The six flow rows above. The routed logic misses setup at the slow corner, and the flow runs outside CI because it takes about 50 minutes on 4 cores.
+- The timing margin at ss for the worst of 30 drawn parts, 0.214 UI against 0.25 UI. The nominal part has 0.404 UI there, and tt and ff meet the row with their worst parts. The worst part's own bathtub lies lopsided about the lock that the logic centres on the nominal part, and the loop dithers by three codes (Design failures, Logic).
+- The planted CTLE fault, which judges the timing-margin row and cannot be caught while that row is open at ss.
 - The design review's device-stress bound in the slice. At ff a 1.8 V device of the extracted slice sees 2.065 V (2.109 V on the schematic). The one design that met the bound needs 197 devices a slice against the specification's 150.
 - The design review's device-stress bound in the track-and-hold at one crossed corner, ff with high passives, where a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix).
 
-The stretch rows of the idle-exit training time (missed at ss and ff) and of the timing margin (missed at ss) are printed and gate nothing.
+The stretch rows of the idle-exit training time (missed at tt and ff) and of the timing margin (missed at ss and ff) are printed and gate nothing.
 
 Error rates
 -----------
@@ -370,7 +378,7 @@ A short run proves no low error rate. The lane on transistors compares 127 bits 
 Training
 --------
 
-The training times run from ``link_en`` rising to the word holding the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus, running around the model at each corner on that corner's block measurements (bench ``model``, CI run at 9b42a87). They are in the Results table.
+The training times run from ``link_en`` rising to the word holding the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus, running around the model at each corner on that corner's block measurements (bench ``model``, CI run at 5ef4465). They are in the Results table.
 
 - Cold start. The far end sends PRBS7 at +100 ppm, and ``cm_valid`` rises 581 us after ``link_en``, the time a 0.9 V far-end common-mode step took to settle within 50 mV at tt on the schematic (design review, C3). That wait makes up almost all of the 582 us.
 - Idle exit with held codes. The lane has trained from cold without the wait and spent 20 us in IDLE, with the far end at +100 ppm.
@@ -390,34 +398,36 @@ With ``link_en`` low the lane freezes its loops, holds the four taps, gates the 
      - ff
      - Source
    * - After 20 us in IDLE, far end at +100 ppm
-     - 592 ns
-     - 592 ns
-     - 640 ns
-     - model, bench ``model``, CI run at 9b42a87
+     - 800 ns
+     - 448 ns
+     - 544 ns
+     - model, bench ``model``, CI run at 5ef4465
    * - After 2 us in IDLE, far end at the receiver's frequency
-     - 608 ns
+     - 752 ns
      -
      -
-     - model case at tt, bench ``logic``, CI run at 9b42a87
+     - model case at tt, bench ``logic``, CI run at 5ef4465
    * - After 20 us in IDLE, far end at +100 ppm
      - 608 ns
      -
      -
-     - model case at tt, bench ``logic``, CI run at 9b42a87
+     - model case at tt, bench ``logic``, CI run at 5ef4465
    * - Far end quiet from 1 us before idle entry
-     - 544 ns
+     - 1,056 ns
      -
      -
-     - model case at tt, bench ``logic``, CI run at 9b42a87
+     - model case at tt, bench ``logic``, CI run at 5ef4465
    * - Far end absent past one time-out, through the fallback to cold training
-     - 3,824 ns
+     - 4,224 ns
      -
      -
-     - model case at tt, bench ``logic``, CI run at 9b42a87
+     - model case at tt, bench ``logic``, CI run at 5ef4465
 
-On transistors the lane was started in IDLE at tt with the codes that the logic held on the model (interpolator 22, taps -2, 23, -3, -1), ``en_afe`` was raised, and ``en_clk`` five words (80 ns) later, as in the logic's own idle exit. The front end was awake before ``en_clk`` rose, and the first of 127 error-free bits was sampled 80.5 ns after ``en_afe``, with no error over 157 compared bits of 319 simulated (extracted slice with the other blocks as schematics, bench ``idle``, CI run at 9b42a87). The codes stay held on transistors, so this time contains no phase re-lock or checker verification, which the model's 592 ns does contain.
+In these runs ACTIVE lasts 64 words before the idle, so the lock centring is still moving the detector's offset at idle entry, and the exit re-locks from there. In the same idle case at tt with the centring switched off (CENTRE bit 0 cleared) the model's exit took 624 ns (Design failures, Logic).
 
-The front end's supply current in IDLE, with the bench's I and Q clocks running, is given below (bench ``idle``, CI run at 9b42a87). The interpolators and the clock buffers must keep running, because the logic and the register port run on ck[3:0]. The ladders' current from ``refp`` is shown apart.
+On transistors the lane was started in IDLE at tt with the codes that the logic held on the model (interpolator 22, taps -1, 24, -2, 0), ``en_afe`` was raised, and ``en_clk`` five words (80 ns) later, as in the logic's own idle exit. The front end was awake before ``en_clk`` rose, and the first of 127 error-free bits was sampled 80.5 ns after ``en_afe``, with no error over 157 compared bits of 319 simulated (extracted slice with the other blocks as schematics, bench ``idle``, CI run at 5ef4465). The codes stay held on transistors, so this time contains no phase re-lock or checker verification, which the model's 800 ns does contain.
+
+The front end's supply current in IDLE, with the bench's I and Q clocks running, is given below (bench ``idle``, CI run at 9b42a87; the CI run at 5ef4465 gave the same totals, 3.89, 3.69 and 4.18 mA). The interpolators and the clock buffers must keep running, because the logic and the register port run on ck[3:0]. The ladders' current from ``refp`` is shown apart.
 
 .. list-table::
    :header-rows: 1
@@ -541,9 +551,9 @@ The area and the wiring capacitance are from the slice's configuration in the CI
 Logic implementation
 --------------------
 
-The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 20,682 generic cells (``make rtl`` in the CI run at 9b42a87). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 856 ps after their sampling edge over the three corners (bench ``lane``, CI run at 62d155b), which bounds the capture branches' latency.
+The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 21,790 generic cells (``make rtl`` in the CI run at 5ef4465). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 856 ps after their sampling edge over the three corners (bench ``lane``, CI run at 62d155b), which bounds the capture branches' latency.
 
-The word logic is cut into registered stages of one word, and the detector works on the ADC codes ahead of the FFE, so the loop sees a code change four words after it is applied (README, Word pipeline). The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd inside CI (bench ``flow``), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets. The figures below are from bench ``flow`` in the CI run at 9b42a87, on 4 cores.
+The word logic is cut into registered stages of one word, and the detector works on the ADC codes ahead of the FFE, so the loop sees a code change four words after it is applied, as the logic bench measures by stepping the code once under the override (README, Word pipeline). In ACTIVE LMS runs in a slow gear that keeps the taps within one LSB, and a lock centring moves the detector's offset to each side in turn and settles where the mean code magnitude is largest, which lies within about 20 ps of the bathtub's centre on the model (README, Lock centring). The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd inside CI (bench ``flow``), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets. The figures below are from bench ``flow`` in the CI run at 5ef4465, on 6 cores, except the branch latency, which is from the CI run at 9b42a87 with the same clock trees.
 
 .. list-table::
    :header-rows: 1
@@ -553,30 +563,30 @@ The word logic is cut into registered stages of one word, and the detector works
      - slow
      - fast
    * - Worst setup slack
-     - +0.155 ns
+     - +0.156 ns
      - +0.604 ns
    * - Worst hold slack
      - +0.039 ns
      - +0.044 ns
    * - Capture paths, worst setup and hold slack
-     - 0.429, 0.726 ns
-     - 0.604, 0.746 ns
+     - 0.429, 0.723 ns
+     - 0.604, 0.745 ns
    * - ck_capture branch latency
      - 0.37 to 0.41 ns
      - 0.14 to 0.16 ns
    * - Detailed-route and antenna violations
-     - 0, 0
+     - 0, 4
      -
    * - Cells, without fill and tap cells
-     - 14,606
+     - 15,897
      -
 
-The flow took 29.8 minutes on 4 cores in that run, most of it in detailed routing (README, Logic flow).
+The flow took 29.4 minutes on 6 cores in that run, most of it in detailed routing (README, Logic flow). The 4 nets that still break the antenna rule after its one repair round are judged by no row of the specification.
 
 Model budget
 ------------
 
-The model's bathtub carries these noise and jitter terms. The figures are from bench ``model`` at ss with the extracted slice, in the CI run at 9b42a87.
+The model's bathtub carries these noise and jitter terms. The figures are from bench ``model`` at ss with the extracted slice, in the CI run at 5ef4465.
 
 .. list-table::
    :header-rows: 1
@@ -604,8 +614,8 @@ The model's bathtub carries these noise and jitter terms. The figures are from b
      - 22.5 mV
      - measured behind the clocked track-and-hold
    * - Threshold offsets, mismatch
-     - 13.7 mV rms
-     - assumed from the spread of the threshold bench's 30 samples at ss on the extracted slice. Static in a part, so not in the bathtub.
+     - 12.6 mV rms
+     - measured, the threshold bench's spread at ss about each comparator's own mean on the extracted slice. Static in a part, so drawn once a comparator and slice for each of 30 parts, and not added as noise.
    * - Random jitter
      - 1.5 ps rms
      - assumed from the architecture's timing budget
@@ -613,8 +623,8 @@ The model's bathtub carries these noise and jitter terms. The figures are from b
      - 15.6 ps pp
      - one step of 32 per UI
    * - Loop dither
-     - 15.6 ps pp
-     - measured, peak-to-peak applied code in ACTIVE on the corner's model
+     - 46.9 ps pp
+     - measured, peak-to-peak applied code in ACTIVE after the lock centring on the corner's model
    * - Interpolator nonlinearity
      - 15 ps pp
      - assumed from the architecture's budget, 0.8 ps measured at three codes
@@ -628,7 +638,7 @@ The model's bathtub carries these noise and jitter terms. The figures are from b
      - 100 ppm
      - assumed, followed by the loop's integral path
 
-The noise in the eye sums to 1.69 mV rms and the bounded jitter to 48.3 ps peak to peak, with 1.5 ps rms of random jitter beside it.
+The noise in the eye sums to 1.69 mV rms and the bounded jitter to 79.6 ps peak to peak, with 1.5 ps rms of random jitter beside it. The bathtub averages the BER over the tap sets that the logic held in ACTIVE, each weighted by its words, and the timing margin is that of the worst of 30 parts drawn with the mismatch above, with the nominal part printed beside it.
 
 Plots
 -----
@@ -643,15 +653,15 @@ Plots
 
 .. figure:: plots/bathtub.png
 
-   The model's bathtub after the FFE and the quantiser at tt, ss and ff, from bench ``model`` at each corner of the CI run at 9b42a87, drawn by ``scripts/plot_bathtub.py``.
+   The model's bathtub after the FFE and the quantiser at tt, ss and ff, from bench ``model`` at each corner of the CI run at 5ef4465, drawn by ``scripts/plot_bathtub.py``. Solid lines are the nominal part and dotted lines the worst of the 30 drawn parts, both on the tap sets that the logic held at its centred lock.
 
 .. figure:: plots/training_cold_start.png
 
-   Cold start at tt, from the logic in Icarus around the logic bench's model case, a front-end file written by bench ``model`` at tt before the slice was drawn and kept with the tests (``scripts/plot_training.py`` of ``make plots``, run on the logic of commit 9b42a87). It shows 582.10 us, against 582.5 us in the CI run's model.
+   Cold start at tt, from the logic in Icarus around the logic bench's model case, a front-end file written by bench ``model`` at tt before the slice was drawn and kept with the tests (``scripts/plot_training.py`` of ``make plots``, run on the logic of commit 6e39c0e). It shows 582.10 us, against 582.5 us in the CI run's model.
 
 .. figure:: plots/training_idle_exit.png
 
-   Idle exit after 20 us in IDLE at +100 ppm, from the same case and run. It shows 608 ns, against 592 ns in the CI run's model at tt.
+   Idle exit after 20 us in IDLE at +100 ppm, from the same case and run. It shows 608 ns, against 800 ns in the CI run's model at tt, whose model case differs.
 
 .. figure:: plots/flash_slice_layout.png
 

@@ -165,7 +165,7 @@ Second round: the landed lane
 Findings of the third review
 ----------------------------
 
-The third review read the trained lane before the word pipeline. Its other rows are not taken up yet.
+The third review read the trained lane before the word pipeline. Rows E4 to E6 are not taken up yet.
 
 .. list-table::
    :header-rows: 1
@@ -176,8 +176,23 @@ The third review read the trained lane before the word pipeline. Its other rows 
      - Severity
      - Fix
      - Covered by
+   * - E1
+     - The timing margin was formed with least-squares taps, while the logic's sign-sign LMS wanders in ACTIVE over many tap sets, and the taps that the lane's training ended with gave a much smaller margin.
+     - Blocks ``timing_margin`` once formed on the logic's own taps
+     - The model forms the bathtub from the tap sets that the logic held in ACTIVE in its dither run, each weighted by its words, as one averaged decision table. LMS has a gear of its own in ACTIVE (LMS_ACTIVE: a threshold of 16 and an update every fourth word), and the least-squares taps are gone from the model.
+     - ``tests/test_model_eye.py`` holds a two-set history (3 words against 1) with the hand-computed BER of 1/4, and 3/4 with the weights swapped. Bench ``model`` prints ``taps_distinct_active`` and ``tap_ranges_active`` after the centring: in the CI run at 5ef4465 the logic held 3, 1 and 6 tap sets at tt, ss and ff over those words, with the main tap from 21 to 23, at 19 and from 26 to 27 and every other tap within one LSB. Before the gear, on bench ``model``'s front-end files at 21e08aa, it held 39, 19 and 26 sets, the main tap from 24 to 27 at tt and the first post-cursor from -4 to -1 at ss.
+   * - E2
+     - The bathtub used the nominal thresholds only, though each part has its own, and no shared LOCK_OFFSET centres every corner.
+     - Blocks ``timing_margin`` for the part population at ss
+     - Each of 30 drawn parts a corner adds one offset a comparator and slice at 12.6 mV rms (fixed seed) to the measured thresholds, ``timing_margin_ui`` is the worst part and ``timing_margin_nominal_ui`` the part without offsets. The lane and idle benches run the nominal part and form no bathtub. The logic centres its lock on the eye in ACTIVE (README, Lock centring).
+     - Bench ``model`` at every corner: in the CI run at 5ef4465 the worst part kept 0.389, 0.214 and 0.296 UI at tt, ss and ff and the nominal part 0.470, 0.404 and 0.497 UI, with the lock offset settled at 12, 3 and 2. ``make measured-parts`` runs the model at ss over the threshold bench's 30 measured parts (Measured parts). The logic bench's lock-centring case starts ten units off the default and ends within three units of the default start's centre, with no error and no time-out. The ss row stands in ``signoff/pending`` (Design failures, Logic).
    * - E3
-     - The routed word logic missed setup at ss_100C_1v60 by 9.94 ns, and the flow took about 50 minutes on 4 cores.
+     - The routed word logic missed setup at ss_100C_1v60 by 9.94 ns, and the flow took about 50 minutes on 4 cores. Delaying ``quiet`` and the detector's sum apart would let one stale word with the error -LOCK_OFFSET reach the loop.
      - Blocks every flow row, flow outside CI
      - The word logic is cut into registered stages of one word, the decoders sit on a multicycle path into the word register, the detector and the quiet flag work on the ADC codes and are registered together, the hold register is built of the kit's enable flops in the flow, and global routing, antenna repair and pin access are set so that detailed routing needs one antenna round at most (README, Word pipeline and Logic flow).
-     - The flow's rows in CI: +0.155 and +0.039 ns of setup and hold at slow, +0.604 and +0.044 ns at fast, no route or antenna violation, 29.8 minutes on 4 cores (bench ``flow`` in the CI run at 9b42a87). The loop's delay, four words from an applied code to the detector's sum as before, was measured in a lane testbench probe that is not part of the logic bench. A logic case across a quiet-to-data change was not run.
+     - The flow's rows in CI: +0.156 and +0.039 ns of setup and hold at slow, +0.604 and +0.044 ns at fast, no route violation, 29.4 minutes on 6 cores (bench ``flow`` in the CI run at 5ef4465). The logic bench prints ``loop_delay_words`` from single code steps under the override (4 words, the slow gear waits for 6), and its quiet-to-data case recomputes every detector error from the word register's codes and finds that the loop took none of the stale words (CI run at 5ef4465: 32 stale words, none taken, the loop updating again one word after the last of them).
+   * - E7
+     - The lane configuration's run took 46 minutes at four jobs, 137 job-minutes, with the idle bench last and alone for 19 minutes, and the flow would add 35 to 50 minutes.
+     - CI's 30 minute aim missed, its 120 minute cut-off nears
+     - ``signoff run`` gets a job for every core, because it starts the benches in the order of the specification's rows, where the flow and the idle bench come last. The flow gets three quarters of the cores. The lane and idle benches run only the training they use and form no bathtub.
+     - ``.ci/run`` on a clean clone, timed by stage in the README (Tools and set-up): at 5ef4465 set-up and pytest took 4.8 minutes, the lane configuration's rows 39.4 with the flow from 10 minutes in on 6 cores, and its faults 4.6, against 62 minutes for the whole run at 9b42a87.

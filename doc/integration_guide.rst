@@ -208,7 +208,7 @@ Status and training times
    * - 7
      - On the idle-exit path, fallback to cold training still unused
 
-The training times run from ``link_en`` rising to the word that holds the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus around the model at each corner, in the CI run at 9b42a87 (bench ``model``, block measurements with the extracted slice).
+The training times run from ``link_en`` rising to the word that holds the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus around the model at each corner, in the CI run at 5ef4465 (bench ``model``, block measurements with the extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -225,12 +225,12 @@ The training times run from ``link_en`` rising to the word that holds the first 
      - 582.1 us
      -
    * - Idle exit with held codes, after 20 us in IDLE with the far end at +100 ppm
-     - 592 ns
-     - 592 ns
-     - 640 ns
+     - 800 ns
+     - 448 ns
+     - 544 ns
      - 2 us
 
-The logic bench runs the logic around a model case at tt with its own front-end file (bench ``logic`` in the CI run at 9b42a87, 0 failures over 10 cases). It gave these times:
+The logic bench runs the logic around a model case at tt with its own front-end file (bench ``logic`` in the CI run at 5ef4465, 0 failures over 13 cases). It gave these times:
 
 .. list-table::
    :header-rows: 1
@@ -241,20 +241,20 @@ The logic bench runs the logic around a model case at tt with its own front-end 
    * - Cold start with the 581 us common-mode wait, far end at the receiver's frequency
      - 582,128 ns
    * - Idle exit after 2 us in IDLE, far end at the receiver's frequency
-     - 608 ns
+     - 752 ns
    * - Idle exit after 20 us in IDLE, far end at +100 ppm (the held code turned 132 steps in IDLE)
      - 608 ns
    * - Idle exit after the far end went quiet 1 us before idle entry
-     - 544 ns
+     - 1,056 ns
    * - Idle exit with the far end absent past one CDR_LOCK time-out, through the fallback to cold training
-     - 3,824 ns
+     - 4,224 ns
    * - Channel beyond the FFE's reach, time-out of TRAIN and return to OFF
      - 9,248 ns
 
 Idle entry and exit
 -------------------
 
-The chip lowers ``link_en`` in ACTIVE. The lane freezes LMS and the loop for one word and enters IDLE, where ``en_clk`` stops the track-and-holds' sampling and comparator clocks, and one word later ``en_afe`` removes the front-end bias. ck[3:0] and ``word_clk`` keep running. The taps stay as they were, and the phase code keeps turning at the held integral rate (RATE, 0x14), so it follows the far end's frequency offset through the idle.
+The chip lowers ``link_en`` in ACTIVE. The lane freezes LMS and the loop for one word and enters IDLE, where ``en_clk`` stops the track-and-holds' sampling and comparator clocks, and one word later ``en_afe`` removes the front-end bias. ck[3:0] and ``word_clk`` keep running. The taps stay as they were, and the phase code keeps turning at the held integral rate (RATE, 0x14), so it follows the far end's frequency offset through the idle. The lock centring keeps its centre and the offset it last applied, and goes on in the next ACTIVE if it had not ended. The logic bench's idle cases leave ACTIVE after 64 words, while the centring is still running, which adds to their exit times above.
 
 When ``link_en`` rises again the lane goes through BIAS_SETTLE and CDR_LOCK with the held codes, skips TRAIN, and reaches ACTIVE after a short DECISION_DIRECTED check. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good eye. A locked word with a bad eye steps the code on, because half a UI from the lock the detector's sign flips at random and looks like lock.
 

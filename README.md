@@ -11,28 +11,33 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` and `signoff/flash_slice.toml` in `.ci/run` on a clean clone at commit 9b42a87.
+The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit 5ef4465, and the slice's own configuration from the CI run at 9b42a87.
 
 | Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | extracted slice, bench `lane` |
-| Interpolator code found by the logic on the model | | 6 | 119 | 14 | model on the extracted slice's thresholds, bench `lane` |
-| Eye height at the CTLE output, model against transistors | 20 % | 1.5 % | 6.9 % | 4.2 % | model and extracted slice, bench `lane` |
-| Eye height at the CTLE output over the compared bits, transistors | | 236 mV | 176 mV | 139 mV | extracted slice, bench `lane` |
+| Interpolator code found by the logic on the model, after the lock centring | | 5 | 122 | 14 | model on the extracted slice's thresholds, bench `lane` |
+| Eye height at the CTLE output, model against transistors | 20 % | 1.2 % | 4.7 % | 4.2 % | model and extracted slice, bench `lane` |
+| Eye height at the CTLE output over the compared bits, transistors | | 226 mV | 213 mV | 139 mV | extracted slice, bench `lane` |
 | Front-end energy | 25 pJ/bit at tt | 11.4 pJ/bit | 9.5 pJ/bit | 13.9 pJ/bit | extracted slice, bench `lane` |
 | Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | extracted slice, bench `lane` |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | schematic, bench `return_loss` |
 | Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 427 ps | 584 ps | 316 ps | extracted slice, bench `resolve` |
 | Comparator resolve, 20 mV beyond threshold, slice alone | 600 ps | 416 ps | 549 ps | 312 ps | extracted slice, bench `resolve` of `signoff run signoff/flash_slice.toml` |
 | Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | extracted slice, bench `thresholds` |
-| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 592 ns | 592 ns | 640 ns | model, bench `model` |
-| Timing margin at an estimated BER of 1e-12 | 0.25 UI (0.35 stretch) | 0.354 UI | 0.384 UI | 0.408 UI | model, bench `model` |
-| Bathtub edges from the loop's lock | | -0.388, +0.177 UI | -0.192, +0.281 UI | -0.204, +0.370 UI | model, bench `model` |
+| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 800 ns | 448 ns | 544 ns | model, bench `model` |
+| Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts | 0.25 UI (0.35 stretch) | 0.389 UI | 0.214 UI, in `signoff/pending` | 0.296 UI | model, bench `model` |
+| Timing margin, nominal part | | 0.470 UI | 0.404 UI | 0.497 UI | model, bench `model` |
+| Bathtub edges from the loop's lock, nominal and worst part | | -0.298, +0.235 and -0.229, +0.194 UI | -0.202, +0.208 and -0.177, +0.107 UI | -0.249, +0.326 and -0.148, +0.269 UI | model, bench `model` |
+| Lock offset that the centring settled to, in detector units (start 5) | | 12 | 3 | 2 | model, bench `model` |
+| Tap sets held over 512 words of ACTIVE, and their ranges | | 3: 0, 21 to 23, -2, -1 | 1: 0, 19, -2, -1 | 6: 0, 26 to 27, -1 to 0, -1 to 0 | model, bench `model` |
 | Peak-distortion eye at the CTLE output | | 165 mV | 137 mV | 135 mV | model, bench `model` |
 | Cold-start training time, with the 581 us common-mode wait | | 582.5 us | 581.9 us | 582.1 us | model, bench `model` |
-| Logic bench failures over 10 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
+| Logic bench failures over 13 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
+| Loop delay from a code step to the detector, and the slow gear's agreeing words | | 4 words, 6 | | | Icarus, bench `logic` |
+| Lock centring from 10 units off the default start, against the default start's centre | | -5 to 12, 11 | | | Icarus, bench `logic` |
 | Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
-| Loop dither in ACTIVE, peak to peak | | 2 codes | 1 code | 3 codes | model, bench `model` (3 codes in bench `logic`) |
+| Loop dither in ACTIVE after the centring, peak to peak | | 3 codes | 3 codes | 3 codes | model, bench `model` (3 codes in bench `logic`) |
 | Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.87 V | 1.79, 1.79 V | 1.947, 1.946 V | schematic with the extracted slice, bench `track_hold` |
 | Worst 1.8 V device voltage in the slice | 1.95 V | 1.96 V | 1.85 V | 2.07 V | extracted slice, bench `track_hold` |
 | Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 127 ps | 421 ps, 78 ps | schematic with the extracted slice, bench `track_hold` |
@@ -41,15 +46,16 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | CTLE output common mode against the ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | schematic, bench `ctle` |
 | Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | 0.48 | 0.47 | schematic, bench `pi_boundary` |
 | Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
-| Lane bench CPU time (transistor lane alone) | 900 s | 511 s (381 s) | 496 s (372 s) | 568 s (429 s) | bench `lane` under CI's load |
-| Model bench CPU time | 180 s | 122 s | 115 s | 129 s | bench `model` under CI's load |
+| Lane bench CPU time (transistor lane alone) | 900 s | 550 s (424 s) | 540 s (405 s) | 634 s (476 s) | bench `lane` under CI's load |
+| Model bench CPU time, block measurements | 180 s | 137 s | 123 s | 144 s | bench `model` under CI's load |
+| Logic bench CPU time | 300 s | 257 s | | | bench `logic` under CI's load |
 | Slice devices | 150 | 145 | | | `tests/test_slice_devices.py`, and LVS of the drawn slice |
 | Slice area and wiring capacitance | | 10,136 um2, 645 fF | | | extracted slice, `signoff run signoff/flash_slice.toml` |
-| Logic cells, generic after Yosys synthesis | | 20,682 | | | `make rtl` |
+| Logic cells, generic after Yosys synthesis | | 21,790 | | | `make rtl` |
 | Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model | | 80.5 ns, 0 errors | | | extracted slice, bench `idle` |
 | Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` |
-| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.155, +0.039 ns | +0.604, +0.044 ns | routed logic, bench `flow` (Logic flow) |
-| Logic after routing, route and antenna violations, cells | 0 | 0, 0, 14,606 cells | | | routed logic, bench `flow` (Logic flow) |
+| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.156, +0.039 ns | +0.604, +0.044 ns | routed logic, bench `flow` (Logic flow) |
+| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 4, 15,897 cells | | | routed logic, bench `flow` (Logic flow) |
 
 The front end's energy splits by block as follows (pJ/bit over the compared bits, same run, bench `lane`). Each block group has its own supply port on `rx_afe`, and the references are the ladders' current from `refp` and `refn`.
 
@@ -244,7 +250,9 @@ The cold path is OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE. A
 
 ## Model
 
-The model (`figrix/model/`) takes its parameters from block simulations at the corner in the same bench run: the pulse response at the CTLE output at the lane's own levels with the track-and-holds clocked, the slice thresholds behind a clocked track-and-hold, the interpolator's code-to-phase curve with the clock buffers, the CTLE noise from `.noise`, and the front end's wake-up. It gives the peak-distortion eye, the eye over the lane's own bits by superposition, a statistical eye after the FFE and the 3-bit quantiser, and the bathtub at an estimated BER of 1e-12. The timing margin is twice the smaller distance from the loop's lock phase to a bathtub edge. The training times come from the real logic in Icarus running around the model.
+The model (`figrix/model/`) takes its parameters from block simulations at the corner in the same bench run: the pulse response at the CTLE output at the lane's own levels with the track-and-holds clocked, the slice thresholds behind a clocked track-and-hold, the interpolator's code-to-phase curve with the clock buffers, the CTLE noise from `.noise`, and the front end's wake-up. It gives the peak-distortion eye, the eye over the lane's own bits by superposition, a statistical eye after the FFE and the 3-bit quantiser, and the bathtub at an estimated BER of 1e-12. The training times come from the real logic in Icarus running around the model.
+
+The timing margin belongs to a part. The logic's dither run holds ACTIVE for 4,096 words, while the lock centring ends, and then 512 more, and the bathtub is the average of the BER over the tap sets that the logic held in those 512 words, each weighted by its words, around the mean phase of the codes it applied. A part is the measured thresholds plus one offset for each comparator of each slice, drawn from a fixed seed at 12.6 mV rms, the threshold bench's spread at ss about each comparator's own mean. Sample n is then quantised by slice n mod 4, and the FFE's neighbours come from the other slices. Bench `model` draws 30 parts at each corner and prints the worst as `timing_margin_ui`, with the part without offsets as `timing_margin_nominal_ui`. Each margin is twice the smaller distance from the lock to a bathtub edge. The lane and idle benches form no bathtub, and their model runs only the training they use. `make measured-parts` forms the margin at ss for each of the threshold bench's 30 measured parts (Measured parts).
 
 `doc/plots/bathtub.png` shows the bathtub at each corner, and `doc/plots/lane_eye_tt.png` the CTLE output over the lane's compared bits at tt, transistors against the model's superposition.
 
@@ -255,19 +263,19 @@ These are the noise and jitter terms that the model assumes, as its benches prin
 | CTLE output noise | 0.74 mV rms | measured, `.noise` of the CTLE with channel, pads and one track-and-hold in track, 1 MHz to 20 GHz |
 | Comparator noise | 1.50 mV rms | assumed from the architecture's voltage budget, because ngspice's transient devices are silent |
 | kT/C | 0.23 mV rms | calculated for the 210 fF hold capacitors at the corner's temperature |
-| Pedestal | -0.23 mV | measured, inside the measured thresholds |
-| Kickback | -13.6 mV | measured, inside the measured thresholds |
-| Threshold error, systematic | 22.4 mV | measured behind the clocked track-and-hold |
-| Threshold offsets, mismatch | 13.7 mV rms | assumed from the spread of the threshold bench's 30 samples at ss on the extracted slice (CI run at 5260a91), static in a part, so not in the bathtub |
+| Pedestal | -0.26 mV | measured, inside the measured thresholds |
+| Kickback | -13.5 mV | measured, inside the measured thresholds |
+| Threshold error, systematic | 22.5 mV | measured behind the clocked track-and-hold |
+| Threshold offsets, mismatch | 12.6 mV rms | measured, the threshold bench's spread at ss about each comparator's own mean on the extracted slice, drawn once for each comparator and slice of 30 parts, not added as noise |
 | Random jitter | 1.5 ps rms | assumed from the architecture's timing budget |
 | Interpolator quantisation | 15.6 ps pp | one step of 32 per UI |
-| Loop dither | 31.3 ps pp | measured, peak-to-peak applied code in ACTIVE on this corner's model |
+| Loop dither | 46.9 ps pp | measured, peak-to-peak applied code in ACTIVE after the lock centring on this corner's model |
 | Interpolator nonlinearity | 15 ps pp | assumed from the architecture's budget (0.8 ps measured at three codes) |
 | Slice skew | 2.1 ps pp | measured |
-| Duty-cycle error | 10.9 ps | measured, reaches the slices as the skew of ck[2], not added again |
+| Duty-cycle error | 11.0 ps | measured, reaches the slices as the skew of ck[2], not added again |
 | Far-end frequency offset | 100 ppm | assumed, followed by the loop's integral path |
 
-The noise in the eye sums to 1.69 mV rms, and the bounded jitter to 64.0 ps peak to peak. These figures are from the bench `model` at ss in the CI run at b50fad6, with the extracted slice.
+The noise in the eye sums to 1.69 mV rms, and the bounded jitter to 79.6 ps peak to peak. These figures are from the bench `model` at ss in the CI run at 5ef4465, with the extracted slice.
 
 ### Run time of the block measurements
 
@@ -281,29 +289,29 @@ The lane decks run at reltol=1e-3 with a 12 ps largest step. The characterising 
 
 ## Idle bench
 
-The idle bench (`benches/idle.py`, bench `idle`) measures the front end in IDLE at every corner, with `en_afe` and `en_clk` low, the codes held and the bench's I and Q clocks running, and gives the supply current of each block group. At tt it also runs the model, lets the real logic train on it and enter IDLE with the far end 100 ppm off, and takes the taps and the interpolator code that the logic holds. The transistor lane then starts in IDLE with those codes, raises `en_afe`, raises `en_clk` as many words later as the logic's own idle exit did (five words, 80 ns), and compares PRBS7 from then on through the logic's FFE. It prints the time from `en_afe` to the first of 127 error-free bits beside the model's `idle_exit_training_ns`. On transistors the codes stay held, so the phase loop's re-lock and the checker's verification that the model's figure contains are not simulated, and the held code is not turned through IDLE. In the CI run at 9b42a87 the front end was awake before `en_clk` rose, and the first error-free bit came 0.5 ns after it (80.5 ns from `en_afe`, 157 bits compared and 319 simulated), against 592 ns on the model.
+The idle bench (`benches/idle.py`, bench `idle`) measures the front end in IDLE at every corner, with `en_afe` and `en_clk` low, the codes held and the bench's I and Q clocks running, and gives the supply current of each block group. At tt it also runs the model, lets the real logic train on it and enter IDLE with the far end 100 ppm off, and takes the taps and the interpolator code that the logic holds. The transistor lane then starts in IDLE with those codes, raises `en_afe`, raises `en_clk` as many words later as the logic's own idle exit did (five words, 80 ns), and compares PRBS7 from then on through the logic's FFE. It prints the time from `en_afe` to the first of 127 error-free bits beside the model's `idle_exit_training_ns`. On transistors the codes stay held, so the phase loop's re-lock and the checker's verification that the model's figure contains are not simulated, and the held code is not turned through IDLE. In the CI run at 5ef4465, with the held interpolator code 22 and taps -1, 24, -2, 0, the front end was awake before `en_clk` rose, and the first error-free bit came 0.5 ns after it (80.5 ns from `en_afe`, 157 bits compared and 319 simulated), against 800 ns on the model.
 
 ## Logic flow
 
 `flow/run_flow.py` takes `rx_logic` through the kit's stock OpenROAD flow on sky130hd with `flow/config.mk` and the constraints `flow/constraints.sdc`, and bench `flow` reads slack, violations, derate, cells and the flow's time from its reports. The flow repairs timing at the slow and the fast Liberty corner, and each corner is then timed alone after the routed nets are extracted with the platform's rules. The constraints give ck[3:0] and ck_capture[3:0] at 2 ns with their quarter-period phases, `word_clk` as a clock generated on a kit buffer after the divider, the register port and the word outputs against `word_clk`, the latch inputs' `-max` and `-min` delays (Clocking), a false path from `rst_n`, `link_en` and `cm_valid`, and the hold register's multicycle path into the word register. `run_flow.py` refuses to run when a latch input lacks either delay.
 
-Global routing takes 30 % of met1's tracks, antenna repair keeps a margin of 20 % below the antenna ratio, and detailed routing takes its pin access from global routing, so that detailed routing needs no more than one round of antenna repair. In CI the flow runs on half the cores beside the other benches (`FLOW_CORES`, four on this machine).
+Global routing takes 30 % of met1's tracks, antenna repair keeps a margin of 20 % below the antenna ratio, and detailed routing takes its pin access from global routing, so that detailed routing needs no more than one round of antenna repair. In CI the flow runs on three quarters of the cores beside the other benches (`FLOW_CORES`, six on this machine).
 
-In the CI run at 9b42a87 the flow took 29.8 minutes on 4 cores, beside the other benches of the lane configuration:
+In the CI run at 5ef4465 the flow took 29.4 minutes on 6 cores. It started 10 minutes into the lane configuration's run and shared the machine with the other benches through placement:
 
 | Stage | Wall time | CPU time |
 |---|---|---|
-| Synthesis | 88 s | 91 s |
-| Floorplan | 18 s | 21 s |
-| Placement | 150 s | 292 s |
-| Clock tree and repair | 31 s | 59 s |
-| Global routing, repair and antennas | 260 s | 947 s |
-| Detailed routing and one antenna repair | 1,149 s | 3,665 s |
-| Fill and final report | 45 s | 55 s |
-| Corner timing | 13 s | 24 s |
-| Total | 1,788 s | 5,190 s |
+| Synthesis | 112 s | 104 s |
+| Floorplan | 19 s | 22 s |
+| Placement | 431 s | 785 s |
+| Clock tree and repair | 36 s | 72 s |
+| Global routing, repair and antennas | 187 s | 944 s |
+| Detailed routing and one antenna repair | 871 s | 4,235 s |
+| Fill and final report | 54 s | 68 s |
+| Corner timing | 13 s | 25 s |
+| Total | 1,762 s | 6,235 s |
 
-Detailed routing sets the flow's time. The 20 minutes on 8 cores that CI allows the flow were not measured on 8 free cores.
+Detailed routing sets the flow's time. The run left 4 nets that break the antenna rule after its one repair round (0 in the run at 9b42a87), which no row of the specification judges.
 
 ## Tools and set-up
 
@@ -316,7 +324,20 @@ make lane     # the lane at the typical corner, through signoff sim
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-CI runs `bash .ci/run`, which checks the system tools and calls `make test`. On this machine (8 cores) a clean clone at commit 9b42a87, the source of the results above, took 3,723 s (62 minutes) with an empty HOME, while other simulations and a second flow on 5 cores ran beside it for part of the time. About 4 minutes went to set-up, netlists, the slice layout and pytest (634 cases), 54 minutes to the lane configuration's `signoff run` (its specification rows 48 minutes, with the logic flow on 4 cores, the three lane corners and the idle bench at tt as the longest benches, and its faults 6.5 minutes) and 3.4 minutes to the slice's configuration. That is about twice CI's aim of 30 minutes. `signoff run` uses half the cores when there are more than eight and four on a machine of five to eight (`-j`), so the CPU budgets of the lane and the model are judged at a moderate load, and the flow takes half the cores beside them. A machine with 2 cores should take about three times as long, which was not timed and may reach CI's cut-off of 120 minutes.
+CI runs `bash .ci/run`, which checks the system tools and calls `make test`. `signoff run` starts the benches in the order of the specification's rows, where the logic flow and the idle bench come last, so the Makefile gives it a job for every core (`-j`) and the flow three quarters of the cores (`FLOW_CORES`, at least two). `make test` prints the time at which each stage starts and ends.
+
+On this machine (8 cores) a clean clone at commit 5ef4465, with an empty HOME, took these times:
+
+| Stage | Minutes | Longest parts |
+|---|---|---|
+| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 1.4 | |
+| pytest, 709 cases | 3.4 | |
+| Lane configuration, specification rows | 39.4 | the logic flow from 10 minutes in, 29.4 minutes on 6 cores; the idle bench at tt from 18 minutes in, 19 minutes; the three lane corners, 8 to 10 minutes each |
+| Lane configuration, planted faults | 4.6 | the CTLE fault's model run at three corners |
+| Slice configuration | 3.4 | measured in the CI run at 9b42a87 |
+| Total | about 52 | |
+
+Before the flow and the idle bench got cores of their own in the job order, they started about 20 minutes in and the run took 62 minutes at 9b42a87. The first ten minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model and the logic benches are judged at this load: 634, 144 and 257 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, which was not timed and would pass CI's cut-off of 120 minutes.
 
 Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make measured-parts` the model's timing margin at ss for each part that the threshold bench measures (about 17 minutes on 2 cores), `make flow` the logic flow alone on every core, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
