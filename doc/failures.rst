@@ -133,7 +133,7 @@ Logic
 - **Taps that wander in ACTIVE.** Before the gear, the model's dither run at 21e08aa held 39, 19 and 26 distinct tap sets over 512 words of ACTIVE at tt, ss and ff (the main tap from 24 to 27 at tt, the first post-cursor from -4 to -1 at ss). Averaged over the sets they held, the worst drawn part at ss had no margin at all, because the sets with a larger post-cursor tap misdecide whole patterns once a threshold is off. A step threshold of 16 in ACTIVE alone left 15 sets at tt, where the main tap still migrated for a few hundred words after DECISION_DIRECTED and then hunted between two values. With an update every fourth word as well, the taps stay within one LSB (LMS_ACTIVE).
 - **Equaliser error as the centring measure.** On the model at tt the mean of ||y| - target| over a PRBS7 period is set by the 3-bit quantiser more than by the phase, and its minimum lay 0.15 UI after the bathtub's centre, close to the right-hand edge. The mean code magnitude peaks within about 20 ps of the centre at tt, ss and ff, and the centring uses it.
 - **One word more on one side.** The first centring added the last word's magnitude to the early side and not to the late one, about 40 against a hysteresis of 8, and walked the lock 0.26 UI early at tt. Both sides now sum the same words.
-- **Centring that stopped where the detector is steep.** With a fixed step of 2 units either side and equal sides counted as turns, the centring ended within 2 units of any start where the detector's gain is high, and in the logic bench it stopped at -3 from a start of -5 while the default start ended at 10. Equal sides now widen the step up to 4 units more and count as a turn only at the widest step, and the centring then ended at 11 from -5.
+- **Centring that stopped where the detector is steep.** With a fixed step of 2 units either side and equal sides counted as turns, the centring ended within 2 units of any start where the detector's gain is high, and in the logic bench it stopped at -3 from a start of -5 while the default start ended at 10. Equal sides now widen the step up to 4 units more and count as a turn only at the widest step, and in the logic bench of the CI run at 5ef4465 the centring ended at 12 from -5 and at 11 from the default start.
 - **Centred lock and the idle exit.** The model's idle case leaves ACTIVE after 64 words, while the centring is still moving the offset to and fro. When the centring snapped back to its centre on idle entry, the held code no longer matched the detector's target and the warm CDR_LOCK at tt took 768 ns against 368 ns with the centring off (dither runs' front-end file of bench ``model`` at tt, 20 us of IDLE at 100 ppm). A pause now keeps the offset last applied, and the warm CDR_LOCK took 544 ns. The rest is the centring's to-and-fro at idle entry, which a longer ACTIVE ahead of the idle would end first.
 - **Late lock at ss.** With the lock at 2,786 ps or later at ss (LOCK_OFFSET 2 or less with the centring off), training ended with the first post-cursor tap at 0 and the second at -4, and the nominal part kept 0.02 UI. At ss the code magnitude is flat from about 2,750 to 2,815 ps, so a centring with a hysteresis of 4 drifted there. The hysteresis stays at 8.
 - **Worst part at ss.** The specification's 0.25 UI is met at ss by the nominal part with room (0.40 to 0.44 UI) and missed by the worst of the 30 drawn parts, whose own bathtub lies lopsided about any lock of the nominal part (part 14, about -0.19 and +0.12 UI). Each attempt below is the worst part at ss on the model bench's front-end files, with the other corners beside it (tt, ss, ff):

@@ -1,24 +1,6 @@
-"""The model's timing margin for each part that the threshold bench measured.
-
-    python scripts/measured_parts.py --model RUN/spec/model/ss --thresholds RUN/spec/thresholds
-
---model is the folder of one model run (bench model, signoff sim ... --corner C): its
-frontend.json (pulse, CTLE offset), margin_inputs.json (lock, tap history, noise, jitter, the
-nominal thresholds) and command.log (the figures the bench printed). --thresholds is the folder
-that holds the threshold bench's samples at the same corner, C_sample_1 .. C_sample_N, each with
-its run.log.
-
-The threshold bench measures slice 0 alone in each sample, so a measured part is that sample's
-seven thresholds in all four slices, with the model run's own lock, tap history, noise and
-jitter. The margin is formed by bench.bathtub_margin on eye.held_decisions, as the model bench
-forms its own. A sample whose threshold search failed, whose log is missing or garbled, or whose
-bathtub can't be formed is listed as a failure with its reason and counted; the script then
-exits 1.
-"""
 import argparse
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -27,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from figrix import spicedata  # noqa: E402
 from figrix.model import bench, blocks, budget, eye, frontend  # noqa: E402
 
 COMPARATORS = 7
@@ -37,7 +20,6 @@ MARGIN_KEYS = ("lock_phase_s", "tap_history", "noise_rms_v", "bounded_jitter_s",
                "thresholds_v", "offset_v")
 LOG_NAMES = tuple(f"threshold_mv_d{j}" for j in range(COMPARATORS)) + (
     "decisions", "unresolved_decisions", "worst_error_mv")
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 
 class PartsError(ValueError):
@@ -67,24 +49,13 @@ def read_json(path):
 
 
 def read_figures(path, names):
-    """The named figures of a bench's log, from its name = number lines; a figure printed twice
-    or not as a finite number fails."""
-    figures = {}
-    for line in Path(path).read_text(errors="replace").splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise PartsError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise PartsError(f"{name} is not finite: {text!r}")
-        if name in figures:
-            raise PartsError(f"{name} is printed twice")
-        figures[name] = value
-    return figures
+    """The named figures of a bench's log, from its name = number lines; a figure printed twice,
+    not as a finite number, or a failed measure fails."""
+    try:
+        figures = spicedata.read_figures(Path(path).read_text(errors="replace"))
+    except ValueError as error:
+        raise PartsError(f"{Path(path).name}: {error}") from None
+    return {name: value for name, value in figures.items() if name in names}
 
 
 def read_margin_inputs(path):

@@ -47,7 +47,7 @@ def test_reads_a_sample_log():
 
 @pytest.mark.parametrize("case, reason", [
     ("sample_failed.log", "threshold search failed: 1 thresholds lie at the edge"),
-    ("sample_garbled.log", "threshold_mv_d3 is not finite"),
+    ("sample_garbled.log", "threshold_mv_d3' is not finite"),
     ("sample_short.log", "threshold_mv_d4 is not printed"),
     ("absent.log", "no run.log"),
 ])
