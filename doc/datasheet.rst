@@ -130,7 +130,7 @@ The other pairings of the supply, temperature and passive ranges were run once, 
 Results
 -------
 
-The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit 5ef4465, and of the slice's configuration in the CI run at 9b42a87, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
+The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit 5ef4465, and of the slice's configuration in the CI run at 7870c0c, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1

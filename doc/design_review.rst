@@ -195,4 +195,4 @@ The third review read the trained lane before the word pipeline. Rows E4 to E6 a
      - The lane configuration's run took 46 minutes at four jobs, 137 job-minutes, with the idle bench last and alone for 19 minutes, and the flow would add 35 to 50 minutes.
      - CI's 30 minute aim missed, its 120 minute cut-off nears
      - ``signoff run`` gets a job for every core, because it starts the benches in the order of the specification's rows, where the flow and the idle bench come last. The flow gets three quarters of the cores. The lane and idle benches run only the training they use and form no bathtub.
-     - ``.ci/run`` on a clean clone, timed by stage in the README (Tools and set-up): at 5ef4465 set-up and pytest took 4.8 minutes, the lane configuration's rows 39.4 with the flow from 10 minutes in on 6 cores, and its faults 4.6, against 62 minutes for the whole run at 9b42a87.
+     - ``.ci/run`` on a clean clone, timed by stage in the README (Tools and set-up): 46.2 minutes at 7870c0c, of which the lane configuration's rows took 35.1 with the flow from about 7 minutes in (27.8 minutes on 6 cores), against 62 minutes for the whole run at 9b42a87.

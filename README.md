@@ -11,7 +11,7 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit 5ef4465, and the slice's own configuration from the CI run at 9b42a87.
+The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit 5ef4465, and the slice's own configuration from the CI run at 7870c0c.
 
 | Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -221,7 +221,7 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | 0x13 | LOSS | 7:0 | 16 | RW | Words in ACTIVE that are not good, in a row, that mean loss of lock |
 | 0x14 | RATE | 15:0 | 0 | R | Integral rate of the phase loop in 1/1024 step per word, two's complement |
 | 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE |
-| 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, from which the lock centring starts on a cold start, and at which the loop settles with the centring off. A positive value locks earlier than h(-1) = h(+1) |
+| 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, from which the lock centring starts, and at which the loop settles with the centring off. Taken in OFF and on a restart through CENTRE. A positive value locks earlier than h(-1) = h(+1) |
 | 0x17 | LMS_ACTIVE | 5:0 | 16 | RW | LMS_STEP's threshold in ACTIVE |
 | | | 10:8 | 2 | RW | LMS_STEP's divider in ACTIVE |
 | 0x18 | CENTRE | 0 | 1 | RW | Lock centring on |
@@ -326,18 +326,18 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 CI runs `bash .ci/run`, which checks the system tools and calls `make test`. `signoff run` starts the benches in the order of the specification's rows, where the logic flow and the idle bench come last, so the Makefile gives it a job for every core (`-j`) and the flow three quarters of the cores (`FLOW_CORES`, at least two). `make test` prints the time at which each stage starts and ends.
 
-On this machine (8 cores) a clean clone at commit 5ef4465, with an empty HOME, took these times:
+On this machine (8 cores) a clean clone at commit 7870c0c, with an empty HOME, took 46.2 minutes and ended with exit 0:
 
 | Stage | Minutes | Longest parts |
 |---|---|---|
-| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 1.4 | |
-| pytest, 709 cases | 3.4 | |
-| Lane configuration, specification rows | 39.4 | the logic flow from 10 minutes in, 29.4 minutes on 6 cores; the idle bench at tt from 18 minutes in, 19 minutes; the three lane corners, 8 to 10 minutes each |
-| Lane configuration, planted faults | 4.6 | the CTLE fault's model run at three corners |
-| Slice configuration | 3.4 | measured in the CI run at 9b42a87 |
-| Total | about 52 | |
+| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 1.5 | |
+| pytest, 709 cases | 3.0 | |
+| Lane configuration, specification rows | 35.1 | the logic flow from about 7 minutes in, 27.8 minutes on 6 cores; the idle bench at tt, done 30 minutes in; the three lane corners, 9 to 10 minutes each |
+| Lane configuration, planted faults | 3.9 | the CTLE fault's model run at three corners |
+| Slice configuration | 2.7 | |
+| Total | 46.2 | |
 
-Before the flow and the idle bench got cores of their own in the job order, they started about 20 minutes in and the run took 62 minutes at 9b42a87. The first ten minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model and the logic benches are judged at this load: 634, 144 and 257 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, which was not timed and would pass CI's cut-off of 120 minutes.
+Before the flow and the idle bench got cores of their own in the job order, they started about 20 minutes in and the run took 62 minutes at 9b42a87. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model and the logic benches are judged at this load: 567, 118 and 246 CPU-s at worst against 900, 180 and 300 (634, 144 and 257 in the run at 5ef4465). A machine with 2 cores should take about three to four times as long, which was not timed and would pass CI's cut-off of 120 minutes.
 
 Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make measured-parts` the model's timing margin at ss for each part that the threshold bench measures (about 17 minutes on 2 cores), `make flow` the logic flow alone on every core, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
