@@ -21,8 +21,9 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from figrix.model import frontend as frontends  # noqa: E402
-from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, CENTRED, CENTRING_WORDS, IDLE,  # noqa: E402
-                                   TRAIN, TrainingError, peak_to_peak, signed8, simulate, sources)
+from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, CENTRED, CENTRING_WORDS, HELD_RATE,  # noqa: E402
+                                   IDLE, RATE_SPANS, RATE_WINDOW_WORDS, SHORT_ACTIVE_WORDS, TRAIN, TrainingError, exit_phase,
+                                   peak_to_peak, signed8, simulate, sources)
 
 CASE = ROOT / "tests" / "cases" / "logic" / "frontend_tt.json"
 RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
@@ -41,6 +42,14 @@ TAPS = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 REACH_STRETCH = 4               # the channel beyond reach spreads the pulse over four times its length
 STATUS, LOOP_GAIN, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x01, 0x0A, 0x0C, 0x0D, 0x0E, 0x0F
 STATUS_TIMEOUT_BIT = 3
+
+# Held rate through a long idle: the far end this far off either way, after a long and a short ACTIVE
+RATE_PPM = 100
+RATE_IDLE_NS = 20000
+RATE_CASES = {"long": (RATE_WINDOW_WORDS + 64, 1024),   # ACTIVE words, and the span that the held rate must have
+              "short": (SHORT_ACTIVE_WORDS, 256)}       # shorter than the window: a span of 256 words
+HELD_RATE_KEYS = ("long_plus", "long_minus", "short_plus", "short_minus")
+HALF_UI_STEPS = 16              # the sampling clocks move this far while idle: the detector's unstable zero
 AGREE_WORDS_MASK = 0xF          # LOOP_GAIN bits of the slow gear's agreeing words
 
 # Loop delay: single code steps, one a word at random, and the detector's mean response to one step
@@ -61,7 +70,8 @@ MIDDLE_CODES = (3, 4)           # a quiet line, as rx_quiet_detector reads it
 MAX_DETECTOR_LAG = 8            # words from the word register to the detector's error, at most
 ERROR_LIMITS = (-512, 511)      # the detector's 10-bit error saturates
 # The harness's columns of the loop's inner signals, and their value in a run that did not ask for them
-INNER_COLUMNS = ("detector_error", "detector_offset", "quiet", "loop_update", "codes0", "codes1", "codes2")
+INNER_COLUMNS = ("detector_error", "detector_offset", "quiet", "loop_update", "rate_span", "small_count", "loop_locked",
+                 "codes0", "codes1", "codes2")
 NOT_RECORDED = -(1 << 40)
 
 
@@ -431,20 +441,73 @@ def idle_exit(frontend, folder):
     return case, {"idle_exit_training_ns": time_ns}
 
 
-def offset_idle(frontend, folder):
-    ppm = frontends.load(frontend).offset_ppm
-    case, record, time_ns = idle_case("offset idle", frontend, folder, TRAINING_ROW_NS, ppm, idle_ns=20000)
-    if "idle" in record.events:
-        held_codes(case, record)
-        rows = np.flatnonzero(record["state"] == IDLE)
-        turn = record.unwrapped_codes(rows)
-        print(f"# offset idle: far end at {ppm:g} ppm, held code turned {turn[-1] - turn[0]} steps in IDLE")
-    return case, {"offset_idle_exit_training_ns": time_ns}
+def held_rate_case(frontend, folder, length, sign):
+    """20 us of IDLE with the far end 100 ppm off, after a long or a short ACTIVE: the held code meets
+    the far end's phase at the exit, and the lock after it lies on the same bits as the one before."""
+    active_words, span = RATE_CASES[length]
+    ppm = sign * RATE_PPM
+    name = f"held rate {length} {'plus' if sign > 0 else 'minus'}"
+    case, record, time_ns = idle_case(name, frontend, folder, TRAINING_ROW_NS, ppm, idle_ns=RATE_IDLE_NS,
+                                      active_words=active_words, reads_before_idle=[HELD_RATE])
+    if "idle" not in record.events:
+        return case, {}
+    held_codes(case, record)
+    reads = [value for _, address, value in record.reads if address == HELD_RATE]
+    measured = RATE_SPANS[reads[-1] >> 13] if reads else None
+    case.check(f"held rate measured over {span} words", measured == span,
+               "not read back" if not reads else f"over {measured} words")
+    error, slip = exit_phase(record, frontend, ppm)
+    case.check("no bit slipped against the alignment before the idle", slip == 0,
+               "no ACTIVE after the exit" if slip is None else f"{slip} bits")
+    rows = np.flatnonzero(record["state"] == IDLE)
+    turn = record.unwrapped_codes(rows)
+    print(f"# {name}: far end at {ppm:+g} ppm, {active_words} words of ACTIVE, held code turned "
+          f"{turn[-1] - turn[0]} steps in IDLE, {error:+.1f} steps from the far end at the exit")
+    key = f"{length}_{'plus' if sign > 0 else 'minus'}"
+    return case, {f"idle_exit_phase_error_steps_{key}": error, f"idle_exit_slip_bits_{key}": slip,
+                  f"idle_exit_training_ns_{key}": time_ns}
+
+
+def held_rate_long_plus(frontend, folder):
+    return held_rate_case(frontend, folder, "long", 1)
+
+
+def held_rate_long_minus(frontend, folder):
+    return held_rate_case(frontend, folder, "long", -1)
+
+
+def held_rate_short_plus(frontend, folder):
+    return held_rate_case(frontend, folder, "short", 1)
+
+
+def held_rate_short_minus(frontend, folder):
+    return held_rate_case(frontend, folder, "short", -1)
+
+
+def half_ui_exit(frontend, folder):
+    """The sampling clocks move half a UI while idle, onto the detector's unstable zero: the exit must
+    not take that for lock, so ACTIVE starts only on error-free data (failure note False warm lock)."""
+    case, record, time_ns = idle_case("half UI exit", frontend, folder, TRAINING_ROW_NS, 0.0, idle_ns=2000,
+                                      shift_after_idle_steps=HALF_UI_STEPS)
+    if "idle" not in record.events:
+        return case, {}
+    exit_ps = record.event("exit")
+    first = record.first(record["rx_valid"] == 1, exit_ps)
+    active = np.flatnonzero((record["rx_valid"] == 1) & (record["time_ps"] >= exit_ps))
+    if case.check("ACTIVE after the exit", first is not None and active.size >= 8):
+        flags = record.correct(active[:4], record.align(active[-32:]))
+        case.check("the first four words of ACTIVE error-free", bool(np.all(flags)),
+                   f"{int(np.sum(~flags))} errors")
+    case.check("no time-out", record["timeout"].max() == 0)
+    order = states_after(record, exit_ps)
+    print(f"# half UI exit: clocks {HALF_UI_STEPS} steps later at the exit, states {order}")
+    return case, {"half_ui_exit_training_ns": time_ns}
 
 
 def quiet_before_idle(frontend, folder):
+    # ACTIVE long enough for a measured held rate, which turns the code while the far end is quiet
     case, record, time_ns = idle_case("quiet before idle", frontend, folder, TRAINING_ROW_NS, 0.0,
-                                      idle_ns=1000, quiet_before_idle_ns=1000)
+                                      idle_ns=1000, quiet_before_idle_ns=1000, active_words=SHORT_ACTIVE_WORDS)
     if "idle" not in record.events:
         return case, {}
 
@@ -485,7 +548,7 @@ def failed_exit(frontend, folder):
 
 def beyond_reach(frontend, folder):
     case = Case("beyond reach")
-    far = stretched(frontends.load(frontend), REACH_STRETCH)
+    far = frontends.stretched(frontend, REACH_STRETCH)
     eye = best_ffe_eye(far)
     case.check("no 4-tap FFE opens the stretched pulse", eye < 0, f"best eye {eye:.2f} of the main cursor")
     record = simulate("cold_start", far, folder, name="beyond_reach", offset_ppm=0.0)
@@ -678,15 +741,6 @@ def quiet_to_data(frontend, folder):
 
 # CHANNEL BEYOND REACH
 
-def stretched(frontend, factor):
-    """The pulse spread over `factor` times its length and delay, at 1/sqrt(factor) of its height."""
-    t = frontend.pulse_t0 + frontend.pulse_dt * np.arange(frontend.pulse.size * factor)
-    data = frontend.as_dict()
-    data["generated_by"] += f", pulse stretched {factor} times"
-    data["pulse"]["h_v"] = (frontend.h(t / factor) / np.sqrt(factor)).tolist()
-    return frontends.check(data)
-
-
 def best_ffe_eye(frontend, phases=32):
     """Best peak-distortion eye after a least-squares 4-tap FFE, as a share of the equalised main cursor."""
     ui = frontend.ui
@@ -736,7 +790,8 @@ def reset_test(folder):
 # BENCH
 
 CASES = (cold_start, lock_centring, idle_exit, beyond_reach, payload, quiet_before_idle, failed_exit,
-         reset_in_training, override, offset_idle, active_hold, loop_step, quiet_to_data)
+         reset_in_training, override, held_rate_long_plus, held_rate_long_minus, held_rate_short_plus,
+         held_rate_short_minus, half_ui_exit, active_hold, loop_step, quiet_to_data)
 
 
 def main():
@@ -781,9 +836,22 @@ def main():
         if figures.get(name) is not None:
             print(f"{name} = {figures[name]}")
     for name in ("cold_start_training_ns", "idle_exit_training_ns", "quiet_idle_exit_training_ns",
-                 "offset_idle_exit_training_ns"):
+                 "half_ui_exit_training_ns") + tuple(f"idle_exit_training_ns_{key}" for key in HELD_RATE_KEYS):
         if figures.get(name) is not None:
             print(f"{name} = {figures[name]:.0f}")
+    for key in HELD_RATE_KEYS:
+        for name in (f"idle_exit_phase_error_steps_{key}", f"idle_exit_slip_bits_{key}"):
+            if figures.get(name) is not None:
+                print(f"{name} = {figures[name]:.4g}" if isinstance(figures[name], float) else f"{name} = {figures[name]}")
+    # The worst of the held-rate cases that ran
+    errors = [figures[f"idle_exit_phase_error_steps_{key}"] for key in HELD_RATE_KEYS
+              if figures.get(f"idle_exit_phase_error_steps_{key}") is not None]
+    slips = [figures[f"idle_exit_slip_bits_{key}"] for key in HELD_RATE_KEYS
+             if figures.get(f"idle_exit_slip_bits_{key}") is not None]
+    if errors:
+        print(f"idle_exit_phase_error_steps = {max(errors, key=abs):.4g}")
+    if slips:
+        print(f"idle_exit_slip_bits = {max(slips, key=abs)}")
     print(f"cpu_s = {cpu:.0f}")
     # A logic that never reaches ACTIVE gives no dither, which its failed checks already count.
     return 1 if crashed or any(name not in figures for name in ("reset_unknown_bits", "reset_checked_bits")) else 0

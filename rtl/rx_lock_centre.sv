@@ -5,6 +5,7 @@ module rx_lock_centre (
   input  logic [31:0][2:0]      code,           // word register
   input  logic                  enable,         // ACTIVE with data and the loop free
   input  logic                  load,           // centre back to start
+  input  logic                  again,          // centre again from the centre it holds
   input  logic signed [7:0]     start,
   input  logic [3:0]            step,           // detector units each side of the centre at first, up to 11
   input  logic [2:0]            length,         // 2^(length + 3) words each side, 0 to 6
@@ -84,6 +85,14 @@ module rx_lock_centre (
       last_move <= '0;
       count     <= '0;
       spread    <= step;
+    end else if (again) begin
+      centred   <= 1'b0;
+      position  <= '0;
+      late      <= 1'b0;
+      sum       <= '0;
+      last_move <= '0;
+      count     <= '0;
+      spread    <= step;
     end else if (!enable || centred) begin
       position <= '0;
       late     <= 1'b0;
@@ -124,8 +133,10 @@ module rx_lock_centre (
   end
 
   // OFFSET
-  // A pause keeps the offset last applied, so that the code held through
-  // IDLE still matches the detector's target when the lane wakes.
+  // A pause takes the offset back to the centre, which lies between the two
+  // sides' locks, so a code held through IDLE on either side, or between them,
+  // is at most half their distance from the detector's target when the lane
+  // wakes.
   always_comb begin
     next_offset = centre;
     if (!centred) next_offset = late ? centre - 8'(spread) : centre + 8'(spread);
@@ -134,7 +145,7 @@ module rx_lock_centre (
   always_ff @(posedge word_clk or negedge rst_n) begin
     if (!rst_n)      offset <= '0;
     else if (load)   offset <= start;
-    else if (enable) offset <= next_offset;
+    else             offset <= enable ? next_offset : centre;
   end
 
 endmodule

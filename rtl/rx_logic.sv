@@ -52,12 +52,14 @@ module rx_logic (
   logic [15:0]             error_count;
 
   logic signed [9:0]       timing_error;
-  logic                    quiet;
+  logic                    quiet, quiet_ahead;
   logic [2:0]              small_count;
   logic [3:0][5:0]         lms_tap;
   logic [3:0][5:0]         tap;
   logic                    step_up, step_down, tracking;
-  logic signed [10:0]      rate;
+  logic signed [10:0]      rate, held_rate;
+  logic [2:0]              rate_span;
+  logic                    hold_rate, settle_lock, fell_back;
   logic                    loop_locked, loop_stuck;
 
   logic                    warm, lms_enable, lms_train, load_initial;
@@ -79,8 +81,9 @@ module rx_logic (
   logic [3:0]              centre_step, centre_turns;
   logic [2:0]              centre_length;
   logic [7:0]              centre_hysteresis;
-  logic [7:0]              stuck_words, bias_words, train_words, dd_words, loss_words;
+  logic [7:0]              stuck_words, bias_words, warm_bias_words, train_words, dd_words, loss_words;
   logic [15:0]             timeout_bias, timeout_cdr, timeout_train, timeout_dd;
+  logic [7:0]              timeout_warm_cdr, timeout_warm_dd;
 
   // RESETS
   for (genvar k = 0; k < 3; k++) begin : g_reset_ck
@@ -157,10 +160,14 @@ module rx_logic (
     .rst_n           (rst_n_word),
     .code            (word_code),
     .min_transitions (min_transitions),
-    .quiet           (quiet)
+    .quiet           (quiet),
+    .quiet_ahead     (quiet_ahead)
   );
 
   // TAP ADAPTATION
+  // The adaptation also stops for a word whose codes alone are quiet, a word
+  // ahead of the quiet flag, so that the step held back from the word in
+  // which the far end falls quiet is dropped before it lands.
   rx_lms u_lms (
     .word_clk      (word_clk),
     .rst_n         (rst_n_word),
@@ -169,7 +176,7 @@ module rx_logic (
     .code          (code),
     .reference     (reference),
     .use_reference (lms_train),
-    .enable        (lms_enable && !quiet && !tap_override),
+    .enable        (lms_enable && !quiet && !quiet_ahead && !tap_override),
     .load_initial  (load_initial),
     .initial_main  (initial_main),
     .target        (lms_target),
@@ -188,7 +195,8 @@ module rx_logic (
     .rst_n      (rst_n_word),
     .code       (word_code),
     .enable     (centre_enable && state == ACTIVE && !quiet && !phase_override),
-    .load       (load_initial || centre_restart),
+    .load       (load_initial && !fell_back || centre_restart),
+    .again      (fell_back),
     .start      (lock_offset),
     .step       (centre_step),
     .length     (centre_length),
@@ -211,11 +219,14 @@ module rx_logic (
     .update        (loop_update && !quiet && tracking),
     .rotate        (loop_rotate && tracking),
     .fast          (loop_fast),
+    .settle        (settle_lock),
     .search        (loop_search && tracking),
     .clear_rate    (clear_rate),
     .clear_lock    (clear_lock),
+    .load_rate     (hold_rate),
+    .held_rate     (held_rate),
     .agree_words   (agree_words),
-    .integral_gain (state == ACTIVE ? tracking_gain : integral_gain),
+    .integral_gain (state == ACTIVE || warm ? tracking_gain : integral_gain),
     .stuck_words   (stuck_words),
     .step_up       (step_up),
     .step_down     (step_down),
@@ -239,6 +250,22 @@ module rx_logic (
     .pi_weight_q     (pi_weight_q)
   );
 
+  // HELD RATE
+  // The window measures only words on which the loop tracks data in ACTIVE,
+  // with no override.
+  rx_rate_hold u_rate_hold (
+    .word_clk  (word_clk),
+    .rst_n     (rst_n_word),
+    .clear     (clear_rate),
+    .active    (state == ACTIVE),
+    .measure   (state == ACTIVE && loop_update && !quiet && tracking),
+    .step_up   (step_up && tracking),
+    .step_down (step_down && tracking),
+    .rate      (rate),
+    .held_rate (held_rate),
+    .span      (rate_span)
+  );
+
   // SEQUENCER
   rx_sequencer u_sequencer (
     .word_clk        (word_clk),
@@ -254,10 +281,13 @@ module rx_logic (
     .reference_clean (word_errors == 6'd0),
     .eye_good        (small_count <= eye_limit),
     .bias_words      (bias_words),
+    .warm_bias_words (warm_bias_words),
     .timeout_bias    (timeout_bias),
     .timeout_cdr     (timeout_cdr),
     .timeout_train   (timeout_train),
     .timeout_dd      (timeout_dd),
+    .timeout_warm_cdr (timeout_warm_cdr),
+    .timeout_warm_dd (timeout_warm_dd),
     .train_words     (train_words),
     .dd_words        (dd_words),
     .loss_words      (loss_words),
@@ -274,7 +304,10 @@ module rx_logic (
     .loop_rotate     (loop_rotate),
     .loop_search     (loop_search),
     .clear_rate      (clear_rate),
-    .clear_lock      (clear_lock)
+    .clear_lock      (clear_lock),
+    .hold_rate       (hold_rate),
+    .settle_lock     (settle_lock),
+    .fell_back       (fell_back)
   );
 
   // REGISTERS
@@ -295,6 +328,8 @@ module rx_logic (
     .tap             (tap),
     .phase_code      (phase_code),
     .rate            (rate),
+    .held_rate       (held_rate),
+    .rate_span       (rate_span),
     .error_count     (error_count),
     .centred         (centred),
     .centre          (centre),
@@ -324,10 +359,13 @@ module rx_logic (
     .centre_hysteresis (centre_hysteresis),
     .stuck_words     (stuck_words),
     .bias_words      (bias_words),
+    .warm_bias_words (warm_bias_words),
     .timeout_bias    (timeout_bias),
     .timeout_cdr     (timeout_cdr),
     .timeout_train   (timeout_train),
     .timeout_dd      (timeout_dd),
+    .timeout_warm_cdr (timeout_warm_cdr),
+    .timeout_warm_dd (timeout_warm_dd),
     .min_transitions (min_transitions),
     .eye_limit       (eye_limit),
     .train_words     (train_words),

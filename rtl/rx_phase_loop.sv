@@ -6,9 +6,12 @@ module rx_phase_loop (
   input  logic               update,           // detector may move the loop this word
   input  logic               rotate,           // held rate turns the code this word
   input  logic               fast,             // one step per word on the detector's sign
+  input  logic               settle,           // the fast gear stops at the sign's first turn and steps back
   input  logic               search,           // one step up per word, whatever the detector says
   input  logic               clear_rate,
   input  logic               clear_lock,
+  input  logic               load_rate,        // idle entry: the integral takes the held rate
+  input  logic signed [10:0] held_rate,
   input  logic [3:0]         agree_words,      // agreeing words before a slow step
   input  logic [3:0]         integral_gain,    // rate LSBs per word
   input  logic [7:0]         stuck_words,      // words of one sign that mean loss of lock
@@ -21,6 +24,7 @@ module rx_phase_loop (
 
   localparam int LOCK_REVERSALS = 4;
   localparam int SLEW_WORDS     = 16;          // longer runs of one sign mean the loop still slews
+  localparam int BACK_STEPS     = 3;           // the fast gear's overshoot when the sign first turns, less the turning step
 
   logic              positive, negative;
   logic              last_positive;            // sign of the last word with a nonzero sum
@@ -34,6 +38,9 @@ module rx_phase_loop (
   logic signed [11:0] phase_sum;
   logic signed [12:0] rate_sum;
   logic signed [2:0]  step;
+  logic [1:0]         back;                    // steps still to take back after the first turn
+  logic               back_up;
+  logic               turned;                  // this word's sign differs from the last one seen since CDR_LOCK began
 
   assign positive = error > 0;
   assign negative = error < 0;
@@ -41,12 +48,22 @@ module rx_phase_loop (
   // PROPORTIONAL PATH
   // The detector sees a code change four to five words later, so in the
   // slow gear a step needs more agreeing words than that to avoid hunting.
+  // The fast gear hunts over about as many codes as that delay. With
+  // settle it steps every word only until the sign first turns, by which
+  // time the code has passed the lock by about the delay, then takes those
+  // steps back without waiting for the detector and goes on in the slow
+  // gear, so the lock test's four reversals come sooner.
+  assign turned = (positive || negative) && positive != last_positive && run != 8'd0;
+
   always_comb begin
     agree_now = positive != last_positive ? 4'd1 : agree + {3'd0, agree != 4'hf};
     proportional = '0;
     if (search)
       proportional = 2'sd1;
-    else if (update && (positive || negative) && (fast || agree_now >= agree_words))
+    else if (update && fast && back != 2'd0)
+      proportional = back_up ? 2'sd1 : -2'sd1;
+    else if (update && (positive || negative)
+             && (fast && (!settle || reversals == '0) || agree_now >= agree_words))
       proportional = positive ? 2'sd1 : -2'sd1;
   end
 
@@ -82,18 +99,26 @@ module rx_phase_loop (
       last_positive <= 1'b0;
       run           <= '0;
       reversals     <= '0;
+      back          <= '0;
+      back_up       <= 1'b0;
     end else begin
       if (clear_rate) begin
         rate  <= '0;
         phase <= '0;
       end else begin
-        rate  <= 11'(rate_sum);
+        rate  <= load_rate ? held_rate : 11'(rate_sum);
         phase <= 11'(phase_sum - 12'(integral) * 12'sd1024);
+      end
+
+      if (update && back != 2'd0) back <= back - 2'd1;
+      if (update && fast && settle && !search && turned && reversals == '0) begin
+        back    <= 2'(BACK_STEPS);
+        back_up <= positive;
       end
 
       if (update && (positive || negative)) begin
         agree <= proportional != 0 ? 4'd0 : agree_now;
-        if (positive != last_positive) begin
+        if (turned) begin
           run       <= 8'd1;
           reversals <= reversals + {2'd0, reversals != 3'(LOCK_REVERSALS)};
         end else begin
@@ -103,6 +128,7 @@ module rx_phase_loop (
         last_positive <= positive;
       end
 
+      if (clear_lock || !fast) back <= '0;
       if (clear_lock) begin
         reversals <= '0;
         run       <= '0;

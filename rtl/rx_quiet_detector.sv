@@ -4,7 +4,8 @@ module rx_quiet_detector (
   input  logic             rst_n,
   input  logic [31:0][2:0] code,
   input  logic [5:0]       min_transitions,   // fewer sign changes make a word quiet
-  output logic             quiet              // of the word two edges back, as the detector's sum
+  output logic             quiet,             // of the word two edges back, as the detector's sum
+  output logic             quiet_ahead        // the next word's codes alone are quiet
 );
 
   logic        last_sign;
@@ -14,6 +15,8 @@ module rx_quiet_detector (
   logic [1:0][4:0] half_count;
   logic [1:0][4:0] half_transitions;          // sign changes in each half of the word before
   logic        all_middle;
+  logic [31:4] repeated;                      // code equal to the one four samples before
+  logic        frozen;                        // of the word before: every slice gave one code
   logic [5:0]  transitions;
 
   for (genvar n = 0; n < 32; n++) begin : g_sample
@@ -21,7 +24,16 @@ module rx_quiet_detector (
     assign middle[n] = code[n] == 3'd3 || code[n] == 3'd4;
   end
 
-  assign changed = sign ^ {sign[30:0], last_sign};
+  // Slices whose comparators are not clocked keep their last code, so a word
+  // of a front end that is off or not yet sampling repeats every four
+  // samples. Its detector sum is zero and its signs may still change, so it
+  // is caught here and not by the transitions.
+  for (genvar n = 4; n < 32; n++) begin : g_repeat
+    assign repeated[n] = code[n] == code[n-4];
+  end
+
+  assign changed     = sign ^ {sign[30:0], last_sign};
+  assign quiet_ahead = all_middle || frozen;
 
   // The count is split in two registered halves, because one count over
   // the word and its comparison do not fit in one word at the slow corner.
@@ -40,12 +52,14 @@ module rx_quiet_detector (
       last_sign        <= 1'b0;
       half_transitions <= '0;
       all_middle       <= 1'b1;
+      frozen           <= 1'b1;
       quiet            <= 1'b1;
     end else begin
       last_sign        <= sign[31];
       half_transitions <= half_count;
       all_middle       <= &middle;
-      quiet            <= all_middle || transitions < min_transitions;
+      frozen           <= &repeated;
+      quiet            <= all_middle || frozen || transitions < min_transitions;
     end
   end
 

@@ -18,6 +18,8 @@ module rx_registers (
   input  logic [3:0][5:0]    tap,               // applied pre, main, post1, post2
   input  logic [6:0]         phase_code,
   input  logic [10:0]        rate,
+  input  logic [10:0]        held_rate,
+  input  logic [2:0]         rate_span,
   input  logic [15:0]        error_count,
   input  logic               centred,
   input  logic [7:0]         centre,
@@ -39,7 +41,7 @@ module rx_registers (
   output logic [5:0]         initial_main,
   output logic [3:0]         agree_words,
   output logic [3:0]         integral_gain,
-  output logic [3:0]         tracking_gain,     // integral gain in ACTIVE
+  output logic [3:0]         tracking_gain,     // integral gain in ACTIVE and on the idle-exit path
   output logic signed [7:0]  lock_offset,       // detector sum where the loop settles, or starts its centring
   output logic               centre_enable,
   output logic               centre_restart,    // one word
@@ -49,10 +51,13 @@ module rx_registers (
   output logic [7:0]         centre_hysteresis,
   output logic [7:0]         stuck_words,
   output logic [7:0]         bias_words,
+  output logic [7:0]         warm_bias_words,
   output logic [15:0]        timeout_bias,
   output logic [15:0]        timeout_cdr,
   output logic [15:0]        timeout_train,
   output logic [15:0]        timeout_dd,
+  output logic [7:0]         timeout_warm_cdr,
+  output logic [7:0]         timeout_warm_dd,
   output logic [5:0]         min_transitions,
   output logic [2:0]         eye_limit,
   output logic [7:0]         train_words,
@@ -87,6 +92,8 @@ module rx_registers (
   localparam logic [7:0] CENTRE        = 8'h18;
   localparam logic [7:0] CENTRE_HYST   = 8'h19;
   localparam logic [7:0] CENTRE_OFFSET = 8'h1a;
+  localparam logic [7:0] TIMEOUT_WARM  = 8'h1b;
+  localparam logic [7:0] HELD_RATE     = 8'h1c;
   localparam logic signed [7:0] LOCK_OFFSET_RESET = 8'sd5;
 
   logic        write;
@@ -125,10 +132,13 @@ module rx_registers (
       centre_hysteresis <= 8'd8;
       stuck_words     <= 8'd64;
       bias_words      <= 8'd5;
+      warm_bias_words <= 8'd3;         // the front end wakes in 34.5 to 36.5 ns
       timeout_bias    <= 16'hffff;
       timeout_cdr     <= 16'd128;
       timeout_train   <= 16'd512;
       timeout_dd      <= 16'd128;
+      timeout_warm_cdr <= 8'd40;       // with the warm DECISION_DIRECTED's, a fallback leaves the cold
+      timeout_warm_dd  <= 8'd12;       // path 67 words of the 2 us training time
       min_transitions <= 6'd4;
       eye_limit       <= 3'd1;
       train_words     <= 8'd32;
@@ -162,7 +172,10 @@ module rx_registers (
             integral_gain <= reg_wdata[7:4];
             stuck_words   <= reg_wdata[15:8];
           end
-          BIAS_LENGTH:   bias_words    <= reg_wdata[7:0];
+          BIAS_LENGTH: begin
+            bias_words      <= reg_wdata[7:0];
+            warm_bias_words <= reg_wdata[15:8];
+          end
           TIMEOUT_BIAS:  timeout_bias  <= reg_wdata;
           TIMEOUT_CDR:   timeout_cdr   <= reg_wdata;
           TIMEOUT_TRAIN: timeout_train <= reg_wdata;
@@ -189,6 +202,10 @@ module rx_registers (
             centre_turns  <= reg_wdata[15:12];
           end
           CENTRE_HYST:   centre_hysteresis <= reg_wdata[7:0];
+          TIMEOUT_WARM: begin
+            timeout_warm_cdr <= reg_wdata[7:0];
+            timeout_warm_dd  <= reg_wdata[15:8];
+          end
           default: ;
         endcase
       end
@@ -215,7 +232,7 @@ module rx_registers (
       LMS_TARGET:    read_value = {6'd0, lms_target};
       INITIAL_TAP:   read_value = {10'd0, initial_main};
       LOOP_GAIN:     read_value = {stuck_words, integral_gain, agree_words};
-      BIAS_LENGTH:   read_value = {8'd0, bias_words};
+      BIAS_LENGTH:   read_value = {warm_bias_words, bias_words};
       TIMEOUT_BIAS:  read_value = timeout_bias;
       TIMEOUT_CDR:   read_value = timeout_cdr;
       TIMEOUT_TRAIN: read_value = timeout_train;
@@ -231,6 +248,8 @@ module rx_registers (
       CENTRE:        read_value = {centre_turns, 1'b0, centre_length, centre_step, 1'b0, centred, 1'b0, centre_enable};
       CENTRE_HYST:   read_value = {8'd0, centre_hysteresis};
       CENTRE_OFFSET: read_value = {8'd0, centre};
+      TIMEOUT_WARM:  read_value = {timeout_warm_dd, timeout_warm_cdr};
+      HELD_RATE:     read_value = {rate_span, 2'd0, held_rate};
       default:       read_value = '0;
     endcase
   end

@@ -13,10 +13,13 @@ module rx_sequencer (
   input  logic        reference_clean,    // no reference error in this word
   input  logic        eye_good,
   input  logic [7:0]  bias_words,         // BIAS_SETTLE length, at least two words
+  input  logic [7:0]  warm_bias_words,    // the same on the idle-exit path
   input  logic [15:0] timeout_bias,
   input  logic [15:0] timeout_cdr,
   input  logic [15:0] timeout_train,
   input  logic [15:0] timeout_dd,
+  input  logic [7:0]  timeout_warm_cdr,   // CDR_LOCK's time-out on the idle-exit path
+  input  logic [7:0]  timeout_warm_dd,    // DECISION_DIRECTED's time-out on the idle-exit path
   input  logic [7:0]  train_words,        // clean reference words that end TRAIN
   input  logic [7:0]  dd_words,           // good words that end DECISION_DIRECTED
   input  logic [7:0]  loss_words,         // bad words in ACTIVE that mean loss of lock
@@ -33,7 +36,10 @@ module rx_sequencer (
   output logic        loop_rotate,
   output logic        loop_search,        // step up every word, past the detector's unstable zero
   output logic        clear_rate,
-  output logic        clear_lock
+  output logic        clear_lock,
+  output logic        hold_rate,          // ACTIVE's last word: the loop takes the held rate for IDLE
+  output logic        settle_lock,        // CDR_LOCK on the idle-exit path and in the training after its fallback
+  output logic        fell_back           // the word of a fallback from the idle-exit path
 );
 
   localparam logic [2:0] OFF               = 3'd0;
@@ -54,17 +60,22 @@ module rx_sequencer (
   logic        warm_next, blocked_next, leaving_next, timeout_next;
   logic        timed, fallback, expired;
   logic [15:0] limit;
-  logic [7:0]  settle;
+  logic [7:0]  length, settle;
   logic        cold_start;
+  logic        bad_eye;                   // the word before had a bad eye
+  logic        retrain, retrain_next;     // cold training after a fallback
 
-  assign settle = bias_words < 8'd2 ? 8'd2 : bias_words;
+  assign length = warm ? warm_bias_words : bias_words;
+  assign settle = length < 8'd2 ? 8'd2 : length;
 
+  // The idle-exit path has time-outs of its own, short enough that a
+  // fallback and the cold path after it still end within the training time.
   always_comb begin
     case (state)
       BIAS_SETTLE:       limit = timeout_bias;
-      CDR_LOCK:          limit = timeout_cdr;
+      CDR_LOCK:          limit = warm ? {8'd0, timeout_warm_cdr} : timeout_cdr;
       TRAIN:             limit = timeout_train;
-      DECISION_DIRECTED: limit = timeout_dd;
+      DECISION_DIRECTED: limit = warm ? {8'd0, timeout_warm_dd} : timeout_dd;
       default:           limit = 16'hffff;
     endcase
   end
@@ -80,6 +91,7 @@ module rx_sequencer (
     blocked_next = blocked && link_en;
     leaving_next = 1'b0;
     timeout_next = timeout && !clear_timeout;
+    retrain_next = retrain;
     run_next     = run;
     fallback     = 1'b0;
 
@@ -143,9 +155,10 @@ module rx_sequencer (
       state_next = warm ? IDLE : OFF;
     else if (expired) begin
       if (warm) begin
-        state_next = CDR_LOCK;
-        warm_next  = 1'b0;
-        fallback   = 1'b1;
+        state_next   = CDR_LOCK;
+        warm_next    = 1'b0;
+        retrain_next = 1'b1;
+        fallback     = 1'b1;
       end else begin
         state_next   = OFF;
         timeout_next = 1'b1;
@@ -161,7 +174,12 @@ module rx_sequencer (
       leaving_next = 1'b0;
     end
 
-    if (state_next != state) run_next = '0;
+    if (state_next == OFF || state_next == ACTIVE) retrain_next = 1'b0;
+
+    // The warm CDR_LOCK's locked words with a good eye count toward
+    // DECISION_DIRECTED's run, which judges the same eye.
+    if (state_next != state && !(warm_next && state == CDR_LOCK && state_next == DECISION_DIRECTED))
+      run_next = '0;
     cold_start = state == OFF || fallback;
   end
 
@@ -177,9 +195,14 @@ module rx_sequencer (
                                            || state == DECISION_DIRECTED || state == ACTIVE);
     loop_fast    = state == CDR_LOCK;
     loop_rotate  = state != OFF && !(state == BIAS_SETTLE && !warm);
-    loop_search  = link_en && state == CDR_LOCK && warm && loop_locked && !eye_good && !quiet;
+    // A single bad word also comes at the true lock where the eye is small,
+    // so the search waits for two in a row.
+    loop_search  = link_en && state == CDR_LOCK && warm && loop_locked && !eye_good && bad_eye && !quiet;
     clear_rate   = cold_start;
     clear_lock   = state_next == CDR_LOCK && (state != CDR_LOCK || fallback);
+    hold_rate    = leaving;
+    settle_lock  = warm || retrain;
+    fell_back    = fallback;
   end
 
   // STATE REGISTERS
@@ -193,6 +216,8 @@ module rx_sequencer (
       blocked <= 1'b0;
       leaving <= 1'b0;
       timeout <= 1'b0;
+      bad_eye <= 1'b0;
+      retrain <= 1'b0;
       en_afe  <= 1'b0;
       en_clk  <= 1'b0;
     end else begin
@@ -203,6 +228,8 @@ module rx_sequencer (
       blocked <= blocked_next;
       leaving <= leaving_next;
       timeout <= timeout_next;
+      bad_eye <= !eye_good && !quiet;
+      retrain <= retrain_next;
       en_afe  <= state_next != OFF && !(state_next == IDLE && state == IDLE);
       en_clk  <= state_next == CDR_LOCK || state_next == TRAIN
                  || state_next == DECISION_DIRECTED || state_next == ACTIVE;

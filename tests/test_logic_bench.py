@@ -299,10 +299,12 @@ def test_a_changing_detector_offset_fails():
 # HARNESS
 
 def test_loop_view_unpacks_signed_fields():
-    value = (1 << 19) | (0 << 18) | ((-5 & 0xFF) << 10) | (-300 & 0x3FF)
-    assert scenarios.unpack_loop(value) == {"detector_error": -300, "detector_offset": -5, "quiet": 0, "loop_update": 1}
-    assert scenarios.unpack_loop((1 << 18) | (5 << 10) | 511) == {"detector_error": 511, "detector_offset": 5,
-                                                                  "quiet": 1, "loop_update": 0}
+    value = (1 << 26) | (2 << 23) | (4 << 20) | (1 << 19) | (0 << 18) | ((-5 & 0xFF) << 10) | (-300 & 0x3FF)
+    assert scenarios.unpack_loop(value) == {"detector_error": -300, "detector_offset": -5, "quiet": 0, "loop_update": 1,
+                                            "rate_span": 4, "small_count": 2, "loop_locked": 1}
+    assert scenarios.unpack_loop((7 << 23) | (1 << 20) | (1 << 18) | (5 << 10) | 511) == {
+        "detector_error": 511, "detector_offset": 5, "quiet": 1, "loop_update": 0, "rate_span": 1, "small_count": 7,
+        "loop_locked": 0}
 
 
 def test_bench_and_harness_agree_on_the_inner_columns():

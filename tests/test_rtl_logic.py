@@ -1,3 +1,4 @@
+import math
 import random
 import subprocess
 
@@ -319,7 +320,7 @@ def test_quiet_on_middle_codes_and_few_transitions(tmp_path):
         busy_codes,               # PRBS7, about 16 transitions
         [6] * 32,                 # no transition
         [6] * 16 + [1] * 16,      # one
-        [6, 6, 1, 1] * 8,         # 16
+        [6, 6, 1, 1, 5, 5, 2, 2] * 4,  # 16, and no code repeats four samples on
     ]
     sums, quiet, _, _ = word_run(tmp_path, measure_words(words), "+min_transitions=4")
     # Quiet out of reset and after the first edge, then each word two edges
@@ -339,6 +340,31 @@ def test_quiet_on_middle_codes_and_few_transitions(tmp_path):
     # reads its reset registers as a quiet word.
     _, quiet_never, _, _ = word_run(tmp_path, stream, "+min_transitions=0")
     assert quiet_never == [1, 1, 0]
+
+
+def test_quiet_on_a_word_that_repeats_every_four_samples(tmp_path):
+    # Frozen slices each keep one code, so the word repeats every four
+    # samples however many sign changes it has. One code off the pattern,
+    # with the same sign, makes the word busy again.
+    busy_codes, _ = prbs_word(0)
+    periodic = [6, 6, 1, 1] * 8                 # 16 transitions
+    broken = periodic[:31] + [2]                # the same signs
+    words = [
+        busy_codes,
+        periodic,
+        busy_codes,
+        [7, 0, 5, 2] * 8,                       # a sign change on every sample
+        prbs_word(1)[0],
+        broken,
+    ]
+    for w in (0, 4):
+        assert any(words[w][n] != words[w][n - 4] for n in range(4, 32))
+    sums, quiet, _, _ = word_run(tmp_path, measure_words(words), "+min_transitions=4")
+    assert quiet == [1, 1, 0, 1, 0, 1, 0, 0]
+    assert sums == mm_model(words)
+    # The repetition alone makes the word quiet, with no minimum of transitions.
+    _, quiet_never, _, _ = word_run(tmp_path, measure_words(words), "+min_transitions=0")
+    assert quiet_never == [1, 1, 0, 1, 0, 1, 0, 0]
 
 
 def lms_words(count, magnitude, mode="dd", enable=1, seed=0x7F):
@@ -460,7 +486,8 @@ def test_lms_holds_when_disabled_and_counts_small_outputs(tmp_path):
 # PHASE LOOP
 
 def loop_run(tmp_path, stimulus, *plusargs):
-    """Rows of (sum, update, rotate, fast, clear_rate, clear_lock), with search as a seventh field or 0."""
+    """Rows of (sum, update, rotate, fast, clear_rate, clear_lock), with search as a seventh field or 0
+    and load_rate, which loads +held, as an eighth."""
     stimulus = [tuple(row) + (0,) * (7 - len(row)) for row in stimulus]
     (tmp_path / "loop.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
     rows = run(build(tmp_path, "phase_loop_tb"), "+stimulus=loop.txt", *plusargs)
@@ -474,11 +501,44 @@ def test_loop_fast_gear_steps_every_word_on_the_sign(tmp_path):
     assert [row[0] for row in rows] == [1, 1, 1, -1, -1, 0, 1]
 
 
+def test_loop_fast_gear_settling_takes_back_its_overshoot_then_waits(tmp_path):
+    # Every word on the sign until it turns, three more steps the new way
+    # whatever the detector says, then the slow gear's agreeing words.
+    errors = [40, 2, 100, -6, 300, 0, 8, 8, 8, 8, 8, 8]
+    rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0) for e in errors], "+gain=0", "+agree=3", "+settle=1")
+    assert [row[0] for row in rows] == [1, 1, 1, -1, -1, -1, -1, 0, 0, 1, 0, 0]
+
+
+def test_loop_settling_fast_gear_comes_back_after_a_long_run(tmp_path):
+    # After the turn and the steps back, 16 words of one sign mean the loop
+    # slews again, and it steps every word.
+    errors = [5] * 2 + [-5] + [-5] * 3 + [5] * 24
+    rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0) for e in errors], "+gain=0", "+agree=6", "+settle=1")
+    steps = [row[0] for row in rows]
+    assert steps[:6] == [1, 1, -1, -1, -1, -1]
+    slow = steps[6:22]
+    assert slow.count(1) == 2 and slow.count(-1) == 0
+    assert steps[23:] == [1] * (len(steps) - 23)
+
+
+def test_loop_first_sign_after_clear_lock_is_no_turn_to_settle(tmp_path):
+    # The sign remembered from before CDR_LOCK is stale, so the first word
+    # after clear_lock that differs from it starts no steps back.
+    stimulus = [(10, 1, 1, 1, 0, 0)] * 2 + [(10, 1, 1, 1, 0, 1)] + [(-10, 1, 1, 1, 0, 0)] * 3 \
+        + [(10, 1, 1, 1, 0, 0)] * 3
+    rows = loop_run(tmp_path, stimulus, "+gain=0", "+agree=6", "+settle=1")
+    # Word 6 is the first turn, with its own step and three steps back after it
+    assert [row[0] for row in rows] == [1, 1, 1, -1, -1, -1, 1, 1, 1]
+
+
 def test_loop_search_steps_up_whatever_the_sum(tmp_path):
-    errors = [-40, 0, -300, 60, -8, -8]
-    search = [1, 1, 1, 1, 0, 0]
-    rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0, s) for e, s in zip(errors, search)], "+gain=0")
-    assert [row[0] for row in rows] == [1, 1, 1, 1, -1, -1]
+    # The detector turned during the search, so afterwards the fast gear
+    # waits for agreeing words and takes no steps back.
+    errors = [-40, 0, -300, 60, -8, -8, -8]
+    search = [1, 1, 1, 1, 0, 0, 0]
+    rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0, s) for e, s in zip(errors, search)], "+gain=0", "+agree=3",
+                    "+settle=1")
+    assert [row[0] for row in rows] == [1, 1, 1, 1, 0, 0, -1]
 
 
 def test_loop_slow_gear_waits_for_agreeing_words(tmp_path):
@@ -508,14 +568,172 @@ def test_loop_integral_rate_and_rotation(tmp_path):
     assert [row[1] for row in cleared[51:]] == [0] * 10
 
 
+def test_loop_load_rate_takes_the_held_rate(tmp_path):
+    # The integral reaches 204 as above. A load in a word that also updates
+    # takes the held -102 alone, and the code then turns down one step in
+    # about ten words: 101 words of -102 are 10.06 steps.
+    build_up = [(50, 1, 0, 0, 0, 0)] * 51
+    turning = [(0, 0, 1, 0, 0, 0)] * 101
+    rows = loop_run(tmp_path, build_up + [(50, 1, 0, 0, 0, 0, 0, 1)] + turning, "+gain=4", "+agree=15",
+                    "+held=-102")
+    assert rows[50][1] == 204 and rows[51][1] == -102
+    assert [row[1] for row in rows[52:]] == [-102] * 101
+    steps = [row[0] for row in rows[52:]]
+    assert steps.count(-1) == 10 and steps.count(1) == 0
+    # Without a load an update adds the gain to 204; a load without an
+    # update takes the held 300; a clear in the same word as a load wins.
+    rows = loop_run(tmp_path, build_up + [(50, 1, 0, 0, 0, 0)] + [(0, 0, 0, 0, 0, 0, 0, 1)]
+                    + [(0, 0, 0, 0, 1, 0, 0, 1), (0, 0, 0, 0, 0, 0)], "+gain=4", "+agree=15", "+held=300")
+    assert [row[1] for row in rows[50:]] == [204, 208, 300, 0, 0]
+
+
 def test_loop_lock_on_reversals_and_stuck_on_one_sign(tmp_path):
-    # The sign before the first word counts as negative.
-    errors = [10, 10, -10, 10, -10, 10, -10]
+    # The first sign after reset is no turn, so the fourth turn comes on the sixth word.
+    errors = [-10, 10, -10, 10, -10, 10, -10]
     rows = loop_run(tmp_path, [(e, 1, 1, 1, 0, 0) for e in errors], "+gain=0")
     assert [row[2] for row in rows] == [0, 0, 0, 0, 1, 1, 1]
     rows = loop_run(tmp_path, [(10, 1, 1, 0, 0, 0)] * 20, "+gain=0", "+stuck=12")
     assert [row[3] for row in rows] == [0] * 11 + [1] * 9
     assert not any(row[2] for row in rows)
+
+
+# HELD RATE
+
+SETTLE_WORDS = 128                   # ACTIVE words before the first window
+BLOCK_WORDS = 64
+SPANS = (128, 256, 512, 1024)        # span 1 to 4
+WINDOW_WORDS = 1024 + BLOCK_WORDS
+INACTIVE = (0, 0, 0, 0, 0, 37)       # out of ACTIVE, with the integral at 37
+
+
+@pytest.fixture(scope="module")
+def rate_hold_image(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("rate_hold"), "rate_hold_tb")
+
+
+def rate_hold_run(image, tmp_path, stimulus):
+    """Held rate and span after each of the (clear, active, measure, step_up, step_down, rate) rows."""
+    path = tmp_path / "rate_hold.txt"
+    path.write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
+    rows = run(image, f"+stimulus={path}")
+    assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
+    return [int(row[1]) for row in rows], [int(row[2]) for row in rows]
+
+
+def tracking_words(count, every, direction=1, rate=37):
+    """ACTIVE words on which the loop tracks, the code stepping once every `every` words."""
+    return [(0, 1, 1, int(direction > 0 and k % every == 0), int(direction < 0 and k % every == 0), rate)
+            for k in range(count)]
+
+
+def window_rate(rows, span):
+    """The known answer from the window's rows: 1,024 times the difference of the
+    mean positions over the late and the early block, over the span, rounded."""
+    position = [0]
+    for row in rows[:span + BLOCK_WORDS]:
+        position.append(position[-1] + row[3] - row[4])
+    early = sum(position[:BLOCK_WORDS])
+    late = sum(position[span:span + BLOCK_WORDS])
+    return math.floor(1024 * (late - early) / (BLOCK_WORDS * span) + 0.5)
+
+
+def span_ends(first):
+    """Words whose edge ends the late block of each span, for a window from word `first`."""
+    return [first + span + BLOCK_WORDS - 1 for span in SPANS]
+
+
+@pytest.mark.parametrize("every, direction", [(10, 1), (10, -1), (5, 1)])
+def test_held_rate_measured_over_each_span(rate_hold_image, tmp_path, every, direction):
+    # A step every 10 words is 1024 / 10 = 102.4 LSBs, every 5 words 204.8.
+    # The window starts after 128 ACTIVE words, and span n ends with its
+    # late block, 64 words after the start of the block. Until then the
+    # held rate is the filtered integral, 37.
+    stimulus = [INACTIVE] * 4 + tracking_words(SETTLE_WORDS + WINDOW_WORDS + 10, every, direction)
+    held, span = rate_hold_run(rate_hold_image, tmp_path, stimulus)
+    first = 4 + SETTLE_WORDS
+    ends = span_ends(first)
+    assert ends == [first + 191, first + 319, first + 575, first + 1087]
+    assert span[:ends[0]] == [0] * ends[0] and held[:ends[0]] == [37] * ends[0]
+    expected = direction * 1024 / every
+    for n, end in enumerate(ends, 1):
+        following = ends[n] if n < 4 else len(stimulus)
+        assert span[end - 1] == n - 1 and span[end:following] == [n] * (following - end)
+        assert held[end] == window_rate(stimulus[first:], SPANS[n - 1])
+        assert abs(held[end] - expected) <= 1, (n, held[end])
+        assert held[end:following] == [held[end]] * (following - end)
+
+
+def test_held_rate_longest_span_stands_until_replaced(rate_hold_image, tmp_path):
+    # The second window, with a step every 8 words (128), does not replace
+    # the first one's span 4 with its shorter spans, only with its own span 4.
+    first = 4 + SETTLE_WORDS
+    stimulus = ([INACTIVE] * 4 + tracking_words(SETTLE_WORDS + WINDOW_WORDS, 10)
+                + tracking_words(WINDOW_WORDS + 10, 8))
+    held, span = rate_hold_run(rate_hold_image, tmp_path, stimulus)
+    one, two = span_ends(first)[3], span_ends(first + WINDOW_WORDS)[3]
+    assert 101 <= held[one] <= 103
+    assert held[one:two] == [held[one]] * (two - one) and span[one:] == [4] * (len(stimulus) - one)
+    assert held[two] == window_rate(stimulus[first + WINDOW_WORDS:], 1024) == 128
+
+
+@pytest.mark.parametrize("interruption, settle", [
+    ((0, 1, 0, 1, 0, 37), 0),          # ACTIVE without tracking, its step not counted
+    (INACTIVE, SETTLE_WORDS),          # out of ACTIVE: the 128 words of settling again
+])
+def test_held_rate_window_restarts_on_a_word_without_measure(rate_hold_image, tmp_path, interruption, settle):
+    first = 4 + SETTLE_WORDS
+    cut = first + 100
+    after = tracking_words(settle + 300, 10)
+    stimulus = [INACTIVE] * 4 + tracking_words(SETTLE_WORDS + 100, 10) + [interruption] + after
+    stimulus[cut + settle + 250] = (0, 1, 0, 0, 0, 37)
+    held, span = rate_hold_run(rate_hold_image, tmp_path, stimulus)
+    restart = cut + 1 + settle
+    end = span_ends(restart)[0]
+    assert end == cut + settle + 192
+    assert span[:end] == [0] * end and span[end] == 1
+    assert held[end] == window_rate(stimulus[restart:], 128) and 101 <= held[end] <= 103
+    # A later word without measure starts the window again but keeps the span.
+    assert span[end:] == [1] * (len(stimulus) - end)
+    assert held[end:] == [held[end]] * (len(stimulus) - end)
+
+
+def test_held_rate_clear_forgets_the_span(rate_hold_image, tmp_path):
+    # A cold start's clear out of ACTIVE drops span 2 to 0, the held rate
+    # back to the integral, and the next window needs the settling again.
+    first = 4 + SETTLE_WORDS
+    stimulus = ([INACTIVE] * 4 + tracking_words(SETTLE_WORDS + 330, 10) + [(1, 0, 0, 0, 0, 37)]
+                + tracking_words(SETTLE_WORDS + 200, 10))
+    held, span = rate_hold_run(rate_hold_image, tmp_path, stimulus)
+    clear = first + 330
+    assert span[clear - 1] == 2 and 101 <= held[clear - 1] <= 103
+    end = span_ends(clear + 1 + SETTLE_WORDS)[0]
+    assert span[clear:end] == [0] * (end - clear) and held[clear:end] == [37] * (end - clear)
+    assert span[end] == 1 and 101 <= held[end] <= 103
+
+
+def test_held_rate_filters_the_integral_without_a_span(rate_hold_image, tmp_path):
+    # Out of ACTIVE the held rate is the integral of the word; in ACTIVE it
+    # follows it with a time constant of 64 tracking words, and holds on a
+    # word without tracking.
+    rates = [100, -50, 200]
+    stimulus = [(0, 0, 0, 0, 0, rate) for rate in rates]
+    stimulus += [(0, 1, 1, 0, 0, 400)] * 80 + [(0, 1, 0, 0, 0, -300)] * 20 + [(0, 1, 1, 0, 0, -300)] * 100
+    held, span = rate_hold_run(rate_hold_image, tmp_path, stimulus)
+    assert not any(span)
+    model = []
+    for _, active, measure, _, _, rate in stimulus:
+        if not active:
+            filtered = rate * 64
+        elif measure:
+            filtered = filtered + rate - (filtered >> 6)
+        model.append((filtered + 32) >> 6)
+    assert held == model
+    assert held[:3] == rates
+    # 64 words after a step from 200 to 400: 400 - 200 (63/64)^64 = 327.
+    assert abs(held[3 + 63] - 327) <= 1
+    assert held[83:103] == [held[82]] * 20
+    # 100 words after a step from held[82] to -300.
+    assert abs(held[-1] - (-300 + (held[82] + 300) * (63 / 64) ** 100)) <= 1.5
 
 
 # SEQUENCER
@@ -539,7 +757,8 @@ def sequencer_run(tmp_path, steps, *plusargs):
     (tmp_path / "sequence.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
     rows = run(build(tmp_path, "sequencer_tb"), "+stimulus=sequence.txt", *plusargs)
     assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
-    keys = ("load_initial", "lms_enable", "loop_search", "state", "en_afe", "en_clk", "timeout", "warm")
+    keys = ("load_initial", "lms_enable", "loop_search", "state", "en_afe", "en_clk", "timeout", "warm",
+            "hold_rate")
     return {key: [int(row[i + 1]) for row in rows] for i, key in enumerate(keys)}
 
 
@@ -642,6 +861,22 @@ def test_idle_entry_freezes_then_drops_clock_then_bias(tmp_path):
     assert not any(out["load_initial"][leave:])
 
 
+def test_hold_rate_on_actives_last_frozen_word_only(tmp_path):
+    # The loop takes the held rate in the frozen word whose edge enters
+    # IDLE, and in no other: not on loss of lock, not in IDLE, not on the
+    # way back. One word of link_en low is enough to leave.
+    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (1, {**GOOD, "link_en": 0}), (30, GOOD),
+                                   (6, {**GOOD, "eye_good": 0}), (20, GOOD), (5, {**GOOD, "link_en": 0}),
+                                   (3, GOOD)], "+loss=6")
+    states, hold = out["state"], out["hold_rate"]
+    assert states[32] == ACTIVE and states[33] == IDLE and out["lms_enable"][33] == 0
+    loss = first(states, CDR_LOCK, 2 + 30 + 1 + 30)
+    assert loss == 2 + 30 + 1 + 30 + 5 and states[loss - 1] == ACTIVE and out["warm"][loss] == 1
+    second = 2 + 30 + 1 + 30 + 6 + 20
+    assert states[second] == ACTIVE and states[second + 1] == IDLE
+    assert [w for w, value in enumerate(hold) if value] == [33, second + 1]
+
+
 def test_failed_idle_exit_falls_back_once_to_cold_training(tmp_path):
     absent = {"link_en": 1, "cm_valid": 1}
     out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (200, absent)])
@@ -649,9 +884,10 @@ def test_failed_idle_exit_falls_back_once_to_cold_training(tmp_path):
     exit_word = 42
     assert states[exit_word] == BIAS_SETTLE and warm[exit_word] == 1
     cdr = first(states, CDR_LOCK, exit_word)
-    assert cdr == exit_word + 4
-    # Warm CDR_LOCK times out, then one cold CDR_LOCK with the initial taps.
-    fallback = cdr + 40
+    assert cdr == exit_word + 3
+    # Warm CDR_LOCK times out on its own time-out of 20, then one cold
+    # CDR_LOCK with the initial taps times out on the cold one of 40.
+    fallback = cdr + 20
     assert states[cdr:fallback + 1] == [CDR_LOCK] * (fallback + 1 - cdr)
     assert warm[fallback] == 1 and warm[fallback + 1] == 0
     assert load[exit_word:fallback + 42].count(1) == 1 and load[fallback + 1] == 1
@@ -665,10 +901,13 @@ def test_idle_exit_with_held_codes_skips_training(tmp_path):
     out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (20, GOOD)])
     states = out["state"]
     exit_word = 42
-    assert states[exit_word:exit_word + 4] == [BIAS_SETTLE] * 4
-    assert states[exit_word + 4:exit_word + 8] == [CDR_LOCK] * 4
-    assert states[exit_word + 8:exit_word + 11] == [DECISION_DIRECTED] * 3
-    assert states[exit_word + 11] == ACTIVE
+    # BIAS_SETTLE of the warm length, 3, not the cold 4. CDR_LOCK's four
+    # good words already make DECISION_DIRECTED's run of 3, so its first
+    # good word ends it.
+    assert states[exit_word:exit_word + 3] == [BIAS_SETTLE] * 3
+    assert states[exit_word + 3:exit_word + 7] == [CDR_LOCK] * 4
+    assert states[exit_word + 7:exit_word + 8] == [DECISION_DIRECTED]
+    assert states[exit_word + 8] == ACTIVE
     assert TRAIN not in states[exit_word:]
     assert not any(out["load_initial"][exit_word:])
     assert not any(out["loop_search"])
@@ -677,19 +916,95 @@ def test_idle_exit_with_held_codes_skips_training(tmp_path):
 def test_idle_exit_searches_until_the_eye_is_good_for_four_words(tmp_path):
     # Locked with a bad eye is the detector's unstable zero: the loop steps
     # on, and CDR_LOCK ends only after four locked words with a good eye.
+    # A single bad word does not search: the search starts on the second
+    # bad word in a row.
     locked_bad = {**GOOD, "eye_good": 0}
-    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (8, GOOD),
+    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (7, GOOD),
                                    (6, locked_bad), (2, GOOD), (1, locked_bad), (3, GOOD), (1, {**GOOD, "loop_locked": 0}),
                                    (10, GOOD)])
     states, search = out["state"], out["loop_search"]
     cdr = first(states, CDR_LOCK, 42)
-    assert cdr == 46
+    assert cdr == 45
     # inputs of word w act at its edge, so state[w] is the state after word w
-    assert all(states[w] == CDR_LOCK for w in range(cdr, 63))
-    assert [search[w] for w in range(47, 64)] == [0, 0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 1, 0, 0, 0, 0, 0]
-    assert states[66] == DECISION_DIRECTED and states[65] == CDR_LOCK
+    assert all(states[w] == CDR_LOCK for w in range(cdr, 62))
+    assert [search[w] for w in range(46, 63)] == [0, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert states[65] == DECISION_DIRECTED and states[64] == CDR_LOCK
     assert TRAIN not in states[42:]
     assert ACTIVE in states[66:]
+
+
+# The idle-exit runs below leave ACTIVE with link_en low in word 32 and
+# come back in word 42, the first word of the warm BIAS_SETTLE.
+TO_IDLE = [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0})]
+
+
+@pytest.mark.parametrize("bias, warm_bias, cold_length, warm_length", [
+    (4, 3, 4, 3),
+    (3, 6, 3, 6),
+    (5, 0, 5, 2),     # below two words acts as two on either path
+])
+def test_idle_exit_bias_settle_takes_its_own_length(tmp_path, bias, warm_bias, cold_length, warm_length):
+    out = sequencer_run(tmp_path, TO_IDLE + [(20, GOOD)], f"+bias={bias}", f"+warm_bias={warm_bias}")
+    states = out["state"]
+    assert first(states, CDR_LOCK) - first(states, BIAS_SETTLE) == cold_length
+    assert states[41] == IDLE and states[42] == BIAS_SETTLE
+    assert first(states, CDR_LOCK, 42) - 42 == warm_length
+
+
+@pytest.mark.parametrize("state, after_exit, plusarg, limit", [
+    (CDR_LOCK, [(100, {"link_en": 1, "cm_valid": 1})], "timeout_warm_cdr", 13),
+    (CDR_LOCK, [(100, {**GOOD, "eye_good": 0})], "timeout_warm_cdr", 13),    # searching all the way
+    (CDR_LOCK, [(100, {"link_en": 1, "cm_valid": 1})], "timeout_warm_cdr", 70),
+    (DECISION_DIRECTED, [(8, GOOD), (100, {**GOOD, "eye_good": 0})], "timeout_warm_dd", 9),
+    (DECISION_DIRECTED, [(8, GOOD), (100, {**GOOD, "eye_good": 0})], "timeout_warm_dd", 75),
+])
+def test_warm_time_outs_fall_back_to_cold_training(tmp_path, state, after_exit, plusarg, limit):
+    # The warm state sits limit + 1 words, as a cold one on its time-out, and
+    # then falls back to a cold CDR_LOCK with the initial taps, with no flag.
+    # The cold time-outs, 40 and 60, are longer than the short limits and
+    # shorter than the long ones, and apply to neither.
+    out = sequencer_run(tmp_path, TO_IDLE + after_exit, f"+{plusarg}={limit}", "+dd=8")
+    states, warm, load = out["state"], out["warm"], out["load_initial"]
+    start = first(states, state, 42)
+    assert start == {CDR_LOCK: 45, DECISION_DIRECTED: 49}[state]
+    assert all(warm[42:start + limit + 1])
+    assert states[start:start + limit + 1] == [state] * (limit + 1)
+    fallback = start + limit + 1
+    assert states[fallback] == CDR_LOCK and warm[fallback] == 0
+    assert load[42:fallback + 1] == [0] * (fallback - 42) + [1]
+    assert not any(out["timeout"][:fallback + 1])
+
+
+@pytest.mark.parametrize("word_50, dd_length", [
+    (GOOD, 4),                              # 4 carried from CDR_LOCK and 4 more
+    ({**GOOD, "quiet": 1}, 5),              # a quiet word neither counts nor breaks the run
+    ({**GOOD, "eye_good": 0}, 9),           # a bad word starts the run again from 0
+])
+def test_warm_lock_run_carries_into_decision_directed(tmp_path, word_50, dd_length):
+    out = sequencer_run(tmp_path, TO_IDLE + [(8, GOOD), (1, word_50), (20, GOOD)], "+dd=8")
+    states = out["state"]
+    # The cold path's DECISION_DIRECTED takes all 8 words.
+    cold = first(states, DECISION_DIRECTED)
+    assert first(states, ACTIVE, cold) - cold == 8
+    assert states[45:49] == [CDR_LOCK] * 4
+    warm = first(states, DECISION_DIRECTED, 42)
+    assert warm == 49
+    assert first(states, ACTIVE, warm) - warm == dd_length
+    assert TRAIN not in states[42:]
+
+
+def test_idle_exit_searches_only_on_the_second_bad_word_in_a_row(tmp_path):
+    # In the warm CDR_LOCK from word 46: bad, good, bad, quiet and bad, bad,
+    # bad, bad and unlocked, bad. A quiet word breaks the pair; an unlocked
+    # bad word does not search itself but counts as the first of a pair.
+    locked_bad = {**GOOD, "eye_good": 0}
+    words = [locked_bad, GOOD, locked_bad, {**locked_bad, "quiet": 1}, locked_bad, locked_bad,
+             {**locked_bad, "loop_locked": 0}, locked_bad]
+    out = sequencer_run(tmp_path, TO_IDLE + [(4, GOOD)] + [(1, word) for word in words] + [(10, GOOD)])
+    states, search = out["state"], out["loop_search"]
+    assert states[45:54] == [CDR_LOCK] * 9
+    assert search[46:54] == [0, 0, 0, 0, 0, 1, 0, 1]
+    assert search.count(1) == 2
 
 
 def test_link_enable_low_in_cold_training_returns_to_off(tmp_path):
@@ -797,14 +1112,18 @@ def register_table():
     return fields
 
 
+REGISTERS = 0x1D
+
+
 @pytest.fixture(scope="module")
 def register_rows(tmp_path_factory):
     rows = run_tagged(build(tmp_path_factory.mktemp("registers"), "registers_tb"))
     return rows
 
 
-def run_tagged(image):
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=image.parent)
+def run_tagged(image, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True,
+                            cwd=image.parent)
     assert result.returncode == 0, result.stdout + result.stderr
     rows = {}
     for line in result.stdout.splitlines():
@@ -819,33 +1138,49 @@ def run_tagged(image):
 def test_register_map_has_every_address_once():
     fields = register_table()
     addresses = sorted({field[0] for field in fields})
-    assert addresses == list(range(0x1B))
+    assert addresses == list(range(0x1D))
     for address in addresses:
         bits = [bit for a, high, low, _, _ in fields if a == address for bit in range(low, high + 1)]
         assert len(bits) == len(set(bits)) and max(bits) < 16
 
 
 def test_reset_values_match_the_register_map(register_rows):
-    expected = {address: 0 for address in range(27)}
+    expected = {address: 0 for address in range(REGISTERS)}
     for address, high, low, reset, access in register_table():
         if access != "W":
             assert reset < 1 << (high - low + 1)
             expected[address] |= reset << low
-    assert {address: register_rows[("reset", address)] for address in range(27)} == expected
+    assert {address: register_rows[("reset", address)] for address in range(REGISTERS)} == expected
 
 
 def test_writable_bits_match_the_register_map(register_rows):
     # All ones written: RW fields read back full, R fields keep their
     # status value, W and W1C bits read as the status shows.
-    expected = {address: 0 for address in range(27)}
+    expected = {address: 0 for address in range(REGISTERS)}
     for address, high, low, reset, access in register_table():
         mask = ((1 << (high - low + 1)) - 1) << low
         if access == "RW":
             expected[address] |= mask
         elif access.startswith("R"):
             expected[address] |= reset << low
-    assert {address: register_rows[("written", address)] for address in range(27)} == expected
+    assert {address: register_rows[("written", address)] for address in range(REGISTERS)} == expected
     assert register_rows["pulses"] == [1, 1, 1, 1]
+
+
+def test_warm_path_and_held_rate_registers(register_rows, tmp_path):
+    # The fields apart from the README, whose map the tests above check with
+    # every reset value: BIAS_LENGTH has the warm length 3 above the cold 5,
+    # TIMEOUT_WARM the warm DECISION_DIRECTED's time-out above the warm
+    # CDR_LOCK's, each a full byte, and HELD_RATE reads only.
+    reset = {address: register_rows[("reset", address)] for address in (0x0B, 0x1B, 0x1C)}
+    assert reset[0x0B] == 0x0305
+    assert reset[0x1B] & 0xFF != 0 and reset[0x1B] >> 8 != 0 and reset[0x1C] == 0
+    assert [register_rows[("written", address)] for address in (0x0B, 0x1B, 0x1C)] == [0xFFFF, 0xFFFF, 0x0000]
+    # The held rate in two's complement in bits 10:0 and the span in 15:13.
+    image = build(tmp_path, "registers_tb")
+    for held, span, value in [(-102, 3, 0x679A), (102, 4, 0x8066), (-1023, 1, 0x2401)]:
+        rows = run_tagged(image, f"+held_rate={held}", f"+rate_span={span}")
+        assert rows[("reset", 0x1C)] == value and rows[("written", 0x1C)] == value
 
 
 # LOCK CENTRING
@@ -879,7 +1214,10 @@ def test_centring_widens_on_a_flat_plant_and_ends_where_it_started(centre_image)
     assert done and done[0][2] == 5
 
 
-def test_a_pause_keeps_the_offset_last_applied(centre_image):
+def test_a_pause_takes_the_offset_back_to_the_centre(centre_image):
     rows = centring_run(centre_image, "+start=5", "+peak=12", "+pause_from=100", "+pause_words=40", "+words=200")
     assert rows[100][1] != rows[100][2], "the pause should fall while the offset is off the centre"
-    assert {row[1] for row in rows[100:141]} == {rows[100][1]}
+    # The offset is registered, so it reaches the centre one word into the pause
+    assert all(row[1] == row[2] for row in rows[101:141])
+    # The pair starts again after the pause, on the early side
+    assert rows[141][1] > rows[141][2]

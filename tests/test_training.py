@@ -8,7 +8,7 @@ import pytest
 
 from figrix import picode
 from figrix.model import eye, training
-from figrix.model.frontend import load
+from figrix.model.frontend import load, stretched
 from figrix.model.training import Record, TrainingError, peak_to_peak
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -249,13 +249,13 @@ def test_a_pulse_the_ffe_can_cancel_opens_and_a_long_tail_does_not():
     assert bench.best_ffe_eye(with_cursors(spread)) < 0
 
 
-def test_stretching_spreads_the_pulse_and_lowers_it():
-    bench = bench_module()
+@pytest.mark.parametrize("factor", [4, 1.5])
+def test_stretching_spreads_the_pulse_and_lowers_it(factor):
     frontend = load(CASE)
-    far = bench.stretched(frontend, 4)
+    far = stretched(frontend, factor)
     peak = frontend.pulse_dt * np.argmax(frontend.pulse)
-    assert far.pulse_dt * np.argmax(far.pulse) == pytest.approx(4 * peak, abs=4e-12)
-    assert far.pulse.max() == pytest.approx(frontend.pulse.max() / 2, rel=1e-3)
+    assert far.pulse_dt * np.argmax(far.pulse) == pytest.approx(factor * peak, abs=4e-12)
+    assert far.pulse.max() == pytest.approx(frontend.pulse.max() / np.sqrt(factor), rel=2e-3)
 
 
 # TAPS HELD IN ACTIVE

@@ -22,12 +22,14 @@ OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE, IDLE = range(7)
 # Registers of the logic
 CONTROL, STATUS, PHASE, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x00, 0x01, 0x06, 0x0C, 0x0D, 0x0E, 0x0F
 LOOP_GAIN = 0x0A
+TIMEOUT_WARM = 0x1B             # warm CDR_LOCK's time-out in its low byte
 PHASE_OVERRIDE = 0x4            # CONTROL bit
 
 # Word record columns
 COLUMNS = ("time_ps", "period", "state", "rx_valid", "en_afe", "en_clk", "timeout", "phase_code",
            "line_code", "q_ok", "tap_pre", "tap_main", "tap_post1", "tap_post2", "rx_data", "reg_rdata",
-           "detector_error", "detector_offset", "quiet", "loop_update", "codes0", "codes1", "codes2", "unknown")
+           "detector_error", "detector_offset", "quiet", "loop_update", "rate_span", "small_count", "loop_locked",
+           "codes0", "codes1", "codes2", "unknown")
 INNER_COLUMNS = COLUMNS[COLUMNS.index("detector_error"):COLUMNS.index("unknown")]
 NOT_RECORDED = -(1 << 40)       # an inner signal of a scenario that did not ask for them, outside every range
 
@@ -44,7 +46,8 @@ def signed(value, width):
 def unpack_loop(value):
     """Fields of the testbench's loop view, LSB first as logic_tb packs them."""
     return {"detector_error": signed(value, 10), "detector_offset": signed(value >> 10, 8),
-            "quiet": (value >> 18) & 1, "loop_update": (value >> 19) & 1}
+            "quiet": (value >> 18) & 1, "loop_update": (value >> 19) & 1, "rate_span": (value >> 20) & 7,
+            "small_count": (value >> 23) & 7, "loop_locked": (value >> 26) & 1}
 
 
 def unpack(value):
@@ -86,7 +89,8 @@ class Bench:
         self.transmitter = Transmitter(self.frontend.ui, bits, offset_ppm=setup["offset_ppm"],
                                        segments=[(0, setup.get("far_end", "prbs7"))], seed=setup["seed"] + 1000)
         self.sampler = Sampler(self.frontend, self.transmitter, seed=setup["seed"])
-        self.delay = self.frontend.pulse_t0 + self.frontend.pulse_dt * int(np.argmax(np.abs(self.frontend.pulse)))
+        self.delay = self.peak_delay(self.frontend)
+        self.code_shift = 0         # steps that the sampling clocks lag the applied code by, from an event on
         self.expected = np.full(4 * periods, -2, dtype=np.int8)
         self.decode = LineDecoder()
         self.rows = []
@@ -105,6 +109,10 @@ class Bench:
         self.loop_view = dut.loop_view
         self.word_codes = [getattr(dut, f"word_codes{index}") for index in range(3)]
         self.batch = [getattr(dut, f"batch{slot}") for slot in range(WORD_PERIODS)]
+
+    @staticmethod
+    def peak_delay(frontend):
+        return frontend.pulse_t0 + frontend.pulse_dt * int(np.argmax(np.abs(frontend.pulse)))
 
     # DRIVER
 
@@ -152,7 +160,7 @@ class Bench:
                 valid = FIRST_EDGE_PS + PERIOD_PS * periods >= self.afe_on_ps + wakeup_ps
             batch = [0] * WORD_PERIODS
             if valid.any():
-                times, _, codes = self.sampler.sample(periods, self.code_unwrapped)
+                times, _, codes = self.sampler.sample(periods, self.code_unwrapped + self.code_shift)
                 expected = self.transmitter.expected(times, self.delay)
                 for slot in map(int, np.flatnonzero(valid)):
                     for k in range(4):
@@ -182,7 +190,8 @@ class Bench:
                    fields["timeout"], fields["phase_code"], code, int(q_ok), signed6(fields["tap_pre"]),
                    signed6(fields["tap_main"]), signed6(fields["tap_post1"]), signed6(fields["tap_post2"]),
                    fields["rx_data"], fields["reg_rdata"], fields["detector_error"], fields["detector_offset"],
-                   fields["quiet"], fields["loop_update"], fields["codes0"], fields["codes1"], fields["codes2"], 0]
+                   fields["quiet"], fields["loop_update"], fields["rate_span"], fields["small_count"],
+                   fields["loop_locked"], fields["codes0"], fields["codes1"], fields["codes2"], 0]
         self.rows.append(row)
         self.last = dict(zip(COLUMNS, row))
 
@@ -270,7 +279,8 @@ class Bench:
     def far_end(self, kind, name=None):
         """Switch the far end to `kind` from the first bit that no delivered sample can have seen yet."""
         period = int(round((self.now_ps() - FIRST_EDGE_PS) / PERIOD_PS)) + WORD_PERIODS + 2
-        time = period * self.frontend.clock_period + self.frontend.edge_unwrapped(self.code_unwrapped)
+        time = period * self.frontend.clock_period + self.frontend.edge_unwrapped(self.code_unwrapped
+                                                                                  + self.code_shift)
         start = int(np.ceil((time - FIRST_LAUNCH_S) / self.transmitter.ui))
         self.transmitter.switch(start, kind)
         self.events[name or f"far_end_{kind}"] = self.now_ps()
@@ -330,10 +340,12 @@ async def idle_exit(bench, options):
     if not await train(bench, options["train_words"]):
         return
     await bench.words(options["active_words"])
+    for address in options.get("reads_before_idle", []):
+        await bench.read(address)
     absent_words = 0
     if options.get("absent_at_exit"):
         # Long enough for the idle-exit path to time out once, short of a second time-out
-        absent_words = await bench.read(TIMEOUT_CDR) + options["absent_margin_words"]
+        absent_words = (await bench.read(TIMEOUT_WARM) & 0xFF) + options["absent_margin_words"]
     if options.get("quiet_before_idle_ns"):
         bench.far_end("quiet", "far_end_quiet")
         await bench.words(int(options["quiet_before_idle_ns"] / 16) + 1)
@@ -347,6 +359,9 @@ async def idle_exit(bench, options):
         bench.far_end("prbs7", "far_end_back")
     if absent_words:
         bench.far_end("quiet", "far_end_absent")
+    if options.get("shift_after_idle_steps"):
+        bench.code_shift = int(options["shift_after_idle_steps"])
+        bench.mark("clock_shifted")
     bench.mark("exit")
     bench.link(1)
     if absent_words:
@@ -355,7 +370,7 @@ async def idle_exit(bench, options):
     reached = await bench.until(lambda w: w["state"] == ACTIVE or w["timeout"] == 1, options["train_words"])
     if reached and bench.last["state"] == ACTIVE:
         bench.mark("active_again")
-        await bench.words(options["active_words"])
+        await bench.words(options.get("exit_words", options["active_words"]))
 
 
 async def payload(bench, options):

@@ -132,7 +132,8 @@ module logic_tb;
   int          word_codes0, word_codes1, word_codes2;
   logic [95:0] word_codes;
 
-  assign loop_view   = {12'd0, u_logic.u_phase_loop.update, u_logic.quiet, u_logic.detector_offset,
+  assign loop_view   = {6'd0, u_logic.loop_locked, u_logic.small_count, u_logic.rate_span,
+                        u_logic.u_phase_loop.update, u_logic.quiet, u_logic.detector_offset,
                         u_logic.timing_error};
   assign word_codes  = u_logic.word_code;
   assign word_codes0 = word_codes[31:0];

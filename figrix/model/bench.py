@@ -21,7 +21,7 @@ def phase_deviation(phase):
 
 # TRAINING
 
-TRAINING_RUNS = ("idle exit", "cold start", "dither")
+TRAINING_RUNS = ("idle exit", "idle exit short", "idle fallback", "cold start", "dither")
 
 
 def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUNS):
@@ -39,6 +39,9 @@ def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUN
     frontend = frontend_model.load(frontend_path)
     known = {
         "idle exit": lambda: training.idle_exit(frontend, build_dir),
+        "idle exit short": lambda: training.idle_exit(frontend, build_dir, active_words=training.SHORT_ACTIVE_WORDS,
+                                                      name="idle_exit_short"),
+        "idle fallback": lambda: training.idle_exit(frontend, build_dir, absent=True, name="idle_fallback"),
         "cold start": lambda: training.cold_start(frontend, build_dir),
         "dither": lambda: training.dither(frontend, build_dir),
     }
@@ -54,16 +57,31 @@ def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUN
         outcomes.update(results)
 
     figures = {}
-    for name in ("idle exit", "cold start"):
+    for name in ("idle exit", "idle exit short", "idle fallback", "cold start"):
         if name in results:
             result = results[name]
             log(f"# {name}: timeout {result['timeout']}, errors after {result['errors_after']}, "
                 f"{result['cpu_s']} CPU-s")
-    if "idle exit" in results:
-        idle = results["idle exit"]
+    for name, prefix in (("idle exit", "idle_exit"), ("idle exit short", "idle_exit_short")):
+        if name not in results or "phase_error_steps" not in results[name]:
+            continue
+        idle = results[name]
         if idle["fallback"]:
-            log("# idle exit fell back to cold training")
-        figures["idle_exit_training_ns"] = idle["idle_exit_training_ns"]
+            log(f"# {name} fell back to cold training")
+        log(f"# {name} after {idle['active_words']} words of ACTIVE at {idle['offset_ppm']:g} ppm: held rate "
+            f"{idle['held_rate']} measured over {idle['rate_span_words']} words; words from the exit "
+            + ", ".join(f"{state} {words}" for state, words in idle["exit_states"]))
+        figures[f"{prefix}_training_ns"] = idle["idle_exit_training_ns"]
+        figures[f"{prefix}_phase_error_steps"] = idle["phase_error_steps"]
+        figures[f"{prefix}_slip_bits"] = idle["slip_bits"]
+    if "idle fallback" in results:
+        fallback = results["idle fallback"]
+        if not fallback["fallback"]:
+            log("# the forced fallback did not fall back, so idle_exit_fallback_ns is not formed")
+        else:
+            log("# idle fallback, words from the exit: "
+                + ", ".join(f"{state} {words}" for state, words in fallback["exit_states"]))
+            figures["idle_exit_fallback_ns"] = fallback["idle_exit_training_ns"]
     if "cold start" in results:
         cold = results["cold start"]
         figures["cold_start_training_ns"] = cold["cold_start_training_ns"]
@@ -288,7 +306,8 @@ def run_model(bench, log, python_start, outcomes=None, parts=0, runs=TRAINING_RU
     else:
         # A logic that ran and never trained is a result, not a failure of the bench: its
         # figures are left out, so their rows fail as not measured.
-        formed = {"idle exit": "idle_exit_training_ns", "cold start": "cold_start_training_ns"}
+        formed = {"idle exit": "idle_exit_training_ns", "idle exit short": "idle_exit_short_training_ns",
+                  "idle fallback": "idle_exit_fallback_ns", "cold start": "cold_start_training_ns"}
         missing = [name for run, name in formed.items() if run in runs and figures.get(name) is None]
         if missing:
             log("# no error-free stretch on the model, so " + " and ".join(missing) + " are not formed")

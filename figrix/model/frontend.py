@@ -299,6 +299,16 @@ def thermometer(value, thresholds):
     return int(sum(1 << j for j, level in enumerate(thresholds) if value > level))
 
 
+def stretched(frontend, factor):
+    """The pulse spread over `factor` times its length and delay, at 1/sqrt(factor) of its height."""
+    frontend = load(frontend)
+    t = frontend.pulse_t0 + frontend.pulse_dt * np.arange(int(round(frontend.pulse.size * factor)))
+    data = frontend.as_dict()
+    data["generated_by"] += f", pulse stretched {factor:g} times"
+    data["pulse"]["h_v"] = (frontend.h(t / factor) / np.sqrt(factor)).tolist()
+    return check(data)
+
+
 class Sampler:
     """The four slices of the front end, sampling v(t) at the edges that an interpolator code sets."""
 

@@ -25,10 +25,21 @@ CENTRE, CENTRE_OFFSET = 0x18, 0x1A  # registers of the lock centring
 CENTRED = 0x4                   # CENTRE bit
 CENTRING_WORDS = 4096           # ACTIVE words for the lock centring: about 2,200 from the default start on the
                                 # model and 2,600 from ten units off it in the logic bench
+HELD_RATE = 0x1C                # register of the held rate, the longest span measured in bits 15:13
+RATE_SPANS = (None, 128, 256, 512, 1024)  # words between the blocks of that span
+RATE_WINDOW_WORDS = 1216        # ACTIVE words to the end of rx_rate_hold's first whole window: 128 to settle,
+                                # then two blocks of 64 words whose starts are 1,024 apart
+LONG_ACTIVE_WORDS = CENTRING_WORDS + RATE_WINDOW_WORDS  # the centring ends, then a whole window
+SHORT_ACTIVE_WORDS = 512        # ACTIVE shorter than the window: the held rate is measured over 256 words
+BRIEF_ACTIVE_WORDS = 64         # ACTIVE too short for any span: the held rate is the filtered integral
+FALLBACK_MARGIN_WORDS = 6       # from the warm CDR_LOCK's time-out to its end after the exit: synchroniser and
+                                # state register, BIAS_SETTLE and the word of the fallback
+PHASE_BLOCK_WORDS = 64          # ACTIVE words whose mean phase is the lock before the idle and after the exit
 
 DEFAULTS = {
     "train_words": 2000,        # beyond the cold path's time-outs together, less the common-mode wait
     "active_words": 64,
+    "exit_words": 128,          # ACTIVE words after an idle exit
 }
 
 
@@ -266,15 +277,58 @@ def exit_enables(record, exit_ps):
     return float(afe_ps - exit_ps) / 1e3, clock
 
 
-def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
-    """link_en rising out of IDLE to the first of 127 error-free decisions, with the held codes.
+def exit_phase(record, frontend, offset_ppm, shift_steps=0, block=PHASE_BLOCK_WORDS):
+    """The held code's phase against the far end at the exit, in interpolator steps, and the bits
+    that the lock after the exit lies from the lock before the idle.
+
+    The phase is the ck[0] edge of the applied code (shift_steps more after the exit, where the
+    harness moved the sampling clocks) less the far end's drift, offset_ppm times the time, so that
+    a loop that follows the far end holds it steady. The lock before the idle is its mean over the
+    last `block` words of ACTIVE before it, and the lock after the exit its mean over the first
+    `block` words of ACTIVE after it. Returns (error in steps, slip in bits or None where the exit
+    never reached ACTIVE for `block` words).
+    """
+    frontend = load(frontend)
+    idle = np.flatnonzero(record["state"] == IDLE)
+    if idle.size == 0:
+        raise TrainingError("the run never reached IDLE")
+    before = np.flatnonzero((record["rx_valid"] == 1) & (np.arange(len(record.words)) < idle[0]))[-block:]
+    if before.size < block:
+        raise TrainingError(f"{before.size} words of ACTIVE before the idle, short of {block}")
+    exit_ps = record.event("exit")
+    exit_row = record.first(record["time_ps"] >= exit_ps)
+    after = np.flatnonzero((record["rx_valid"] == 1) & (record["time_ps"] > exit_ps))[:block]
+    end = int(after[-1]) if after.size == block else exit_row
+    rows = np.arange(before[0], end + 1)
+    codes = record.unwrapped_codes(rows)
+    edges = np.array([frontend.edge_unwrapped(int(code)) for code in codes])
+    edges += np.where(record["time_ps"][rows] >= exit_ps, shift_steps, 0) * frontend.clock_period / 128
+    phase = edges - 1e-6 * offset_ppm * 1e-12 * record["time_ps"][rows]
+    lock = float(np.mean(phase[before - rows[0]]))
+    error_steps = (phase[exit_row - rows[0]] - lock) / (frontend.clock_period / 128)
+    slip = None
+    if after.size == block:
+        slip = int(np.rint((np.mean(phase[after - rows[0]]) - lock) / frontend.ui))
+    return float(error_steps), slip
+
+
+def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None, active_words=LONG_ACTIVE_WORDS,
+              absent=False, writes=(), name=None):
+    """link_en rising out of IDLE to the first of 127 error-free decisions, with the held codes, after
+    active_words of ACTIVE ahead of the idle. With absent, the far end stays quiet from the exit until
+    the warm CDR_LOCK has timed out, so the exit falls back to cold training on the same channel.
 
     The input common mode is taken as settled from the start: its wait only
     delays the cold start ahead of the idle, and the figure counts from the exit.
     """
     frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
-    record = simulate("idle_exit", frontend, build_dir, options={"idle_ns": idle_ns}, seed=seed,
-                      offset_ppm=offset_ppm)
+    offset_ppm = frontend.offset_ppm if offset_ppm is None else offset_ppm
+    options = {"idle_ns": idle_ns, "active_words": active_words, "reads_before_idle": [HELD_RATE],
+               "writes": [list(write) for write in writes]}
+    if absent:
+        options.update(absent_at_exit=True, absent_margin_words=FALLBACK_MARGIN_WORDS)
+    record = simulate("idle_exit", frontend, build_dir, options=options, seed=seed, offset_ppm=offset_ppm,
+                      name=name)
     if "exit" not in record.events:
         # cold training ahead of the idle never reached ACTIVE
         return {"idle_exit_training_ns": None, "held_taps": None, "fallback": False,
@@ -290,14 +344,24 @@ def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None):
         held_code = int(record["line_code"][idle_row])
 
     afe_after_exit, clock_after_afe = exit_enables(record, exit_ps)
+    reads = [value for _, address, value in record.reads if address == HELD_RATE]
+    if not reads:
+        raise TrainingError("the idle-exit run did not read back the held rate")
+    phase_error, slip = exit_phase(record, frontend, offset_ppm)
     return {
         "idle_exit_training_ns": None if time_ps is None else round((time_ps - exit_ps) / 1e3),
+        "phase_error_steps": round(phase_error, 1),
+        "slip_bits": slip,
+        "rate_span_words": RATE_SPANS[reads[-1] >> 13],
+        "held_rate": signed11(reads[-1] & 0x7FF),
+        "active_words": active_words,
+        "exit_states": exit_states(record, exit_ps),
         "held_taps": held,
         "held_phase_code": held_code,
         "idle_entry_ns": None if idle_row is None else float(record["time_ps"][idle_row]) / 1e3,
         "afe_after_exit_ns": afe_after_exit,
         "clock_after_afe_ns": clock_after_afe,
-        "offset_ppm": frontend.offset_ppm if offset_ppm is None else offset_ppm,
+        "offset_ppm": offset_ppm,
         "idle_ns": idle_ns,
         "fallback": bool(np.any(record["state"][after] == TRAIN)),
         "timeout": bool(record["timeout"].max() == 1),
@@ -320,6 +384,27 @@ def tap_history(record, rows):
 
 def signed8(value):
     return value - 256 if value & 0x80 else value
+
+
+def signed11(value):
+    return value - 2048 if value & 0x400 else value
+
+
+STATE_NAMES = ("OFF", "BIAS_SETTLE", "CDR_LOCK", "TRAIN", "DECISION_DIRECTED", "ACTIVE", "IDLE")
+
+
+def exit_states(record, exit_ps):
+    """The states from the exit to the first word of ACTIVE, each with its words, as (name, words) pairs."""
+    rows = np.flatnonzero(record["time_ps"] >= exit_ps)
+    states = []
+    for state in record["state"][rows]:
+        if state == ACTIVE:
+            break
+        if states and states[-1][0] == STATE_NAMES[state]:
+            states[-1][1] += 1
+        else:
+            states.append([STATE_NAMES[state], 1])
+    return [tuple(pair) for pair in states]
 
 
 def dither(frontend, build_dir, words=512, settle_words=CENTRING_WORDS, seed=1):

@@ -19,6 +19,7 @@ module lock_centre_tb;
     .code       (code),
     .enable     (enable),
     .load       (load),
+    .again      (1'b0),
     .start      (start),
     .step       (4'd2),
     .length     (3'd1),

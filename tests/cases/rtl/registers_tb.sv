@@ -15,8 +15,10 @@ module registers_tb;
   logic [9:0]      lms_target;
   logic [3:0]      agree_words, integral_gain, tracking_gain;
   logic [7:0]      lock_offset;
-  logic [7:0]      stuck_words, bias_words, train_words, dd_words, loss_words;
+  logic [7:0]      stuck_words, bias_words, warm_bias_words, train_words, dd_words, loss_words;
   logic [15:0]     timeout_bias, timeout_cdr, timeout_train, timeout_dd;
+  logic [7:0]      timeout_warm_cdr, timeout_warm_dd;
+  int              held_rate, rate_span;
   logic [5:0]      lms_active_threshold;
   logic [2:0]      lms_active_divider, centre_length;
   logic            centre_enable, centre_restart;
@@ -24,7 +26,9 @@ module registers_tb;
   logic [7:0]      centre_hysteresis;
   int              pulses [4];
 
-  // Status inputs at the values the lane shows out of reset.
+  // Status inputs at the values the lane shows out of reset, but for the
+  // held rate and its span, which +held_rate and +rate_span set (0 unless
+  // given).
   rx_registers dut (
     .word_clk        (word_clk),
     .rst_n           (rst_n),
@@ -42,6 +46,8 @@ module registers_tb;
     .tap             ({6'd0, 6'd0, 6'd16, 6'd0}),
     .phase_code      (7'd0),
     .rate            (11'd0),
+    .held_rate       (11'(held_rate)),
+    .rate_span       (3'(rate_span)),
     .error_count     (16'd0),
     .centred         (1'b0),
     .centre          (8'd5),
@@ -71,10 +77,13 @@ module registers_tb;
     .centre_hysteresis (centre_hysteresis),
     .stuck_words     (stuck_words),
     .bias_words      (bias_words),
+    .warm_bias_words (warm_bias_words),
     .timeout_bias    (timeout_bias),
     .timeout_cdr     (timeout_cdr),
     .timeout_train   (timeout_train),
     .timeout_dd      (timeout_dd),
+    .timeout_warm_cdr (timeout_warm_cdr),
+    .timeout_warm_dd (timeout_warm_dd),
     .min_transitions (min_transitions),
     .eye_limit       (eye_limit),
     .train_words     (train_words),
@@ -105,16 +114,18 @@ module registers_tb;
   // one-word pulses seen.
   initial begin
     logic [15:0] value;
+    if (!$value$plusargs("held_rate=%d", held_rate)) held_rate = 0;
+    if (!$value$plusargs("rate_span=%d", rate_span)) rate_span = 0;
     word_clk = 0;
     rst_n = 0;
     {reg_en, reg_we, reg_addr, reg_wdata} = '0;
     pulses = '{0, 0, 0, 0};
     #20000 rst_n = 1;
-    for (int address = 0; address < 27; address++) begin
+    for (int address = 0; address < 29; address++) begin
       access(1'b0, 8'(address), 16'h0000, value);
       $display("reset %02h %04h", address, value);
     end
-    for (int address = 0; address < 27; address++) begin
+    for (int address = 0; address < 29; address++) begin
       access(1'b1, 8'(address), 16'hffff, value);
       access(1'b0, 8'(address), 16'h0000, value);
       $display("written %02h %04h", address, value);

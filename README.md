@@ -165,7 +165,7 @@ ck[3] clocks only slice 0's capture flop, on its capture branch. The worst setup
 
 ## Training
 
-The sequencer walks OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED and ACTIVE on a cold start. BIAS_SETTLE raises `en_afe`, waits for `cm_valid` and for the front end's wake-up, and raises `en_clk` at least two words after `en_afe`. CDR_LOCK steps the phase code one step a word on the Mueller-Muller detector's sign. The detector takes its decisions from the ADC codes' own signs, ahead of the FFE. TRAIN adapts the taps by sign-sign LMS against a local PRBS7 reference, which seeds itself from seven decisions and verifies over 32 more. A tap that steps takes no further step for three words, until its new value has reached the registered comparisons. DECISION_DIRECTED follows, then ACTIVE, where the loop steps only after six agreeing words and an integral path follows the far end's frequency offset. In ACTIVE LMS shifts gear to a threshold of 16 and an update every fourth word (LMS_ACTIVE), so that the taps stay within one LSB of where they settled, and the lock centring finds the detector offset that centres the lock on the eye (Lock centring). ACTIVE is left only on loss of lock judged from the equaliser output and the detector, so payload after training keeps the lane up. With `link_en` low the lane freezes the loops, holds the taps and the phase code and enters IDLE, where the code keeps turning at the held integral rate. Idle exit goes through BIAS_SETTLE and CDR_LOCK with the held codes, and falls back once to cold training on a time-out.
+The sequencer walks OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED and ACTIVE on a cold start. BIAS_SETTLE raises `en_afe`, waits for `cm_valid` and for the front end's wake-up, and raises `en_clk` at least two words after `en_afe`. CDR_LOCK steps the phase code one step a word on the Mueller-Muller detector's sign. The detector takes its decisions from the ADC codes' own signs, ahead of the FFE. TRAIN adapts the taps by sign-sign LMS against a local PRBS7 reference, which seeds itself from seven decisions and verifies over 32 more. A tap that steps takes no further step for three words, until its new value has reached the registered comparisons. DECISION_DIRECTED follows, then ACTIVE, where the loop steps only after six agreeing words and an integral path follows the far end's frequency offset. In ACTIVE LMS shifts gear to a threshold of 16 and an update every fourth word (LMS_ACTIVE), so that the taps stay within one LSB of where they settled, and the lock centring finds the detector offset that centres the lock on the eye (Lock centring). ACTIVE is left only on loss of lock judged from the equaliser output and the detector, so payload after training keeps the lane up. With `link_en` low the lane freezes the loops, holds the taps and the phase code and enters IDLE, where the code keeps turning at a rate measured in ACTIVE (Held rate). Idle exit goes through BIAS_SETTLE, CDR_LOCK and DECISION_DIRECTED with the held codes, and falls back once to cold training on a time-out of its own.
 
 The plots show both from the model at tt, drawn by `make plots`:
 
@@ -208,11 +208,12 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | 0x0A | LOOP_GAIN | 3:0 | 6 | RW | Agreeing words of the detector before one step outside CDR_LOCK |
 | | | 7:4 | 4 | RW | Integral gain outside ACTIVE, in 1/1024 step per word per word |
 | | | 15:8 | 64 | RW | Words of one detector sign in ACTIVE that mean loss of lock |
-| 0x0B | BIAS_LENGTH | 7:0 | 5 | RW | Words in BIAS_SETTLE before the sampling clocks start, which covers a front-end wake-up of up to 48 ns with two words to spare. Values below 2 act as 2 |
+| 0x0B | BIAS_LENGTH | 7:0 | 5 | RW | Words in BIAS_SETTLE on a cold start before the sampling clocks start, once `cm_valid` is high. Values below 2 act as 2 |
+| | | 15:8 | 3 | RW | Words in BIAS_SETTLE on the idle-exit path, which covers the front end's measured wake-up of 34.5 to 36.5 ns. Values below 2 act as 2 |
 | 0x0C | TIMEOUT_BIAS | 15:0 | 65535 | RW | Time-out of BIAS_SETTLE, which covers the wait for `cm_valid` on a cold start |
-| 0x0D | TIMEOUT_CDR | 15:0 | 128 | RW | Time-out of CDR_LOCK |
+| 0x0D | TIMEOUT_CDR | 15:0 | 128 | RW | Time-out of CDR_LOCK on the cold path |
 | 0x0E | TIMEOUT_TRAIN | 15:0 | 512 | RW | Time-out of TRAIN |
-| 0x0F | TIMEOUT_DD | 15:0 | 128 | RW | Time-out of DECISION_DIRECTED |
+| 0x0F | TIMEOUT_DD | 15:0 | 128 | RW | Time-out of DECISION_DIRECTED on the cold path |
 | 0x10 | QUIET | 5:0 | 4 | RW | A word with fewer decision transitions than this is quiet |
 | | | 10:8 | 1 | RW | A word is good when at most this many of its samples 0, 5, 10 .. 30 have an equaliser output below half the target |
 | 0x11 | ERRORS | 15:0 | 0 | R | Checker errors in PRBS test mode, saturating |
@@ -220,7 +221,7 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | | | 15:8 | 8 | RW | Good words in a row that end DECISION_DIRECTED |
 | 0x13 | LOSS | 7:0 | 16 | RW | Words in ACTIVE that are not good, in a row, that mean loss of lock |
 | 0x14 | RATE | 15:0 | 0 | R | Integral rate of the phase loop in 1/1024 step per word, two's complement |
-| 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE |
+| 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE and on the idle-exit path |
 | 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, from which the lock centring starts, and at which the loop settles with the centring off. Taken in OFF and on a restart through CENTRE. A positive value locks earlier than h(-1) = h(+1) |
 | 0x17 | LMS_ACTIVE | 5:0 | 16 | RW | LMS_STEP's threshold in ACTIVE |
 | | | 10:8 | 2 | RW | LMS_STEP's divider in ACTIVE |
@@ -232,6 +233,10 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | | | 15:12 | 4 | RW | Turns before the centre holds |
 | 0x19 | CENTRE_HYST | 7:0 | 8 | RW | Difference of the two sides' summed code magnitudes below which they count as equal |
 | 0x1A | CENTRE_OFFSET | 7:0 | 5 | R | Centre, two's complement, in detector units; the detector applies it once the centring has ended |
+| 0x1B | TIMEOUT_WARM | 7:0 | 40 | RW | Time-out of CDR_LOCK on the idle-exit path |
+| | | 15:8 | 12 | RW | Time-out of DECISION_DIRECTED on the idle-exit path |
+| 0x1C | HELD_RATE | 10:0 | 0 | R | Rate that turns the code through IDLE, in 1/1024 step per word, two's complement |
+| | | 15:13 | 0 | R | Span it was measured over: 0 none (the filtered integral), 1 to 4 for 128, 256, 512 and 1,024 words |
 
 #### Lock centring
 
@@ -246,7 +251,29 @@ A phase override is a target. The applied code moves one step per word the short
 
 #### Sequencer
 
-The cold path is OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE. A time-out on it sets the time-out flag and returns to OFF, where the lane waits for `link_en` low or a restart. With `link_en` low in ACTIVE, the adaptation and the loop freeze for one word, then IDLE drops `en_clk` and one word later `en_afe`. The taps are held and the phase code keeps turning at the held integral rate. With `link_en` high again the lane goes through BIAS_SETTLE, CDR_LOCK with the held codes and a short DECISION_DIRECTED check to ACTIVE. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good word, because half a UI from the lock the detector's sign flips at random and looks like lock. While the loop is locked and the word is bad (and not quiet) the code steps up one step a word, which carries it off that unstable zero. A time-out on that path falls back once to a cold CDR_LOCK and TRAIN with the initial taps. ACTIVE is left for CDR_LOCK with the held taps on loss of lock (LOSS bad words in a row, or the detector stuck at one sign), and quiet words count towards neither.
+The cold path is OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE. A time-out on it sets the time-out flag and returns to OFF, where the lane waits for `link_en` low or a restart. The cold CDR_LOCK steps the code every word on the detector's sign.
+
+With `link_en` low in ACTIVE, the adaptation and the loop freeze for one word, in which the loop's integral takes the held rate (Held rate). IDLE then drops `en_clk` and one word later `en_afe`. The taps are held and the phase code keeps turning at the held rate. A word whose codes repeat every four samples comes from slices that are not clocked and counts as quiet, so the stale words after `en_clk` rises move nothing.
+
+With `link_en` high again the lane goes through BIAS_SETTLE, CDR_LOCK with the held codes and DECISION_DIRECTED to ACTIVE. On this path CDR_LOCK steps every word only until the detector's sign first turns. The detector sees a step four words late, so by then the code has passed the lock by about four steps, and it takes three of them back at once and goes on in the slow gear. A fast gear that kept stepping every word would hunt over four codes, and the lock test's four reversals would come only every half period of that hunt. CDR_LOCK ends only after four words in a row with the loop locked and a good word, because half a UI from the lock the detector's sign flips at random and looks like lock. Those four words count towards DECISION_DIRECTED's run. While the loop is locked and two words in a row are bad (and not quiet) the code steps up one step a word, which carries it off that unstable zero. A single bad word is left alone, because at ff a good lock also gives one now and then. The path has its own time-outs (TIMEOUT_WARM), and a time-out on it falls back once to a cold CDR_LOCK and TRAIN with the initial taps. ACTIVE is left for CDR_LOCK with the held taps on loss of lock (LOSS bad words in a row, or the detector stuck at one sign), and quiet words count towards neither.
+
+The warm path takes these words when the held code is close to the lock:
+
+| Step | Words | Why |
+|---|---|---|
+| `link_en` synchroniser and state register | 2 | two flops on `word_clk`, then the state |
+| BIAS_SETTLE | 3 | `en_clk` 48 ns after `en_afe`, against a wake-up of 34.5 to 36.5 ns |
+| Pipeline fill | 4 | the first sampled word reaches the detector, the words before it are quiet |
+| Lock, four reversals of the detector's sign | about 6 to 12 | at the lock the sign turns at random |
+| Four locked words with a good eye | 4 | counted towards DECISION_DIRECTED |
+| DECISION_DIRECTED | 4 | the rest of the 8 good words in a row |
+| In all | about 23 to 29 words, 370 to 460 ns | |
+
+The time-outs bound a failed exit. A fallback at the end of the warm CDR_LOCK and DECISION_DIRECTED comes 2 + 3 + 32 + 14 + 1 = 52 words after `link_en` rises, which leaves 73 words (1.17 us) of the 2 us training time to the cold path, whose longest run on the model took 71 words.
+
+#### Held rate
+
+The integral path wanders with its gain, and after a short training it can be far from the far end's frequency, so the rate held through IDLE is measured from the applied code itself. After 128 words of ACTIVE, a window compares the mean code over a 64-word block with that over a later block 128, 256, 512 and 1,024 words on. Each span gives a rate, a longer span replaces a shorter one, and a new window keeps running while the lane stays in ACTIVE. A block is one side of the lock centring and each span a whole number of pairs of sides, so the centring's to-and-fro drops out. At 100 ppm the code turns 0.1 step a word, and over 1,024 words a dither of 3 codes moves the rate by well under one percent. The rate is read back in HELD_RATE with its span. Where ACTIVE ended before the first span (320 words), the held rate is the integral low-pass filtered over ACTIVE, which is no better than the integral itself. The warm path's checks then carry the exit, and a held code more than half a UI off can lock a bit early or late.
 
 ## Model
 
