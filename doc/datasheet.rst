@@ -130,7 +130,7 @@ The other pairings of the supply, temperature and passive ranges were run once, 
 Results
 -------
 
-The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit 5ef4465, and of the slice's configuration in the CI run at 7870c0c, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
+The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit cf6f1e9, and of the slice's configuration in the same run, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +173,9 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - met
    * - Worst-case eye height at the CTLE output, model against transistors
      - 20 %
-     - 1.2 %
+     - 2.9 %
      - 4.7 %
-     - 4.2 %
+     - 5.0 %
      - model and extracted slice, ``lane``
      - met
    * - Threshold error, 30 mismatch samples, untrimmed
@@ -206,39 +206,60 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - 21.4 dB
      - schematic, ``return_loss``
      - met
-   * - Training time from idle exit with held codes
+   * - Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 5,312 words of ACTIVE
      - 2 us
-     - 800 ns
-     - 448 ns
-     - 544 ns
+     - 416 ns
+     - 400 ns
+     - 416 ns
      - model, ``model``
      - met
    * - Training time from idle exit, stretch
      - 0.5 us
-     - 800 ns
-     - 448 ns
-     - 544 ns
+     - 416 ns
+     - 400 ns
+     - 416 ns
      - model, ``model``
-     - met at ss, missed at tt and ff, gates nothing
+     - met, held by a goal
+   * - Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped
+     - 0 bits
+     - -0.5, 0
+     - -0.8, 0
+     - 1.7, 0
+     - model, ``model``
+     - met, held by a goal
+   * - The same exit after 512 words of ACTIVE, and the held code against the far end
+     -
+     - 384 ns, 0.5
+     - 368 ns, 2.1
+     - 512 ns, 4.7
+     - model, ``model``
+     - printed
+   * - Idle exit whose held codes cannot lock, through the fallback to cold training
+     - 2 us
+     - 1,584 ns
+     - 1,600 ns
+     - 1,584 ns
+     - model, ``model``
+     - met, held by a goal
    * - Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts
      - 0.25 UI
-     - 0.389 UI
+     - 0.448 UI
      - 0.214 UI
-     - 0.296 UI
+     - 0.307 UI
      - model, ``model``
      - missed at ss, open
    * - Timing margin, stretch, worst part
      - 0.35 UI
-     - 0.389 UI
+     - 0.448 UI
      - 0.214 UI
-     - 0.296 UI
+     - 0.307 UI
      - model, ``model``
-     - met at tt, gates nothing
+     - met at tt, missed at ss and ff, gates nothing
    * - Timing margin of the nominal part
      -
-     - 0.470 UI
+     - 0.544 UI
      - 0.404 UI
-     - 0.497 UI
+     - 0.508 UI
      - model, ``model``
      - measured
    * - Peak-distortion eye at the CTLE output
@@ -264,7 +285,7 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - met
    * - Logic bench cases
      - 3 min
-     - 13
+     - 17
      -
      -
      - Icarus, ``logic``
@@ -272,6 +293,13 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
    * - Channel beyond reach times out and is reported
      - yes
      - yes
+     -
+     -
+     - Icarus, ``logic``
+     - met
+   * - Held code against the far end after 20 us of IDLE at +100 and -100 ppm, after 1,280 and 512 words of ACTIVE, and bits slipped
+     - 0 bits
+     - -1.4, -0.2, -0.5, -10.4 steps, 0
      -
      -
      - Icarus, ``logic``
@@ -286,8 +314,8 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
    * - Worst setup and hold slack after routing at the slow and fast corners, 5 % derate
      - 0 ns min
      -
-     - +0.156 ns, +0.039 ns
-     - +0.604 ns, +0.044 ns
+     - +0.171 ns, +0.155 ns
+     - +0.604 ns, +0.092 ns
      - routed logic, bench ``flow``
      - met
    * - Detailed-route violations
@@ -305,7 +333,7 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - routed logic, bench ``flow``
      - met
 
-The logic rows are judged at tt alone, because the logic runs in Icarus and no transistor corner bears on it. The energy row is judged at tt, and the ss and ff figures are printed beside it. The six flow rows (four slacks, the route violations and the derate) come from bench ``flow``, which CI runs inside ``signoff run``.
+The logic rows are judged at tt alone, because the logic runs in Icarus and no transistor corner bears on it. The energy row is judged at tt, and the ss and ff figures are printed beside it. The six flow rows (four slacks, the route violations and the derate) come from bench ``flow``, which CI runs inside ``signoff run``. The stretch rows held by a goal are judged as the design review's bounds below are, so a miss must stand in the project's pending list.
 
 The design review added bounds of its own, which CI prints beside the specification's rows:
 
@@ -368,7 +396,7 @@ These are listed as open in the project's pending list:
 - The design review's device-stress bound in the slice. At ff a 1.8 V device of the extracted slice sees 2.065 V (2.109 V on the schematic). The one design that met the bound needs 197 devices a slice against the specification's 150.
 - The design review's device-stress bound in the track-and-hold at one crossed corner, ff with high passives, where a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix).
 
-The stretch rows of the idle-exit training time (missed at tt and ff) and of the timing margin (missed at ss and ff) are printed and gate nothing.
+The stretch row of the timing margin, missed at ss and ff, is printed and gates nothing. The stretch row of the idle-exit training time is met at every corner and is held by a goal.
 
 Error rates
 -----------
@@ -378,56 +406,68 @@ A short run proves no low error rate. The lane on transistors compares 127 bits 
 Training
 --------
 
-The training times run from ``link_en`` rising to the word holding the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus, running around the model at each corner on that corner's block measurements (bench ``model``, CI run at 5ef4465). They are in the Results table.
+The training times run from ``link_en`` rising to the word holding the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus, running around the model at each corner on that corner's block measurements (bench ``model``, CI run at cf6f1e9). They are in the Results table.
 
 - Cold start. The far end sends PRBS7 at +100 ppm, and ``cm_valid`` rises 581 us after ``link_en``, the time a 0.9 V far-end common-mode step took to settle within 50 mV at tt on the schematic (design review, C3). That wait makes up almost all of the 582 us.
-- Idle exit with held codes. The lane has trained from cold without the wait and spent 20 us in IDLE, with the far end at +100 ppm.
+- Idle exit with held codes. The lane has trained from cold without the wait, stayed 5,312 words in ACTIVE and spent 20 us in IDLE, with the far end at +100 ppm.
 
 Idle mode
 ---------
 
-With ``link_en`` low the lane freezes its loops, holds the four taps, gates the track-and-holds' sampling and the comparator clocks and removes the CTLE's and the track-and-holds' bias, while the interpolators, the clock buffers, ck[3:0] and ``word_clk`` keep running. The phase code keeps turning at the held integral rate, so it follows the far end's frequency offset. With ``link_en`` high again the lane goes through BIAS_SETTLE and CDR_LOCK with the held codes and a short DECISION_DIRECTED check to ACTIVE, and falls back once to cold training if that path times out.
+With ``link_en`` low the lane freezes its loops, holds the four taps, gates the track-and-holds' sampling and the comparator clocks and removes the CTLE's and the track-and-holds' bias, while the interpolators, the clock buffers, ck[3:0] and ``word_clk`` keep running. The phase code keeps turning at a rate that the logic measured from its own code in ACTIVE, so it follows the far end's frequency offset. With ``link_en`` high again the lane goes through BIAS_SETTLE (3 words) and CDR_LOCK with the held codes and DECISION_DIRECTED to ACTIVE, and falls back once to cold training if that path times out (40 and 12 words).
 
 .. list-table::
    :header-rows: 1
    :widths: 46 12 12 12 18
 
-   * - Idle exit to error-free data
+   * - Idle exit to error-free data, 20 us in IDLE
      - tt
      - ss
      - ff
      - Source
-   * - After 20 us in IDLE, far end at +100 ppm
-     - 800 ns
-     - 448 ns
+   * - After 5,312 words of ACTIVE, far end at +100 ppm
+     - 416 ns
+     - 400 ns
+     - 416 ns
+     - model, bench ``model``, CI run at cf6f1e9
+   * - Held code against the far end at the exit, in steps of 1/32 UI
+     - -0.5
+     - -0.8
+     - 1.7
+     - the same
+   * - After 512 words of ACTIVE, far end at +100 ppm
+     - 384 ns
+     - 368 ns
+     - 512 ns
+     - the same
+   * - Held code against the far end at the exit
+     - 0.5
+     - 2.1
+     - 4.7
+     - the same
+   * - After 512 words of ACTIVE, far end at -100 ppm
+     - 560 ns
      - 544 ns
-     - model, bench ``model``, CI run at 5ef4465
-   * - After 2 us in IDLE, far end at the receiver's frequency
-     - 752 ns
-     -
-     -
-     - model case at tt, bench ``logic``, CI run at 5ef4465
-   * - After 20 us in IDLE, far end at +100 ppm
-     - 608 ns
-     -
-     -
-     - model case at tt, bench ``logic``, CI run at 5ef4465
-   * - Far end quiet from 1 us before idle entry
-     - 1,056 ns
-     -
-     -
-     - model case at tt, bench ``logic``, CI run at 5ef4465
-   * - Far end absent past one time-out, through the fallback to cold training
-     - 4,224 ns
-     -
-     -
-     - model case at tt, bench ``logic``, CI run at 5ef4465
+     - 672 ns, one bit early
+     - model, the same exit at cf6f1e9 outside the benches
+   * - Held code against the far end at the exit
+     - -3.6
+     - 4.5
+     - -14.4
+     - the same
+   * - Held codes that cannot lock (far end quiet through the warm CDR_LOCK), through the fallback
+     - 1,584 ns
+     - 1,600 ns
+     - 1,584 ns
+     - model, bench ``model``, CI run at cf6f1e9
 
-In these runs ACTIVE lasts 64 words before the idle, so the lock centring is still moving the detector's offset at idle entry, and the exit re-locks from there. In the same idle case at tt with the centring switched off (CENTRE bit 0 cleared) the model's exit took 624 ns (Design failures, Logic).
+The held rate needs ACTIVE to last 1,216 words (19.5 us) after a cold start for its whole span of 1,024 words. A shorter ACTIVE holds a rate from a shorter span, which the lock centring's own moves can bias, and after 512 words at -100 ppm the lock at ff came back one bit early. Below 320 words of ACTIVE the held rate is the loop's integral, low-passed, and over a long idle it can leave the code more than half a UI off.
 
-On transistors the lane was started in IDLE at tt with the codes that the logic held on the model (interpolator 22, taps -1, 24, -2, 0), ``en_afe`` was raised, and ``en_clk`` five words (80 ns) later, as in the logic's own idle exit. The front end was awake before ``en_clk`` rose, and the first of 127 error-free bits was sampled 80.5 ns after ``en_afe``, with no error over 157 compared bits of 319 simulated (extracted slice with the other blocks as schematics, bench ``idle``, CI run at 5ef4465). The codes stay held on transistors, so this time contains no phase re-lock or checker verification, which the model's 800 ns does contain.
+The logic bench's cases at tt gave, after 20 us of IDLE, 400 and 448 ns after 1,280 words of ACTIVE at +100 and -100 ppm, and 368 and 704 ns after 512 words, with the held code -1.4, -0.2, -0.5 and -10.4 steps from the far end and no bit slipped. A far end quiet from 1 us before idle entry gave 544 ns, and sampling clocks moved half a UI while idle, onto the detector's unstable zero, gave 640 ns with no error in ACTIVE (bench ``logic``, CI run at cf6f1e9).
 
-The front end's supply current in IDLE, with the bench's I and Q clocks running, is given below (bench ``idle``, CI run at 9b42a87; the CI run at 5ef4465 gave the same totals, 3.89, 3.69 and 4.18 mA). The interpolators and the clock buffers must keep running, because the logic and the register port run on ck[3:0]. The ladders' current from ``refp`` is shown apart.
+On transistors the lane was started in IDLE at tt with the codes that the logic held on the model, ``en_afe`` was raised, and ``en_clk`` three words (48 ns) later, as in the logic's own idle exit. With the held interpolator code 45 and taps 0, 23, -2, -1, the front end was awake when ``en_clk`` rose, and the first of 127 error-free bits was sampled 49.3 ns after ``en_afe``, with no error over 155 compared bits of 255 simulated (extracted slice with the other blocks as schematics, bench ``idle``, CI run at cf6f1e9). The codes stay held on transistors, so this time contains no phase re-lock, which the model's 416 ns does contain.
+
+The front end's supply current in IDLE, with the bench's I and Q clocks running, is given below (extracted slice with the other blocks as schematics, bench ``idle``, CI run at cf6f1e9). The interpolators and the clock buffers must keep running, because the logic and the register port run on ck[3:0]. The ladders' current from ``refp`` is shown apart.
 
 .. list-table::
    :header-rows: 1
@@ -478,14 +518,14 @@ The front end's supply current in IDLE, with the bench's I and Q clocks running,
      - 6.8 mW
      - 8.6 mW
 
-The ``logic`` figures are from ``signoff sim signoff/figrix.toml logic`` at commit 7901449. Its model case is a front-end file written by bench ``model`` at tt and kept with the tests, so its times differ from those of the CI run's own model at tt.
+The logic bench's model case is a front-end file written by bench ``model`` at tt and kept with the tests, so its times differ from those of the CI run's own model at tt.
 
 Energy
 ------
 
-The front end takes 11.4 pJ/bit at tt, 9.5 pJ/bit at ss and 13.9 pJ/bit at ff (extracted slice with the other blocks as schematics, bench ``lane``, CI run at 62d155b), against the specification's 25 pJ/bit at tt. The figure is the energy drawn from ``vdd`` and from the two ladder references over the 127 compared bits, divided by 127. The bench feeds the 20 uA of ``ibias`` from ``vdd``, so it is included. The power that the I and Q clock sources deliver into the interpolators and the power of the logic are not included.
+The front end takes 11.4 pJ/bit at tt, 9.5 pJ/bit at ss and 13.9 pJ/bit at ff (extracted slice with the other blocks as schematics, bench ``lane``, CI run at cf6f1e9), against the specification's 25 pJ/bit at tt. The figure is the energy drawn from ``vdd`` and from the two ladder references over the 127 compared bits, divided by 127. The bench feeds the 20 uA of ``ibias`` from ``vdd``, so it is included. The power that the I and Q clock sources deliver into the interpolators and the power of the logic are not included.
 
-.. list-table:: Energy by block group, pJ/bit (bench ``lane``, CI run at 62d155b)
+.. list-table:: Energy by block group, pJ/bit (bench ``lane``, CI run at cf6f1e9)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -502,12 +542,12 @@ The front end takes 11.4 pJ/bit at tt, 9.5 pJ/bit at ss and 13.9 pJ/bit at ff (e
      - 2.87
      - 5.78
    * - Track-and-holds
-     - 2.58
+     - 2.57
      - 2.37
      - 2.90
    * - Slices
      - 0.91
-     - 0.90
+     - 0.89
      - 0.92
    * - Interpolators
      - 2.26
@@ -551,9 +591,9 @@ The area and the wiring capacitance are from the slice's configuration in the CI
 Logic implementation
 --------------------
 
-The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 21,790 generic cells (``make rtl`` in the CI run at 5ef4465). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 856 ps after their sampling edge over the three corners (bench ``lane``, CI run at 62d155b), which bounds the capture branches' latency.
+The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 23,414 generic cells (``make rtl`` in the CI run at cf6f1e9). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 980 ps after their sampling edge over the three corners (bench ``lane``, CI run at cf6f1e9), which bounds the capture branches' latency. The constraints take 0.990 ns as the latest change.
 
-The word logic is cut into registered stages of one word, and the detector works on the ADC codes ahead of the FFE, so the loop sees a code change four words after it is applied, as the logic bench measures by stepping the code once under the override (README, Word pipeline). In ACTIVE LMS runs in a slow gear that keeps the taps within one LSB, and a lock centring moves the detector's offset to each side in turn and settles where the mean code magnitude is largest, which lies within about 20 ps of the bathtub's centre on the model (README, Lock centring). The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd inside CI (bench ``flow``), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets. The figures below are from bench ``flow`` in the CI run at 5ef4465, on 6 cores, except the branch latency, which is from the CI run at 9b42a87 with the same clock trees.
+The word logic is cut into registered stages of one word, and the detector works on the ADC codes ahead of the FFE, so the loop sees a code change four words after it is applied, as the logic bench measures by stepping the code once under the override (README, Word pipeline). In ACTIVE LMS runs in a slow gear that keeps the taps within one LSB, and a lock centring moves the detector's offset to each side in turn and settles where the mean code magnitude is largest, which lies within about 20 ps of the bathtub's centre on the model (README, Lock centring). The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd inside CI (bench ``flow``), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets. The figures below are from bench ``flow`` in the CI run at cf6f1e9, on 6 cores, except the branch latency, which is from the CI run at 9b42a87 and was not read from the later run.
 
 .. list-table::
    :header-rows: 1
@@ -563,14 +603,14 @@ The word logic is cut into registered stages of one word, and the detector works
      - slow
      - fast
    * - Worst setup slack
-     - +0.156 ns
+     - +0.171 ns
      - +0.604 ns
    * - Worst hold slack
-     - +0.039 ns
-     - +0.044 ns
+     - +0.155 ns
+     - +0.092 ns
    * - Capture paths, worst setup and hold slack
-     - 0.429, 0.723 ns
-     - 0.604, 0.745 ns
+     - 0.429, 0.726 ns
+     - 0.604, 0.746 ns
    * - ck_capture branch latency
      - 0.37 to 0.41 ns
      - 0.14 to 0.16 ns
@@ -578,15 +618,15 @@ The word logic is cut into registered stages of one word, and the detector works
      - 0, 4
      -
    * - Cells, without fill and tap cells
-     - 15,897
+     - 17,344
      -
 
-The flow took 29.4 minutes on 6 cores in that run, most of it in detailed routing (README, Logic flow). The 4 nets that still break the antenna rule after its one repair round are judged by no row of the specification.
+The flow took 12.2 minutes on 6 cores in that run, most of it in detailed routing (README, Logic flow). The 4 nets that still break the antenna rule after its one repair round are judged by no row of the specification.
 
 Model budget
 ------------
 
-The model's bathtub carries these noise and jitter terms. The figures are from bench ``model`` at ss with the extracted slice, in the CI run at 5ef4465.
+The model's bathtub carries these noise and jitter terms. The figures are from bench ``model`` at ss with the extracted slice, in the CI run at cf6f1e9.
 
 .. list-table::
    :header-rows: 1
@@ -657,11 +697,11 @@ Plots
 
 .. figure:: plots/training_cold_start.png
 
-   Cold start at tt, from the logic in Icarus around the logic bench's model case, a front-end file written by bench ``model`` at tt before the slice was drawn and kept with the tests (``scripts/plot_training.py`` of ``make plots``, run on the logic of commit 6e39c0e). It shows 582.10 us, against 582.5 us in the CI run's model.
+   Cold start at tt, from the logic in Icarus around the logic bench's model case, a front-end file written by bench ``model`` at tt before the slice was drawn and kept with the tests (``scripts/plot_training.py`` of ``make plots``, run on the logic of commit cf6f1e9). It shows 582.10 us, against 582.5 us in the CI run's model at tt.
 
 .. figure:: plots/training_idle_exit.png
 
-   Idle exit after 20 us in IDLE at +100 ppm, from the same case and run. It shows 608 ns, against 800 ns in the CI run's model at tt, whose model case differs.
+   Idle exit after 5,312 words of ACTIVE and 20 us in IDLE at +100 ppm, from the same case and run. It shows 432 ns, against 416 ns in the CI run's model at tt, whose model case differs.
 
 .. figure:: plots/flash_slice_layout.png
 

@@ -165,7 +165,7 @@ Second round: the landed lane
 Findings of the third review
 ----------------------------
 
-The third review read the trained lane before the word pipeline. Rows E4 to E6 are not taken up yet.
+The third review read the trained lane before the word pipeline.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +191,21 @@ The third review read the trained lane before the word pipeline. Rows E4 to E6 a
      - Blocks every flow row, flow outside CI
      - The word logic is cut into registered stages of one word, the decoders sit on a multicycle path into the word register, the detector and the quiet flag work on the ADC codes and are registered together, the hold register is built of the kit's enable flops in the flow, and global routing, antenna repair and pin access are set so that detailed routing needs one antenna round at most (README, Word pipeline and Logic flow).
      - The flow's rows in CI: +0.156 and +0.039 ns of setup and hold at slow, +0.604 and +0.044 ns at fast, no route violation, 29.4 minutes on 6 cores (bench ``flow`` in the CI run at 5ef4465). The logic bench prints ``loop_delay_words`` from single code steps under the override (4 words, the slow gear waits for 6), and its quiet-to-data case recomputes every detector error from the word register's codes and finds that the loop took none of the stale words (CI run at 5ef4465: 32 stale words, none taken, the loop updating again one word after the last of them).
+   * - E4
+     - The model's idle case held ACTIVE for 64 words, and the integral rate held through 20 us of IDLE at 100 ppm turned the code 129, 118 and 71 steps at tt, ss and ff against 128, so at ff the lock came back about two UI away.
+     - Idle exit slips bits at ff, the 0.5 us stretch row missed at ss and ff
+     - The rate held through IDLE is measured from the applied code in ACTIVE, from the mean code over 64-word blocks 128 to 1,024 words apart (``rtl/rx_rate_hold.sv``, README, Held rate), with the integral low-passed over ACTIVE before the first span. The model's idle exit holds ACTIVE for 5,312 words (the centring's 4,096 and a whole window), and a short ACTIVE of 512 words is run beside it.
+     - Logic bench cases ``held rate long plus``, ``long minus``, ``short plus`` and ``short minus`` (20 us of IDLE at +100 and -100 ppm after 1,280 and 512 words of ACTIVE) print ``idle_exit_phase_error_steps`` and ``idle_exit_slip_bits`` and fail on a slip: -1.4, -0.2, -0.5 and -10.4 steps, no slip (CI run at cf6f1e9). Bench ``model`` prints the same for its long and short exits at every corner, and goals hold ``idle_exit_slip_bits`` at 0: -0.5, -0.8 and 1.7 steps after the long ACTIVE and 0.5, 2.1 and 4.7 steps after the short one at tt, ss and ff, no slip. ``tests/test_rtl_logic.py`` checks each span's rate against a step every 5 and every 10 words, either way.
+   * - E5
+     - A warm CDR_LOCK or DECISION_DIRECTED time-out (128 words each) fell back only at 2,176 ns after ``link_en``, so every fallback ended at 3.1 to 3.2 us.
+     - The 2 us training-time row fails on any exit that falls back
+     - The idle-exit path has time-outs of its own (TIMEOUT_WARM: 40 words of CDR_LOCK and 12 of DECISION_DIRECTED), so a fallback comes at most 58 words after ``link_en`` rises and leaves the cold path 67 words. After a fallback the lock centring keeps its centre, so the cold CDR_LOCK starts near the lock, and its gear takes back the fast gear's overshoot as on the warm path.
+     - Bench ``model`` forces a fallback at every corner, with the far end quiet until the warm CDR_LOCK has timed out, and prints ``idle_exit_fallback_ns``, which a goal holds within 2 us: 1,584, 1,600 and 1,584 ns at tt, ss and ff, with the cold path after the fallback 53, 54 and 53 words (CI run at cf6f1e9). The logic bench's failed-exit case falls back exactly once and ends in ACTIVE without a time-out. ``tests/test_rtl_logic.py`` times out each warm state at limits either side of the cold ones.
+   * - E6
+     - The warm path's floor was 27 words at tt (432 ns), with 5 words of BIAS_SETTLE, and DECISION_DIRECTED counted its 8 good words again after CDR_LOCK's 4.
+     - The 0.5 us stretch row (gates nothing)
+     - BIAS_SETTLE takes 3 words on the idle-exit path (BIAS_LENGTH[15:8]), the warm CDR_LOCK's four locked words with a good eye count toward DECISION_DIRECTED's 8, the words of frozen slices ahead of the first sampled word are quiet, and the warm CDR_LOCK's fast gear takes back its overshoot at the first turn. The false-lock check stays: four locked words with a good eye end the warm CDR_LOCK, and two bad words in a row step the code on.
+     - ``idle_exit_training_ns`` in bench ``model``, with the words each state took: 416, 400 and 416 ns at tt, ss and ff against the 0.5 us stretch row, which a goal now holds (2 words to the state register, BIAS_SETTLE 3, CDR_LOCK 16, 15 and 16, DECISION_DIRECTED 4; CI run at cf6f1e9). The logic bench's ``half UI exit`` moves the sampling clocks 16 steps while idle, onto the detector's unstable zero, and passes only if the first four words of ACTIVE are error-free (640 ns, no fallback). README, Sequencer, gives the words of each state.
    * - E7
      - The lane configuration's run took 46 minutes at four jobs, 137 job-minutes, with the idle bench last and alone for 19 minutes, and the flow would add 35 to 50 minutes.
      - CI's 30 minute aim missed, its 120 minute cut-off nears

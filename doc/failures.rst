@@ -144,6 +144,16 @@ Logic
   - No integral updates in ACTIVE (TRACK_GAIN 0), which brought the dither to 2 codes everywhere: 0.395, 0.248, 0.252 UI. More agreeing words after the centring (10 or 12) raised the dither at ss to 5 and 6 codes.
 
   The part's lopsided bathtub and 2 to 3 codes of dither leave no lock of the nominal part with 0.25 UI for it, so the row stands in ``signoff/pending``. A loop filter that averages the detector over several words before it steps, in place of counting agreeing signs, is the next thing to try.
+- **Integral rate held through IDLE.** The model's idle case left ACTIVE after 64 words, and over 20 us of IDLE at 100 ppm the integral turned the held code 129, 118 and 71 steps at tt, ss and ff against 128, so at ff the lock came back about two UI away (design review E4). The rate held through IDLE is now measured from the applied code (README, Held rate).
+- **Filtered integral after a short ACTIVE.** Low-passed over the first 256 words of ACTIVE, the integral gave held rates of 89 to 123 at the model's three corners and the logic bench's case, against 105 at 100 ppm, which is up to 20 steps over 20 us. After 64 words it gave 6 to 149. The loop's lag still settles from training then, so the window starts 128 words into ACTIVE, and it measures spans of 128 words and more from the code itself.
+- **Centring held back for the rate.** With the centring started only once a span of 256 words was measured (448 words into ACTIVE), LMS first settled at the start offset, and from -5 the logic bench's centring stopped at -6 for four seeds, against 12 when it starts with ACTIVE. It starts with ACTIVE again. The window keeps the centre's moves, which cost the short ACTIVE of 512 words up to 10 steps at the exit at -100 ppm (held rates of -113 and -117 against -105 on the logic bench's case and at ff).
+- **Frozen slices as data.** Slices whose comparators are not clocked keep their codes, so the words from IDLE to the first sampled word repeat every four samples, with a detector sum of zero and enough sign changes not to be quiet. The fast gear stepped down on each of them (the stale -LOCK_OFFSET), six codes before the first sampled word, and the warm CDR_LOCK at tt took 29 words after a 2 us idle at the receiver's frequency. Such a word is now quiet.
+- **Fast gear hunting on the warm path.** With the held code within a step of the lock, the fast gear of one step a word hunted over about five codes with a period of some 20 words, so the four reversals of the lock test took 35 to 40 words and a 512-word ACTIVE fell back at tt. The slow gear from the start (four agreeing words) pulled a 7-step error in too slowly and fell back at ff; two agreeing words after the first turn still hunted over three codes. The warm gear now takes back three steps at the first turn and goes on in the slow gear. The cold path keeps one step a word: the same gear there changed the training's trajectory, and LMS at ss ended at 0, 20, 0, -3, where the worst part kept no margin (the note Late lock at ss).
+- **Search on one bad word.** At ff a good lock gives two small outputs in about a quarter of its words, and each locked word with a bad eye stepped the code up, off the lock, until DECISION_DIRECTED timed out. The search now needs two bad words in a row.
+- **A tap step at the quiet edge.** With 512 words of ACTIVE in the quiet-before-idle case, the step held back from the word in which the far end fell quiet landed one word before the quiet flag, and the main tap moved from 26 to 27. LMS now also stops for a word whose own codes are quiet, one word ahead of the flag.
+- **Offset kept on a pause.** A pause that kept the side's offset left the held code up to six steps from the detector's target when idle entry fell while the loop moved between sides, and the exit fell back (512 words of ACTIVE at +100 ppm on the logic bench's case). The pause now takes the offset to the centre, as tried before (the note Centred lock and the idle exit), which with the held rate and the warm gear left every exit at 368 to 512 ns.
+- **Fallback from the start offset.** A fallback reloaded LOCK_OFFSET, so the cold CDR_LOCK after it moved about ten codes from the held lock and took 33 to 43 words at tt, and the model's forced fallback took 1,904 to 1,936 ns. A fallback now keeps the centre and centres again in ACTIVE.
+- **Fallback forced by a longer channel.** A pulse stretched 1.2 times while idle left the held taps good enough at tt and ss, so no fallback came, and at 1.3 times the cold training on the new channel alone took up to 1.4 us at ff. The model's forced fallback keeps the far end quiet instead until the warm CDR_LOCK has timed out, so the cold path after it trains on the same channel.
 
 Model harness
 -------------

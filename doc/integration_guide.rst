@@ -91,13 +91,13 @@ The sequencer walks these states on a cold start:
    * - BIAS_SETTLE (1)
      - 1
      - 0
-     - Front end wakes. Leaves after BIAS_LENGTH words and, on a cold start, once ``cm_valid`` has been seen.
+     - Front end wakes. Leaves after BIAS_LENGTH words (5 cold, 3 on idle exit) and, on a cold start, once ``cm_valid`` has been seen.
      - TIMEOUT_BIAS, 65,535 words (1.05 ms)
    * - CDR_LOCK (2)
      - 1
      - 1
-     - Phase loop steps the code one step a word on the detector's sign. Leaves when the loop reports lock.
-     - TIMEOUT_CDR, 128 words (2.05 us)
+     - Phase loop steps the code one step a word on the detector's sign. Leaves when the loop reports lock, and on idle exit after four words in a row that are locked and good.
+     - TIMEOUT_CDR, 128 words (2.05 us), on idle exit TIMEOUT_WARM[7:0], 40 words
    * - TRAIN (3)
      - 1
      - 1
@@ -107,11 +107,11 @@ The sequencer walks these states on a cold start:
      - 1
      - 1
      - LMS on the lane's own decisions. Leaves after LOCK_WORDS[15:8] (8) good words in a row.
-     - TIMEOUT_DD, 128 words (2.05 us)
+     - TIMEOUT_DD, 128 words (2.05 us), on idle exit TIMEOUT_WARM[15:8], 12 words
    * - ACTIVE (5)
      - 1
      - 1
-     - ``rx_valid`` high. The loop tracks the far end's frequency through its integral path, LMS runs in its slow gear (LMS_ACTIVE), and the lock centring moves the detector's offset until it has found the eye's centre.
+     - ``rx_valid`` high. The loop tracks the far end's frequency through its integral path, LMS runs in its slow gear (LMS_ACTIVE), the lock centring moves the detector's offset until it has found the eye's centre, and the rate to hold through IDLE is measured (HELD_RATE).
      - none
 
 A timed state times out when it has lasted its time-out count plus one word. In DECISION_DIRECTED and ACTIVE a quiet word (fewer decision transitions than QUIET[5:0]) neither counts towards a run of good or bad words nor breaks it.
@@ -135,8 +135,12 @@ Every run in this guide and in the datasheet used the reset values, apart from t
      - Must exceed the chip's longest time from ``link_en`` to ``cm_valid``. The reset value is 1.05 ms. A 0.9 V far-end common-mode step took 581 us to settle within 50 mV at tt on the schematic, in the common-mode step bench of ``make wakeup`` (design review, C3).
    * - 0x0B
      - BIAS_LENGTH
-     - 5
-     - Words from ``en_afe`` to ``en_clk``. The reset value covers a front-end wake-up of up to 48 ns with two words to spare. Values below 2 act as 2.
+     - 5, 3
+     - Words from ``en_afe`` to ``en_clk`` on a cold start (bits 7:0) and on idle exit (bits 15:8). The idle-exit value of 3 (48 ns) covers the measured wake-up of 34.5 to 36.5 ns. Values below 2 act as 2.
+   * - 0x1B
+     - TIMEOUT_WARM
+     - 40, 12
+     - Time-outs of CDR_LOCK and DECISION_DIRECTED on the idle-exit path. Keep their sum at or below the reset values' 52 words, which leave the cold path after a fallback 67 words of the 2 us (Idle entry and exit).
    * - 0x0D to 0x0F
      - TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD
      - 128, 512, 128
@@ -166,7 +170,7 @@ The enables are flops of the sequencer's next state and never glitch.
    * - ``link_en`` rises in OFF or IDLE
      - BIAS_SETTLE begins and ``en_afe`` rises two to three words later, after the two synchronising flops.
    * - ``en_clk`` rises
-     - BIAS_LENGTH words after ``en_afe`` (at least two), and on a cold start also no earlier than two to three words after ``cm_valid`` rises
+     - BIAS_LENGTH[7:0] words after ``en_afe`` on a cold start and BIAS_LENGTH[15:8] on idle exit (at least two), and on a cold start also no earlier than two to three words after ``cm_valid`` rises
    * - ``link_en`` falls in ACTIVE
      - LMS and the loop freeze two to three words later. One word after that the lane enters IDLE with ``en_clk`` low, and ``en_afe`` falls one word later again.
    * - ``link_en`` falls in a timed state
@@ -180,7 +184,8 @@ What the far end must do
 ------------------------
 
 - Send PRBS7 (x^7 + x^6 + 1) from the moment ``link_en`` rises until STATUS reads ACTIVE, on a cold start and on idle exit alike, because a failed idle exit falls back to TRAIN, which needs it. Any data may follow. How the far end learns that the lane is in ACTIVE is left to the chip's link layer.
-- Stay within 100 ppm of the receiver's I and Q clocks. The model assumes 100 ppm, and the model's training times and the logic bench's 20 us idle ran with the far end at +100 ppm. No run used a negative offset.
+- Stay within 100 ppm of the receiver's I and Q clocks. The model assumes 100 ppm, and the model's training times ran with the far end at +100 ppm. The logic bench's 20 us idles ran at +100 and -100 ppm.
+- Keep the clock offset steady through IDLE. The lane holds the rate it measured in ACTIVE and does not see the far end while idle.
 - Keep its clock and its common mode through idle. The held code keeps turning at the rate learned before idle, and idle exit does not wait for ``cm_valid``, while a common-mode step takes 581 us to settle at tt (design review, C3).
 - It may go quiet before idle entry. The quiet-line detector freezes the taps and both loop paths from the first quiet word.
 
@@ -208,7 +213,7 @@ Status and training times
    * - 7
      - On the idle-exit path, fallback to cold training still unused
 
-The training times run from ``link_en`` rising to the word that holds the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus around the model at each corner, in the CI run at 5ef4465 (bench ``model``, block measurements with the extracted slice).
+The training times run from ``link_en`` rising to the word that holds the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus around the model at each corner, in the CI run at cf6f1e9 (bench ``model``, block measurements with the extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -220,17 +225,27 @@ The training times run from ``link_en`` rising to the word that holds the first 
      - ff
      - Limit
    * - Cold start, far end at +100 ppm, ``cm_valid`` 581 us after ``link_en``
-     - 582.5 us
+     - 582.3 us
      - 581.9 us
      - 582.1 us
      -
-   * - Idle exit with held codes, after 20 us in IDLE with the far end at +100 ppm
-     - 800 ns
-     - 448 ns
-     - 544 ns
+   * - Idle exit with held codes, 20 us in IDLE at +100 ppm after 5,312 words of ACTIVE
+     - 416 ns
+     - 400 ns
+     - 416 ns
+     - 2 us (0.5 us stretch)
+   * - The same after 512 words of ACTIVE
+     - 384 ns
+     - 368 ns
+     - 512 ns
+     -
+   * - Idle exit that falls back: far end quiet until the warm CDR_LOCK has timed out
+     - 1,584 ns
+     - 1,600 ns
+     - 1,584 ns
      - 2 us
 
-The logic bench runs the logic around a model case at tt with its own front-end file (bench ``logic`` in the CI run at 5ef4465, 0 failures over 13 cases). It gave these times:
+The logic bench runs the logic around a model case at tt with its own front-end file (bench ``logic`` in the CI run at cf6f1e9, 0 failures over 17 cases). It gave these times:
 
 .. list-table::
    :header-rows: 1
@@ -239,28 +254,34 @@ The logic bench runs the logic around a model case at tt with its own front-end 
    * - Case
      - From ``link_en`` rising
    * - Cold start with the 581 us common-mode wait, far end at the receiver's frequency
-     - 582,128 ns
-   * - Idle exit after 2 us in IDLE, far end at the receiver's frequency
-     - 752 ns
-   * - Idle exit after 20 us in IDLE, far end at +100 ppm (the held code turned 132 steps in IDLE)
-     - 608 ns
+     - 582,144 ns
+   * - Idle exit after 64 words of ACTIVE and 2 us in IDLE, far end at the receiver's frequency
+     - 672 ns
+   * - Idle exit after 1,280 words of ACTIVE and 20 us in IDLE, far end at +100 and at -100 ppm
+     - 400 and 448 ns
+   * - Idle exit after 512 words of ACTIVE and 20 us in IDLE, far end at +100 and at -100 ppm
+     - 368 and 704 ns
    * - Idle exit after the far end went quiet 1 us before idle entry
-     - 1,056 ns
-   * - Idle exit with the far end absent past one CDR_LOCK time-out, through the fallback to cold training
-     - 4,224 ns
+     - 544 ns
+   * - Idle exit with the sampling clocks moved half a UI while idle
+     - 640 ns
+   * - Idle exit with the far end absent for 48 words past the warm CDR_LOCK time-out, through the fallback to cold training
+     - 2,432 ns
    * - Channel beyond the FFE's reach, time-out of TRAIN and return to OFF
      - 9,248 ns
 
 Idle entry and exit
 -------------------
 
-The chip lowers ``link_en`` in ACTIVE. The lane freezes LMS and the loop for one word and enters IDLE, where ``en_clk`` stops the track-and-holds' sampling and comparator clocks, and one word later ``en_afe`` removes the front-end bias. ck[3:0] and ``word_clk`` keep running. The taps stay as they were, and the phase code keeps turning at the held integral rate (RATE, 0x14), so it follows the far end's frequency offset through the idle. The lock centring keeps its centre and the offset it last applied, and goes on in the next ACTIVE if it had not ended. The logic bench's idle cases leave ACTIVE after 64 words, while the centring is still running, which adds to their exit times above.
+The chip lowers ``link_en`` in ACTIVE. The lane freezes LMS and the loop for one word, in which the loop takes the held rate, and enters IDLE. There ``en_clk`` stops the track-and-holds' sampling and comparator clocks, and one word later ``en_afe`` removes the front-end bias. ck[3:0] and ``word_clk`` keep running. The taps stay as they were, and the phase code keeps turning at the held rate, so it follows the far end's frequency offset through the idle. The lock centring returns its offset to its centre and goes on in the next ACTIVE if it had not ended.
 
-When ``link_en`` rises again the lane goes through BIAS_SETTLE and CDR_LOCK with the held codes, skips TRAIN, and reaches ACTIVE after a short DECISION_DIRECTED check. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good eye. A locked word with a bad eye steps the code on, because half a UI from the lock the detector's sign flips at random and looks like lock.
+The held rate is measured in ACTIVE from the code that the loop applies (HELD_RATE, 0x1C, with the span it was measured over in bits 15:13). The first 128 words of ACTIVE after training are not used, and a span of 128 words is ready 320 words into ACTIVE, 256 words at 448, 512 at 704 and 1,024 at 1,216. Before the first span the held rate is the integral low-passed over ACTIVE, which can be 20 % off, so an idle of 20 us after a shorter ACTIVE can leave the code more than half a UI from the far end. The exit then locks a bit early or late, which the link layer must be able to take, or falls back. We hold ACTIVE for at least 1,216 words (19.5 us) after a cold start before a long idle. At 100 ppm the 1,024-word span left the code within two steps of the far end after 20 us of IDLE at every corner, and the 256-word span within 5 steps at +100 ppm and 10 to 15 steps at -100 ppm (logic bench, and the model at ff in a run of the model's short exit at -100 ppm, which is not part of the benches).
 
-If a time-out ends any state of the idle-exit path, the lane falls back once to a cold CDR_LOCK and TRAIN with the initial taps, and STATUS bit 7 falls. No flag is set. A time-out after the fallback ends in OFF with the flag, as on a cold start.
+When ``link_en`` rises again the lane goes through BIAS_SETTLE (3 words, BIAS_LENGTH[15:8]) and CDR_LOCK with the held codes, skips TRAIN, and reaches ACTIVE after DECISION_DIRECTED. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good eye, and those words count toward DECISION_DIRECTED's eight. While the loop is locked and two words in a row have a bad eye, the code steps on, because half a UI from the lock the detector's sign flips at random and looks like lock. With the held code near the lock the exit takes 25 to 26 words (README, Sequencer).
 
-In IDLE the front end draws 3.7 to 4.2 mA from its supplies and 1.2 to 1.7 mA from ``refp`` over the three corners, most of it in the interpolators and the clock buffers, which keep ck[3:0] running for the logic (bench ``idle``, CI run at 9b42a87). On transistors at tt, with the codes that the logic held on the model and ``en_clk`` five words after ``en_afe``, the first of 127 error-free bits came 80.5 ns after ``en_afe`` (same CI run). The codes were held there, so that figure leaves out the phase re-lock that the model's idle-exit time contains.
+The idle-exit path has its own time-outs, 40 words of CDR_LOCK and 12 of DECISION_DIRECTED (TIMEOUT_WARM, 0x1B). Either falls back once to a cold CDR_LOCK and TRAIN with the initial taps, and STATUS bit 7 falls. No flag is set. The lock centring keeps its centre through the fallback and centres again in ACTIVE. A fallback comes at most 58 words (928 ns) after ``link_en`` rises, and the cold path after it took 53 to 54 words on the model, so a fallback ends within the 2 us training time as long as the far end sends PRBS7 from the exit on. Longer warm time-outs let a larger phase error lock without a fallback, but every word added to them comes off the cold path's share of the 2 us. A time-out after the fallback ends in OFF with the flag, as on a cold start.
+
+In IDLE the front end draws 3.7 to 4.2 mA from its supplies and 1.2 to 1.7 mA from ``refp`` over the three corners, most of it in the interpolators and the clock buffers, which keep ck[3:0] running for the logic (bench ``idle``, CI run at 9b42a87). On transistors at tt, with the codes that the logic held on the model and ``en_clk`` three words after ``en_afe``, the first of 127 error-free bits came 49.3 ns after ``en_afe`` (CI run at cf6f1e9). The codes were held there, so that figure leaves out the phase re-lock that the model's idle-exit time contains.
 
 Special cases
 -------------

@@ -27,12 +27,12 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # LATCH INPUTS
-# Slice k's latch outputs change 0.304 ns (ff) at the earliest and 0.862 ns (ss)
+# Slice k's latch outputs change 0.304 ns (ff) at the earliest and 0.980 ns (ss)
 # at the latest after ck[k] rises, from the lane bench's latch timing (README,
-# Clocking section). The earliest change measured at ff was 303.9 ps, so the
-# -min delay is taken 15 ps below it.
+# Clocking section). The earliest change measured at ff was 303.7 ps, so the
+# -min delay is taken 15 ps below it, and the -max delay 10 ps above the latest.
 set latch_earliest 0.289
-set latch_latest 0.862
+set latch_latest 0.990
 set_input_delay -clock ck0 -max $latch_latest [get_ports {d0[*]}]
 set_input_delay -clock ck0 -min $latch_earliest [get_ports {d0[*]}]
 set_input_delay -clock ck1 -max $latch_latest [get_ports {d1[*]}]

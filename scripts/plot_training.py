@@ -200,8 +200,9 @@ def idle_exit_plot(frontend, path):
 
     trained_us = result["idle_exit_training_ns"] / 1e3
     stop = max(trace["time_us"][-1], TRAINING_ROW_US) + 0.1
-    caption = (f"{RUN}\nFar end at {frontend.offset_ppm:+g} ppm, seed 1, {IDLE_NS / 1e3:g} us in IDLE "
-               f"after a cold start without the common-mode wait, held taps {result['held_taps']}.")
+    caption = (f"{RUN}\nFar end at {frontend.offset_ppm:+g} ppm, seed 1, {IDLE_NS / 1e3:g} us in IDLE after "
+               f"{result['active_words']:,} words of ACTIVE, held code {result['phase_error_steps']:+.1f} steps "
+               f"from the far end at the exit.")
     draw(path, trace, [(trace["time_us"][0], stop)],
          f"Training from idle exit with held codes, model at {frontend.corner}: "
          f"error-free data after {trained_us:.2f} us", caption,

@@ -21,7 +21,7 @@ def test_complete_case_gives_every_bit_both_delays():
 
 def test_project_constraints_use_the_lane_latch_timing():
     windows = run_flow.latch_input_delays(ROOT / "flow" / "constraints.sdc")
-    assert {window["max"] for window in windows.values()} == {0.862}
+    assert {window["max"] for window in windows.values()} == {0.990}
     assert {window["min"] for window in windows.values()} == {0.289}
 
 

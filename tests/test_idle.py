@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
@@ -192,7 +194,7 @@ def test_idle_exit_with_a_swapped_sign_or_too_few_clean_bits_fails(monkeypatch):
 def test_training_hands_back_every_run(monkeypatch, tmp_path):
     from figrix.model import bench, frontend, training
 
-    monkeypatch.setattr(frontend, "load", lambda path: "model")
+    monkeypatch.setattr(frontend, "load", lambda path: SimpleNamespace(offset_ppm=100.0))
     monkeypatch.setattr(training, "idle_exit", idle_exit_stub)
     monkeypatch.setattr(training, "cold_start", lambda model, folder: {
         "cold_start_training_ns": 900, "phase_code": 7, "taps": [0, 16, 0, 0], "timeout": False,
@@ -204,7 +206,8 @@ def test_training_hands_back_every_run(monkeypatch, tmp_path):
     outcomes = {}
     figures, _, failures = bench.run_training(tmp_path / "frontend.json", tmp_path, lambda line: None, outcomes)
     assert not failures
-    assert set(outcomes) == {"idle exit", "idle exit short", "idle fallback", "cold start", "dither"}
+    assert set(outcomes) == {"idle exit", "idle exit short", "idle exit short reverse", "idle fallback", "cold start",
+                             "dither"}
     assert figures["tap_history"] == [([0, 16, 0, 0], 512)]
     assert figures["taps_distinct_active"] == 1
     assert figures["lock_offset"] == 9 and figures["lock_centred"] == 1
@@ -212,24 +215,27 @@ def test_training_hands_back_every_run(monkeypatch, tmp_path):
     assert figures["idle_exit_phase_error_steps"] == -0.5 and figures["idle_exit_slip_bits"] == 0
     assert figures["idle_exit_short_training_ns"] == 384 and figures["idle_exit_short_slip_bits"] == 1
     assert figures["idle_exit_fallback_ns"] == 1600
+    assert figures["idle_exit_short_reverse_slip_bits"] == -1 and figures["idle_exit_short_reverse_training_ns"] == 672
 
 
-def idle_exit_stub(model, folder, active_words=None, absent=False, name=None):
+def idle_exit_stub(model, folder, active_words=None, absent=False, offset_ppm=None, name=None):
     """A run of each kind with figures that tell them apart, the fallback only where one was forced."""
     from figrix.model import training
 
     active_words = training.LONG_ACTIVE_WORDS if active_words is None else active_words
     short = active_words == training.SHORT_ACTIVE_WORDS
-    return {"idle_exit_training_ns": 1600 if absent else 384 if short else 560, "fallback": absent,
-            "timeout": False, "errors_after": 0, "cpu_s": 1.0, "phase_error_steps": 3.0 if short else -0.5,
-            "slip_bits": 1 if short else 0, "held_rate": 105, "rate_span_words": 256 if short else 1024,
-            "active_words": active_words, "offset_ppm": 100.0, "exit_states": [("IDLE", 2), ("BIAS_SETTLE", 3)]}
+    reverse = offset_ppm is not None and offset_ppm < 0
+    return {"idle_exit_training_ns": 1600 if absent else 672 if reverse else 384 if short else 560,
+            "fallback": absent, "timeout": False, "errors_after": 0, "cpu_s": 1.0,
+            "phase_error_steps": 3.0 if short else -0.5, "slip_bits": -1 if reverse else 1 if short else 0,
+            "held_rate": 105, "rate_span_words": 256 if short else 1024, "active_words": active_words,
+            "offset_ppm": -100.0 if reverse else 100.0, "exit_states": [("IDLE", 2), ("BIAS_SETTLE", 3)]}
 
 
 def test_a_forced_fallback_that_did_not_fall_back_gives_no_figure(monkeypatch, tmp_path):
     from figrix.model import bench, frontend, training
 
-    monkeypatch.setattr(frontend, "load", lambda path: "model")
+    monkeypatch.setattr(frontend, "load", lambda path: SimpleNamespace(offset_ppm=100.0))
     monkeypatch.setattr(training, "idle_exit", lambda model, folder, absent=False, **options: {
         **idle_exit_stub(model, folder, **options), "fallback": False})
     lines = []
@@ -244,7 +250,7 @@ def test_training_runs_only_what_it_is_asked(monkeypatch, tmp_path):
     from figrix.model import bench, frontend, training
 
     ran = []
-    monkeypatch.setattr(frontend, "load", lambda path: "model")
+    monkeypatch.setattr(frontend, "load", lambda path: SimpleNamespace(offset_ppm=100.0))
     monkeypatch.setattr(training, "idle_exit", lambda model, folder: ran.append("idle exit") or {
         "idle_exit_training_ns": 560, "fallback": False, "timeout": False, "errors_after": 0, "cpu_s": 1.0})
     monkeypatch.setattr(training, "cold_start", lambda model, folder: ran.append("cold start") or {})

@@ -21,7 +21,7 @@ def phase_deviation(phase):
 
 # TRAINING
 
-TRAINING_RUNS = ("idle exit", "idle exit short", "idle fallback", "cold start", "dither")
+TRAINING_RUNS = ("idle exit", "idle exit short", "idle exit short reverse", "idle fallback", "cold start", "dither")
 
 
 def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUNS):
@@ -41,6 +41,9 @@ def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUN
         "idle exit": lambda: training.idle_exit(frontend, build_dir),
         "idle exit short": lambda: training.idle_exit(frontend, build_dir, active_words=training.SHORT_ACTIVE_WORDS,
                                                       name="idle_exit_short"),
+        "idle exit short reverse": lambda: training.idle_exit(
+            frontend, build_dir, active_words=training.SHORT_ACTIVE_WORDS, offset_ppm=-frontend.offset_ppm,
+            name="idle_exit_short_reverse"),
         "idle fallback": lambda: training.idle_exit(frontend, build_dir, absent=True, name="idle_fallback"),
         "cold start": lambda: training.cold_start(frontend, build_dir),
         "dither": lambda: training.dither(frontend, build_dir),
@@ -57,12 +60,13 @@ def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUN
         outcomes.update(results)
 
     figures = {}
-    for name in ("idle exit", "idle exit short", "idle fallback", "cold start"):
+    for name in ("idle exit", "idle exit short", "idle exit short reverse", "idle fallback", "cold start"):
         if name in results:
             result = results[name]
             log(f"# {name}: timeout {result['timeout']}, errors after {result['errors_after']}, "
                 f"{result['cpu_s']} CPU-s")
-    for name, prefix in (("idle exit", "idle_exit"), ("idle exit short", "idle_exit_short")):
+    for name, prefix in (("idle exit", "idle_exit"), ("idle exit short", "idle_exit_short"),
+                         ("idle exit short reverse", "idle_exit_short_reverse")):
         if name not in results or "phase_error_steps" not in results[name]:
             continue
         idle = results[name]
@@ -307,6 +311,7 @@ def run_model(bench, log, python_start, outcomes=None, parts=0, runs=TRAINING_RU
         # A logic that ran and never trained is a result, not a failure of the bench: its
         # figures are left out, so their rows fail as not measured.
         formed = {"idle exit": "idle_exit_training_ns", "idle exit short": "idle_exit_short_training_ns",
+                  "idle exit short reverse": "idle_exit_short_reverse_training_ns",
                   "idle fallback": "idle_exit_fallback_ns", "cold start": "cold_start_training_ns"}
         missing = [name for run, name in formed.items() if run in runs and figures.get(name) is None]
         if missing:

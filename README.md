@@ -11,33 +11,37 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit 5ef4465, and the slice's own configuration from the CI run at 7870c0c.
+The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit cf6f1e9, and the slice's own configuration from the same run.
 
 | Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | extracted slice, bench `lane` |
-| Interpolator code found by the logic on the model, after the lock centring | | 5 | 122 | 14 | model on the extracted slice's thresholds, bench `lane` |
-| Eye height at the CTLE output, model against transistors | 20 % | 1.2 % | 4.7 % | 4.2 % | model and extracted slice, bench `lane` |
-| Eye height at the CTLE output over the compared bits, transistors | | 226 mV | 213 mV | 139 mV | extracted slice, bench `lane` |
+| Interpolator code found by the logic on the model, after the lock centring | | 4 | 122 | 13 | model on the extracted slice's thresholds, bench `lane` |
+| Eye height at the CTLE output, model against transistors | 20 % | 2.9 % | 4.7 % | 5.0 % | model and extracted slice, bench `lane` |
+| Eye height at the CTLE output over the compared bits, transistors | | 212 mV | 213 mV | 125 mV | extracted slice, bench `lane` |
 | Front-end energy | 25 pJ/bit at tt | 11.4 pJ/bit | 9.5 pJ/bit | 13.9 pJ/bit | extracted slice, bench `lane` |
 | Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | extracted slice, bench `lane` |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | schematic, bench `return_loss` |
 | Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 427 ps | 584 ps | 316 ps | extracted slice, bench `resolve` |
 | Comparator resolve, 20 mV beyond threshold, slice alone | 600 ps | 416 ps | 549 ps | 312 ps | extracted slice, bench `resolve` of `signoff run signoff/flash_slice.toml` |
 | Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | extracted slice, bench `thresholds` |
-| Training time from idle exit with held codes | 2 us (0.5 us stretch) | 800 ns | 448 ns | 544 ns | model, bench `model` |
-| Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts | 0.25 UI (0.35 stretch) | 0.389 UI | 0.214 UI, in `signoff/pending` | 0.296 UI | model, bench `model` |
-| Timing margin, nominal part | | 0.470 UI | 0.404 UI | 0.497 UI | model, bench `model` |
-| Bathtub edges from the loop's lock, nominal and worst part | | -0.298, +0.235 and -0.229, +0.194 UI | -0.202, +0.208 and -0.177, +0.107 UI | -0.249, +0.326 and -0.148, +0.269 UI | model, bench `model` |
-| Lock offset that the centring settled to, in detector units (start 5) | | 12 | 3 | 2 | model, bench `model` |
-| Tap sets held over 512 words of ACTIVE, and their ranges | | 3: 0, 21 to 23, -2, -1 | 1: 0, 19, -2, -1 | 6: 0, 26 to 27, -1 to 0, -1 to 0 | model, bench `model` |
+| Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 5,312 words of ACTIVE | 2 us (0.5 us stretch) | 416 ns | 400 ns | 416 ns | model, bench `model` |
+| Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped | 0 bits | -0.5, 0 | -0.8, 0 | 1.7, 0 | model, bench `model` |
+| The same exit after 512 words of ACTIVE, and the held code against the far end | | 384 ns, 0.5 | 368 ns, 2.1 | 512 ns, 4.7 | model, bench `model` |
+| Idle exit whose held codes cannot lock, through the fallback to cold training | 2 us | 1,584 ns | 1,600 ns | 1,584 ns | model, bench `model` |
+| Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts | 0.25 UI (0.35 stretch) | 0.448 UI | 0.214 UI, in `signoff/pending` | 0.307 UI | model, bench `model` |
+| Timing margin, nominal part | | 0.544 UI | 0.404 UI | 0.508 UI | model, bench `model` |
+| Bathtub edges from the loop's lock, nominal and worst part | | -0.293, +0.272 and -0.224, +0.231 UI | -0.202, +0.208 and -0.177, +0.107 UI | -0.254, +0.320 and -0.154, +0.263 UI | model, bench `model` |
+| Lock offset that the centring settled to, in detector units (start 5) | | 13 | 3 | 2 | model, bench `model` |
+| Tap sets held over 512 words of ACTIVE, and their ranges | | 3: 0, 23 to 24, -2, -1 to 0 | 1: 0, 19, -2, -1 | 6: 0, 26 to 27, -1 to 0, -1 to 0 | model, bench `model` |
 | Peak-distortion eye at the CTLE output | | 165 mV | 137 mV | 135 mV | model, bench `model` |
 | Cold-start training time, with the 581 us common-mode wait | | 582.5 us | 581.9 us | 582.1 us | model, bench `model` |
-| Logic bench failures over 13 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
+| Logic bench failures over 17 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
+| Held code against the far end after 20 us of IDLE at +100 and -100 ppm, after 1,280 and 512 words of ACTIVE, and bits slipped | 0 bits | -1.4, -0.2, -0.5, -10.4 steps, 0 | | | Icarus, bench `logic` |
 | Loop delay from a code step to the detector, and the slow gear's agreeing words | | 4 words, 6 | | | Icarus, bench `logic` |
-| Lock centring from 10 units off the default start, against the default start's centre | | -5 to 12, 11 | | | Icarus, bench `logic` |
+| Lock centring from 10 units off the default start, against the default start's centre | | -5 to 12, 10 | | | Icarus, bench `logic` |
 | Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
-| Loop dither in ACTIVE after the centring, peak to peak | | 3 codes | 3 codes | 3 codes | model, bench `model` (3 codes in bench `logic`) |
+| Loop dither in ACTIVE after the centring, peak to peak | | 2 codes | 3 codes | 3 codes | model, bench `model` (2 codes in bench `logic`) |
 | Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.87 V | 1.79, 1.79 V | 1.947, 1.946 V | schematic with the extracted slice, bench `track_hold` |
 | Worst 1.8 V device voltage in the slice | 1.95 V | 1.96 V | 1.85 V | 2.07 V | extracted slice, bench `track_hold` |
 | Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 127 ps | 421 ps, 78 ps | schematic with the extracted slice, bench `track_hold` |
@@ -46,16 +50,16 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | CTLE output common mode against the ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | schematic, bench `ctle` |
 | Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | 0.48 | 0.47 | schematic, bench `pi_boundary` |
 | Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
-| Lane bench CPU time (transistor lane alone) | 900 s | 550 s (424 s) | 540 s (405 s) | 634 s (476 s) | bench `lane` under CI's load |
-| Model bench CPU time, block measurements | 180 s | 137 s | 123 s | 144 s | bench `model` under CI's load |
-| Logic bench CPU time | 300 s | 257 s | | | bench `logic` under CI's load |
+| Lane bench CPU time (transistor lane alone) | 900 s | 237 s (184 s) | 216 s (167 s) | 232 s (179 s) | bench `lane` under CI's load |
+| Model bench CPU time, block measurements | 180 s | 41 s | 40 s | 44 s | bench `model` under CI's load |
+| Logic bench CPU time | 300 s | 98 s | | | bench `logic` under CI's load |
 | Slice devices | 150 | 145 | | | `tests/test_slice_devices.py`, and LVS of the drawn slice |
 | Slice area and wiring capacitance | | 10,136 um2, 645 fF | | | extracted slice, `signoff run signoff/flash_slice.toml` |
-| Logic cells, generic after Yosys synthesis | | 21,790 | | | `make rtl` |
-| Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model | | 80.5 ns, 0 errors | | | extracted slice, bench `idle` |
+| Logic cells, generic after Yosys synthesis | | 23,414 | | | `make rtl` |
+| Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model, `en_clk` 48 ns after `en_afe` | | 49.3 ns, 0 errors | | | extracted slice, bench `idle` |
 | Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` |
-| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.156, +0.039 ns | +0.604, +0.044 ns | routed logic, bench `flow` (Logic flow) |
-| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 4, 15,897 cells | | | routed logic, bench `flow` (Logic flow) |
+| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.171, +0.155 ns | +0.604, +0.092 ns | routed logic, bench `flow` (Logic flow) |
+| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 4, 17,344 cells | | | routed logic, bench `flow` (Logic flow) |
 
 The front end's energy splits by block as follows (pJ/bit over the compared bits, same run, bench `lane`). Each block group has its own supply port on `rx_afe`, and the references are the ladders' current from `refp` and `refn`.
 
@@ -63,8 +67,8 @@ The front end's energy splits by block as follows (pJ/bit over the compared bits
 |---|---|---|---|
 | Pads and termination | 0.40 | 0.31 | 0.51 |
 | CTLE | 4.10 | 2.87 | 5.78 |
-| Track-and-holds | 2.58 | 2.37 | 2.90 |
-| Slices | 0.91 | 0.90 | 0.92 |
+| Track-and-holds | 2.57 | 2.37 | 2.90 |
+| Slices | 0.91 | 0.89 | 0.92 |
 | Interpolators | 2.26 | 2.08 | 2.42 |
 | Clock buffers | 0.82 | 0.75 | 0.97 |
 | Bias and references | 0.30 | 0.26 | 0.34 |
@@ -130,11 +134,11 @@ Slice k samples at the rising edge of ck[k] and is captured on ck_capture[(k+3) 
 
 | Corner | Earliest change | Latest change |
 |---|---|---|
-| tt | 393 ps | 663 ps |
-| ss | 494 ps | 795 ps |
-| ff | 304 ps | 530 ps |
+| tt | 392 ps | 636 ps |
+| ss | 494 ps | 980 ps |
+| ff | 304 ps | 478 ps |
 
-These are the extremes over the four slices in the CI run's lane bench, with the extracted slice. The flow's constraints take 0.862 ns, the latest change at ss in the CI run at b50fad6, as the `-max` input delay, and 0.289 ns as the `-min` delay, 15 ps below the earliest change of 303.9 ps that the runs at 62d155b and 9b42a87 measured at ff. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.70 ns of setup at ss and 0.80 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
+These are the extremes over the four slices in the CI run's lane bench at cf6f1e9, with the extracted slice. The latest change at ss is slice 1's, where a sample lay close to a threshold; the other three slices changed by 734 ps at the latest. The flow's constraints take 0.990 ns as the `-max` input delay, 10 ps above it (0.862 ns before that run, the latest change at ss in the CI run at b50fad6), and 0.289 ns as the `-min` delay, 15 ps below the earliest change of 303.7 ps at ff. A slice's outputs therefore hold from the latest change until the earliest change after its next sampling edge, 2 ns later, and the capture edge at 1.5 ns leaves at least 0.52 ns of setup at ss and 0.80 ns before the outputs move again at ff. The capture flops' clock tree must stay inside that window (design review, D4).
 
 ### Word pipeline
 
@@ -160,6 +164,8 @@ The routed logic keeps the capture branches well inside the latch window. The fi
 | Capture paths, worst setup and hold slack | 0.429 and 0.726 ns | 0.604 and 0.746 ns |
 | Hop paths, worst setup and hold slack | 0.155 and 0.039 ns | 1.188 and 0.044 ns |
 | Whole logic, worst setup and hold slack | +0.155 and +0.039 ns | +0.604 and +0.044 ns |
+
+The held rate, the warm path's gear and its time-outs added about 1,600 generic cells. In the CI run at cf6f1e9 the capture paths kept the slacks above, the hop paths had +0.171 and +0.155 ns at ss and +1.188 and +0.111 ns at ff, and the whole logic +0.171 and +0.155 ns and +0.604 and +0.092 ns (bench `flow`, 17,344 cells). The clock trees' latencies were not read from that run.
 
 ck[3] clocks only slice 0's capture flop, on its capture branch. The worst setup and hold paths at both corners are the retiming hops.
 
@@ -264,20 +270,20 @@ The warm path takes these words when the held code is close to the lock:
 | `link_en` synchroniser and state register | 2 | two flops on `word_clk`, then the state |
 | BIAS_SETTLE | 3 | `en_clk` 48 ns after `en_afe`, against a wake-up of 34.5 to 36.5 ns |
 | Pipeline fill | 4 | the first sampled word reaches the detector, the words before it are quiet |
-| Lock, four reversals of the detector's sign | about 6 to 12 | at the lock the sign turns at random |
+| Lock, four reversals of the detector's sign | 7 to 8 | at the lock the sign turns at random |
 | Four locked words with a good eye | 4 | counted towards DECISION_DIRECTED |
 | DECISION_DIRECTED | 4 | the rest of the 8 good words in a row |
-| In all | about 23 to 29 words, 370 to 460 ns | |
+| In all, to the first word of ACTIVE | 24 to 25 words | 400 to 416 ns to error-free data at tt, ss and ff (bench `model`, CI run at cf6f1e9) |
 
-The time-outs bound a failed exit. A fallback at the end of the warm CDR_LOCK and DECISION_DIRECTED comes 2 + 3 + 32 + 14 + 1 = 52 words after `link_en` rises, which leaves 73 words (1.17 us) of the 2 us training time to the cold path, whose longest run on the model took 71 words.
+The time-outs bound a failed exit. A fallback at the end of the warm CDR_LOCK and DECISION_DIRECTED comes 2 + 3 + 40 + 12 + 1 = 58 words after `link_en` rises, which leaves 67 words (1.07 us) of the 2 us training time to the cold path. After the model's forced fallback the cold path took 53 and 54 words, because the fallback keeps the lock centring's centre and the cold CDR_LOCK takes back its overshoot as the warm one does.
 
 #### Held rate
 
-The integral path wanders with its gain, and after a short training it can be far from the far end's frequency, so the rate held through IDLE is measured from the applied code itself. After 128 words of ACTIVE, a window compares the mean code over a 64-word block with that over a later block 128, 256, 512 and 1,024 words on. Each span gives a rate, a longer span replaces a shorter one, and a new window keeps running while the lane stays in ACTIVE. A block is one side of the lock centring and each span a whole number of pairs of sides, so the centring's to-and-fro drops out. At 100 ppm the code turns 0.1 step a word, and over 1,024 words a dither of 3 codes moves the rate by well under one percent. The rate is read back in HELD_RATE with its span. Where ACTIVE ended before the first span (320 words), the held rate is the integral low-pass filtered over ACTIVE, which is no better than the integral itself. The warm path's checks then carry the exit, and a held code more than half a UI off can lock a bit early or late.
+The integral path wanders with its gain, and after a short training it can be far from the far end's frequency, so the rate held through IDLE is measured from the applied code itself. After 128 words of ACTIVE, a window compares the mean code over a 64-word block with that over a later block 128, 256, 512 and 1,024 words on. Each span gives a rate, a longer span replaces a shorter one, and a new window keeps running while the lane stays in ACTIVE. A block is one side of the lock centring and each span a whole number of pairs of sides, so the centring's to-and-fro drops out. At 100 ppm the code turns 0.1 step a word, or 104.9 in the rate's units, and in the CI run at cf6f1e9 the 1,024-word span gave 105 and 106 at the three corners, which left the code within 2 steps of the far end after 20 us of IDLE. The rate is read back in HELD_RATE with its span. Where ACTIVE ended before the first span (320 words), the held rate is the integral low-pass filtered over ACTIVE, which is no better than the integral itself. The warm path's checks then carry the exit, and a held code more than half a UI off can lock a bit early or late. A span that ends while the lock centring still moves its centre carries those moves as rate: after 512 words of ACTIVE the 256-word span gave 105, 105 and 107 at tt, ss and ff against 104.9 at +100 ppm (bench `model`, CI run at cf6f1e9), and -108, -102 and -117 at -100 ppm, where the ff exit came back one bit early (runs of the same exit on the logic at cf6f1e9 with bench `model`'s front-end files, listed in `signoff/pending`).
 
 ## Model
 
-The model (`figrix/model/`) takes its parameters from block simulations at the corner in the same bench run: the pulse response at the CTLE output at the lane's own levels with the track-and-holds clocked, the slice thresholds behind a clocked track-and-hold, the interpolator's code-to-phase curve with the clock buffers, the CTLE noise from `.noise`, and the front end's wake-up. It gives the peak-distortion eye, the eye over the lane's own bits by superposition, a statistical eye after the FFE and the 3-bit quantiser, and the bathtub at an estimated BER of 1e-12. The training times come from the real logic in Icarus running around the model.
+The model (`figrix/model/`) takes its parameters from block simulations at the corner in the same bench run: the pulse response at the CTLE output at the lane's own levels with the track-and-holds clocked, the slice thresholds behind a clocked track-and-hold, the interpolator's code-to-phase curve with the clock buffers, the CTLE noise from `.noise`, and the front end's wake-up. It gives the peak-distortion eye, the eye over the lane's own bits by superposition, a statistical eye after the FFE and the 3-bit quantiser, and the bathtub at an estimated BER of 1e-12. The training times come from the real logic in Icarus running around the model. For the idle exit, bench `model` runs 20 us of IDLE after 5,312 words of ACTIVE (the centring's 4,096 words and a whole window of the held rate), after 512 words at +100 ppm and at -100 ppm, and once with the far end quiet from the exit until the warm CDR_LOCK has timed out, which forces the fallback. Each run prints its time, the held code against the far end at the exit in steps (`idle_exit_phase_error_steps`) and the bits by which the lock after the exit lies from the lock before the idle (`idle_exit_slip_bits`), both taken from the applied code less the far end's drift at its offset.
 
 The timing margin belongs to a part. The logic's dither run holds ACTIVE for 4,096 words, while the lock centring ends, and then 512 more, and the bathtub is the average of the BER over the tap sets that the logic held in those 512 words, each weighted by its words, around the mean phase of the codes it applied. A part is the measured thresholds plus one offset for each comparator of each slice, drawn from a fixed seed at 12.6 mV rms, the threshold bench's spread at ss about each comparator's own mean. Sample n is then quantised by slice n mod 4, and the FFE's neighbours come from the other slices. Bench `model` draws 30 parts at each corner and prints the worst as `timing_margin_ui`, with the part without offsets as `timing_margin_nominal_ui`. Each margin is twice the smaller distance from the lock to a bathtub edge. The lane and idle benches form no bathtub, and their model runs only the training they use. `make measured-parts` forms the margin at ss for each of the threshold bench's 30 measured parts (Measured parts).
 
@@ -316,7 +322,7 @@ The lane decks run at reltol=1e-3 with a 12 ps largest step. The characterising 
 
 ## Idle bench
 
-The idle bench (`benches/idle.py`, bench `idle`) measures the front end in IDLE at every corner, with `en_afe` and `en_clk` low, the codes held and the bench's I and Q clocks running, and gives the supply current of each block group. At tt it also runs the model, lets the real logic train on it and enter IDLE with the far end 100 ppm off, and takes the taps and the interpolator code that the logic holds. The transistor lane then starts in IDLE with those codes, raises `en_afe`, raises `en_clk` as many words later as the logic's own idle exit did (five words, 80 ns), and compares PRBS7 from then on through the logic's FFE. It prints the time from `en_afe` to the first of 127 error-free bits beside the model's `idle_exit_training_ns`. On transistors the codes stay held, so the phase loop's re-lock and the checker's verification that the model's figure contains are not simulated, and the held code is not turned through IDLE. In the CI run at 5ef4465, with the held interpolator code 22 and taps -1, 24, -2, 0, the front end was awake before `en_clk` rose, and the first error-free bit came 0.5 ns after it (80.5 ns from `en_afe`, 157 bits compared and 319 simulated), against 800 ns on the model.
+The idle bench (`benches/idle.py`, bench `idle`) measures the front end in IDLE at every corner, with `en_afe` and `en_clk` low, the codes held and the bench's I and Q clocks running, and gives the supply current of each block group. At tt it also runs the model, lets the real logic train on it and enter IDLE with the far end 100 ppm off, and takes the taps and the interpolator code that the logic holds. The transistor lane then starts in IDLE with those codes, raises `en_afe`, raises `en_clk` as many words later as the logic's own idle exit did (three words, 48 ns), and compares PRBS7 from then on through the logic's FFE. It prints the time from `en_afe` to the first of 127 error-free bits beside the model's `idle_exit_training_ns`. On transistors the codes stay held, so the phase loop's re-lock and the eye checks that the model's figure contains are not simulated, and the held code is not turned through IDLE. In the CI run at cf6f1e9, with the held interpolator code 45 and taps 0, 23, -2, -1, the front end was awake when `en_clk` rose 48 ns after `en_afe`, and the first error-free bit came 1.3 ns after it (49.3 ns from `en_afe`, 155 bits compared and 255 simulated), against 416 ns on the model.
 
 ## Logic flow
 
@@ -324,21 +330,21 @@ The idle bench (`benches/idle.py`, bench `idle`) measures the front end in IDLE 
 
 Global routing takes 30 % of met1's tracks, antenna repair keeps a margin of 20 % below the antenna ratio, and detailed routing takes its pin access from global routing, so that detailed routing needs no more than one round of antenna repair. In CI the flow runs on three quarters of the cores beside the other benches (`FLOW_CORES`, six on this machine).
 
-In the CI run at 5ef4465 the flow took 29.4 minutes on 6 cores. It started 10 minutes into the lane configuration's run and shared the machine with the other benches through placement:
+In the CI run at cf6f1e9 the flow took 12.2 minutes on 6 cores. It started about 3 minutes into the lane configuration's run and shared the machine with the other benches through placement:
 
 | Stage | Wall time | CPU time |
 |---|---|---|
-| Synthesis | 112 s | 104 s |
-| Floorplan | 19 s | 22 s |
-| Placement | 431 s | 785 s |
-| Clock tree and repair | 36 s | 72 s |
-| Global routing, repair and antennas | 187 s | 944 s |
-| Detailed routing and one antenna repair | 871 s | 4,235 s |
-| Fill and final report | 54 s | 68 s |
+| Synthesis | 46 s | 44 s |
+| Floorplan | 8 s | 8 s |
+| Placement | 206 s | 638 s |
+| Clock tree and repair | 16 s | 31 s |
+| Global routing, repair and antennas | 70 s | 349 s |
+| Detailed routing and one antenna repair | 333 s | 1,625 s |
+| Fill and final report | 32 s | 46 s |
 | Corner timing | 13 s | 25 s |
-| Total | 1,762 s | 6,235 s |
+| Total | 711 s | 2,741 s |
 
-Detailed routing sets the flow's time. The run left 4 nets that break the antenna rule after its one repair round (0 in the run at 9b42a87), which no row of the specification judges.
+Detailed routing sets the flow's time. The run left 4 nets that break the antenna rule after its one repair round (0 in the run at 9b42a87), which no row of the specification judges. The flow took 27.8 minutes on 6 cores at 7870c0c, in a run in which the other benches took two to three times the CPU time they took here, so the two flow times do not compare.
 
 ## Tools and set-up
 
@@ -353,18 +359,18 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 CI runs `bash .ci/run`, which checks the system tools and calls `make test`. `signoff run` starts the benches in the order of the specification's rows, where the logic flow and the idle bench come last, so the Makefile gives it a job for every core (`-j`) and the flow three quarters of the cores (`FLOW_CORES`, at least two). `make test` prints the time at which each stage starts and ends.
 
-On this machine (8 cores) a clean clone at commit 7870c0c, with an empty HOME, took 46.2 minutes and ended with exit 0:
+On this machine (8 cores) a clean clone at commit cf6f1e9, with an empty HOME, took 20.0 minutes and ended with exit 0:
 
 | Stage | Minutes | Longest parts |
 |---|---|---|
-| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 1.5 | |
-| pytest, 709 cases | 3.0 | |
-| Lane configuration, specification rows | 35.1 | the logic flow from about 7 minutes in, 27.8 minutes on 6 cores; the idle bench at tt, done 30 minutes in; the three lane corners, 9 to 10 minutes each |
-| Lane configuration, planted faults | 3.9 | the CTLE fault's model run at three corners |
-| Slice configuration | 2.7 | |
-| Total | 46.2 | |
+| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 0.6 | |
+| pytest, 738 cases | 1.2 | |
+| Lane configuration, specification rows | 15.2 | the logic flow from about 3 minutes in, 12.2 minutes on 6 cores; the idle bench at tt, done 12 minutes in |
+| Lane configuration, planted faults | 1.7 | the CTLE fault's model run at three corners |
+| Slice configuration | 1.3 | |
+| Total | 20.0 | |
 
-Before the flow and the idle bench got cores of their own in the job order, they started about 20 minutes in and the run took 62 minutes at 9b42a87. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model and the logic benches are judged at this load: 567, 118 and 246 CPU-s at worst against 900, 180 and 300 (634, 144 and 257 in the run at 5ef4465). A machine with 2 cores should take about three to four times as long, which was not timed and would pass CI's cut-off of 120 minutes.
+The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took here, so the two times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model and the logic benches are judged at this load: 237, 44 and 98 CPU-s at worst against 900, 180 and 300 (634, 144 and 257 in the run at 5ef4465). A machine with 2 cores should take about three to four times as long, which was not timed and would pass CI's cut-off of 120 minutes.
 
 Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make measured-parts` the model's timing margin at ss for each part that the threshold bench measures (about 17 minutes on 2 cores), `make flow` the logic flow alone on every core, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
