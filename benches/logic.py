@@ -21,9 +21,9 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from figrix.model import frontend as frontends  # noqa: E402
-from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, CENTRED, CENTRING_WORDS, HELD_RATE,  # noqa: E402
-                                   IDLE, RATE_SPANS, RATE_WINDOW_WORDS, SHORT_ACTIVE_WORDS, TRAIN, TrainingError, exit_phase,
-                                   peak_to_peak, signed8, simulate, sources)
+from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, CENTRING_WORDS, HELD_RATE, IDLE,  # noqa: E402
+                                   RATE_SPANS, RATE_WINDOW_WORDS, SHORT_ACTIVE_WORDS, TRAIN, TrainingError, centring,
+                                   exit_phase, peak_to_peak, simulate, sources)
 
 CASE = ROOT / "tests" / "cases" / "logic" / "frontend_tt.json"
 RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
@@ -357,22 +357,13 @@ def cold_start(frontend, folder):
         dither = peak_to_peak(record.unwrapped_codes(rows))
         case.check(f"dither within {DITHER_LIMIT_CODES} codes peak to peak", dither <= DITHER_LIMIT_CODES,
                    f"{dither} codes")
-    centre, centred = centring_read(record)
+    centre, centred = centring(record)
     case.check(f"lock centring ended within {CENTRING_WORDS} words of ACTIVE", centred,
                "not read back" if centre is None else f"centre {centre}")
     last = record.words.shape[0] - 1
     print(f"# cold start: taps {taps_at(record, last)}, code {int(record['line_code'][last])}, "
           f"lock offset {centre}, {record.cpu_s:.1f} CPU-s")
     return case, {"cold_start_training_ns": time_ns, "dither_pp_codes": dither, "lock_offset": centre}
-
-
-def centring_read(record):
-    """The centre and the centred flag that the run read back at its end, or None and False for a run
-    that ended before ACTIVE and read nothing back."""
-    reads = {address: value for _, address, value in record.reads}
-    if CENTRE not in reads or CENTRE_OFFSET not in reads:
-        return None, False
-    return signed8(reads[CENTRE_OFFSET] & 0xFF), bool(reads[CENTRE] & CENTRED)
 
 
 def lock_centring(frontend, folder, centre=None):
@@ -391,7 +382,7 @@ def lock_centring(frontend, folder, centre=None):
     rows = np.flatnonzero(record["time_ps"] >= record.event("active"))
     case.check("ACTIVE throughout the centring", np.all(record["state"][rows] == ACTIVE))
     case.check("no time-out", record["timeout"].max() == 0)
-    found, centred = centring_read(record)
+    found, centred = centring(record)
     if not case.check("centring read back", found is not None):
         return case, {}
     case.check(f"centring ended within {CENTRING_WORDS} words", centred, f"from {start} to {found}")
@@ -452,10 +443,10 @@ def held_rate_case(frontend, folder, length, sign):
     if "idle" not in record.events:
         return case, {}
     held_codes(case, record)
-    reads = [value for _, address, value in record.reads if address == HELD_RATE]
-    measured = RATE_SPANS[reads[-1] >> 13] if reads else None
+    held = record.last_read(HELD_RATE)
+    measured = None if held is None else RATE_SPANS[held >> 13]
     case.check(f"held rate measured over {span} words", measured == span,
-               "not read back" if not reads else f"over {measured} words")
+               "not read back" if held is None else f"over {measured} words")
     error, slip = exit_phase(record, frontend, ppm)
     case.check("no bit slipped against the alignment before the idle", slip == 0,
                "no ACTIVE after the exit" if slip is None else f"{slip} bits")
@@ -558,10 +549,10 @@ def beyond_reach(frontend, folder):
     row = record.first(record["timeout"] == 1)
     case.check("back in OFF after the time-out", row is not None and np.all(record["state"][row:] == OFF))
     case.check("never in ACTIVE", not np.any(record["state"][record["time_ps"] >= request] == ACTIVE))
-    status = [value for _, address, value in record.reads if address == STATUS]
+    status = record.last_read(STATUS)
     case.check("status register shows the time-out",
-               bool(status) and (status[-1] >> STATUS_TIMEOUT_BIT) & 1 == 1,
-               f"status {status[-1]:#06x}" if status else "not read")
+               status is not None and (status >> STATUS_TIMEOUT_BIT) & 1 == 1,
+               "not read" if status is None else f"status {status:#06x}")
     if row is not None:
         print(f"# beyond reach: time-out {(record['time_ps'][row] - request) / 1e3:.0f} ns after the request, "
               f"states {states_after(record, request)}")
@@ -639,10 +630,10 @@ def active_hold(frontend, folder):
     case = Case("active hold")
     record = simulate("active_hold", frontend, folder, offset_ppm=0.0)
     lines_sound(case, record)
-    reads = {address: value for _, address, value in record.reads}
-    limits = [reads.get(address) for address in (TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD)]
-    case.check("time-outs read", None not in limits and reads.get(TIMEOUT_BIAS) == max(limits),
-               f"CDR_LOCK, TRAIN, DECISION_DIRECTED {limits}, BIAS_SETTLE {reads.get(TIMEOUT_BIAS)}")
+    limits = [record.last_read(address) for address in (TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD)]
+    bias = record.last_read(TIMEOUT_BIAS)
+    case.check("time-outs read", None not in limits and bias == max(limits),
+               f"CDR_LOCK, TRAIN, DECISION_DIRECTED {limits}, BIAS_SETTLE {bias}")
     if "hold_start" not in record.events:
         case.check("ACTIVE reached", False)
         return case, {}
@@ -683,8 +674,8 @@ def loop_step(frontend, folder):
 
     # A slow-gear step waits for agreeing words from the word after the last
     # step, and the errors of the first `words` of them still speak of the old code.
-    gain = [value for _, address, value in record.reads if address == LOOP_GAIN]
-    agree = gain[-1] & AGREE_WORDS_MASK if gain else None
+    gain = record.last_read(LOOP_GAIN)
+    agree = None if gain is None else gain & AGREE_WORDS_MASK
     case.check("the slow gear waits for more agreeing words than the loop's delay",
                agree is not None and agree > words, f"{agree} agreeing words against a delay of {words}")
     return case, {"loop_delay_words": words}
@@ -789,6 +780,13 @@ def reset_test(folder):
 
 # BENCH
 
+def largest(values):
+    """The value of the largest magnitude, with its sign; the first of equal magnitudes."""
+    if not values:
+        raise ValueError("no values to take the largest of")
+    return max(values, key=abs)
+
+
 CASES = (cold_start, lock_centring, idle_exit, beyond_reach, payload, quiet_before_idle, failed_exit,
          reset_in_training, override, held_rate_long_plus, held_rate_long_minus, held_rate_short_plus,
          held_rate_short_minus, half_ui_exit, active_hold, loop_step, quiet_to_data)
@@ -849,9 +847,9 @@ def main():
     slips = [figures[f"idle_exit_slip_bits_{key}"] for key in HELD_RATE_KEYS
              if figures.get(f"idle_exit_slip_bits_{key}") is not None]
     if errors:
-        print(f"idle_exit_phase_error_steps = {max(errors, key=abs):.4g}")
+        print(f"idle_exit_phase_error_steps = {largest(errors):.4g}")
     if slips:
-        print(f"idle_exit_slip_bits = {max(slips, key=abs)}")
+        print(f"idle_exit_slip_bits = {largest(slips)}")
     print(f"cpu_s = {cpu:.0f}")
     # A logic that never reaches ACTIVE gives no dither, which its failed checks already count.
     return 1 if crashed or any(name not in figures for name in ("reset_unknown_bits", "reset_checked_bits")) else 0

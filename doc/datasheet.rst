@@ -314,9 +314,9 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
    * - Worst setup and hold slack after routing at the slow and fast corners, 5 % derate
      - 0 ns min
      -
-     - +0.171 ns, +0.155 ns
-     - +0.604 ns, +0.092 ns
-     - routed logic, bench ``flow``
+     - +0.171 ns, +0.040 ns
+     - +0.476 ns, +0.044 ns
+     - routed logic, bench ``flow``, CI run at e8351f7
      - met
    * - Detailed-route violations
      - 0
@@ -395,6 +395,7 @@ These are listed as open in the project's pending list:
 - The planted CTLE fault, which judges the timing-margin row and cannot be caught while that row is open at ss.
 - The design review's device-stress bound in the slice. At ff a 1.8 V device of the extracted slice sees 2.065 V (2.109 V on the schematic). The one design that met the bound needs 197 devices a slice against the specification's 150.
 - The design review's device-stress bound in the track-and-hold at one crossed corner, ff with high passives, where a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix).
+- The idle exit after only 512 words of ACTIVE with the far end at -100 ppm, which at ff came back one bit early (the held code 14.4 steps off after 20 us of IDLE). After 1,216 words of ACTIVE no exit slipped (Idle mode).
 
 The stretch row of the timing margin, missed at ss and ff, is printed and gates nothing. The stretch row of the idle-exit training time is met at every corner and is held by a goal.
 
@@ -449,7 +450,7 @@ With ``link_en`` low the lane freezes its loops, holds the four taps, gates the 
      - 560 ns
      - 544 ns
      - 672 ns, one bit early
-     - model, the same exit at cf6f1e9 outside the benches
+     - model, bench ``model``, CI run at e8351f7
    * - Held code against the far end at the exit
      - -3.6
      - 4.5
@@ -593,7 +594,7 @@ Logic implementation
 
 The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 23,414 generic cells (``make rtl`` in the CI run at cf6f1e9). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 980 ps after their sampling edge over the three corners (bench ``lane``, CI run at cf6f1e9), which bounds the capture branches' latency. The constraints take 0.990 ns as the latest change.
 
-The word logic is cut into registered stages of one word, and the detector works on the ADC codes ahead of the FFE, so the loop sees a code change four words after it is applied, as the logic bench measures by stepping the code once under the override (README, Word pipeline). In ACTIVE LMS runs in a slow gear that keeps the taps within one LSB, and a lock centring moves the detector's offset to each side in turn and settles where the mean code magnitude is largest, which lies within about 20 ps of the bathtub's centre on the model (README, Lock centring). The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd inside CI (bench ``flow``), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets. The figures below are from bench ``flow`` in the CI run at cf6f1e9, on 6 cores, except the branch latency, which is from the CI run at 9b42a87 and was not read from the later run.
+The word logic is cut into registered stages of one word, and the detector works on the ADC codes ahead of the FFE, so the loop sees a code change four words after it is applied, as the logic bench measures by stepping the code once under the override (README, Word pipeline). In ACTIVE LMS runs in a slow gear that keeps the taps within one LSB, and a lock centring moves the detector's offset to each side in turn and settles where the mean code magnitude is largest, which lies within about 20 ps of the bathtub's centre on the model (README, Lock centring). The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd inside CI (bench ``flow``), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets. The figures below are from bench ``flow`` in the CI run at e8351f7, on 6 cores, with the latch inputs' ``-max`` delay at 0.990 ns, except the branch latency, which is from the CI run at 9b42a87 and was not read from the later runs.
 
 .. list-table::
    :header-rows: 1
@@ -604,24 +605,24 @@ The word logic is cut into registered stages of one word, and the detector works
      - fast
    * - Worst setup slack
      - +0.171 ns
-     - +0.604 ns
+     - +0.476 ns
    * - Worst hold slack
-     - +0.155 ns
-     - +0.092 ns
+     - +0.040 ns
+     - +0.044 ns
    * - Capture paths, worst setup and hold slack
-     - 0.429, 0.726 ns
-     - 0.604, 0.746 ns
+     - 0.301, 0.726 ns
+     - 0.476, 0.746 ns
    * - ck_capture branch latency
      - 0.37 to 0.41 ns
      - 0.14 to 0.16 ns
    * - Detailed-route and antenna violations
-     - 0, 4
+     - 0, 0
      -
    * - Cells, without fill and tap cells
-     - 17,344
+     - 17,288
      -
 
-The flow took 12.2 minutes on 6 cores in that run, most of it in detailed routing (README, Logic flow). The 4 nets that still break the antenna rule after its one repair round are judged by no row of the specification.
+The flow took 22.1 minutes on 6 cores in that run, beside a release run of the whole configuration, and 12.2 minutes in the CI run at cf6f1e9 on a machine to itself, most of it in detailed routing (README, Logic flow). The run at cf6f1e9 left 4 nets that break the antenna rule after its one repair round, which no row of the specification judges.
 
 Model budget
 ------------

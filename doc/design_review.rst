@@ -195,7 +195,7 @@ The third review read the trained lane before the word pipeline.
      - The model's idle case held ACTIVE for 64 words, and the integral rate held through 20 us of IDLE at 100 ppm turned the code 129, 118 and 71 steps at tt, ss and ff against 128, so at ff the lock came back about two UI away.
      - Idle exit slips bits at ff, the 0.5 us stretch row missed at ss and ff
      - The rate held through IDLE is measured from the applied code in ACTIVE, from the mean code over 64-word blocks 128 to 1,024 words apart (``rtl/rx_rate_hold.sv``, README, Held rate), with the integral low-passed over ACTIVE before the first span. The model's idle exit holds ACTIVE for 5,312 words (the centring's 4,096 and a whole window), and a short ACTIVE of 512 words is run beside it.
-     - Logic bench cases ``held rate long plus``, ``long minus``, ``short plus`` and ``short minus`` (20 us of IDLE at +100 and -100 ppm after 1,280 and 512 words of ACTIVE) print ``idle_exit_phase_error_steps`` and ``idle_exit_slip_bits`` and fail on a slip: -1.4, -0.2, -0.5 and -10.4 steps, no slip (CI run at cf6f1e9). Bench ``model`` prints the same for its long and short exits at every corner, and goals hold ``idle_exit_slip_bits`` at 0: -0.5, -0.8 and 1.7 steps after the long ACTIVE and 0.5, 2.1 and 4.7 steps after the short one at tt, ss and ff, no slip. ``tests/test_rtl_logic.py`` checks each span's rate against a step every 5 and every 10 words, either way.
+     - Logic bench cases ``held rate long plus``, ``long minus``, ``short plus`` and ``short minus`` (20 us of IDLE at +100 and -100 ppm after 1,280 and 512 words of ACTIVE) print ``idle_exit_phase_error_steps`` and ``idle_exit_slip_bits`` and fail on a slip: -1.4, -0.2, -0.5 and -10.4 steps, no slip (CI run at cf6f1e9). Bench ``model`` prints the same for its long and short exits at every corner, and goals hold ``idle_exit_slip_bits`` at 0: -0.5, -0.8 and 1.7 steps after the long ACTIVE and 0.5, 2.1 and 4.7 steps after the short one at tt, ss and ff, no slip. The same short exit at -100 ppm gave -3.6, 4.5 and -14.4 steps, and at ff the lock came back one bit early (CI run at e8351f7). That goal stands in ``signoff/pending``: a span that ends while the lock centring still moves carries the centre's moves as rate (README, Held rate). ``tests/test_rtl_logic.py`` checks each span's rate against a step every 5 and every 10 words, either way.
    * - E5
      - A warm CDR_LOCK or DECISION_DIRECTED time-out (128 words each) fell back only at 2,176 ns after ``link_en``, so every fallback ended at 3.1 to 3.2 us.
      - The 2 us training-time row fails on any exit that falls back

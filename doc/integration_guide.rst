@@ -275,7 +275,7 @@ Idle entry and exit
 
 The chip lowers ``link_en`` in ACTIVE. The lane freezes LMS and the loop for one word, in which the loop takes the held rate, and enters IDLE. There ``en_clk`` stops the track-and-holds' sampling and comparator clocks, and one word later ``en_afe`` removes the front-end bias. ck[3:0] and ``word_clk`` keep running. The taps stay as they were, and the phase code keeps turning at the held rate, so it follows the far end's frequency offset through the idle. The lock centring returns its offset to its centre and goes on in the next ACTIVE if it had not ended.
 
-The held rate is measured in ACTIVE from the code that the loop applies (HELD_RATE, 0x1C, with the span it was measured over in bits 15:13). The first 128 words of ACTIVE after training are not used, and a span of 128 words is ready 320 words into ACTIVE, 256 words at 448, 512 at 704 and 1,024 at 1,216. Before the first span the held rate is the integral low-passed over ACTIVE, which can be 20 % off, so an idle of 20 us after a shorter ACTIVE can leave the code more than half a UI from the far end. The exit then locks a bit early or late, which the link layer must be able to take, or falls back. We hold ACTIVE for at least 1,216 words (19.5 us) after a cold start before a long idle. At 100 ppm the 1,024-word span left the code within two steps of the far end after 20 us of IDLE at every corner, and the 256-word span within 5 steps at +100 ppm and 10 to 15 steps at -100 ppm (logic bench, and the model at ff in a run of the model's short exit at -100 ppm, which is not part of the benches).
+The held rate is measured in ACTIVE from the code that the loop applies (HELD_RATE, 0x1C, with the span it was measured over in bits 15:13). The first 128 words of ACTIVE after training are not used, and a span of 128 words is ready 320 words into ACTIVE, 256 words at 448, 512 at 704 and 1,024 at 1,216. Before the first span the held rate is the integral low-passed over ACTIVE, which can be 20 % off, so an idle of 20 us after a shorter ACTIVE can leave the code more than half a UI from the far end. The exit then locks a bit early or late, which the link layer must be able to take, or falls back. We hold ACTIVE for at least 1,216 words (19.5 us) after a cold start before a long idle. At 100 ppm the 1,024-word span left the code within two steps of the far end after 20 us of IDLE at every corner, and the 256-word span within 5 steps at +100 ppm and up to 14.4 steps at -100 ppm, where the exit at ff came back one bit early (bench ``logic`` at tt and bench ``model``, CI runs at cf6f1e9 and e8351f7).
 
 When ``link_en`` rises again the lane goes through BIAS_SETTLE (3 words, BIAS_LENGTH[15:8]) and CDR_LOCK with the held codes, skips TRAIN, and reaches ACTIVE after DECISION_DIRECTED. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good eye, and those words count toward DECISION_DIRECTED's eight. While the loop is locked and two words in a row have a bad eye, the code steps on, because half a UI from the lock the detector's sign flips at random and looks like lock. With the held code near the lock the exit takes 25 to 26 words (README, Sequencer).
 

@@ -323,3 +323,31 @@ def test_a_run_without_inner_signals_fails():
     record.words[:, record.columns["codes0"]] = bench.NOT_RECORDED
     with pytest.raises(MeasureError, match="inner_signals"):
         bench.recorded_loop_delay(record)
+
+
+def test_bench_register_values_follow_the_register_map():
+    from test_rtl_logic import register_table
+
+    resets = {}
+    for address, _, low, reset, _ in register_table():
+        resets[address] = resets.get(address, 0) | reset << low
+    assert bench.DEFAULT_LOCK_OFFSET == resets[bench.LOCK_OFFSET]
+    assert bench.CENTRE_OFF == resets[bench.CENTRE] & ~1 and resets[bench.CENTRE] & 1 == 1
+
+
+def test_last_read_gives_the_latest_value_or_none():
+    record = Record(np.zeros((1, 2)), ("time_ps", "state"), [], {}, reads=[(1, 0x18, 7), (2, 0x1A, 3), (3, 0x18, 9)])
+    assert record.last_read(0x18) == 9 and record.last_read(0x1A) == 3
+    assert record.last_read(0x1C) is None
+
+
+@pytest.mark.parametrize("values, expected", [([-10.4, 2.0, 3.5], -10.4), ([3.5, 2.0, -10.4], -10.4),
+                                              ([0, 1, -2], -2), ([-2, 1, 3], 3), ([0], 0)])
+def test_largest_keeps_the_sign_of_the_largest_magnitude(values, expected):
+    assert bench.largest(values) == expected
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        bench.largest([])
+

@@ -279,3 +279,73 @@ def test_tap_history_counts_the_words_of_each_set_most_held_first():
 def test_tap_history_of_no_words_fails():
     with pytest.raises(TrainingError):
         training.tap_history(tap_record([[0, 20, -4, 0]]), np.arange(0))
+
+
+def test_centring_read_back_signs_the_centre_and_needs_both_registers():
+    reads = [(1, training.CENTRE, 0x4325), (2, training.CENTRE_OFFSET, 0xFB)]
+    record = Record(np.zeros((1, 2)), ("time_ps", "state"), [], {}, reads=reads)
+    assert training.centring(record) == (-5, True)
+    record = Record(np.zeros((1, 2)), ("time_ps", "state"), [], {}, reads=[(1, training.CENTRE, 0x4325)])
+    assert training.centring(record) == (None, False)
+    record = Record(np.zeros((1, 2)), ("time_ps", "state"), [], {},
+                    reads=[(1, training.CENTRE, 0x4321), (2, training.CENTRE_OFFSET, 0x0C)])
+    assert training.centring(record) == (12, False)
+
+
+# PHASE AT THE IDLE EXIT
+
+def idle_record(ppm, error_steps, slip_bits, before=100, idle=200, warm=10, after=80):
+    """ACTIVE at one lock, IDLE and the warm path, ACTIVE again: the applied code follows the far end at
+    ppm exactly except for error_steps at the exit and 32 slip_bits steps after it."""
+    frontend = load(CASE)
+    drift = ppm * 1e-6 * training.WORD_NS * 1e3 / (frontend.ui * 1e12 / 32)  # steps a word
+    words = before + idle + warm + after
+    rows = np.zeros((words, len(COLUMNS)), dtype=np.int64)
+    columns = {name: index for index, name in enumerate(COLUMNS)}
+    exit_row = before + idle
+    for row in range(words):
+        follow = 40 + drift * row
+        if row >= exit_row:
+            follow += error_steps if row < exit_row + warm else 32 * slip_bits
+        state = 5 if row < before or row >= exit_row + warm else 6 if row < exit_row else 2
+        rows[row, columns["time_ps"]] = 16000 * row
+        rows[row, columns["state"]] = state
+        rows[row, columns["rx_valid"]] = int(state == 5)
+        rows[row, columns["line_code"]] = int(round(follow)) % 128
+    record = Record(rows, COLUMNS, [], {"exit": 16000 * exit_row})
+    return record, frontend
+
+
+@pytest.mark.parametrize("ppm, error, slip", [(100, 5, 0), (100, -5, 0), (-100, 9, 1), (-100, -3, -1), (0, 0, 0)])
+def test_exit_phase_against_the_far_end(ppm, error, slip):
+    record, frontend = idle_record(ppm, error, slip)
+    measured, slipped = training.exit_phase(record, frontend, ppm)
+    assert measured == pytest.approx(error, abs=0.7)
+    assert slipped == slip
+
+
+def test_exit_phase_with_the_wrong_offset_sign_is_far_off():
+    record, frontend = idle_record(100, 0, 0)
+    measured, _ = training.exit_phase(record, frontend, -100)
+    assert abs(measured) > 30
+
+
+def test_exit_phase_needs_idle_and_enough_active():
+    record, frontend = idle_record(100, 0, 0)
+    record.words[:, record.columns["state"]] = 5
+    with pytest.raises(TrainingError, match="never reached IDLE"):
+        training.exit_phase(record, frontend, 100)
+    record, frontend = idle_record(100, 0, 0, before=20)
+    with pytest.raises(TrainingError, match="short of 64"):
+        training.exit_phase(record, frontend, 100)
+
+
+def test_exit_phase_without_active_after_the_exit_gives_no_slip():
+    record, frontend = idle_record(100, 2, 0, after=10)
+    measured, slipped = training.exit_phase(record, frontend, 100)
+    assert measured == pytest.approx(2, abs=0.7) and slipped is None
+
+
+def test_exit_states_count_the_words_of_each_state_to_active():
+    record, _ = idle_record(100, 0, 0)
+    assert training.exit_states(record, record.event("exit")) == [("CDR_LOCK", 10)]

@@ -219,6 +219,11 @@ class Record:
                 return int(self["time_ps"][rows[start // 32]]), int(np.sum(~flags[start:]))
         return None, int(np.sum(~flags))
 
+    def last_read(self, address):
+        """The value that the run last read back from a register, or None where it never read it."""
+        values = [value for _, read_address, value in self.reads if read_address == address]
+        return values[-1] if values else None
+
     def unwrapped_codes(self, rows):
         codes = self["line_code"][rows]
         if np.any(codes < 0):
@@ -344,16 +349,16 @@ def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None, activ
         held_code = int(record["line_code"][idle_row])
 
     afe_after_exit, clock_after_afe = exit_enables(record, exit_ps)
-    reads = [value for _, address, value in record.reads if address == HELD_RATE]
-    if not reads:
+    held_rate = record.last_read(HELD_RATE)
+    if held_rate is None:
         raise TrainingError("the idle-exit run did not read back the held rate")
     phase_error, slip = exit_phase(record, frontend, offset_ppm)
     return {
         "idle_exit_training_ns": None if time_ps is None else round((time_ps - exit_ps) / 1e3),
         "phase_error_steps": round(phase_error, 1),
         "slip_bits": slip,
-        "rate_span_words": RATE_SPANS[reads[-1] >> 13],
-        "held_rate": signed11(reads[-1] & 0x7FF),
+        "rate_span_words": RATE_SPANS[held_rate >> 13],
+        "held_rate": signed11(held_rate & 0x7FF),
         "active_words": active_words,
         "exit_states": exit_states(record, exit_ps),
         "held_taps": held,
@@ -384,6 +389,15 @@ def tap_history(record, rows):
 
 def signed8(value):
     return value - 256 if value & 0x80 else value
+
+
+def centring(record):
+    """The centre and the centred flag that a run read back from the lock centring's registers, or
+    None and False for a run that read neither, as one that never reached ACTIVE."""
+    offset, control = record.last_read(CENTRE_OFFSET), record.last_read(CENTRE)
+    if offset is None or control is None:
+        return None, False
+    return signed8(offset & 0xFF), bool(control & CENTRED)
 
 
 def signed11(value):
@@ -424,8 +438,8 @@ def dither(frontend, build_dir, words=512, settle_words=CENTRING_WORDS, seed=1):
                 "cpu_s": round(record.cpu_s, 1), "run": str(record.folder)}
     if active.size < settle_words + words:
         raise TrainingError(f"ACTIVE held {active.size} words, short of {settle_words + words}")
-    reads = {address: value for _, address, value in record.reads}
-    if CENTRE not in reads or CENTRE_OFFSET not in reads:
+    centre, centred = centring(record)
+    if centre is None:
         raise TrainingError("the dither run did not read back the lock centring")
     rows = active[settle_words:settle_words + words]
     codes = record.unwrapped_codes(rows)
@@ -437,8 +451,8 @@ def dither(frontend, build_dir, words=512, settle_words=CENTRING_WORDS, seed=1):
         "taps_distinct_active": len(history),
         "tap_ranges_active": [[int(record[name][rows].min()), int(record[name][rows].max())]
                               for name in TAP_NAMES],
-        "lock_offset": signed8(reads[CENTRE_OFFSET] & 0xFF),
-        "centred": bool(reads[CENTRE] & CENTRED),
+        "lock_offset": centre,
+        "centred": centred,
         "words": words,
         "cpu_s": round(record.cpu_s, 1),
         "run": str(record.folder),

@@ -29,6 +29,7 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped | 0 bits | -0.5, 0 | -0.8, 0 | 1.7, 0 | model, bench `model` |
 | The same exit after 512 words of ACTIVE, and the held code against the far end | | 384 ns, 0.5 | 368 ns, 2.1 | 512 ns, 4.7 | model, bench `model` |
 | Idle exit whose held codes cannot lock, through the fallback to cold training | 2 us | 1,584 ns | 1,600 ns | 1,584 ns | model, bench `model` |
+| The exit after 512 words of ACTIVE at -100 ppm, the held code against the far end, and bits slipped | 0 bits | 560 ns, -3.6, 0 | 544 ns, 4.5, 0 | 672 ns, -14.4, -1, in `signoff/pending` | model, bench `model`, CI run at e8351f7 |
 | Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts | 0.25 UI (0.35 stretch) | 0.448 UI | 0.214 UI, in `signoff/pending` | 0.307 UI | model, bench `model` |
 | Timing margin, nominal part | | 0.544 UI | 0.404 UI | 0.508 UI | model, bench `model` |
 | Bathtub edges from the loop's lock, nominal and worst part | | -0.293, +0.272 and -0.224, +0.231 UI | -0.202, +0.208 and -0.177, +0.107 UI | -0.254, +0.320 and -0.154, +0.263 UI | model, bench `model` |
@@ -58,8 +59,8 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Logic cells, generic after Yosys synthesis | | 23,414 | | | `make rtl` |
 | Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model, `en_clk` 48 ns after `en_afe` | | 49.3 ns, 0 errors | | | extracted slice, bench `idle` |
 | Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` |
-| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.171, +0.155 ns | +0.604, +0.092 ns | routed logic, bench `flow` (Logic flow) |
-| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 4, 17,344 cells | | | routed logic, bench `flow` (Logic flow) |
+| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.171, +0.040 ns | +0.476, +0.044 ns | routed logic, bench `flow`, CI run at e8351f7 (Logic flow) |
+| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 0, 17,288 cells | | | routed logic, bench `flow`, CI run at e8351f7 (Logic flow) |
 
 The front end's energy splits by block as follows (pJ/bit over the compared bits, same run, bench `lane`). Each block group has its own supply port on `rx_afe`, and the references are the ladders' current from `refp` and `refn`.
 
@@ -165,7 +166,7 @@ The routed logic keeps the capture branches well inside the latch window. The fi
 | Hop paths, worst setup and hold slack | 0.155 and 0.039 ns | 1.188 and 0.044 ns |
 | Whole logic, worst setup and hold slack | +0.155 and +0.039 ns | +0.604 and +0.044 ns |
 
-The held rate, the warm path's gear and its time-outs added about 1,600 generic cells. In the CI run at cf6f1e9 the capture paths kept the slacks above, the hop paths had +0.171 and +0.155 ns at ss and +1.188 and +0.111 ns at ff, and the whole logic +0.171 and +0.155 ns and +0.604 and +0.092 ns (bench `flow`, 17,344 cells). The clock trees' latencies were not read from that run.
+The held rate, the warm path's gear and its time-outs added about 1,600 generic cells. With the latch inputs' `-max` delay at 0.990 ns (Clocking), the CI run at e8351f7 gave the capture paths +0.301 and +0.726 ns of setup and hold at ss and +0.476 and +0.746 ns at ff, the hop paths +0.171 and +0.040 ns at ss and +1.189 and +0.044 ns at ff, and the whole logic +0.171 and +0.040 ns and +0.476 and +0.044 ns (bench `flow`, 17,288 cells). The clock trees' latencies were not read from that run.
 
 ck[3] clocks only slice 0's capture flop, on its capture branch. The worst setup and hold paths at both corners are the retiming hops.
 
@@ -279,7 +280,7 @@ The time-outs bound a failed exit. A fallback at the end of the warm CDR_LOCK an
 
 #### Held rate
 
-The integral path wanders with its gain, and after a short training it can be far from the far end's frequency, so the rate held through IDLE is measured from the applied code itself. After 128 words of ACTIVE, a window compares the mean code over a 64-word block with that over a later block 128, 256, 512 and 1,024 words on. Each span gives a rate, a longer span replaces a shorter one, and a new window keeps running while the lane stays in ACTIVE. A block is one side of the lock centring and each span a whole number of pairs of sides, so the centring's to-and-fro drops out. At 100 ppm the code turns 0.1 step a word, or 104.9 in the rate's units, and in the CI run at cf6f1e9 the 1,024-word span gave 105 and 106 at the three corners, which left the code within 2 steps of the far end after 20 us of IDLE. The rate is read back in HELD_RATE with its span. Where ACTIVE ended before the first span (320 words), the held rate is the integral low-pass filtered over ACTIVE, which is no better than the integral itself. The warm path's checks then carry the exit, and a held code more than half a UI off can lock a bit early or late. A span that ends while the lock centring still moves its centre carries those moves as rate: after 512 words of ACTIVE the 256-word span gave 105, 105 and 107 at tt, ss and ff against 104.9 at +100 ppm (bench `model`, CI run at cf6f1e9), and -108, -102 and -117 at -100 ppm, where the ff exit came back one bit early (runs of the same exit on the logic at cf6f1e9 with bench `model`'s front-end files, listed in `signoff/pending`).
+The integral path wanders with its gain, and after a short training it can be far from the far end's frequency, so the rate held through IDLE is measured from the applied code itself. After 128 words of ACTIVE, a window compares the mean code over a 64-word block with that over a later block 128, 256, 512 and 1,024 words on. Each span gives a rate, a longer span replaces a shorter one, and a new window keeps running while the lane stays in ACTIVE. A block is one side of the lock centring and each span a whole number of pairs of sides, so the centring's to-and-fro drops out. At 100 ppm the code turns 0.1 step a word, or 104.9 in the rate's units, and in the CI run at cf6f1e9 the 1,024-word span gave 105 and 106 at the three corners, which left the code within 2 steps of the far end after 20 us of IDLE. The rate is read back in HELD_RATE with its span. Where ACTIVE ended before the first span (320 words), the held rate is the integral low-pass filtered over ACTIVE, which is no better than the integral itself. The warm path's checks then carry the exit, and a held code more than half a UI off can lock a bit early or late. A span that ends while the lock centring still moves its centre carries those moves as rate: after 512 words of ACTIVE the 256-word span gave 105, 105 and 107 at tt, ss and ff against 104.9 at +100 ppm (bench `model`, CI run at cf6f1e9), and -108, -102 and -117 at -100 ppm, where the ff exit came back one bit early (bench `model`, CI run at e8351f7, listed in `signoff/pending`).
 
 ## Model
 
@@ -344,7 +345,7 @@ In the CI run at cf6f1e9 the flow took 12.2 minutes on 6 cores. It started about
 | Corner timing | 13 s | 25 s |
 | Total | 711 s | 2,741 s |
 
-Detailed routing sets the flow's time. The run left 4 nets that break the antenna rule after its one repair round (0 in the run at 9b42a87), which no row of the specification judges. The flow took 27.8 minutes on 6 cores at 7870c0c, in a run in which the other benches took two to three times the CPU time they took here, so the two flow times do not compare.
+Detailed routing sets the flow's time. The run left 4 nets that break the antenna rule after its one repair round, and the CI run at e8351f7, with the latch inputs' new `-max` delay, left none; no row of the specification judges them. That run took 22.1 minutes, beside a release run of the whole configuration on the same machine. The flow took 27.8 minutes on 6 cores at 7870c0c, in a run in which the other benches took two to three times the CPU time they took here, so the two flow times do not compare.
 
 ## Tools and set-up
 
@@ -371,6 +372,8 @@ On this machine (8 cores) a clean clone at commit cf6f1e9, with an empty HOME, t
 | Total | 20.0 | |
 
 The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took here, so the two times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model and the logic benches are judged at this load: 237, 44 and 98 CPU-s at worst against 900, 180 and 300 (634, 144 and 257 in the run at 5ef4465). A machine with 2 cores should take about three to four times as long, which was not timed and would pass CI's cut-off of 120 minutes.
+
+The release bars (`signoff run --release`, in which nothing may stay open) were run on a clean clone at e8351f7, beside that commit's CI run. The slice's configuration gave SIGNOFF PASS. The lane's configuration gave SIGNOFF FAIL on exactly the items of `signoff/pending` that it judges: the timing margin at ss, the CTLE fault that judges it, the slice's device stress and the short idle exit at -100 ppm.
 
 Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make measured-parts` the model's timing margin at ss for each part that the threshold bench measures (about 17 minutes on 2 cores), `make flow` the logic flow alone on every core, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
