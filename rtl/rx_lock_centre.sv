@@ -76,16 +76,8 @@ module rx_lock_centre (
       last_move <= '0;
       count     <= '0;
       spread    <= '0;
-    end else if (load) begin
-      centre    <= start;
-      centred   <= 1'b0;
-      position  <= '0;
-      late      <= 1'b0;
-      sum       <= '0;
-      last_move <= '0;
-      count     <= '0;
-      spread    <= step;
-    end else if (again) begin
+    end else if (load || again) begin
+      if (load) centre <= start;
       centred   <= 1'b0;
       position  <= '0;
       late      <= 1'b0;

@@ -89,7 +89,7 @@ class Bench:
         self.transmitter = Transmitter(self.frontend.ui, bits, offset_ppm=setup["offset_ppm"],
                                        segments=[(0, setup.get("far_end", "prbs7"))], seed=setup["seed"] + 1000)
         self.sampler = Sampler(self.frontend, self.transmitter, seed=setup["seed"])
-        self.delay = self.peak_delay(self.frontend)
+        self.delay = self.frontend.pulse_t0 + self.frontend.pulse_dt * int(np.argmax(np.abs(self.frontend.pulse)))
         self.code_shift = 0         # steps that the sampling clocks lag the applied code by, from an event on
         self.expected = np.full(4 * periods, -2, dtype=np.int8)
         self.decode = LineDecoder()
@@ -109,10 +109,6 @@ class Bench:
         self.loop_view = dut.loop_view
         self.word_codes = [getattr(dut, f"word_codes{index}") for index in range(3)]
         self.batch = [getattr(dut, f"batch{slot}") for slot in range(WORD_PERIODS)]
-
-    @staticmethod
-    def peak_delay(frontend):
-        return frontend.pulse_t0 + frontend.pulse_dt * int(np.argmax(np.abs(frontend.pulse)))
 
     # DRIVER
 

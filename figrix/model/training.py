@@ -31,7 +31,6 @@ RATE_WINDOW_WORDS = 1216        # ACTIVE words to the end of rx_rate_hold's firs
                                 # then two blocks of 64 words whose starts are 1,024 apart
 LONG_ACTIVE_WORDS = CENTRING_WORDS + RATE_WINDOW_WORDS  # the centring ends, then a whole window
 SHORT_ACTIVE_WORDS = 512        # ACTIVE shorter than the window: the held rate is measured over 256 words
-BRIEF_ACTIVE_WORDS = 64         # ACTIVE too short for any span: the held rate is the filtered integral
 FALLBACK_MARGIN_WORDS = 6       # from the warm CDR_LOCK's time-out to its end after the exit: synchroniser and
                                 # state register, BIAS_SETTLE and the word of the fallback
 PHASE_BLOCK_WORDS = 64          # ACTIVE words whose mean phase is the lock before the idle and after the exit
@@ -282,13 +281,12 @@ def exit_enables(record, exit_ps):
     return float(afe_ps - exit_ps) / 1e3, clock
 
 
-def exit_phase(record, frontend, offset_ppm, shift_steps=0, block=PHASE_BLOCK_WORDS):
+def exit_phase(record, frontend, offset_ppm, block=PHASE_BLOCK_WORDS):
     """The held code's phase against the far end at the exit, in interpolator steps, and the bits
     that the lock after the exit lies from the lock before the idle.
 
-    The phase is the ck[0] edge of the applied code (shift_steps more after the exit, where the
-    harness moved the sampling clocks) less the far end's drift, offset_ppm times the time, so that
-    a loop that follows the far end holds it steady. The lock before the idle is its mean over the
+    The phase is the ck[0] edge of the applied code less the far end's drift, offset_ppm times the
+    time, so that a loop that follows the far end holds it steady. The lock before the idle is its mean over the
     last `block` words of ACTIVE before it, and the lock after the exit its mean over the first
     `block` words of ACTIVE after it. Returns (error in steps, slip in bits or None where the exit
     never reached ACTIVE for `block` words).
@@ -307,7 +305,6 @@ def exit_phase(record, frontend, offset_ppm, shift_steps=0, block=PHASE_BLOCK_WO
     rows = np.arange(before[0], end + 1)
     codes = record.unwrapped_codes(rows)
     edges = np.array([frontend.edge_unwrapped(int(code)) for code in codes])
-    edges += np.where(record["time_ps"][rows] >= exit_ps, shift_steps, 0) * frontend.clock_period / 128
     phase = edges - 1e-6 * offset_ppm * 1e-12 * record["time_ps"][rows]
     lock = float(np.mean(phase[before - rows[0]]))
     error_steps = (phase[exit_row - rows[0]] - lock) / (frontend.clock_period / 128)
@@ -318,7 +315,7 @@ def exit_phase(record, frontend, offset_ppm, shift_steps=0, block=PHASE_BLOCK_WO
 
 
 def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None, active_words=LONG_ACTIVE_WORDS,
-              absent=False, writes=(), name=None):
+              absent=False, name=None):
     """link_en rising out of IDLE to the first of 127 error-free decisions, with the held codes, after
     active_words of ACTIVE ahead of the idle. With absent, the far end stays quiet from the exit until
     the warm CDR_LOCK has timed out, so the exit falls back to cold training on the same channel.
@@ -328,8 +325,7 @@ def idle_exit(frontend, build_dir, idle_ns=20000, seed=1, offset_ppm=None, activ
     """
     frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
     offset_ppm = frontend.offset_ppm if offset_ppm is None else offset_ppm
-    options = {"idle_ns": idle_ns, "active_words": active_words, "reads_before_idle": [HELD_RATE],
-               "writes": [list(write) for write in writes]}
+    options = {"idle_ns": idle_ns, "active_words": active_words, "reads_before_idle": [HELD_RATE]}
     if absent:
         options.update(absent_at_exit=True, absent_margin_words=FALLBACK_MARGIN_WORDS)
     record = simulate("idle_exit", frontend, build_dir, options=options, seed=seed, offset_ppm=offset_ppm,
