@@ -592,7 +592,7 @@ The area and the wiring capacitance are from the slice's configuration in the CI
 Logic implementation
 --------------------
 
-The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 23,414 generic cells (``make rtl`` in the CI run at cf6f1e9). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 980 ps after their sampling edge over the three corners (bench ``lane``, CI run at cf6f1e9), which bounds the capture branches' latency. The constraints take 0.990 ns as the latest change.
+The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 23,449 generic cells (``make rtl`` at 72dc8c7; 23,414 in the CI run at cf6f1e9, before the lock centring's two restart branches became one). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 980 ps after their sampling edge over the three corners (bench ``lane``, CI run at cf6f1e9), which bounds the capture branches' latency. The constraints take 0.990 ns as the latest change.
 
 The word logic is cut into registered stages of one word, and the detector works on the ADC codes ahead of the FFE, so the loop sees a code change four words after it is applied, as the logic bench measures by stepping the code once under the override (README, Word pipeline). In ACTIVE LMS runs in a slow gear that keeps the taps within one LSB, and a lock centring moves the detector's offset to each side in turn and settles where the mean code magnitude is largest, which lies within about 20 ps of the bathtub's centre on the model (README, Lock centring). The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd inside CI (bench ``flow``), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets. The figures below are from bench ``flow`` in the CI run at e8351f7, on 6 cores, with the latch inputs' ``-max`` delay at 0.990 ns, except the branch latency, which is from the CI run at 9b42a87 and was not read from the later runs.
 

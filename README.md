@@ -56,7 +56,7 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Logic bench CPU time | 300 s | 98 s | | | bench `logic` under CI's load |
 | Slice devices | 150 | 145 | | | `tests/test_slice_devices.py`, and LVS of the drawn slice |
 | Slice area and wiring capacitance | | 10,136 um2, 645 fF | | | extracted slice, `signoff run signoff/flash_slice.toml` |
-| Logic cells, generic after Yosys synthesis | | 23,414 | | | `make rtl` |
+| Logic cells, generic after Yosys synthesis | | 23,449 | | | `make rtl` at 72dc8c7 (23,414 at cf6f1e9) |
 | Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model, `en_clk` 48 ns after `en_afe` | | 49.3 ns, 0 errors | | | extracted slice, bench `idle` |
 | Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` |
 | Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.171, +0.040 ns | +0.476, +0.044 ns | routed logic, bench `flow`, CI run at e8351f7 (Logic flow) |
