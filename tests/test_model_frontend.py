@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from figrix.model.frontend import (FrontEndError, Sampler, Transmitter, ctle_output, load,
-                                   thermometer)
+from figrix.model.frontend import (JITTER_STREAM, NOISE_STREAM, FrontEndError, Sampler, Transmitter, ctle_output,
+                                   gaussian, load, sample_numbers, thermometer)
 
 CASE = Path(__file__).resolve().parent / "cases" / "logic" / "frontend_tt.json"
 UI = 500e-12
@@ -195,11 +195,12 @@ def test_noise_and_jitter_have_their_stated_size_and_repeat_with_the_seed():
     sampler = Sampler(frontend, transmitter, seed=5)
 
     # Every sample sits on the flat 0.4 V top, so jitter adds nothing to its value
-    values = np.array([sampler.sample(period, 0)[1] for period in range(20, 270)])
+    values = np.array(sampler.sample(np.arange(20, 270), 0)[1])
     assert np.std(values) == pytest.approx(0.004, rel=0.1)
     assert np.mean(values) == pytest.approx(0.4, abs=0.001)
 
-    spread = np.array([sampler.sample_times(0, 0) - (1.0e-9 + UI * np.arange(4)) for _ in range(250)])
+    periods = np.arange(250)
+    spread = sampler.sample_times(periods, 0) - (1.0e-9 + periods[:, None] * 2e-9 + UI * np.arange(4))
     assert np.std(spread) == pytest.approx(2e-12, rel=0.1)
 
     first = Sampler(frontend, transmitter, seed=5).sample(20, 0)[1]
@@ -207,6 +208,55 @@ def test_noise_and_jitter_have_their_stated_size_and_repeat_with_the_seed():
     other = Sampler(frontend, transmitter, seed=6).sample(20, 0)[1]
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
+
+
+def test_a_samples_noise_does_not_depend_on_how_the_periods_are_grouped():
+    data = two_tap(noise_rms_v=0.004, rj_rms_s=2e-12, phase={"codes": [0, 64], "ck0_edge_s": [1.0e-9, 0.0]})
+    frontend = load(data)
+    transmitter = fixed_bits([1] * 400)
+    whole = Sampler(frontend, transmitter, seed=5).sample(np.arange(10, 26), 0)
+
+    # In words of eight periods, period by period, and with periods sampled ahead and skipped
+    sampler = Sampler(frontend, transmitter, seed=5)
+    words = [sampler.sample(np.arange(start, start + 8), 0) for start in (10, 18)]
+    single = Sampler(frontend, transmitter, seed=5)
+    singles = [single.sample(period, 0) for period in range(10, 26)]
+    skipping = Sampler(frontend, transmitter, seed=5)
+    skipping.sample(np.arange(0, 10), 0)
+    late = skipping.sample(np.arange(18, 26), 0)
+    for part in (0, 1):
+        assert np.array_equal(np.concatenate([word[part] for word in words]), whole[part])
+        assert np.array_equal(np.array([one[part] for one in singles]), whole[part])
+        assert np.array_equal(late[part], whole[part][8:])
+    assert np.concatenate([word[2] for word in words]).tolist() == whole[2]
+
+
+def test_counter_draws_are_standard_normal_and_tied_to_seed_stream_and_number():
+    numbers = np.arange(200_000)
+    draws = gaussian(7, NOISE_STREAM, numbers)
+    assert abs(np.mean(draws)) < 0.01
+    assert np.std(draws) == pytest.approx(1.0, abs=0.01)
+    assert np.mean(np.abs(draws) > 2) == pytest.approx(0.0455, abs=0.002)
+    assert abs(np.corrcoef(draws[:-1], draws[1:])[0, 1]) < 0.01
+
+    # The same number gives the same draw alone or in any array
+    assert gaussian(7, NOISE_STREAM, 12345) == draws[12345]
+    assert np.array_equal(gaussian(7, NOISE_STREAM, numbers[::-1][:1000]), draws[::-1][:1000])
+
+    # Another seed or stream gives other draws, not the same ones shifted
+    for other in (gaussian(8, NOISE_STREAM, numbers[:1000]), gaussian(7, JITTER_STREAM, numbers[:1000])):
+        assert abs(np.corrcoef(other, draws[:1000])[0, 1]) < 0.1
+        assert not np.any(np.isin(other, draws[:2000]))
+
+
+def test_counter_draws_need_whole_sample_numbers():
+    with pytest.raises(FrontEndError):
+        gaussian(1, NOISE_STREAM, [1.5])
+
+
+def test_sample_numbers_count_four_a_period():
+    assert sample_numbers(3).tolist() == [12, 13, 14, 15]
+    assert sample_numbers(np.array([0, 8])).tolist() == [[0, 1, 2, 3], [32, 33, 34, 35]]
 
 
 # THE FILE

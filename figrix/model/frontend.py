@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.special import ndtri
 
 from figrix.prbs import prbs7
 
@@ -309,13 +310,51 @@ def stretched(frontend, factor):
     return check(data)
 
 
+# NOISE BY SAMPLE NUMBER
+
+GOLDEN = 0x9E3779B97F4A7C15
+JITTER_STREAM, NOISE_STREAM = 1, 2
+
+
+def mix64(values):
+    """splitmix64's finaliser on unsigned 64-bit integers."""
+    z = np.asarray(values, dtype=np.uint64)
+    with np.errstate(over="ignore"):
+        z = (z ^ (z >> np.uint64(30))) * np.uint64(0xBF58476D1CE4E5B9)
+        z = (z ^ (z >> np.uint64(27))) * np.uint64(0x94D049BB133111EB)
+    return z ^ (z >> np.uint64(31))
+
+
+def gaussian(seed, stream, index):
+    """Standard normal values, one for each sample number in index, that depend only on the seed,
+    the stream and that number."""
+    index = np.asarray(index)
+    if not np.issubdtype(index.dtype, np.integer):
+        raise FrontEndError("sample numbers must be integers")
+    with np.errstate(over="ignore"):
+        key = mix64(mix64(np.uint64(seed) + np.uint64(GOLDEN)) ^ np.uint64(stream))
+        bits = mix64(key + (index.astype(np.uint64) + np.uint64(1)) * np.uint64(GOLDEN))
+    uniform = ((bits >> np.uint64(11)).astype(np.float64) + 0.5) / 2.0 ** 53
+    return ndtri(uniform)
+
+
+def sample_numbers(period):
+    """Number of each slice's sample in one clock period, or in each of an array of them: 4 x period + slice."""
+    periods = np.rint(np.asarray(period, dtype=float)).astype(np.int64)
+    return SLICES * periods[..., None] + np.arange(SLICES)
+
+
 class Sampler:
-    """The four slices of the front end, sampling v(t) at the edges that an interpolator code sets."""
+    """The four slices of the front end, sampling v(t) at the edges that an interpolator code sets.
+
+    The jitter and noise of a sample follow from its sample number and the seed alone, so they do
+    not change with the periods sampled before it or with how the periods are grouped into calls.
+    """
 
     def __init__(self, frontend, transmitter, seed=1):
         self.frontend = load(frontend)
         self.transmitter = transmitter
-        self.random = np.random.default_rng(seed)
+        self.seed = int(seed)
 
     def sample_times(self, period, code):
         """Edges of ck[0..3] in one clock period, or in each of an array of them, with jitter.
@@ -327,7 +366,7 @@ class Sampler:
         periods = np.asarray(period, dtype=float)
         nominal = (periods[..., None] * frontend.clock_period + frontend.edge_unwrapped(code)
                    + frontend.ui * np.arange(SLICES) + frontend.skew)
-        return nominal + frontend.rj_rms * self.random.standard_normal(nominal.shape)
+        return nominal + frontend.rj_rms * gaussian(self.seed, JITTER_STREAM, sample_numbers(period))
 
     def sample(self, period, code):
         """Times, decided values and thermometers of the four slices in one or more clock periods."""
@@ -335,7 +374,7 @@ class Sampler:
         times = self.sample_times(period, code)
         values = ctle_output(frontend, self.transmitter, times.ravel()).reshape(times.shape)
         values = (values + np.sign(values) * (frontend.pedestal + frontend.kickback)
-                  + frontend.noise_rms * self.random.standard_normal(values.shape))
+                  + frontend.noise_rms * gaussian(self.seed, NOISE_STREAM, sample_numbers(period)))
         above = values[..., None] > frontend.thresholds
         codes = np.sum(above * (1 << np.arange(COMPARATORS)), axis=-1)
         return times, values, codes.tolist()
