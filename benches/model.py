@@ -13,6 +13,9 @@ if importlib.util.find_spec("cocotb_tools") is None and VENV_PYTHON.exists() \
         and Path(sys.prefix).resolve() != VENV_PYTHON.parent.parent.resolve():
     os.execv(str(VENV_PYTHON), [str(VENV_PYTHON), *sys.argv])
 
+# The parts' margins multiply 64 by 64 matrices, where threaded BLAS costs ten times the CPU
+# of one thread, and four worker processes already share the parts.
+os.environ["OPENBLAS_NUM_THREADS"] = "1"
 sys.path.insert(0, str(ROOT))
 
 from figrix.model import blocks, budget, eye  # noqa: E402

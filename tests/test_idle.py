@@ -199,23 +199,30 @@ def test_training_hands_back_every_run(monkeypatch, tmp_path):
     monkeypatch.setattr(training, "cold_start", lambda model, folder: {
         "cold_start_training_ns": 900, "phase_code": 7, "taps": [0, 16, 0, 0], "timeout": False,
         "errors_after": 0, "cpu_s": 1.0})
-    monkeypatch.setattr(training, "dither", lambda model, folder: {
-        "dither_pp_codes": 2, "lock_phase_s": 2.8e-9, "tap_history": [([0, 16, 0, 0], 512)],
-        "taps_distinct_active": 1, "tap_ranges_active": [[0, 0], [16, 16], [0, 0], [0, 0]], "lock_offset": 9,
-        "centred": True, "cpu_s": 1.0})
+    monkeypatch.setattr(training, "train_part", part_stub)
     outcomes = {}
-    figures, _, failures = bench.run_training(tmp_path / "frontend.json", tmp_path, lambda line: None, outcomes)
+    figures, _, failures = bench.run_training(tmp_path / "frontend.json", tmp_path, lambda line: None, outcomes,
+                                              drawn=[[[0.0] * 7] * 4] * 2)
     assert not failures
     assert set(outcomes) == {"idle exit", "idle exit short", "idle exit short reverse", "idle fallback", "cold start",
-                             "dither"}
+                             "nominal part", "parts", "parts_training_time"}
+    assert outcomes["nominal part"]["seed"] == 1
+    assert [part["seed"] for part in outcomes["parts"]] == [1, 2]
     assert figures["tap_history"] == [([0, 16, 0, 0], 512)]
     assert figures["taps_distinct_active"] == 1
-    assert figures["lock_offset"] == 9 and figures["lock_centred"] == 1
+    assert figures["lock_offset"] == 9 and figures["lock_centred"] == 1 and figures["centring_words"] == 2200
     assert outcomes["idle exit"]["idle_exit_training_ns"] == figures["idle_exit_training_ns"] == 560
     assert figures["idle_exit_phase_error_steps"] == -0.5 and figures["idle_exit_slip_bits"] == 0
     assert figures["idle_exit_short_training_ns"] == 384 and figures["idle_exit_short_slip_bits"] == 1
     assert figures["idle_exit_fallback_ns"] == 1600
     assert figures["idle_exit_short_reverse_slip_bits"] == -1 and figures["idle_exit_short_reverse_training_ns"] == 672
+
+
+def part_stub(model, folder, thresholds=None, seed=1, name=None, runs_dir=None):
+    return {"reached_active": True, "left_active": False, "centred": True, "centred_after_words": 2200,
+            "dither_pp_codes": 2, "lock_phase_s": 2.8e-9, "tap_history": [([0, 16, 0, 0], 512)],
+            "taps_distinct_active": 1, "tap_ranges_active": [[0, 0], [16, 16], [0, 0], [0, 0]], "lock_offset": 9,
+            "words": 512, "active_words": 2712, "sides": [], "seed": seed, "cpu_s": 1.0}
 
 
 def idle_exit_stub(model, folder, active_words=None, absent=False, offset_ppm=None, name=None):
@@ -254,7 +261,7 @@ def test_training_runs_only_what_it_is_asked(monkeypatch, tmp_path):
     monkeypatch.setattr(training, "idle_exit", lambda model, folder: ran.append("idle exit") or {
         "idle_exit_training_ns": 560, "fallback": False, "timeout": False, "errors_after": 0, "cpu_s": 1.0})
     monkeypatch.setattr(training, "cold_start", lambda model, folder: ran.append("cold start") or {})
-    monkeypatch.setattr(training, "dither", lambda model, folder: ran.append("dither") or {})
+    monkeypatch.setattr(training, "train_part", lambda *args, **options: ran.append("nominal part") or {})
     figures, _, failures = bench.run_training(tmp_path / "frontend.json", tmp_path, lambda line: None,
                                               runs=("idle exit",))
     assert ran == ["idle exit"] and not failures

@@ -358,8 +358,7 @@ def test_a_loop_that_never_locked_has_no_margin():
     grid, h = triangle(width=1.6 * UI)
     measured = {"grid": grid, "h": h, "slice": {"thresholds": np.array([0.1 * (j - 3) for j in range(7)])},
                 "offset": 0.0}
-    figures = bench.model_figures(measured, [], None, unlocked=True, parts=3)
-    assert figures["timing_margin_ui"] == 0.0
+    figures = bench.model_figures(measured, [], None, unlocked=True)
     assert figures["timing_margin_nominal_ui"] == 0.0
     assert figures["pda_eye_height_mv"] > 0
 

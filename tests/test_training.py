@@ -204,17 +204,28 @@ def test_cold_start_on_the_committed_case(tmp_path):
     assert 0 <= result["phase_code"] < 128
 
 
-def test_loop_locks_earlier_than_the_mm_zero_on_the_committed_case(tmp_path):
+def test_a_part_trains_on_its_own_thresholds_and_locks_earlier_than_the_mm_zero(tmp_path):
     # The default lock offset moves the loop off h(-1) = h(+1), which sits
     # late in this eye, towards the best peak-distortion phase.
     frontend = load(CASE)
-    result = training.dither(frontend, tmp_path, words=256)
+    thresholds = frontend.thresholds + 0.004 * np.arange(4)[:, None]
+    result = training.train_part(frontend, tmp_path / "build", thresholds=thresholds, seed=3, name="part",
+                                 runs_dir=tmp_path)
+    ran = load(tmp_path / "part" / "frontend.json")
+    assert np.allclose(ran.thresholds, thresholds, atol=1e-12) and ran.cm_wait_ns == 0
+    assert json.loads((tmp_path / "part" / "setup.json").read_text())["seed"] == 3
+
     grid = frontend.pulse_t0 + frontend.pulse_dt * np.arange(frontend.pulse.size)
     mm_zero = eye.mm_lock_phase(grid, frontend.pulse)
     _, best = eye.pda_eye_height(grid, frontend.pulse)
+    assert result["reached_active"] and not result["left_active"] and result["centred"]
+    assert result["words"] == training.PART_WORDS
     assert mm_zero - result["lock_phase_s"] > 15e-12
     assert abs(result["lock_phase_s"] - best) < 0.15 * frontend.ui
     assert result["dither_pp_codes"] <= 4
+    assert len(result["sides"]) >= 8
+    assert min(side["lock_phase_s"] for side in result["sides"]) < result["lock_phase_s"]
+    assert max(side["lock_phase_s"] for side in result["sides"]) > result["lock_phase_s"]
 
 
 # CHANNEL BEYOND REACH
@@ -349,3 +360,134 @@ def test_exit_phase_without_active_after_the_exit_gives_no_slip():
 def test_exit_states_count_the_words_of_each_state_to_active():
     record, _ = idle_record(100, 0, 0)
     assert training.exit_states(record, record.event("exit")) == [("CDR_LOCK", 10)]
+
+
+# A PART'S OWN TRAINING
+
+CDR_LOCK = training.STATE_NAMES.index("CDR_LOCK")
+
+
+def part_record(offsets, centred_at=None, before=6, after=(), codes=None, taps=None, reads=True,
+                columns=None):
+    """Words of a part's run: `before` words of TRAIN, ACTIVE with the given detector offset each word,
+    the centring's end flagged from word centred_at of ACTIVE, then the states in `after`. codes and
+    taps give the applied code and the tap set of each ACTIVE word."""
+    columns = columns or scenarios_module().COLUMNS
+    active = len(offsets)
+    states = [training.TRAIN] * before + [training.ACTIVE] * active + list(after)
+    codes = [40] * max(active, 1) if codes is None else codes
+    taps = [[0, 20, -4, 0]] * max(active, 1) if taps is None else taps
+    offsets = offsets or [0]
+    rows = []
+    for word, state in enumerate(states):
+        row = dict.fromkeys(columns, 0)
+        inside = before <= word < before + active
+        index = min(max(word - before, 0), len(offsets) - 1)
+        row.update(time_ps=1000 + 16000 * word, period=100 + 8 * word, state=state, rx_valid=int(inside),
+                   line_code=codes[index], detector_offset=offsets[index],
+                   centred=int(inside and centred_at is not None and word - before >= centred_at))
+        row.update(zip(training.TAP_NAMES, taps[index]))
+        rows.append([row[name] for name in columns])
+    reads_back = [(1, training.CENTRE, 0x4325), (2, training.CENTRE_OFFSET, 9)] if reads else []
+    return Record(rows, columns, [], {"request": 0}, reads=reads_back)
+
+
+def test_part_is_judged_from_the_centrings_end():
+    frontend = load(CASE)
+    codes = [30] * 600 + [40, 42] * 300
+    taps = [[0, 18, -2, 0]] * 600 + [[0, 20, -4, 0]] * 500 + [[0, 21, -4, 0]] * 100
+    result = training.part_result(part_record([9] * 1200, centred_at=600, codes=codes, taps=taps), frontend)
+    assert result["centred"] and result["centred_after_words"] == 600 and not result["left_active"]
+    assert result["active_words"] == 1200 and result["words"] == 512
+    assert result["dither_pp_codes"] == 2
+    assert result["lock_phase_s"] == pytest.approx(eye.loop_lock_phase(frontend, [40, 42]))
+    assert result["tap_history"] == [([0, 20, -4, 0], 500), ([0, 21, -4, 0], 12)]
+    assert result["taps"] == [0, 20, -4, 0] and result["lock_offset"] == 9
+
+
+def test_part_that_never_centres_is_judged_on_its_last_words():
+    frontend = load(CASE)
+    codes = [30] * 700 + [44] * 512
+    result = training.part_result(part_record([9] * 1212, codes=codes), frontend)
+    assert not result["centred"] and result["centred_after_words"] is None
+    assert result["lock_phase_s"] == pytest.approx(eye.loop_lock_phase(frontend, [44]))
+    assert result["dither_pp_codes"] == 0
+
+
+def test_centring_sides_are_runs_of_one_offset_judged_over_their_second_half():
+    frontend = load(CASE)
+    offsets, codes, taps = [5], [30], [[0, 20, -4, 0]]
+    plan = [(7, 36, 0), (3, 44, 1), (8, 34, 2), (2, 46, 3)]
+    for offset, code, main in plan:
+        offsets += [offset] * 64
+        codes += [code - 5] * 32 + [code] * 32
+        taps += [[0, 10, 0, 0]] * 32 + [[0, 20 + main, -4, 0]] * 32
+    offsets += [5] * 600
+    codes += [40] * 600
+    taps += [[0, 20, -4, 0]] * 600
+    result = training.part_result(part_record(offsets, centred_at=257, codes=codes, taps=taps), frontend)
+    sides = result["sides"]
+
+    # The first word's offset is too short a run to be a side
+    assert [side["offset"] for side in sides] == [7, 3, 8, 2]
+    assert [side["first_word"] for side in sides] == [1, 65, 129, 193]
+    assert [side["words"] for side in sides] == [64] * 4
+    for side, (offset, code, main) in zip(sides, plan):
+        assert side["lock_phase_s"] == pytest.approx(eye.loop_lock_phase(frontend, [code]))
+        assert side["tap_history"] == [([0, 20 + main, -4, 0], 32)]
+
+
+def test_sides_end_at_the_centrings_end():
+    frontend = load(CASE)
+    offsets = [7] * 64 + [3] * 64 + [5] * 600
+    result = training.part_result(part_record(offsets, centred_at=100), frontend)
+    assert [(side["offset"], side["words"]) for side in result["sides"]] == [(7, 64), (3, 36)]
+
+
+def test_part_that_leaves_active_gives_the_reason():
+    frontend = load(CASE)
+    record = part_record([9] * 300, after=[CDR_LOCK] * 20 + [training.TRAIN] * 5)
+    result = training.part_result(record, frontend)
+    assert result["left_active"] and result["reached_active"] and result["active_words"] == 300
+    assert result["reason"] == "left ACTIVE after 300 words (CDR_LOCK 20, TRAIN 5)"
+    assert result["words"] == 300
+
+
+def test_part_that_never_reaches_active_gives_its_states():
+    frontend = load(CASE)
+    record = part_record([], before=0, after=[0] * 3 + [CDR_LOCK] * 4 + [training.TRAIN] * 6 + [0] * 2)
+    record.words[-1, record.columns["timeout"]] = 1
+    result = training.part_result(record, frontend)
+    assert not result["reached_active"] and result["lock_phase_s"] is None
+    assert result["reason"] == "never reached ACTIVE (OFF 3, CDR_LOCK 4, TRAIN 6, OFF 2, time-out)"
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda record: record.words.__setitem__((slice(10, 12), record.columns["centred"]), 2), "centred flag"),
+    (lambda record: record.words.__setitem__((20, record.columns["unknown"]), 1), "unknown"),
+    (lambda record: record.words.__setitem__((slice(30, None), record.columns["period"]),
+                                             record.words[30:, record.columns["period"]] + 8), "consecutive"),
+    (lambda record: record.words.__setitem__((40, record.columns["detector_offset"]), -(1 << 40)), "offset"),
+    (lambda record: record.words.__setitem__((50, record.columns["line_code"]), -1), "no code"),
+])
+def test_garbled_part_records_fail(garble, message):
+    record = part_record([9] * 1200, centred_at=600)
+    garble(record)
+    with pytest.raises(TrainingError, match=message):
+        training.part_result(record, load(CASE))
+
+
+def test_part_records_that_lack_a_column_are_cut_short_or_read_nothing_back_fail():
+    columns = tuple(name for name in scenarios_module().COLUMNS if name != "centred")
+    with pytest.raises(TrainingError, match="lacks centred"):
+        training.part_result(part_record([9] * 1200, columns=columns), load(CASE))
+    with pytest.raises(TrainingError, match="short of 512"):
+        training.part_result(part_record([9] * 800, centred_at=600), load(CASE))
+    with pytest.raises(TrainingError, match="read back"):
+        training.part_result(part_record([9] * 1200, centred_at=600, reads=False), load(CASE))
+
+
+def test_centre_view_unpacks_the_flag_and_the_signed_offset():
+    module = scenarios_module()
+    assert module.unpack_centre((1 << 8) | 0xF5) == {"detector_offset": -11, "centred": 1}
+    assert module.unpack_centre(0x0C) == {"detector_offset": 12, "centred": 0}

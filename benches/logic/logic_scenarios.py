@@ -29,8 +29,8 @@ PHASE_OVERRIDE = 0x4            # CONTROL bit
 COLUMNS = ("time_ps", "period", "state", "rx_valid", "en_afe", "en_clk", "timeout", "phase_code",
            "line_code", "q_ok", "tap_pre", "tap_main", "tap_post1", "tap_post2", "rx_data", "reg_rdata",
            "detector_error", "detector_offset", "quiet", "loop_update", "rate_span", "small_count", "loop_locked",
-           "codes0", "codes1", "codes2", "unknown")
-INNER_COLUMNS = COLUMNS[COLUMNS.index("detector_error"):COLUMNS.index("unknown")]
+           "codes0", "codes1", "codes2", "centred", "unknown")
+INNER_COLUMNS = COLUMNS[COLUMNS.index("detector_error"):COLUMNS.index("centred")]
 NOT_RECORDED = -(1 << 40)       # an inner signal of a scenario that did not ask for them, outside every range
 
 
@@ -48,6 +48,11 @@ def unpack_loop(value):
     return {"detector_error": signed(value, 10), "detector_offset": signed(value >> 10, 8),
             "quiet": (value >> 18) & 1, "loop_update": (value >> 19) & 1, "rate_span": (value >> 20) & 7,
             "small_count": (value >> 23) & 7, "loop_locked": (value >> 26) & 1}
+
+
+def unpack_centre(value):
+    """The lock centring's end and its offset to the detector, as logic_tb packs them."""
+    return {"detector_offset": signed(value, 8), "centred": (value >> 8) & 1}
 
 
 def unpack(value):
@@ -107,6 +112,7 @@ class Bench:
         # The phase loop's inner signals cost a fifth more reads a word, so only the scenarios that ask get them.
         self.inner = bool(setup["options"].get("inner_signals"))
         self.loop_view = dut.loop_view
+        self.centre_view = dut.centre_view
         self.word_codes = [getattr(dut, f"word_codes{index}") for index in range(3)]
         self.batch = [getattr(dut, f"batch{slot}") for slot in range(WORD_PERIODS)]
 
@@ -133,6 +139,7 @@ class Bench:
                     fields[f"codes{index}"] = int(signal.value) & 0xFFFFFFFF
             else:
                 fields.update(dict.fromkeys(INNER_COLUMNS, NOT_RECORDED))
+            fields.update(unpack_centre(int(self.centre_view.value)))
             code = self.decode(fields["quad_i"], fields["weight_i"])
             code_q = self.decode(fields["quad_q"], fields["weight_q"])
             if code >= 0:
@@ -187,7 +194,7 @@ class Bench:
                    signed6(fields["tap_main"]), signed6(fields["tap_post1"]), signed6(fields["tap_post2"]),
                    fields["rx_data"], fields["reg_rdata"], fields["detector_error"], fields["detector_offset"],
                    fields["quiet"], fields["loop_update"], fields["rate_span"], fields["small_count"],
-                   fields["loop_locked"], fields["codes0"], fields["codes1"], fields["codes2"], 0]
+                   fields["loop_locked"], fields["codes0"], fields["codes1"], fields["codes2"], fields["centred"], 0]
         self.rows.append(row)
         self.last = dict(zip(COLUMNS, row))
 
@@ -328,6 +335,26 @@ async def cold_start(bench, options):
     else:
         await bench.words(8)
         await bench.read(STATUS)
+
+
+async def part(bench, options):
+    """Cold start, then ACTIVE until the lock centring ends and tail_words more, or until ACTIVE has
+    lasted limit_words or has been left."""
+    await power_on(bench)
+    await configure(bench, options)
+    if not await train(bench, options["train_words"]):
+        await bench.words(8)
+        await bench.read(STATUS)
+        return
+    ended = await bench.until(lambda w: w["centred"] == 1 or w["state"] != ACTIVE, options["limit_words"])
+    if ended and bench.last["state"] == ACTIVE:
+        bench.mark_word("centred")
+        await bench.until(lambda w: w["state"] != ACTIVE, options["tail_words"])
+    if bench.last["state"] != ACTIVE:
+        bench.mark_word("left_active")
+        await bench.words(options["after_words"])
+    for address in options.get("final_reads", []):
+        await bench.read(address)
 
 
 async def idle_exit(bench, options):
@@ -488,6 +515,7 @@ async def quiet_to_data(bench, options):
 
 SCENARIOS = {
     "cold_start": cold_start,
+    "part": part,
     "idle_exit": idle_exit,
     "payload": payload,
     "reset_in_training": reset_in_training,

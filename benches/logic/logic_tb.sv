@@ -140,4 +140,11 @@ module logic_tb;
   assign word_codes1 = word_codes[63:32];
   assign word_codes2 = word_codes[95:64];
 
+  // LOCK CENTRING
+  // Read every word: the centring's end (CENTRE bit 2) and the offset it
+  // applies to the detector.
+  int          centre_view;
+
+  assign centre_view = {23'd0, u_logic.centred, u_logic.detector_offset};
+
 endmodule

@@ -1,5 +1,7 @@
 import json
 import math
+import multiprocessing
+import os
 import time
 from pathlib import Path
 
@@ -21,21 +23,89 @@ def phase_deviation(phase):
 
 # TRAINING
 
-TRAINING_RUNS = ("idle exit", "idle exit short", "idle exit short reverse", "idle fallback", "cold start", "dither")
+TRAINING_RUNS = ("idle exit", "idle exit short", "idle exit short reverse", "idle fallback", "cold start",
+                 "nominal part")
+PART_WORKERS = 4  # processes that train and judge the parts, fixed so that a run repeats on any machine
+NOMINAL_SEED = 1
+
+_worker = {}
 
 
-def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUNS):
-    """Idle exit, cold start and the loop's dither from the logic around the model, or those of
-    them that runs names.
+def cpu_seconds():
+    """CPU time of this process and of its children that have ended."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def _start_worker(numbers):
+    _worker["number"] = numbers.get()
+
+
+def pool_map(function, jobs):
+    """function over jobs on PART_WORKERS processes, the results in the order of the jobs."""
+    context = multiprocessing.get_context("fork")
+    numbers = context.SimpleQueue()
+    for number in range(PART_WORKERS):
+        numbers.put(number)
+    pool = context.Pool(PART_WORKERS, initializer=_start_worker, initargs=(numbers,))
+    try:
+        results = pool.map(function, jobs, chunksize=1)
+        pool.close()
+    except BaseException:
+        pool.terminate()
+        raise
+    finally:
+        pool.join()
+    return results
+
+
+def train_job(job):
+    """One part's training in a worker, job being (name, front-end file, run folder, thresholds
+    or None, seed), with the logic built in the worker's own folder. A failure is handed back as
+    the part's result."""
+    from figrix.model import training
+
+    name, frontend_path, folder, thresholds, seed = job
+    start = cpu_seconds()
+    try:
+        result = training.train_part(frontend_path, Path(folder) / f"build_{_worker.get('number', 0)}",
+                                     thresholds=thresholds, seed=seed, name=name, runs_dir=folder)
+    except Exception as error:  # the training harness is another module; any failure of it is reported
+        result = {"failure": f"{type(error).__name__}: {error}", "seed": seed}
+    result["cpu_s"] = round(cpu_seconds() - start, 1)
+    return result
+
+
+def train_parts(frontend_path, folder, drawn=()):
+    """The nominal part (the front end's thresholds, seed 1) and each drawn part (its own four rows
+    of thresholds and seed part_seed(index)) trained on the worker pool. Returns (nominal result,
+    drawn results, wall seconds, CPU seconds)."""
+    jobs = [("nominal", str(frontend_path), str(folder), None, NOMINAL_SEED)]
+    jobs += [(f"part_{index:02d}", str(frontend_path), str(folder), np.asarray(rows).tolist(), part_seed(index))
+             for index, rows in enumerate(drawn)]
+    wall, cpu = time.perf_counter(), cpu_seconds()
+    results = pool_map(train_job, jobs)
+    return results[0], results[1:], time.perf_counter() - wall, cpu_seconds() - cpu
+
+
+def part_seed(index):
+    """Noise seed of drawn part `index`, counted from 0."""
+    return index + 1
+
+
+def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUNS, drawn=()):
+    """Idle exit, cold start and the nominal part's own training from the logic around the model, or
+    those of them that runs names. With the nominal part, each of the drawn parts' thresholds trains
+    too, on the worker pool.
 
     Each run stands alone, so the loop's lock phase is still formed when training
     from idle fails. Returns (figures, CPU seconds, failures); an outcomes dict receives
-    each run's whole result.
+    each run's whole result, the drawn parts' as a list under "parts".
     """
     from figrix.model import frontend as frontend_model
     from figrix.model import training
 
-    start = time.process_time()
+    start = cpu_seconds()
     frontend = frontend_model.load(frontend_path)
     known = {
         "idle exit": lambda: training.idle_exit(frontend, build_dir),
@@ -46,7 +116,6 @@ def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUN
             name="idle_exit_short_reverse"),
         "idle fallback": lambda: training.idle_exit(frontend, build_dir, absent=True, name="idle_fallback"),
         "cold start": lambda: training.cold_start(frontend, build_dir),
-        "dither": lambda: training.dither(frontend, build_dir),
     }
     results, failures = {}, []
     for name, run in known.items():
@@ -56,8 +125,21 @@ def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUN
             results[name] = run()
         except Exception as error:  # the training harness is another module; any failure of it is reported
             failures.append(f"{name}: {type(error).__name__}: {error}")
+    parts = []
+    if "nominal part" in runs:
+        nominal, parts, wall, cpu = train_parts(frontend_path, Path(build_dir) / "parts", drawn)
+        log(f"# {len(parts) + 1} parts trained on {PART_WORKERS} processes: {wall:.0f} s wall, {cpu:.0f} CPU-s")
+        if "failure" in nominal:
+            failures.append(f"nominal part: {nominal['failure']}")
+        elif nominal["left_active"]:
+            failures.append(f"nominal part: {nominal['reason']}")
+        else:
+            results["nominal part"] = nominal
     if outcomes is not None:
         outcomes.update(results)
+        if "nominal part" in runs:
+            outcomes["parts"] = parts
+            outcomes["parts_training_time"] = (wall, cpu)
 
     figures = {}
     for name in ("idle exit", "idle exit short", "idle exit short reverse", "idle fallback", "cold start"):
@@ -91,23 +173,26 @@ def run_training(frontend_path, build_dir, log, outcomes=None, runs=TRAINING_RUN
         figures["cold_start_training_ns"] = cold["cold_start_training_ns"]
         figures["trained_phase_code"] = cold["phase_code"]
         figures["trained_taps"] = cold["taps"]
-    if "dither" in results:
-        if results["dither"]["lock_phase_s"] is None:
-            log("# the loop never reached ACTIVE on this model, so it has no lock phase")
+    if "nominal part" in results:
+        nominal = results["nominal part"]
+        if not nominal["reached_active"]:
+            log(f"# the nominal part {nominal['reason']} on this model, so it has no lock phase")
         else:
-            dither = results["dither"]
-            figures["dither_pp_codes"] = dither["dither_pp_codes"]
-            figures["taps_distinct_active"] = dither["taps_distinct_active"]
-            figures["tap_ranges_active"] = dither["tap_ranges_active"]
-            figures["lock_offset"] = dither["lock_offset"]
-            figures["lock_centred"] = int(dither["centred"])
-            if not dither["centred"]:
-                log(f"# the lock centring had not finished after {training.CENTRING_WORDS} words of ACTIVE")
+            figures["dither_pp_codes"] = nominal["dither_pp_codes"]
+            figures["taps_distinct_active"] = nominal["taps_distinct_active"]
+            figures["tap_ranges_active"] = nominal["tap_ranges_active"]
+            figures["lock_offset"] = nominal["lock_offset"]
+            figures["lock_centred"] = int(nominal["centred"])
+            if nominal["centred"]:
+                figures["centring_words"] = nominal["centred_after_words"]
+            else:
+                log(f"# the nominal part's lock centring had not ended after {nominal['active_words']} words of "
+                    f"ACTIVE, so its last {nominal['words']} words are taken")
             log("# tap sets held in ACTIVE (pre, main, post1, post2: words): "
-                + ", ".join(f"{taps}: {words}" for taps, words in dither["tap_history"]))
-        figures["loop_lock_phase_s"] = results["dither"]["lock_phase_s"]
-        figures["tap_history"] = results["dither"]["tap_history"]
-    cpu = sum(result["cpu_s"] for result in results.values()) + (time.process_time() - start)
+                + ", ".join(f"{taps}: {words}" for taps, words in nominal["tap_history"]))
+        figures["loop_lock_phase_s"] = nominal["lock_phase_s"]
+        figures["tap_history"] = nominal["tap_history"]
+    cpu = cpu_seconds() - start
     return figures, cpu, failures
 
 
@@ -121,22 +206,20 @@ def bathtub_margin(measured, decide, thresholds, sigma, dj, lock):
     return eye.timing_margin_ui(offsets, jittered), left, right, offsets, ber, jittered
 
 
-def model_figures(measured, terms, lock, tap_history=None, unlocked=False, record=None, parts=0):
-    """Eye figures around the lock phase that the logic's loop settled to on this model.
+def model_figures(measured, terms, lock, tap_history=None, unlocked=False, record=None):
+    """Eye figures of the nominal part around the lock phase that the logic's loop settled to on
+    this model.
 
-    The equaliser is the tap sets that the logic held in ACTIVE, weighted by their words. The
-    nominal part has the measured thresholds in all four slices; with parts, each drawn part adds
-    its own offsets, and timing_margin_ui is the worst of them. Without parts only the nominal
-    margin is formed. A loop that ran and never locked (unlocked) has no timing margin, which is
-    given as 0. With a record path the nominal and worst parts' bathtubs are written there.
+    The equaliser is the tap sets that the logic held in ACTIVE, weighted by their words, and the
+    part has the measured thresholds in all four slices. A loop that ran and never locked
+    (unlocked) has no timing margin, which is given as 0. With a record path the nominal part's
+    bathtub is written there, and its margin inputs beside it.
     """
     grid, h = measured["grid"], measured["h"]
     pda, pda_phase = eye.pda_eye_height(grid, h)
     figures = {"pda_eye_height_mv": 1e3 * pda, "pda_phase_ps": 1e12 * pda_phase}
     if unlocked:
         figures["timing_margin_nominal_ui"] = 0.0
-        if parts:
-            figures["timing_margin_ui"] = 0.0
         return figures
     if lock is None or not math.isfinite(lock):
         raise eye.EyeError("no lock phase from the loop, so the bathtub has no centre")
@@ -164,28 +247,172 @@ def model_figures(measured, terms, lock, tap_history=None, unlocked=False, recor
         "bathtub_right_ui": right / UI,
         "timing_margin_nominal_ui": margin,
     })
-    columns = [offsets / UI, ber, jittered]
-    header = "offset_from_lock_ui ber_noise ber_noise_and_jitter"
-    if parts:
-        drawn = eye.part_thresholds(thresholds, parts, budget.MISMATCH_SIGMA, budget.PART_SEED)
-        results = [bathtub_margin(measured, decide, part, sigma, dj, lock) for part in drawn]
-        margins = np.array([result[0] for result in results])
-        worst = int(np.argmin(margins))
-        figures.update({
-            "timing_margin_ui": float(margins[worst]),
-            "worst_part": worst,
-            "worst_part_left_ui": results[worst][1] / UI,
-            "worst_part_right_ui": results[worst][2] / UI,
-            "parts": parts,
-            "parts_median_margin_ui": float(np.median(margins)),
-            "parts_below_0p25_ui": int(np.sum(margins < 0.25)),
-            "part_margins_ui": [round(float(value), 3) for value in margins],
-        })
-        columns.append(results[worst][5])
-        header += " ber_worst_part_noise_and_jitter"
     if record is not None:
-        np.savetxt(record, np.column_stack(columns), header=header)
+        np.savetxt(record, np.column_stack([offsets / UI, ber, jittered]),
+                   header="offset_from_lock_ui ber_noise ber_noise_and_jitter")
     return figures
+
+
+# PARTS
+
+def counted_out(part):
+    """A part whose run failed, never reached ACTIVE or left it counts with no margin."""
+    return "failure" in part or not part["reached_active"] or part["left_active"]
+
+
+def why_counted_out(part):
+    return f"run failed: {part['failure']}" if "failure" in part else part["reason"]
+
+
+def judge_part(measured, thresholds, sigma, dj, part, nominal=None, nominal_dj=None):
+    """A part's margins in UI: at its own lock over its own tap history (margin), at the nominal
+    part's lock with the nominal taps and dither (margin_nominal_lock), and the worse of those at
+    the earliest and the latest lock among its centring's sides, with the taps held there
+    (margin_centring). A part that is counted out has 0 at its own lock and in the centring."""
+    judged = {"margin": 0.0, "left": None, "right": None, "jittered": None, "margin_nominal_lock": None,
+              "margin_centring": 0.0, "centring_locks_s": None}
+    if nominal is not None:
+        decide = eye.held_decisions(nominal["tap_history"])
+        judged["margin_nominal_lock"] = bathtub_margin(measured, decide, thresholds, sigma, nominal_dj,
+                                                       nominal["lock_phase_s"])[0]
+    if counted_out(part):
+        return judged
+    margin, left, right, _, _, jittered = bathtub_margin(measured, eye.held_decisions(part["tap_history"]),
+                                                         thresholds, sigma, dj, part["lock_phase_s"])
+    judged.update(margin=margin, left=left, right=right, jittered=jittered)
+    sides = part["sides"]
+    if not sides:
+        judged["margin_centring"] = None
+        return judged
+    early = min(sides, key=lambda side: side["lock_phase_s"])
+    late = max(sides, key=lambda side: side["lock_phase_s"])
+    judged["margin_centring"] = min(
+        bathtub_margin(measured, eye.held_decisions(side["tap_history"]), thresholds, sigma, dj,
+                       side["lock_phase_s"])[0] for side in (early, late))
+    judged["centring_locks_s"] = [early["lock_phase_s"], late["lock_phase_s"]]
+    return judged
+
+
+def judge_job(job):
+    """judge_part in a worker, with its CPU time."""
+    start = time.process_time()
+    judged = judge_part(**job)
+    judged["cpu_s"] = time.process_time() - start
+    return judged
+
+
+def part_figures(parts, nominal_centring=None):
+    """Figures over the drawn parts, each a dict with its training result and its margins.
+
+    timing_margin_ui is the worst part's margin at its own lock, with 0 for a part that is counted
+    out. timing_margin_centring_ui is the worst centring margin over the parts and the nominal part.
+    """
+    if not parts:
+        raise eye.EyeError("no parts to judge")
+    margins = np.array([part["margin"] for part in parts], dtype=float)
+    if not np.all(np.isfinite(margins)):
+        raise eye.EyeError("a part's margin is not a finite number")
+    worst = int(np.argmin(margins))
+    part = parts[worst]
+    centring = [part["margin_centring"] for part in parts if part["margin_centring"] is not None]
+    if nominal_centring is not None:
+        centring.append(nominal_centring)
+    at_nominal = [part["margin_nominal_lock"] for part in parts]
+    figures = {
+        "timing_margin_ui": float(margins[worst]),
+        "worst_part": worst,
+        "worst_part_taps": part.get("taps"),
+        "worst_part_lock_ps": None if part.get("lock_phase_s") is None else 1e12 * part["lock_phase_s"],
+        "worst_part_dither_pp_codes": part.get("dither_pp_codes"),
+        "worst_part_left_ui": None if part["left"] is None else part["left"] / UI,
+        "worst_part_right_ui": None if part["right"] is None else part["right"] / UI,
+        "parts": len(parts),
+        "parts_median_margin_ui": float(np.median(margins)),
+        "parts_below_0p25_ui": int(np.sum(margins < 0.25)),
+        "parts_left_active": sum(counted_out(part) for part in parts),
+        "parts_not_centred": sum(not counted_out(part) and not part["centred"] for part in parts),
+        "timing_margin_centring_ui": min(centring) if centring else None,
+        "part_margins_ui": [round(float(value), 3) for value in margins],
+    }
+    if all(value is not None for value in at_nominal):
+        figures["parts_worst_at_nominal_lock_ui"] = float(min(at_nominal))
+        figures["part_margins_at_nominal_lock_ui"] = [round(float(value), 3) for value in at_nominal]
+    return figures
+
+
+def part_line(label, part):
+    """One log line of a part: seed, margins, taps, lock, dither, centring and CPU time."""
+    at_nominal = part["margin_nominal_lock"]
+    text = f"# {label}, seed {part['seed']}: "
+    if counted_out(part):
+        text += f"0 UI, {why_counted_out(part)}"
+    else:
+        text += f"{part['margin']:.3f} UI"
+    text += ", at the nominal lock " + ("-" if at_nominal is None else f"{at_nominal:.3f} UI")
+    if part.get("lock_phase_s") is not None:
+        text += f", taps {part['taps']}, lock {1e12 * part['lock_phase_s']:.1f} ps, dither {part['dither_pp_codes']} codes"
+    if not counted_out(part):
+        text += ", centred" if part["centred"] else ", not centred"
+        centring = part["margin_centring"]
+        text += ", centring " + ("-" if centring is None else f"{centring:.3f} UI")
+        if part["centring_locks_s"]:
+            early, late = part["centring_locks_s"]
+            text += f" ({1e12 * early:.1f} to {1e12 * late:.1f} ps)"
+    return text + f", {part['cpu_s']:.1f} CPU-s"
+
+
+def judge_parts(pulse, thresholds, drawn, nominal, parts, jitter_for, sigma, log):
+    """Margins of the nominal part (measured thresholds) and of each drawn part on the worker pool,
+    with a log line for each and the figures over them. pulse holds the grid, the pulse and the
+    CTLE offset, and jitter_for(dither) gives the bounded jitter of a part with that dither.
+    Returns (figures, the drawn parts with their margins, the nominal part with its margins or
+    None, (wall, CPU seconds))."""
+    nominal_dj = jitter_for(nominal["dither_pp_codes"]) if nominal else None
+    jobs = []
+    if nominal:
+        jobs.append({"measured": pulse, "thresholds": thresholds, "sigma": sigma, "dj": nominal_dj, "part": nominal})
+    for rows, part in zip(drawn, parts):
+        dither = part.get("dither_pp_codes")
+        jobs.append({"measured": pulse, "thresholds": rows, "sigma": sigma,
+                     "dj": None if dither is None else jitter_for(dither), "part": part,
+                     "nominal": nominal, "nominal_dj": nominal_dj})
+    wall, cpu = time.perf_counter(), cpu_seconds()
+    judged = pool_map(judge_job, jobs)
+    wall, cpu = time.perf_counter() - wall, cpu_seconds() - cpu
+
+    nominal_centring, nominal_result = None, None
+    if nominal:
+        margins = judged.pop(0)
+        nominal_centring = margins["margin_centring"]
+        nominal_result = {**nominal, **margins, "margin_nominal_lock": margins["margin"],
+                          "cpu_s": nominal["cpu_s"] + margins["cpu_s"]}
+        log(part_line("nominal part", nominal_result))
+    results = []
+    for index, (rows, part, margins) in enumerate(zip(drawn, parts, judged)):
+        result = {"part": index, "thresholds_v": np.asarray(rows).tolist(), **part, **margins,
+                  "cpu_s": part["cpu_s"] + margins["cpu_s"]}
+        results.append(result)
+        log(part_line(f"part {index}", result))
+    figures = part_figures(results, nominal_centring)
+    log(f"# margins of {len(jobs)} parts on {PART_WORKERS} processes: {wall:.0f} s wall, {cpu:.0f} CPU-s")
+    return figures, results, nominal_result, (wall, cpu)
+
+
+def write_parts(path, parts, nominal):
+    """Each part's training and margins, without its bathtub, as JSON."""
+    def plain(part):
+        return {key: value for key, value in part.items() if key != "jittered"}
+
+    data = {"nominal": None if nominal is None else plain(nominal), "parts": [plain(part) for part in parts]}
+    Path(path).write_text(json.dumps(data, indent=1))
+
+
+def add_column(path, values, name):
+    """Append a column to a bathtub file written by model_figures."""
+    path = Path(path)
+    header = path.read_text().splitlines()[0].lstrip("# ").strip()
+    table = np.loadtxt(path, ndmin=2)
+    np.savetxt(path, np.column_stack([table, values]), header=f"{header} {name}")
 
 
 def print_figures(figures):
@@ -203,13 +430,16 @@ def print_figures(figures):
 def run_model(bench, log, python_start, outcomes=None, parts=0, runs=TRAINING_RUNS):
     """Block measurements, the front-end file, training on the model and the model's figures.
 
-    runs names the training runs; without the dither run there is no lock and no timing margin,
-    only the peak-distortion eye. parts is the number of drawn parts for timing_margin_ui; without
-    them only the nominal part's margin is formed. Returns (figures, measured, frontend path, budget lines, failure), where failure is
-    None or the reason that a figure of the model could not be formed. An outcomes dict
-    receives each training run's whole result.
+    runs names the training runs; without the nominal part there is no lock and no timing margin,
+    only the peak-distortion eye. parts is the number of drawn parts, each trained on its own
+    thresholds and judged at its own lock for timing_margin_ui; without them only the nominal
+    part's margin is formed. Returns (figures, measured, frontend path, budget lines, failure),
+    where failure is None or the reason that a figure of the model could not be formed. An
+    outcomes dict receives each training run's whole result, and the drawn parts with their
+    margins as a list under "parts" (written to parts.json as well).
     """
     figures = {}
+    outcomes = {} if outcomes is None else outcomes
     measured = blocks.measure_front_end(bench, log)
 
     cpu = measured["cpu"]
@@ -254,11 +484,15 @@ def run_model(bench, log, python_start, outcomes=None, parts=0, runs=TRAINING_RU
     frontend_path.write_text(json.dumps(blocks.frontend_parameters(bench, measured, noise_rms)))
     log(f"# front-end parameters written to {frontend_path.name}")
 
+    # TRAINING
+    drawn = ()
+    if parts and "nominal part" in runs:
+        drawn = eye.part_thresholds(thresholds, parts, budget.MISMATCH_SIGMA, budget.PART_SEED)
     training_failure = None
     training_cpu = 0.0
     try:
         trained, training_cpu, failures = run_training(frontend_path, bench.workdir / "training", log, outcomes,
-                                                       runs)
+                                                       runs, drawn)
         training_failure = "; ".join(failures) or None
     except Exception as error:  # the training harness is another module; any failure of it is reported
         trained = {}
@@ -272,21 +506,47 @@ def run_model(bench, log, python_start, outcomes=None, parts=0, runs=TRAINING_RU
         dither_origin = ("measured", "peak-to-peak applied code in ACTIVE, logic bench on this run's model")
     else:
         dither_steps = budget.DITHER_STEPS_PP
-        why = "failed" if "dither" in runs else "is not part of this bench"
+        why = "failed" if "nominal part" in runs else "is not part of this bench"
         dither_origin = ("assumed", "architecture timing budget, two steps each side, because the logic "
-                                    f"bench's dither run {why}")
+                                    f"bench's nominal part {why}")
 
-    timing = budget.timing_terms(dither_steps, dither_origin, list(phase["skew"]), phase["duty"], deviation)
+    def timing_for(steps, origin=("measured", "peak-to-peak applied code in ACTIVE of the part's own run")):
+        return budget.timing_terms(steps, origin, list(phase["skew"]), phase["duty"], deviation)
+
+    timing = timing_for(dither_steps, dither_origin)
+
+    # MARGINS
     model_failure = None
     try:
-        if "dither" in runs:
+        if "nominal part" in runs:
             figures.update(model_figures(measured, voltage + timing, lock, tap_history, unlocked,
-                                         record=bench.workdir / "bathtub.txt", parts=parts))
+                                         record=bench.workdir / "bathtub.txt"))
         else:
             pda, pda_phase = eye.pda_eye_height(measured["grid"], measured["h"])
             figures.update({"pda_eye_height_mv": 1e3 * pda, "pda_phase_ps": 1e12 * pda_phase})
-            log("# the loop's dither run is not part of this bench, so it forms no bathtub")
-        if "dither" in runs and not parts:
+            log("# the nominal part is not trained in this bench, so it forms no bathtub")
+        if len(drawn) and "parts" in outcomes:
+            nominal = outcomes.get("nominal part")
+            if nominal is not None and nominal["lock_phase_s"] is None:
+                nominal = None
+            pulse = {"grid": measured["grid"], "h": measured["h"], "offset": measured["offset"]}
+            judged, results, nominal, (wall, cpu_parts) = judge_parts(
+                pulse, thresholds, drawn, nominal, outcomes["parts"],
+                lambda steps: budget.bounded_jitter(timing_for(steps)), noise_rms, log)
+            figures.update(judged)
+            outcomes["parts"] = results
+            if nominal is not None:
+                outcomes["nominal part"] = nominal
+            write_parts(bench.workdir / "parts.json", results, nominal)
+            worst = results[judged["worst_part"]]
+            if worst["jittered"] is not None and not unlocked:
+                add_column(bench.workdir / "bathtub.txt", worst["jittered"], "ber_worst_part_noise_and_jitter")
+            training_wall, training_cpu_parts = outcomes["parts_training_time"]
+            figures["parts_wall_s"] = round(training_wall + wall)
+            figures["parts_cpu_s"] = round(training_cpu_parts + cpu_parts)
+            log(f"# parts in all: {figures['parts_wall_s']} s wall, {figures['parts_cpu_s']} CPU-s "
+                f"on {PART_WORKERS} processes")
+        elif "nominal part" in runs and not parts:
             log("# timing_margin_nominal_ui is the part without mismatch; the drawn parts run in bench model only")
     except eye.EyeError as error:
         model_failure = str(error)
@@ -317,5 +577,3 @@ def run_model(bench, log, python_start, outcomes=None, parts=0, runs=TRAINING_RU
         if missing:
             log("# no error-free stretch on the model, so " + " and ".join(missing) + " are not formed")
     return figures, measured, frontend_path, lines, failure
-
-

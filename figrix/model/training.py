@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from figrix.model import eye
-from figrix.model.frontend import load
+from figrix.model.frontend import check, load
 
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "logic"
@@ -34,6 +34,10 @@ SHORT_ACTIVE_WORDS = 512        # ACTIVE shorter than the window: the held rate 
 FALLBACK_MARGIN_WORDS = 6       # from the warm CDR_LOCK's time-out to its end after the exit: synchroniser and
                                 # state register, BIAS_SETTLE and the word of the fallback
 PHASE_BLOCK_WORDS = 64          # ACTIVE words whose mean phase is the lock before the idle and after the exit
+PART_WORDS = 512                # ACTIVE words from the centring's end on which a part is judged
+PART_LIMIT_WORDS = 8192         # ACTIVE words without the centring's end, after which the last PART_WORDS count
+PART_AFTER_WORDS = 64           # words kept after a part leaves ACTIVE, to show where it went
+SIDE_MIN_WORDS = 16             # a shorter run of one offset is the offset passing through, as in ACTIVE's first word
 
 DEFAULTS = {
     "train_words": 2000,        # beyond the cold path's time-outs together, less the common-mode wait
@@ -81,12 +85,12 @@ def build(build_dir):
 
 
 def simulate(scenario, frontend, build_dir, options=None, seed=1, offset_ppm=None, far_end="prbs7",
-             max_ns=None, name=None):
-    """Run one scenario of the harness and return its Record."""
+             max_ns=None, name=None, runs_dir=None):
+    """Run one scenario of the harness and return its Record. The run's folder is placed in
+    runs_dir, or beside the logic's build in build_dir."""
     build_dir = Path(build_dir).resolve()  # the simulator runs from its own folder
     frontend = load(frontend)
-    build_dir = Path(build_dir)
-    folder = build_dir / (name or f"{scenario}_{seed}")
+    folder = Path(runs_dir or build_dir).resolve() / (name or f"{scenario}_{seed}")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("record.npz", "record.json"):
         (folder / stale).unlink(missing_ok=True)
@@ -417,39 +421,149 @@ def exit_states(record, exit_ps):
     return [tuple(pair) for pair in states]
 
 
-def dither(frontend, build_dir, words=512, settle_words=CENTRING_WORDS, seed=1):
-    """Peak-to-peak applied code in ACTIVE, the mean phase it samples and the tap sets held, with
-    the far end at the receiver's own frequency, once the lock centring has had settle_words.
+# PARTS
 
-    The input common mode is taken as settled, because its wait has no bearing on ACTIVE.
-    A logic that never reaches ACTIVE gives None for each, and one that leaves it early fails.
+PART_COLUMNS = ("period", "state", "timeout", "line_code", "centred", "detector_offset", "unknown") + TAP_NAMES
+
+
+def train_part(frontend, build_dir, thresholds=None, seed=1, name=None, runs_dir=None, words=PART_WORDS,
+               limit_words=PART_LIMIT_WORDS):
+    """One part's own cold start with the far end at the receiver's frequency, judged on `words` of
+    ACTIVE from the end of its lock centring (part_result).
+
+    thresholds, four rows of seven (one a slice), replace the front end's, and seed sets the part's
+    noise and jitter. The input common mode is taken as settled, because its wait has no bearing
+    on ACTIVE.
     """
-    frontend = dataclasses.replace(load(frontend), cm_wait_ns=0.0)
-    record = simulate("cold_start", frontend, build_dir,
-                      options={"active_words": settle_words + words, "final_reads": [CENTRE, CENTRE_OFFSET]},
-                      seed=seed, offset_ppm=0.0, name=f"dither_{seed}")
-    active = np.flatnonzero(record["rx_valid"] == 1)
+    data = load(frontend).as_dict()
+    data["cm_wait_ns"] = 0.0
+    if thresholds is not None:
+        data["thresholds_v"] = np.asarray(thresholds, dtype=float).tolist()
+    frontend = check(data)
+    options = {"active_words": 0, "limit_words": limit_words, "tail_words": words, "after_words": PART_AFTER_WORDS,
+               "final_reads": [CENTRE, CENTRE_OFFSET]}
+    record = simulate("part", frontend, build_dir, options=options, seed=seed, offset_ppm=0.0,
+                      name=name or f"part_{seed}", runs_dir=runs_dir)
+    result = part_result(record, frontend, words)
+    result.update(seed=seed, cpu_s=round(record.cpu_s, 1), run=str(record.folder))
+    return result
+
+
+def part_result(record, frontend, words=PART_WORDS):
+    """Lock, taps and dither of a part over `words` of ACTIVE from the word in which its lock
+    centring reported its end, or over its last `words` of ACTIVE where it never did, and the
+    centring's sides before that.
+
+    A part that never reached ACTIVE or left it has a reason, and one that left keeps whatever
+    lock it held before. A record that lacks a column, holds unknown or missing words in ACTIVE,
+    or is cut short fails.
+    """
+    missing = [name for name in PART_COLUMNS if name not in record.columns]
+    if missing:
+        raise TrainingError("the part's record lacks " + ", ".join(missing))
+    result = {"reached_active": False, "left_active": False, "centred": False, "reason": None, "active_words": 0,
+              "centred_after_words": None, "lock_phase_s": None, "tap_history": None, "taps": None,
+              "dither_pp_codes": None, "taps_distinct_active": None, "tap_ranges_active": None, "lock_offset": None,
+              "sides": [], "words": 0}
+    states = record["state"]
+    active = np.flatnonzero(states == ACTIVE)
+    everything = np.arange(len(record.words))
     if active.size == 0:
-        return {"dither_pp_codes": None, "lock_phase_s": None, "tap_history": None, "words": 0,
-                "cpu_s": round(record.cpu_s, 1), "run": str(record.folder)}
-    if active.size < settle_words + words:
-        raise TrainingError(f"ACTIVE held {active.size} words, short of {settle_words + words}")
-    centre, centred = centring(record)
+        result["reason"] = "never reached ACTIVE (" + state_summary(record, everything) + ")"
+        return result
+    result["reached_active"] = True
+
+    # ACTIVE up to its end or to the end of the run
+    first = int(active[0])
+    outside = np.flatnonzero(states[first:] != ACTIVE)
+    end = first + int(outside[0]) if outside.size else len(record.words)
+    span = np.arange(first, end)
+    if np.any(record["unknown"][span] != 0):
+        raise TrainingError("unknown outputs in ACTIVE")
+    if np.any(np.diff(record["period"][span]) != 8):
+        raise TrainingError("the words of ACTIVE are not consecutive")
+    if np.any(record["line_code"][span] < 0):
+        raise TrainingError("interpolator lines that no code gives in ACTIVE")
+    if not np.all(np.isin(record["centred"][span], (0, 1))):
+        raise TrainingError("the centred flag holds values other than 0 and 1")
+    offsets = record["detector_offset"][span]
+    if np.any(offsets < -128) or np.any(offsets > 127):
+        raise TrainingError("the detector offset was not recorded in ACTIVE")
+    result["active_words"] = int(span.size)
+    if outside.size:
+        result["left_active"] = True
+        result["reason"] = (f"left ACTIVE after {span.size} words ("
+                            + state_summary(record, everything[end:]) + ")")
+
+    # WINDOW
+    flags = np.flatnonzero(record["centred"][span] == 1)
+    if flags.size:
+        result["centred"] = True
+        result["centred_after_words"] = int(flags[0])
+        window = span[flags[0]:flags[0] + words]
+        before = span[:flags[0]]
+    else:
+        window = span[-words:]
+        before = span
+    if window.size < words and not result["left_active"]:
+        raise TrainingError(f"{window.size} words of ACTIVE for the part's lock, short of {words}")
+    if window.size:
+        codes = record.unwrapped_codes(window)
+        history = tap_history(record, window)
+        result.update({
+            "lock_phase_s": eye.loop_lock_phase(frontend, codes),
+            "tap_history": history,
+            "taps": history[0][0],
+            "dither_pp_codes": peak_to_peak(codes),
+            "taps_distinct_active": len(history),
+            "tap_ranges_active": [[int(record[name][window].min()), int(record[name][window].max())]
+                                  for name in TAP_NAMES],
+            "words": int(window.size),
+        })
+    result["sides"] = centring_sides(record, before, frontend)
+
+    centre, _ = centring(record)
     if centre is None:
-        raise TrainingError("the dither run did not read back the lock centring")
-    rows = active[settle_words:settle_words + words]
-    codes = record.unwrapped_codes(rows)
-    history = tap_history(record, rows)
-    return {
-        "dither_pp_codes": peak_to_peak(codes),
-        "lock_phase_s": eye.loop_lock_phase(frontend, codes),
-        "tap_history": history,
-        "taps_distinct_active": len(history),
-        "tap_ranges_active": [[int(record[name][rows].min()), int(record[name][rows].max())]
-                              for name in TAP_NAMES],
-        "lock_offset": centre,
-        "centred": centred,
-        "words": words,
-        "cpu_s": round(record.cpu_s, 1),
-        "run": str(record.folder),
-    }
+        raise TrainingError("the part's run did not read back the lock centring")
+    result["lock_offset"] = centre
+    return result
+
+
+def centring_sides(record, rows, frontend, minimum=SIDE_MIN_WORDS):
+    """The runs of one detector offset among `rows` (words of ACTIVE, in order), each with its
+    first word counted from rows[0], its length, and the lock and tap sets over its second half,
+    where the loop has settled to the offset. Runs shorter than `minimum` are left out."""
+    rows = np.asarray(rows, dtype=np.int64)
+    if rows.size == 0:
+        return []
+    offsets = record["detector_offset"][rows]
+    starts = np.concatenate(([0], np.flatnonzero(np.diff(offsets) != 0) + 1))
+    stops = np.append(starts[1:], rows.size)
+    sides = []
+    for start, stop in zip(starts, stops):
+        if stop - start < minimum:
+            continue
+        settled = rows[start + (stop - start) // 2:stop]
+        sides.append({
+            "offset": int(offsets[start]),
+            "first_word": int(start),
+            "words": int(stop - start),
+            "lock_phase_s": eye.loop_lock_phase(frontend, record.unwrapped_codes(settled)),
+            "tap_history": tap_history(record, settled),
+        })
+    return sides
+
+
+def state_summary(record, rows):
+    """The states over `rows` as runs of words, with a set time-out flag named."""
+    runs = []
+    for state in record["state"][rows]:
+        name = STATE_NAMES[state] if 0 <= state < len(STATE_NAMES) else "unknown"
+        if runs and runs[-1][0] == name:
+            runs[-1][1] += 1
+        else:
+            runs.append([name, 1])
+    text = ", ".join(f"{name} {count}" for name, count in runs) or "no words"
+    if np.any(record["timeout"][rows] == 1):
+        text += ", time-out"
+    return text
