@@ -18,7 +18,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl layout flow lane idle benches characterise wakeup crossed measured-parts test pytest signoff plots clean
+.PHONY: all venv netlists rtl layout flow lane idle benches characterise wakeup crossed measured-parts seeds test pytest signoff plots clean
 
 all: venv netlists rtl layout
 
@@ -115,6 +115,21 @@ measured-parts: venv netlists rtl layout
 	  || echo "# signoff sim exited $$? on a missed row or a failed sample; measured_parts.py lists each failed sample"
 	$(PYTHON) scripts/measured_parts.py --model $(MEASURED)/model/spec/model/ss \
 	  --thresholds $(MEASURED)/thresholds/spec/thresholds --samples 30 | tee $(MEASURED)/parts.txt; \
+	  exit $${PIPESTATUS[0]}
+
+# The nominal and the worst drawn part of bench model at each corner, each trained again with noise
+# seeds 1 to 20 on that run's front-end file (scripts/train_seeds.py), into build/seeds. Each corner
+# is a run of bench model and then 40 trainings on four processes. signoff sim exits 1 on a missed
+# row, so the script judges each run's files and lists every failed training.
+SEEDS := build/seeds
+seeds: venv netlists rtl layout
+	@mkdir -p $(SEEDS)
+	for corner in tt ss ff; do \
+	  signoff sim signoff/figrix.toml model --corner $$corner --out $(SEEDS)/$$corner \
+	    || echo "# signoff sim exited $$? at $$corner; train_seeds.py judges the run's files"; \
+	done
+	$(PYTHON) scripts/train_seeds.py --seeds 20 --work $(SEEDS)/training \
+	  $(foreach corner,tt ss ff,$(SEEDS)/$(corner)/spec/model/$(corner)) | tee $(SEEDS)/seeds.txt; \
 	  exit $${PIPESTATUS[0]}
 
 # TESTS AND SIGN-OFF
