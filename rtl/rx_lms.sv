@@ -1,4 +1,4 @@
-// Sign-sign LMS of the four FFE taps, with the count of small outputs in a word.
+// Sign-sign LMS of the pre- and post-cursor taps on the samples near the decision threshold, with the count of small outputs in a word.
 module rx_lms (
   input  logic                  word_clk,
   input  logic                  rst_n,
@@ -9,10 +9,10 @@ module rx_lms (
   input  logic                  use_reference,
   input  logic                  enable,
   input  logic                  load_initial,   // taps to their cold-start values
-  input  logic signed [5:0]     initial_main,
-  input  logic [9:0]            target,         // wanted |y| at the decisions
-  input  logic [5:0]            threshold,      // sign-product sum beyond which a tap steps
-  input  logic [2:0]            divider,        // update every 2^divider words
+  input  logic signed [5:0]     initial_main,   // main tap, held
+  input  logic [9:0]            target,         // |y| below half of it counts as small
+  input  logic [5:0]            threshold,      // summed correlation that steps a tap, in units of 2^divider
+  input  logic [2:0]            divider,
   output logic signed [5:0]     tap_pre,
   output logic signed [5:0]     tap_main,
   output logic signed [5:0]     tap_post1,
@@ -23,51 +23,48 @@ module rx_lms (
   localparam int SAMPLES = 31;                  // the pre-cursor needs sample n + 1
   localparam int STALE_WORDS = 3;               // words compared with a tap's old value after it steps
 
-  logic [31:0]       x_sign;                    // code signs of the compared word
-  logic [31:0]       code_sign;
-  logic [31:0]       error_sign;
-  logic [2:0]        small_samples;
-  logic [1:0]        tail;                      // signs of samples 30 and 31 of the word before it
-  logic [33:0]       x_positive;                // x_positive[n + 2] is sample n, from n = -2
-  logic [31:0]       e_positive;                // error signs of the compared word
-  logic [31:0][9:0]  magnitude;
-  logic [31:0]       big;                       // |y| >= target, with |y| - 1 for a negative y
-  logic [6:0]        below_half;
-  logic [6:0]        agree [4];
-  logic signed [8:0] twice [4];                // twice the agreeing products, 2 agree - 31 is the correlation
-  logic signed [8:0] upper, lower;             // 31 + threshold and 31 - threshold
-  logic signed [5:0] tap [4];                   // pre, main, post1, post2
-  logic signed [5:0] tap_next [4];
-  logic [3:0]        up, down;                  // steps of this word
-  logic [3:0]        pending_up, pending_down;  // steps of the word before
-  logic [3:0][1:0]   settle;                    // words until a tap's new value reaches the comparisons
-  logic [3:0]        moved;
-  logic [6:0]        words;
-  logic              due;
+  logic [31:0]        x_sign;                   // code signs of the compared word
+  logic [31:0]        code_sign;
+  logic [31:0]        marginal;                 // decided wrongly, or a y within the main tap of zero
+  logic [31:0]        counted;                  // marginal samples of the compared word
+  logic [31:0]        e_positive;               // their error signs, -a
+  logic [1:0]         tail;                     // signs of samples 30 and 31 of the word before it
+  logic [33:0]        x_positive;               // x_positive[n + 2] is sample n, from n = -2
+  logic [31:0][9:0]   magnitude;
+  logic [9:0]         reach [2];                // the main tap against a magnitude, for y >= 0 and y < 0
+  logic [2:0]         small_samples;
+  logic [6:0]         below_half;
+  logic [5:0]         active;                   // counted samples of the word
+  logic [5:0]         agree [4];
+  logic signed [6:0]  correlation [4];          // 2 agree - active
+  logic signed [15:0] accumulated [4];
+  logic signed [15:0] accumulated_next [4];
+  logic signed [15:0] limit;
+  logic signed [5:0]  tap [4];                   // pre, main, post1, post2
+  logic signed [5:0]  tap_next [4];
+  logic [3:0]         up, down;                 // steps found this word
+  logic [3:0]         pending_up, pending_down; // steps of the word before
+  logic [3:0][1:0]    settle;                   // words until a tap's new value reaches the comparisons
+  logic [3:0]         moved;
 
   // OUTPUT LEVELS
   // A negative y is taken in ones' complement, |y| - 1, so that the
-  // comparison below also serves a zero with no incrementer. Seven samples
+  // comparisons below also serve a zero with no incrementer. Seven samples
   // spread over all four slices are enough for the count of small outputs.
+  assign reach[0] = {4'd0, tap_main};
+  assign reach[1] = {4'd0, tap_main} - 10'd1;
+
   for (genvar n = 0; n < 32; n++) begin : g_level
+    logic expected;
+
     assign magnitude[n] = y[n][9:0] ^ {10{y[n][10]}};
-    assign big[n]       = magnitude[n] >= target;
     assign code_sign[n] = code[n][2];
+    assign expected     = use_reference ? reference[n] : decision[n];
+    assign marginal[n]  = expected != decision[n] || magnitude[n] < reach[y[n][10]];
   end
 
   for (genvar m = 0; m < 7; m++) begin : g_small
-    assign below_half[m] = magnitude[5*m] < {1'b0, target[9:1]};
-  end
-
-  // ERROR SIGNS
-  // With the expected symbol a and e = y - target a, a sample whose
-  // decision differs from a has the sign of its decision. Otherwise e >= 0
-  // when |y| >= target for a one and when |y| - 1 < target for a zero.
-  for (genvar n = 0; n < 32; n++) begin : g_error
-    logic expected;
-
-    assign expected      = use_reference ? reference[n] : decision[n];
-    assign error_sign[n] = expected == decision[n] ? decision[n] ~^ big[n] : decision[n];
+    assign below_half[m] = {magnitude[5*m], 1'b0} < {1'b0, target};
   end
 
   always_comb begin
@@ -75,16 +72,25 @@ module rx_lms (
     for (int m = 0; m < 7; m++) small_samples = small_samples + {2'd0, below_half[m]};
   end
 
-  // The error signs, the code signs and the count of small outputs are
-  // registered, so the adaptation works one word behind the equaliser.
+  // ERROR SIGNS
+  // Only samples decided wrongly or within the main tap's weight of the
+  // threshold move the taps, each towards a larger a y, so e = -a. Across
+  // the whole eye the least mean error would cancel post-cursors of under
+  // half a code step with code-sized corrections, and the 3-bit quantiser
+  // then misdecides samples near the threshold; here a tap moves only
+  // while such samples call for it. The signs, the codes' signs and the
+  // count of small outputs are registered, so the adaptation works one
+  // word behind the equaliser.
   always_ff @(posedge word_clk or negedge rst_n) begin
     if (!rst_n) begin
+      counted     <= '0;
       e_positive  <= '0;
       x_sign      <= '0;
       tail        <= '0;
       small_count <= '0;
     end else begin
-      e_positive  <= error_sign;
+      counted     <= marginal;
+      e_positive  <= use_reference ? ~reference : ~decision;
       x_sign      <= code_sign;
       tail        <= x_sign[31:30];
       small_count <= small_samples;
@@ -92,43 +98,42 @@ module rx_lms (
   end
 
   // SIGN PRODUCTS
-  // Tap j weighs sample n + 1 - j, so its products pair e[n] with
-  // x_positive[n + 3 - j].
+  // Tap j pairs e[n] with x_positive[n + 3 - j].
   assign x_positive = {x_sign, tail};
 
   always_comb begin
+    active = '0;
+    for (int n = 0; n < SAMPLES; n++) active = active + {5'd0, counted[n]};
     for (int j = 0; j < 4; j++) begin
       agree[j] = '0;
-      for (int n = 0; n < SAMPLES; n++) agree[j] = agree[j] + {6'd0, e_positive[n] == x_positive[n+3-j]};
-      twice[j] = {1'b0, agree[j], 1'b0};
+      for (int n = 0; n < SAMPLES; n++)
+        agree[j] = agree[j] + {5'd0, counted[n] && e_positive[n] == x_positive[n+3-j]};
+      correlation[j] = $signed({agree[j], 1'b0}) - $signed({1'b0, active});
     end
   end
 
   // TAP STEPS
-  // A word's steps are held back for one word and dropped when that next
-  // word is frozen. The word in which a far end goes quiet still holds some
-  // data and is not quiet itself, and would otherwise walk every tap.
+  // Each tap sums its correlation over the words since its last step and
+  // steps once the sum passes the limit, so rare marginal samples still
+  // move it and no dead zone is left for a tap to stall in. The main tap
+  // is held, because only the ratios of the taps set the decisions. A step
+  // is held back for one word and dropped when that word is frozen, because
+  // the word in which a far end goes quiet still holds some data.
   assign tap[0] = tap_pre;
   assign tap[1] = tap_main;
   assign tap[2] = tap_post1;
   assign tap[3] = tap_post2;
-  assign due    = (words & ((7'd1 << divider) - 7'd1)) == 7'd0;
-
-  // The correlation is compared through bounds formed from the threshold
-  // register, which keeps the subtraction off the counts' path.
-  assign upper = 9'sd31 + 9'(threshold);
-  assign lower = 9'sd31 - 9'(threshold);
+  assign limit  = 16'(threshold) <<< divider;
 
   // SETTLING
   // A tap's step reaches the comparisons three words later (the FFE's
-  // multiples, its output and the comparisons are registered), so the
-  // products in between still speak of the old tap. They would step it
-  // again and again, so that tap takes no step until its new value has
-  // arrived, and the step already held back for it is dropped.
+  // multiples, its output and the error signs are registered), so the
+  // products in between still speak of the old tap and are not added.
   always_comb begin
     for (int j = 0; j < 4; j++) begin
-      down[j] = due && settle[j] == 2'd0 && twice[j] > upper;
-      up[j]   = due && settle[j] == 2'd0 && twice[j] < lower;
+      accumulated_next[j] = accumulated[j] + 16'(correlation[j]);
+      down[j] = j != 1 && settle[j] == 2'd0 && accumulated_next[j] > limit;
+      up[j]   = j != 1 && settle[j] == 2'd0 && accumulated_next[j] < -limit;
       tap_next[j] = tap[j];
       if (pending_down[j] && tap[j] != -6'sd32) tap_next[j] = tap[j] - 6'sd1;
       if (pending_up[j] && tap[j] != 6'sd31)    tap_next[j] = tap[j] + 6'sd1;
@@ -139,13 +144,13 @@ module rx_lms (
   always_ff @(posedge word_clk or negedge rst_n) begin
     if (!rst_n) begin
       tap_pre      <= 6'sd0;
-      tap_main     <= 6'sd16;
+      tap_main     <= 6'sd24;
       tap_post1    <= 6'sd0;
       tap_post2    <= 6'sd0;
       pending_up   <= '0;
       pending_down <= '0;
       settle       <= '0;
-      words        <= '0;
+      for (int j = 0; j < 4; j++) accumulated[j] <= '0;
     end else begin
       if (load_initial) begin
         tap_pre      <= 6'sd0;
@@ -155,17 +160,21 @@ module rx_lms (
         pending_up   <= '0;
         pending_down <= '0;
         settle       <= {4{2'(STALE_WORDS)}};
-        words        <= '0;
+        for (int j = 0; j < 4; j++) accumulated[j] <= '0;
       end else if (enable) begin
         tap_pre      <= tap_next[0];
-        tap_main     <= tap_next[1];
+        tap_main     <= initial_main;
         tap_post1    <= tap_next[2];
         tap_post2    <= tap_next[3];
         pending_up   <= up & ~moved;
         pending_down <= down & ~moved;
-        for (int j = 0; j < 4; j++)
+        for (int j = 0; j < 4; j++) begin
           settle[j] <= moved[j] ? 2'(STALE_WORDS) : settle[j] - {1'b0, settle[j] != 2'd0};
-        words        <= words + 7'd1;
+          if (moved[j] || up[j] || down[j])
+            accumulated[j] <= '0;
+          else if (settle[j] == 2'd0)
+            accumulated[j] <= accumulated_next[j];
+        end
       end else begin
         pending_up   <= '0;
         pending_down <= '0;

@@ -3,9 +3,8 @@ module rx_lock_centre (
   input  logic                  word_clk,
   input  logic                  rst_n,
   input  logic [31:0][2:0]      code,           // word register
-  input  logic                  enable,         // ACTIVE with data and the loop free
+  input  logic                  enable,         // CENTRE with data and the loop free
   input  logic                  load,           // centre back to start
-  input  logic                  again,          // centre again from the centre it holds
   input  logic signed [7:0]     start,
   input  logic [3:0]            step,           // detector units each side of the centre at first, up to 11
   input  logic [2:0]            length,         // 2^(length + 3) words each side, 0 to 6
@@ -76,8 +75,8 @@ module rx_lock_centre (
       last_move <= '0;
       count     <= '0;
       spread    <= '0;
-    end else if (load || again) begin
-      if (load) centre <= start;
+    end else if (load) begin
+      centre    <= start;
       centred   <= 1'b0;
       position  <= '0;
       late      <= 1'b0;

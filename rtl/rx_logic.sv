@@ -35,6 +35,7 @@ module rx_logic (
 );
 
   localparam logic [2:0] ACTIVE = 3'd5;
+  localparam logic [2:0] CENTRE = 3'd7;
 
   logic [2:0]              rst_n_ck;       // ck[3] clocks only a capture flop
   logic [3:0]              rst_n_capture;
@@ -194,9 +195,8 @@ module rx_logic (
     .word_clk   (word_clk),
     .rst_n      (rst_n_word),
     .code       (word_code),
-    .enable     (centre_enable && state == ACTIVE && !quiet && !phase_override),
+    .enable     (state == CENTRE && !quiet && !phase_override),
     .load       (load_initial && !fell_back || centre_restart),
-    .again      (fell_back),
     .start      (lock_offset),
     .step       (centre_step),
     .length     (centre_length),
@@ -219,6 +219,8 @@ module rx_logic (
     .update        (loop_update && !quiet && tracking),
     .rotate        (loop_rotate && tracking),
     .fast          (loop_fast),
+    .filtered      (state == ACTIVE || state == CENTRE),
+    .coarse        (state == CENTRE && !centred),
     .settle        (settle_lock),
     .search        (loop_search && tracking),
     .clear_rate    (clear_rate),
@@ -226,7 +228,8 @@ module rx_logic (
     .load_rate     (hold_rate),
     .held_rate     (held_rate),
     .agree_words   (agree_words),
-    .integral_gain (state == ACTIVE || warm ? tracking_gain : integral_gain),
+    .integral_gain (state == CENTRE ? (centred ? integral_gain : 4'd0)
+                                    : state == ACTIVE || warm ? tracking_gain : integral_gain),
     .stuck_words   (stuck_words),
     .step_up       (step_up),
     .step_down     (step_down),
@@ -280,6 +283,9 @@ module rx_logic (
     .reference_lock  (reference_lock),
     .reference_clean (word_errors == 6'd0),
     .eye_good        (small_count <= eye_limit),
+    .centre_enable   (centre_enable),
+    .centre_restart  (centre_restart),
+    .centred         (centred),
     .bias_words      (bias_words),
     .warm_bias_words (warm_bias_words),
     .timeout_bias    (timeout_bias),

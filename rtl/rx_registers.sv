@@ -112,14 +112,14 @@ module rx_registers (
       clear_timeout   <= 1'b0;
       phase_override  <= 1'b0;
       tap_override    <= 1'b0;
-      tap_value       <= {6'd0, 6'd0, 6'd16, 6'd0};
+      tap_value       <= {6'd0, 6'd0, 6'd24, 6'd0};
       phase_value     <= '0;
       lms_threshold   <= 6'd10;
       lms_divider     <= 3'd0;
       lms_active_threshold <= 6'd16;
       lms_active_divider   <= 3'd2;
       lms_target      <= 10'd80;
-      initial_main    <= 6'd16;
+      initial_main    <= 6'd24;
       agree_words     <= 4'd6;
       integral_gain   <= 4'd4;
       tracking_gain   <= 4'd1;

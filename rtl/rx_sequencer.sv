@@ -12,6 +12,9 @@ module rx_sequencer (
   input  logic        reference_lock,
   input  logic        reference_clean,    // no reference error in this word
   input  logic        eye_good,
+  input  logic        centre_enable,      // the lock centring runs after cold training
+  input  logic        centre_restart,     // one word, from the register block
+  input  logic        centred,
   input  logic [7:0]  bias_words,         // BIAS_SETTLE length, at least two words
   input  logic [7:0]  warm_bias_words,    // the same on the idle-exit path
   input  logic [15:0] timeout_bias,
@@ -49,7 +52,10 @@ module rx_sequencer (
   localparam logic [2:0] DECISION_DIRECTED = 3'd4;
   localparam logic [2:0] ACTIVE            = 3'd5;
   localparam logic [2:0] IDLE              = 3'd6;
+  localparam logic [2:0] CENTRE            = 3'd7;
   localparam int         WARM_LOCK_WORDS   = 4;
+  localparam logic [15:0] CENTRE_WORDS     = 16'd8192;  // the centring then keeps the centre it holds
+  localparam logic [7:0]  CENTRED_WORDS    = 8'd192;    // the loop's integral settles at the centre
 
   logic [2:0]  state_next;
   logic [15:0] words;                     // words spent in this state
@@ -81,7 +87,7 @@ module rx_sequencer (
   end
 
   assign timed   = state == BIAS_SETTLE || state == CDR_LOCK || state == TRAIN
-                  || state == DECISION_DIRECTED;
+                  || state == DECISION_DIRECTED || state == CENTRE;
   assign expired = timed && words >= limit;
 
   // NEXT STATE
@@ -121,9 +127,19 @@ module rx_sequencer (
         if (run_next >= train_words) state_next = DECISION_DIRECTED;
       end
 
+      // The lock centring moves the lock either side of its centre, so it
+      // runs before payload, once after cold training. The idle-exit path
+      // and the training after a fallback keep the centre.
       DECISION_DIRECTED: begin
         if (!quiet) run_next = eye_good ? run + {7'd0, run != 8'hff} : 8'd0;
-        if (run_next >= dd_words) state_next = ACTIVE;
+        if (run_next >= dd_words) state_next = centre_enable && !warm && !retrain ? CENTRE : ACTIVE;
+      end
+
+      // The integral path rests while the centring moves the lock, and
+      // takes up the far end's rate at the centre before payload.
+      CENTRE: begin
+        run_next = centred ? run + {7'd0, run != 8'hff} : 8'd0;
+        if (run_next >= CENTRED_WORDS || words >= CENTRE_WORDS) state_next = ACTIVE;
       end
 
       ACTIVE:
@@ -131,6 +147,8 @@ module rx_sequencer (
           state_next = IDLE;
         end else if (!link_en) begin
           leaving_next = 1'b1;
+        end else if (centre_restart && centre_enable) begin
+          state_next = CENTRE;
         end else begin
           if (!quiet) run_next = eye_good ? 8'd0 : run + {7'd0, run != 8'hff};
           if (run_next >= loss_words || (loop_stuck && !quiet)) begin
@@ -187,12 +205,14 @@ module rx_sequencer (
   // Both loops freeze in the word that sees link_en low, and ACTIVE holds
   // one more frozen word before IDLE stops the clocks.
   always_comb begin
+    // The taps rest in CENTRE, where the lock visits the edges of the eye.
     lms_enable   = link_en && !leaving && (state == DECISION_DIRECTED || state == ACTIVE
                                            || (state == TRAIN && reference_lock));
     lms_train    = state == TRAIN;
     load_initial = cold_start;
     loop_update  = link_en && !leaving && (state == CDR_LOCK || state == TRAIN
-                                           || state == DECISION_DIRECTED || state == ACTIVE);
+                                           || state == DECISION_DIRECTED || state == CENTRE
+                                           || state == ACTIVE);
     loop_fast    = state == CDR_LOCK;
     loop_rotate  = state != OFF && !(state == BIAS_SETTLE && !warm);
     // A single bad word also comes at the true lock where the eye is small,
@@ -232,7 +252,8 @@ module rx_sequencer (
       retrain <= retrain_next;
       en_afe  <= state_next != OFF && !(state_next == IDLE && state == IDLE);
       en_clk  <= state_next == CDR_LOCK || state_next == TRAIN
-                 || state_next == DECISION_DIRECTED || state_next == ACTIVE;
+                 || state_next == DECISION_DIRECTED || state_next == CENTRE
+                 || state_next == ACTIVE;
     end
   end
 

@@ -18,7 +18,7 @@ COLD_PLOT = ROOT / "doc" / "plots" / "training_cold_start.png"
 IDLE_PLOT = ROOT / "doc" / "plots" / "training_idle_exit.png"
 RUN = "model: logic in Icarus around tests/cases/logic/frontend_tt.json, make plots (scripts/plot_training.py)"
 
-STATES = ("OFF", "BIAS_SETTLE", "CDR_LOCK", "TRAIN", "DECISION_DIRECTED", "ACTIVE", "IDLE")
+STATES = ("OFF", "BIAS_SETTLE", "CDR_LOCK", "TRAIN", "DECISION_DIRECTED", "ACTIVE", "IDLE", "CENTRE")
 TAPS = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 TAP_LABELS = ("pre", "main", "post1", "post2")
 IDLE_NS = 20000

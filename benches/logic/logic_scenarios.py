@@ -17,7 +17,7 @@ SLICE_BITS = 7
 STOPPED_WORD_NS = 200           # no word edge for this long means the word clock stopped
 OUTLASTED = "the run outlasted its transmitted bits"
 
-OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE, IDLE = range(7)
+OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE, IDLE, CENTRE = range(8)
 
 # Registers of the logic
 CONTROL, STATUS, PHASE, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x00, 0x01, 0x06, 0x0C, 0x0D, 0x0E, 0x0F

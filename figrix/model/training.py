@@ -40,7 +40,8 @@ PART_AFTER_WORDS = 64           # words kept after a part leaves ACTIVE, to show
 SIDE_MIN_WORDS = 16             # a shorter run of one offset is the offset passing through, as in ACTIVE's first word
 
 DEFAULTS = {
-    "train_words": 2000,        # beyond the cold path's time-outs together, less the common-mode wait
+    "train_words": 10500,       # beyond the cold path's time-outs and CENTRE's limit together, less the
+                                # common-mode wait
     "active_words": 64,
     "exit_words": 128,          # ACTIVE words after an idle exit
 }
@@ -404,7 +405,7 @@ def signed11(value):
     return value - 2048 if value & 0x400 else value
 
 
-STATE_NAMES = ("OFF", "BIAS_SETTLE", "CDR_LOCK", "TRAIN", "DECISION_DIRECTED", "ACTIVE", "IDLE")
+STATE_NAMES = ("OFF", "BIAS_SETTLE", "CDR_LOCK", "TRAIN", "DECISION_DIRECTED", "ACTIVE", "IDLE", "CENTRE")
 
 
 def exit_states(record, exit_ps):
