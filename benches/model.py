@@ -31,7 +31,10 @@ def main():
     try:
         bench = blocks.Bench.from_environment()
         bench.prepare()
-        figures, _, _, lines, failure = run_model(bench, log, python_start, parts=budget.PARTS)
+        if "--nominal" in sys.argv[1:]:
+            figures, _, _, lines, failure = run_model(bench, log, python_start, runs=("nominal part",))
+        else:
+            figures, _, _, lines, failure = run_model(bench, log, python_start, parts=budget.PARTS)
     except (blocks.BlockError, eye.EyeError, ValueError, KeyError, OSError) as error:
         print(f"# model failed in the block measurements: {error}")
         return 1

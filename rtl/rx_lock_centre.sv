@@ -33,11 +33,16 @@ module rx_lock_centre (
   logic signed [7:0] next_offset;
 
   // CODE MAGNITUDES
-  // (|2c - 7| - 1) / 2 of a 3-bit code, 0 for codes 3 and 4 and 3 for 0 and 7.
-  // Its mean over the data is largest near the pulse's peak, within about
-  // 20 ps of the centre of the model's bathtub at every corner.
+  // (|2c - 7| - 1) / 2 of a 3-bit code, 0 for codes 3 and 4, limited to 2 so
+  // that codes 0 and 7 count as 1 and 6. The outermost comparators' offsets
+  // moved the balance of the full magnitude by up to 35 ps from a part's
+  // bathtub centre at ss in the model, against 17 ps without them, while the
+  // centres of the parts' bathtubs lie within 8 ps of each other.
   for (genvar n = 0; n < 32; n++) begin : g_magnitude
-    assign magnitude[n] = code[n][2] ? code[n][1:0] : ~code[n][1:0];
+    logic [1:0] full;
+
+    assign full         = code[n][2] ? code[n][1:0] : ~code[n][1:0];
+    assign magnitude[n] = {full[1], full[0] & ~full[1]};
   end
 
   always_comb begin
