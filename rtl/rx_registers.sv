@@ -127,7 +127,7 @@ module rx_registers (
       centre_enable   <= 1'b1;
       centre_restart  <= 1'b0;
       centre_step     <= 4'd2;
-      centre_length   <= 3'd3;
+      centre_length   <= 3'd4;
       centre_turns    <= 4'd4;
       centre_hysteresis <= 8'd8;
       stuck_words     <= 8'd64;
