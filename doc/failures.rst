@@ -155,6 +155,22 @@ Logic
 - **Fallback from the start offset.** A fallback reloaded LOCK_OFFSET, so the cold CDR_LOCK after it moved about ten codes from the held lock and took 33 to 43 words at tt, and the model's forced fallback took 1,904 to 1,936 ns. A fallback now keeps the centre and centres again in ACTIVE.
 - **Fallback forced by a longer channel.** A pulse stretched 1.2 times while idle left the held taps good enough at tt and ss, so no fallback came, and at 1.3 times the cold training on the new channel alone took up to 1.4 us at ff. The model's forced fallback keeps the far end quiet instead until the warm CDR_LOCK has timed out, so the cold path after it trains on the same channel.
 
+- **Parts judged at the nominal part's taps.** Until bench ``model`` trained each drawn part as itself, every part was judged at the nominal part's lock and taps from one training with noise seed 1. Trained as themselves on the front-end files of bench ``model`` at abf8f71 (``signoff sim signoff/figrix.toml model --corner C``), the first 12 parts at ss kept 0.008 to 0.395 UI (6 below 0.25 UI) and ended at five different tap sets: [0, 19, -2, -1], [0, 19, -1, -3], [0, 20, 0, -3], [0, 20, -3, -1] and [-2, 18, 0, -1]. With the same 30 parts' thresholds, a fixed tap set and the lock moved to each part's own bathtub centre, [0, 20, 0, -3] kept 0.045 UI for the worst part at ss and any set that decides like the raw code sign ([0, 16, 0, 0], [0, 22, -2, -1]) kept 0.317 UI at ss, 0.455 at tt and 0.403 at ff.
+
+The tries below each ran the logic around the model for the nominal part and the first 10 to 30 drawn parts on those front-end files, on the working tree between abf8f71 and 0db7f9b.
+
+- **Sign-error LMS.** Sign-error LMS with the code's level and a word sum without dead zone has one minimum with the reference known (note LMS map and lock centring). At ss every part ended at [0, 16 to 17, -1 to 0, 0], as good as the raw sign, but at tt every part went to the least-error equaliser [0, 20 to 21, -4 to -5, 0 to 1], where the worst of 10 parts kept 0.097 UI and even a centred lock leaves the worst part 0.275 UI. The 3-bit quantiser turns a post-cursor of under half a code step into code-sized corrections that misdecide samples near the threshold. An L1 leak on the pre- and post-cursor taps up to 0.1 of a full correlation did not move the tt end point. The LMS now adapts the pre- and post-cursor taps only on samples decided wrongly or within the main tap's weight of the threshold, with the main tap held at 24, and every part tried ends at [0, 24, 0, 0] at all three corners. Counting samples up to three or four main-tap weights instead sent ff to [2, 24, -2, -2] and [5, 24, -5, -5] on the map, with no margin left.
+- **Slow gear that counted agreeing signs.** The detector's word sums carry the pattern's own spread, about 4.4 units rms at the lock at tt, so six agreeing signs in a row came often enough to dither the code over three to four steps. The slow gear in ACTIVE now sums the detector over words and steps when the sum passes eight times AGREE_WORDS, which held the dither to 2 codes or less for 29 to 31 of 31 trainings at each corner and 3 codes for the rest.
+- **Filtered gear under a centring in ACTIVE.** With the centring still in ACTIVE, its sides of up to 8 units moved the detector's target faster than the filtered gear followed, the sign stayed one way for 64 words and the loss-of-lock test took the lane out of ACTIVE 640 words in, at ff for 8 of 10 parts. The centring now runs before payload (next note).
+- **Integral wander in the centring.** The first CENTRE state kept the integral path updating on every word's sign, which the sum's and the sign's different zeros bias, and ACTIVE began with the rate tens of LSB off. The filtered gear then stepped one way for hundreds of words to follow it and the stuck test ended ACTIVE. The integral now rests while the centring moves the lock and takes up the rate for 192 words at the centre before payload.
+- **Integral steps four times larger.** Taking four times the gain on each filtered step ended those loss-of-lock exits but raised the dither to 5 to 7 codes for some parts at ff. ACTIVE keeps TRACK_GAIN a step.
+- **Stuck on steps of one direction.** Counting 8, then 32, filtered steps of one direction as a loss of lock still ended ACTIVE at a steady lock, while the integral path worked off a rate error through steps of one direction. A loss of lock in the filtered gear is now a run of slewing steps, each passing the limit within four words of its hold.
+- **Centring on a different gear from ACTIVE.** With the old sign-counting gear in CENTRE, the centre found there was not the lock of ACTIVE's filtered gear for the same offset, because the sum's zero and the sign's zero lie up to several codes apart. Part 3 at ss ended at 2,844 ps against a bathtub centre near 2,778 ps and kept 0.067 UI. CENTRE now runs the same filtered gear, with a limit of AGREE_WORDS alone while the sides change, and the worst of 30 parts at ss rose to 0.245 UI.
+- **Centring on reference errors.** Balancing the training reference's bit errors on the two sides needs sides near the eye's edges. The widest spread of 15 detector units moved the lock only 4.3, 5 and 8 codes either side at tt, ss and ff, where no error came in about 6,000 bits a side, so the centre never moved from its start.
+- **Wider centring spread.** A first spread of 5 units (up to 9) instead of 2 (up to 6) moved the balance of the code magnitude early at ff and tt, and the worst of 10 parts kept 0.164 and 0.226 UI.
+- **Full code magnitude.** The centring's magnitude counted codes 0 and 7 as 3. On the model the outermost comparators' offsets moved its balance up to 35 ps from a part's bathtub centre at ss (17 ps with the magnitude limited to 2), and part 0 at ss ended 27 ps early at 0.245 UI. With the limit the worst of 30 parts at ss kept 0.273 UI.
+- **Sides of 64 words.** With 64-word sides the centring ended early on the measure's noise for some parts at ff (part 24 at 0.244 UI, 43 ps early). Sides of 128 words gave that part 0.348 UI, and a centring that needs six turns instead of four gained less.
+
 Model harness
 -------------
 

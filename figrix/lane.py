@@ -347,12 +347,12 @@ def check_rails(data, vdd, margin=0.3):
 
 def codes_from_model(frontend_path, folder):
     """Cold start of the real logic on the corner's model, the far end at the receiver's frequency,
-    with the codes of the last word once the lock centring has run.
+    with the codes of the last word after the lock centring and SETTLED_WORDS of ACTIVE.
 
     The common-mode wait only delays the start, so it is left out here.
     """
     model = dataclasses.replace(frontend.load(frontend_path), cm_wait_ns=0.0)
-    result = training.cold_start(model, folder, offset_ppm=0.0, active_words=training.CENTRING_WORDS)
+    result = training.cold_start(model, folder, offset_ppm=0.0, active_words=training.SETTLED_WORDS)
     if result["timeout"] or result["cold_start_training_ns"] is None:
         raise LaneError("the logic found no error-free codes on the model")
     return result

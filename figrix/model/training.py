@@ -29,8 +29,9 @@ HELD_RATE = 0x1C                # register of the held rate, the longest span me
 RATE_SPANS = (None, 128, 256, 512, 1024)  # words between the blocks of that span
 RATE_WINDOW_WORDS = 1216        # ACTIVE words to the end of rx_rate_hold's first whole window: 128 to settle,
                                 # then two blocks of 64 words whose starts are 1,024 apart
-LONG_ACTIVE_WORDS = CENTRING_WORDS + RATE_WINDOW_WORDS  # the centring ends, then a whole window
+LONG_ACTIVE_WORDS = RATE_WINDOW_WORDS + 256  # a whole window of the held rate, the centring having ended in CENTRE
 SHORT_ACTIVE_WORDS = 512        # ACTIVE shorter than the window: the held rate is measured over 256 words
+SETTLED_WORDS = 512             # ACTIVE words before the codes of a cold start are taken
 FALLBACK_MARGIN_WORDS = 6       # from the warm CDR_LOCK's time-out to its end after the exit: synchroniser and
                                 # state register, BIAS_SETTLE and the word of the fallback
 PHASE_BLOCK_WORDS = 64          # ACTIVE words whose mean phase is the lock before the idle and after the exit
