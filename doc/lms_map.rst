@@ -1,38 +1,122 @@
 LMS map and lock centring on the statistical eye
 ================================================
 
-The FFE's four taps are adapted by sign-sign LMS (``rx_lms``) and the lock is centred on the mean code magnitude (``rx_lock_centre``). Both settle on the eye that the model already forms, so we map them there. ``figrix/model/lmsmap.py`` takes a part's pulse, thresholds and noise at one lock phase and gives, for any tap set, the expected correlation that drives each tap. From it we follow the expected steps over a grid of tap sets to their end points, and we sweep the candidate centring measures against each part's bathtub. ``scripts/lms_map.py`` prints both for one model run folder.
+The FFE's pre-, post1 and post2 taps are adapted by sign-sign LMS on the marginal samples (``rx_lms``), with the main tap held at INITIAL_TAP (24), and the lock is centred on the mean code magnitude (``rx_lock_centre``) in the CENTRE state before ACTIVE. Both settle on the eye that the model already forms, so we map them there. ``figrix/model/lmsmap.py`` takes a part's pulse, thresholds and noise at one lock phase and gives, for any tap set, the expected correlation that drives each tap. From it we follow the expected steps over a grid of tap sets to their end points, and we sweep the candidate centring measures against each part's bathtub. ``scripts/lms_map.py`` prints both for one model run folder.
+
+The earlier LMS adapted all four taps towards a target on every sample. Its map led to the present rule and is kept below.
 
 Model of the adaptation
 -----------------------
 
 Every sample's output is formed from four codes (next, this, previous, one before), and each tap correlates the error sign with one of those four codes. The mean correlation is therefore a sum over the joint code probabilities that ``eye.ones_probability`` already uses. We keep the joint codes above 1e-12, which is a few hundred for the nominal part.
 
-We compare two algorithms:
+The map knows three algorithms:
 
-- sign-sign: sign(e) times the sign of the code (c >= 4), as built.
-- sign-error: sign(e) times the level x = 2c - 7, divided by E|x| so that a full correlation reads 1 in both. It is the subgradient of E|e| and is convex in the taps when the reference is known.
+- marginal: the rule as built. A sample counts when its decision (y > 0) differs from the expected bit a, or when \|y\| is below the main tap. a is the reference in TRAIN and the decision otherwise. Each counted sample has the error sign -a, which is multiplied by the sign of the code (c >= 4). The main tap is held.
+- sign-sign: the earlier rule. sign(e) times the sign of the code on every sample, with e = y - 80 a.
+- sign-error: sign(e) times the level x = 2c - 7, divided by E\|x\| so that a full correlation reads 1. It is the subgradient of E\|e\| and is convex in the taps when the reference is known.
 
-The error is e = y - 80 a, with a the sent bit (training) or the decision (decision-directed), and e = 0 counts positive, as in the logic. A tap steps down when the word's correlation over 31 samples exceeds the threshold and up when it falls below minus it. The noise (1.6 to 1.7 mV rms) is small against the thresholds' 100 mV spacing, so each word's sum hardly changes from one pass of the PRBS7 to the next. The mean dynamics therefore step a tap towards the side that more of the 127 word positions pass beyond the dead zone, and all taps step together.
+For the marginal rule a word's correlation for a tap is 2 agree - active over its counted samples among the 31. Each tap adds its words' correlations until the sum passes the limit and then steps once, so a tap moves at a rate set by its mean word sum and there is no dead zone. The limit is 10 in TRAIN and DECISION_DIRECTED (LMS_STEP) and 64 in ACTIVE (LMS_ACTIVE, 16 with divider 2). The map follows the mean sums: between steps every free tap's sum grows at its rate, the first to pass the limit steps its tap and starts again from zero, and the others keep theirs. Only the ratio of the rates decides the path, so the end points do not depend on the limit. A sum within 1e-12 a sample of zero is taken as zero, because the windows leave out rarer codes.
+
+- The good fixed point is the end point reached from the cold start [0, 24, 0, 0] with the reference known.
+- The logic's schedule is TRAIN while decisions are wrong and then its 32 clean words, 8 words of DECISION_DIRECTED and then ACTIVE's decision-directed steps until they settle, with each tap's sum carried from state to state. The taps rest in CENTRE.
+- The map starts every tap set with pre -4 to 4, post1 -12 to 6 and post2 -8 to 6, main 24 (2,565 starts).
+
+For the earlier rules, e = 0 counts positive, as in that logic. A tap stepped down when the word's correlation over 31 samples exceeded the threshold and up when it fell below minus it. The noise (1.6 to 1.7 mV rms) is small against the thresholds' 100 mV spacing, so each word's sum hardly changes from one pass of the PRBS7 to the next. The mean dynamics therefore step a tap towards the side that more of the 127 word positions pass beyond the dead zone, and all taps step together.
 
 - Dead zone 0 is the mean dynamics without a threshold.
 - Dead zone 16 is ACTIVE's threshold (LMS_ACTIVE).
-- The good fixed point is the end point reached from the cold start [0, 16, 0, 0] with the reference known and TRAIN's threshold of 10 (LMS_STEP).
-- The logic's schedule is 8 steps of TRAIN (32 words, a tap steps at most every fourth word), 2 of DECISION_DIRECTED, then ACTIVE's decision-directed steps with the dead zone of 16 until they settle.
+- The good fixed point is the end point reached from that logic's cold start [0, 16, 0, 0] with the reference known and TRAIN's threshold of 10 (LMS_STEP).
+- The schedule is 8 steps of TRAIN (32 words, a tap steps at most every fourth word), 2 of DECISION_DIRECTED, then ACTIVE's decision-directed steps with the dead zone of 16 until they settle.
 
-An end point is a cycle of the expected steps. Most are pairs of tap sets one LSB apart, which is the dither of a sign algorithm about its zero. The map starts every tap set with pre 0, main 8 to 31, post1 -12 to 6 and post2 -8 to 6 (6,840 starts), and the pre-cursor tap moves freely. In every cycle whose basin holds more than 1 % of the starts it ends within -2 to +1 without the dead zone and within -1 to +1 with it, at every corner, so the pre-cursor tap can be held at 0 in the map.
+An end point is a cycle of the expected steps. Most are pairs of tap sets one LSB apart, which is the dither of a sign algorithm about its zero. The earlier rules' map starts every tap set with pre 0, main 8 to 31, post1 -12 to 6 and post2 -8 to 6 (6,840 starts), and the pre-cursor tap moves freely. In every cycle whose basin holds more than 1 % of the starts it ends within -2 to +1 without the dead zone and within -1 to +1 with it, at every corner, so the pre-cursor tap can be held at 0 in that map.
 
-``ended_away`` compares the word-weighted mean of a run's tap history with the nearest member of the good fixed point's cycle. A history is away when any tap differs by more than 1 LSB, because the logic dithers by one LSB about its settled taps in ACTIVE.
+``ended_away`` compares the word-weighted mean of a run's tap history with the nearest member of the good fixed point's cycle. A history is away when any tap differs by more than 1 LSB, because a sign rule dithers by one LSB about its settled taps.
 
 Run
 ---
 
-The figures below are model figures from bench ``model`` on the current logic (``signoff sim signoff/figrix.toml model --corner C``), from the files of each corner's run folder (``frontend.json`` and ``margin_inputs.json``). The files came from the design before the change of the LMS. The pulse is the front-end file's, which is the bench's ``measured["h"]`` on the same 1 ps grid rounded to 0.1 uV, so the bench and this map see the same pulse. The script took about 60 CPU-s a corner. No ngspice run was made for this note.
+The figures below are model figures from the block measurements of bench ``model`` (``signoff sim signoff/figrix.toml model --corner C``), taken from each corner's run folder (``frontend.json`` and ``margin_inputs.json``). Those runs were made on the logic before the change of the LMS. The pulse, thresholds and noise are block measurements that the change does not move. The lock and the held taps are that logic's. The pulse is the front-end file's, which is the bench's ``measured["h"]`` on the same 1 ps grid rounded to 0.1 uV, so the bench and this map see the same pulse. ``scripts/lms_map.py --skip-centring`` took 216, 91 and 79 CPU-s at tt, ss and ff, most of it in the margins of the marginal rule's end points. No ngspice run and no logic simulation was made for this note.
 
-Each map is formed at the run's own final lock, while the logic trains at the lock of the start offset and the centring moves the lock afterwards in ACTIVE. Margins are those of the nominal part with the cycle's members in equal shares, through the bench's bathtub and jitter.
+Each map is formed at the run's own final lock, while the logic trains at the lock of the start offset and the centring moves the lock afterwards. Margins are those of the nominal part with the cycle's members in equal shares, through the bench's bathtub and jitter.
 
-Where the LMS settles
----------------------
+Where the marginal rule settles
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Good fixed point and end of the logic's schedule (margin)
+     - Basin of the cold start, training / decision-directed (starts of 2,565)
+     - The 27 starts within 1 LSB of the cold start
+   * - tt, lock 2758.2 ps
+     - [0, 24, 0, 0] (0.544 UI)
+     - 1 / 1
+     - all fixed where they start, 0.544 UI
+   * - ss, lock 2774.2 ps
+     - [0, 24, 0, 0] (0.404 UI)
+     - 9 / 4
+     - 15 move, every end keeps 0.404 UI
+   * - ff, lock 2723.2 ps
+     - [0, 24, 0, 0] (0.508 UI)
+     - 28 / 12
+     - 22 move, every end keeps 0.508 UI
+
+- With the main tap at 24 and the others at 0, \|y\| = 24 \|x\| >= 24, so no sample is within the main tap of zero. Where the code's sign gives every bit right, which holds at the three corners, no sample counts in any mode and the cold start is itself the fixed point.
+- Decision-directed, no sample can count at [0, 24, 0, 0] whatever the noise, because a is then the decision. ACTIVE never moves the taps from there, and only a wrong decision in TRAIN can.
+- At tt the cold start keeps the largest margin of the map. At ss and ff the best fixed points, such as [0, 24, -4, 0] at ss (0.412 UI) and [-2, 24, -6, -2] at ff (0.518 UI), keep 0.008 and 0.010 UI more than the cold start.
+- Against the earlier rules, the cold start gains 0.20 UI at tt over their good fixed point (0.341 UI) and 0.21 UI at ss over the sign-sign schedule (0.195 UI), and equals them at ff (0.508 UI).
+
+The maps end as follows. The margin columns are taken over the starts, each with the margin of its end point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - End points (starts that are fixed where they start)
+     - Margin at the end, median / worst
+     - Starts below 0.25 UI / at 0 UI
+     - Largest basins (starts, margin)
+   * - tt, training
+     - 1,210 (1,210)
+     - 0.243 / 0.003 UI
+     - 59.4 % / 0 %
+     - [-1, 24, -6, -2]: 27, 0.339 UI. [-1, 24, -7, -1]: 23, 0.339 UI
+   * - tt, decision-directed
+     - 1,211 (1,210)
+     - 0.243 / 0 UI
+     - 59.5 % / one start
+     - [-1, 24, -6, -2]: 25, 0.339 UI. [-1, 24, -7, -1]: 20, 0.339 UI
+   * - ss, training
+     - 288 (286)
+     - 0.160 / 0 UI
+     - 76.5 % / 16.4 %
+     - [0, 24, -7, 1]: 146, 0.087 UI. [-2, 24, 0, 2]: 76, 0.404 UI
+   * - ss, decision-directed
+     - 411 (286)
+     - 0.087 / 0 UI
+     - 88.2 % / 36.6 %
+     - [0, 24, -7, 1]: 134, 0.087 UI. [1 to 2, 24, 1, 6 to 7]: 100, 0 UI
+   * - ff, training
+     - 328 (328)
+     - 0.508 / 0.201 UI
+     - 24.2 % / 0 %
+     - [-1, 24, -2, -1]: 233, 0.508 UI. [0, 24, -1, -1]: 109, 0.508 UI
+   * - ff, decision-directed
+     - 360 (328)
+     - 0.389 / 0 UI
+     - 40.6 % / 16.7 %
+     - [-1, 24, -2, -1]: 143, 0.508 UI. [-1 to 0, 24, 5 to 6, 10 to 11]: 77, 0 UI
+
+- Every tap set in which no sample counts is a fixed point, so the end points form a plateau and not a few cycles. A start on the plateau stays where it is, whatever its margin. At tt the plateau holds 1,210 of the 2,565 starts, with margins from 0.003 to 0.544 UI, and 473 of its points keep 0.25 UI or more. The rule therefore holds good taps but does not look for them, and the cold start is what puts it at a good point.
+- A start off the plateau walks until the last counted samples vanish, at the plateau's edge. That edge often lies at a poor margin, such as [0, 24, -7, 1] at ss with 0.087 UI.
+- Decision-directed, the decisions stand in for a, so a wrong decision with a large \|y\| is not counted. Cycles of 0 UI then take 624 starts at ss (121 cycles) and 350 at ff (29 cycles), and one start at tt. Their members lie 3 LSB or more from the cold start at ss and 6 LSB or more at ff, and none is reached from it.
+
+The map that led to the change
+------------------------------
+
+The figures of this section are those of the earlier rules (sign-sign and sign-error with the target 80 and the main tap free) on the same files. They were formed again with the present script and did not change.
 
 .. list-table::
    :header-rows: 1
@@ -98,7 +182,7 @@ Without the dead zone the same maps end in 40, 60 and 11 cycles with the referen
 Centring criteria
 -----------------
 
-For the nominal part and the 30 drawn parts (``eye.part_thresholds``, seed 1), each with the run's tap history, we sweep every measure over +-0.5 UI about the run's lock in 2 ps steps. The bathtub centre is the midpoint of the part's 1e-12 edges with noise and jitter. Each criterion gives a phase, its distance from the part's bathtub centre, and the margin the part keeps with its lock at that phase. The table gives the median and the worst over the 31 parts.
+The table of this section was formed with the runs' tap histories, which the earlier LMS set, and was not formed again with the taps of the marginal rule. For the nominal part and the 30 drawn parts (``eye.part_thresholds``, seed 1), each with the run's tap history, we sweep every measure over +-0.5 UI about the run's lock in 2 ps steps. The bathtub centre is the midpoint of the part's 1e-12 edges with noise and jitter. Each criterion gives a phase, its distance from the part's bathtub centre, and the margin the part keeps with its lock at that phase. The table gives the median and the worst over the 31 parts.
 
 .. list-table::
    :header-rows: 1
@@ -155,10 +239,30 @@ A positive distance lies after the bathtub centre. The run's lock row is the mar
 - The midpoint of the code magnitude at 90 % of its peak is the best of the logic's measures at tt and ff (worst 0.411 and 0.388 UI) and beats the peak at ss by 0.02 UI only.
 - The midpoint of the 1e-6 contours of the BER follows the bathtub centre within 11 ps at every corner and keeps 0.243 UI for the worst part at ss. It needs an error count over about 1e7 bits a side, so it shows where a slow BER scan would centre and is not a proposal for the word logic.
 
+Figures in bench model
+----------------------
+
+Bench ``model`` forms these figures from its trained parts with the functions of this note. They were not run for this note.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Formed as
+   * - ``trainings_off_fixed_point``
+     - Trainings of the nominal part and the 30 drawn parts whose tap history ends away (``ended_away``) from the marginal rule's good fixed point. The fixed point is formed once a corner, on the nominal part at its lock. A training that left ACTIVE or never reached it counts as away.
+   * - ``timing_margin_centring_ui``
+     - Worst margin, over the parts and the nominal part, at the earliest and the latest lock that payload meets while the centring moves it (sides among the words of ACTIVE before ``centred``), with the taps held there. Where the centring ended before ACTIVE, the part's own margin at its settled lock stands in, and the log says so.
+   * - ``timing_margin_centre_state_ui``
+     - The same worst margin at the earliest and the latest side among the words of CENTRE before ``centred``, with the taps held then. It is printed and has no limit.
+
+A part that is counted out has 0 UI in both centring figures.
+
 Limits
 ------
 
-- Each word's sum is taken at its expected value. The noise's spread about it, which makes a tap near the dead zone step now and then, is left out, so a plateau here can still creep over thousands of words.
+- Each word's sum is taken at its expected value. The noise's spread about it is left out. For the earlier rules it makes a tap near the dead zone step now and then, so a plateau there can still creep over thousands of words. For the marginal rule it adds counted samples near the threshold, which can move a tap on the edge of the plateau.
+- The marginal walk steps a tap however small its mean sum. A tap whose counted samples are rare would take far longer in the logic than a training lasts, so an end point off the plateau can lie beyond what a training reaches. The four words in which the logic holds a step and lets the new tap settle are left out.
 - The maps use the final lock and the nominal part. The drawn parts' own maps and the lock's move during training were not formed.
 - The centring table takes the run's tap history for every part and every phase. LMS would adapt the taps again as the lock moves.
 - The slice skew and the sampling phase of each slice are taken as equal, as in ``eye.error_probability``.

@@ -53,12 +53,46 @@ def print_map(run, windows, margin):
             print(f"  regions below {100 * BASIN_SHARE:g} % of the starts: {small} starts")
 
 
+def print_marginal_map(run, windows, margin):
+    starts = lmsmap.marginal_starts().shape[0]
+    for reference in (True, False):
+        basins = lmsmap.tap_map(windows, lmsmap.MARGINAL, reference)
+        ends = list(basins.items())
+        mode = "training" if reference else "decision-directed"
+        staying = sum(1 for end, members in ends if len(end) == 1 and end[0] in members)
+        print(f"map {lmsmap.MARGINAL}, {mode}, main {lmsmap.INITIAL_TAP}: {len(basins)} end points from {starts} "
+              f"starts, {staying} of them fixed points where they start")
+        margins = np.repeat([margin(end) for end, _ in ends], [len(members) for _, members in ends])
+        print(f"  margin at the end over the starts: median {np.median(margins):.3f} UI, worst "
+              f"{margins.min():.3f} UI, {100 * np.mean(margins < 0.25):.1f} % below 0.25 UI, "
+              f"{100 * np.mean(margins <= 0):.1f} % at 0")
+        for end, members in ends:
+            if lmsmap.MARGINAL_START in members:
+                print(f"  the cold start {taps_text(lmsmap.MARGINAL_START)} ends at {cycle_text(end)}, "
+                      f"margin {margin(end):.3f} UI, basin of {len(members)} of the starts")
+        near = [margin(end) for end, members in ends for start in members
+                if max(abs(a - b) for a, b in zip(start, lmsmap.MARGINAL_START)) <= 1]
+        if near:
+            print(f"  {len(near)} starts within 1 LSB of the cold start end with {min(near):.3f} to "
+                  f"{max(near):.3f} UI")
+        fixed = np.array([end[0] for end, _ in ends if len(end) == 1 and margin(end) >= 0.25])
+        if fixed.size:
+            print(f"  fixed points with 0.25 UI or more: {len(fixed)}, within "
+                  f"{span_text(fixed.min(axis=0), fixed.max(axis=0))}")
+        for end, members in ends[:CYCLES_SHOWN]:
+            print(f"    {cycle_text(end)}: {len(members)} starts, margin {margin(end):.3f} UI")
+        cycles = [(end, members) for end, members in ends if len(end) > 1]
+        if cycles:
+            print(f"  cycles: {len(cycles)} with {sum(len(members) for _, members in cycles)} starts, margins "
+                  f"{min(margin(end) for end, _ in cycles):.3f} to {max(margin(end) for end, _ in cycles):.3f} UI")
+
+
 def print_fixed_points(run, windows, margin):
     held = lmsmap.held_mean(run["tap_history"])
     print(f"taps held in ACTIVE: " + ", ".join(f"{taps_text(taps)}: {words}" for taps, words in run["tap_history"])
           + f"; word-weighted mean {taps_text(np.round(held, 2))}, margin "
           f"{margin(tuple(tuple(taps) for taps, _ in run['tap_history'])):.3f} UI (members in equal shares)")
-    for algorithm in lmsmap.ALGORITHMS:
+    for algorithm in lmsmap.KNOWN_ALGORITHMS:
         good = lmsmap.good_fixed_point(windows, algorithm)
         schedule = lmsmap.trained_end(windows, algorithm)
         away, distance = lmsmap.ended_away(run["tap_history"], good)
@@ -152,6 +186,7 @@ def main():
           f"bounded jitter {1e12 * run['dj']:.1f} ps; margins of the nominal part")
     print_fixed_points(run, windows, margin)
     print_map(run, windows, margin)
+    print_marginal_map(run, windows, margin)
     if not args.skip_centring:
         print_centring(run, args.parts)
     if args.png:

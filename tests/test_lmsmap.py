@@ -117,6 +117,91 @@ def test_scan_centre_of_a_lopsided_share():
     assert lmsmap.scan_centre(offsets, share, 1e-3) == pytest.approx(0.5 * (-30e-12 + 90e-12), abs=1e-12)
 
 
+# MARGINAL RULE
+
+EARLY = LOCK - 175e-12
+
+
+@pytest.fixture(scope="module")
+def closed(run):
+    # 175 ps early the case's pulse has cursors of 162.5, 152.5 and 35 mV, so the code's sign gives
+    # the wrong bit exactly where a[n] != a[n - 1] = a[n - 2], 32 samples of the 127
+    return lmsmap.phase_windows(run["measured"]["grid"], run["measured"]["h"], EARLY, run["thresholds"],
+                                run["sigma"], 0.0)
+
+
+def raw_errors(run, taps):
+    decide = eye.held_decisions([(np.array(taps), 1)])
+    return eye.error_probability(run["measured"]["grid"], run["measured"]["h"], EARLY, decide, run["thresholds"],
+                                 run["sigma"])
+
+
+def test_marginal_rule_steps_post1_down_where_it_closes_the_raw_eye(run, closed):
+    assert raw_errors(run, lmsmap.MARGINAL_START) == pytest.approx(32 / 127, abs=1e-6)
+    assert lmsmap.wrong_share(closed, lmsmap.MARGINAL_START) == pytest.approx(32 / 127, abs=1e-6)
+
+    # Each wrongly decided sample has e = -a[n] and x[n - 1] of the sign of a[n - 1] = -a[n]
+    rho = lmsmap.correlations(closed, [lmsmap.MARGINAL_START], lmsmap.MARGINAL, reference=True)[0]
+    assert rho[2] == pytest.approx(32 / 127, abs=1e-6)
+    rates = lmsmap.MarginalDynamics(closed).rates([lmsmap.MARGINAL_START])[0]
+    assert rates[2] == pytest.approx(lmsmap.COUNTED * 32 / 127, abs=1e-4) and rates[1] == 0
+
+    cycle = lmsmap.good_fixed_point(closed, lmsmap.MARGINAL)
+    assert all(taps[1] == lmsmap.INITIAL_TAP for taps in cycle)
+    assert max(taps[2] for taps in cycle) <= -6
+    assert max(raw_errors(run, taps) for taps in cycle) < 1e-12
+    assert lmsmap.trained_end(closed, lmsmap.MARGINAL) == cycle
+
+
+def test_marginal_rule_counts_only_outputs_within_the_main_tap_when_decision_directed(closed):
+    # Decisions stand in for the bits, so the wrongly decided samples of the cold start are not seen
+    rho = lmsmap.correlations(closed, [lmsmap.MARGINAL_START, [0, 24, -6, 0]], lmsmap.MARGINAL, reference=False)
+    assert np.all(rho[0] == 0)
+    assert rho[1, 2] == pytest.approx(16 / 127, abs=1e-6)
+
+
+@pytest.mark.parametrize("reference", [True, False])
+def test_marginal_rule_takes_no_step_on_an_open_eye_from_the_cold_start(windows, reference):
+    rho = lmsmap.correlations(windows, [lmsmap.MARGINAL_START], lmsmap.MARGINAL, reference)
+    assert np.all(rho == 0)
+    sums = lmsmap.word_correlations(windows, [lmsmap.MARGINAL_START], lmsmap.MARGINAL, reference)
+    assert np.all(sums == 0)
+    assert lmsmap.tap_map(windows, lmsmap.MARGINAL, reference, ranges={"pre": [0], "post1": [0], "post2": [0]}) == {
+        (lmsmap.MARGINAL_START,): [lmsmap.MARGINAL_START]}
+
+
+def test_marginal_rule_holds_the_main_tap_and_ends_on_the_open_eye(windows):
+    # x = 5 a[n] + 2 a[n - 1]; post1 at -22 leaves |y| = 24 * 7 - 22 * 7 = 14 where three bits in a
+    # row agree (31 samples of the 127), each with e = -a[n] against x[n - 1] of the sign of a[n]
+    rho = lmsmap.correlations(windows, [[0, 24, -22, 0]], lmsmap.MARGINAL, reference=False)[0]
+    assert rho[2] == pytest.approx(-31 / 127, abs=1e-6)
+    taps, _, _, visited = lmsmap.marginal_walk(lmsmap.MarginalDynamics(windows, False), (0, 24, -22, 0))
+    assert visited and all(step[1] == 24 for step in visited)
+    assert taps[2] > -22
+    assert lmsmap.correlations(windows, [taps], lmsmap.MARGINAL, reference=False)[0].tolist() == [0, 0, 0, 0]
+    assert lmsmap.trained_end(windows, lmsmap.MARGINAL) == (lmsmap.MARGINAL_START,)
+
+
+def test_held_taps_against_the_marginal_fixed_point(windows):
+    cycle = lmsmap.good_fixed_point(windows, lmsmap.MARGINAL)
+    assert cycle == (lmsmap.MARGINAL_START,)
+    assert not lmsmap.ended_away([((0, 24, 0, 0), 400), ((0, 24, -1, 0), 112)], cycle)[0]
+    assert lmsmap.ended_away([((0, 24, -2, 0), 512)], cycle) == (True, 2.0)
+
+
+def test_garbled_input_to_the_marginal_rule_fails(windows):
+    with pytest.raises(lmsmap.MapError):
+        lmsmap.correlations(windows, [[24, 0, 0]], lmsmap.MARGINAL)
+    with pytest.raises(lmsmap.MapError):
+        lmsmap.Dynamics(windows, lmsmap.MARGINAL)
+    with pytest.raises(lmsmap.MapError):
+        lmsmap.ended_away([((0, 24, 0, 0), 10)], [(0, 24, 0)])
+    codes = np.full((4, 8), 0.125)
+    codes[2, 3] = np.nan
+    with pytest.raises(lmsmap.MapError):
+        lmsmap.windows(np.ones(4), codes)
+
+
 # INPUTS
 
 def test_garbled_inputs_fail(windows, tmp_path):

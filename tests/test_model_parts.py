@@ -51,6 +51,20 @@ def test_a_part_is_judged_at_its_own_lock_and_at_the_extremes_of_its_centring():
     assert margin_at(LOCK, inverted) == 0.0
 
 
+def test_a_centring_that_ended_before_active_leaves_the_own_margin_and_its_centre_sides_are_judged():
+    inverted = [([0, -20, 0, 0], 32)]
+    centre_sides = [side(LOCK + 0.15 * UI), side(LOCK, inverted), side(LOCK - 0.05 * UI)]
+    judged = bench.judge_part(pulse(), THRESHOLDS, 0.01, 20e-12, trained(centre_sides=centre_sides))
+    assert judged["centring_in_active"] is False and judged["centring_locks_s"] is None
+    assert judged["margin_centring"] == pytest.approx(margin_at(LOCK))
+    early, late = margin_at(LOCK - 0.05 * UI), margin_at(LOCK + 0.15 * UI)
+    assert late < early
+    assert judged["margin_centre_state"] == pytest.approx(late)
+    assert judged["centre_state_locks_s"] == [LOCK - 0.05 * UI, LOCK + 0.15 * UI]
+    line = bench.part_line("part 1", {**trained(), **judged, "cpu_s": 1.0})
+    assert "ended before ACTIVE, own lock" in line and f"in CENTRE {late:.3f} UI" in line
+
+
 def test_a_part_is_judged_with_its_own_thresholds_and_dither():
     rows = np.tile(THRESHOLDS, (4, 1))
     rows[2] += 0.12
@@ -74,7 +88,7 @@ def test_the_nominal_lock_margin_takes_the_nominal_parts_lock_taps_and_jitter():
 ])
 def test_a_part_that_left_active_never_reached_it_or_failed_counts_as_zero(part):
     judged = bench.judge_part(pulse(), THRESHOLDS, 0.01, 20e-12, part, nominal=trained(), nominal_dj=20e-12)
-    assert judged["margin"] == 0.0 and judged["margin_centring"] == 0.0
+    assert judged["margin"] == 0.0 and judged["margin_centring"] == 0.0 and judged["margin_centre_state"] == 0.0
     assert judged["margin_nominal_lock"] == pytest.approx(margin_at(LOCK))
     line = bench.part_line("part 3", {**part, **judged, "cpu_s": 1.5})
     assert line.startswith("# part 3, seed ") and ": 0 UI, " in line
@@ -131,6 +145,19 @@ def test_the_centring_figure_is_the_worst_over_the_parts_and_the_nominal_part(re
     assert bench.part_figures(parts, nominal_centring=0.5)["timing_margin_centring_ui"] == 0.22
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_centre_state_figure_is_the_worst_over_the_parts_and_the_nominal_part(reverse):
+    parts = [judged_part(0.4, margin_centre_state=0.27), judged_part(0.4, margin_centre_state=0.12),
+             judged_part(0.4, margin_centre_state=None)]
+    if reverse:
+        parts.reverse()
+    assert bench.part_figures(parts)["timing_margin_centre_state_ui"] == 0.12
+    assert bench.part_figures(parts, nominal_centre_state=0.08)["timing_margin_centre_state_ui"] == 0.08
+    assert bench.part_figures(parts, nominal_centre_state=0.3)["timing_margin_centre_state_ui"] == 0.12
+    assert bench.part_figures(parts[:1] if not reverse else parts[-1:])["timing_margin_centring_ui"] == 0.3
+    assert bench.part_figures([judged_part(0.4)])["timing_margin_centre_state_ui"] is None
+
+
 def test_a_part_that_left_active_is_the_worst_and_counted():
     parts = [judged_part(0.42), judged_part(0.0, centring=0.0, left_active=True, reason="left ACTIVE"),
              judged_part(0.38, centred=False)]
@@ -154,6 +181,55 @@ def test_a_failed_run_counts_and_leaves_the_worst_part_without_taps():
 def test_no_parts_or_a_margin_that_is_no_number_fails(parts):
     with pytest.raises(eye.EyeError):
         bench.part_figures(parts)
+
+
+# FIXED POINT OF THE LMS
+
+AT = [([0, 24, 0, 0], 400), ([0, 24, -1, 0], 112)]
+AWAY = [([0, 24, -3, 0], 512)]
+CYCLE = ((0, 24, 0, 0),)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_trainings_away_from_the_fixed_point_are_counted_in_either_order(reverse):
+    trainings = [("nominal part", trained(history=AT)), ("part 0", trained(history=AWAY)),
+                 ("part 1", trained(history=AT))]
+    if reverse:
+        trainings.reverse()
+    lines = []
+    assert bench.off_fixed_point(CYCLE, trainings, lines.append) == 1
+    assert lines == ["# away from the fixed point, part 0: 3 LSB, taps held [0, 24, -3, 0]: 512"]
+
+
+def test_a_counted_out_training_is_away_from_the_fixed_point():
+    trainings = [("nominal part", trained(history=AT)),
+                 ("part 0", trained(history=AT, left_active=True, reason="left ACTIVE after 300 words (TRAIN 5)")),
+                 ("part 1", {"failure": "TrainingError: no record", "seed": 2, "cpu_s": 1.0}),
+                 ("part 2", trained(reached_active=False, lock=None, history=[], reason="never reached ACTIVE"))]
+    lines = []
+    assert bench.off_fixed_point(CYCLE, trainings, lines.append) == 3
+    assert [line.split(":")[0] for line in lines] == ["# away from the fixed point, part 0",
+                                                      "# away from the fixed point, part 1",
+                                                      "# away from the fixed point, part 2"]
+    assert "left ACTIVE after 300 words" in lines[0]
+
+
+def test_the_fixed_point_of_an_open_eye_is_the_cold_start_and_counts_the_trainings():
+    lines = []
+    figures = bench.fixed_point_figures(pulse(), THRESHOLDS, 0.01, trained(history=AT),
+                                        [trained(history=AWAY), trained(history=AT)], lines.append)
+    assert figures == {"trainings_off_fixed_point": 1}
+    assert lines[0].startswith("# good fixed point of the marginal LMS at the nominal lock 1000.0 ps: [0, 24, 0, 0]")
+    assert lines[1].startswith("# away from the fixed point, part 0: 3 LSB")
+
+
+def test_a_garbled_tap_history_or_pulse_fails_the_fixed_point_count():
+    with pytest.raises(eye.EyeError):
+        bench.off_fixed_point(CYCLE, [("part 0", trained(history=[([0, 24, 0], 512)]))], print)
+    broken = pulse()
+    broken["h"] = broken["h"] * np.nan
+    with pytest.raises(eye.EyeError, match="not finite"):
+        bench.fixed_point_figures(broken, THRESHOLDS, 0.01, trained(), [trained()], print)
 
 
 # POOL AND FILES
@@ -206,21 +282,25 @@ def measured_from_case():
 
 def self_trained(model, folder, thresholds=None, seed=1, name=None, runs_dir=None):
     """A part's training as train_part returns it: the nominal part locks at the eye's centre, and a
-    drawn part locks later the larger its seed."""
+    drawn part locks later the larger its seed. The centring moves the lock further in CENTRE than
+    in ACTIVE, and the third drawn part's ended before ACTIVE. The second drawn part holds post1
+    at -2, off the fixed point [0, 24, 0, 0] of the open eye."""
     from figrix.model import eye as eye_module
     from figrix.model.frontend import load
 
     front = load(CASE)
     grid = front.pulse_t0 + front.pulse_dt * np.arange(front.pulse.size)
     _, centre = eye_module.pda_eye_height(grid, front.pulse)
-    lock = centre + (0.0 if thresholds is None else 0.04 * seed * UI)
-    history = [([0, 24, -2, 0], 512)]
-    sides = [side(lock - 0.1 * UI, history), side(lock + 0.1 * UI, history)]
+    drawn = thresholds is not None
+    lock = centre + (0.04 * seed * UI if drawn else 0.0)
+    history = [([0, 24, -2 if drawn and seed == 2 else 0, 0], 512)]
+    sides = [] if drawn and seed == 3 else [side(lock - 0.1 * UI, history), side(lock + 0.1 * UI, history)]
+    centre_sides = [side(lock - 0.15 * UI, history), side(lock + 0.15 * UI, history)]
     return {"reached_active": True, "left_active": False, "centred": True, "reason": None,
-            "centred_after_words": 2000, "active_words": 2512, "words": 512, "lock_phase_s": lock,
+            "centred_after_words": 0, "active_words": 512, "words": 512, "lock_phase_s": lock,
             "tap_history": history, "taps": history[0][0], "dither_pp_codes": 2, "taps_distinct_active": 1,
-            "tap_ranges_active": [[0, 0], [24, 24], [-2, -2], [0, 0]], "lock_offset": 9, "sides": sides,
-            "seed": seed, "cpu_s": 1.0}
+            "tap_ranges_active": [[value, value] for value in history[0][0]], "lock_offset": 9, "sides": sides,
+            "centre_sides": centre_sides, "centre_words": 2000, "seed": seed, "cpu_s": 1.0}
 
 
 def refuse(*args, **options):
@@ -255,6 +335,21 @@ def test_model_bench_trains_and_judges_each_part_at_its_own_lock(stubbed, tmp_pa
     assert [part["seed"] for part in outcomes["parts"]] == [1, 2, 3]
     assert sum(line.startswith("# part ") for line in lines) == 3
     assert sum(line.startswith("# nominal part, seed 1: ") for line in lines) == 1
+
+    # The third part's centring ended before ACTIVE, and CENTRE moves the lock further than ACTIVE
+    third = outcomes["parts"][2]
+    assert not third["centring_in_active"] and third["margin_centring"] == third["margin"]
+    assert "1 of 4 trainings ended the centring before ACTIVE" in "\n".join(lines)
+    assert figures["timing_margin_centre_state_ui"] < figures["timing_margin_centring_ui"]
+    assert figures["timing_margin_centre_state_ui"] == min(part["margin_centre_state"]
+                                                           for part in outcomes["parts"] + [outcomes["nominal part"]])
+
+    # Only the second part holds taps off the fixed point
+    assert figures["trainings_off_fixed_point"] == 1
+    good = [line for line in lines if line.startswith("# good fixed point of the marginal LMS")]
+    assert len(good) == 1 and ": [0, 24, 0, 0] (" in good[0]
+    assert [line for line in lines if line.startswith("# away")] == [
+        "# away from the fixed point, part 1: 2 LSB, taps held [0, 24, -2, 0]: 512"]
 
     saved = json.loads((tmp_path / "parts.json").read_text())
     assert [part["lock_phase_s"] for part in saved["parts"]] == [part["lock_phase_s"] for part in outcomes["parts"]]

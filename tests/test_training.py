@@ -198,7 +198,8 @@ def test_cold_start_on_the_committed_case(tmp_path):
     frontend = dataclasses.replace(load(CASE), cm_wait_ns=0.0)
     result = training.cold_start(frontend, tmp_path, offset_ppm=0.0)
     assert not result["timeout"]
-    assert 100 < result["cold_start_training_ns"] < 5000
+    # ACTIVE comes after CENTRE, which rx_sequencer ends after 8192 words at the latest
+    assert 100 < result["cold_start_training_ns"] < 5000 + 8192 * training.WORD_NS
     assert result["errors_after"] == 0
     assert result["taps"][1] > 0
     assert 0 <= result["phase_code"] < 128
@@ -223,9 +224,13 @@ def test_a_part_trains_on_its_own_thresholds_and_locks_earlier_than_the_mm_zero(
     assert mm_zero - result["lock_phase_s"] > 15e-12
     assert abs(result["lock_phase_s"] - best) < 0.15 * frontend.ui
     assert result["dither_pp_codes"] <= 4
-    assert len(result["sides"]) >= 8
-    assert min(side["lock_phase_s"] for side in result["sides"]) < result["lock_phase_s"]
-    assert max(side["lock_phase_s"] for side in result["sides"]) > result["lock_phase_s"]
+
+    # The centring ends in CENTRE, so ACTIVE meets none of its sides
+    assert result["sides"] == [] and result["centred_after_words"] == 0
+    sides = result["centre_sides"]
+    assert len(sides) >= 8
+    assert min(side["lock_phase_s"] for side in sides) < result["lock_phase_s"]
+    assert max(side["lock_phase_s"] for side in sides) > result["lock_phase_s"]
 
 
 # CHANNEL BEYOND REACH
@@ -368,25 +373,38 @@ CDR_LOCK = training.STATE_NAMES.index("CDR_LOCK")
 
 
 def part_record(offsets, centred_at=None, before=6, after=(), codes=None, taps=None, reads=True,
-                columns=None):
-    """Words of a part's run: `before` words of TRAIN, ACTIVE with the given detector offset each word,
-    the centring's end flagged from word centred_at of ACTIVE, then the states in `after`. codes and
-    taps give the applied code and the tap set of each ACTIVE word."""
+                columns=None, centre=(), centre_centred_at=None, centre_codes=None, centre_taps=None):
+    """Words of a part's run: `before` words of TRAIN, CENTRE with the detector offsets of `centre`,
+    ACTIVE with the given detector offset each word, then the states in `after`. The centring's end
+    is flagged from word centre_centred_at of CENTRE or from word centred_at of ACTIVE. codes and
+    taps give the applied code and the tap set of each ACTIVE word, centre_codes and centre_taps of
+    each CENTRE word."""
     columns = columns or scenarios_module().COLUMNS
     active = len(offsets)
-    states = [training.TRAIN] * before + [training.ACTIVE] * active + list(after)
+    states = ([training.TRAIN] * before + [training.CENTRE_STATE] * len(centre) + [training.ACTIVE] * active
+              + list(after))
     codes = [40] * max(active, 1) if codes is None else codes
     taps = [[0, 20, -4, 0]] * max(active, 1) if taps is None else taps
+    centre_codes = [40] * len(centre) if centre_codes is None else centre_codes
+    centre_taps = [[0, 24, 0, 0]] * len(centre) if centre_taps is None else centre_taps
     offsets = offsets or [0]
+    start = before + len(centre)
     rows = []
     for word, state in enumerate(states):
         row = dict.fromkeys(columns, 0)
-        inside = before <= word < before + active
-        index = min(max(word - before, 0), len(offsets) - 1)
+        inside = start <= word < start + active
+        index = min(max(word - start, 0), len(offsets) - 1)
         row.update(time_ps=1000 + 16000 * word, period=100 + 8 * word, state=state, rx_valid=int(inside),
                    line_code=codes[index], detector_offset=offsets[index],
-                   centred=int(inside and centred_at is not None and word - before >= centred_at))
+                   centred=int(inside and centred_at is not None and word - start >= centred_at))
         row.update(zip(training.TAP_NAMES, taps[index]))
+        if before <= word < start:
+            place = word - before
+            row.update(line_code=centre_codes[place], detector_offset=centre[place],
+                       centred=int(centre_centred_at is not None and place >= centre_centred_at))
+            row.update(zip(training.TAP_NAMES, centre_taps[place]))
+        if inside and centre_centred_at is not None:
+            row["centred"] = 1
         rows.append([row[name] for name in columns])
     reads_back = [(1, training.CENTRE, 0x4325), (2, training.CENTRE_OFFSET, 9)] if reads else []
     return Record(rows, columns, [], {"request": 0}, reads=reads_back)
@@ -442,6 +460,59 @@ def test_sides_end_at_the_centrings_end():
     offsets = [7] * 64 + [3] * 64 + [5] * 600
     result = training.part_result(part_record(offsets, centred_at=100), frontend)
     assert [(side["offset"], side["words"]) for side in result["sides"]] == [(7, 64), (3, 36)]
+
+
+def centre_plan():
+    """CENTRE words that visit offsets 7, 3, 8 and 2, each run 64 words with its lock and taps
+    settled over its second half, then the centre 5, whose end is flagged from word 300."""
+    offsets, codes, taps = [5] * 4, [40] * 4, [[0, 24, 0, 0]] * 4
+    plan = [(7, 30, 0), (3, 48, 1), (8, 28, 2), (2, 52, 3)]
+    for offset, code, post1 in plan:
+        offsets += [offset] * 64
+        codes += [40] * 32 + [code] * 32
+        taps += [[0, 24, 0, 0]] * 32 + [[0, 24, -post1, 0]] * 32
+    offsets += [5] * 200
+    codes += [40] * 200
+    taps += [[0, 24, 0, 0]] * 200
+    return plan, offsets, codes, taps
+
+
+def test_centre_sides_are_the_centre_states_runs_before_its_end_and_active_then_has_none():
+    frontend = load(CASE)
+    plan, offsets, codes, taps = centre_plan()
+    record = part_record([5] * 600, centre=offsets, centre_centred_at=300, centre_codes=codes, centre_taps=taps)
+    result = training.part_result(record, frontend)
+    assert result["centre_words"] == len(offsets) == 460
+    assert result["centred"] and result["centred_after_words"] == 0 and result["sides"] == []
+    sides = result["centre_sides"]
+    assert [side["offset"] for side in sides] == [7, 3, 8, 2, 5]
+    assert [side["first_word"] for side in sides] == [4, 68, 132, 196, 260]
+    assert [side["words"] for side in sides] == [64, 64, 64, 64, 40]
+    for side, (offset, code, post1) in zip(sides, plan):
+        assert side["lock_phase_s"] == pytest.approx(eye.loop_lock_phase(frontend, [code]))
+        assert side["tap_history"] == [([0, 24, -post1, 0], 32)]
+    locks = [side["lock_phase_s"] for side in sides]
+    assert min(locks) == pytest.approx(eye.loop_lock_phase(frontend, [28]))
+    assert max(locks) == pytest.approx(eye.loop_lock_phase(frontend, [52]))
+
+
+def test_a_run_without_centre_has_no_centre_sides():
+    result = training.part_result(part_record([9] * 1200, centred_at=600), load(CASE))
+    assert result["centre_sides"] == [] and result["centre_words"] == 0
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda record: record.words.__setitem__((20, record.columns["unknown"]), 1), "unknown outputs in CENTRE"),
+    (lambda record: record.words.__setitem__((30, record.columns["line_code"]), -1), "no code gives in CENTRE"),
+    (lambda record: record.words.__setitem__((40, record.columns["detector_offset"]), 300), "offset was not"),
+    (lambda record: record.words.__setitem__((50, record.columns["centred"]), 3), "centred flag"),
+])
+def test_garbled_centre_words_fail(garble, message):
+    _, offsets, codes, taps = centre_plan()
+    record = part_record([5] * 600, centre=offsets, centre_centred_at=300, centre_codes=codes, centre_taps=taps)
+    garble(record)
+    with pytest.raises(TrainingError, match=message):
+        training.part_result(record, load(CASE))
 
 
 def test_part_that_leaves_active_gives_the_reason():

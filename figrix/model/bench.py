@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from figrix.model import blocks, budget, eye
+from figrix.model import blocks, budget, eye, lmsmap
 
 UI = blocks.UI
 PI_STEP = UI / 32
@@ -264,13 +264,29 @@ def why_counted_out(part):
     return f"run failed: {part['failure']}" if "failure" in part else part["reason"]
 
 
+def side_margin(measured, thresholds, sigma, dj, sides):
+    """The worse margin at the earliest and the latest side lock, with the taps held there, and
+    those two locks."""
+    early = min(sides, key=lambda side: side["lock_phase_s"])
+    late = max(sides, key=lambda side: side["lock_phase_s"])
+    margin = min(bathtub_margin(measured, eye.held_decisions(side["tap_history"]), thresholds, sigma, dj,
+                                side["lock_phase_s"])[0] for side in (early, late))
+    return margin, [early["lock_phase_s"], late["lock_phase_s"]]
+
+
 def judge_part(measured, thresholds, sigma, dj, part, nominal=None, nominal_dj=None):
     """A part's margins in UI: at its own lock over its own tap history (margin), at the nominal
-    part's lock with the nominal taps and dither (margin_nominal_lock), and the worse of those at
-    the earliest and the latest lock among its centring's sides, with the taps held there
-    (margin_centring). A part that is counted out has 0 at its own lock and in the centring."""
+    part's lock with the nominal taps and dither (margin_nominal_lock), the worse of those at the
+    earliest and the latest lock among its centring's sides in ACTIVE (margin_centring), and the
+    same among its sides in CENTRE (margin_centre_state), each with the taps held there.
+
+    Where the centring ended before ACTIVE, payload met no side and margin_centring is the margin
+    at the part's own lock (centring_in_active False). A part that is counted out has 0 at its own
+    lock and in both centring margins.
+    """
     judged = {"margin": 0.0, "left": None, "right": None, "jittered": None, "margin_nominal_lock": None,
-              "margin_centring": 0.0, "centring_locks_s": None}
+              "margin_centring": 0.0, "centring_locks_s": None, "centring_in_active": None,
+              "margin_centre_state": 0.0, "centre_state_locks_s": None}
     if nominal is not None:
         decide = eye.held_decisions(nominal["tap_history"])
         judged["margin_nominal_lock"] = bathtub_margin(measured, decide, thresholds, sigma, nominal_dj,
@@ -280,16 +296,17 @@ def judge_part(measured, thresholds, sigma, dj, part, nominal=None, nominal_dj=N
     margin, left, right, _, _, jittered = bathtub_margin(measured, eye.held_decisions(part["tap_history"]),
                                                          thresholds, sigma, dj, part["lock_phase_s"])
     judged.update(margin=margin, left=left, right=right, jittered=jittered)
-    sides = part["sides"]
-    if not sides:
-        judged["margin_centring"] = None
-        return judged
-    early = min(sides, key=lambda side: side["lock_phase_s"])
-    late = max(sides, key=lambda side: side["lock_phase_s"])
-    judged["margin_centring"] = min(
-        bathtub_margin(measured, eye.held_decisions(side["tap_history"]), thresholds, sigma, dj,
-                       side["lock_phase_s"])[0] for side in (early, late))
-    judged["centring_locks_s"] = [early["lock_phase_s"], late["lock_phase_s"]]
+    if part["sides"]:
+        judged["margin_centring"], judged["centring_locks_s"] = side_margin(measured, thresholds, sigma, dj,
+                                                                            part["sides"])
+        judged["centring_in_active"] = True
+    else:
+        judged.update(margin_centring=margin, centring_in_active=False)
+    if part.get("centre_sides"):
+        judged["margin_centre_state"], judged["centre_state_locks_s"] = side_margin(
+            measured, thresholds, sigma, dj, part["centre_sides"])
+    else:
+        judged["margin_centre_state"] = None
     return judged
 
 
@@ -301,11 +318,12 @@ def judge_job(job):
     return judged
 
 
-def part_figures(parts, nominal_centring=None):
+def part_figures(parts, nominal_centring=None, nominal_centre_state=None):
     """Figures over the drawn parts, each a dict with its training result and its margins.
 
     timing_margin_ui is the worst part's margin at its own lock, with 0 for a part that is counted
-    out. timing_margin_centring_ui is the worst centring margin over the parts and the nominal part.
+    out. timing_margin_centring_ui and timing_margin_centre_state_ui are the worst centring margins
+    in ACTIVE and in CENTRE over the parts and the nominal part.
     """
     if not parts:
         raise eye.EyeError("no parts to judge")
@@ -314,9 +332,13 @@ def part_figures(parts, nominal_centring=None):
         raise eye.EyeError("a part's margin is not a finite number")
     worst = int(np.argmin(margins))
     part = parts[worst]
-    centring = [part["margin_centring"] for part in parts if part["margin_centring"] is not None]
-    if nominal_centring is not None:
-        centring.append(nominal_centring)
+
+    def worst_of(key, nominal_value):
+        values = [part[key] for part in parts if part.get(key) is not None]
+        if nominal_value is not None:
+            values.append(nominal_value)
+        return min(values) if values else None
+
     at_nominal = [part["margin_nominal_lock"] for part in parts]
     figures = {
         "timing_margin_ui": float(margins[worst]),
@@ -331,7 +353,8 @@ def part_figures(parts, nominal_centring=None):
         "parts_below_0p25_ui": int(np.sum(margins < 0.25)),
         "parts_left_active": sum(counted_out(part) for part in parts),
         "parts_not_centred": sum(not counted_out(part) and not part["centred"] for part in parts),
-        "timing_margin_centring_ui": min(centring) if centring else None,
+        "timing_margin_centring_ui": worst_of("margin_centring", nominal_centring),
+        "timing_margin_centre_state_ui": worst_of("margin_centre_state", nominal_centre_state),
         "part_margins_ui": [round(float(value), 3) for value in margins],
     }
     if all(value is not None for value in at_nominal):
@@ -354,9 +377,16 @@ def part_line(label, part):
     if not counted_out(part):
         text += ", centred" if part["centred"] else ", not centred"
         centring = part["margin_centring"]
-        text += ", centring " + ("-" if centring is None else f"{centring:.3f} UI")
+        text += ", centring in ACTIVE " + ("-" if centring is None else f"{centring:.3f} UI")
         if part["centring_locks_s"]:
             early, late = part["centring_locks_s"]
+            text += f" ({1e12 * early:.1f} to {1e12 * late:.1f} ps)"
+        elif part.get("centring_in_active") is False:
+            text += " (ended before ACTIVE, own lock)"
+        centre = part.get("margin_centre_state")
+        text += ", in CENTRE " + ("-" if centre is None else f"{centre:.3f} UI")
+        if part.get("centre_state_locks_s"):
+            early, late = part["centre_state_locks_s"]
             text += f" ({1e12 * early:.1f} to {1e12 * late:.1f} ps)"
     return text + f", {part['cpu_s']:.1f} CPU-s"
 
@@ -380,10 +410,10 @@ def judge_parts(pulse, thresholds, drawn, nominal, parts, jitter_for, sigma, log
     judged = pool_map(judge_job, jobs)
     wall, cpu = time.perf_counter() - wall, cpu_seconds() - cpu
 
-    nominal_centring, nominal_result = None, None
+    nominal_centring, nominal_centre_state, nominal_result = None, None, None
     if nominal:
         margins = judged.pop(0)
-        nominal_centring = margins["margin_centring"]
+        nominal_centring, nominal_centre_state = margins["margin_centring"], margins["margin_centre_state"]
         nominal_result = {**nominal, **margins, "margin_nominal_lock": margins["margin"],
                           "cpu_s": nominal["cpu_s"] + margins["cpu_s"]}
         log(part_line("nominal part", nominal_result))
@@ -393,9 +423,50 @@ def judge_parts(pulse, thresholds, drawn, nominal, parts, jitter_for, sigma, log
                   "cpu_s": part["cpu_s"] + margins["cpu_s"]}
         results.append(result)
         log(part_line(f"part {index}", result))
-    figures = part_figures(results, nominal_centring)
+    figures = part_figures(results, nominal_centring, nominal_centre_state)
+    judged_parts = [part for part in results + [nominal_result] if part and not counted_out(part)]
+    settled = sum(part["centring_in_active"] is False for part in judged_parts)
+    if settled:
+        log(f"# timing_margin_centring_ui: {settled} of {len(judged_parts)} trainings ended the centring before "
+            "ACTIVE, so payload met no side and their own margin at the settled lock stands in")
     log(f"# margins of {len(jobs)} parts on {PART_WORKERS} processes: {wall:.0f} s wall, {cpu:.0f} CPU-s")
     return figures, results, nominal_result, (wall, cpu)
+
+
+# FIXED POINT OF THE LMS
+
+def marginal_fixed_point(pulse, thresholds, sigma, lock):
+    """The good fixed point that lmsmap names for the marginal rule, on the nominal part at a lock."""
+    windows = lmsmap.phase_windows(pulse["grid"], pulse["h"], lock, thresholds, sigma, pulse["offset"])
+    return lmsmap.good_fixed_point(windows, lmsmap.MARGINAL)
+
+
+def off_fixed_point(good, trainings, log):
+    """Trainings, (label, result) pairs, whose tap history ended away from the good fixed point. A
+    training that was counted out has no settled taps and counts as away."""
+    away = 0
+    for label, part in trainings:
+        if counted_out(part):
+            log(f"# away from the fixed point, {label}: counted out, {why_counted_out(part)}")
+            away += 1
+            continue
+        off, distance = lmsmap.ended_away(part["tap_history"], good)
+        if off:
+            log(f"# away from the fixed point, {label}: {distance:g} LSB, taps held "
+                + ", ".join(f"{list(taps)}: {words}" for taps, words in part["tap_history"]))
+            away += 1
+    return away
+
+
+def fixed_point_figures(pulse, thresholds, sigma, nominal, parts, log):
+    """trainings_off_fixed_point over the nominal part and the drawn parts, the fixed point formed at
+    the nominal part's lock."""
+    start = time.process_time()
+    good = marginal_fixed_point(pulse, thresholds, sigma, nominal["lock_phase_s"])
+    log(f"# good fixed point of the marginal LMS at the nominal lock {1e12 * nominal['lock_phase_s']:.1f} ps: "
+        + " / ".join(str(list(taps)) for taps in good) + f" ({time.process_time() - start:.1f} CPU-s)")
+    trainings = [("nominal part", nominal)] + [(f"part {index}", part) for index, part in enumerate(parts)]
+    return {"trainings_off_fixed_point": off_fixed_point(good, trainings, log)}
 
 
 def write_parts(path, parts, nominal):
@@ -546,9 +617,13 @@ def run_model(bench, log, python_start, outcomes=None, parts=0, runs=TRAINING_RU
             figures["parts_cpu_s"] = round(training_cpu_parts + cpu_parts)
             log(f"# parts in all: {figures['parts_wall_s']} s wall, {figures['parts_cpu_s']} CPU-s "
                 f"on {PART_WORKERS} processes")
+            if nominal is None:
+                log("# the nominal part has no lock, so trainings_off_fixed_point is not formed")
+            else:
+                figures.update(fixed_point_figures(pulse, thresholds, noise_rms, nominal, results, log))
         elif "nominal part" in runs and not parts:
             log("# timing_margin_nominal_ui is the part without mismatch; the drawn parts run in bench model only")
-    except eye.EyeError as error:
+    except (eye.EyeError, lmsmap.MapError) as error:
         model_failure = str(error)
 
     figures["model_cpu_s"] = round(sum(cpu.values()), 1)

@@ -21,12 +21,23 @@ COLD_START = (0, 16, 0, 0)
 TRAIN_UPDATES = 8          # 32 words of TRAIN, a tap steps at most every fourth word
 DD_UPDATES = 2             # 8 words of DECISION_DIRECTED
 
+# MARGINAL RULE (rx_lms with the main tap held)
+MARGINAL = "marginal"
+INITIAL_TAP = 24           # INITIAL_TAP, the held main tap
+MARGINAL_START = (0, INITIAL_TAP, 0, 0)
+TRAIN_LIMIT = TRAIN_THRESHOLD          # LMS_STEP 10, divider 0
+ACTIVE_LIMIT = ACTIVE_THRESHOLD << 2   # LMS_ACTIVE 16, divider 2
+TRAIN_WORDS = 32          # clean words that end TRAIN
+DD_WORDS = 8
+
 ALGORITHMS = ("sign-sign", "sign-error")
+KNOWN_ALGORITHMS = ALGORITHMS + (MARGINAL,)
 LEVELS = 2 * np.arange(8) - 7
 FLOOR = 1e-12              # code probabilities below this are left out of the windows
 HELD_TOLERANCE = 1         # LSB a held tap may lie from the good fixed point
 CYCLE_LIMIT = 8            # longest cycle of the mean dynamics looked for
 STEP_LIMIT = 400           # expected steps followed before a start must have settled
+SETTLE_WINDOWS = 100       # further windows that the marginal rule's walk may take to settle
 
 
 class MapError(ValueError):
@@ -113,18 +124,46 @@ def error_signs(windows, taps, reference, target=TARGET):
     return np.where(y - target * expected >= 0, 1, -1)
 
 
+def marginal_errors(windows, taps, reference):
+    """-a on the samples that the marginal rule counts and 0 elsewhere (M, K).
+
+    A sample counts when its decision (y > 0) differs from a or when |y| is below the main tap.
+    The logic compares a negative y in ones' complement against the main tap less one, which is
+    the same as |y| < main.
+    """
+    taps = np.atleast_2d(np.asarray(taps))
+    y = windows.levels @ taps.T
+    decided = np.where(y > 0, 1, -1)
+    expected = np.broadcast_to(windows.symbol[:, None], y.shape) if reference else decided
+    counted = (decided != expected) | (np.abs(y) < taps[:, 1][None, :])
+    return np.where(counted, -expected, 0)
+
+
+def wrong_share(windows, taps):
+    """Share of the samples whose decision (y > 0) differs from the bit sent, with one tap set."""
+    y = windows.levels @ np.asarray(taps, dtype=float)
+    return float(windows.probability @ ((y > 0) != (windows.symbol > 0)) / windows.samples)
+
+
+def error_terms(windows, taps, algorithm, reference, target=TARGET):
+    if algorithm == MARGINAL:
+        return marginal_errors(windows, taps, reference)
+    return error_signs(windows, taps, reference, target)
+
+
 def data_terms(windows, algorithm):
-    """What each tap's product takes from x[n + 1 - j]: its sign for sign-sign, x / E|x| for
-    sign-error, so that both read 1 for a full correlation."""
-    if algorithm == "sign-sign":
+    """What each tap's product takes from x[n + 1 - j]: its sign for sign-sign and the marginal
+    rule, x / E|x| for sign-error, so that all read 1 for a full correlation."""
+    if algorithm in ("sign-sign", MARGINAL):
         return np.sign(windows.levels).astype(float)
     if algorithm == "sign-error":
         return windows.levels / windows.mean_magnitude()
-    raise MapError(f"algorithm must be one of {', '.join(ALGORITHMS)}, got {algorithm!r}")
+    raise MapError(f"algorithm must be one of {', '.join(KNOWN_ALGORITHMS)}, got {algorithm!r}")
 
 
 def correlations(windows, taps, algorithm="sign-sign", reference=True, target=TARGET):
-    """(K, 4) E[sign(e[n]) d(x[n + 1 - j])] per sample for each tap set, d as data_terms.
+    """(K, 4) E[sign(e[n]) d(x[n + 1 - j])] per sample for each tap set, d as data_terms. For the
+    marginal rule sign(e) is 0 on the samples that it does not count.
 
     A positive correlation steps tap j down, as in rx_lms.
     """
@@ -135,7 +174,7 @@ def correlations(windows, taps, algorithm="sign-sign", reference=True, target=TA
     result = np.empty(taps.shape, dtype=float)
     for first in range(0, taps.shape[0], 512):
         chunk = taps[first:first + 512]
-        result[first:first + 512] = (weighted.T @ error_signs(windows, chunk, reference, target)).T
+        result[first:first + 512] = (weighted.T @ error_terms(windows, chunk, algorithm, reference, target)).T
     return result / windows.samples
 
 
@@ -161,7 +200,7 @@ def word_correlations(windows, taps, algorithm="sign-sign", reference=True, targ
         raise MapError("tap sets are rows of four taps: pre, main, post1, post2")
     weights = word_weights(windows) if weights is None else weights
     terms = data_terms(windows, algorithm)
-    signs = error_signs(windows, taps, reference, target)
+    signs = error_terms(windows, taps, algorithm, reference, target)
     return np.stack([(weights @ (terms[:, j, None] * signs)).T for j in range(4)], axis=-1)
 
 
@@ -186,6 +225,8 @@ class Dynamics:
 
     def __init__(self, windows, algorithm="sign-sign", reference=True, dead_zone=0, target=TARGET):
         data_terms(windows, algorithm)
+        if algorithm == MARGINAL:
+            raise MapError("the marginal rule sums its words, so it takes MarginalDynamics")
         self.windows, self.algorithm, self.reference = windows, algorithm, reference
         self.dead_zone, self.target = dead_zone, target
         self.weights = word_weights(windows)
@@ -239,9 +280,101 @@ def centre_of(cycle):
     return tuple(float(value) for value in np.mean(np.array(cycle), axis=0))
 
 
+# MARGINAL DYNAMICS
+
+class MarginalDynamics:
+    """Expected word sums of the marginal rule for each tap set, cached, with the main tap's at 0.
+
+    Each free tap sums its correlation over the words since its own last step and steps once the
+    sum passes the limit, so a tap moves at a rate set by its mean word sum and any sum that is
+    not zero moves it in the end. Sums within FLOOR a sample of zero lie below the resolution of
+    the windows, which leave out codes rarer than FLOOR, and are taken as zero.
+    """
+
+    def __init__(self, windows, reference=True):
+        self.windows, self.reference = windows, reference
+        self.cache = {}
+
+    def rates(self, taps):
+        taps = np.atleast_2d(np.asarray(taps, dtype=int))
+        keys = [tuple(row) for row in taps.tolist()]
+        missing = sorted({key for key in keys if key not in self.cache})
+        for first in range(0, len(missing), 256):
+            chunk = np.array(missing[first:first + 256])
+            rho = correlations(self.windows, chunk, MARGINAL, self.reference)
+            rho[np.abs(rho) <= FLOOR] = 0.0
+            rho[:, 1] = 0.0
+            self.cache.update(zip(missing[first:first + 256], COUNTED * rho))
+        return np.array([self.cache[key] for key in keys])
+
+
+def marginal_walk(dynamics, taps, sums=None, limit=TRAIN_LIMIT, words=math.inf, events=STEP_LIMIT):
+    """Follow the mean word sums from one tap set: (taps, sums, words spent, tap sets stepped to).
+
+    Between steps every free tap's sum grows at its rate. The first sum to pass +-limit steps its
+    tap against its sign and starts again from 0, and the others keep theirs. The walk ends at a
+    fixed point (every rate 0), after the given words or after the given number of steps.
+    """
+    taps = tuple(int(value) for value in taps)
+    sums = np.zeros(4) if sums is None else np.array(sums, dtype=float)
+    spent, visited = 0.0, []
+    for _ in range(events):
+        rates = dynamics.rates([taps])[0]
+        moving = np.flatnonzero(rates)
+        if moving.size == 0:
+            break
+        goal = np.where(rates[moving] > 0, limit, -limit)
+        wait = np.maximum((goal - sums[moving]) / rates[moving], 0.0)
+        step = float(wait.min())
+        if spent + step > words:
+            sums += rates * (words - spent)
+            spent = words
+            break
+        sums += rates * step
+        spent += step
+        stepped = list(taps)
+        for index in moving[wait <= step * (1 + 1e-9)]:
+            stepped[index] = int(np.clip(stepped[index] - np.sign(rates[index]), TAP_LOW, TAP_HIGH))
+            sums[index] = 0.0
+        taps = tuple(stepped)
+        visited.append(taps)
+    return taps, sums, spent, visited
+
+
+def marginal_settle(dynamics, starts, sums=None, limit=TRAIN_LIMIT, events=STEP_LIMIT):
+    """The tap sets that each start ends among, as a sorted tuple: one for a fixed point, or every
+    tap set that the walk keeps stepping through once it has settled.
+
+    A walk has settled when two windows of 4 CYCLE_LIMIT steps in a row visit the same tap sets.
+    A tap that creeps at a small rate beside a dither delays that, so the walk is given up to
+    SETTLE_WINDOWS windows after its first `events` steps.
+    """
+    window = 4 * CYCLE_LIMIT
+    ends = []
+    for start in np.atleast_2d(np.asarray(starts, dtype=int)):
+        taps, rest, _, visited = marginal_walk(dynamics, start, sums, limit, events=events)
+        seen, previous = {taps}, None
+        if len(visited) == events:
+            for _ in range(SETTLE_WINDOWS):
+                taps, rest, _, visited = marginal_walk(dynamics, taps, rest, limit, events=window)
+                if len(visited) < window:
+                    seen = {taps}
+                    break
+                seen = set(visited)
+                if seen == previous:
+                    break
+                previous = seen
+            else:
+                raise MapError(f"the start {tuple(int(v) for v in start)} has not settled after "
+                               f"{events + SETTLE_WINDOWS * window} steps")
+        ends.append(tuple(sorted(seen)))
+    return ends
+
+
 # TAP MAP
 
 GRID = {"main": range(8, 32), "post1": range(-12, 7), "post2": range(-8, 7)}
+MARGINAL_GRID = {"pre": range(-4, 5), "post1": range(-12, 7), "post2": range(-8, 7)}
 
 
 def grid_starts(ranges=None):
@@ -252,12 +385,25 @@ def grid_starts(ranges=None):
     return np.column_stack([np.zeros(main.size, dtype=int), main.ravel(), post1.ravel(), post2.ravel()])
 
 
+def marginal_starts(ranges=None):
+    """Starts of the marginal rule's map, the main tap held at INITIAL_TAP."""
+    ranges = ranges or MARGINAL_GRID
+    pre, post1, post2 = np.meshgrid(list(ranges["pre"]), list(ranges["post1"]), list(ranges["post2"]),
+                                    indexing="ij")
+    return np.column_stack([pre.ravel(), np.full(pre.size, INITIAL_TAP), post1.ravel(), post2.ravel()])
+
+
 def tap_map(windows, algorithm="sign-sign", reference=True, dead_zone=0, ranges=None):
-    """{cycle: starts in its basin}, the cycles ordered by the size of their basins."""
-    dynamics = Dynamics(windows, algorithm, reference, dead_zone)
-    starts = grid_starts(ranges)
+    """{cycle: starts in its basin}, the cycles ordered by the size of their basins. The marginal
+    rule has no dead zone and its own grid (MARGINAL_GRID)."""
+    if algorithm == MARGINAL:
+        starts = marginal_starts(ranges)
+        ends = marginal_settle(MarginalDynamics(windows, reference), starts)
+    else:
+        starts = grid_starts(ranges)
+        ends = settle(Dynamics(windows, algorithm, reference, dead_zone), starts)
     basins = {}
-    for start, end in zip(starts, settle(dynamics, starts)):
+    for start, end in zip(starts, ends):
         basins.setdefault(end, []).append(tuple(int(value) for value in start))
     return dict(sorted(basins.items(), key=lambda item: -len(item[1])))
 
@@ -293,14 +439,35 @@ def clusters(basins):
 
 
 def good_fixed_point(windows, algorithm="sign-sign", dead_zone=TRAIN_THRESHOLD):
-    """Cycle reached from the cold start with the reference known (training) and TRAIN's threshold."""
+    """Cycle reached from the cold start with the reference known (training) and TRAIN's threshold.
+    The marginal rule starts from [0, 24, 0, 0] and has no dead zone."""
+    if algorithm == MARGINAL:
+        return marginal_settle(MarginalDynamics(windows, reference=True), [MARGINAL_START])[0]
     dynamics = Dynamics(windows, algorithm, reference=True, dead_zone=dead_zone)
     return settle(dynamics, [COLD_START])[0]
 
 
 def trained_end(windows, algorithm="sign-sign"):
     """Cycle of the logic's own schedule: TRAIN's steps with the reference, DECISION_DIRECTED's, and
-    ACTIVE's decision-directed steps with its threshold until they settle."""
+    ACTIVE's decision-directed steps with its threshold until they settle.
+
+    For the marginal rule TRAIN lasts while decisions are wrong and then its 32 clean words, and
+    DECISION_DIRECTED its 8 words, both at LMS_STEP's limit. The sums carry on into ACTIVE and its
+    own limit. The taps rest in CENTRE.
+    """
+    if algorithm == MARGINAL:
+        train = MarginalDynamics(windows, reference=True)
+        taps, sums = MARGINAL_START, None
+        for _ in range(STEP_LIMIT):
+            if wrong_share(windows, taps) <= FLOOR:
+                break
+            taps, sums, _, visited = marginal_walk(train, taps, sums, limit=TRAIN_LIMIT, events=1)
+            if not visited:
+                break
+        taps, sums, _, _ = marginal_walk(train, taps, sums, limit=TRAIN_LIMIT, words=TRAIN_WORDS)
+        directed = MarginalDynamics(windows, reference=False)
+        taps, sums, _, _ = marginal_walk(directed, taps, sums, limit=TRAIN_LIMIT, words=DD_WORDS)
+        return marginal_settle(directed, [taps], sums, limit=ACTIVE_LIMIT)[0]
     train = Dynamics(windows, algorithm, reference=True, dead_zone=TRAIN_THRESHOLD)
     directed = Dynamics(windows, algorithm, reference=False, dead_zone=TRAIN_THRESHOLD)
     active = Dynamics(windows, algorithm, reference=False, dead_zone=ACTIVE_THRESHOLD)

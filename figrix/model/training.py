@@ -20,6 +20,7 @@ LATENCY_SEARCH = 1024           # samples between a sample and its decision, at 
 ACTIVE = 5
 TRAIN = 3
 IDLE = 6
+CENTRE_STATE = 7
 TAP_NAMES = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 CENTRE, CENTRE_OFFSET = 0x18, 0x1A  # registers of the lock centring
 CENTRED = 0x4                   # CENTRE bit
@@ -453,11 +454,12 @@ def train_part(frontend, build_dir, thresholds=None, seed=1, name=None, runs_dir
 def part_result(record, frontend, words=PART_WORDS):
     """Lock, taps and dither of a part over `words` of ACTIVE from the word in which its lock
     centring reported its end, or over its last `words` of ACTIVE where it never did, and the
-    centring's sides before that.
+    centring's sides before that, in ACTIVE (sides) and in the CENTRE state that leads into
+    ACTIVE (centre_sides).
 
     A part that never reached ACTIVE or left it has a reason, and one that left keeps whatever
-    lock it held before. A record that lacks a column, holds unknown or missing words in ACTIVE,
-    or is cut short fails.
+    lock it held before. A record that lacks a column, holds unknown or missing words in ACTIVE
+    or CENTRE, or is cut short fails.
     """
     missing = [name for name in PART_COLUMNS if name not in record.columns]
     if missing:
@@ -465,7 +467,7 @@ def part_result(record, frontend, words=PART_WORDS):
     result = {"reached_active": False, "left_active": False, "centred": False, "reason": None, "active_words": 0,
               "centred_after_words": None, "lock_phase_s": None, "tap_history": None, "taps": None,
               "dither_pp_codes": None, "taps_distinct_active": None, "tap_ranges_active": None, "lock_offset": None,
-              "sides": [], "words": 0}
+              "sides": [], "centre_sides": [], "centre_words": 0, "words": 0}
     states = record["state"]
     active = np.flatnonzero(states == ACTIVE)
     everything = np.arange(len(record.words))
@@ -479,18 +481,17 @@ def part_result(record, frontend, words=PART_WORDS):
     outside = np.flatnonzero(states[first:] != ACTIVE)
     end = first + int(outside[0]) if outside.size else len(record.words)
     span = np.arange(first, end)
-    if np.any(record["unknown"][span] != 0):
-        raise TrainingError("unknown outputs in ACTIVE")
-    if np.any(np.diff(record["period"][span]) != 8):
-        raise TrainingError("the words of ACTIVE are not consecutive")
-    if np.any(record["line_code"][span] < 0):
-        raise TrainingError("interpolator lines that no code gives in ACTIVE")
-    if not np.all(np.isin(record["centred"][span], (0, 1))):
-        raise TrainingError("the centred flag holds values other than 0 and 1")
-    offsets = record["detector_offset"][span]
-    if np.any(offsets < -128) or np.any(offsets > 127):
-        raise TrainingError("the detector offset was not recorded in ACTIVE")
+    check_centring_words(record, span, "ACTIVE")
     result["active_words"] = int(span.size)
+
+    # CENTRE leading into ACTIVE
+    leading = np.flatnonzero(states[:first] != CENTRE_STATE)
+    centre = np.arange(int(leading[-1]) + 1 if leading.size else 0, first)
+    if centre.size:
+        check_centring_words(record, centre, "CENTRE")
+        flags = np.flatnonzero(record["centred"][centre] == 1)
+        result["centre_words"] = int(centre.size)
+        result["centre_sides"] = centring_sides(record, centre[:flags[0]] if flags.size else centre, frontend)
     if outside.size:
         result["left_active"] = True
         result["reason"] = (f"left ACTIVE after {span.size} words ("
@@ -530,8 +531,23 @@ def part_result(record, frontend, words=PART_WORDS):
     return result
 
 
+def check_centring_words(record, rows, state):
+    """Words of one stretch of a part's run that the lock and the centring are read from."""
+    if np.any(record["unknown"][rows] != 0):
+        raise TrainingError(f"unknown outputs in {state}")
+    if np.any(np.diff(record["period"][rows]) != 8):
+        raise TrainingError(f"the words of {state} are not consecutive")
+    if np.any(record["line_code"][rows] < 0):
+        raise TrainingError(f"interpolator lines that no code gives in {state}")
+    if not np.all(np.isin(record["centred"][rows], (0, 1))):
+        raise TrainingError("the centred flag holds values other than 0 and 1")
+    offsets = record["detector_offset"][rows]
+    if np.any(offsets < -128) or np.any(offsets > 127):
+        raise TrainingError(f"the detector offset was not recorded in {state}")
+
+
 def centring_sides(record, rows, frontend, minimum=SIDE_MIN_WORDS):
-    """The runs of one detector offset among `rows` (words of ACTIVE, in order), each with its
+    """The runs of one detector offset among `rows` (consecutive words, in order), each with its
     first word counted from rows[0], its length, and the lock and tap sets over its second half,
     where the loop has settled to the offset. Runs shorter than `minimum` are left out."""
     rows = np.asarray(rows, dtype=np.int64)
