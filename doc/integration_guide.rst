@@ -70,7 +70,7 @@ We bring a lane up in this order:
 #. Write the registers whose reset values do not suit the chip (next section), with ``link_en`` still low, so the lane stays in OFF.
 #. Have the far end send PRBS7, then raise ``link_en``.
 #. Raise ``cm_valid`` once the line's common mode has settled.
-#. Poll STATUS (0x01) until its state field reads 5 (ACTIVE) or its time-out bit is set. ``rx_valid`` rises with ACTIVE.
+#. Poll STATUS (0x01) until its state field reads 5 (ACTIVE) or its time-out bit is set. ``rx_valid`` rises with ACTIVE, after the lock centring in CENTRE (7).
 
 The sequencer walks these states on a cold start:
 
@@ -106,12 +106,17 @@ The sequencer walks these states on a cold start:
    * - DECISION_DIRECTED (4)
      - 1
      - 1
-     - LMS on the lane's own decisions. Leaves after LOCK_WORDS[15:8] (8) good words in a row.
+     - LMS on the lane's own decisions. Leaves after LOCK_WORDS[15:8] (8) good words in a row, for CENTRE on a cold start with the centring on, for ACTIVE otherwise.
      - TIMEOUT_DD, 128 words (2.05 us), on idle exit TIMEOUT_WARM[15:8], 12 words
+   * - CENTRE (7)
+     - 1
+     - 1
+     - The lock centring moves the detector's offset either side of a centre until it has found the eye's centre, with LMS at rest, then holds the centre for 192 words while the integral path takes up the far end's rate. Skipped on idle exit and after a fallback.
+     - none, goes on to ACTIVE after 8,192 words (131 us)
    * - ACTIVE (5)
      - 1
      - 1
-     - ``rx_valid`` high. The loop tracks the far end's frequency through its integral path, LMS runs in its slow gear (LMS_ACTIVE), the lock centring moves the detector's offset until it has found the eye's centre, and the rate to hold through IDLE is measured (HELD_RATE).
+     - ``rx_valid`` high. The loop tracks the far end's frequency through its integral path, LMS runs on the samples near the threshold (LMS_ACTIVE), and the rate to hold through IDLE is measured (HELD_RATE).
      - none
 
 A timed state times out when it has lasted its time-out count plus one word. In DECISION_DIRECTED and ACTIVE a quiet word (fewer decision transitions than QUIET[5:0]) neither counts towards a run of good or bad words nor breaks it.
@@ -151,8 +156,8 @@ Every run in this guide and in the datasheet used the reset values, apart from t
      - Keep. The lock centring starts from it on every cold start and ends near the bathtub's centre on the model at tt, ss and ff (README, Lock centring).
    * - 0x18
      - CENTRE
-     - 0x4321
-     - Keep the centring on. Writing bit 1 starts it again from LOCK_OFFSET, for example after a large temperature change, and bit 2 tells that it has ended. While it runs the phase moves up to a few interpolator steps either side of the lock, which on the model left every decision correct.
+     - 0x4421
+     - Keep the centring on. It runs in CENTRE, before ``rx_valid`` rises. Writing bit 1 in ACTIVE starts it again from LOCK_OFFSET, for example after a large temperature change, and takes the lane to CENTRE with ``rx_valid`` low until ACTIVE returns. Bit 2 tells that it has ended.
 
 The remaining registers tune the LMS, the loop and the quiet and loss detectors, and no run has varied them at lane level. The sequencer compares its counts against the registers in every word, so we write them only in OFF or IDLE. Writes during training were not tested.
 

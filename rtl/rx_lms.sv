@@ -21,7 +21,7 @@ module rx_lms (
 );
 
   localparam int SAMPLES = 31;                  // the pre-cursor needs sample n + 1
-  localparam int STALE_WORDS = 3;               // words compared with a tap's old value after it steps
+  localparam int STALE_WORDS = 4;               // words whose correlations still speak of a tap's old value
 
   logic [31:0]        x_sign;                   // code signs of the compared word
   logic [31:0]        code_sign;
@@ -37,6 +37,8 @@ module rx_lms (
   logic [5:0]         active;                   // counted samples of the word
   logic [5:0]         agree [4];
   logic signed [6:0]  correlation [4];          // 2 agree - active
+  logic signed [6:0]  correlation_held [4];     // registered, a word later
+  logic               held_valid;
   logic signed [15:0] accumulated [4];
   logic signed [15:0] accumulated_next [4];
   logic signed [15:0] limit;
@@ -44,7 +46,7 @@ module rx_lms (
   logic signed [5:0]  tap_next [4];
   logic [3:0]         up, down;                 // steps found this word
   logic [3:0]         pending_up, pending_down; // steps of the word before
-  logic [3:0][1:0]    settle;                   // words until a tap's new value reaches the comparisons
+  logic [3:0][2:0]    settle;                   // words until a tap's new value reaches the correlations
   logic [3:0]         moved;
 
   // OUTPUT LEVELS
@@ -125,15 +127,28 @@ module rx_lms (
   assign tap[3] = tap_post2;
   assign limit  = 16'(threshold) <<< divider;
 
+  // The correlations are registered ahead of the sums, because the masked
+  // counts and the 16-bit sum do not fit in one word at the slow corner.
+  always_ff @(posedge word_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      held_valid <= 1'b0;
+      for (int j = 0; j < 4; j++) correlation_held[j] <= '0;
+    end else begin
+      held_valid <= enable && !load_initial;
+      for (int j = 0; j < 4; j++) correlation_held[j] <= correlation[j];
+    end
+  end
+
   // SETTLING
-  // A tap's step reaches the comparisons three words later (the FFE's
-  // multiples, its output and the error signs are registered), so the
-  // products in between still speak of the old tap and are not added.
+  // A tap's step reaches the sums four words later (the FFE's multiples,
+  // its output, the error signs and the correlations are registered), so
+  // the correlations in between still speak of the old tap and are not
+  // added.
   always_comb begin
     for (int j = 0; j < 4; j++) begin
-      accumulated_next[j] = accumulated[j] + 16'(correlation[j]);
-      down[j] = j != 1 && settle[j] == 2'd0 && accumulated_next[j] > limit;
-      up[j]   = j != 1 && settle[j] == 2'd0 && accumulated_next[j] < -limit;
+      accumulated_next[j] = accumulated[j] + 16'(correlation_held[j]);
+      down[j] = j != 1 && held_valid && settle[j] == 3'd0 && accumulated_next[j] > limit;
+      up[j]   = j != 1 && held_valid && settle[j] == 3'd0 && accumulated_next[j] < -limit;
       tap_next[j] = tap[j];
       if (pending_down[j] && tap[j] != -6'sd32) tap_next[j] = tap[j] - 6'sd1;
       if (pending_up[j] && tap[j] != 6'sd31)    tap_next[j] = tap[j] + 6'sd1;
@@ -159,7 +174,7 @@ module rx_lms (
         tap_post2    <= 6'sd0;
         pending_up   <= '0;
         pending_down <= '0;
-        settle       <= {4{2'(STALE_WORDS)}};
+        settle       <= {4{3'(STALE_WORDS)}};
         for (int j = 0; j < 4; j++) accumulated[j] <= '0;
       end else if (enable) begin
         tap_pre      <= tap_next[0];
@@ -169,10 +184,10 @@ module rx_lms (
         pending_up   <= up & ~moved;
         pending_down <= down & ~moved;
         for (int j = 0; j < 4; j++) begin
-          settle[j] <= moved[j] ? 2'(STALE_WORDS) : settle[j] - {1'b0, settle[j] != 2'd0};
+          settle[j] <= moved[j] ? 3'(STALE_WORDS) : settle[j] - {2'd0, settle[j] != 3'd0};
           if (moved[j] || up[j] || down[j])
             accumulated[j] <= '0;
-          else if (settle[j] == 2'd0)
+          else if (held_valid && settle[j] == 3'd0)
             accumulated[j] <= accumulated_next[j];
         end
       end else begin

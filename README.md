@@ -172,7 +172,7 @@ ck[3] clocks only slice 0's capture flop, on its capture branch. The worst setup
 
 ## Training
 
-The sequencer walks OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED and ACTIVE on a cold start. BIAS_SETTLE raises `en_afe`, waits for `cm_valid` and for the front end's wake-up, and raises `en_clk` at least two words after `en_afe`. CDR_LOCK steps the phase code one step a word on the Mueller-Muller detector's sign. The detector takes its decisions from the ADC codes' own signs, ahead of the FFE. TRAIN adapts the taps by sign-sign LMS against a local PRBS7 reference, which seeds itself from seven decisions and verifies over 32 more. A tap that steps takes no further step for three words, until its new value has reached the registered comparisons. DECISION_DIRECTED follows, then ACTIVE, where the loop steps only after six agreeing words and an integral path follows the far end's frequency offset. In ACTIVE LMS shifts gear to a threshold of 16 and an update every fourth word (LMS_ACTIVE), so that the taps stay within one LSB of where they settled, and the lock centring finds the detector offset that centres the lock on the eye (Lock centring). ACTIVE is left only on loss of lock judged from the equaliser output and the detector, so payload after training keeps the lane up. With `link_en` low the lane freezes the loops, holds the taps and the phase code and enters IDLE, where the code keeps turning at a rate measured in ACTIVE (Held rate). Idle exit goes through BIAS_SETTLE, CDR_LOCK and DECISION_DIRECTED with the held codes, and falls back once to cold training on a time-out of its own.
+The sequencer walks OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, CENTRE and ACTIVE on a cold start. BIAS_SETTLE raises `en_afe`, waits for `cm_valid` and for the front end's wake-up, and raises `en_clk` at least two words after `en_afe`. CDR_LOCK steps the phase code one step a word on the Mueller-Muller detector's sign. The detector takes its decisions from the ADC codes' own signs, ahead of the FFE. TRAIN runs the LMS against a local PRBS7 reference, which seeds itself from seven decisions and verifies over 32 more, and DECISION_DIRECTED runs it on the decisions. The LMS holds the main tap and adapts the other three only on samples that are decided wrongly or lie within the main tap's weight of the threshold (Adaptation). CENTRE then centres the lock on the eye before payload (Lock centring), and ACTIVE raises `rx_valid`. In CENTRE and ACTIVE the loop's slow gear sums the detector over words and steps once the sum passes a limit, and an integral path follows the far end's frequency offset (Phase loop). ACTIVE is left only on loss of lock judged from the equaliser output and the detector, so payload after training keeps the lane up. With `link_en` low the lane freezes the loops, holds the taps and the phase code and enters IDLE, where the code keeps turning at a rate measured in ACTIVE (Held rate). Idle exit goes through BIAS_SETTLE, CDR_LOCK and DECISION_DIRECTED with the held codes and the held centre, and falls back once to cold training on a time-out of its own.
 
 The plots show both from the model at tt, drawn by `make plots`:
 
@@ -192,7 +192,7 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | | | 2 | 0 | RW | Phase override enable |
 | | | 3 | 0 | RW | Tap override enable |
 | | | 4 | 0 | W | Clear the error counter. Reads as 0 |
-| 0x01 | STATUS | 2:0 | 0 | R | Sequencer state: OFF 0, BIAS_SETTLE 1, CDR_LOCK 2, TRAIN 3, DECISION_DIRECTED 4, ACTIVE 5, IDLE 6 |
+| 0x01 | STATUS | 2:0 | 0 | R | Sequencer state: OFF 0, BIAS_SETTLE 1, CDR_LOCK 2, TRAIN 3, DECISION_DIRECTED 4, ACTIVE 5, IDLE 6, CENTRE 7 |
 | | | 3 | 0 | R, W1C | Time-out: a time-out ended training on the cold path. Sticky, cleared by writing 1 or by a restart |
 | | | 4 | 0 | R | Phase loop locked: four reversals of the detector's sign without a run of 16 words of one sign |
 | | | 5 | 0 | R | PRBS7 checker locked |
@@ -200,21 +200,21 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | | | 7 | 0 | R | On the idle-exit path with the fallback to cold training still unused |
 | 0x02 | TAP_PRE | 5:0 | 0 | RW | Override value of the pre-cursor tap |
 | | | 13:8 | 0 | R | Applied pre-cursor tap |
-| 0x03 | TAP_MAIN | 5:0 | 16 | RW | Override value of the main tap |
-| | | 13:8 | 16 | R | Applied main tap |
+| 0x03 | TAP_MAIN | 5:0 | 24 | RW | Override value of the main tap |
+| | | 13:8 | 24 | R | Applied main tap |
 | 0x04 | TAP_POST1 | 5:0 | 0 | RW | Override value of the first post-cursor tap |
 | | | 13:8 | 0 | R | Applied first post-cursor tap |
 | 0x05 | TAP_POST2 | 5:0 | 0 | RW | Override value of the second post-cursor tap |
 | | | 13:8 | 0 | R | Applied second post-cursor tap |
 | 0x06 | PHASE | 6:0 | 0 | RW | Phase override target |
 | | | 14:8 | 0 | R | Applied phase code of the I interpolator |
-| 0x07 | LMS_STEP | 5:0 | 10 | RW | A tap steps by one LSB when the sum of its 31 sign products in a word exceeds this count |
-| | | 10:8 | 0 | RW | Adaptation only in every 2^n-th word |
-| 0x08 | LMS_TARGET | 9:0 | 80 | RW | Target amplitude of the equaliser output at the decisions, in units of the equaliser sum |
-| 0x09 | INITIAL_TAP | 5:0 | 16 | RW | Main tap for a cold start, the other taps start at 0 |
-| 0x0A | LOOP_GAIN | 3:0 | 6 | RW | Agreeing words of the detector before one step outside CDR_LOCK |
+| 0x07 | LMS_STEP | 5:0 | 10 | RW | A tap steps by one LSB once its sign products, summed over the words since its last step, pass this count times 2^n (bits 10:8). TRAIN and DECISION_DIRECTED |
+| | | 10:8 | 0 | RW | n of the limit above |
+| 0x08 | LMS_TARGET | 9:0 | 80 | RW | An equaliser output below half of this, in units of the equaliser sum, is small (QUIET bits 10:8) |
+| 0x09 | INITIAL_TAP | 5:0 | 24 | RW | Main tap, held. The other taps start at 0 on a cold start |
+| 0x0A | LOOP_GAIN | 3:0 | 6 | RW | AGREE_WORDS: agreeing words of the detector before one step on the idle-exit path and in TRAIN and DECISION_DIRECTED. In CENTRE and ACTIVE a step comes when the detector's summed word errors pass 8 times this, or this alone while the centring moves the lock |
 | | | 7:4 | 4 | RW | Integral gain outside ACTIVE, in 1/1024 step per word per word |
-| | | 15:8 | 64 | RW | Words of one detector sign in ACTIVE that mean loss of lock |
+| | | 15:8 | 64 | RW | STUCK_WORDS: words of one detector sign that mean loss of lock. In ACTIVE an eighth as many slewing steps of one direction, each passing the limit within four words of the last step's hold |
 | 0x0B | BIAS_LENGTH | 7:0 | 5 | RW | Words in BIAS_SETTLE on a cold start before the sampling clocks start, once `cm_valid` is high. Values below 2 act as 2 |
 | | | 15:8 | 3 | RW | Words in BIAS_SETTLE on the idle-exit path, which covers the front end's measured wake-up of 34.5 to 36.5 ns. Values below 2 act as 2 |
 | 0x0C | TIMEOUT_BIAS | 15:0 | 65535 | RW | Time-out of BIAS_SETTLE, which covers the wait for `cm_valid` on a cold start |
@@ -228,28 +228,41 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | | | 15:8 | 8 | RW | Good words in a row that end DECISION_DIRECTED |
 | 0x13 | LOSS | 7:0 | 16 | RW | Words in ACTIVE that are not good, in a row, that mean loss of lock |
 | 0x14 | RATE | 15:0 | 0 | R | Integral rate of the phase loop in 1/1024 step per word, two's complement |
-| 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE and on the idle-exit path |
+| 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE, a step of the slow gear at a time, and on the idle-exit path. In CENTRE the integral rests while the centring moves the lock and takes LOOP_GAIN's integral gain a step at the centre |
 | 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, from which the lock centring starts, and at which the loop settles with the centring off. Taken in OFF and on a restart through CENTRE. A positive value locks earlier than h(-1) = h(+1) |
-| 0x17 | LMS_ACTIVE | 5:0 | 16 | RW | LMS_STEP's threshold in ACTIVE |
-| | | 10:8 | 2 | RW | LMS_STEP's divider in ACTIVE |
+| 0x17 | LMS_ACTIVE | 5:0 | 16 | RW | LMS_STEP's count in ACTIVE |
+| | | 10:8 | 2 | RW | LMS_STEP's n in ACTIVE |
 | 0x18 | CENTRE | 0 | 1 | RW | Lock centring on |
-| | | 1 | 0 | W | Writing 1 starts the centring again from LOCK_OFFSET |
+| | | 1 | 0 | W | Writing 1 starts the centring again from LOCK_OFFSET, in CENTRE, and takes the lane from ACTIVE to CENTRE |
 | | | 2 | 0 | R | Centring ended, the centre holds |
 | | | 7:4 | 2 | RW | First step either side of the centre, in detector units, at most 11 |
-| | | 10:8 | 3 | RW | 2^(n + 3) words a side, the first quarter of them not measured, n at most 6 |
+| | | 10:8 | 4 | RW | 2^(n + 3) words a side, the first quarter of them not measured, n at most 6 |
 | | | 15:12 | 4 | RW | Turns before the centre holds |
-| 0x19 | CENTRE_HYST | 7:0 | 8 | RW | Difference of the two sides' summed code magnitudes below which they count as equal |
+| 0x19 | CENTRE_HYST | 7:0 | 8 | RW | Difference of the two sides' summed code magnitudes (limited to 2 a code) below which they count as equal |
 | 0x1A | CENTRE_OFFSET | 7:0 | 5 | R | Centre, two's complement, in detector units; the detector applies it once the centring has ended |
 | 0x1B | TIMEOUT_WARM | 7:0 | 40 | RW | Time-out of CDR_LOCK on the idle-exit path |
 | | | 15:8 | 12 | RW | Time-out of DECISION_DIRECTED on the idle-exit path |
 | 0x1C | HELD_RATE | 10:0 | 0 | R | Rate that turns the code through IDLE, in 1/1024 step per word, two's complement |
 | | | 15:13 | 0 | R | Span it was measured over: 0 none (the filtered integral), 1 to 4 for 128, 256, 512 and 1,024 words |
 
+#### Adaptation
+
+The 3-bit quantiser sets what the equaliser can do. Sign-sign LMS against a fixed target had several fixed points on the model, and which one a training reached depended on its noise seed and the part's comparator offsets, so that at ss the worst of 30 parts trained as themselves kept 0.012 UI (design review, F1). The least-error end point is no better. It cancels a post-cursor of under half a code step (about 40 mV at tt) with corrections of a whole code, which misdecide samples near the threshold, and at tt every part trained by sign-error LMS ended near [0, 20, -4, 0], where the worst part keeps 0.275 UI even with its lock at its own bathtub centre. With taps that decide like the codes' signs, such as [0, 24, 0, 0], the same parts keep 0.455, 0.317 and 0.403 UI at tt, ss and ff (Design failures, Logic, and the note LMS map and lock centring).
+
+The LMS therefore adapts only where a decision is at risk. A sample counts when its decision differs from the expected bit (the reference in TRAIN, the decision afterwards) or when its equaliser output lies within the main tap's weight of zero. Each counted sample pushes its a y up, so its error sign is -a, and the pre- and post-cursor taps take the sign products of that error with the codes' signs. The main tap is held at INITIAL_TAP, because only the taps' ratios set the decisions. Each tap sums its products over the words since its last step and steps once the sum passes LMS_STEP's count times 2^n (LMS_ACTIVE in ACTIVE), so a steady bias always moves it and no dead zone is left to stall in. A tap that steps takes no further products for four words, until its new value has reached the registered correlations. On an eye that the codes' signs already decide with room to spare no sample counts, and the taps stay at the cold start, which the LMS map names as the good fixed point at every corner. On a channel whose raw eye is closed, the wrong decisions and small outputs move the taps until they are gone.
+
+#### Phase loop
+
+In CENTRE and ACTIVE the slow gear sums the detector's word errors and steps once the sum passes 8 times AGREE_WORDS (48), then waits five words, the loop's delay, before it sums again. The integral path changes by TRACK_GAIN at each such step, not on every word. The word sums carry the pattern's own spread (about 4.4 units rms at the lock at tt), so the earlier gear, which stepped on six agreeing signs, dithered over three to four codes. The median and the mean of the word sums also differ at some locks, so one sign can last longer than STUCK_WORDS while the loop holds. Loss of lock in this gear is therefore a run of STUCK_WORDS/8 steps of one direction, each passing the limit within four words of the last step's hold, which a loop that slews produces and a loop that works off a rate error does not.
+
 #### Lock centring
 
-The Mueller-Muller zero (h(-1) = h(+1) on the unequalised pulse) lies 40 to 100 ps after the centre of the bathtub in the model at tt, ss and ff, and the centre itself moves differently at each corner, so no fixed offset centres the lock everywhere. The loop settles where the detector's word sum equals an offset, and in ACTIVE the logic finds that offset on the trained eye. It moves the offset a step to each side of a centre in turn, 64 words a side, and compares the two sides' sums of code magnitude (|2c - 7| - 1) / 2 over the last 48 words of each. The centre moves one unit towards the larger sum. On the model the mean code magnitude peaks within about 20 ps of the bathtub's centre at every corner, while the mean equaliser error is set by the 3-bit quantiser and misses it by 0.15 UI (Design failures, Logic).
+The Mueller-Muller zero (h(-1) = h(+1) on the unequalised pulse) lies 40 to 100 ps after the centre of the bathtub on the model, and where the loop locks for a given detector offset moves with the corner and with each part's comparator offsets, so no fixed offset centres the lock everywhere. The parts' own bathtub centres, on the other hand, lie within 8 ps of each other at each corner. The loop settles where the detector's word sum equals an offset, and the logic finds that offset in CENTRE, after DECISION_DIRECTED on the cold path and before payload. It moves the offset a step to each side of a centre in turn, 128 words a side, and compares the two sides' sums of code magnitude over the last 96 words of each. The magnitude is (|2c - 7| - 1) / 2 limited to 2, so codes 0 and 7 count as codes 1 and 6 do, because on the model the outermost comparators' offsets moved the balance of the full magnitude by up to 35 ps from a part's bathtub centre at ss, against 17 ps with the limit. The centre moves one unit towards the larger sum. Two sides that come out equal widen the step by one unit, up to 4 units more, because where the detector's gain is high a small offset barely moves the lock.
 
-The detector's sum comes from 3-bit codes, so its response to phase is far from linear, and where its gain is high a step of 2 units barely moves the lock. Two sides that come out equal therefore widen the step by one unit, up to 4 units more. The centring ends after four turns (a reversal, or equal sides at the widest step), and the offset then stays at the centre until the next cold start or a restart through CENTRE. Only the centring moves the phase beyond the loop's own dither, and it runs for about 2,200 words from the default offset on the model, so the dither and the margin are taken after it. It pauses on a quiet word or a phase override and starts its current pair again, and the warm path after idle keeps the centre.
+The centring ends after four turns (a reversal, or equal sides at the widest step). CENTRE then holds the centre for 192 words, in which the integral path, which rests while the centring moves the lock, takes up the far end's rate, and ACTIVE follows. After 8,192 words CENTRE goes on to ACTIVE with the centre as it stands. The loop runs its filtered gear in CENTRE as in ACTIVE, with a limit of AGREE_WORDS alone while the sides change. The sum's zero and the sign's zero lie up to several codes apart, so a centre found on the old sign-counting gear was not the lock of ACTIVE's gear. LMS rests in CENTRE, where the lock visits the sides. The idle-exit path and the training after a fallback keep the centre and skip CENTRE. A restart through CENTRE in ACTIVE takes the lane back to CENTRE from LOCK_OFFSET, with `rx_valid` low until ACTIVE returns.
+
+Payload never meets the centring's sides, which with a first step of 2 units and sides of 128 words come to 1,500 to 5,300 words of CENTRE on the model. Bench `model` prints the margin at the sides' outermost locks in CENTRE apart, as `timing_margin_centre_state_ui`.
+
 #### Overrides
 
 A tap override applies its four values at once while CONTROL bit 3 is set. The adaptation stops meanwhile and continues from its own taps on release.
@@ -258,11 +271,11 @@ A phase override is a target. The applied code moves one step per word the short
 
 #### Sequencer
 
-The cold path is OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE. A time-out on it sets the time-out flag and returns to OFF, where the lane waits for `link_en` low or a restart. The cold CDR_LOCK steps the code every word on the detector's sign.
+The cold path is OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, CENTRE, ACTIVE. A time-out on it sets the time-out flag and returns to OFF, where the lane waits for `link_en` low or a restart. The cold CDR_LOCK steps the code every word on the detector's sign.
 
 With `link_en` low in ACTIVE, the adaptation and the loop freeze for one word, in which the loop's integral takes the held rate (Held rate). IDLE then drops `en_clk` and one word later `en_afe`. The taps are held and the phase code keeps turning at the held rate. A word whose codes repeat every four samples comes from slices that are not clocked and counts as quiet, so the stale words after `en_clk` rises move nothing.
 
-With `link_en` high again the lane goes through BIAS_SETTLE, CDR_LOCK with the held codes and DECISION_DIRECTED to ACTIVE. On this path CDR_LOCK steps every word only until the detector's sign first turns. The detector sees a step four words late, so by then the code has passed the lock by about four steps, and it takes three of them back at once and goes on in the slow gear. A fast gear that kept stepping every word would hunt over four codes, and the lock test's four reversals would come only every half period of that hunt. CDR_LOCK ends only after four words in a row with the loop locked and a good word, because half a UI from the lock the detector's sign flips at random and looks like lock. Those four words count towards DECISION_DIRECTED's run. While the loop is locked and two words in a row are bad (and not quiet) the code steps up one step a word, which carries it off that unstable zero. A single bad word is left alone, because at ff a good lock also gives one now and then. The path has its own time-outs (TIMEOUT_WARM), and a time-out on it falls back once to a cold CDR_LOCK and TRAIN with the initial taps. ACTIVE is left for CDR_LOCK with the held taps on loss of lock (LOSS bad words in a row, or the detector stuck at one sign), and quiet words count towards neither.
+With `link_en` high again the lane goes through BIAS_SETTLE, CDR_LOCK with the held codes and DECISION_DIRECTED to ACTIVE. On this path CDR_LOCK steps every word only until the detector's sign first turns. The detector sees a step four words late, so by then the code has passed the lock by about four steps, and it takes three of them back at once and goes on in the slow gear. A fast gear that kept stepping every word would hunt over four codes, and the lock test's four reversals would come only every half period of that hunt. CDR_LOCK ends only after four words in a row with the loop locked and a good word, because half a UI from the lock the detector's sign flips at random and looks like lock. Those four words count towards DECISION_DIRECTED's run. While the loop is locked and two words in a row are bad (and not quiet) the code steps up one step a word, which carries it off that unstable zero. A single bad word is left alone, because at ff a good lock also gives one now and then. The path has its own time-outs (TIMEOUT_WARM), and a time-out on it falls back once to a cold CDR_LOCK and TRAIN with the initial taps and the centre it held, which skips CENTRE. ACTIVE is left for CDR_LOCK with the held taps on loss of lock (LOSS bad words in a row, or the detector stuck at one sign), and quiet words count towards neither.
 
 The warm path takes these words when the held code is close to the lock:
 
@@ -280,7 +293,7 @@ The time-outs bound a failed exit. A fallback at the end of the warm CDR_LOCK an
 
 #### Held rate
 
-The integral path wanders with its gain, and after a short training it can be far from the far end's frequency, so the rate held through IDLE is measured from the applied code itself. After 128 words of ACTIVE, a window compares the mean code over a 64-word block with that over a later block 128, 256, 512 and 1,024 words on. Each span gives a rate, a longer span replaces a shorter one, and a new window keeps running while the lane stays in ACTIVE. A block is one side of the lock centring and each span a whole number of pairs of sides, so the centring's to-and-fro drops out. At 100 ppm the code turns 0.1 step a word, or 104.9 in the rate's units, and in the CI run at cf6f1e9 the 1,024-word span gave 105 and 106 at the three corners, which left the code within 2 steps of the far end after 20 us of IDLE. The rate is read back in HELD_RATE with its span. Where ACTIVE ended before the first span (320 words), the held rate is the integral low-pass filtered over ACTIVE, which is no better than the integral itself. The warm path's checks then carry the exit, and a held code more than half a UI off can lock a bit early or late. A span that ends while the lock centring still moves its centre carries those moves as rate: after 512 words of ACTIVE the 256-word span gave 105, 105 and 107 at tt, ss and ff against 104.9 at +100 ppm (bench `model`, CI run at cf6f1e9), and -108, -102 and -117 at -100 ppm, where the ff exit came back one bit early (bench `model`, CI run at e8351f7, listed in `signoff/pending`).
+The integral path wanders with its gain, and after a short training it can be far from the far end's frequency, so the rate held through IDLE is measured from the applied code itself. After 128 words of ACTIVE, a window compares the mean code over a 64-word block with that over a later block 128, 256, 512 and 1,024 words on. Each span gives a rate, a longer span replaces a shorter one, and a new window keeps running while the lane stays in ACTIVE. The lock centring has ended before ACTIVE, so no centre moves reach the window. At 100 ppm the code turns 0.1 step a word, or 104.9 in the rate's units, and in the CI run at cf6f1e9 the 1,024-word span gave 105 and 106 at the three corners, which left the code within 2 steps of the far end after 20 us of IDLE. The rate is read back in HELD_RATE with its span. Where ACTIVE ended before the first span (320 words), the held rate is the integral low-pass filtered over ACTIVE, which is no better than the integral itself. The warm path's checks then carry the exit, and a held code more than half a UI off can lock a bit early or late. Before the centring moved out of ACTIVE, a span that ended while the centring still moved its centre carried those moves as rate, and at ff a 512-word ACTIVE at -100 ppm came back one bit early (bench `model`, CI run at e8351f7).
 
 ## Model
 
