@@ -7,7 +7,7 @@ import pytest
 from figrix.picode import code_to_lines
 from rtlsim import CASES, ROOT, RTL, build, prbs7, run
 
-OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE, IDLE = range(7)
+OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE, IDLE, CENTRE = range(8)
 
 
 def pack(values, width):
@@ -152,6 +152,8 @@ def test_errors_count_only_in_test_mode(tmp_path):
 
 IDLE_WORD = ([0] * 32, [0] * 32, [0] * 32, [0] * 32, 0, 0, 0)
 STALE_WORDS = 3
+RESET_MAIN = 24                 # main tap out of reset
+ADAPTED = (0, 2, 3)             # pre, post1 and post2; the main tap is held
 
 # The largest detector sums of real words, 6 on every pair of samples: an
 # inner level then full scale with the same sign, or full scale then an
@@ -160,54 +162,64 @@ EARLY_WORD = [4, 7, 3, 0] * 8
 LATE_WORD = [7, 4, 0, 3] * 8
 
 
-def lms_model(words, target, threshold, divider=0, initial_main=16):
+def lms_model(words, threshold, divider=0, initial_main=24):
     """Sign-sign LMS as the logic does it: taps out of reset and after each edge.
 
-    A word's error signs, formed under its own mode, and its code signs are
-    registered at its own edge, and their steps are taken at the next edge
-    under that next word's enable and load. A step lands one edge later
-    again, and only when that edge is enabled too. A tap that moves takes no
-    step for the next three enabled edges, and the step taken at the edge
-    where it moved is dropped. Out of reset the registered signs are zero.
+    A sample counts when its decision differs from the expected bit (the
+    reference in training, the decision otherwise) or when |y| is below the
+    main tap of that edge. Its error sign is -a. A word's counts, error
+    signs and code signs are registered at its own edge, and the next edge
+    adds each tap's correlation, 2 agree - counted, to the tap's sum under
+    that next word's enable and load. A sum beyond threshold * 2^divider
+    either way gives a step against its sign and clears it. The step lands
+    one edge later again, and only when that edge is enabled too. A tap
+    that moves adds nothing for the next three enabled edges, and the step
+    found at the edge where it moved is dropped. The main tap takes the
+    initial value at every enabled or loading edge and never steps. Out of
+    reset the registered counts are zero.
     """
-    taps = [0, 16, 0, 0]
+    taps = [0, RESET_MAIN, 0, 0]
     pending = [0, 0, 0, 0]
     settle = [0, 0, 0, 0]
-    count = 0
+    sums = [0, 0, 0, 0]
+    counted = [0] * 32
     e_positive = [0] * 32
     x_sign = [0] * 32
     tail = [0, 0]
+    limit = threshold << divider
     history = [list(taps)]
-    for word in words:
-        y, codes, decisions, reference, use_reference, enable, load = word
+    for y, codes, decisions, reference, use_reference, enable, load in words:
+        expected = reference if use_reference else decisions
+        marginal = [int(expected[n] != decisions[n] or abs(y[n]) < taps[1]) for n in range(32)]
         if load:
             taps = [0, initial_main, 0, 0]
             pending = [0, 0, 0, 0]
             settle = [STALE_WORDS] * 4
-            count = 0
+            sums = [0, 0, 0, 0]
         elif enable:
             new_taps = [min(max(tap + step, -32), 31) for tap, step in zip(taps, pending)]
-            moved = [new != old for new, old in zip(new_taps, taps)]
+            new_taps[1] = initial_main
+            moved = [j != 1 and new_taps[j] != taps[j] for j in range(4)]
+            x_positive = tail + x_sign
+            active = sum(counted[:31])
             steps = [0, 0, 0, 0]
-            if count % (1 << divider) == 0:
-                x_positive = tail + x_sign
-                for j in range(4):
-                    agree = sum(e_positive[n] == x_positive[n + 3 - j] for n in range(31))
-                    correlation = 2 * agree - 31
-                    if settle[j] == 0:
-                        steps[j] = -1 if correlation > threshold else 1 if correlation < -threshold else 0
+            for j in ADAPTED:
+                agree = sum(counted[n] and e_positive[n] == x_positive[n + 3 - j] for n in range(31))
+                total = sums[j] + 2 * agree - active
+                if settle[j] == 0:
+                    steps[j] = -1 if total > limit else 1 if total < -limit else 0
+                if moved[j] or steps[j]:
+                    sums[j] = 0
+                elif settle[j] == 0:
+                    sums[j] = total
             pending = [0 if stepped else step for step, stepped in zip(steps, moved)]
             settle = [STALE_WORDS if stepped else max(value - 1, 0) for value, stepped in zip(settle, moved)]
             taps = new_taps
-            count += 1
         else:
             pending = [0, 0, 0, 0]
         tail = x_sign[30:32]
-        e_positive = []
-        for n in range(32):
-            expected = reference[n] if use_reference else decisions[n]
-            target_symbol = target if expected else -target
-            e_positive.append(int(y[n] - target_symbol >= 0))
+        counted = marginal
+        e_positive = [1 - bit for bit in expected]
         x_sign = [int(code >= 4) for code in codes]
         history.append(list(taps))
     return history
@@ -380,22 +392,132 @@ def frozen(word):
     return word[:5] + (0, 0)
 
 
+def taps_of(rows, tap):
+    return [row[tap] for row in rows]
+
+
+# Words whose only counted samples are 2, 6, .. 30, each with |y| = 5 and
+# decision 1, so that every error sign is 0. The code signs that the four
+# taps pair with those samples lie on samples 3 mod 4 (pre), 2 mod 4 (main),
+# 1 mod 4 (post1) and 0 mod 4 (post2), so each tap's correlation is set on
+# its own: 2 zeros - 8 over its eight code signs.
+COUNTED = range(2, 31, 4)
+
+
+def correlated_word(post1, pre=0, post2=0, enable=1):
+    """A word of the given pre, post1 and post2 correlations, each even and within 8."""
+    signs = [1] * 32
+    for tap, lag in ((pre, 1), (post1, -1), (post2, -2)):
+        zeros = (tap + 8) // 2
+        assert tap % 2 == 0 and 0 <= zeros <= 8
+        for k, n in enumerate(COUNTED):
+            signs[n + lag] = int(k >= zeros)
+    y = [5 if n in COUNTED else 100 for n in range(32)]
+    codes = [6 if sign else 1 for sign in signs]
+    return (y, codes, [1] * 32, [1] * 32, 0, enable, 0)
+
+
+def isi_words(count, lag, sign, mode="train"):
+    """Training words whose decisions are wrong where a cursor `lag` samples away (+1 the one
+    before) tips them: against its neighbour's bit for sign +1, with it for sign -1. The codes
+    carry the sent bits, and every |y| is 30, above the main tap."""
+    bits = prbs7(32 * count + 8)
+    words = []
+    for w in range(count):
+        sent = bits[32 * w + 4:32 * w + 36]
+        neighbour = [bits[32 * w + 4 + n - lag] for n in range(32)]
+        wrong = [(a != b) if sign > 0 else (a == b) for a, b in zip(sent, neighbour)]
+        decisions = [1 - a if flip else a for a, flip in zip(sent, wrong)]
+        y = [30 if d else -30 for d in decisions]
+        codes = [6 if a else 1 for a in sent]
+        words.append((y, codes, decisions, sent, int(mode == "train"), 1, 0))
+    return words
+
+
 # The first edge takes its steps from the reset registers, so the known
 # answers below start with a frozen word.
 
-def test_lms_main_tap_sign_and_both_rails(tmp_path):
-    # |y| above the target drives the main tap down, below it up, one LSB at
-    # the edge of word 2 and then one every five words, and each stops at
-    # its rail.
-    words = lms_words(250, 120) + lms_words(350, 20)
+@pytest.mark.parametrize("mode", ["train", "dd"])
+def test_lms_rests_on_an_open_eye_and_holds_the_main_tap(tmp_path, mode):
+    # |y| at the main tap is not marginal, so with the smallest limit no tap
+    # moves. One LSB below it every sample counts, the main tap's products
+    # all disagree (-31 a word), and still only the other taps move.
+    words = lms_words(120, RESET_MAIN, mode)
+    _, _, _, taps = word_run(tmp_path, words, "+threshold=0")
+    assert taps == [[0, RESET_MAIN, 0, 0]] * 122
+    words = lms_words(120, RESET_MAIN - 1, mode)
+    _, _, _, taps = word_run(tmp_path, words, "+threshold=0")
+    assert taps_of(taps, 1) == [RESET_MAIN] * 122
+    assert any(row != [0, RESET_MAIN, 0, 0] for row in taps)
+    assert taps == lms_model(words + [IDLE_WORD], threshold=0)
+
+
+def test_lms_main_tap_follows_the_initial_value(tmp_path):
+    # Out of reset the main tap is 24, and every enabled or loading edge
+    # gives it INITIAL_TAP, whatever the products say.
+    words = lms_words(12, 10)
     words[0] = frozen(words[0])
-    _, _, _, taps = word_run(tmp_path, words, "+target=80", "+threshold=20")
-    main = [row[1] for row in taps]
-    assert main[:14] == [16] * 3 + [15] * 5 + [14] * 5 + [13]
-    assert main.index(-32) == 238 and main[238:253] == [-32] * 15
-    assert main[253:259] == [-31] * 5 + [-30]
-    assert main.index(31) == 563 and main[563:] == [31] * 39
-    assert taps == lms_model(words + [IDLE_WORD], target=80, threshold=20)
+    words[7] = words[7][:6] + (1,)
+    _, _, _, taps = word_run(tmp_path, words, "+threshold=0", "+initial_main=18")
+    assert taps_of(taps, 1) == [RESET_MAIN] * 2 + [18] * 12
+    assert taps == lms_model(words + [IDLE_WORD], threshold=0, initial_main=18)
+
+
+@pytest.mark.parametrize("tap, lag", [(2, 1), (0, -1), (3, 2)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lms_steps_the_tap_that_tips_wrong_decisions_against_it(tmp_path, tap, lag, sign):
+    # A cursor that tips decisions the wrong way when its bit differs from
+    # the sent one is too large, and its tap falls; one that tips them when
+    # the bits agree is too small, and its tap rises. Directed by the
+    # decisions themselves the same words count no sample, and no tap moves.
+    words = isi_words(40, lag, sign)
+    words[0] = frozen(words[0])
+    _, _, _, taps = word_run(tmp_path, words, "+threshold=10")
+    moved = taps_of(taps, tap)
+    steps = [after - before for before, after in zip(moved, moved[1:])]
+    assert set(steps) == {0, -sign}
+    assert abs(moved[-1]) >= 5
+    assert taps_of(taps, 1) == [RESET_MAIN] * 42
+    assert taps == lms_model(words + [IDLE_WORD], threshold=10)
+    directed = [word[:4] + (0,) + word[5:] for word in words]
+    _, _, _, rested = word_run(tmp_path, directed, "+threshold=0")
+    assert rested == [[0, RESET_MAIN, 0, 0]] * 42
+
+
+def test_lms_reads_the_mode_with_the_words_own_signs(tmp_path):
+    # Word 5 alone is in training, so its wrong decisions alone count: one
+    # step of post1 down, taken at the edge of word 6 and landing at word 7.
+    words = [word[:4] + (int(w == 5),) + word[5:] for w, word in enumerate(isi_words(12, 1, 1))]
+    words[0] = frozen(words[0])
+    _, _, _, taps = word_run(tmp_path, words, "+threshold=4")
+    assert taps_of(taps, 2) == [0] * 8 + [-1] * 6
+    assert taps == lms_model(words + [IDLE_WORD], threshold=4)
+
+
+@pytest.mark.parametrize("threshold, divider", [(5, 2), (10, 1), (20, 0)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lms_steps_once_the_sum_passes_the_limit(tmp_path, threshold, divider, sign):
+    # 4 a word against a limit of 20: the sum is 20 after five words, not
+    # beyond it, and 24 after six, so the step is found at the edge of word
+    # 6 and lands at that of word 7. Half or twice the limit would step at
+    # word 3 or 11.
+    words = [frozen(correlated_word(4 * sign))] + [correlated_word(4 * sign)] * 15
+    _, _, _, taps = word_run(tmp_path, words, f"+threshold={threshold}", f"+divider={divider}")
+    assert taps_of(taps, 2)[:9] == [0] * 8 + [-sign]
+    assert taps_of(taps, 0) == [0] * 18 and taps_of(taps, 3) == [0] * 18
+    assert taps == lms_model(words + [IDLE_WORD], threshold=threshold, divider=divider)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_lms_sum_carries_across_a_change_of_sign(tmp_path, sign):
+    # Three words of 4 one way leave 12, which 4 the other way must first
+    # take back: the sum passes -20 after 3 + 3 + 6 words. A sum kept per
+    # sign, or cleared on a change of sign, would step three words sooner.
+    words = [frozen(correlated_word(4 * sign))] + [correlated_word(4 * sign)] * 2
+    words += [correlated_word(-4 * sign)] * 14
+    _, _, _, taps = word_run(tmp_path, words, "+threshold=5", "+divider=2")
+    assert taps_of(taps, 2)[:15] == [0] * 14 + [sign]
+    assert taps == lms_model(words + [IDLE_WORD], threshold=5, divider=2)
 
 
 @pytest.mark.parametrize("seed", [1, 2, 3])
@@ -404,71 +526,42 @@ def test_lms_matches_model_on_random_words(tmp_path, seed):
     words = []
     for w in range(40):
         codes = [generator.randrange(8) for _ in range(32)]
-        y = [generator.randrange(-200, 200) for _ in range(32)]
+        y = [generator.randrange(-40, 40) for _ in range(32)]
         decisions = [int(value > 0) for value in y]
         reference = [generator.randrange(2) for _ in range(32)]
         words.append((y, codes, decisions, reference, int(w < 20), int(w % 7 != 3), int(w == 30)))
-    plusargs = ["+target=70", f"+threshold={2 * seed}", f"+divider={seed - 1}", "+initial_main=12"]
+    plusargs = [f"+threshold={2 * seed}", f"+divider={seed - 1}", "+initial_main=12"]
     _, _, _, taps = word_run(tmp_path, words, *plusargs)
-    assert taps == lms_model(words + [IDLE_WORD], target=70, threshold=2 * seed, divider=seed - 1,
-                             initial_main=12)
-
-
-def test_lms_training_follows_the_reference(tmp_path):
-    # Decisions all wrong against the reference: in training every error
-    # has the sign of its decision, so the main tap falls; directed by the
-    # decisions themselves the same words raise it.
-    words = []
-    for w in range(12):
-        codes, bits = prbs_word(w)
-        wrong = [1 - bit for bit in bits]
-        y = [30 if bit else -30 for bit in wrong]
-        words.append((y, [7 - code for code in codes], wrong, bits, 1, 1, 0))
-    words[0] = frozen(words[0])
-    _, _, _, trained = word_run(tmp_path, words, "+target=80", "+threshold=10")
-    directed = [(y, codes, d, ref, 0, enable, load) for y, codes, d, ref, _, enable, load in words]
-    _, _, _, decided = word_run(tmp_path, directed, "+target=80", "+threshold=10")
-    assert [row[1] for row in trained] == [16] * 3 + [15] * 5 + [14] * 6
-    assert [row[1] for row in decided] == [16] * 3 + [17] * 5 + [18] * 6
-    assert trained == lms_model(words + [IDLE_WORD], target=80, threshold=10)
-    assert decided == lms_model(directed + [IDLE_WORD], target=80, threshold=10)
-    # The mode is read with the word's own error signs, so with word 5
-    # alone directed the step from word 5 goes up.
-    mixed = list(words)
-    mixed[5] = directed[5]
-    _, _, _, switched = word_run(tmp_path, mixed, "+target=80", "+threshold=10")
-    assert [row[1] for row in switched] == [16] * 3 + [15] * 5 + [16] * 6
-    assert switched == lms_model(mixed + [IDLE_WORD], target=80, threshold=10)
+    assert taps == lms_model(words + [IDLE_WORD], threshold=2 * seed, divider=seed - 1, initial_main=12)
+    assert len({tuple(row) for row in taps}) > 3
 
 
 def test_lms_drops_the_steps_of_a_word_before_a_frozen_one(tmp_path):
-    # Word 2 is frozen, so the comparisons of word 1 take no step at its
-    # edge and the step of word 0, held back to that edge, is dropped. The
-    # next step comes from word 2 at the edge of word 3 and lands at the
-    # edge of word 4.
-    words = lms_words(5, 120)
+    # Word 2 is frozen, so the sum of word 1 takes no step at its edge and
+    # the step of word 0, held back to that edge, is dropped. The next step
+    # comes from word 2 at the edge of word 3 and lands at the edge of word 4.
+    words = [correlated_word(8)] * 5
     words[0] = frozen(words[0])
     words[2] = frozen(words[2])
-    _, _, _, taps = word_run(tmp_path, words, "+target=80", "+threshold=20")
-    assert [row[1] for row in taps] == [16] * 5 + [15] * 2
-    assert taps == lms_model(words + [IDLE_WORD], target=80, threshold=20)
+    _, _, _, taps = word_run(tmp_path, words, "+threshold=4")
+    assert taps_of(taps, 2) == [0] * 5 + [-1] * 2
+    assert taps == lms_model(words + [IDLE_WORD], threshold=4)
 
 
 def test_lms_settles_three_words_after_a_step(tmp_path):
-    # Every word drives the main tap down. The edge of word 1 takes the
-    # step of word 0 and that of word 2 moves the tap, dropping the step it
-    # takes itself. Words 3 to 5 take none, word 6 takes the next and word 7
-    # moves the tap again. The load in word 9 sets every counter to three,
-    # so the first step after it is taken in word 13 and lands in word 14.
-    # Frozen word 16 does not count, so the next lands in word 20, not 19.
-    words = lms_words(21, 120)
+    # Every word steps post1 down. The edge of word 1 finds the step of word
+    # 0 and that of word 2 moves the tap, dropping the step it finds itself.
+    # Words 3 to 5 add nothing, word 6 finds the next step and word 7 moves
+    # the tap again. The load in word 9 sets every counter to three, so the
+    # first step after it is found in word 13 and lands in word 14. Frozen
+    # word 16 does not count, so the next lands in word 20, not 19.
+    words = [correlated_word(8)] * 21
     for w in (0, 16):
         words[w] = frozen(words[w])
     words[9] = words[9][:6] + (1,)
-    _, _, _, taps = word_run(tmp_path, words, "+target=80", "+threshold=20", "+initial_main=20")
-    assert [row[1] for row in taps] == ([16] * 3 + [15] * 5 + [14] * 2
-                                        + [20] * 5 + [19] * 6 + [18] * 2)
-    assert taps == lms_model(words + [IDLE_WORD], target=80, threshold=20, initial_main=20)
+    _, _, _, taps = word_run(tmp_path, words, "+threshold=4")
+    assert taps_of(taps, 2) == [0] * 3 + [-1] * 5 + [-2] * 2 + [0] * 5 + [-1] * 6 + [-2] * 2
+    assert taps == lms_model(words + [IDLE_WORD], threshold=4)
 
 
 def test_lms_holds_when_disabled_and_counts_small_outputs(tmp_path):
@@ -477,18 +570,31 @@ def test_lms_holds_when_disabled_and_counts_small_outputs(tmp_path):
     codes, bits = prbs_word(0)
     words.append((y, codes, bits, bits, 0, 0, 0))
     _, _, small, taps = word_run(tmp_path, words, "+target=80")
-    assert taps == [[0, 16, 0, 0]] * 8
+    assert taps == [[0, RESET_MAIN, 0, 0]] * 8
     # Samples 0, 5, .. 30 are counted at their own edge: y = 30, -41, -39,
     # -30, 100, 41, 0. The idle word's zeros are all small.
     assert small == [0] * 6 + [4, 7]
 
 
+@pytest.mark.parametrize("target, count", [(80, 2), (81, 4)])
+def test_lms_small_outputs_lie_below_half_the_target(tmp_path, target, count):
+    # Samples 0, 5, .. 30 at 40, 39, 41, -38, 100, -100 and 40: below 40 for
+    # a target of 80, below 40.5 for 81.
+    codes, bits = prbs_word(0)
+    y = [0] * 32
+    for n, value in zip(range(0, 32, 5), (40, 39, 41, -38, 100, -100, 40)):
+        y[n] = value
+    words = [(y, codes, bits, bits, 0, 0, 0)]
+    _, _, small, _ = word_run(tmp_path, words, f"+target={target}")
+    assert small[1] == count
+
+
 # PHASE LOOP
 
 def loop_run(tmp_path, stimulus, *plusargs):
-    """Rows of (sum, update, rotate, fast, clear_rate, clear_lock), with search as a seventh field or 0
-    and load_rate, which loads +held, as an eighth."""
-    stimulus = [tuple(row) + (0,) * (7 - len(row)) for row in stimulus]
+    """Rows of (sum, update, rotate, fast, clear_rate, clear_lock), then search, load_rate (which loads
+    +held), filtered and coarse, each 0 where not given."""
+    stimulus = [tuple(row) + (0,) * (10 - len(row)) for row in stimulus]
     (tmp_path / "loop.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
     rows = run(build(tmp_path, "phase_loop_tb"), "+stimulus=loop.txt", *plusargs)
     assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
@@ -595,6 +701,139 @@ def test_loop_lock_on_reversals_and_stuck_on_one_sign(tmp_path):
     rows = loop_run(tmp_path, [(10, 1, 1, 0, 0, 0)] * 20, "+gain=0", "+stuck=12")
     assert [row[3] for row in rows] == [0] * 11 + [1] * 9
     assert not any(row[2] for row in rows)
+
+
+# FILTERED GEAR
+# A filtered word is (sum, update, rotate, 0, 0, 0, 0, 0, 1, coarse). Every
+# filtered run starts with one unfiltered word, as the lane enters ACTIVE
+# and CENTRE from other states, because the count of summed words has no
+# reset of its own and is cleared outside the filtered gear.
+
+def filtered(errors, coarse=0, update=None):
+    update = [1] * len(errors) if update is None else update
+    return [(0, 1, 1, 0, 0, 0)] + [(error, flag, 1, 0, 0, 0, 0, 0, 1, coarse)
+                                   for error, flag in zip(errors, update)]
+
+
+def steps_of(rows):
+    return [row[0] for row in rows[1:]]
+
+
+def step_words(rows):
+    return [w for w, step in enumerate(steps_of(rows)) if step]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loop_filtered_gear_steps_past_eight_times_agree_words_then_holds(tmp_path, sign):
+    # With AGREE_WORDS 3 the limit is 24. Six a word make 24 after four
+    # words, not past it, and 30 after five, so the first step comes in word
+    # 4. The next five update words are held and the sum starts again from
+    # zero in word 10, so the steps come every ten words. Half or twice the
+    # limit would step in word 2 or 8.
+    rows = loop_run(tmp_path, filtered([6 * sign] * 30), "+agree=3", "+gain=0")
+    assert steps_of(rows) == ([0] * 4 + [sign] + [0] * 5) * 3
+    assert not any(row[1] for row in rows)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_loop_coarse_gear_steps_past_agree_words(tmp_path, sign):
+    # Coarse, the limit is AGREE_WORDS alone: two a word pass 3 in the
+    # second word, and after each hold again two words on.
+    rows = loop_run(tmp_path, filtered([2 * sign] * 16, coarse=1), "+agree=3", "+gain=0")
+    assert steps_of(rows) == ([0, sign] + [0] * 5) * 2 + [0, sign]
+
+
+def test_loop_filtered_sum_carries_both_signs(tmp_path):
+    # 20, then 10, then 30: the sum passes 24 only in the third word; then
+    # -20, -10, -30 after the hold step down in the same way.
+    errors = [20, -10, 20] + [99] * 5 + [-20, 10, -20, 0]
+    rows = loop_run(tmp_path, filtered(errors), "+agree=3", "+gain=0")
+    assert step_words(rows) == [2, 10] and steps_of(rows)[10] == -1
+
+
+def test_loop_filtered_gear_counts_update_words_only(tmp_path):
+    # Words without an update neither add to the sum nor count down the hold,
+    # and a sum far past the limit steps only once.
+    errors = [6, 6, 300, 6, 6, 300] + [300] * 5 + [6] * 12
+    update = [1, 0, 0, 1, 1, 1] + [0, 1, 0, 1, 1] + [1] * 12
+    rows = loop_run(tmp_path, filtered(errors, update=update), "+agree=3", "+gain=0")
+    # Sums 6, 12, 18 and 318: the step in word 5. The hold ends with the
+    # fifth update word after it, word 12, and 6 a word then step in word 17.
+    assert step_words(rows) == [5, 17]
+
+
+def test_loop_filtered_integral_moves_only_on_a_step(tmp_path):
+    # The integral takes the gain once a filtered step, whatever the words
+    # between them say: 4 after the first step and 8 after the second. The
+    # slow gear outside ACTIVE and CENTRE adds it on every word's sign.
+    rows = loop_run(tmp_path, filtered([6] * 20), "+agree=3", "+gain=4")
+    assert [row[1] for row in rows[1:]] == [0] * 4 + [4] * 10 + [8] * 6
+    rows = loop_run(tmp_path, filtered([-6] * 20), "+agree=3", "+gain=4")
+    assert [row[1] for row in rows[1:]] == [0] * 4 + [-4] * 10 + [-8] * 6
+    slow = loop_run(tmp_path, [(6, 1, 1, 0, 0, 0)] * 5, "+agree=3", "+gain=4")
+    assert [row[1] for row in slow] == [4, 8, 12, 16, 20]
+
+
+def test_loop_filtered_gear_clears_on_clear_lock_and_outside_it(tmp_path):
+    # A clear of the lock, or a word outside the filtered gear (here without
+    # an update, so that the slow gear takes no step of its own), drops the
+    # sum of 18, so the step needs five words again.
+    for interruption in [(6, 1, 1, 0, 0, 1, 0, 0, 1, 0), (6, 0, 1, 0, 0, 0, 0, 0, 0, 0)]:
+        stimulus = filtered([6] * 3) + [interruption] + [(6, 1, 1, 0, 0, 0, 0, 0, 1, 0)] * 6
+        rows = loop_run(tmp_path, stimulus, "+agree=3", "+gain=0")
+        assert step_words(rows) == [8]
+    rows = loop_run(tmp_path, filtered([6] * 10), "+agree=3", "+gain=0")
+    assert step_words(rows) == [4]
+
+
+@pytest.mark.parametrize("stuck_words, steps", [(64, 8), (40, 5)])
+def test_loop_filtered_stuck_on_a_run_of_slewing_steps(tmp_path, stuck_words, steps):
+    # A sum far past the limit steps on the first word after each hold, so a
+    # step every six words, all one way: stuck after STUCK_WORDS / 8 of them.
+    rows = loop_run(tmp_path, filtered([100] * 60), "+agree=3", "+gain=0", f"+stuck={stuck_words}")
+    assert step_words(rows)[:steps] == list(range(0, 6 * steps, 6))
+    stuck = [row[3] for row in rows[1:]]
+    assert stuck == [0] * (6 * (steps - 1)) + [1] * (60 - 6 * (steps - 1))
+
+
+def test_loop_filtered_stuck_needs_a_register_of_eight_words_or_more(tmp_path):
+    rows = loop_run(tmp_path, filtered([100] * 60), "+agree=3", "+gain=0", "+stuck=7")
+    assert len(step_words(rows)) == 10 and not any(row[3] for row in rows)
+
+
+def test_loop_filtered_steady_sign_is_no_loss_of_lock(tmp_path):
+    # Three a word, 300 words of one sign: a step up every fourteen words,
+    # each on the ninth summed word, none of them slewing. The slow gear of
+    # the other states calls the same words stuck after 64.
+    rows = loop_run(tmp_path, filtered([3] * 300), "+agree=3", "+gain=0", "+stuck=64")
+    assert step_words(rows) == list(range(8, 300, 14))
+    assert not any(row[3] for row in rows)
+    slow = loop_run(tmp_path, [(3, 1, 1, 0, 0, 0)] * 100, "+agree=3", "+gain=0", "+stuck=64")
+    assert [row[3] for row in slow] == [0] * 63 + [1] * 37
+
+
+def test_loop_filtered_alternating_steps_are_no_loss_of_lock(tmp_path):
+    # The sign stays positive in five words of six, but the summed words
+    # take the loop up and down in turn, each step the first word after its
+    # hold: no run of one direction, so never stuck.
+    cycle = [60] + [2] * 5 + [-60] + [2] * 5
+    rows = loop_run(tmp_path, filtered(cycle * 10), "+agree=3", "+gain=0", "+stuck=16")
+    assert steps_of(rows)[:13] == [1] + [0] * 5 + [-1] + [0] * 5 + [1]
+    assert len(step_words(rows)) == 20
+    assert not any(row[3] for row in rows)
+
+
+def test_loop_filtered_slow_step_starts_the_run_again(tmp_path):
+    # Seven slewing steps, then one on the fifth summed word after its hold,
+    # which is not slewing, then seven more, and one on the fourth summed
+    # word, which is: stuck with that last one, at STUCK_WORDS 64.
+    fast = [100] + [0] * 5
+    errors = fast * 7 + [5] * 4 + fast + fast * 7 + [5] * 3 + fast + [0] * 6
+    rows = loop_run(tmp_path, filtered(errors), "+agree=3", "+gain=0", "+stuck=64")
+    found = step_words(rows)
+    assert len(found) == 16
+    stuck = [row[3] for row in rows[1:]]
+    assert stuck.index(1) == found[15] and all(stuck[found[15]:])
 
 
 # HELD RATE
@@ -739,15 +978,19 @@ def test_held_rate_filters_the_integral_without_a_span(rate_hold_image, tmp_path
 # SEQUENCER
 
 FIELDS = ("link_en", "cm_valid", "restart", "clear_timeout", "quiet", "loop_locked", "loop_stuck",
-          "reference_lock", "reference_clean", "eye_good")
+          "reference_lock", "reference_clean", "eye_good", "centre_enable", "centre_restart", "centred")
+CENTRED_WORDS = 192             # centred words that end CENTRE
+CENTRE_WORDS = 8192             # CENTRE's words before it ends without them
 
 
 def sequence(steps):
-    """Rows of the ten inputs from (count, {name: value}) steps, everything else 0."""
+    """Rows of the thirteen inputs from (count, {name: value}) steps, everything else 0 but
+    centre_enable, which is 1 unless given, as the CENTRE register comes out of reset."""
     rows = []
     for count, values in steps:
         unknown = set(values) - set(FIELDS)
         assert not unknown, unknown
+        values = {"centre_enable": 1, **values}
         rows += [[values.get(name, 0) for name in FIELDS]] * count
     return rows
 
@@ -757,21 +1000,25 @@ def sequencer_run(tmp_path, steps, *plusargs):
     (tmp_path / "sequence.txt").write_text("".join(" ".join(map(str, row)) + "\n" for row in stimulus))
     rows = run(build(tmp_path, "sequencer_tb"), "+stimulus=sequence.txt", *plusargs)
     assert [int(row[0]) for row in rows] == list(range(len(stimulus)))
-    keys = ("load_initial", "lms_enable", "loop_search", "state", "en_afe", "en_clk", "timeout", "warm",
-            "hold_rate")
+    keys = ("load_initial", "lms_enable", "loop_search", "loop_update", "loop_fast", "state", "en_afe", "en_clk",
+            "timeout", "warm", "hold_rate")
     return {key: [int(row[i + 1]) for row in rows] for i, key in enumerate(keys)}
 
 
 GOOD = {"link_en": 1, "cm_valid": 1, "loop_locked": 1, "reference_lock": 1, "reference_clean": 1,
-        "eye_good": 1}
+        "eye_good": 1, "centred": 1}
 
 
 def first(values, wanted, start=0):
     return values.index(wanted, start)
 
 
+def order(states, start=0):
+    return [state for index, state in enumerate(states[start:]) if index == 0 or state != states[start + index - 1]]
+
+
 def test_cold_start_walks_every_state_with_enables_in_order(tmp_path):
-    out = sequencer_run(tmp_path, [(3, {}), (40, GOOD)], "+bias=4")
+    out = sequencer_run(tmp_path, [(3, {}), (40 + CENTRED_WORDS, GOOD)], "+bias=4")
     state = out["state"]
     start = first(state, BIAS_SETTLE)
     assert start == 3
@@ -779,10 +1026,96 @@ def test_cold_start_walks_every_state_with_enables_in_order(tmp_path):
     assert state[start + 4] == CDR_LOCK and state[start + 5] == TRAIN
     assert state[start + 5:start + 10] == [TRAIN] * 5
     assert state[start + 10:start + 13] == [DECISION_DIRECTED] * 3
-    assert state[start + 13:] == [ACTIVE] * (40 - 13)
+    centre = start + 13
+    assert state[centre:centre + CENTRED_WORDS] == [CENTRE] * CENTRED_WORDS
+    assert state[centre + CENTRED_WORDS:] == [ACTIVE] * (40 - 13)
+    assert order(state) == [OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, CENTRE, ACTIVE]
     assert first(out["en_afe"], 1) == start
     assert first(out["en_clk"], 1) == start + 4
+    assert not any(out["timeout"]) and not any(out["warm"])
+
+    # Row w holds the controls of word w, in the state after edge w - 1. In
+    # CENTRE the clocks run and the loop updates in its slow gear, and the
+    # taps rest; DECISION_DIRECTED and ACTIVE adapt them.
+    inside = range(centre + 1, centre + CENTRED_WORDS + 1)
+    assert all(out["en_clk"][w - 1] and out["loop_update"][w] and not out["loop_fast"][w] for w in inside)
+    assert not any(out["lms_enable"][w] for w in inside)
+    assert all(out["lms_enable"][w] for w in range(centre - 2, centre + 1))
+    assert all(out["lms_enable"][w] for w in range(centre + CENTRED_WORDS + 1, len(state)))
+
+
+def test_cold_start_with_the_centring_off_goes_straight_to_active(tmp_path):
+    out = sequencer_run(tmp_path, [(3, {}), (40, {**GOOD, "centre_enable": 0})], "+bias=4")
+    state = out["state"]
+    assert order(state) == [OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE]
+    assert state[16:] == [ACTIVE] * (43 - 16)
+
+
+def centre_run(tmp_path, centre_steps, *plusargs):
+    """A cold start with the centring on up to CENTRE, then the given steps from the word whose edge
+    enters CENTRE; returns the output and that word."""
+    unsettled = {**GOOD, "centred": 0}
+    out = sequencer_run(tmp_path, [(2, {}), (13, unsettled)] + centre_steps, *plusargs)
+    centre = first(out["state"], CENTRE)
+    assert centre == 15
+    return out, centre
+
+
+def test_centre_ends_after_centred_words_in_a_row(tmp_path):
+    # 100 centred words, one not, then the run of 192 again from its start:
+    # the edge of its last word enters ACTIVE.
+    unsettled = {**GOOD, "centred": 0}
+    out, centre = centre_run(tmp_path, [(20, unsettled), (100, GOOD), (1, unsettled), (CENTRED_WORDS + 10, GOOD)])
+    state = out["state"]
+    end = centre + 20 + 100 + 1 + CENTRED_WORDS - 1
+    assert state[centre:end] == [CENTRE] * (end - centre)
+    assert state[end:] == [ACTIVE] * (len(state) - end)
     assert not any(out["timeout"])
+
+
+def test_centre_ends_after_its_limit_without_centred_words(tmp_path):
+    # CENTRE is a timed state whose own limit is 65,535 words, so it leaves
+    # for ACTIVE at 8,192 words, with no time-out flag.
+    out, centre = centre_run(tmp_path, [(CENTRE_WORDS + 20, {**GOOD, "centred": 0})])
+    state = out["state"]
+    assert state[centre:centre + CENTRE_WORDS + 1] == [CENTRE] * (CENTRE_WORDS + 1)
+    assert state[centre + CENTRE_WORDS + 1:] == [ACTIVE] * 19
+    assert not any(out["timeout"])
+
+
+@pytest.mark.parametrize("inputs, after", [
+    ({"cm_valid": 1}, OFF),                         # link_en low, as in the other training states
+    ({**GOOD, "restart": 1}, OFF),
+    ({**GOOD, "loop_stuck": 1, "eye_good": 0}, CENTRE),
+])
+def test_centre_leaves_on_link_enable_low_or_a_restart_only(tmp_path, inputs, after):
+    unsettled = {**GOOD, "centred": 0}
+    out, centre = centre_run(tmp_path, [(30, unsettled), (1, inputs), (10, {"cm_valid": 1})])
+    state = out["state"]
+    assert state[centre:centre + 30] == [CENTRE] * 30 and state[centre + 30] == after
+    assert not any(out["timeout"]) and not any(out["warm"])
+
+
+def test_centre_restart_in_active_goes_back_to_centre(tmp_path):
+    # The one-word restart takes ACTIVE to CENTRE with the codes it holds:
+    # no load, no time-out, and ACTIVE again after 192 centred words. With
+    # the centring off, or outside ACTIVE, the restart does nothing.
+    active = 15 + CENTRED_WORDS
+    out = sequencer_run(tmp_path, [(2, {}), (CENTRED_WORDS + 20, GOOD), (1, {**GOOD, "centre_restart": 1}),
+                                   (CENTRED_WORDS + 10, GOOD)])
+    state = out["state"]
+    restart = 2 + CENTRED_WORDS + 20
+    assert first(state, ACTIVE) == active and state[active:restart] == [ACTIVE] * (restart - active)
+    assert state[restart:restart + CENTRED_WORDS] == [CENTRE] * CENTRED_WORDS
+    assert order(state, restart + CENTRED_WORDS) == [ACTIVE]
+    assert out["load_initial"][restart:] == [0] * (len(state) - restart) and not any(out["timeout"])
+
+    out = sequencer_run(tmp_path, [(2, {}), (CENTRED_WORDS + 20, GOOD),
+                                   (1, {**GOOD, "centre_restart": 1, "centre_enable": 0}), (20, GOOD)])
+    assert order(out["state"], active) == [ACTIVE]
+    out = sequencer_run(tmp_path, [(2, {}), (8, {**GOOD, "centred": 0}), (1, {**GOOD, "centre_restart": 1}),
+                                   (20, {**GOOD, "centred": 0})])
+    assert order(out["state"]) == [OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, CENTRE]
 
 
 def test_enable_of_clocks_waits_two_words_whatever_the_register(tmp_path):
@@ -829,12 +1162,17 @@ def test_time_out_waits_for_link_enable_toggle_or_restart(tmp_path):
     assert states[restart + 1] == BIAS_SETTLE
 
 
+# The cold path below reaches ACTIVE through 192 words of CENTRE, in word 207.
+TO_ACTIVE = 30 + CENTRED_WORDS
+
+
 def test_active_outlasts_every_time_out_and_leaves_on_loss_of_lock(tmp_path):
     out = sequencer_run(tmp_path, [(2, {}), (400, GOOD), (30, {**GOOD, "quiet": 1, "eye_good": 0}),
                                    (5, {**GOOD, "eye_good": 0}), (3, GOOD), (10, {**GOOD, "eye_good": 0})],
                         "+loss=6")
     states = out["state"]
     active = first(states, ACTIVE)
+    assert 402 - active > 60
     assert states[active:402 + 30 + 5 + 3] == [ACTIVE] * (402 + 30 + 5 + 3 - active)
     loss = 402 + 30 + 5 + 3 + 5
     assert states[loss - 1] == ACTIVE and states[loss] == CDR_LOCK and out["warm"][loss] == 1
@@ -842,22 +1180,23 @@ def test_active_outlasts_every_time_out_and_leaves_on_loss_of_lock(tmp_path):
 
 
 def test_stuck_detector_leaves_active_unless_quiet(tmp_path):
-    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "loop_stuck": 1, "quiet": 1}),
+    out = sequencer_run(tmp_path, [(2, {}), (TO_ACTIVE, GOOD), (10, {**GOOD, "loop_stuck": 1, "quiet": 1}),
                                    (2, {**GOOD, "loop_stuck": 1})])
     states = out["state"]
-    assert states[41] == ACTIVE and states[42] == CDR_LOCK
+    assert states[TO_ACTIVE + 11] == ACTIVE and states[TO_ACTIVE + 12] == CDR_LOCK
 
 
 def test_idle_entry_freezes_then_drops_clock_then_bias(tmp_path):
-    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (400, {**GOOD, "link_en": 0}), (4, GOOD)])
+    out = sequencer_run(tmp_path, [(2, {}), (TO_ACTIVE, GOOD), (400, {**GOOD, "link_en": 0}), (4, GOOD)])
     states = out["state"]
-    leave = 32
+    leave = 2 + TO_ACTIVE
+    back = leave + 400
     assert states[leave - 1] == ACTIVE
     assert states[leave] == ACTIVE and out["lms_enable"][leave] == 0
     assert states[leave + 1] == IDLE and out["en_clk"][leave + 1] == 0 and out["en_afe"][leave + 1] == 1
     assert out["en_afe"][leave + 2] == 0
-    assert states[leave + 1:432] == [IDLE] * (432 - leave - 1)
-    assert states[432] == BIAS_SETTLE and out["warm"][432] == 1 and out["en_afe"][432] == 1
+    assert states[leave + 1:back] == [IDLE] * (back - leave - 1)
+    assert states[back] == BIAS_SETTLE and out["warm"][back] == 1 and out["en_afe"][back] == 1
     assert not any(out["load_initial"][leave:])
 
 
@@ -865,51 +1204,73 @@ def test_hold_rate_on_actives_last_frozen_word_only(tmp_path):
     # The loop takes the held rate in the frozen word whose edge enters
     # IDLE, and in no other: not on loss of lock, not in IDLE, not on the
     # way back. One word of link_en low is enough to leave.
-    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (1, {**GOOD, "link_en": 0}), (30, GOOD),
+    out = sequencer_run(tmp_path, [(2, {}), (TO_ACTIVE, GOOD), (1, {**GOOD, "link_en": 0}), (30, GOOD),
                                    (6, {**GOOD, "eye_good": 0}), (20, GOOD), (5, {**GOOD, "link_en": 0}),
                                    (3, GOOD)], "+loss=6")
     states, hold = out["state"], out["hold_rate"]
-    assert states[32] == ACTIVE and states[33] == IDLE and out["lms_enable"][33] == 0
-    loss = first(states, CDR_LOCK, 2 + 30 + 1 + 30)
-    assert loss == 2 + 30 + 1 + 30 + 5 and states[loss - 1] == ACTIVE and out["warm"][loss] == 1
-    second = 2 + 30 + 1 + 30 + 6 + 20
+    leave = 2 + TO_ACTIVE
+    assert states[leave] == ACTIVE and states[leave + 1] == IDLE and out["lms_enable"][leave + 1] == 0
+    loss = first(states, CDR_LOCK, leave + 1 + 30)
+    assert loss == leave + 1 + 30 + 5 and states[loss - 1] == ACTIVE and out["warm"][loss] == 1
+    second = leave + 1 + 30 + 6 + 20
     assert states[second] == ACTIVE and states[second + 1] == IDLE
-    assert [w for w, value in enumerate(hold) if value] == [33, second + 1]
+    assert [w for w, value in enumerate(hold) if value] == [leave + 1, second + 1]
+
+
+# The idle-exit runs below leave ACTIVE with link_en low in word 224 and
+# come back in word 234, the first word of the warm BIAS_SETTLE.
+TO_IDLE = [(2, {}), (TO_ACTIVE, GOOD), (10, {**GOOD, "link_en": 0})]
+EXIT = 2 + TO_ACTIVE + 10
 
 
 def test_failed_idle_exit_falls_back_once_to_cold_training(tmp_path):
     absent = {"link_en": 1, "cm_valid": 1}
-    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (200, absent)])
+    out = sequencer_run(tmp_path, TO_IDLE + [(200, absent)])
     states, warm, load = out["state"], out["warm"], out["load_initial"]
-    exit_word = 42
-    assert states[exit_word] == BIAS_SETTLE and warm[exit_word] == 1
-    cdr = first(states, CDR_LOCK, exit_word)
-    assert cdr == exit_word + 3
+    assert states[EXIT] == BIAS_SETTLE and warm[EXIT] == 1
+    cdr = first(states, CDR_LOCK, EXIT)
+    assert cdr == EXIT + 3
     # Warm CDR_LOCK times out on its own time-out of 20, then one cold
     # CDR_LOCK with the initial taps times out on the cold one of 40.
     fallback = cdr + 20
     assert states[cdr:fallback + 1] == [CDR_LOCK] * (fallback + 1 - cdr)
     assert warm[fallback] == 1 and warm[fallback + 1] == 0
-    assert load[exit_word:fallback + 42].count(1) == 1 and load[fallback + 1] == 1
+    assert load[EXIT:fallback + 42].count(1) == 1 and load[fallback + 1] == 1
     assert out["timeout"][fallback + 1] == 0
     assert states[fallback + 1:fallback + 42] == [CDR_LOCK] * 41
     assert states[fallback + 42] == OFF and out["timeout"][fallback + 42] == 1
     assert states[fallback + 42:] == [OFF] * (len(states) - fallback - 42)
 
 
-def test_idle_exit_with_held_codes_skips_training(tmp_path):
-    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (20, GOOD)])
+def test_training_after_a_fallback_skips_centre(tmp_path):
+    # The warm CDR_LOCK times out, and the cold training that follows goes
+    # from DECISION_DIRECTED to ACTIVE, keeping the centre it had.
+    unlocked = {**GOOD, "loop_locked": 0}
+    out = sequencer_run(tmp_path, TO_IDLE + [(3 + 21, unlocked), (30, GOOD)])
     states = out["state"]
-    exit_word = 42
+    fallback = EXIT + 3 + 21
+    assert states[fallback - 1] == CDR_LOCK and out["warm"][fallback - 1] == 1
+    assert states[fallback] == CDR_LOCK and out["warm"][fallback] == 0 and out["load_initial"][fallback] == 1
+    assert order(states, fallback) == [CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE]
+    assert first(states, ACTIVE, fallback) == fallback + 1 + 5 + 3
+    # The next cold start, from OFF, runs through CENTRE again.
+    out = sequencer_run(tmp_path, TO_IDLE + [(3 + 21, unlocked), (30, GOOD), (1, {**GOOD, "restart": 1}),
+                                             (30, GOOD)])
+    assert CENTRE in out["state"][fallback + 31:]
+
+
+def test_idle_exit_with_held_codes_skips_training(tmp_path):
+    out = sequencer_run(tmp_path, TO_IDLE + [(20, GOOD)])
+    states = out["state"]
     # BIAS_SETTLE of the warm length, 3, not the cold 4. CDR_LOCK's four
     # good words already make DECISION_DIRECTED's run of 3, so its first
-    # good word ends it.
-    assert states[exit_word:exit_word + 3] == [BIAS_SETTLE] * 3
-    assert states[exit_word + 3:exit_word + 7] == [CDR_LOCK] * 4
-    assert states[exit_word + 7:exit_word + 8] == [DECISION_DIRECTED]
-    assert states[exit_word + 8] == ACTIVE
-    assert TRAIN not in states[exit_word:]
-    assert not any(out["load_initial"][exit_word:])
+    # good word ends it. The centring is on, and the idle exit skips CENTRE.
+    assert states[EXIT:EXIT + 3] == [BIAS_SETTLE] * 3
+    assert states[EXIT + 3:EXIT + 7] == [CDR_LOCK] * 4
+    assert states[EXIT + 7:EXIT + 8] == [DECISION_DIRECTED]
+    assert states[EXIT + 8:] == [ACTIVE] * (len(states) - EXIT - 8)
+    assert TRAIN not in states[EXIT:] and CENTRE not in states[EXIT:]
+    assert not any(out["load_initial"][EXIT:])
     assert not any(out["loop_search"])
 
 
@@ -919,23 +1280,17 @@ def test_idle_exit_searches_until_the_eye_is_good_for_four_words(tmp_path):
     # A single bad word does not search: the search starts on the second
     # bad word in a row.
     locked_bad = {**GOOD, "eye_good": 0}
-    out = sequencer_run(tmp_path, [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0}), (7, GOOD),
-                                   (6, locked_bad), (2, GOOD), (1, locked_bad), (3, GOOD), (1, {**GOOD, "loop_locked": 0}),
-                                   (10, GOOD)])
+    out = sequencer_run(tmp_path, TO_IDLE + [(7, GOOD), (6, locked_bad), (2, GOOD), (1, locked_bad), (3, GOOD),
+                                             (1, {**GOOD, "loop_locked": 0}), (10, GOOD)])
     states, search = out["state"], out["loop_search"]
-    cdr = first(states, CDR_LOCK, 42)
-    assert cdr == 45
+    cdr = first(states, CDR_LOCK, EXIT)
+    assert cdr == EXIT + 3
     # inputs of word w act at its edge, so state[w] is the state after word w
-    assert all(states[w] == CDR_LOCK for w in range(cdr, 62))
-    assert [search[w] for w in range(46, 63)] == [0, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0]
-    assert states[65] == DECISION_DIRECTED and states[64] == CDR_LOCK
-    assert TRAIN not in states[42:]
-    assert ACTIVE in states[66:]
-
-
-# The idle-exit runs below leave ACTIVE with link_en low in word 32 and
-# come back in word 42, the first word of the warm BIAS_SETTLE.
-TO_IDLE = [(2, {}), (30, GOOD), (10, {**GOOD, "link_en": 0})]
+    assert all(states[w] == CDR_LOCK for w in range(cdr, EXIT + 20))
+    assert [search[w] for w in range(EXIT + 4, EXIT + 21)] == [0, 0, 0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0]
+    assert states[EXIT + 23] == DECISION_DIRECTED and states[EXIT + 22] == CDR_LOCK
+    assert TRAIN not in states[EXIT:] and CENTRE not in states[EXIT:]
+    assert ACTIVE in states[EXIT + 24:]
 
 
 @pytest.mark.parametrize("bias, warm_bias, cold_length, warm_length", [
@@ -947,8 +1302,8 @@ def test_idle_exit_bias_settle_takes_its_own_length(tmp_path, bias, warm_bias, c
     out = sequencer_run(tmp_path, TO_IDLE + [(20, GOOD)], f"+bias={bias}", f"+warm_bias={warm_bias}")
     states = out["state"]
     assert first(states, CDR_LOCK) - first(states, BIAS_SETTLE) == cold_length
-    assert states[41] == IDLE and states[42] == BIAS_SETTLE
-    assert first(states, CDR_LOCK, 42) - 42 == warm_length
+    assert states[EXIT - 1] == IDLE and states[EXIT] == BIAS_SETTLE
+    assert first(states, CDR_LOCK, EXIT) - EXIT == warm_length
 
 
 @pytest.mark.parametrize("state, after_exit, plusarg, limit", [
@@ -965,45 +1320,46 @@ def test_warm_time_outs_fall_back_to_cold_training(tmp_path, state, after_exit, 
     # shorter than the long ones, and apply to neither.
     out = sequencer_run(tmp_path, TO_IDLE + after_exit, f"+{plusarg}={limit}", "+dd=8")
     states, warm, load = out["state"], out["warm"], out["load_initial"]
-    start = first(states, state, 42)
-    assert start == {CDR_LOCK: 45, DECISION_DIRECTED: 49}[state]
-    assert all(warm[42:start + limit + 1])
+    start = first(states, state, EXIT)
+    assert start == EXIT + {CDR_LOCK: 3, DECISION_DIRECTED: 7}[state]
+    assert all(warm[EXIT:start + limit + 1])
     assert states[start:start + limit + 1] == [state] * (limit + 1)
     fallback = start + limit + 1
     assert states[fallback] == CDR_LOCK and warm[fallback] == 0
-    assert load[42:fallback + 1] == [0] * (fallback - 42) + [1]
+    assert load[EXIT:fallback + 1] == [0] * (fallback - EXIT) + [1]
     assert not any(out["timeout"][:fallback + 1])
 
 
-@pytest.mark.parametrize("word_50, dd_length", [
+@pytest.mark.parametrize("word_8, dd_length", [
     (GOOD, 4),                              # 4 carried from CDR_LOCK and 4 more
     ({**GOOD, "quiet": 1}, 5),              # a quiet word neither counts nor breaks the run
     ({**GOOD, "eye_good": 0}, 9),           # a bad word starts the run again from 0
 ])
-def test_warm_lock_run_carries_into_decision_directed(tmp_path, word_50, dd_length):
-    out = sequencer_run(tmp_path, TO_IDLE + [(8, GOOD), (1, word_50), (20, GOOD)], "+dd=8")
+def test_warm_lock_run_carries_into_decision_directed(tmp_path, word_8, dd_length):
+    out = sequencer_run(tmp_path, TO_IDLE + [(8, GOOD), (1, word_8), (20, GOOD)], "+dd=8")
     states = out["state"]
     # The cold path's DECISION_DIRECTED takes all 8 words.
     cold = first(states, DECISION_DIRECTED)
-    assert first(states, ACTIVE, cold) - cold == 8
-    assert states[45:49] == [CDR_LOCK] * 4
-    warm = first(states, DECISION_DIRECTED, 42)
-    assert warm == 49
+    assert first(states, CENTRE, cold) - cold == 8
+    assert states[EXIT + 3:EXIT + 7] == [CDR_LOCK] * 4
+    warm = first(states, DECISION_DIRECTED, EXIT)
+    assert warm == EXIT + 7
     assert first(states, ACTIVE, warm) - warm == dd_length
-    assert TRAIN not in states[42:]
+    assert TRAIN not in states[EXIT:] and CENTRE not in states[EXIT:]
 
 
 def test_idle_exit_searches_only_on_the_second_bad_word_in_a_row(tmp_path):
-    # In the warm CDR_LOCK from word 46: bad, good, bad, quiet and bad, bad,
-    # bad, bad and unlocked, bad. A quiet word breaks the pair; an unlocked
-    # bad word does not search itself but counts as the first of a pair.
+    # In the warm CDR_LOCK from word EXIT + 4: bad, good, bad, quiet and bad,
+    # bad, bad, bad and unlocked, bad. A quiet word breaks the pair; an
+    # unlocked bad word does not search itself but counts as the first of a
+    # pair.
     locked_bad = {**GOOD, "eye_good": 0}
     words = [locked_bad, GOOD, locked_bad, {**locked_bad, "quiet": 1}, locked_bad, locked_bad,
              {**locked_bad, "loop_locked": 0}, locked_bad]
     out = sequencer_run(tmp_path, TO_IDLE + [(4, GOOD)] + [(1, word) for word in words] + [(10, GOOD)])
     states, search = out["state"], out["loop_search"]
-    assert states[45:54] == [CDR_LOCK] * 9
-    assert search[46:54] == [0, 0, 0, 0, 0, 1, 0, 1]
+    assert states[EXIT + 3:EXIT + 12] == [CDR_LOCK] * 9
+    assert search[EXIT + 4:EXIT + 12] == [0, 0, 0, 0, 0, 1, 0, 1]
     assert search.count(1) == 2
 
 
@@ -1041,21 +1397,36 @@ def lane(tmp_path_factory):
 
 
 def lane_run(image, *plusargs):
+    """The testbench's figures by name, and under "states" its (time in ns, state) changes."""
     result = subprocess.run(["vvp", "-n", str(image), *plusargs],
                             capture_output=True, text=True, cwd=image.parent)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = {}
+    figures = {"states": []}
     for line in result.stdout.splitlines():
         fields = line.split()
-        if fields and fields[0] != "state" and not line.startswith(("/", "VCD")):
+        if fields and fields[0] == "state":
+            figures["states"].append((float(fields[1]), int(fields[2])))
+        elif fields and not line.startswith(("/", "VCD")):
             figures[fields[0]] = [float(value) for value in fields[1:]]
     return figures
 
 
+def entered(figures, state, after_ns=0.0):
+    return next(time for time, value in figures["states"] if value == state and time >= after_ns)
+
+
 @pytest.mark.parametrize("offset_ui", [0.3, 0.8])
 def test_cold_start_and_idle_exit_error_free(lane, offset_ui):
+    # Training up to CENTRE within 3 us, then the centring within CENTRE's
+    # limit, and the idle exit straight to ACTIVE.
     figures = lane_run(lane, f"+offset_ui={offset_ui}", "+noise_mv=10", "+seed=3")
-    assert 0 < figures["cold_start_ns"][0] < 3000
+    states = [value for _, value in figures["states"]]
+    assert states[:states.index(ACTIVE) + 1] == [OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, CENTRE, ACTIVE]
+    centre_ns = entered(figures, ACTIVE) - entered(figures, CENTRE)
+    assert 0 < figures["cold_start_ns"][0] - centre_ns < 3000
+    assert 0 < centre_ns <= 16 * (CENTRE_WORDS + 1)
+    idle = entered(figures, IDLE)
+    assert CENTRE not in [value for time, value in figures["states"] if time > idle]
     assert figures["active_errors"] == [0] and figures["active_state"] == [ACTIVE]
     assert figures["active_held"] == [64, 64]
     assert figures["active_code_pp"][0] <= 4
@@ -1184,21 +1555,38 @@ def test_warm_path_and_held_rate_registers(register_rows, tmp_path):
 
 
 # LOCK CENTRING
+# The block runs with the register block's own reset values of CENTRE and
+# CENTRE_HYST, read back from its simulation.
+
+WIDEN = 4                       # units that equal sides may add to the step
+CENTRING_PAIRS = 24             # pairs of sides in a run, enough for 13 units to the peak and the turns
+
 
 @pytest.fixture(scope="module")
 def centre_image(tmp_path_factory):
     return build(tmp_path_factory.mktemp("lock_centre"), "lock_centre_tb")
 
 
-def centring_run(image, *plusargs):
-    rows = [[int(value) for value in row] for row in run(image, *plusargs)]
+@pytest.fixture(scope="module")
+def centre_settings(register_rows):
+    control, hysteresis = register_rows[("reset", 0x18)], register_rows[("reset", 0x19)]
+    return {"step": (control >> 4) & 0xF, "length": (control >> 8) & 0x7, "turns": (control >> 12) & 0xF,
+            "hysteresis": hysteresis & 0xFF}
+
+
+def centring_run(image, settings, *plusargs):
+    """Rows of (word, offset, centre, centred), over CENTRING_PAIRS pairs of sides unless +words is given."""
+    if not any(argument.startswith("+words=") for argument in plusargs):
+        plusargs += (f"+words={CENTRING_PAIRS * (16 << settings['length'])}",)
+    rows = [[int(value) for value in row]
+            for row in run(image, *(f"+{name}={value}" for name, value in settings.items()), *plusargs)]
     assert rows, "the testbench printed no words"
     return rows
 
 
 @pytest.mark.parametrize("start, peak", [(5, 12), (20, 12), (-5, 8)])
-def test_centring_ends_at_the_peak_from_either_side(centre_image, start, peak):
-    rows = centring_run(centre_image, f"+start={start}", f"+peak={peak}")
+def test_centring_ends_at_the_peak_from_either_side(centre_image, centre_settings, start, peak):
+    rows = centring_run(centre_image, centre_settings, f"+start={start}", f"+peak={peak}")
     done = [index for index, row in enumerate(rows) if row[3] == 1]
     assert done, "the centring never ended"
     centre = rows[done[0]][2]
@@ -1207,15 +1595,16 @@ def test_centring_ends_at_the_peak_from_either_side(centre_image, start, peak):
     assert all(row[1] == centre for row in rows[done[0] + 1:])
 
 
-def test_centring_widens_on_a_flat_plant_and_ends_where_it_started(centre_image):
-    rows = centring_run(centre_image, "+start=5", "+flat=1")
-    assert max(abs(row[1] - 5) for row in rows) == 6
+def test_centring_widens_on_a_flat_plant_and_ends_where_it_started(centre_image, centre_settings):
+    rows = centring_run(centre_image, centre_settings, "+start=5", "+flat=1")
+    assert max(abs(row[1] - 5) for row in rows) == centre_settings["step"] + WIDEN
     done = [row for row in rows if row[3] == 1]
     assert done and done[0][2] == 5
 
 
-def test_a_pause_takes_the_offset_back_to_the_centre(centre_image):
-    rows = centring_run(centre_image, "+start=5", "+peak=12", "+pause_from=100", "+pause_words=40", "+words=200")
+def test_a_pause_takes_the_offset_back_to_the_centre(centre_image, centre_settings):
+    rows = centring_run(centre_image, centre_settings, "+start=5", "+peak=12", "+pause_from=100",
+                        "+pause_words=40", "+words=200")
     assert rows[100][1] != rows[100][2], "the pause should fall while the offset is off the centre"
     # The offset is registered, so it reaches the centre one word into the pause
     assert all(row[1] == row[2] for row in rows[101:141])

@@ -257,7 +257,7 @@ module lane_tb;
     // COLD START
     start_ns = $realtime / 1000.0;
     link_en = 1;
-    wait_state(3'd5, 4000, cold_ns);
+    wait_state(3'd5, 12000, cold_ns);
     $display("cold_start_ns %0.1f", cold_ns < 0 ? -1.0 : cold_ns - start_ns);
     if (cold_ns < 0) begin
       $display("timeout %0d", timeout);

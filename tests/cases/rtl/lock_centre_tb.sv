@@ -12,6 +12,7 @@ module lock_centre_tb;
   logic signed [7:0]     start, offset, centre, seen;
   logic                  centred;
   int                    peak, flat, pause_from, pause_words, words, amplitude, distance;
+  int                    step, length, turns, hysteresis;
 
   rx_lock_centre dut (
     .word_clk   (word_clk),
@@ -19,12 +20,11 @@ module lock_centre_tb;
     .code       (code),
     .enable     (enable),
     .load       (load),
-    .again      (1'b0),
     .start      (start),
-    .step       (4'd2),
-    .length     (3'd1),
-    .hysteresis (8'd8),
-    .turns      (4'd4),
+    .step       (4'(step)),
+    .length     (3'(length)),
+    .hysteresis (8'(hysteresis)),
+    .turns      (4'(turns)),
     .offset     (offset),
     .centre     (centre),
     .centred    (centred)
@@ -46,7 +46,13 @@ module lock_centre_tb;
     end
   end
 
+  // The centring's settings have no default here, so that every run names
+  // the register values it was made with.
   initial begin
+    if (!$value$plusargs("step=%d", step)) $fatal(1, "lock_centre_tb: missing +step");
+    if (!$value$plusargs("length=%d", length)) $fatal(1, "lock_centre_tb: missing +length");
+    if (!$value$plusargs("turns=%d", turns)) $fatal(1, "lock_centre_tb: missing +turns");
+    if (!$value$plusargs("hysteresis=%d", hysteresis)) $fatal(1, "lock_centre_tb: missing +hysteresis");
     if (!$value$plusargs("peak=%d", peak)) peak = 12;
     if (!$value$plusargs("start=%d", words)) words = 5;
     start = 8'(words);

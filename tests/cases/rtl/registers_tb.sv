@@ -43,7 +43,7 @@ module registers_tb;
     .reference_lock  (1'b0),
     .quiet           (1'b0),
     .warm            (1'b0),
-    .tap             ({6'd0, 6'd0, 6'd16, 6'd0}),
+    .tap             ({6'd0, 6'd0, 6'd24, 6'd0}),
     .phase_code      (7'd0),
     .rate            (11'd0),
     .held_rate       (11'(held_rate)),

@@ -6,6 +6,7 @@ module sequencer_tb;
   logic        rst_n;
   logic        link_en, cm_valid, restart, clear_timeout, quiet;
   logic        loop_locked, loop_stuck, reference_lock, reference_clean, eye_good;
+  logic        centre_enable, centre_restart, centred;
   logic [2:0]  state;
   logic        en_afe, en_clk, timeout, warm, lms_enable, lms_train, load_initial;
   logic        loop_update, loop_fast, loop_rotate, loop_search, clear_rate, clear_lock, hold_rate;
@@ -27,6 +28,9 @@ module sequencer_tb;
     .reference_lock  (reference_lock),
     .reference_clean (reference_clean),
     .eye_good        (eye_good),
+    .centre_enable   (centre_enable),
+    .centre_restart  (centre_restart),
+    .centred         (centred),
     .bias_words      (8'(bias_words)),
     .warm_bias_words (8'(warm_bias_words)),
     .timeout_bias    (16'(timeout_bias)),
@@ -55,15 +59,16 @@ module sequencer_tb;
     .hold_rate       (hold_rate)
   );
 
-  // Input lines: ten 0 or 1 fields, link_en cm_valid restart clear_timeout
-  // quiet loop_locked loop_stuck reference_lock reference_clean eye_good.
-  // Prints per word the word number, load_initial, lms_enable and
-  // loop_search of that word, then state, en_afe, en_clk, timeout and warm
-  // after its edge, then hold_rate of that word.
+  // Input lines: thirteen 0 or 1 fields, link_en cm_valid restart
+  // clear_timeout quiet loop_locked loop_stuck reference_lock
+  // reference_clean eye_good centre_enable centre_restart centred. Prints
+  // per word the word number, load_initial, lms_enable, loop_search,
+  // loop_update and loop_fast of that word, then state, en_afe, en_clk,
+  // timeout and warm after its edge, then hold_rate of that word.
   initial begin
     string name;
     int    file, status, w;
-    int    v [10];
+    int    v [13];
     if (!$value$plusargs("stimulus=%s", name)) $fatal(1, "sequencer_tb: missing +stimulus");
     if (!$value$plusargs("bias=%d", bias_words)) bias_words = 4;
     if (!$value$plusargs("timeout_bias=%d", timeout_bias)) timeout_bias = 30;
@@ -83,17 +88,18 @@ module sequencer_tb;
     word_clk = 0;
     rst_n = 0;
     {link_en, cm_valid, restart, clear_timeout, quiet, loop_locked, loop_stuck,
-     reference_lock, reference_clean, eye_good} = '0;
+     reference_lock, reference_clean, eye_good, centre_enable, centre_restart, centred} = '0;
     #10 rst_n = 1;
     w = 0;
     while (!$feof(file)) begin
-      status = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d\n",
-                       v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], v[8], v[9]);
-      if (status != 10) $fatal(1, "sequencer_tb: %s: bad line %0d", name, w + 1);
+      status = $fscanf(file, "%d %d %d %d %d %d %d %d %d %d %d %d %d\n",
+                       v[0], v[1], v[2], v[3], v[4], v[5], v[6], v[7], v[8], v[9], v[10], v[11], v[12]);
+      if (status != 13) $fatal(1, "sequencer_tb: %s: bad line %0d", name, w + 1);
       {link_en, cm_valid, restart, clear_timeout, quiet, loop_locked, loop_stuck,
-       reference_lock, reference_clean, eye_good}
-        = {v[0][0], v[1][0], v[2][0], v[3][0], v[4][0], v[5][0], v[6][0], v[7][0], v[8][0], v[9][0]};
-      #5 $write("%0d %0d %0d %0d", w, load_initial, lms_enable, loop_search);
+       reference_lock, reference_clean, eye_good, centre_enable, centre_restart, centred}
+        = {v[0][0], v[1][0], v[2][0], v[3][0], v[4][0], v[5][0], v[6][0], v[7][0], v[8][0], v[9][0],
+           v[10][0], v[11][0], v[12][0]};
+      #5 $write("%0d %0d %0d %0d %0d %0d", w, load_initial, lms_enable, loop_search, loop_update, loop_fast);
       hold = hold_rate;
       #5 word_clk = 1;
       #10 word_clk = 0;

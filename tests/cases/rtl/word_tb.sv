@@ -79,7 +79,7 @@ module word_tb;
     if (!$value$plusargs("target=%d", target)) target = 80;
     if (!$value$plusargs("threshold=%d", threshold)) threshold = 10;
     if (!$value$plusargs("divider=%d", divider)) divider = 0;
-    if (!$value$plusargs("initial_main=%d", initial_main)) initial_main = 16;
+    if (!$value$plusargs("initial_main=%d", initial_main)) initial_main = 24;
     if (!$value$plusargs("min_transitions=%d", min_transitions)) min_transitions = 4;
     if (!$value$plusargs("lock_offset=%d", lock_offset)) lock_offset = 0;
     file = $fopen(name, "r");
