@@ -21,12 +21,13 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from figrix.model import frontend as frontends  # noqa: E402
-from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, CENTRING_WORDS, HELD_RATE, IDLE,  # noqa: E402
-                                   RATE_SPANS, RATE_WINDOW_WORDS, SHORT_ACTIVE_WORDS, TRAIN, TrainingError, centring,
-                                   exit_phase, peak_to_peak, simulate, sources)
+from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, HELD_RATE, IDLE, RATE_SPANS,  # noqa: E402
+                                   RATE_WINDOW_WORDS, SHORT_ACTIVE_WORDS, TRAIN, TrainingError, centring, exit_phase,
+                                   peak_to_peak, signed8, simulate, sources)
 
 CASE = ROOT / "tests" / "cases" / "logic" / "frontend_tt.json"
 RESET_TB = ROOT / "benches" / "logic" / "reset_tb.sv"
+PHASE_LOOP = ROOT / "rtl" / "rx_phase_loop.sv"
 
 TRAINING_ROW_NS = 2000          # the specification's training time from idle exit
 DITHER_LIMIT_CODES = 4          # the timing budget's two steps each side
@@ -35,12 +36,15 @@ SETTLE_WORDS = 64               # ACTIVE words before a case's own checks
 LOCK_OFFSET = 0x16
 CENTRE_START_SHIFT = -10        # the centring case starts this far from LOCK_OFFSET's default, later in the eye
 CENTRE_AGREEMENT = 3            # detector units between the centres found from the two starts, at most
-CENTRE_OFF = 0x4320             # CENTRE with its defaults and the centring off
+CENTRE_ENABLE = 0x1             # CENTRE bit that turns the centring on
+CENTRE_RESTART = 0x2            # CENTRE bit that starts the centring again
+CENTRE_STEP_SHIFT = 4           # CENTRE bits 7:4, the first step either side
+CENTRE_LIMIT_WORDS = 8192       # CENTRE ends after this many words without the centring's end
 DEFAULT_LOCK_OFFSET = 5
-OFF, BIAS_SETTLE, CDR_LOCK, DECISION_DIRECTED = 0, 1, 2, 4
+OFF, BIAS_SETTLE, CDR_LOCK, DECISION_DIRECTED, CENTRE_STATE = 0, 1, 2, 4, 7
 TAPS = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 REACH_STRETCH = 4               # the channel beyond reach spreads the pulse over four times its length
-STATUS, LOOP_GAIN, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x01, 0x0A, 0x0C, 0x0D, 0x0E, 0x0F
+STATUS, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x01, 0x0C, 0x0D, 0x0E, 0x0F
 STATUS_TIMEOUT_BIT = 3
 
 # Held rate through a long idle: the far end this far off either way, after a long and a short ACTIVE
@@ -50,11 +54,10 @@ RATE_CASES = {"long": (RATE_WINDOW_WORDS + 64, 1024),   # ACTIVE words, and the 
               "short": (SHORT_ACTIVE_WORDS, 256)}       # shorter than the window: a span of 256 words
 HELD_RATE_KEYS = ("long_plus", "long_minus", "short_plus", "short_minus")
 HALF_UI_STEPS = 16              # the sampling clocks move this far while idle: the detector's unstable zero
-AGREE_WORDS_MASK = 0xF          # LOOP_GAIN bits of the slow gear's agreeing words
 
 # Loop delay: single code steps, one a word at random, and the detector's mean response to one step
-STEP_WORDS = 400                # words of steps: at tt each lag's response (a step moves the error by
-                                # about 2.5) is then known to about 0.2, and half a step is 6 of those
+STEP_WORDS = 1600               # words of steps: at the centred lock at tt a step moves the error by about
+                                # 1.6, each lag's response is then known to about 0.13, and half a step is 6 of those
 STEP_SPAN = 3                   # the applied code stays within this many codes of the loop's lock
 STEP_LEAD = 2                   # lags before a step, where the error must not respond yet
 STEP_LAGS = 12                  # a step's response is taken as settled this many words after it
@@ -138,6 +141,29 @@ def states_after(record, start_ps):
     """States in the order they were entered after start_ps, repeats removed."""
     states = record["state"][record["time_ps"] >= start_ps]
     return [int(state) for index, state in enumerate(states) if index == 0 or state != states[index - 1]]
+
+
+def centring_rows(record, start_ps):
+    """The rows of CENTRE that lead into the first entry to ACTIVE after the word at start_ps, none where
+    the lane entered ACTIVE without it. CENTRE must be one run of words ending right before ACTIVE."""
+    states = record["state"]
+    after = np.flatnonzero(record["time_ps"] >= start_ps)[1:]
+    entries = after[(states[after] == ACTIVE) & (states[after - 1] != ACTIVE)]
+    if entries.size == 0:
+        raise MeasureError("no entry to ACTIVE after the start")
+    active = entries[0]
+    rows = after[(after < active) & (states[after] == CENTRE_STATE)]
+    if rows.size and (rows[-1] != active - 1 or np.any(np.diff(rows) != 1)):
+        raise MeasureError("CENTRE is not one run of words right before ACTIVE")
+    return rows
+
+
+def hold_words(path=PHASE_LOOP):
+    """The phase loop's HOLD_WORDS, the update words after a filtered step whose errors it leaves out."""
+    found = re.findall(r"^\s*localparam\s+int\s+HOLD_WORDS\s*=\s*(\d+)\s*;", Path(path).read_text(), re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{Path(path).name}: {len(found)} values of HOLD_WORDS, not one")
+    return int(found[0])
 
 
 # LOOP DELAY
@@ -329,13 +355,13 @@ def stale_updates(record, rows):
 def cold_start(frontend, folder):
     case = Case("cold start")
     record = simulate("cold_start", frontend, folder, offset_ppm=0.0,
-                      options={"active_words": CENTRING_WORDS + DITHER_WORDS, "final_reads": [CENTRE, CENTRE_OFFSET]})
+                      options={"active_words": DITHER_WORDS, "final_reads": [CENTRE, CENTRE_OFFSET]})
     request = record.event("request")
     lines_sound(case, record)
     time_ns = error_free(case, record, request, "cold start")
     order = states_after(record, request)
-    case.check("states run OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE",
-               order == [OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE], str(order))
+    case.check("states run OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, CENTRE, ACTIVE",
+               order == [OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, CENTRE_STATE, ACTIVE], str(order))
     case.check("no time-out", record["timeout"].max() == 0)
     cdr = record.first(record["state"] == CDR_LOCK, request)
     wait_ns = frontends.load(frontend).cm_wait_ns
@@ -349,49 +375,119 @@ def cold_start(frontend, folder):
                "" if afe is None or clocks is None else f"{clocks - afe} words")
     case.check("en_clk only with en_afe", np.all(record["en_afe"][record["en_clk"] == 1] == 1))
 
-    # The dither is taken once the lock centring has ended
+    # The lock centring ends in CENTRE, so the dither is taken from ACTIVE's first word
+    words = None
+    try:
+        rows = centring_rows(record, request)
+        words = rows.size
+        case.check(f"lock centring ended in CENTRE within {CENTRE_LIMIT_WORDS} words",
+                   0 < words <= CENTRE_LIMIT_WORDS and record["centred"][rows[-1] + 1] == 1, f"{words} words")
+    except MeasureError as error:
+        case.check(f"lock centring ended in CENTRE within {CENTRE_LIMIT_WORDS} words", False, str(error))
     active = np.flatnonzero(record["rx_valid"] == 1)
-    rows = active[CENTRING_WORDS:CENTRING_WORDS + DITHER_WORDS]
+    rows = active[:DITHER_WORDS]
     dither = None
-    if case.check(f"ACTIVE held {CENTRING_WORDS + DITHER_WORDS} words", rows.size == DITHER_WORDS):
+    if case.check(f"ACTIVE held {DITHER_WORDS} words", rows.size == DITHER_WORDS):
         dither = peak_to_peak(record.unwrapped_codes(rows))
         case.check(f"dither within {DITHER_LIMIT_CODES} codes peak to peak", dither <= DITHER_LIMIT_CODES,
                    f"{dither} codes")
     centre, centred = centring(record)
-    case.check(f"lock centring ended within {CENTRING_WORDS} words of ACTIVE", centred,
-               "not read back" if centre is None else f"centre {centre}")
+    case.check("lock centring read back as ended", centred, "not read back" if centre is None else f"centre {centre}")
     last = record.words.shape[0] - 1
     print(f"# cold start: taps {taps_at(record, last)}, code {int(record['line_code'][last])}, "
-          f"lock offset {centre}, {record.cpu_s:.1f} CPU-s")
-    return case, {"cold_start_training_ns": time_ns, "dither_pp_codes": dither, "lock_offset": centre}
+          f"lock offset {centre} after {words} words of CENTRE, {record.cpu_s:.1f} CPU-s")
+    return case, {"cold_start_training_ns": time_ns, "dither_pp_codes": dither, "lock_offset": centre,
+                  "centre_words": words}
 
 
 def lock_centring(frontend, folder, centre=None):
-    """From a lock offset well off the centre, with the far end off frequency, the centring ends near the
-    centre found from the default start, and the lane stays locked and error-free throughout."""
+    """From a lock offset well off the centre, with the far end off frequency, the centring ends in
+    CENTRE near the centre found from the default start, every decision meanwhile correct, and ACTIVE
+    then holds that centre."""
     case = Case("lock centring")
     start = DEFAULT_LOCK_OFFSET + CENTRE_START_SHIFT
     record = simulate("cold_start", frontend, folder, name="lock_centring",
-                      options={"active_words": CENTRING_WORDS, "writes": [[LOCK_OFFSET, start & 0xFF]],
+                      options={"active_words": SETTLE_WORDS, "writes": [[LOCK_OFFSET, start & 0xFF]],
                                "final_reads": [CENTRE, CENTRE_OFFSET]})
     lines_sound(case, record)
     request = record.event("request")
     error_free(case, record, request, "cold start")
     if not case.check("ACTIVE reached", "active" in record.events):
         return case, {}
-    rows = np.flatnonzero(record["time_ps"] >= record.event("active"))
-    case.check("ACTIVE throughout the centring", np.all(record["state"][rows] == ACTIVE))
+    order = states_after(record, request)
+    case.check("the centring runs in CENTRE, and ACTIVE holds after it",
+               order[-3:] == [DECISION_DIRECTED, CENTRE_STATE, ACTIVE] and order.count(CENTRE_STATE) == 1, str(order))
     case.check("no time-out", record["timeout"].max() == 0)
+    try:
+        rows = centring_rows(record, request)
+    except MeasureError as error:
+        case.check("CENTRE leads into ACTIVE", False, str(error))
+        return case, {}
+    words = rows.size
+    case.check(f"CENTRE ended on the centring's end within {CENTRE_LIMIT_WORDS} words",
+               0 < words <= CENTRE_LIMIT_WORDS and record["centred"][rows[-1] + 1] == 1, f"{words} words")
+
+    # The decisions in CENTRE are not payload, but the lock stays on the data
+    active = np.flatnonzero(record["rx_valid"] == 1)
+    if words:
+        wrong = int(np.sum(~record.correct(rows, record.align(active[-32:]))))
+        case.check("every decision correct in CENTRE", wrong == 0, f"{wrong} of {32 * words} wrong")
     found, centred = centring(record)
     if not case.check("centring read back", found is not None):
         return case, {}
-    case.check(f"centring ended within {CENTRING_WORDS} words", centred, f"from {start} to {found}")
+    case.check("centring read back as ended", centred, f"from {start} to {found}")
+    offsets = np.unique(record["detector_offset"][active])
+    case.check("the detector keeps the centre throughout ACTIVE", offsets.tolist() == [found], str(offsets.tolist()))
     case.check(f"centre moved from its start by more than {CENTRE_AGREEMENT}", abs(found - start) > CENTRE_AGREEMENT,
                f"{found - start:+d}")
     case.check(f"centre within {CENTRE_AGREEMENT} of the one found from {DEFAULT_LOCK_OFFSET}",
                centre is not None and abs(found - centre) <= CENTRE_AGREEMENT, f"{found} against {centre}")
-    print(f"# lock centring: from {start} to {found} at {frontend.offset_ppm:g} ppm, {record.cpu_s:.1f} CPU-s")
-    return case, {"centring_start": start, "centring_centre": found}
+    print(f"# lock centring: from {start} to {found} at {frontend.offset_ppm:g} ppm in {words} words of CENTRE, "
+          f"{record.cpu_s:.1f} CPU-s")
+    return case, {"centring_start": start, "centring_centre": found, "centring_words": words}
+
+
+def centre_restart(frontend, folder):
+    """A restart of the centring written in ACTIVE: CENTRE again from LOCK_OFFSET with the taps at rest,
+    a centre near the one it had, and ACTIVE error-free after it."""
+    case = Case("centre restart")
+    record = simulate("centre_restart", frontend, folder, offset_ppm=0.0,
+                      options={"active_words": SETTLE_WORDS, "final_reads": [CENTRE, CENTRE_OFFSET]})
+    lines_sound(case, record)
+    error_free(case, record, record.event("request"), "cold start", stop_ps=record.events.get("restart"))
+    if not case.check("restart written in ACTIVE", "restart" in record.events):
+        return case, {}
+    restart = record.event("restart")
+    order = states_after(record, restart)
+    case.check("ACTIVE, CENTRE, then ACTIVE again", order == [ACTIVE, CENTRE_STATE, ACTIVE], str(order))
+    case.check("no time-out", record["timeout"].max() == 0)
+    try:
+        rows = centring_rows(record, restart)
+    except MeasureError as error:
+        case.check("CENTRE leads into ACTIVE", False, str(error))
+        return case, {}
+    if not case.check("CENTRE after the restart", rows.size > 0):
+        return case, {}
+    control = record.last_read(CENTRE)
+    step = None if control is None else (control >> CENTRE_STEP_SHIFT) & 0xF
+    first = [int(offset) for offset in record["detector_offset"][rows[:4]]]
+    case.check("the centring starts again from LOCK_OFFSET",
+               step is not None and set(first) <= {DEFAULT_LOCK_OFFSET, DEFAULT_LOCK_OFFSET + step}
+               and DEFAULT_LOCK_OFFSET + step in first, f"offsets {first}, step {step}")
+    case.check(f"CENTRE ended on the centring's end within {CENTRE_LIMIT_WORDS} words",
+               rows.size <= CENTRE_LIMIT_WORDS and record["centred"][rows[-1] + 1] == 1, f"{rows.size} words")
+    before = taps_at(record, rows[0])
+    held = all(taps_at(record, row) == before for row in range(rows[0], rows[-1] + 2))
+    case.check("taps rest through CENTRE", held, f"{before}")
+    error_free(case, record, record["time_ps"][rows[-1] + 1], "after the restart")
+    reads = [value for _, address, value in record.reads if address == CENTRE_OFFSET]
+    centre = None if len(reads) < 2 else signed8(reads[0])
+    found, centred = centring(record)
+    case.check(f"centre within {CENTRE_AGREEMENT} of the one before the restart",
+               found is not None and centre is not None and centred and abs(found - centre) <= CENTRE_AGREEMENT,
+               f"{found} against {centre}")
+    print(f"# centre restart: {rows.size} words of CENTRE, centre {found}, {record.cpu_s:.1f} CPU-s")
+    return case, {}
 
 
 def idle_case(name, frontend, folder, limit_ns, offset_ppm, **options):
@@ -421,6 +517,7 @@ def held_codes(case, record):
                "" if first is None else f"{taps_at(record, first)}")
     after = record["time_ps"] >= exit_ps
     case.check("no fallback to TRAIN after the exit", not np.any(record["state"][after] == TRAIN))
+    case.check("no CENTRE after the exit", not np.any(record["state"][after] == CENTRE_STATE))
     case.check("no time-out", record["timeout"].max() == 0)
 
 
@@ -532,8 +629,16 @@ def failed_exit(frontend, folder):
     order = states_after(record, exit_ps)
     case.check("exactly one fallback to cold training", order.count(TRAIN) == 1, str(order))
     case.check("no return to OFF", OFF not in order, str(order))
+    case.check("the training after the fallback skips CENTRE", CENTRE_STATE not in order, str(order))
     case.check("no time-out flag", record["timeout"].max() == 0)
     case.check("ends in ACTIVE", order[-1] == ACTIVE, str(order))
+
+    # The fallback keeps the centre that the cold start found, and its end
+    rows = np.flatnonzero(record["time_ps"] >= record.event("idle"))
+    offsets = np.unique(record["detector_offset"][rows])
+    case.check("the centre and its end kept from the idle to the end",
+               offsets.size == 1 and np.all(record["centred"][rows] == 1),
+               f"offsets {offsets.tolist()}, centred in {int(np.sum(record['centred'][rows]))} of {rows.size} words")
     return case, {}
 
 
@@ -672,12 +777,16 @@ def loop_step(frontend, folder):
     print(f"# loop delay: error per code step at lags {found.lags[0]} to {found.lags[-1]}: "
           f"{np.round(found.response, 2).tolist()}, +-{np.sqrt(np.diag(found.covariance)).max():.2f}")
 
-    # A slow-gear step waits for agreeing words from the word after the last
-    # step, and the errors of the first `words` of them still speak of the old code.
-    gain = record.last_read(LOOP_GAIN)
-    agree = None if gain is None else gain & AGREE_WORDS_MASK
-    case.check("the slow gear waits for more agreeing words than the loop's delay",
-               agree is not None and agree > words, f"{agree} agreeing words against a delay of {words}")
+    # After a filtered step ACTIVE's gear leaves out the errors of HOLD_WORDS
+    # update words, so the first error it sums is HOLD_WORDS words after the
+    # code stepped and must already speak of the new code.
+    try:
+        hold = hold_words()
+    except (MeasureError, OSError) as error:
+        case.check("the filtered gear holds for the loop's delay", False, str(error))
+        return case, {"loop_delay_words": words}
+    case.check("the filtered gear holds for the loop's delay", hold >= words,
+               f"{hold} words held against a delay of {words}")
     return case, {"loop_delay_words": words}
 
 
@@ -687,7 +796,7 @@ def quiet_to_data(frontend, folder):
                       options={"active_words": SETTLE_WORDS // 2, "changes": QUIET_CHANGES,
                                "quiet_words": QUIET_WORDS, "data_words": DATA_WORDS, "inner_signals": True,
                                # the detector's errors are recomputed with one offset for the whole run
-                               "writes": [[CENTRE, CENTRE_OFF]]})
+                               "clear_bits": [[CENTRE, CENTRE_ENABLE]]})
     lines_sound(case, record)
     changes = [record.events.get(f"far_end_quiet_{change}") for change in range(QUIET_CHANGES)]
     if not case.check(f"far end quiet and back {QUIET_CHANGES} times in ACTIVE", None not in changes):
@@ -787,7 +896,7 @@ def largest(values):
     return max(values, key=abs)
 
 
-CASES = (cold_start, lock_centring, idle_exit, beyond_reach, payload, quiet_before_idle, failed_exit,
+CASES = (cold_start, lock_centring, centre_restart, idle_exit, beyond_reach, payload, quiet_before_idle, failed_exit,
          reset_in_training, override, held_rate_long_plus, held_rate_long_minus, held_rate_short_plus,
          held_rate_short_minus, half_ui_exit, active_hold, loop_step, quiet_to_data)
 
@@ -829,8 +938,8 @@ def main():
     print(f"failures = {sum(case.failures for case in cases) + reset.failures}")
     print(f"cases = {len(cases)}")
     print(f"timeout_case_ok = {figures.get('timeout_case_ok', 0)}")
-    for name in ("dither_pp_codes", "loop_delay_words", "lock_offset", "centring_start", "centring_centre",
-                 "reset_unknown_bits", "reset_checked_bits"):
+    for name in ("dither_pp_codes", "loop_delay_words", "lock_offset", "centre_words", "centring_start",
+                 "centring_centre", "centring_words", "reset_unknown_bits", "reset_checked_bits"):
         if figures.get(name) is not None:
             print(f"{name} = {figures[name]}")
     for name in ("cold_start_training_ns", "idle_exit_training_ns", "quiet_idle_exit_training_ns",

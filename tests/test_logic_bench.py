@@ -328,11 +328,46 @@ def test_a_run_without_inner_signals_fails():
 def test_bench_register_values_follow_the_register_map():
     from test_rtl_logic import register_table
 
-    resets = {}
-    for address, _, low, reset, _ in register_table():
+    resets, fields = {}, {}
+    for address, high, low, reset, access in register_table():
         resets[address] = resets.get(address, 0) | reset << low
+        fields[(address, low)] = (high, reset, access)
     assert bench.DEFAULT_LOCK_OFFSET == resets[bench.LOCK_OFFSET]
-    assert bench.CENTRE_OFF == resets[bench.CENTRE] & ~1 and resets[bench.CENTRE] & 1 == 1
+    assert fields[(bench.CENTRE, 0)] == (0, 1, "RW") and bench.CENTRE_ENABLE == 1 << 0
+    assert fields[(bench.CENTRE, 1)] == (1, 0, "W") and bench.CENTRE_RESTART == 1 << 1
+    assert fields[(bench.CENTRE, bench.CENTRE_STEP_SHIFT)][0] == bench.CENTRE_STEP_SHIFT + 3
+    assert scenarios.CENTRE_REGISTER == bench.CENTRE and scenarios.CENTRE_OFFSET == bench.CENTRE_OFFSET
+    assert scenarios.CENTRE_RESTART == bench.CENTRE_RESTART and scenarios.CENTRE == bench.CENTRE_STATE
+
+
+# CENTRE AND THE FILTERED GEAR
+
+@pytest.mark.parametrize("states, start, expected", [
+    ([4] * 3 + [7] * 5 + [5] * 4, 0, list(range(3, 8))),
+    ([4] * 3 + [5] * 4, 0, []),                                 # the centring off, or the idle-exit path
+    ([7] * 2 + [5] * 2 + [6] + [7] * 3 + [5] * 2, 4, [5, 6, 7]),  # a later cold start: the CENTRE after the start
+    ([5] * 3 + [7] * 4 + [5] * 2, 1, [3, 4, 5, 6]),               # a restart in ACTIVE
+])
+def test_centring_rows_lead_into_active(states, start, expected):
+    record = record_of({"state": states})
+    assert bench.centring_rows(record, 1000 + 16000 * start).tolist() == expected
+
+
+@pytest.mark.parametrize("states", [[7] * 2 + [4] + [7] * 2 + [5], [4] * 3 + [7] * 5])
+def test_centring_rows_broken_or_without_active_fail(states):
+    with pytest.raises(MeasureError):
+        bench.centring_rows(record_of({"state": states}), 0)
+
+
+def test_hold_words_of_a_known_file_and_of_the_logic():
+    assert bench.hold_words(ROOT / "tests" / "cases" / "logic" / "hold_words_7.sv") == 7
+    assert bench.hold_words() >= 1
+
+
+@pytest.mark.parametrize("name", ["hold_words_missing.sv", "hold_words_twice.sv", "hold_words_garbled.sv"])
+def test_hold_words_missing_twice_or_garbled_fail(name):
+    with pytest.raises(MeasureError, match="HOLD_WORDS"):
+        bench.hold_words(ROOT / "tests" / "cases" / "logic" / name)
 
 
 def test_last_read_gives_the_latest_value_or_none():

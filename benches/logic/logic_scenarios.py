@@ -21,9 +21,10 @@ OFF, BIAS_SETTLE, CDR_LOCK, TRAIN, DECISION_DIRECTED, ACTIVE, IDLE, CENTRE = ran
 
 # Registers of the logic
 CONTROL, STATUS, PHASE, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x00, 0x01, 0x06, 0x0C, 0x0D, 0x0E, 0x0F
-LOOP_GAIN = 0x0A
 TIMEOUT_WARM = 0x1B             # warm CDR_LOCK's time-out in its low byte
+CENTRE_REGISTER, CENTRE_OFFSET = 0x18, 0x1A
 PHASE_OVERRIDE = 0x4            # CONTROL bit
+CENTRE_RESTART = 0x2            # CENTRE bit, written as one word
 
 # Word record columns
 COLUMNS = ("time_ps", "period", "state", "rx_valid", "en_afe", "en_clk", "timeout", "phase_code",
@@ -320,9 +321,11 @@ async def train(bench, limit):
 
 
 async def configure(bench, options):
-    """Register writes of the run, in OFF ahead of training."""
+    """Register writes of the run, in OFF ahead of training, then bits cleared in registers as they read."""
     for address, value in options.get("writes", []):
         await bench.write(address, value)
+    for address, mask in options.get("clear_bits", []):
+        await bench.write(address, await bench.read(address) & ~mask & 0xFFFF)
 
 
 async def cold_start(bench, options):
@@ -353,6 +356,23 @@ async def part(bench, options):
     if bench.last["state"] != ACTIVE:
         bench.mark_word("left_active")
         await bench.words(options["after_words"])
+    for address in options.get("final_reads", []):
+        await bench.read(address)
+
+
+async def centre_restart(bench, options):
+    """Cold start, then a restart of the lock centring written in ACTIVE, and ACTIVE again after it."""
+    await power_on(bench)
+    if not await train(bench, options["train_words"]):
+        return
+    await bench.words(options["active_words"])
+    await bench.read(CENTRE_OFFSET)
+    await bench.write(CENTRE_REGISTER, await bench.read(CENTRE_REGISTER) | CENTRE_RESTART)
+    bench.mark_word("restart")
+    if await bench.until(lambda w: w["state"] == CENTRE, 8):
+        bench.mark("centre_again")
+        if await bench.until(lambda w: w["state"] != CENTRE, options["train_words"]):
+            await bench.words(options["active_words"])
     for address in options.get("final_reads", []):
         await bench.read(address)
 
@@ -466,7 +486,6 @@ async def loop_step(bench, options):
     if not await train(bench, options["train_words"]):
         return
     await bench.words(options["active_words"])
-    await bench.read(LOOP_GAIN)
     base = bench.last["line_code"]
     await bench.write(PHASE, base)
     await bench.write(CONTROL, PHASE_OVERRIDE)
@@ -520,6 +539,7 @@ SCENARIOS = {
     "payload": payload,
     "reset_in_training": reset_in_training,
     "override": override,
+    "centre_restart": centre_restart,
     "active_hold": active_hold,
     "loop_step": loop_step,
     "quiet_to_data": quiet_to_data,
