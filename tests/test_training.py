@@ -194,11 +194,12 @@ def test_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
 # THE LOGIC AROUND THE MODEL
 
 def test_cold_start_on_the_committed_case(tmp_path):
-    # With the common mode settled, so the test skips the long BIAS_SETTLE wait
+    # With the common mode settled, so the test skips the long BIAS_SETTLE wait. The
+    # time includes CENTRE, up to about 3,000 words from the default lock offset.
     frontend = dataclasses.replace(load(CASE), cm_wait_ns=0.0)
     result = training.cold_start(frontend, tmp_path, offset_ppm=0.0)
     assert not result["timeout"]
-    assert 100 < result["cold_start_training_ns"] < 5000
+    assert 100 < result["cold_start_training_ns"] < 5000 + training.WORD_NS * 3000
     assert result["errors_after"] == 0
     assert result["taps"][1] > 0
     assert 0 <= result["phase_code"] < 128
@@ -442,6 +443,24 @@ def test_sides_end_at_the_centrings_end():
     offsets = [7] * 64 + [3] * 64 + [5] * 600
     result = training.part_result(part_record(offsets, centred_at=100), frontend)
     assert [(side["offset"], side["words"]) for side in result["sides"]] == [(7, 64), (3, 36)]
+
+
+def test_sides_in_centre_ahead_of_active():
+    # The first 128 words are CENTRE, with the centring's end in its last
+    # word: the sides lie in CENTRE, and the part is judged from ACTIVE's
+    # first word on.
+    frontend = load(CASE)
+    offsets = [7] * 64 + [3] * 64 + [5] * 600
+    codes = [36] * 128 + [40, 41] * 300
+    record = part_record(offsets, centred_at=127, codes=codes)
+    centre = np.arange(6, 6 + 128)
+    record.words[centre, record.columns["state"]] = training.CENTRE_STATE
+    record.words[centre, record.columns["rx_valid"]] = 0
+    result = training.part_result(record, frontend)
+    assert [(side["offset"], side["words"]) for side in result["sides"]] == [(7, 64), (3, 63)]
+    assert result["centred"] and result["centred_after_words"] == 127 and result["active_words"] == 600
+    assert result["words"] == 512 and result["dither_pp_codes"] == 1
+    assert result["lock_phase_s"] == pytest.approx(eye.loop_lock_phase(frontend, [40, 41] * 256))
 
 
 def test_part_that_leaves_active_gives_the_reason():

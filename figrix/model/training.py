@@ -20,6 +20,7 @@ LATENCY_SEARCH = 1024           # samples between a sample and its decision, at 
 ACTIVE = 5
 TRAIN = 3
 IDLE = 6
+CENTRE_STATE = 7
 TAP_NAMES = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 CENTRE, CENTRE_OFFSET = 0x18, 0x1A  # registers of the lock centring
 CENTRED = 0x4                   # CENTRE bit
@@ -455,9 +456,11 @@ def part_result(record, frontend, words=PART_WORDS):
     centring reported its end, or over its last `words` of ACTIVE where it never did, and the
     centring's sides before that.
 
-    A part that never reached ACTIVE or left it has a reason, and one that left keeps whatever
-    lock it held before. A record that lacks a column, holds unknown or missing words in ACTIVE,
-    or is cut short fails.
+    The centring runs in the CENTRE words that lead into ACTIVE, and the centring's words
+    (centred_after_words) count from the first of them, or from ACTIVE's first word where the
+    lane had none. A part that never reached ACTIVE or left it has a reason, and one that left
+    keeps whatever lock it held before. A record that lacks a column, holds unknown or missing
+    words in CENTRE or ACTIVE, or is cut short fails.
     """
     missing = [name for name in PART_COLUMNS if name not in record.columns]
     if missing:
@@ -474,22 +477,26 @@ def part_result(record, frontend, words=PART_WORDS):
         return result
     result["reached_active"] = True
 
-    # ACTIVE up to its end or to the end of the run
+    # CENTRE ahead of ACTIVE, and ACTIVE up to its end or to the end of the run
     first = int(active[0])
     outside = np.flatnonzero(states[first:] != ACTIVE)
     end = first + int(outside[0]) if outside.size else len(record.words)
     span = np.arange(first, end)
-    if np.any(record["unknown"][span] != 0):
-        raise TrainingError("unknown outputs in ACTIVE")
-    if np.any(np.diff(record["period"][span]) != 8):
-        raise TrainingError("the words of ACTIVE are not consecutive")
-    if np.any(record["line_code"][span] < 0):
-        raise TrainingError("interpolator lines that no code gives in ACTIVE")
-    if not np.all(np.isin(record["centred"][span], (0, 1))):
+    start = first
+    while start > 0 and states[start - 1] == CENTRE_STATE:
+        start -= 1
+    rows = np.arange(start, end)
+    if np.any(record["unknown"][rows] != 0):
+        raise TrainingError("unknown outputs in CENTRE or ACTIVE")
+    if np.any(np.diff(record["period"][rows]) != 8):
+        raise TrainingError("the words of CENTRE and ACTIVE are not consecutive")
+    if np.any(record["line_code"][rows] < 0):
+        raise TrainingError("interpolator lines that no code gives in CENTRE or ACTIVE")
+    if not np.all(np.isin(record["centred"][rows], (0, 1))):
         raise TrainingError("the centred flag holds values other than 0 and 1")
-    offsets = record["detector_offset"][span]
+    offsets = record["detector_offset"][rows]
     if np.any(offsets < -128) or np.any(offsets > 127):
-        raise TrainingError("the detector offset was not recorded in ACTIVE")
+        raise TrainingError("the detector offset was not recorded in CENTRE or ACTIVE")
     result["active_words"] = int(span.size)
     if outside.size:
         result["left_active"] = True
@@ -497,15 +504,16 @@ def part_result(record, frontend, words=PART_WORDS):
                             + state_summary(record, everything[end:]) + ")")
 
     # WINDOW
-    flags = np.flatnonzero(record["centred"][span] == 1)
+    flags = np.flatnonzero(record["centred"][rows] == 1)
     if flags.size:
         result["centred"] = True
         result["centred_after_words"] = int(flags[0])
-        window = span[flags[0]:flags[0] + words]
-        before = span[:flags[0]]
+        opening = max(int(flags[0]) - (first - start), 0)
+        window = span[opening:opening + words]
+        before = rows[:flags[0]]
     else:
         window = span[-words:]
-        before = span
+        before = rows
     if window.size < words and not result["left_active"]:
         raise TrainingError(f"{window.size} words of ACTIVE for the part's lock, short of {words}")
     if window.size:
@@ -531,7 +539,7 @@ def part_result(record, frontend, words=PART_WORDS):
 
 
 def centring_sides(record, rows, frontend, minimum=SIDE_MIN_WORDS):
-    """The runs of one detector offset among `rows` (words of ACTIVE, in order), each with its
+    """The runs of one detector offset among `rows` (words of CENTRE and ACTIVE, in order), each with its
     first word counted from rows[0], its length, and the lock and tap sets over its second half,
     where the loop has settled to the offset. Runs shorter than `minimum` are left out."""
     rows = np.asarray(rows, dtype=np.int64)
