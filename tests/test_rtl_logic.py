@@ -1401,11 +1401,13 @@ def lane_run(image, *plusargs):
     result = subprocess.run(["vvp", "-n", str(image), *plusargs],
                             capture_output=True, text=True, cwd=image.parent)
     assert result.returncode == 0, result.stdout + result.stderr
-    figures = {"states": []}
+    figures = {"states": [], "centre_rates": []}
     for line in result.stdout.splitlines():
         fields = line.split()
         if fields and fields[0] == "state":
             figures["states"].append((float(fields[1]), int(fields[2])))
+        elif fields and fields[0] == "centre_rate":
+            figures["centre_rates"].append((int(fields[1]), int(fields[2])))
         elif fields and not line.startswith(("/", "VCD")):
             figures[fields[0]] = [float(value) for value in fields[1:]]
     return figures
@@ -1444,6 +1446,17 @@ def test_idle_rotation_follows_frequency_offset(lane):
     assert abs(turned - rate * 187.5 / 1024) <= 2
     assert 0 < figures["idle_exit_ns"][0] < 2000 and figures["exit_errors"] == [0]
     assert figures["timeout"] == [0]
+
+
+def test_integral_rests_in_centre_until_the_centre_is_found(lane):
+    # 100 ppm off, the integral must move once it runs; until the centre is
+    # found its gain is 0 and the rate holds what training left.
+    figures = lane_run(lane, "+offset_ui=0.3", "+ppm=100", "+centre_rates=1", "+active_ns=100")
+    resting = [rate for centred, rate in figures["centre_rates"] if not centred]
+    running = [rate for centred, rate in figures["centre_rates"] if centred]
+    assert len(resting) >= 50 and len(set(resting)) == 1
+    assert running and running[-1] != resting[0]
+    assert figures["active_state"] == [ACTIVE] and figures["timeout"] == [0]
 
 
 def test_quiet_far_end_before_idle_keeps_the_taps(lane):

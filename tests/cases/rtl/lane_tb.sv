@@ -27,7 +27,7 @@ module lane_tb;
   logic        timeout;
 
   real         ppm, first_bit, noise_mv, scale, far_quiet_from, far_quiet_to, payload_from;
-  int          seed, payload, payload_seed;
+  int          seed, payload, payload_seed, centre_rates;
   logic        bits [MAX_BITS];
   logic        payload_bits [MAX_BITS];
   realtime     afe_on_since;
@@ -205,6 +205,19 @@ module lane_tb;
     span = high - low;
   endtask
 
+  // With +centre_rates=1, reads RATE and then CENTRE every four words in
+  // CENTRE and prints "centre_rate CENTRED RATE" for each pair. RATE is read
+  // first, so a CENTRED of 0 also holds for the rate read before it.
+  task automatic watch_centre_rate();
+    logic [15:0] rate_value, control;
+    for (int w = 0; w < 4000 && state != 3'd7; w++) @(posedge word_clk);
+    while (state == 3'd7) begin
+      read_register(8'h14, rate_value);
+      read_register(8'h18, control);
+      $display("centre_rate %0d %0d", control[2], $signed(rate_value));
+    end
+  endtask
+
   // Prints "name value" lines and "state time_ns state" on each change.
   always @(state) $display("state %0.1f %0d", $realtime / 1000.0, state);
 
@@ -221,6 +234,7 @@ module lane_tb;
     if (!$value$plusargs("quiet_ns=%d", quiet_before_ns)) quiet_before_ns = 0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("payload=%d", payload)) payload = 0;
+    if (!$value$plusargs("centre_rates=%d", centre_rates)) centre_rates = 0;
     payload_seed = seed;
     first_bit = 1000.0 + first_bit * UI;
     far_quiet_from = 1e18;
@@ -257,6 +271,7 @@ module lane_tb;
     // COLD START
     start_ns = $realtime / 1000.0;
     link_en = 1;
+    if (centre_rates != 0) watch_centre_rate();
     wait_state(3'd5, 12000, cold_ns);
     $display("cold_start_ns %0.1f", cold_ns < 0 ? -1.0 : cold_ns - start_ns);
     if (cold_ns < 0) begin
