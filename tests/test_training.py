@@ -194,7 +194,8 @@ def test_logic_that_does_not_compile_fails(tmp_path, monkeypatch):
 # THE LOGIC AROUND THE MODEL
 
 def test_cold_start_on_the_committed_case(tmp_path):
-    # With the common mode settled, so the test skips the long BIAS_SETTLE wait
+    # With the common mode settled, so the test skips the long BIAS_SETTLE wait. The
+    # time includes CENTRE, up to about 3,000 words from the default lock offset.
     frontend = dataclasses.replace(load(CASE), cm_wait_ns=0.0)
     result = training.cold_start(frontend, tmp_path, offset_ppm=0.0)
     assert not result["timeout"]
