@@ -194,6 +194,12 @@ module rx_phase_loop (
           if (run >= 8'(SLEW_WORDS)) reversals <= '0;
         end
         last_positive <= positive;
+      end else if (update && run != 8'd0) begin
+        // At ff most words at the lock sum to the offset exactly, with nonzero
+        // sums of mostly one sign, so a word that balances also counts as a
+        // reversal; otherwise the lock test waited out the warm time-outs.
+        run       <= 8'd1;
+        reversals <= reversals + {2'd0, reversals != 3'(LOCK_REVERSALS)};
       end
 
       if (clear_lock || !fast) back <= '0;

@@ -194,7 +194,7 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | | | 4 | 0 | W | Clear the error counter. Reads as 0 |
 | 0x01 | STATUS | 2:0 | 0 | R | Sequencer state: OFF 0, BIAS_SETTLE 1, CDR_LOCK 2, TRAIN 3, DECISION_DIRECTED 4, ACTIVE 5, IDLE 6, CENTRE 7 |
 | | | 3 | 0 | R, W1C | Time-out: a time-out ended training on the cold path. Sticky, cleared by writing 1 or by a restart |
-| | | 4 | 0 | R | Phase loop locked: four reversals of the detector's sign without a run of 16 words of one sign |
+| | | 4 | 0 | R | Phase loop locked: four reversals of the detector's sign, or words whose sum equals the offset, without a run of 16 words of one sign |
 | | | 5 | 0 | R | PRBS7 checker locked |
 | | | 6 | 0 | R | Quiet line in the current word |
 | | | 7 | 0 | R | On the idle-exit path with the fallback to cold training still unused |
