@@ -38,6 +38,7 @@ module rx_logic (
   localparam logic [2:0] CENTRE = 3'd7;
 
   logic [2:0]              rst_n_ck;       // ck[3] clocks only a capture flop
+  logic                    rst_n_word_rise;
   logic [3:0]              rst_n_capture;
   logic                    rst_n_word;
   logic [1:0]              link_en_sync, cm_valid_sync;
@@ -95,7 +96,16 @@ module rx_logic (
     rx_reset_sync u_reset_sync (.clk(ck_capture[k]), .rst_n(rst_n), .rst_n_sync(rst_n_capture[k]));
   end
 
-  rx_reset_sync u_reset_sync_word (.clk(word_clk), .rst_n(rst_n), .rst_n_sync(rst_n_word));
+  rx_reset_sync u_reset_sync_word (.clk(word_clk), .rst_n(rst_n), .rst_n_sync(rst_n_word_rise));
+
+  // The word domain's reset is released on word_clk's falling edge, half a
+  // word ahead of its flops' next rising edge. Released on the rising edge,
+  // its removal check across the reset's fanout came within 5 ps of failing
+  // at the fast corner, and the clock tree's placement sets that margin.
+  always_ff @(negedge word_clk or negedge rst_n) begin
+    if (!rst_n) rst_n_word <= 1'b0;
+    else        rst_n_word <= rst_n_word_rise;
+  end
 
   // CHIP INPUTS
   // link_en and cm_valid come from outside the recovered clock's domain.
