@@ -41,6 +41,10 @@ CENTRE_RESTART = 0x2            # CENTRE bit that starts the centring again
 CENTRE_STEP_SHIFT = 4           # CENTRE bits 7:4, the first step either side
 CENTRE_LIMIT_WORDS = 8192       # CENTRE ends after this many words without the centring's end
 DEFAULT_LOCK_OFFSET = 5
+# The cases that are not about the centring run it with 32-word sides (CENTRE at its reset value
+# but for bits 10:8), which takes about a quarter of the default's words; each of them would
+# otherwise spend 15 to 25 CPU-s in CENTRE.
+SHORT_CENTRE = [(CENTRE, 0x4221)]
 OFF, BIAS_SETTLE, CDR_LOCK, DECISION_DIRECTED, CENTRE_STATE = 0, 1, 2, 4, 7
 TAPS = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 REACH_STRETCH = 4               # the channel beyond reach spreads the pulse over four times its length
@@ -493,6 +497,7 @@ def centre_restart(frontend, folder):
 def idle_case(name, frontend, folder, limit_ns, offset_ppm, **options):
     """Train, go idle, exit; checks shared by every idle-exit case. Returns the case, record and time."""
     case = Case(name)
+    options = {"writes": SHORT_CENTRE, **options}
     record = simulate("idle_exit", frontend, folder, options=options, offset_ppm=offset_ppm,
                       name=name.replace(" ", "_"))
     lines_sound(case, record)
@@ -666,7 +671,8 @@ def beyond_reach(frontend, folder):
 
 def payload(frontend, folder):
     case = Case("payload")
-    record = simulate("payload", frontend, folder, options={"payload_words": 256}, offset_ppm=0.0)
+    record = simulate("payload", frontend, folder, options={"payload_words": 256, "writes": SHORT_CENTRE},
+                      offset_ppm=0.0)
     lines_sound(case, record)
     error_free(case, record, record.event("request"), "cold start")
     if not case.check("payload sent in ACTIVE", "payload" in record.events):
@@ -686,7 +692,8 @@ def payload(frontend, folder):
 
 def reset_in_training(frontend, folder):
     case = Case("reset in training")
-    record = simulate("reset_in_training", frontend, folder, options={"train_for_words": 16}, offset_ppm=0.0)
+    record = simulate("reset_in_training", frontend, folder, options={"train_for_words": 16, "writes": SHORT_CENTRE},
+                      offset_ppm=0.0)
     case.check("TRAIN reached before the reset", "train_seen" in record.events)
     released = record.event("reset_released")
     first = record.first(record["time_ps"] >= released)
@@ -702,7 +709,7 @@ def reset_in_training(frontend, folder):
 
 def override(frontend, folder):
     case = Case("override")
-    record = simulate("override", frontend, folder, options={"override_offset": 10, "override_words": 64},
+    record = simulate("override", frontend, folder, options={"override_offset": 10, "override_words": 64, "writes": SHORT_CENTRE},
                       offset_ppm=0.0)
     lines_sound(case, record)
     if not case.check("override set in ACTIVE", "override_target" in record.events):
@@ -733,7 +740,7 @@ def override(frontend, folder):
 
 def active_hold(frontend, folder):
     case = Case("active hold")
-    record = simulate("active_hold", frontend, folder, offset_ppm=0.0)
+    record = simulate("active_hold", frontend, folder, offset_ppm=0.0, options={"writes": SHORT_CENTRE})
     lines_sound(case, record)
     limits = [record.last_read(address) for address in (TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD)]
     bias = record.last_read(TIMEOUT_BIAS)
@@ -757,7 +764,7 @@ def loop_step(frontend, folder):
     case = Case("loop delay")
     record = simulate("loop_step", frontend, folder, offset_ppm=0.0,
                       options={"active_words": SETTLE_WORDS, "step_words": STEP_WORDS, "step_span": STEP_SPAN,
-                               "lags": STEP_LAGS, "inner_signals": True})
+                               "lags": STEP_LAGS, "inner_signals": True, "writes": SHORT_CENTRE})
     lines_sound(case, record)
     if not case.check("steps taken in ACTIVE", "steps_end" in record.events):
         return case, {}

@@ -130,7 +130,7 @@ The other pairings of the supply, temperature and passive ranges were run once, 
 Results
 -------
 
-The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit cf6f1e9, and of the slice's configuration in the same run, unless another run is named. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
+The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit cf6f1e9, and of the slice's configuration in the same run, unless another run is named. The rows of the model's timing margin, idle exits and cold start come from bench ``model`` at commit 2c4d655 (``signoff sim signoff/figrix.toml model --corner C``), on the current logic, which holds the main tap, adapts the other taps only near the threshold and centres the lock before payload. The lane and idle rows of the CI run at cf6f1e9 hold the codes that the earlier logic found. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -206,60 +206,67 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - 21.4 dB
      - schematic, ``return_loss``
      - met
-   * - Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 5,312 words of ACTIVE
+   * - Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 1,472 words of ACTIVE
      - 2 us
-     - 416 ns
      - 400 ns
-     - 416 ns
+     - 448 ns
+     - 448 ns
      - model, ``model``
      - met
    * - Training time from idle exit, stretch
      - 0.5 us
-     - 416 ns
      - 400 ns
-     - 416 ns
+     - 448 ns
+     - 448 ns
      - model, ``model``
      - met, held by a goal
    * - Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped
      - 0 bits
-     - -0.5, 0
-     - -0.8, 0
-     - 1.7, 0
+     - -1.2, 0
+     - -0.2, 0
+     - 5.8, 0
      - model, ``model``
      - met, held by a goal
-   * - The same exit after 512 words of ACTIVE, and the held code against the far end
+   * - The same exit after 512 words of ACTIVE at +100 and -100 ppm, and the held code against the far end
      -
-     - 384 ns, 0.5
-     - 368 ns, 2.1
-     - 512 ns, 4.7
+     - 432 ns, -1.3; 432 ns, 1.2
+     - 384 ns, 1.2; 384 ns, 1.6
+     - 480 ns, 8.5; 528 ns, -7.0
      - model, ``model``
-     - printed
+     - no bit slipped, held by goals
    * - Idle exit whose held codes cannot lock, through the fallback to cold training
      - 2 us
      - 1,584 ns
-     - 1,600 ns
-     - 1,584 ns
+     - 1,552 ns
+     - 1,616 ns
      - model, ``model``
      - met, held by a goal
-   * - Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts
+   * - Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts, each trained as itself
      - 0.25 UI
-     - 0.448 UI
-     - 0.214 UI
-     - 0.307 UI
+     - 0.372 UI
+     - 0.296 UI
+     - 0.355 UI
      - model, ``model``
-     - missed at ss, open
+     - met
    * - Timing margin, stretch, worst part
      - 0.35 UI
-     - 0.448 UI
-     - 0.214 UI
-     - 0.307 UI
+     - 0.372 UI
+     - 0.296 UI
+     - 0.355 UI
      - model, ``model``
-     - met at tt, missed at ss and ff, gates nothing
+     - met at tt and ff, missed at ss, gates nothing
+   * - Median of the 30 parts, and parts below 0.25 UI
+     -
+     - 0.495 UI, 0
+     - 0.373 UI, 0
+     - 0.501 UI, 0
+     - model, ``model``
+     - measured
    * - Timing margin of the nominal part
      -
-     - 0.544 UI
-     - 0.404 UI
-     - 0.508 UI
+     - 0.513 UI
+     - 0.414 UI
+     - 0.571 UI
      - model, ``model``
      - measured
    * - Peak-distortion eye at the CTLE output
@@ -269,11 +276,11 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - 135 mV
      - model, ``model``
      - printed
-   * - Cold-start training time, with the 581 us common-mode wait
+   * - Cold-start training time, with the 581 us common-mode wait and the lock centring
      -
-     - 582.5 us
-     - 581.9 us
-     - 582.1 us
+     - 659.3 us
+     - 613.6 us
+     - 618.0 us
      - model, ``model``
      - printed
    * - Failed checks of the logic bench, its loops closed around the model
@@ -391,13 +398,10 @@ Open items
 
 These are listed as open in the project's pending list:
 
-- The timing margin at ss for the worst of 30 drawn parts, 0.214 UI against 0.25 UI. The nominal part has 0.404 UI there, and tt and ff meet the row with their worst parts. The worst part's own bathtub lies lopsided about the lock that the logic centres on the nominal part, and the loop dithers by three codes (Design failures, Logic).
-- The planted CTLE fault, which judges the timing-margin row and cannot be caught while that row is open at ss.
 - The design review's device-stress bound in the slice. At ff a 1.8 V device of the extracted slice sees 2.065 V (2.109 V on the schematic). The one design that met the bound needs 197 devices a slice against the specification's 150.
 - The design review's device-stress bound in the track-and-hold at one crossed corner, ff with high passives, where a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix).
-- The idle exit after only 512 words of ACTIVE with the far end at -100 ppm, which at ff came back one bit early (the held code 14.4 steps off after 20 us of IDLE). After 1,216 words of ACTIVE no exit slipped (Idle mode).
 
-The stretch row of the timing margin, missed at ss and ff, is printed and gates nothing. The stretch row of the idle-exit training time is met at every corner and is held by a goal.
+The stretch row of the timing margin, missed at ss, is printed and gates nothing. The stretch row of the idle-exit training time is met at every corner and is held by a goal.
 
 Error rates
 -----------
@@ -462,7 +466,7 @@ With ``link_en`` low the lane freezes its loops, holds the four taps, gates the 
      - 1,584 ns
      - model, bench ``model``, CI run at cf6f1e9
 
-The held rate needs ACTIVE to last 1,216 words (19.5 us) after a cold start for its whole span of 1,024 words. A shorter ACTIVE holds a rate from a shorter span, which the lock centring's own moves can bias, and after 512 words at -100 ppm the lock at ff came back one bit early. Below 320 words of ACTIVE the held rate is the loop's integral, low-passed, and over a long idle it can leave the code more than half a UI off.
+The held rate needs ACTIVE to last 1,216 words (19.5 us) after a cold start for its whole span of 1,024 words. A shorter ACTIVE holds a rate from a shorter span. The lock centring ends before ACTIVE, so its moves no longer reach the span, and after 512 words at +100 and -100 ppm no exit slipped at any corner (bench ``model`` at 2c4d655). Below 320 words of ACTIVE the held rate is the loop's integral, low-passed, and over a long idle it can leave the code more than half a UI off.
 
 The logic bench's cases at tt gave, after 20 us of IDLE, 400 and 448 ns after 1,280 words of ACTIVE at +100 and -100 ppm, and 368 and 704 ns after 512 words, with the held code -1.4, -0.2, -0.5 and -10.4 steps from the far end and no bit slipped. A far end quiet from 1 us before idle entry gave 544 ns, and sampling clocks moved half a UI while idle, onto the detector's unstable zero, gave 640 ns with no error in ACTIVE (bench ``logic``, CI run at cf6f1e9).
 
@@ -592,7 +596,7 @@ The area and the wiring capacitance are from the slice's configuration in the CI
 Logic implementation
 --------------------
 
-The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 23,449 generic cells (``make rtl`` at 72dc8c7; 23,414 in the CI run at cf6f1e9, before the lock centring's two restart branches became one). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 980 ps after their sampling edge over the three corners (bench ``lane``, CI run at cf6f1e9), which bounds the capture branches' latency. The constraints take 0.990 ns as the latest change.
+The logic is SystemVerilog in one module a file, linted by Verilator with every warning enabled. Yosys maps ``rx_logic`` to 24,808 generic cells (``make rtl`` at 5c8ca38, with the LMS's registered correlations, the filtered gear and CENTRE; 23,449 at 72dc8c7). The capture flops take the slices' latch outputs on clock branches of their own, and the latch outputs changed between 304 and 980 ps after their sampling edge over the three corners (bench ``lane``, CI run at cf6f1e9), which bounds the capture branches' latency. The constraints take 0.990 ns as the latest change.
 
 The word logic is cut into registered stages of one word, and the detector works on the ADC codes ahead of the FFE, so the loop sees a code change four words after it is applied, as the logic bench measures by stepping the code once under the override (README, Word pipeline). In ACTIVE LMS runs in a slow gear that keeps the taps within one LSB, and a lock centring moves the detector's offset to each side in turn and settles where the mean code magnitude is largest, which lies within about 20 ps of the bathtub's centre on the model (README, Lock centring). The logic is placed and routed by the kit's stock OpenROAD flow on sky130hd inside CI (bench ``flow``), with the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners, a 5 % derate early and late, the latch inputs' ``-max`` and ``-min`` delays from the lane's latch timing, and each corner timed alone after extraction of the routed nets. The figures below are from bench ``flow`` in the CI run at e8351f7, on 6 cores, with the latch inputs' ``-max`` delay at 0.990 ns, except the branch latency, which is from the CI run at 9b42a87 and was not read from the later runs.
 

@@ -211,3 +211,38 @@ The third review read the trained lane before the word pipeline.
      - CI's 30 minute aim missed, its 120 minute cut-off nears
      - ``signoff run`` gets a job for every core, because it starts the benches in the order of the specification's rows, where the flow and the idle bench come last. The flow gets three quarters of the cores. The lane and idle benches run only the training they use and form no bathtub.
      - ``.ci/run`` on a clean clone, timed by stage in the README (Tools and set-up): 46.2 minutes at 7870c0c, of which the lane configuration's rows took 35.1 with the flow from about 7 minutes in (27.8 minutes on 6 cores), against 62 minutes for the whole run at 9b42a87.
+
+Findings of the fourth and fifth reviews
+----------------------------------------
+
+A reviewer ran the logic around the model for each of the 30 drawn parts with that part's own thresholds and noise seed, and read the plan for the self-trained margin. These rows are the ones that the self-trained margin covers. Rows F3 to F5 and G1 to G3 belong to the low-power idle and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Each drawn part was judged at the nominal part's lock and taps from one training with noise seed 1. Trained as themselves, the worst part kept 0.029 UI at tt and 0.012 UI at ss, and sign-sign LMS on 3-bit codes ended at different tap sets ([0, 20, 0, -3] at ss, [0, 20, -4, 0] at tt) for different seeds and offsets.
+     - Blocks ``timing_margin`` at every corner
+     - Bench ``model`` trains every part as itself. The map of the LMS on the model's statistical eye showed several fixed points for sign-sign LMS, and the least-error equaliser of sign-error LMS losing margin at tt to the 3-bit quantiser (note LMS map and lock centring). The LMS now holds the main tap and adapts the others only on samples decided wrongly or within the main tap's weight of the threshold, with no dead zone, so every part keeps the cold start [0, 24, 0, 0], which the map names as the good fixed point at every corner. The loop's slow gear sums the detector over words, which cut the dither to 1 to 3 codes, and the lock centring runs in its own state CENTRE on a code magnitude limited to 2 (README, Adaptation, Phase loop and Lock centring).
+     - ``timing_margin_ui`` in bench ``model`` is the worst of 30 self-trained parts, each judged at its own lock over its own tap history with its own dither, with ``timing_margin_nominal_ui``, ``parts_median_margin_ui``, ``parts_below_0p25_ui``, ``parts_left_active`` and the worst part's taps, lock and dither beside it. Runs and attempts: Results in the README, and Design failures, Logic. ``make seeds`` trains the nominal and the worst part with 20 seeds at each corner (note Training seeds).
+   * - F2
+     - Payload flowed in ACTIVE while the centring moved the lock up to 3.2 codes to each side, where the nominal part at tt kept 0.281 UI and a drawn part 0.123 UI.
+     - ``timing_margin`` missed for tens of microseconds of ACTIVE
+     - The centring runs before payload, in CENTRE after DECISION_DIRECTED on the cold path, and ends there. The idle-exit path and the training after a fallback keep the centre, and a restart of the centring takes the lane from ACTIVE to CENTRE with ``rx_valid`` low.
+     - ``timing_margin_centring_ui`` in bench ``model``, the worst margin over the parts at the outermost locks that payload meets while the centring moves the lock, held at 0.25 UI by a goal. With the centring in CENTRE that is each part's settled lock. ``timing_margin_centre_state_ui`` prints the margin at the outermost sides in CENTRE, before payload, and gates nothing. The logic bench's cases check CENTRE ahead of ACTIVE, no CENTRE after an idle exit or a fallback, and the restart.
+   * - G4
+     - A planted fault aimed at the self-trained margin would train 90 parts again in the fault stage, and serial parts would pass bench ``model``'s limit under CI's load.
+     - CI's 30 minute aim missed
+     - The parts train on a fixed pool of four worker processes inside bench ``model``, each part's run ends 512 words after its centring ends, and the bench prints its own time. The planted CTLE fault is aimed at ``nominal_timing_margin`` of bench ``model_nominal``, which runs the block measurements and the nominal part alone.
+     - ``.ci/run`` timed by stage on a clean clone (README, Tools and set-up). Bench ``model`` prints ``parts_wall_s`` and ``parts_cpu_s``.
+   * - G5
+     - The worst of 30 single trainings is a draw when a training can end at a bad fixed point, and the harness drew each run's noise from one generator in clocked words, so one more word before ACTIVE redrew every later sample.
+     - ``timing_margin`` unstable between commits
+     - Each sample's jitter and noise come from its sample number and the run's seed. Bench ``model`` counts the trainings at its corner (the 30 parts and the nominal part) whose taps ended away from the good fixed point that the LMS map names, and a goal holds ``trainings_off_fixed_point`` at 0.
+     - ``trainings_off_fixed_point`` at every corner in bench ``model``. ``make seeds`` and its recorded run (note Training seeds). ``tests/test_model_frontend.py`` checks that a sample's noise does not depend on how the periods are grouped.

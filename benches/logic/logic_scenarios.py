@@ -418,6 +418,7 @@ async def idle_exit(bench, options):
 
 async def payload(bench, options):
     await power_on(bench)
+    await configure(bench, options)
     if not await train(bench, options["train_words"]):
         return
     await bench.words(options["active_words"])
@@ -427,6 +428,7 @@ async def payload(bench, options):
 
 async def reset_in_training(bench, options):
     await power_on(bench)
+    await configure(bench, options)
     bench.power_up()
     if await bench.until(lambda w: w["state"] == TRAIN, options["train_words"]):
         bench.mark("train_seen")
@@ -442,6 +444,7 @@ async def reset_in_training(bench, options):
 
 async def override(bench, options):
     await power_on(bench)
+    await configure(bench, options)
     if not await train(bench, options["train_words"]):
         return
     await bench.words(options["active_words"])
@@ -461,6 +464,7 @@ async def override(bench, options):
 async def active_hold(bench, options):
     """ACTIVE for longer than every time-out, with the bias time-out brought down to the longest of the others."""
     await power_on(bench)
+    await configure(bench, options)
     limits = [await bench.read(address) for address in (TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD)]
     await bench.write(TIMEOUT_BIAS, max(limits))
     await bench.read(TIMEOUT_BIAS)
@@ -483,6 +487,7 @@ async def loop_step(bench, options):
     where the loop had locked.
     """
     await power_on(bench)
+    await configure(bench, options)
     if not await train(bench, options["train_words"]):
         return
     await bench.words(options["active_words"])

@@ -11,7 +11,7 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit cf6f1e9, and the slice's own configuration from the same run.
+The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit cf6f1e9, and the slice's own configuration from the same run. That run predates the adaptation, the slow gear and the lock centring of the current logic, so its lane and idle rows hold the codes that the earlier logic found; the model's rows name their own runs (`signoff sim signoff/figrix.toml model --corner C` at the commit named).
 
 | Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
@@ -25,24 +25,28 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 427 ps | 584 ps | 316 ps | extracted slice, bench `resolve` |
 | Comparator resolve, 20 mV beyond threshold, slice alone | 600 ps | 416 ps | 549 ps | 312 ps | extracted slice, bench `resolve` of `signoff run signoff/flash_slice.toml` |
 | Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | extracted slice, bench `thresholds` |
-| Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 5,312 words of ACTIVE | 2 us (0.5 us stretch) | 416 ns | 400 ns | 416 ns | model, bench `model` |
-| Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped | 0 bits | -0.5, 0 | -0.8, 0 | 1.7, 0 | model, bench `model` |
-| The same exit after 512 words of ACTIVE, and the held code against the far end | | 384 ns, 0.5 | 368 ns, 2.1 | 512 ns, 4.7 | model, bench `model` |
-| Idle exit whose held codes cannot lock, through the fallback to cold training | 2 us | 1,584 ns | 1,600 ns | 1,584 ns | model, bench `model` |
-| The exit after 512 words of ACTIVE at -100 ppm, the held code against the far end, and bits slipped | 0 bits | 560 ns, -3.6, 0 | 544 ns, 4.5, 0 | 672 ns, -14.4, -1, in `signoff/pending` | model, bench `model`, CI run at e8351f7 |
-| Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts | 0.25 UI (0.35 stretch) | 0.448 UI | 0.214 UI, in `signoff/pending` | 0.307 UI | model, bench `model` |
-| Timing margin, nominal part | | 0.544 UI | 0.404 UI | 0.508 UI | model, bench `model` |
-| Bathtub edges from the loop's lock, nominal and worst part | | -0.293, +0.272 and -0.224, +0.231 UI | -0.202, +0.208 and -0.177, +0.107 UI | -0.254, +0.320 and -0.154, +0.263 UI | model, bench `model` |
-| Lock offset that the centring settled to, in detector units (start 5) | | 13 | 3 | 2 | model, bench `model` |
-| Tap sets held over 512 words of ACTIVE, and their ranges | | 3: 0, 23 to 24, -2, -1 to 0 | 1: 0, 19, -2, -1 | 6: 0, 26 to 27, -1 to 0, -1 to 0 | model, bench `model` |
+| Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 1,472 words of ACTIVE | 2 us (0.5 us stretch) | 400 ns | 448 ns | 448 ns | model, bench `model` at 2c4d655 |
+| Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped | 0 bits | -1.2, 0 | -0.2, 0 | 5.8, 0 | model, bench `model` at 2c4d655 |
+| The same exit after 512 words of ACTIVE, and the held code against the far end | | 432 ns, -1.3 | 384 ns, 1.2 | 480 ns, 8.5 | model, bench `model` at 2c4d655 |
+| Idle exit whose held codes cannot lock, through the fallback to cold training | 2 us | 1,584 ns | 1,552 ns | 1,616 ns | model, bench `model` at 2c4d655 |
+| The exit after 512 words of ACTIVE at -100 ppm, the held code against the far end, and bits slipped | 0 bits | 432 ns, 1.2, 0 | 384 ns, 1.6, 0 | 528 ns, -7.0, 0 | model, bench `model` at 2c4d655 |
+| Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts, each trained as itself | 0.25 UI (0.35 stretch) | 0.372 UI (part 18) | 0.296 UI (part 13) | 0.355 UI (part 3) | model, bench `model` at 2c4d655 |
+| Median of the 30 parts, and parts below 0.25 UI | | 0.495 UI, 0 | 0.373 UI, 0 | 0.501 UI, 0 | model, bench `model` at 2c4d655 |
+| Timing margin, nominal part (seed 1) | | 0.513 UI | 0.414 UI | 0.571 UI | model, bench `model` at 2c4d655 |
+| Worst part's bathtub edges from its own lock, its lock and its dither | | -0.186, +0.302 UI, 2,728 ps, 3 codes | -0.196, +0.148 UI, 2,790 ps, 3 codes | -0.292, +0.177 UI, 2,772 ps, 3 codes | model, bench `model` at 2c4d655 |
+| Margin at the locks that payload meets while the centring moves the lock, worst part | 0.25 UI (goal) | 0.372 UI | 0.296 UI | 0.355 UI | model, bench `model` at 2c4d655; the centring ends before payload |
+| Margin at the centring's outermost sides in CENTRE, before payload, worst part | | 0.139 UI | 0.110 UI | 0.077 UI | model, bench `model` at 2c4d655 |
+| Trainings (30 parts and the nominal part) whose taps ended away from the LMS map's good fixed point, and parts that left ACTIVE | 0 (goals) | 0, 0 | 0, 0 | 0, 0 | model, bench `model` at 2c4d655 |
+| Taps that every training held over its 512 words of ACTIVE | | 0, 24, 0, 0 | 0, 24, 0, 0 | 0, 24, 0, 0 | model, bench `model` at 2c4d655 |
+| Lock offset that the nominal part's centring settled to, in detector units (start 5) | | 13 | 1 | 2 | model, bench `model` at 2c4d655 |
 | Peak-distortion eye at the CTLE output | | 165 mV | 137 mV | 135 mV | model, bench `model` |
-| Cold-start training time, with the 581 us common-mode wait | | 582.5 us | 581.9 us | 582.1 us | model, bench `model` |
-| Logic bench failures over 17 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` |
-| Held code against the far end after 20 us of IDLE at +100 and -100 ppm, after 1,280 and 512 words of ACTIVE, and bits slipped | 0 bits | -1.4, -0.2, -0.5, -10.4 steps, 0 | | | Icarus, bench `logic` |
-| Loop delay from a code step to the detector, and the slow gear's agreeing words | | 4 words, 6 | | | Icarus, bench `logic` |
-| Lock centring from 10 units off the default start, against the default start's centre | | -5 to 12, 10 | | | Icarus, bench `logic` |
+| Cold-start training time, with the 581 us common-mode wait and the lock centring | | 659.3 us | 613.6 us | 618.0 us | model, bench `model` at 2c4d655 |
+| Logic bench failures over 18 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` at 5c8ca38 with the cases' centring on 32-word sides |
+| Held code against the far end after 20 us of IDLE at +100 and -100 ppm, after 1,280 and 512 words of ACTIVE, and bits slipped | 0 bits | 0.0, -1.1, -0.5, -3.1 steps, 0 | | | Icarus, bench `logic` at 5c8ca38 |
+| Loop delay from a code step to the detector, and the filtered gear's hold | | 4 words, 5 words | | | Icarus, bench `logic` at 5c8ca38 |
+| Lock centring from 10 units off the default start, its centre and its words of CENTRE, against the default start's centre | | -5 to 11 in 5,312 words, 12 | | | Icarus, bench `logic` at 5c8ca38 |
 | Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
-| Loop dither in ACTIVE after the centring, peak to peak | | 2 codes | 3 codes | 3 codes | model, bench `model` (2 codes in bench `logic`) |
+| Loop dither in ACTIVE after the centring, peak to peak, nominal part | | 2 codes | 2 codes | 1 code | model, bench `model` at 2c4d655 |
 | Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.87 V | 1.79, 1.79 V | 1.947, 1.946 V | schematic with the extracted slice, bench `track_hold` |
 | Worst 1.8 V device voltage in the slice | 1.95 V | 1.96 V | 1.85 V | 2.07 V | extracted slice, bench `track_hold` |
 | Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 127 ps | 421 ps, 78 ps | schematic with the extracted slice, bench `track_hold` |
@@ -53,10 +57,10 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
 | Lane bench CPU time (transistor lane alone) | 900 s | 237 s (184 s) | 216 s (167 s) | 232 s (179 s) | bench `lane` under CI's load |
 | Model bench CPU time, block measurements | 180 s | 41 s | 40 s | 44 s | bench `model` under CI's load |
-| Logic bench CPU time | 300 s | 98 s | | | bench `logic` under CI's load |
+| Logic bench CPU time | 300 s | 188 s | | | bench `logic` at 5c8ca38, beside the flow |
 | Slice devices | 150 | 145 | | | `tests/test_slice_devices.py`, and LVS of the drawn slice |
 | Slice area and wiring capacitance | | 10,136 um2, 645 fF | | | extracted slice, `signoff run signoff/flash_slice.toml` |
-| Logic cells, generic after Yosys synthesis | | 23,449 | | | `make rtl` at 72dc8c7 (23,414 at cf6f1e9) |
+| Logic cells, generic after Yosys synthesis | | 24,808 | | | `make rtl` at 5c8ca38 (23,449 at 72dc8c7) |
 | Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model, `en_clk` 48 ns after `en_afe` | | 49.3 ns, 0 errors | | | extracted slice, bench `idle` |
 | Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` |
 | Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.171, +0.040 ns | +0.476, +0.044 ns | routed logic, bench `flow`, CI run at e8351f7 (Logic flow) |
@@ -297,9 +301,9 @@ The integral path wanders with its gain, and after a short training it can be fa
 
 ## Model
 
-The model (`figrix/model/`) takes its parameters from block simulations at the corner in the same bench run: the pulse response at the CTLE output at the lane's own levels with the track-and-holds clocked, the slice thresholds behind a clocked track-and-hold, the interpolator's code-to-phase curve with the clock buffers, the CTLE noise from `.noise`, and the front end's wake-up. It gives the peak-distortion eye, the eye over the lane's own bits by superposition, a statistical eye after the FFE and the 3-bit quantiser, and the bathtub at an estimated BER of 1e-12. The training times come from the real logic in Icarus running around the model. For the idle exit, bench `model` runs 20 us of IDLE after 5,312 words of ACTIVE (the centring's 4,096 words and a whole window of the held rate), after 512 words at +100 ppm and at -100 ppm, and once with the far end quiet from the exit until the warm CDR_LOCK has timed out, which forces the fallback. Each run prints its time, the held code against the far end at the exit in steps (`idle_exit_phase_error_steps`) and the bits by which the lock after the exit lies from the lock before the idle (`idle_exit_slip_bits`), both taken from the applied code less the far end's drift at its offset.
+The model (`figrix/model/`) takes its parameters from block simulations at the corner in the same bench run: the pulse response at the CTLE output at the lane's own levels with the track-and-holds clocked, the slice thresholds behind a clocked track-and-hold, the interpolator's code-to-phase curve with the clock buffers, the CTLE noise from `.noise`, and the front end's wake-up. It gives the peak-distortion eye, the eye over the lane's own bits by superposition, a statistical eye after the FFE and the 3-bit quantiser, and the bathtub at an estimated BER of 1e-12. The training times come from the real logic in Icarus running around the model. For the idle exit, bench `model` runs 20 us of IDLE after 1,472 words of ACTIVE (a whole window of the held rate and 256 words more), after 512 words at +100 ppm and at -100 ppm, and once with the far end quiet from the exit until the warm CDR_LOCK has timed out, which forces the fallback. Each run prints its time, the held code against the far end at the exit in steps (`idle_exit_phase_error_steps`) and the bits by which the lock after the exit lies from the lock before the idle (`idle_exit_slip_bits`), both taken from the applied code less the far end's drift at its offset.
 
-The timing margin belongs to a part. The logic's dither run holds ACTIVE for 4,096 words, while the lock centring ends, and then 512 more, and the bathtub is the average of the BER over the tap sets that the logic held in those 512 words, each weighted by its words, around the mean phase of the codes it applied. A part is the measured thresholds plus one offset for each comparator of each slice, drawn from a fixed seed at 12.6 mV rms, the threshold bench's spread at ss about each comparator's own mean. Sample n is then quantised by slice n mod 4, and the FFE's neighbours come from the other slices. Bench `model` draws 30 parts at each corner and prints the worst as `timing_margin_ui`, with the part without offsets as `timing_margin_nominal_ui`. Each margin is twice the smaller distance from the lock to a bathtub edge. The lane and idle benches form no bathtub, and their model runs only the training they use. `make measured-parts` forms the margin at ss for each of the threshold bench's 30 measured parts (Measured parts).
+The timing margin belongs to a part, and each part trains itself. A part is the measured thresholds plus one offset for each comparator of each slice, drawn from a fixed seed at 12.6 mV rms, the threshold bench's spread at ss about each comparator's own mean. Sample n is quantised by slice n mod 4, and the FFE's neighbours come from the other slices. Bench `model` draws 30 parts at each corner, and part i runs the real logic around a front-end model with its own 28 thresholds and its own noise seed i + 1 from a cold start through the lock centring to 512 words of ACTIVE, with the far end at the receiver's frequency. The nominal part, without offsets, runs the same way with seed 1. The parts train on a fixed pool of four worker processes, one run folder each. Each part's bathtub is the average of the BER over the tap sets that it held in those 512 words, each weighted by its words, around the mean phase of the codes it applied, with its own dither in the bounded jitter. `timing_margin_ui` is the worst part and `timing_margin_nominal_ui` the nominal part, beside the median, the count below 0.25 UI, the parts that left ACTIVE (counted with a margin of 0) and the worst part's taps, lock and dither. Each margin is twice the smaller distance from the lock to a bathtub edge. The bench also prints `trainings_off_fixed_point`, the trainings whose taps ended away from the good fixed point that the LMS map names at the corner's nominal lock, and the margins at the lock centring's sides (Lock centring). The harness draws each sample's jitter and noise from its sample number and the run's seed, so a change in the number of words before ACTIVE does not redraw the noise of every later sample. Bench `model_nominal` runs the block measurements and the nominal part alone, and the planted CTLE fault is aimed at its `nominal_timing_margin` row. The lane and idle benches form no bathtub, and their model runs only the training they use. `make seeds` trains the nominal and the worst part with seeds 1 to 20 at each corner (note Training seeds), and `make measured-parts` forms the margin at ss for each of the threshold bench's 30 measured parts (Measured parts).
 
 `doc/plots/bathtub.png` shows the bathtub at each corner, and `doc/plots/lane_eye_tt.png` the CTLE output over the lane's compared bits at tt, transistors against the model's superposition.
 
