@@ -18,7 +18,7 @@ NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 SYMBOLS := $(wildcard xschem/*.sym)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all venv netlists rtl layout flow lane idle benches characterise wakeup crossed measured-parts seeds test pytest signoff plots clean
+.PHONY: all venv netlists rtl layout flow lane idle benches characterise wakeup crossed measured-parts seeds lms-map test pytest signoff plots clean
 
 all: venv netlists rtl layout
 
@@ -116,6 +116,20 @@ measured-parts: venv netlists rtl layout
 	$(PYTHON) scripts/measured_parts.py --model $(MEASURED)/model/spec/model/ss \
 	  --thresholds $(MEASURED)/thresholds/spec/thresholds --samples 30 | tee $(MEASURED)/parts.txt; \
 	  exit $${PIPESTATUS[0]}
+
+# Where the LMS and the lock centring settle on the model's statistical eye (note LMS map and lock
+# centring): bench model at each corner into build/lms_map, then scripts/lms_map.py on each run's
+# files. signoff sim exits 1 on a missed row, so the script judges each run's files.
+LMS_MAP := build/lms_map
+lms-map: venv netlists rtl layout
+	@mkdir -p $(LMS_MAP)
+	for corner in tt ss ff; do \
+	  signoff sim signoff/figrix.toml model --corner $$corner --out $(LMS_MAP)/model_$$corner \
+	    || echo "# signoff sim exited $$? on a missed row; lms_map.py judges the run's files"; \
+	  $(PYTHON) scripts/lms_map.py $(LMS_MAP)/model_$$corner/spec/model/$$corner \
+	    --png $(LMS_MAP)/map_$$corner.png | tee $(LMS_MAP)/$$corner.txt; \
+	  test $${PIPESTATUS[0]} -eq 0 || exit 1; \
+	done
 
 # The nominal and the worst drawn part of bench model at each corner, each trained again with noise
 # seeds 1 to 20 on that run's front-end file (scripts/train_seeds.py), into build/seeds. Each corner

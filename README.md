@@ -392,7 +392,7 @@ The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took 
 
 The release bars (`signoff run --release`, in which nothing may stay open) were run on a clean clone at e8351f7, beside that commit's CI run. The slice's configuration gave SIGNOFF PASS. The lane's configuration gave SIGNOFF FAIL on exactly the items of `signoff/pending` that it judges: the timing margin at ss, the CTLE fault that judges it, the slice's device stress and the short idle exit at -100 ppm.
 
-Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make measured-parts` the model's timing margin at ss for each part that the threshold bench measures (about 17 minutes on 2 cores), `make flow` the logic flow alone on every core, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
+Other targets run benches for the designer and are not part of CI: `make benches` runs the block benches at every corner and tabulates their figures, `make characterise` the lane's tolerance run and the full interpolator sweep, `make wakeup` the front-end wake-up and common-mode step benches, `make crossed` the blocks at the crossed corners, `make measured-parts` the model's timing margin at ss for each part that the threshold bench measures (about 17 minutes on 2 cores), `make seeds` bench `model` at each corner and then its nominal and worst part trained with seeds 1 to 20 (note Training seeds), `make lms-map` the LMS map at each corner, `make flow` the logic flow alone on every core, `make idle` the idle bench at one corner (`CORNER=tt` by default), and `make plots` redraws the channel, training and bathtub plots and the picture of the slice layout.
 
 ## Documents
 
@@ -403,5 +403,7 @@ Other targets run benches for the designer and are not part of CI: `make benches
 - `doc/crossed_corners.rst`: the blocks at the crossings of the specification's ranges.
 - `doc/model_runtime.rst`: the cuts in the model's block measurements and the figures they moved.
 - `doc/measured_parts.rst`: the model's timing margin at ss for each of the threshold bench's 30 measured parts.
+- `doc/lms_map.rst`: where the LMS and the lock centring settle on the model's statistical eye, for the earlier and the current adaptation.
+- `doc/training_seeds.rst`: the nominal and the worst part trained with 20 noise seeds at each corner.
 - `doc/integration_guide.rst`: the training sequence as an integrating chip team uses it, with enables, registers, the far end's duties and time-outs.
 - `doc/datasheet.rst`: the lane for a buyer, with ports, operating conditions, every specification row at tt, ss and ff, the model's budget and the plots.
