@@ -63,8 +63,8 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Logic cells, generic after Yosys synthesis | | 24,808 | | | `make rtl` at 5c8ca38 (23,449 at 72dc8c7) |
 | Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model, `en_clk` 48 ns after `en_afe` | | 49.3 ns, 0 errors | | | extracted slice, bench `idle` |
 | Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` |
-| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.171, +0.040 ns | +0.476, +0.044 ns | routed logic, bench `flow`, CI run at e8351f7 (Logic flow) |
-| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 0, 17,288 cells | | | routed logic, bench `flow`, CI run at e8351f7 (Logic flow) |
+| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.159, +0.039 ns | +0.476, +0.044 ns | routed logic, `make flow` at 5c8ca38 on 5 cores (Logic flow) |
+| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 2, 19,875 cells | | | routed logic, `make flow` at 5c8ca38 on 5 cores, 16.3 minutes (Logic flow) |
 
 The front end's energy splits by block as follows (pJ/bit over the compared bits, same run, bench `lane`). Each block group has its own supply port on `rx_afe`, and the references are the ladders' current from `refp` and `refn`.
 
@@ -81,7 +81,7 @@ The front end's energy splits by block as follows (pJ/bit over the compared bits
 
 In IDLE the interpolators and the clock buffers keep running, because the logic runs on the recovered clock, and they draw most of the idle current. The termination's centre-tap divider holds the line's common mode.
 
-The logic is placed and routed by the kit's stock OpenROAD flow inside CI, and meets setup and hold at the slow and the fast Liberty corner with a 5 % derate, with no route or antenna violation (Logic flow).
+The logic is placed and routed by the kit's stock OpenROAD flow inside CI, and meets setup and hold at the slow and the fast Liberty corner with a 5 % derate, with no route violation (Logic flow). The run at 5c8ca38 left 2 nets that break the antenna rule after detailed routing's one repair round, which no row judges.
 
 The design review's bound on the slice's device stress is missed at ff and listed in `signoff/pending`, with the one design that met it and why it was not kept (more devices than the specification allows a slice).
 
@@ -362,7 +362,7 @@ In the CI run at cf6f1e9 the flow took 12.2 minutes on 6 cores. It started about
 | Corner timing | 13 s | 25 s |
 | Total | 711 s | 2,741 s |
 
-Detailed routing sets the flow's time. The run left 4 nets that break the antenna rule after its one repair round, and the CI run at e8351f7, with the latch inputs' new `-max` delay, left none; no row of the specification judges them. That run took 22.1 minutes, beside a release run of the whole configuration on the same machine. The flow took 27.8 minutes on 6 cores at 7870c0c, in a run in which the other benches took two to three times the CPU time they took here, so the two flow times do not compare.
+Detailed routing sets the flow's time. With the LMS's registered correlations and the filtered gear (19,875 cells), `make flow` at 5c8ca38 left 2 nets that break the antenna rule and took 16.3 minutes on 5 cores beside other benches. An earlier run left 4 nets that break the antenna rule after its one repair round, and the CI run at e8351f7, with the latch inputs' new `-max` delay, left none; no row of the specification judges them. That run took 22.1 minutes, beside a release run of the whole configuration on the same machine. The flow took 27.8 minutes on 6 cores at 7870c0c, in a run in which the other benches took two to three times the CPU time they took here, so the two flow times do not compare.
 
 ## Tools and set-up
 
