@@ -1,7 +1,7 @@
 LMS map and lock centring on the statistical eye
 ================================================
 
-The FFE's pre-, post1 and post2 taps are adapted by sign-sign LMS on the marginal samples (``rx_lms``), with the main tap held at INITIAL_TAP (24), and the lock is centred on the mean code magnitude (``rx_lock_centre``) in the CENTRE state before ACTIVE. Both settle on the eye that the model already forms, so we map them there. ``figrix/model/lmsmap.py`` takes a part's pulse, thresholds and noise at one lock phase and gives, for any tap set, the expected correlation that drives each tap. From it we follow the expected steps over a grid of tap sets to their end points, and we sweep the candidate centring measures against each part's bathtub. ``scripts/lms_map.py`` prints both for one model run folder.
+The FFE's pre-, post1 and post2 taps are adapted by sign-sign LMS on the marginal samples (``rx_lms``), with the main tap held at INITIAL_TAP (24), and the lock is centred on the mean code magnitude, limited to 2 a code (``rx_lock_centre``), in the CENTRE state before ACTIVE. Both settle on the eye that the model already forms, so we map them there. ``figrix/model/lmsmap.py`` takes a part's pulse, thresholds and noise at one lock phase and gives, for any tap set, the expected correlation that drives each tap. From it we follow the expected steps over a grid of tap sets to their end points, and we sweep the candidate centring measures against each part's bathtub. ``scripts/lms_map.py`` prints both for one model run folder.
 
 The earlier LMS adapted all four taps towards a target on every sample. Its map led to the present rule and is kept below.
 
@@ -238,6 +238,8 @@ A positive distance lies after the bathtub centre. The run's lock row is the mar
 - The small-output counts sit 14 to 27 ps late in the median and are worse than the code magnitude at ss and ff. Their eye-scan midpoints at 1e-2 and 1e-3 gain nothing over the minimum at ss and ff. P(\|y\| < target) stays above 0.1 at every phase for every part (above 0.5 for the nominal part), so its scan at 1e-1 is its minimum and is not listed.
 - The midpoint of the code magnitude at 90 % of its peak is the best of the logic's measures at tt and ff (worst 0.411 and 0.388 UI) and beats the peak at ss by 0.02 UI only.
 - The midpoint of the 1e-6 contours of the BER follows the bathtub centre within 11 ps at every corner and keeps 0.243 UI for the worst part at ss. It needs an error count over about 1e7 bits a side, so it shows where a slow BER scan would centre and is not a proposal for the word logic.
+
+With the taps at [0, 24, 0, 0], as the marginal rule keeps them, the parts' bathtub centres lie within 8 ps of each other at each corner (1 to 9 ps from the run's lock at ss, -5 to 2 at tt and 17 to 27 at ff). The centring balances the code magnitude at the two sides of a centre, so we formed, for the nominal part and the 30 parts, the phase at which the magnitude at plus and minus s is equal, against each part's bathtub centre. With the full magnitude (codes 0 and 7 counting 3) the balance at s = 16 ps lay up to 35, 19 and 32 ps from the bathtub centre at ss, tt and ff. With the magnitude limited to 2, so that the outermost comparators' offsets drop out, it lay up to 17, 19 and 32 ps away, and the median distance was 5 to 9 ps at every corner. The figures come from ``lmsmap.sample_codes`` on the front-end files of bench ``model`` at abf8f71; the short script that formed them was not kept. ``rx_lock_centre`` uses the limited magnitude.
 
 Figures in bench model
 ----------------------
