@@ -151,7 +151,7 @@ def test_errors_count_only_in_test_mode(tmp_path):
 # WORD MEASURES AND LMS
 
 IDLE_WORD = ([0] * 32, [0] * 32, [0] * 32, [0] * 32, 0, 0, 0)
-STALE_WORDS = 3
+STALE_WORDS = 4
 RESET_MAIN = 24                 # main tap out of reset
 ADAPTED = (0, 2, 3)             # pre, post1 and post2; the main tap is held
 
@@ -168,20 +168,22 @@ def lms_model(words, threshold, divider=0, initial_main=24):
     A sample counts when its decision differs from the expected bit (the
     reference in training, the decision otherwise) or when |y| is below the
     main tap of that edge. Its error sign is -a. A word's counts, error
-    signs and code signs are registered at its own edge, and the next edge
-    adds each tap's correlation, 2 agree - counted, to the tap's sum under
-    that next word's enable and load. A sum beyond threshold * 2^divider
-    either way gives a step against its sign and clears it. The step lands
-    one edge later again, and only when that edge is enabled too. A tap
-    that moves adds nothing for the next three enabled edges, and the step
-    found at the edge where it moved is dropped. The main tap takes the
-    initial value at every enabled or loading edge and never steps. Out of
-    reset the registered counts are zero.
+    signs and code signs are registered at its own edge, the next edge
+    registers each tap's correlation, 2 agree - counted, with that word's
+    enable and load, and the edge after it adds the correlation to the
+    tap's sum. A sum beyond threshold * 2^divider either way gives a step
+    against its sign and clears it. The step lands one edge later again, and
+    only when that edge is enabled too. A tap that moves adds nothing for the
+    next four enabled edges, and the step found at the edge where it moved
+    is dropped. The main tap takes the initial value at every enabled or
+    loading edge and never steps. Out of reset the registers are zero.
     """
     taps = [0, RESET_MAIN, 0, 0]
     pending = [0, 0, 0, 0]
     settle = [0, 0, 0, 0]
     sums = [0, 0, 0, 0]
+    held = [0, 0, 0, 0]
+    held_valid = False
     counted = [0] * 32
     e_positive = [0] * 32
     x_sign = [0] * 32
@@ -191,6 +193,10 @@ def lms_model(words, threshold, divider=0, initial_main=24):
     for y, codes, decisions, reference, use_reference, enable, load in words:
         expected = reference if use_reference else decisions
         marginal = [int(expected[n] != decisions[n] or abs(y[n]) < taps[1]) for n in range(32)]
+        x_positive = tail + x_sign
+        active = sum(counted[:31])
+        correlation = [2 * sum(counted[n] and e_positive[n] == x_positive[n + 3 - j] for n in range(31)) - active
+                       for j in range(4)]
         if load:
             taps = [0, initial_main, 0, 0]
             pending = [0, 0, 0, 0]
@@ -200,23 +206,22 @@ def lms_model(words, threshold, divider=0, initial_main=24):
             new_taps = [min(max(tap + step, -32), 31) for tap, step in zip(taps, pending)]
             new_taps[1] = initial_main
             moved = [j != 1 and new_taps[j] != taps[j] for j in range(4)]
-            x_positive = tail + x_sign
-            active = sum(counted[:31])
             steps = [0, 0, 0, 0]
             for j in ADAPTED:
-                agree = sum(counted[n] and e_positive[n] == x_positive[n + 3 - j] for n in range(31))
-                total = sums[j] + 2 * agree - active
-                if settle[j] == 0:
+                total = sums[j] + held[j]
+                if held_valid and settle[j] == 0:
                     steps[j] = -1 if total > limit else 1 if total < -limit else 0
                 if moved[j] or steps[j]:
                     sums[j] = 0
-                elif settle[j] == 0:
+                elif held_valid and settle[j] == 0:
                     sums[j] = total
             pending = [0 if stepped else step for step, stepped in zip(steps, moved)]
             settle = [STALE_WORDS if stepped else max(value - 1, 0) for value, stepped in zip(settle, moved)]
             taps = new_taps
         else:
             pending = [0, 0, 0, 0]
+        held = correlation
+        held_valid = bool(enable and not load)
         tail = x_sign[30:32]
         counted = marginal
         e_positive = [1 - bit for bit in expected]
@@ -486,11 +491,12 @@ def test_lms_steps_the_tap_that_tips_wrong_decisions_against_it(tmp_path, tap, l
 
 def test_lms_reads_the_mode_with_the_words_own_signs(tmp_path):
     # Word 5 alone is in training, so its wrong decisions alone count: one
-    # step of post1 down, taken at the edge of word 6 and landing at word 7.
+    # step of post1 down, its correlation registered at the edge of word 6,
+    # the step found at that of word 7 and landing at word 8.
     words = [word[:4] + (int(w == 5),) + word[5:] for w, word in enumerate(isi_words(12, 1, 1))]
     words[0] = frozen(words[0])
     _, _, _, taps = word_run(tmp_path, words, "+threshold=4")
-    assert taps_of(taps, 2) == [0] * 8 + [-1] * 6
+    assert taps_of(taps, 2) == [0] * 9 + [-1] * 5
     assert taps == lms_model(words + [IDLE_WORD], threshold=4)
 
 
@@ -499,11 +505,11 @@ def test_lms_reads_the_mode_with_the_words_own_signs(tmp_path):
 def test_lms_steps_once_the_sum_passes_the_limit(tmp_path, threshold, divider, sign):
     # 4 a word against a limit of 20: the sum is 20 after five words, not
     # beyond it, and 24 after six, so the step is found at the edge of word
-    # 6 and lands at that of word 7. Half or twice the limit would step at
-    # word 3 or 11.
+    # 7, a word after its correlation is registered, and lands at that of
+    # word 8. Half or twice the limit would step at word 4 or 12.
     words = [frozen(correlated_word(4 * sign))] + [correlated_word(4 * sign)] * 15
     _, _, _, taps = word_run(tmp_path, words, f"+threshold={threshold}", f"+divider={divider}")
-    assert taps_of(taps, 2)[:9] == [0] * 8 + [-sign]
+    assert taps_of(taps, 2)[:10] == [0] * 9 + [-sign]
     assert taps_of(taps, 0) == [0] * 18 and taps_of(taps, 3) == [0] * 18
     assert taps == lms_model(words + [IDLE_WORD], threshold=threshold, divider=divider)
 
@@ -511,12 +517,13 @@ def test_lms_steps_once_the_sum_passes_the_limit(tmp_path, threshold, divider, s
 @pytest.mark.parametrize("sign", [1, -1])
 def test_lms_sum_carries_across_a_change_of_sign(tmp_path, sign):
     # Three words of 4 one way leave 12, which 4 the other way must first
-    # take back: the sum passes -20 after 3 + 3 + 6 words. A sum kept per
-    # sign, or cleared on a change of sign, would step three words sooner.
+    # take back: the sum passes -20 after 3 + 3 + 6 words, and the step lands
+    # two edges after the last of them. A sum kept per sign, or cleared on a
+    # change of sign, would step three words sooner.
     words = [frozen(correlated_word(4 * sign))] + [correlated_word(4 * sign)] * 2
     words += [correlated_word(-4 * sign)] * 14
     _, _, _, taps = word_run(tmp_path, words, "+threshold=5", "+divider=2")
-    assert taps_of(taps, 2)[:15] == [0] * 14 + [sign]
+    assert taps_of(taps, 2)[:16] == [0] * 15 + [sign]
     assert taps == lms_model(words + [IDLE_WORD], threshold=5, divider=2)
 
 
@@ -537,30 +544,34 @@ def test_lms_matches_model_on_random_words(tmp_path, seed):
 
 
 def test_lms_drops_the_steps_of_a_word_before_a_frozen_one(tmp_path):
-    # Word 2 is frozen, so the sum of word 1 takes no step at its edge and
-    # the step of word 0, held back to that edge, is dropped. The next step
-    # comes from word 2 at the edge of word 3 and lands at the edge of word 4.
-    words = [correlated_word(8)] * 5
+    # Word 2 is frozen, so its edge adds nothing and registers no valid
+    # correlation, and the step found at the edge of word 3 from word 1 is
+    # dropped at word 4's, which takes none from the frozen word either. The
+    # step lands at the edge of word 5, two words after it lands when no word
+    # but the first is frozen.
+    words = [correlated_word(8)] * 7
     words[0] = frozen(words[0])
+    free = list(words)
     words[2] = frozen(words[2])
     _, _, _, taps = word_run(tmp_path, words, "+threshold=4")
-    assert taps_of(taps, 2) == [0] * 5 + [-1] * 2
+    assert taps_of(taps, 2) == [0] * 6 + [-1] * 3
     assert taps == lms_model(words + [IDLE_WORD], threshold=4)
+    assert [row[2] for row in lms_model(free + [IDLE_WORD], threshold=4)] == [0] * 4 + [-1] * 5
 
 
-def test_lms_settles_three_words_after_a_step(tmp_path):
-    # Every word steps post1 down. The edge of word 1 finds the step of word
-    # 0 and that of word 2 moves the tap, dropping the step it finds itself.
-    # Words 3 to 5 add nothing, word 6 finds the next step and word 7 moves
-    # the tap again. The load in word 9 sets every counter to three, so the
-    # first step after it is found in word 13 and lands in word 14. Frozen
-    # word 16 does not count, so the next lands in word 20, not 19.
-    words = [correlated_word(8)] * 21
-    for w in (0, 16):
+def test_lms_settles_four_words_after_a_step(tmp_path):
+    # Every word steps post1 down. The step found at the edge of word 2 moves
+    # the tap at word 3, which drops the step it finds itself, and words 4 to
+    # 7 add nothing, so the next move would come at word 9, where the load
+    # sets every counter to four instead. The first step after the load
+    # lands at word 15. Frozen word 19 does not count, so the next lands at
+    # word 22, not 21.
+    words = [correlated_word(8)] * 26
+    for w in (0, 19):
         words[w] = frozen(words[w])
     words[9] = words[9][:6] + (1,)
     _, _, _, taps = word_run(tmp_path, words, "+threshold=4")
-    assert taps_of(taps, 2) == [0] * 3 + [-1] * 5 + [-2] * 2 + [0] * 5 + [-1] * 6 + [-2] * 2
+    assert taps_of(taps, 2) == [0] * 4 + [-1] * 6 + [0] * 6 + [-1] * 7 + [-2] * 5
     assert taps == lms_model(words + [IDLE_WORD], threshold=4)
 
 
