@@ -162,7 +162,7 @@ The tries below each ran the logic around the model for the nominal part and the
 - **Sign-error LMS.** Sign-error LMS with the code's level and a word sum without dead zone has one minimum with the reference known (note LMS map and lock centring). At ss every part ended at [0, 16 to 17, -1 to 0, 0], as good as the raw sign, but at tt every part went to the least-error equaliser [0, 20 to 21, -4 to -5, 0 to 1], where the worst of 10 parts kept 0.097 UI and even a centred lock leaves the worst part 0.275 UI. The 3-bit quantiser turns a post-cursor of under half a code step into code-sized corrections that misdecide samples near the threshold. An L1 leak on the pre- and post-cursor taps up to 0.1 of a full correlation did not move the tt end point. The LMS now adapts the pre- and post-cursor taps only on samples decided wrongly or within the main tap's weight of the threshold, with the main tap held at 24, and every part tried ends at [0, 24, 0, 0] at all three corners. Counting samples up to three or four main-tap weights instead sent ff to [2, 24, -2, -2] and [5, 24, -5, -5] on the map, with no margin left.
 - **Slow gear that counted agreeing signs.** The detector's word sums carry the pattern's own spread, about 4.4 units rms at the lock at tt, so six agreeing signs in a row came often enough to dither the code over three to four steps. The slow gear in ACTIVE now sums the detector over words and steps when the sum passes eight times AGREE_WORDS, which held the dither to 2 codes or less for 29 to 31 of 31 trainings at each corner and 3 codes for the rest.
 - **Filtered gear under a centring in ACTIVE.** With the centring still in ACTIVE, its sides of up to 8 units moved the detector's target faster than the filtered gear followed, the sign stayed one way for 64 words and the loss-of-lock test took the lane out of ACTIVE 640 words in, at ff for 8 of 10 parts. The centring now runs before payload (next note).
-- **Integral wander in the centring.** The first CENTRE state kept the integral path updating on every word's sign, which the sum's and the sign's different zeros bias, and ACTIVE began with the rate tens of LSB off. The filtered gear then stepped one way for hundreds of words to follow it and the stuck test ended ACTIVE. The integral now rests while the centring moves the lock and takes up the rate for 192 words at the centre before payload.
+- **Integral wander in the centring.** The first CENTRE state kept the integral path updating on every word's sign, which the sum's and the sign's different zeros bias, and ACTIVE began with the rate tens of LSB off. The filtered gear then stepped one way for hundreds of words to follow it and the stuck test ended ACTIVE. Resting the integral while the centring moved the lock, and letting it take up the rate for 192 words at the centre, left one training in 120 of ``make seeds`` at 6d19a6e (part 3 at ff, seed 6) entering ACTIVE with its code slewing 0.1 step a word, where the stuck test ended ACTIVE at once. The integral now steps with the filtered gear all through CENTRE, CENTRE waits until the loop no longer slews, and the slewing count starts only once the centring has ended; that part then kept its lock at 2,748 ps with a dither of 1 code.
 - **Integral steps four times larger.** Taking four times the gain on each filtered step ended those loss-of-lock exits but raised the dither to 5 to 7 codes for some parts at ff. ACTIVE keeps TRACK_GAIN a step.
 - **Stuck on steps of one direction.** Counting 8, then 32, filtered steps of one direction as a loss of lock still ended ACTIVE at a steady lock, while the integral path worked off a rate error through steps of one direction. A loss of lock in the filtered gear is now a run of slewing steps, each passing the limit within four words of its hold.
 - **Centring on a different gear from ACTIVE.** With the old sign-counting gear in CENTRE, the centre found there was not the lock of ACTIVE's filtered gear for the same offset, because the sum's zero and the sign's zero lie up to several codes apart. Part 3 at ss ended at 2,844 ps against a bathtub centre near 2,778 ps and kept 0.067 UI. CENTRE now runs the same filtered gear, with a limit of AGREE_WORDS alone while the sides change, and the worst of 30 parts at ss rose to 0.245 UI.
@@ -170,6 +170,7 @@ The tries below each ran the logic around the model for the nominal part and the
 - **Wider centring spread.** A first spread of 5 units (up to 9) instead of 2 (up to 6) moved the balance of the code magnitude early at ff and tt, and the worst of 10 parts kept 0.164 and 0.226 UI.
 - **Full code magnitude.** The centring's magnitude counted codes 0 and 7 as 3. On the model the outermost comparators' offsets moved its balance up to 35 ps from a part's bathtub centre at ss (17 ps with the magnitude limited to 2), and part 0 at ss ended 27 ps early at 0.245 UI. With the limit the worst of 30 parts at ss kept 0.273 UI.
 - **Lock test at a flat detector.** With the lock where the detector's summed word errors balance, at ff 76 % of the words in ACTIVE summed exactly to the offset, 21 % lay above it and 3 % below, so the sign-based lock test of the warm CDR_LOCK found almost no reversals, and every idle exit at ff fell back to cold training (1,648 ns, and 2,256 ns for the forced fallback; bench ``model`` at ff on the working tree after bc4fdb8). Summing the detector's signs instead of its errors in ACTIVE kept the sign balance at the lock but let the rate drift (a held rate of 118 against 104.9) or the fast gear run ten codes through the flat zone on the exit, and stepping the integral on every word's sign brought back a dither of up to 11 codes. A word whose sum equals the offset now counts as a reversal, and the exits at ff took 448 and 480 ns and the forced fallback 1,616 ns.
+- **Short ACTIVE before an idle at tt and ff.** ACTIVE's filtered gear locks where the detector's summed word errors balance, and the warm path's sign-counting gear and lock test where the signs balance. After the long ACTIVE the exits took 384 to 448 ns, but after 512 words of ACTIVE at +100 ppm the warm CDR_LOCK at tt and ff timed out and the exit fell back to cold training, in 1,552 ns against the 2 us row, with no bit slipped (bench ``model`` on the working tree after 6d19a6e). Summing the detector's signs in ACTIVE and CENTRE instead kept those two exits at 448 ns at tt but fell back at ff on the warm DECISION_DIRECTED's eye test, and stretched the long exit at ss to 528 ns, so it was not kept. This stays open.
 - **Sides of 64 words.** With 64-word sides the centring ended early on the measure's noise for some parts at ff (part 24 at 0.244 UI, 43 ps early). Sides of 128 words gave that part 0.348 UI, and a centring that needs six turns instead of four gained less.
 
 Model harness

@@ -238,8 +238,7 @@ module rx_logic (
     .load_rate     (hold_rate),
     .held_rate     (held_rate),
     .agree_words   (agree_words),
-    .integral_gain (state == CENTRE ? (centred ? integral_gain : 4'd0)
-                                    : state == ACTIVE || warm ? tracking_gain : integral_gain),
+    .integral_gain (state == ACTIVE || warm ? tracking_gain : integral_gain),
     .stuck_words   (stuck_words),
     .step_up       (step_up),
     .step_down     (step_down),

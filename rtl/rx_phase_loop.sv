@@ -144,7 +144,7 @@ module rx_phase_loop (
       last_step     <= '0;
       same_steps    <= '0;
     end else begin
-      if (!filtered || fast || search || clear_lock) begin
+      if (!filtered || coarse || fast || search || clear_lock) begin
         last_step  <= '0;
         same_steps <= '0;
         summed     <= '0;

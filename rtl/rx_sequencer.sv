@@ -135,11 +135,12 @@ module rx_sequencer (
         if (run_next >= dd_words) state_next = centre_enable && !warm && !retrain ? CENTRE : ACTIVE;
       end
 
-      // The integral path rests while the centring moves the lock, and
-      // takes up the far end's rate at the centre before payload.
+      // The centre is held for CENTRED_WORDS before payload, and longer while
+      // the loop still slews, because ACTIVE would take the slew for a loss
+      // of lock.
       CENTRE: begin
         run_next = centred ? run + {7'd0, run != 8'hff} : 8'd0;
-        if (run_next >= CENTRED_WORDS || words >= CENTRE_WORDS) state_next = ACTIVE;
+        if (run_next >= CENTRED_WORDS && !loop_stuck || words >= CENTRE_WORDS) state_next = ACTIVE;
       end
 
       ACTIVE:

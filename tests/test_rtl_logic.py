@@ -1459,14 +1459,14 @@ def test_idle_rotation_follows_frequency_offset(lane):
     assert figures["timeout"] == [0]
 
 
-def test_integral_rests_in_centre_until_the_centre_is_found(lane):
-    # 100 ppm off, the integral must move once it runs; until the centre is
-    # found its gain is 0 and the rate holds what training left.
+def test_integral_follows_the_far_end_through_centre(lane):
+    # 100 ppm off is 102 in the rate's LSBs of 1/1024 step. The integral
+    # steps with the filtered gear through CENTRE, so the rate has reached the
+    # far end's by the end of CENTRE, whatever training left.
     figures = lane_run(lane, "+offset_ui=0.3", "+ppm=100", "+centre_rates=1", "+active_ns=100")
-    resting = [rate for centred, rate in figures["centre_rates"] if not centred]
-    running = [rate for centred, rate in figures["centre_rates"] if centred]
-    assert len(resting) >= 50 and len(set(resting)) == 1
-    assert running and running[-1] != resting[0]
+    rates = [rate for _, rate in figures["centre_rates"]]
+    assert len(rates) >= 50 and len(set(rates)) > 1
+    assert 70 <= rates[-1] <= 135
     assert figures["active_state"] == [ACTIVE] and figures["timeout"] == [0]
 
 

@@ -232,7 +232,7 @@ Times and lengths are counted in words of 16 ns. Taps are 6-bit two's complement
 | | | 15:8 | 8 | RW | Good words in a row that end DECISION_DIRECTED |
 | 0x13 | LOSS | 7:0 | 16 | RW | Words in ACTIVE that are not good, in a row, that mean loss of lock |
 | 0x14 | RATE | 15:0 | 0 | R | Integral rate of the phase loop in 1/1024 step per word, two's complement |
-| 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE, a step of the slow gear at a time, and on the idle-exit path. In CENTRE the integral rests while the centring moves the lock and takes LOOP_GAIN's integral gain a step at the centre |
+| 0x15 | TRACK_GAIN | 3:0 | 1 | RW | Integral gain in ACTIVE, a step of the slow gear at a time, and on the idle-exit path. In CENTRE the integral takes LOOP_GAIN's integral gain at each step of the slow gear |
 | 0x16 | LOCK_OFFSET | 7:0 | 5 | RW | Detector sum, two's complement, from which the lock centring starts, and at which the loop settles with the centring off. Taken in OFF and on a restart through CENTRE. A positive value locks earlier than h(-1) = h(+1) |
 | 0x17 | LMS_ACTIVE | 5:0 | 16 | RW | LMS_STEP's count in ACTIVE |
 | | | 10:8 | 2 | RW | LMS_STEP's n in ACTIVE |
@@ -263,7 +263,7 @@ In CENTRE and ACTIVE the slow gear sums the detector's word errors and steps onc
 
 The Mueller-Muller zero (h(-1) = h(+1) on the unequalised pulse) lies 40 to 100 ps after the centre of the bathtub on the model, and where the loop locks for a given detector offset moves with the corner and with each part's comparator offsets, so no fixed offset centres the lock everywhere. The parts' own bathtub centres, on the other hand, lie within 8 ps of each other at each corner. The loop settles where the detector's word sum equals an offset, and the logic finds that offset in CENTRE, after DECISION_DIRECTED on the cold path and before payload. It moves the offset a step to each side of a centre in turn, 128 words a side, and compares the two sides' sums of code magnitude over the last 96 words of each. The magnitude is (|2c - 7| - 1) / 2 limited to 2, so codes 0 and 7 count as codes 1 and 6 do, because on the model the outermost comparators' offsets moved the balance of the full magnitude by up to 35 ps from a part's bathtub centre at ss, against 17 ps with the limit. The centre moves one unit towards the larger sum. Two sides that come out equal widen the step by one unit, up to 4 units more, because where the detector's gain is high a small offset barely moves the lock.
 
-The centring ends after four turns (a reversal, or equal sides at the widest step). CENTRE then holds the centre for 192 words, in which the integral path, which rests while the centring moves the lock, takes up the far end's rate, and ACTIVE follows. After 8,192 words CENTRE goes on to ACTIVE with the centre as it stands. The loop runs its filtered gear in CENTRE as in ACTIVE, with a limit of AGREE_WORDS alone while the sides change. The sum's zero and the sign's zero lie up to several codes apart, so a centre found on the old sign-counting gear was not the lock of ACTIVE's gear. LMS rests in CENTRE, where the lock visits the sides. The idle-exit path and the training after a fallback keep the centre and skip CENTRE. A restart through CENTRE in ACTIVE takes the lane back to CENTRE from LOCK_OFFSET, with `rx_valid` low until ACTIVE returns.
+The centring ends after four turns (a reversal, or equal sides at the widest step). CENTRE then holds the centre for at least 192 words and until the loop no longer slews, and ACTIVE follows. After 8,192 words CENTRE goes on to ACTIVE with the centre as it stands. The loop runs its filtered gear in CENTRE as in ACTIVE, with a limit of AGREE_WORDS alone while the sides change, and its integral path takes LOOP_GAIN's integral gain at each step, so the far end's rate is learned before payload; the sides' steps either way cancel in it. The sum's zero and the sign's zero lie up to several codes apart, so a centre found on the old sign-counting gear was not the lock of ACTIVE's gear. LMS rests in CENTRE, where the lock visits the sides. The idle-exit path and the training after a fallback keep the centre and skip CENTRE. A restart through CENTRE in ACTIVE takes the lane back to CENTRE from LOCK_OFFSET, with `rx_valid` low until ACTIVE returns.
 
 Payload never meets the centring's sides, which with a first step of 2 units and sides of 128 words come to 1,500 to 5,300 words of CENTRE on the model. Bench `model` prints the margin at the sides' outermost locks in CENTRE apart, as `timing_margin_centre_state_ui`.
 
