@@ -130,7 +130,7 @@ The other pairings of the supply, temperature and passive ranges were run once, 
 Results
 -------
 
-The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit cf6f1e9, and of the slice's configuration in the same run, unless another run is named. The rows of the model's timing margin, idle exits and cold start come from bench ``model`` at commit 2c4d655 (``signoff sim signoff/figrix.toml model --corner C``), on the current logic, which holds the main tap, adapts the other taps only near the threshold and centres the lock before payload. The lane and idle rows of the CI run at cf6f1e9 hold the codes that the earlier logic found. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
+The flash slice is simulated as extracted from its layout (capacitance only) wherever a bench places it, and the other blocks as schematics. Every figure in this section comes from ``signoff run`` of the lane's configuration in CI on a clean clone at commit cf6f1e9, and of the slice's configuration in the same run, unless another run is named. The rows of the model's timing margin, idle exits and cold start come from bench ``model`` at commit e3d365d (``signoff sim signoff/figrix.toml model --corner C``), on the current logic, which holds the main tap, adapts the other taps only near the threshold and centres the lock before payload. The lane and idle rows of the CI run at cf6f1e9 hold the codes that the earlier logic found. The source column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -208,65 +208,65 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - met
    * - Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 1,472 words of ACTIVE
      - 2 us
-     - 400 ns
      - 448 ns
-     - 448 ns
+     - 384 ns
+     - 416 ns
      - model, ``model``
      - met
    * - Training time from idle exit, stretch
      - 0.5 us
-     - 400 ns
      - 448 ns
-     - 448 ns
+     - 384 ns
+     - 416 ns
      - model, ``model``
      - met, held by a goal
    * - Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped
      - 0 bits
-     - -1.2, 0
+     - 0.4, 0
      - -0.2, 0
-     - 5.8, 0
+     - 0.2, 0
      - model, ``model``
      - met, held by a goal
    * - The same exit after 512 words of ACTIVE at +100 and -100 ppm, and the held code against the far end
      -
-     - 432 ns, -1.3; 432 ns, 1.2
-     - 384 ns, 1.2; 384 ns, 1.6
-     - 480 ns, 8.5; 528 ns, -7.0
+     - 1,552 ns after a fallback, -2.8; 560 ns, 2.2
+     - 496 ns, -4.0; 464 ns, 2.5
+     - 1,552 ns after a fallback, 3.2; 432 ns, -0.6
      - model, ``model``
      - no bit slipped, held by goals
    * - Idle exit whose held codes cannot lock, through the fallback to cold training
      - 2 us
+     - 1,632 ns
      - 1,584 ns
-     - 1,552 ns
-     - 1,616 ns
+     - 1,600 ns
      - model, ``model``
      - met, held by a goal
    * - Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts, each trained as itself
      - 0.25 UI
-     - 0.372 UI
-     - 0.296 UI
-     - 0.355 UI
+     - 0.419 UI
+     - 0.321 UI
+     - 0.409 UI
      - model, ``model``
      - met
    * - Timing margin, stretch, worst part
      - 0.35 UI
-     - 0.372 UI
-     - 0.296 UI
-     - 0.355 UI
+     - 0.419 UI
+     - 0.321 UI
+     - 0.409 UI
      - model, ``model``
      - met at tt and ff, missed at ss, gates nothing
    * - Median of the 30 parts, and parts below 0.25 UI
      -
-     - 0.495 UI, 0
-     - 0.373 UI, 0
+     - 0.506 UI, 0
+     - 0.380 UI, 0
      - 0.501 UI, 0
      - model, ``model``
      - measured
    * - Timing margin of the nominal part
      -
-     - 0.513 UI
-     - 0.414 UI
-     - 0.571 UI
+     - 0.522 UI
+     - 0.466 UI
+     - 0.581 UI
      - model, ``model``
      - measured
    * - Peak-distortion eye at the CTLE output
@@ -278,8 +278,8 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - printed
    * - Cold-start training time, with the 581 us common-mode wait and the lock centring
      -
-     - 659.3 us
-     - 613.6 us
+     - 647.0 us
+     - 617.7 us
      - 618.0 us
      - model, ``model``
      - printed
@@ -466,7 +466,7 @@ With ``link_en`` low the lane freezes its loops, holds the four taps, gates the 
      - 1,584 ns
      - model, bench ``model``, CI run at cf6f1e9
 
-The held rate needs ACTIVE to last 1,216 words (19.5 us) after a cold start for its whole span of 1,024 words. A shorter ACTIVE holds a rate from a shorter span. The lock centring ends before ACTIVE, so its moves no longer reach the span, and after 512 words at +100 and -100 ppm no exit slipped at any corner (bench ``model`` at 2c4d655). Below 320 words of ACTIVE the held rate is the loop's integral, low-passed, and over a long idle it can leave the code more than half a UI off.
+The held rate needs ACTIVE to last 1,216 words (19.5 us) after a cold start for its whole span of 1,024 words. A shorter ACTIVE holds a rate from a shorter span. The lock centring ends before ACTIVE, so its moves no longer reach the span, and after 512 words at +100 and -100 ppm no exit slipped at any corner (bench ``model`` at e3d365d), although the +100 ppm exits at tt and ff fell back to cold training (Design failures, Logic). Below 320 words of ACTIVE the held rate is the loop's integral, low-passed, and over a long idle it can leave the code more than half a UI off.
 
 The logic bench's cases at tt gave, after 20 us of IDLE, 400 and 448 ns after 1,280 words of ACTIVE at +100 and -100 ppm, and 368 and 704 ns after 512 words, with the held code -1.4, -0.2, -0.5 and -10.4 steps from the far end and no bit slipped. A far end quiet from 1 us before idle entry gave 544 ns, and sampling clocks moved half a UI while idle, onto the detector's unstable zero, gave 640 ns with no error in ACTIVE (bench ``logic``, CI run at cf6f1e9).
 

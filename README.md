@@ -25,28 +25,28 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 427 ps | 584 ps | 316 ps | extracted slice, bench `resolve` |
 | Comparator resolve, 20 mV beyond threshold, slice alone | 600 ps | 416 ps | 549 ps | 312 ps | extracted slice, bench `resolve` of `signoff run signoff/flash_slice.toml` |
 | Threshold error, 30 mismatch samples behind the track-and-hold | 43 mV at ss | | 38.75 mV | | extracted slice, bench `thresholds` |
-| Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 1,472 words of ACTIVE | 2 us (0.5 us stretch) | 400 ns | 448 ns | 448 ns | model, bench `model` at 2c4d655 |
-| Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped | 0 bits | -1.2, 0 | -0.2, 0 | 5.8, 0 | model, bench `model` at 2c4d655 |
-| The same exit after 512 words of ACTIVE, and the held code against the far end | | 432 ns, -1.3 | 384 ns, 1.2 | 480 ns, 8.5 | model, bench `model` at 2c4d655 |
-| Idle exit whose held codes cannot lock, through the fallback to cold training | 2 us | 1,584 ns | 1,552 ns | 1,616 ns | model, bench `model` at 2c4d655 |
-| The exit after 512 words of ACTIVE at -100 ppm, the held code against the far end, and bits slipped | 0 bits | 432 ns, 1.2, 0 | 384 ns, 1.6, 0 | 528 ns, -7.0, 0 | model, bench `model` at 2c4d655 |
-| Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts, each trained as itself | 0.25 UI (0.35 stretch) | 0.372 UI (part 18) | 0.296 UI (part 13) | 0.355 UI (part 3) | model, bench `model` at 2c4d655 |
-| Median of the 30 parts, and parts below 0.25 UI | | 0.495 UI, 0 | 0.373 UI, 0 | 0.501 UI, 0 | model, bench `model` at 2c4d655 |
-| Timing margin, nominal part (seed 1) | | 0.513 UI | 0.414 UI | 0.571 UI | model, bench `model` at 2c4d655 |
-| Worst part's bathtub edges from its own lock, its lock and its dither | | -0.186, +0.302 UI, 2,728 ps, 3 codes | -0.196, +0.148 UI, 2,790 ps, 3 codes | -0.292, +0.177 UI, 2,772 ps, 3 codes | model, bench `model` at 2c4d655 |
-| Margin at the locks that payload meets while the centring moves the lock, worst part | 0.25 UI (goal) | 0.372 UI | 0.296 UI | 0.355 UI | model, bench `model` at 2c4d655; the centring ends before payload |
-| Margin at the centring's outermost sides in CENTRE, before payload, worst part | | 0.139 UI | 0.110 UI | 0.077 UI | model, bench `model` at 2c4d655 |
-| Trainings (30 parts and the nominal part) whose taps ended away from the LMS map's good fixed point, and parts that left ACTIVE | 0 (goals) | 0, 0 | 0, 0 | 0, 0 | model, bench `model` at 2c4d655 |
-| Taps that every training held over its 512 words of ACTIVE | | 0, 24, 0, 0 | 0, 24, 0, 0 | 0, 24, 0, 0 | model, bench `model` at 2c4d655 |
-| Lock offset that the nominal part's centring settled to, in detector units (start 5) | | 13 | 1 | 2 | model, bench `model` at 2c4d655 |
+| Training time from idle exit with held codes, 20 us of IDLE at +100 ppm after 1,472 words of ACTIVE | 2 us (0.5 us stretch) | 448 ns | 384 ns | 416 ns | model, bench `model` at e3d365d |
+| Held code against the far end at that exit, in steps of 1/32 UI, and bits slipped | 0 bits | 0.4, 0 | -0.2, 0 | 0.2, 0 | model, bench `model` at e3d365d |
+| The same exit after 512 words of ACTIVE, and the held code against the far end | | 1,552 ns after a fallback, -2.8 | 496 ns, -4.0 | 1,552 ns after a fallback, 3.2 | model, bench `model` at e3d365d (Design failures, Logic: Short ACTIVE before an idle) |
+| Idle exit whose held codes cannot lock, through the fallback to cold training | 2 us | 1,632 ns | 1,584 ns | 1,600 ns | model, bench `model` at e3d365d |
+| The exit after 512 words of ACTIVE at -100 ppm, the held code against the far end, and bits slipped | 0 bits | 560 ns, 2.2, 0 | 464 ns, 2.5, 0 | 432 ns, -0.6, 0 | model, bench `model` at e3d365d |
+| Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts, each trained as itself | 0.25 UI (0.35 stretch) | 0.419 UI (part 4) | 0.321 UI (part 0) | 0.409 UI (part 25) | model, bench `model` at e3d365d |
+| Median of the 30 parts, and parts below 0.25 UI | | 0.506 UI, 0 | 0.380 UI, 0 | 0.501 UI, 0 | model, bench `model` at e3d365d |
+| Timing margin, nominal part (seed 1) | | 0.522 UI | 0.466 UI | 0.581 UI | model, bench `model` at e3d365d |
+| Worst part's bathtub edges from its own lock, its lock and its dither | | -0.209, +0.260 UI, 2,747 ps, 2 codes | -0.160, +0.224 UI, 2,768 ps, 1 code | -0.320, +0.205 UI, 2,777 ps, 1 code | model, bench `model` at e3d365d |
+| Margin at the locks that payload meets while the centring moves the lock, worst part | 0.25 UI (goal) | 0.419 UI | 0.321 UI | 0.409 UI | model, bench `model` at e3d365d; the centring ends before payload |
+| Margin at the centring's outermost sides in CENTRE, before payload, worst part | | 0.229 UI | 0.131 UI | 0.070 UI | model, bench `model` at e3d365d |
+| Trainings (30 parts and the nominal part) whose taps ended away from the LMS map's good fixed point, and parts that left ACTIVE | 0 (goals) | 0, 0 | 0, 0 | 0, 0 | model, bench `model` at e3d365d |
+| Taps that every training held over its 512 words of ACTIVE | | 0, 24, 0, 0 | 0, 24, 0, 0 | 0, 24, 0, 0 | model, bench `model` at e3d365d |
+| Lock offset that the nominal part's centring settled to, in detector units (start 5) | | 13 | 2 | 3 | model, bench `model` at e3d365d |
 | Peak-distortion eye at the CTLE output | | 165 mV | 137 mV | 135 mV | model, bench `model` |
-| Cold-start training time, with the 581 us common-mode wait and the lock centring | | 659.3 us | 613.6 us | 618.0 us | model, bench `model` at 2c4d655 |
+| Cold-start training time, with the 581 us common-mode wait and the lock centring | | 647.0 us | 617.7 us | 618.0 us | model, bench `model` at e3d365d |
 | Logic bench failures over 18 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` at d313988 with the cases' centring on 32-word sides |
 | Held code against the far end after 20 us of IDLE at +100 and -100 ppm, after 1,280 and 512 words of ACTIVE, and bits slipped | 0 bits | 0.0, -1.1, -0.5, -3.1 steps, 0 | | | Icarus, bench `logic` at d313988 |
 | Loop delay from a code step to the detector, and the filtered gear's hold | | 4 words, 5 words | | | Icarus, bench `logic` at d313988 |
 | Lock centring from 10 units off the default start, its centre and its words of CENTRE, against the default start's centre | | -5 to 11 in 5,312 words, 12 | | | Icarus, bench `logic` at d313988 |
 | Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
-| Loop dither in ACTIVE after the centring, peak to peak, nominal part | | 2 codes | 2 codes | 1 code | model, bench `model` at 2c4d655 |
+| Loop dither in ACTIVE after the centring, peak to peak, nominal part | | 2 codes | 1 code | 2 codes | model, bench `model` at e3d365d |
 | Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.87 V | 1.79, 1.79 V | 1.947, 1.946 V | schematic with the extracted slice, bench `track_hold` |
 | Worst 1.8 V device voltage in the slice | 1.95 V | 1.96 V | 1.85 V | 2.07 V | extracted slice, bench `track_hold` |
 | Track pulse and gap to neighbour | gap 30 ps | 397 ps, 102 ps | 372 ps, 127 ps | 421 ps, 78 ps | schematic with the extracted slice, bench `track_hold` |
