@@ -218,7 +218,7 @@ Status and training times
    * - 7
      - On the idle-exit path, fallback to cold training still unused
 
-The training times run from ``link_en`` rising to the word that holds the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus around the model at each corner, in the CI run at cf6f1e9 (bench ``model``, block measurements with the extracted slice).
+The training times run from ``link_en`` rising to the word that holds the first of 127 consecutive correct decisions in ACTIVE. The model's figures come from the real logic in Icarus around the model at each corner (bench ``model`` at e3d365d, block measurements with the extracted slice).
 
 .. list-table::
    :header-rows: 1
@@ -229,25 +229,25 @@ The training times run from ``link_en`` rising to the word that holds the first 
      - ss
      - ff
      - Limit
-   * - Cold start, far end at +100 ppm, ``cm_valid`` 581 us after ``link_en``
-     - 582.3 us
-     - 581.9 us
-     - 582.1 us
+   * - Cold start, far end at +100 ppm, ``cm_valid`` 581 us after ``link_en``, with the lock centring
+     - 647.0 us
+     - 617.7 us
+     - 618.0 us
      -
-   * - Idle exit with held codes, 20 us in IDLE at +100 ppm after 5,312 words of ACTIVE
-     - 416 ns
-     - 400 ns
+   * - Idle exit with held codes, 20 us in IDLE at +100 ppm after 1,472 words of ACTIVE
+     - 448 ns
+     - 384 ns
      - 416 ns
      - 2 us (0.5 us stretch)
-   * - The same after 512 words of ACTIVE
-     - 384 ns
-     - 368 ns
-     - 512 ns
+   * - The same after 512 words of ACTIVE, at +100 and at -100 ppm
+     - 1,552 ns (fallback), 560 ns
+     - 496 ns, 464 ns
+     - 1,552 ns (fallback), 432 ns
      -
    * - Idle exit that falls back: far end quiet until the warm CDR_LOCK has timed out
+     - 1,632 ns
      - 1,584 ns
      - 1,600 ns
-     - 1,584 ns
      - 2 us
 
 The logic bench runs the logic around a model case at tt with its own front-end file (bench ``logic`` in the CI run at cf6f1e9, 0 failures over 17 cases). It gave these times:
@@ -278,13 +278,13 @@ The logic bench runs the logic around a model case at tt with its own front-end 
 Idle entry and exit
 -------------------
 
-The chip lowers ``link_en`` in ACTIVE. The lane freezes LMS and the loop for one word, in which the loop takes the held rate, and enters IDLE. There ``en_clk`` stops the track-and-holds' sampling and comparator clocks, and one word later ``en_afe`` removes the front-end bias. ck[3:0] and ``word_clk`` keep running. The taps stay as they were, and the phase code keeps turning at the held rate, so it follows the far end's frequency offset through the idle. The lock centring returns its offset to its centre and goes on in the next ACTIVE if it had not ended.
+The chip lowers ``link_en`` in ACTIVE. The lane freezes LMS and the loop for one word, in which the loop takes the held rate, and enters IDLE. There ``en_clk`` stops the track-and-holds' sampling and comparator clocks, and one word later ``en_afe`` removes the front-end bias. ck[3:0] and ``word_clk`` keep running. The taps stay as they were, and the phase code keeps turning at the held rate, so it follows the far end's frequency offset through the idle. The lock centring has ended in CENTRE before ACTIVE, and its centre is held.
 
-The held rate is measured in ACTIVE from the code that the loop applies (HELD_RATE, 0x1C, with the span it was measured over in bits 15:13). The first 128 words of ACTIVE after training are not used, and a span of 128 words is ready 320 words into ACTIVE, 256 words at 448, 512 at 704 and 1,024 at 1,216. Before the first span the held rate is the integral low-passed over ACTIVE, which can be 20 % off, so an idle of 20 us after a shorter ACTIVE can leave the code more than half a UI from the far end. The exit then locks a bit early or late, which the link layer must be able to take, or falls back. We hold ACTIVE for at least 1,216 words (19.5 us) after a cold start before a long idle. At 100 ppm the 1,024-word span left the code within two steps of the far end after 20 us of IDLE at every corner, and the 256-word span within 5 steps at +100 ppm and up to 14.4 steps at -100 ppm, where the exit at ff came back one bit early (bench ``logic`` at tt and bench ``model``, CI runs at cf6f1e9 and e8351f7).
+The held rate is measured in ACTIVE from the code that the loop applies (HELD_RATE, 0x1C, with the span it was measured over in bits 15:13). The first 128 words of ACTIVE after training are not used, and a span of 128 words is ready 320 words into ACTIVE, 256 words at 448, 512 at 704 and 1,024 at 1,216. Before the first span the held rate is the integral low-passed over ACTIVE, which can be 20 % off, so an idle of 20 us after a shorter ACTIVE can leave the code more than half a UI from the far end. The exit then locks a bit early or late, which the link layer must be able to take, or falls back. We hold ACTIVE for at least 1,216 words (19.5 us) after a cold start before a long idle. At 100 ppm the 1,024-word span left the code within two steps of the far end after 20 us of IDLE at every corner, and the 256-word span within 4 steps at +100 and -100 ppm with no bit slipped (bench ``model`` at e3d365d). After 512 words of ACTIVE at +100 ppm the exits at tt and ff still fell back to cold training, within the 2 us, because ACTIVE's loop and the warm path's lock test find the lock a little apart (Design failures, Logic).
 
 When ``link_en`` rises again the lane goes through BIAS_SETTLE (3 words, BIAS_LENGTH[15:8]) and CDR_LOCK with the held codes, skips TRAIN, and reaches ACTIVE after DECISION_DIRECTED. On this path CDR_LOCK ends only after four words in a row with the loop locked and a good eye, and those words count toward DECISION_DIRECTED's eight. While the loop is locked and two words in a row have a bad eye, the code steps on, because half a UI from the lock the detector's sign flips at random and looks like lock. With the held code near the lock the exit takes 25 to 26 words (README, Sequencer).
 
-The idle-exit path has its own time-outs, 40 words of CDR_LOCK and 12 of DECISION_DIRECTED (TIMEOUT_WARM, 0x1B). Either falls back once to a cold CDR_LOCK and TRAIN with the initial taps, and STATUS bit 7 falls. No flag is set. The lock centring keeps its centre through the fallback and centres again in ACTIVE. A fallback comes at most 58 words (928 ns) after ``link_en`` rises, and the cold path after it took 53 to 54 words on the model, so a fallback ends within the 2 us training time as long as the far end sends PRBS7 from the exit on. Longer warm time-outs let a larger phase error lock without a fallback, but every word added to them comes off the cold path's share of the 2 us. A time-out after the fallback ends in OFF with the flag, as on a cold start.
+The idle-exit path has its own time-outs, 40 words of CDR_LOCK and 12 of DECISION_DIRECTED (TIMEOUT_WARM, 0x1B). Either falls back once to a cold CDR_LOCK and TRAIN with the initial taps, and STATUS bit 7 falls. No flag is set. The lock centring keeps its centre through the fallback, and the training after it skips CENTRE. A fallback comes at most 58 words (928 ns) after ``link_en`` rises, and the cold path after it took 53 to 54 words on the model, so a fallback ends within the 2 us training time as long as the far end sends PRBS7 from the exit on. Longer warm time-outs let a larger phase error lock without a fallback, but every word added to them comes off the cold path's share of the 2 us. A time-out after the fallback ends in OFF with the flag, as on a cold start.
 
 In IDLE the front end draws 3.7 to 4.2 mA from its supplies and 1.2 to 1.7 mA from ``refp`` over the three corners, most of it in the interpolators and the clock buffers, which keep ck[3:0] running for the logic (bench ``idle``, CI run at 9b42a87). On transistors at tt, with the codes that the logic held on the model and ``en_clk`` three words after ``en_afe``, the first of 127 error-free bits came 49.3 ns after ``en_afe`` (CI run at cf6f1e9). The codes were held there, so that figure leaves out the phase re-lock that the model's idle-exit time contains.
 
