@@ -171,6 +171,7 @@ The tries below each ran the logic around the model for the nominal part and the
 - **Full code magnitude.** The centring's magnitude counted codes 0 and 7 as 3. On the model the outermost comparators' offsets moved its balance up to 35 ps from a part's bathtub centre at ss (17 ps with the magnitude limited to 2), and part 0 at ss ended 27 ps early at 0.245 UI. With the limit the worst of 30 parts at ss kept 0.273 UI.
 - **Lock test at a flat detector.** With the lock where the detector's summed word errors balance, at ff 76 % of the words in ACTIVE summed exactly to the offset, 21 % lay above it and 3 % below, so the sign-based lock test of the warm CDR_LOCK found almost no reversals, and every idle exit at ff fell back to cold training (1,648 ns, and 2,256 ns for the forced fallback; bench ``model`` at ff on the working tree after bc4fdb8). Summing the detector's signs instead of its errors in ACTIVE kept the sign balance at the lock but let the rate drift (a held rate of 118 against 104.9) or the fast gear run ten codes through the flat zone on the exit, and stepping the integral on every word's sign brought back a dither of up to 11 codes. A word whose sum equals the offset now counts as a reversal, and the exits at ff took 448 and 480 ns and the forced fallback 1,616 ns.
 - **Short ACTIVE before an idle at tt and ff.** ACTIVE's filtered gear locks where the detector's summed word errors balance, and the warm path's sign-counting gear and lock test where the signs balance. After the long ACTIVE the exits took 384 to 448 ns, but after 512 words of ACTIVE at +100 ppm the warm CDR_LOCK at tt and ff timed out and the exit fell back to cold training, in 1,552 ns against the 2 us row, with no bit slipped (bench ``model`` at e3d365d). Summing the detector's signs in ACTIVE and CENTRE instead kept those two exits at 448 ns at tt but fell back at ff on the warm DECISION_DIRECTED's eye test, and stretched the long exit at ss to 528 ns, so it was not kept. This stays open.
+- **Half a UI at the exit.** The logic bench's case that moves the sampling clocks 16 steps while idle reached ACTIVE without a fallback in 640 ns before the filtered gear and CENTRE. At e3d365d it falls back to cold training and ends at 2,000 ns, on the case's own 2 us bound (bench ``logic``). The warm CDR_LOCK searches from the detector's unstable zero with the sign-counting gear, whose lock lies apart from ACTIVE's, and the search and the lock test then take the warm time-out. This stays open.
 - **Sides of 64 words.** With 64-word sides the centring ended early on the measure's noise for some parts at ff (part 24 at 0.244 UI, 43 ps early). Sides of 128 words gave that part 0.348 UI, and a centring that needs six turns instead of four gained less.
 
 Model harness

@@ -250,7 +250,7 @@ The training times run from ``link_en`` rising to the word that holds the first 
      - 1,600 ns
      - 2 us
 
-The logic bench runs the logic around a model case at tt with its own front-end file (bench ``logic`` in the CI run at cf6f1e9, 0 failures over 17 cases). It gave these times:
+The logic bench runs the logic around a model case at tt with its own front-end file (bench ``logic`` at e3d365d, 0 failures over 18 cases). The cases that are not about the centring run it on 32-word sides (CENTRE bits 10:8 at 2). It gave these times:
 
 .. list-table::
    :header-rows: 1
@@ -258,20 +258,20 @@ The logic bench runs the logic around a model case at tt with its own front-end 
 
    * - Case
      - From ``link_en`` rising
-   * - Cold start with the 581 us common-mode wait, far end at the receiver's frequency
-     - 582,144 ns
+   * - Cold start with the 581 us common-mode wait and the default centring, far end at the receiver's frequency
+     - 634,368 ns
    * - Idle exit after 64 words of ACTIVE and 2 us in IDLE, far end at the receiver's frequency
-     - 672 ns
+     - 368 ns
    * - Idle exit after 1,280 words of ACTIVE and 20 us in IDLE, far end at +100 and at -100 ppm
-     - 400 and 448 ns
+     - 416 and 368 ns
    * - Idle exit after 512 words of ACTIVE and 20 us in IDLE, far end at +100 and at -100 ppm
-     - 368 and 704 ns
+     - 464 and 448 ns
    * - Idle exit after the far end went quiet 1 us before idle entry
-     - 544 ns
-   * - Idle exit with the sampling clocks moved half a UI while idle
-     - 640 ns
+     - 464 ns
+   * - Idle exit with the sampling clocks moved half a UI while idle, through a fallback to cold training
+     - 2,000 ns
    * - Idle exit with the far end absent for 48 words past the warm CDR_LOCK time-out, through the fallback to cold training
-     - 2,432 ns
+     - 2,304 ns
    * - Channel beyond the FFE's reach, time-out of TRAIN and return to OFF
      - 9,248 ns
 

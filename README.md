@@ -41,11 +41,11 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Lock offset that the nominal part's centring settled to, in detector units (start 5) | | 13 | 2 | 3 | model, bench `model` at e3d365d |
 | Peak-distortion eye at the CTLE output | | 165 mV | 137 mV | 135 mV | model, bench `model` |
 | Cold-start training time, with the 581 us common-mode wait and the lock centring | | 647.0 us | 617.7 us | 618.0 us | model, bench `model` at e3d365d |
-| Logic bench failures over 18 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` at d313988 with the cases' centring on 32-word sides |
-| Held code against the far end after 20 us of IDLE at +100 and -100 ppm, after 1,280 and 512 words of ACTIVE, and bits slipped | 0 bits | 0.0, -1.1, -0.5, -3.1 steps, 0 | | | Icarus, bench `logic` at d313988 |
-| Loop delay from a code step to the detector, and the filtered gear's hold | | 4 words, 5 words | | | Icarus, bench `logic` at d313988 |
-| Lock centring from 10 units off the default start, its centre and its words of CENTRE, against the default start's centre | | -5 to 11 in 5,312 words, 12 | | | Icarus, bench `logic` at d313988 |
-| Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` |
+| Logic bench failures over 18 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` at e3d365d with the cases' centring on 32-word sides |
+| Held code against the far end after 20 us of IDLE at +100 and -100 ppm, after 1,280 and 512 words of ACTIVE, and bits slipped | 0 bits | 0.4, 0.7, -0.8, 1.8 steps, 0 | | | Icarus, bench `logic` at e3d365d |
+| Loop delay from a code step to the detector, and the filtered gear's hold | | 4 words, 5 words | | | Icarus, bench `logic` at e3d365d |
+| Lock centring from 10 units off the default start, its centre and its words of CENTRE, against the default start's centre | | -5 to 11 in 7,104 words, 12 | | | Icarus, bench `logic` at e3d365d |
+| Unknown output bits after reset, of those checked | 0 | 0 of 153 | | | Icarus, bench `logic` at e3d365d |
 | Loop dither in ACTIVE after the centring, peak to peak, nominal part | | 2 codes | 1 code | 2 codes | model, bench `model` at e3d365d |
 | Worst 1.8 V device voltage in the track-and-hold, biased and unbiased | 1.95 V | 1.87, 1.87 V | 1.79, 1.79 V | 1.947, 1.946 V | schematic with the extracted slice, bench `track_hold` |
 | Worst 1.8 V device voltage in the slice | 1.95 V | 1.96 V | 1.85 V | 2.07 V | extracted slice, bench `track_hold` |
@@ -57,7 +57,7 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
 | Lane bench CPU time (transistor lane alone) | 900 s | 237 s (184 s) | 216 s (167 s) | 232 s (179 s) | bench `lane` under CI's load |
 | Model bench CPU time, block measurements | 180 s | 41 s | 40 s | 44 s | bench `model` under CI's load |
-| Logic bench CPU time | 300 s | 188 s | | | bench `logic` at d313988, beside the flow |
+| Logic bench CPU time | 300 s | 200 s | | | bench `logic` at e3d365d, beside other benches |
 | Slice devices | 150 | 145 | | | `tests/test_slice_devices.py`, and LVS of the drawn slice |
 | Slice area and wiring capacitance | | 10,136 um2, 645 fF | | | extracted slice, `signoff run signoff/flash_slice.toml` |
 | Logic cells, generic after Yosys synthesis | | 24,808 | | | `make rtl` at 5c8ca38 (23,449 at 72dc8c7) |
