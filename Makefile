@@ -163,7 +163,7 @@ plots: venv netlists rtl layout
 	$(PYTHON) scripts/plot_training.py
 	for corner in tt ss ff; do signoff sim signoff/figrix.toml model --corner $$corner --out build/signoff/bathtub_$$corner || exit 1; done
 	$(PYTHON) scripts/plot_bathtub.py $(foreach corner,tt ss ff,$(corner)=build/signoff/bathtub_$(corner)/spec/model/$(corner)) \
-	  --caption "Model at tt, ss and ff on the block measurements with the extracted slice: bench model (signoff sim signoff/figrix.toml model --corner C), noise and jitter of its budget, the tap sets that the logic held in ACTIVE at its centred lock; solid the nominal part, dotted the worst of 30 drawn parts; the dashed line is the estimated BER of 1e-12. Drawn by scripts/plot_bathtub.py."
+	  --caption "Model at tt, ss and ff on the block measurements with the extracted slice: bench model (signoff sim signoff/figrix.toml model --corner C), noise and jitter of its budget, each part's own taps held in ACTIVE at its own centred lock; solid the nominal part, dotted the worst of 30 self-trained parts about its own lock; the dashed line is the estimated BER of 1e-12. Drawn by scripts/plot_bathtub.py."
 	signoff extract signoff/flash_slice.toml
 	$${PYTHON_EXE:?names the KLayout Python of the kit, which draws the layout picture} scripts/plot_layout.py build/extracted/flash_slice.gds doc/plots/flash_slice_layout.png
 

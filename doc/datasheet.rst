@@ -668,7 +668,7 @@ The model's bathtub carries these noise and jitter terms. The figures are from b
      - 15.6 ps pp
      - one step of 32 per UI
    * - Loop dither
-     - 31.3 ps pp
+     - 15.6 ps pp
      - measured, peak-to-peak applied code of the nominal part in ACTIVE after the lock centring on the corner's model; each drawn part carries its own
    * - Interpolator nonlinearity
      - 15 ps pp
@@ -683,7 +683,7 @@ The model's bathtub carries these noise and jitter terms. The figures are from b
      - 100 ppm
      - assumed, followed by the loop's integral path
 
-The noise in the eye sums to 1.69 mV rms and the nominal part's bounded jitter to 63.9 ps peak to peak at ss (bench ``model`` at 6d19a6e), with 1.5 ps rms of random jitter beside it. The bathtub averages the BER over the tap sets that the logic held in ACTIVE, each weighted by its words, and the timing margin is that of the worst of 30 parts drawn with the mismatch above, each trained by the logic as itself and judged at its own lock with its own taps and dither, with the nominal part printed beside it.
+The noise in the eye sums to 1.69 mV rms and the nominal part's bounded jitter to 48.3 ps peak to peak at ss (bench ``model`` at e3d365d), with 1.5 ps rms of random jitter beside it. The bathtub averages the BER over the tap sets that the logic held in ACTIVE, each weighted by its words, and the timing margin is that of the worst of 30 parts drawn with the mismatch above, each trained by the logic as itself and judged at its own lock with its own taps and dither, with the nominal part printed beside it.
 
 Plots
 -----
@@ -698,7 +698,7 @@ Plots
 
 .. figure:: plots/bathtub.png
 
-   The model's bathtub after the FFE and the quantiser at tt, ss and ff, from bench ``model`` at each corner at 6d19a6e (run by ``make seeds``, the same figures as at 2c4d655), drawn by ``scripts/plot_bathtub.py``. Solid lines are the nominal part and dotted lines the worst of the 30 parts, each trained as itself and drawn about its own centred lock with the taps that it held.
+   The model's bathtub after the FFE and the quantiser at tt, ss and ff, from bench ``model`` at each corner at e3d365d (run by ``make seeds``), drawn by ``scripts/plot_bathtub.py``. Solid lines are the nominal part and dotted lines the worst of the 30 parts, each trained as itself and drawn about its own centred lock with the taps that it held.
 
 .. figure:: plots/training_cold_start.png
 

@@ -320,13 +320,13 @@ These are the noise and jitter terms that the model assumes, as its benches prin
 | Threshold offsets, mismatch | 12.6 mV rms | measured, the threshold bench's spread at ss about each comparator's own mean on the extracted slice, drawn once for each comparator and slice of 30 parts, not added as noise |
 | Random jitter | 1.5 ps rms | assumed from the architecture's timing budget |
 | Interpolator quantisation | 15.6 ps pp | one step of 32 per UI |
-| Loop dither | 31.3 ps pp | measured, peak-to-peak applied code of the nominal part in ACTIVE after the lock centring on this corner's model; each drawn part carries its own |
+| Loop dither | 15.6 ps pp | measured, peak-to-peak applied code of the nominal part in ACTIVE after the lock centring on this corner's model; each drawn part carries its own |
 | Interpolator nonlinearity | 15 ps pp | assumed from the architecture's budget (0.8 ps measured at three codes) |
 | Slice skew | 2.1 ps pp | measured |
 | Duty-cycle error | 11.0 ps | measured, reaches the slices as the skew of ck[2], not added again |
 | Far-end frequency offset | 100 ppm | assumed, followed by the loop's integral path |
 
-The noise in the eye sums to 1.69 mV rms, and the bounded jitter of the nominal part to 63.9 ps peak to peak. These figures are from bench `model` at ss at 6d19a6e (run by `make seeds`), with the extracted slice.
+The noise in the eye sums to 1.69 mV rms, and the bounded jitter of the nominal part to 48.3 ps peak to peak. These figures are from bench `model` at ss at e3d365d (run by `make seeds`), with the extracted slice.
 
 ### Run time of the block measurements
 
