@@ -31,6 +31,7 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Idle exit whose held codes cannot lock, through the fallback to cold training | 2 us | 1,632 ns | 1,584 ns | 1,600 ns | model, bench `model` at e3d365d |
 | The exit after 512 words of ACTIVE at -100 ppm, the held code against the far end, and bits slipped | 0 bits | 560 ns, 2.2, 0 | 464 ns, 2.5, 0 | 432 ns, -0.6, 0 | model, bench `model` at e3d365d |
 | Timing margin at an estimated BER of 1e-12, worst of 30 drawn parts, each trained as itself | 0.25 UI (0.35 stretch) | 0.419 UI (part 4) | 0.321 UI (part 0) | 0.409 UI (part 25) | model, bench `model` at e3d365d |
+| Worst part trained again with seeds 1 to 20, lowest and median margin | | 0.414, 0.452 UI | 0.280, 0.314 UI | 0.395, 0.432 UI | model, `make seeds` at e3d365d (note Training seeds) |
 | Median of the 30 parts, and parts below 0.25 UI | | 0.506 UI, 0 | 0.380 UI, 0 | 0.501 UI, 0 | model, bench `model` at e3d365d |
 | Timing margin, nominal part (seed 1) | | 0.522 UI | 0.466 UI | 0.581 UI | model, bench `model` at e3d365d |
 | Worst part's bathtub edges from its own lock, its lock and its dither | | -0.209, +0.260 UI, 2,747 ps, 2 codes | -0.160, +0.224 UI, 2,768 ps, 1 code | -0.320, +0.205 UI, 2,777 ps, 1 code | model, bench `model` at e3d365d |
