@@ -11,15 +11,15 @@ bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0.
 
 ## Results
 
-The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit cf6f1e9, and the slice's own configuration from the same run. That run predates the adaptation, the slow gear and the lock centring of the current logic, so its lane and idle rows hold the codes that the earlier logic found; the model's rows name their own runs (`signoff sim signoff/figrix.toml model --corner C` at the commit named).
+The flash slice is simulated as extracted from its drawn layout (capacitance only) wherever a bench uses it, and the other blocks as schematics. The last column says whether a figure comes from the model, the schematic, or the extracted slice with the other blocks as schematics. Unless another run is named, they come from `signoff run` of `signoff/figrix.toml` in `.ci/run` on a clean clone at commit cf6f1e9, and the slice's own configuration from the same run. The rows of the lane, the idle exit on transistors, the logic and the flow that name the CI run at 0a6b2e4 come from `.ci/run` on a clean clone at that commit, with the current logic, and the model's rows name their own runs (`signoff sim signoff/figrix.toml model --corner C` at the commit named, which gave the same figures in that CI run). The rows that name no run are block figures of the run at cf6f1e9, whose blocks have not changed since.
 
 | Row or figure | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|
-| PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | extracted slice, bench `lane` |
-| Interpolator code found by the logic on the model, after the lock centring | | 4 | 122 | 13 | model on the extracted slice's thresholds, bench `lane` |
-| Eye height at the CTLE output, model against transistors | 20 % | 2.9 % | 4.7 % | 5.0 % | model and extracted slice, bench `lane` |
-| Eye height at the CTLE output over the compared bits, transistors | | 212 mV | 213 mV | 125 mV | extracted slice, bench `lane` |
-| Front-end energy | 25 pJ/bit at tt | 11.4 pJ/bit | 9.5 pJ/bit | 13.9 pJ/bit | extracted slice, bench `lane` |
+| PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | extracted slice, bench `lane`, CI run at 0a6b2e4 |
+| Interpolator code found by the logic on the model, after the lock centring, taps 0, 24, 0, 0 | | 4 | 121 | 16 | model on the extracted slice's thresholds, bench `lane`, CI run at 0a6b2e4 |
+| Eye height at the CTLE output, model against transistors | 20 % | 2.9 % | 3.7 % | 2.7 % | model and extracted slice, bench `lane`, CI run at 0a6b2e4 |
+| Eye height at the CTLE output over the compared bits, transistors | | 212 mV | 206 mV | 163 mV | extracted slice, bench `lane`, CI run at 0a6b2e4 |
+| Front-end energy | 25 pJ/bit at tt | 11.4 pJ/bit | 9.5 pJ/bit | 13.9 pJ/bit | extracted slice, bench `lane`, CI run at 0a6b2e4 |
 | Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | extracted slice, bench `lane` |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | schematic, bench `return_loss` |
 | Comparator resolve, 20 mV beyond threshold, behind the track-and-hold | 600 ps | 427 ps | 584 ps | 316 ps | extracted slice, bench `resolve` |
@@ -56,16 +56,16 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | CTLE output common mode against the ladder centre | 30 mV | 4.5 mV | 2.7 mV | 4.4 mV | schematic, bench `ctle` |
 | Shortest clock pulse across quadrant boundaries | 0.40 of the period | 0.48 | 0.48 | 0.47 | schematic, bench `pi_boundary` |
 | Interpolator steps around the quadrant boundaries, monotonic | | 11.7 to 16.0 ps, yes | 14.0 to 18.7 ps, yes | 10.7 to 17.6 ps, yes | schematic, bench `pi_monotonic` |
-| Lane bench CPU time (transistor lane alone) | 900 s | 237 s (184 s) | 216 s (167 s) | 232 s (179 s) | bench `lane` under CI's load |
-| Model bench CPU time, block measurements | 180 s | 41 s | 40 s | 44 s | bench `model` under CI's load |
+| Lane bench CPU time (transistor lane alone) | 900 s | 201 s (159 s) | 182 s (148 s) | 228 s (183 s) | bench `lane` under CI's load, CI run at 0a6b2e4 |
+| Model bench CPU time, block measurements | 180 s | 44 s | 40 s | 44 s | bench `model` under CI's load, CI run at 0a6b2e4 |
 | Logic bench CPU time | 300 s | 200 s | | | bench `logic` at e3d365d, beside other benches |
 | Slice devices | 150 | 145 | | | `tests/test_slice_devices.py`, and LVS of the drawn slice |
 | Slice area and wiring capacitance | | 10,136 um2, 645 fF | | | extracted slice, `signoff run signoff/flash_slice.toml` |
 | Logic cells, generic after Yosys synthesis | | 24,808 | | | `make rtl` at 5c8ca38 (23,449 at 72dc8c7) |
-| Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model, `en_clk` 48 ns after `en_afe` | | 49.3 ns, 0 errors | | | extracted slice, bench `idle` |
+| Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model, `en_clk` 48 ns after `en_afe` | | 49.7 ns, 0 errors | | | extracted slice, bench `idle`, CI run at 0a6b2e4 |
 | Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` |
-| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.159, +0.039 ns | +0.476, +0.044 ns | routed logic, `make flow` at 5c8ca38 on 5 cores (Logic flow) |
-| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 2, 19,875 cells | | | routed logic, `make flow` at 5c8ca38 on 5 cores, 16.3 minutes (Logic flow) |
+| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.158, +0.039 ns | +0.476, +0.044 ns | routed logic, bench `flow`, CI run at 0a6b2e4 (Logic flow) |
+| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 5, 19,736 cells | | | routed logic, bench `flow`, CI run at 0a6b2e4, 17.6 minutes on 6 cores (Logic flow) |
 
 The front end's energy splits by block as follows (pJ/bit over the compared bits, same run, bench `lane`). Each block group has its own supply port on `rx_afe`, and the references are the ladders' current from `refp` and `refn`.
 
@@ -82,7 +82,7 @@ The front end's energy splits by block as follows (pJ/bit over the compared bits
 
 In IDLE the interpolators and the clock buffers keep running, because the logic runs on the recovered clock, and they draw most of the idle current. The termination's centre-tap divider holds the line's common mode.
 
-The logic is placed and routed by the kit's stock OpenROAD flow inside CI, and meets setup and hold at the slow and the fast Liberty corner with a 5 % derate, with no route violation (Logic flow). The run at 5c8ca38 left 2 nets that break the antenna rule after detailed routing's one repair round, which no row judges.
+The logic is placed and routed by the kit's stock OpenROAD flow inside CI, and meets setup and hold at the slow and the fast Liberty corner with a 5 % derate, with no route violation (Logic flow). The CI run at 0a6b2e4 left 5 nets that break the antenna rule after detailed routing's one repair round, which no row judges.
 
 The design review's bound on the slice's device stress is missed at ff and listed in `signoff/pending`, with the one design that met it and why it was not kept (more devices than the specification allows a slice).
 
@@ -378,18 +378,20 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 CI runs `bash .ci/run`, which checks the system tools and calls `make test`. `signoff run` starts the benches in the order of the specification's rows, where the logic flow and the idle bench come last, so the Makefile gives it a job for every core (`-j`) and the flow three quarters of the cores (`FLOW_CORES`, at least two). `make test` prints the time at which each stage starts and ends.
 
-On this machine (8 cores) a clean clone at commit cf6f1e9, with an empty HOME, took 20.0 minutes and ended with exit 0:
+On this machine (8 cores) a clean clone at commit 0a6b2e4, with an empty HOME and `../shared` beside it, took 26.8 minutes and ended with exit 0:
 
 | Stage | Minutes | Longest parts |
 |---|---|---|
-| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 0.6 | |
-| pytest, 738 cases | 1.2 | |
-| Lane configuration, specification rows | 15.2 | the logic flow from about 3 minutes in, 12.2 minutes on 6 cores; the idle bench at tt, done 12 minutes in |
-| Lane configuration, planted faults | 1.7 | the CTLE fault's model run at three corners |
-| Slice configuration | 1.3 | |
-| Total | 20.0 | |
+| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 0.5 | |
+| pytest, 894 cases | 3.9 | the RTL tests in Icarus |
+| Lane configuration, specification rows | 20.2 | the logic flow, 17.6 minutes on 6 cores; bench `model`'s 31 self-trained parts, 6.1, 4.8 and 4.2 minutes at tt, ss and ff on four processes each |
+| Lane configuration, planted faults | 1.1 | the CTLE fault's `model_nominal` at three corners |
+| Slice configuration | 1.1 | |
+| Total | 26.8 | |
 
-The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took here, so the two times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model and the logic benches are judged at this load: 237, 44 and 98 CPU-s at worst against 900, 180 and 300 (634, 144 and 257 in the run at 5ef4465). A machine with 2 cores should take about three to four times as long, which was not timed and would pass CI's cut-off of 120 minutes.
+At 0a6b2e4 the lane's configuration gave SIGNOFF OPEN (spec 22 of 23, with the slice's device stress open; goals 23 of 23; faults 3 of 3, the CTLE fault caught by `nominal_timing_margin`), and the slice's configuration SIGNOFF PASS. The run at cf6f1e9 took 20.0 minutes, before the parts trained themselves.
+
+The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took at cf6f1e9, so those times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model's block measurements and the logic benches were judged at CI's load at 0a6b2e4: 228, 44 and 198 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, close to CI's cut-off of 120 minutes; that was not timed.
 
 The release bars (`signoff run --release`, in which nothing may stay open) were run on a clean clone at e8351f7, beside that commit's CI run. The slice's configuration gave SIGNOFF PASS. The lane's configuration gave SIGNOFF FAIL on exactly the items of `signoff/pending` that it judges: the timing margin at ss, the CTLE fault that judges it, the slice's device stress and the short idle exit at -100 ppm.
 
