@@ -21,8 +21,8 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from figrix.model import frontend as frontends  # noqa: E402
-from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, HELD_RATE, IDLE, RATE_SPANS,  # noqa: E402
-                                   RATE_WINDOW_WORDS, SHORT_ACTIVE_WORDS, TRAIN, TrainingError, centring, exit_phase,
+from figrix.model.training import (ACTIVE, CENTRE, CENTRE_OFFSET, CENTRE_STATE, HELD_RATE, IDLE,  # noqa: E402
+                                   RATE_SPANS, RATE_WINDOW_WORDS, SHORT_ACTIVE_WORDS, TRAIN, TrainingError, centring, exit_phase,
                                    peak_to_peak, signed8, simulate, sources)
 
 CASE = ROOT / "tests" / "cases" / "logic" / "frontend_tt.json"
@@ -45,7 +45,7 @@ DEFAULT_LOCK_OFFSET = 5
 # but for bits 10:8), which takes about a quarter of the default's words; each of them would
 # otherwise spend 15 to 25 CPU-s in CENTRE.
 SHORT_CENTRE = [(CENTRE, 0x4221)]
-OFF, BIAS_SETTLE, CDR_LOCK, DECISION_DIRECTED, CENTRE_STATE = 0, 1, 2, 4, 7
+OFF, BIAS_SETTLE, CDR_LOCK, DECISION_DIRECTED = 0, 1, 2, 4
 TAPS = ("tap_pre", "tap_main", "tap_post1", "tap_post2")
 REACH_STRETCH = 4               # the channel beyond reach spreads the pulse over four times its length
 STATUS, TIMEOUT_BIAS, TIMEOUT_CDR, TIMEOUT_TRAIN, TIMEOUT_DD = 0x01, 0x0C, 0x0D, 0x0E, 0x0F
@@ -160,6 +160,15 @@ def centring_rows(record, start_ps):
     if rows.size and (rows[-1] != active - 1 or np.any(np.diff(rows) != 1)):
         raise MeasureError("CENTRE is not one run of words right before ACTIVE")
     return rows
+
+
+def checked_centring_rows(case, record, start_ps):
+    """centring_rows, or None with a failed check where CENTRE does not lead into ACTIVE."""
+    try:
+        return centring_rows(record, start_ps)
+    except MeasureError as error:
+        case.check("CENTRE leads into ACTIVE", False, str(error))
+        return None
 
 
 def hold_words(path=PHASE_LOOP):
@@ -422,10 +431,8 @@ def lock_centring(frontend, folder, centre=None):
     case.check("the centring runs in CENTRE, and ACTIVE holds after it",
                order[-3:] == [DECISION_DIRECTED, CENTRE_STATE, ACTIVE] and order.count(CENTRE_STATE) == 1, str(order))
     case.check("no time-out", record["timeout"].max() == 0)
-    try:
-        rows = centring_rows(record, request)
-    except MeasureError as error:
-        case.check("CENTRE leads into ACTIVE", False, str(error))
+    rows = checked_centring_rows(case, record, request)
+    if rows is None:
         return case, {}
     words = rows.size
     case.check(f"CENTRE ended on the centring's end within {CENTRE_LIMIT_WORDS} words",
@@ -465,10 +472,8 @@ def centre_restart(frontend, folder):
     order = states_after(record, restart)
     case.check("ACTIVE, CENTRE, then ACTIVE again", order == [ACTIVE, CENTRE_STATE, ACTIVE], str(order))
     case.check("no time-out", record["timeout"].max() == 0)
-    try:
-        rows = centring_rows(record, restart)
-    except MeasureError as error:
-        case.check("CENTRE leads into ACTIVE", False, str(error))
+    rows = checked_centring_rows(case, record, restart)
+    if rows is None:
         return case, {}
     if not case.check("CENTRE after the restart", rows.size > 0):
         return case, {}

@@ -70,11 +70,12 @@ module rx_phase_loop (
   // FILTERED GEAR
   // In ACTIVE the slow gear sums the detector over words and steps once the
   // sum passes eight times AGREE_WORDS, then waits until the detector has
-  // seen the step. The lock centring runs on the same gear, because the
-  // sum's zero and the sign's zero lie up to several codes apart. The word sums carry the pattern's own spread (about four
+  // seen the step. The word sums carry the pattern's own spread (about four
   // units rms at the lock against about one and a half units a code), so
   // counting agreeing signs stepped on runs of pattern noise and dithered
-  // the code over three to four steps.
+  // the code over three to four steps. The lock centring runs on the same
+  // gear, because the sum's zero and the sign's zero lie up to several
+  // codes apart.
   assign filter_limit = coarse ? $signed({10'd0, agree_words}) : $signed({7'd0, agree_words, 3'd0});
   assign filter_next  = filter_sum + 14'(error);
 
@@ -143,6 +144,7 @@ module rx_phase_loop (
       hold          <= '0;
       last_step     <= '0;
       same_steps    <= '0;
+      summed        <= '0;
     end else begin
       if (!filtered || coarse || fast || search || clear_lock) begin
         last_step  <= '0;

@@ -215,6 +215,17 @@ def expected_steps(drifts):
 
 # MEAN DYNAMICS
 
+def cached(cache, taps, evaluate):
+    """evaluate(rows of tap sets) for each tap set of taps, each one evaluated once through cache."""
+    taps = np.atleast_2d(np.asarray(taps, dtype=int))
+    keys = [tuple(row) for row in taps.tolist()]
+    missing = sorted({key for key in keys if key not in cache})
+    for first in range(0, len(missing), 256):
+        chunk = missing[first:first + 256]
+        cache.update(zip(chunk, evaluate(np.array(chunk))))
+    return np.array([cache[key] for key in keys])
+
+
 class Dynamics:
     """Expected steps of every tap for one algorithm, reference and dead zone, cached by tap set.
 
@@ -233,15 +244,9 @@ class Dynamics:
         self.cache = {}
 
     def drift(self, taps):
-        taps = np.atleast_2d(np.asarray(taps, dtype=int))
-        keys = [tuple(row) for row in taps.tolist()]
-        missing = sorted({key for key in keys if key not in self.cache})
-        for first in range(0, len(missing), 256):
-            chunk = missing[first:first + 256]
-            sums = word_correlations(self.windows, np.array(chunk), self.algorithm, self.reference, self.target,
-                                     self.weights)
-            self.cache.update(zip(chunk, drift(sums, self.dead_zone)))
-        return np.array([self.cache[key] for key in keys])
+        return cached(self.cache, taps, lambda chunk: drift(
+            word_correlations(self.windows, chunk, self.algorithm, self.reference, self.target, self.weights),
+            self.dead_zone))
 
     def advance(self, taps):
         taps = np.atleast_2d(np.asarray(taps, dtype=int))
@@ -296,16 +301,13 @@ class MarginalDynamics:
         self.cache = {}
 
     def rates(self, taps):
-        taps = np.atleast_2d(np.asarray(taps, dtype=int))
-        keys = [tuple(row) for row in taps.tolist()]
-        missing = sorted({key for key in keys if key not in self.cache})
-        for first in range(0, len(missing), 256):
-            chunk = np.array(missing[first:first + 256])
-            rho = correlations(self.windows, chunk, MARGINAL, self.reference)
-            rho[np.abs(rho) <= FLOOR] = 0.0
-            rho[:, 1] = 0.0
-            self.cache.update(zip(missing[first:first + 256], COUNTED * rho))
-        return np.array([self.cache[key] for key in keys])
+        return cached(self.cache, taps, self.evaluate)
+
+    def evaluate(self, chunk):
+        rho = correlations(self.windows, chunk, MARGINAL, self.reference)
+        rho[np.abs(rho) <= FLOOR] = 0.0
+        rho[:, 1] = 0.0
+        return COUNTED * rho
 
 
 def marginal_walk(dynamics, taps, sums=None, limit=TRAIN_LIMIT, words=math.inf, events=STEP_LIMIT):
