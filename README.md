@@ -64,8 +64,8 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Logic cells, generic after Yosys synthesis | | 24,808 | | | `make rtl` at 5c8ca38 (23,449 at 72dc8c7) |
 | Idle exit on transistors, en_afe to the first of 127 error-free bits, codes held from the model, `en_clk` 48 ns after `en_afe` | | 49.7 ns, 0 errors | | | extracted slice, bench `idle`, CI run at 0a6b2e4 |
 | Front-end supply current in IDLE (and from refp) | | 3.89 mA (1.44 mA) | 3.69 mA (1.23 mA) | 4.18 mA (1.70 mA) | extracted slice, bench `idle` |
-| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.158, +0.039 ns | +0.476, +0.044 ns | routed logic, bench `flow`, CI run at 0a6b2e4 (Logic flow) |
-| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 5, 19,736 cells | | | routed logic, bench `flow`, CI run at 0a6b2e4, 17.6 minutes on 6 cores (Logic flow) |
+| Logic after routing, worst setup and hold slack, 5 % derate | 0 ns | | +0.154, +0.039 ns | +0.476, +0.044 ns | routed logic, bench `flow`, CI run at 11c9d64 (Logic flow) |
+| Logic after routing, route and antenna violations, cells | 0 route violations | 0, 2, 19,862 cells | | | routed logic, bench `flow`, CI run at 11c9d64, 15.6 minutes on 6 cores (Logic flow); 0, 5 and 19,736 at 0a6b2e4 |
 
 The front end's energy splits by block as follows (pJ/bit over the compared bits, same run, bench `lane`). Each block group has its own supply port on `rx_afe`, and the references are the ladders' current from `refp` and `refn`.
 
@@ -82,7 +82,7 @@ The front end's energy splits by block as follows (pJ/bit over the compared bits
 
 In IDLE the interpolators and the clock buffers keep running, because the logic runs on the recovered clock, and they draw most of the idle current. The termination's centre-tap divider holds the line's common mode.
 
-The logic is placed and routed by the kit's stock OpenROAD flow inside CI, and meets setup and hold at the slow and the fast Liberty corner with a 5 % derate, with no route violation (Logic flow). The CI run at 0a6b2e4 left 5 nets that break the antenna rule after detailed routing's one repair round, which no row judges.
+The logic is placed and routed by the kit's stock OpenROAD flow inside CI, and meets setup and hold at the slow and the fast Liberty corner with a 5 % derate, with no route violation (Logic flow). The CI run at 11c9d64 left 2 nets that break the antenna rule after detailed routing's one repair round (5 at 0a6b2e4), which no row judges.
 
 The design review's bound on the slice's device stress is missed at ff and listed in `signoff/pending`, with the one design that met it and why it was not kept (more devices than the specification allows a slice).
 
@@ -378,20 +378,20 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 CI runs `bash .ci/run`, which checks the system tools and calls `make test`. `signoff run` starts the benches in the order of the specification's rows, where the logic flow and the idle bench come last, so the Makefile gives it a job for every core (`-j`) and the flow three quarters of the cores (`FLOW_CORES`, at least two). `make test` prints the time at which each stage starts and ends.
 
-On this machine (8 cores) a clean clone at commit 0a6b2e4, with an empty HOME and `../shared` beside it, took 26.8 minutes and ended with exit 0:
+On this machine (8 cores) a clean clone at commit 11c9d64, with an empty HOME and `../shared` beside it, took 24.9 minutes and ended with exit 0:
 
 | Stage | Minutes | Longest parts |
 |---|---|---|
 | Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 0.5 | |
-| pytest, 894 cases | 3.9 | the RTL tests in Icarus |
-| Lane configuration, specification rows | 20.2 | the logic flow, 17.6 minutes on 6 cores; bench `model`'s 31 self-trained parts, 6.1, 4.8 and 4.2 minutes at tt, ss and ff on four processes each |
-| Lane configuration, planted faults | 1.1 | the CTLE fault's `model_nominal` at three corners |
+| pytest, 894 cases | 4.0 | the RTL tests in Icarus |
+| Lane configuration, specification rows | 18.3 | the logic flow, 15.6 minutes on 6 cores; bench `model`'s 31 self-trained parts, 5.7, 4.5 and 4.0 minutes at tt, ss and ff on four processes each |
+| Lane configuration, planted faults | 1.0 | the CTLE fault's `model_nominal` at three corners |
 | Slice configuration | 1.1 | |
-| Total | 26.8 | |
+| Total | 24.9 | |
 
-At 0a6b2e4 the lane's configuration gave SIGNOFF OPEN (spec 22 of 23, with the slice's device stress open; goals 23 of 23; faults 3 of 3, the CTLE fault caught by `nominal_timing_margin`), and the slice's configuration SIGNOFF PASS. The run at cf6f1e9 took 20.0 minutes, before the parts trained themselves.
+At 11c9d64 the lane's configuration gave SIGNOFF OPEN (spec 22 of 23, with the slice's device stress open; goals 23 of 23; faults 3 of 3, the CTLE fault caught by `nominal_timing_margin`), and the slice's configuration SIGNOFF PASS. The same run at 0a6b2e4, before the review's clean-up, took 26.8 minutes with the same verdicts, and the run at cf6f1e9 took 20.0 minutes, before the parts trained themselves.
 
-The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took at cf6f1e9, so those times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model's block measurements and the logic benches were judged at CI's load at 0a6b2e4: 228, 44 and 198 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, close to CI's cut-off of 120 minutes; that was not timed.
+The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took at cf6f1e9, so those times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model's block measurements and the logic benches were judged at CI's load at 11c9d64: 230, 44 and 189 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, close to CI's cut-off of 120 minutes; that was not timed.
 
 The release bars (`signoff run --release`, in which nothing may stay open) were run on a clean clone at e8351f7, beside that commit's CI run. The slice's configuration gave SIGNOFF PASS. The lane's configuration gave SIGNOFF FAIL on exactly the items of `signoff/pending` that it judges: the timing margin at ss, the CTLE fault that judges it, the slice's device stress and the short idle exit at -100 ppm.
 
