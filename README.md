@@ -391,7 +391,7 @@ On this machine (8 cores) a clean clone at commit 11c9d64, with an empty HOME an
 
 At 11c9d64 the lane's configuration gave SIGNOFF OPEN (spec 22 of 23, with the slice's device stress open; goals 23 of 23; faults 3 of 3, the CTLE fault caught by `nominal_timing_margin`), and the slice's configuration SIGNOFF PASS. The same run at 0a6b2e4, before the review's clean-up, took 26.8 minutes with the same verdicts, and the run at cf6f1e9 took 20.0 minutes, before the parts trained themselves.
 
-The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took at cf6f1e9, so those times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model's block measurements and the logic benches were judged at CI's load at 11c9d64: 230, 44 and 189 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, close to CI's cut-off of 120 minutes; that was not timed.
+The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took at cf6f1e9, so those times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model's block measurements and the logic benches were judged at CI's load at 11c9d64: 230, 40 and 189 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, close to CI's cut-off of 120 minutes; that was not timed.
 
 The release bars (`signoff run --release`, in which nothing may stay open) were run on a clean clone at e8351f7, beside that commit's CI run. The slice's configuration gave SIGNOFF PASS. The lane's configuration gave SIGNOFF FAIL on exactly the items of `signoff/pending` that it judges: the timing margin at ss, the CTLE fault that judges it, the slice's device stress and the short idle exit at -100 ppm.
 
