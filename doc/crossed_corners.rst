@@ -175,10 +175,11 @@ Voltages are the worst across any two terminals of a 1.8 V device. The return lo
 Findings
 --------
 
-Every block works at every crossing. The CTLE holds its common mode, the interpolator gives no runt pulse, every comparator resolves within the specification's 600 ps, and the track-and-hold settles to within 1.2 %. Two figures miss, and both are listed in ``signoff/pending``.
+Every block works at every crossing. The CTLE holds its common mode, the interpolator gives no runt pulse, every comparator resolves within the specification's 600 ps, and the track-and-hold settles to within 1.2 %. Two figures miss at these crossings, and both are listed in ``signoff/pending``. A pairing outside the four also fails the track-and-hold's bound (third item below).
 
 - **Track-and-hold stress at ff with high passives.** M37 sees 1.951 V, 1 mV above the design review's bound, against 1.946 V for the worst device at the locked ff corner. The cause and three attempts to remove it are below. The row is listed as ``crossed_track_hold_stress``.
 - **Slice stress at ff with high passives.** 2.066 V on the extracted slice (2.110 V on its schematic), against 2.065 V at the locked ff corner, from the same latch mechanism. It stays open with the locked ff corner's goal.
+- **Track-and-hold stress at ff with 1.89 V and 125 C.** At ff with the high supply, heat and low passives, a pairing that ``make crossed`` does not run, the track-and-hold fails the design review's device-stress bound. At the end of each track pulse the ``track`` node undershoots below ground, which puts more than 1.95 V from gate to source across the PMOS whose gate is ``track`` and across a drain junction beside it, with the extracted slice as the track-and-hold's load. At the locked ff corner, where the same devices are cold, the track-and-hold's worst device stays within the bound (Figrix datasheet, Results). No figure is given for this pairing, because no run of the project has made one. It is listed under ``crossed_track_hold_stress`` with the miss at high passives.
 
 The drawn slice slows every comparator. The resolve time rose by 43 to 134 ps at the crossings, and at ``ss_cold`` the slowest decision (d6 falling) takes 597 ps, 3 ps inside the limit. The cold slow corner is therefore the tightest place for the resolve row, tighter than the locked ss corner (585 ps).
 

@@ -1,7 +1,7 @@
 Figrix datasheet
 ================
 
-Figrix is the receive half of a 2 GBd NRZ serial port on SKY130 at 1.8 V, for a network switch or retimer chip. It is a baud-rate ADC receiver. A 100 ohm termination and one CTLE stage drive four bootstrapped track-and-holds and four time-interleaved 3-bit flash slices, and the equalisation (a 4-tap FFE adapted by sign-sign LMS) and the timing recovery (a Mueller-Muller loop steering two phase interpolators) are digital. A sequencer trains the lane on PRBS7 from cold and keeps the trained taps and phase code through idle, so on the model a port returns from idle in under a microsecond. The IP is delivered as the analog front end ``rx_afe`` (xschem schematics, with the flash slice also drawn in Magic), the logic ``rx_logic`` (SystemVerilog) and a Python model of the lane that trains the real logic and predicts the eye, the bathtub and the training times.
+Figrix is the receive half of a 2 GBd NRZ serial port on SKY130 at 1.8 V, for a network switch or retimer chip. It is a baud-rate ADC receiver. A 100 ohm termination and one CTLE stage drive four bootstrapped track-and-holds and four time-interleaved 3-bit flash slices, and the equalisation (a 4-tap FFE adapted by sign-sign LMS) and the timing recovery (a Mueller-Muller loop steering two phase interpolators) are digital. A sequencer trains the lane on PRBS7 from cold and keeps the trained taps and phase code through idle, so on the model a port whose held codes still lock returns from idle in under a microsecond, and one that falls back to cold training within the specification's 2 us. The IP is delivered as the analog front end ``rx_afe`` (xschem schematics, with the flash slice also drawn in Magic), the logic ``rx_logic`` (SystemVerilog) and a Python model of the lane that trains the real logic and predicts the eye, the bathtub and the training times.
 
 Block diagram
 -------------
@@ -125,7 +125,7 @@ Operating conditions
    * - Channel
      - The project's own model of a 30 cm FR-4 stripline with two vias, 14 dB at 1 GHz, 100 nF AC coupling. No compliance with a standard is claimed.
 
-The other pairings of the supply, temperature and passive ranges were run once, with the extracted slice and outside CI (note Crossed corners). Every block worked at each of the four crossings. At ff with high passives the track-and-hold missed the design review's device-stress bound by 1 mV, and the slice missed it as it does at the locked ff corner (Open items).
+Four other pairings of the supply, temperature and passive ranges were run once, with the extracted slice and outside CI (note Crossed corners): ss at 1.71 V and -40 C with high passives (``ss_cold``), ff at 1.71 V and 125 C with low passives (``ff_hot_low_supply``), ss at 1.71 V and 125 C with low passives (``ss_low_passives``) and ff at 1.89 V and -40 C with high passives (``ff_high_passives``). Every block worked at each of the four crossings. At ff with high passives the track-and-hold missed the design review's device-stress bound by 1 mV, and the slice missed it as it does at the locked ff corner (Open items). At ff with 1.89 V and 125 C (low passives), which is not among the four, the track-and-hold fails the design review's device-stress bound: the ``track`` node undershoots below ground at the end of each track pulse (Open items).
 
 Results
 -------
@@ -171,7 +171,7 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - 13.9 pJ/bit
      - extracted slice, ``lane``
      - met
-   * - Worst-case eye height at the CTLE output, model against transistors
+   * - Worst-case eye height at the CTLE output, model against transistors, at ck[k] rising, over the 127 compared bits
      - 20 %
      - 2.9 %
      - 4.7 %
@@ -269,7 +269,7 @@ The flash slice is simulated as extracted from its layout (capacitance only) whe
      - 0.581 UI
      - model, ``model``
      - measured
-   * - Peak-distortion eye at the CTLE output
+   * - Peak-distortion eye at the CTLE output where the track-and-holds sample, with their clocks at the lock phase
      -
      - 165 mV
      - 137 mV
@@ -399,7 +399,7 @@ Open items
 These are listed as open in the project's pending list:
 
 - The design review's device-stress bound in the slice. At ff a 1.8 V device of the extracted slice sees 2.065 V (2.109 V on the schematic). The one design that met the bound needs 197 devices a slice against the specification's 150.
-- The design review's device-stress bound in the track-and-hold at one crossed corner, ff with high passives, where a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix).
+- The design review's device-stress bound in the track-and-hold at two crossed corners. At ff with high passives a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix). At ff with 1.89 V and 125 C (low passives) the track-and-hold also fails the bound: at the end of each track pulse the ``track`` node undershoots below ground, which puts more than 1.95 V from gate to source across the PMOS whose gate is ``track`` and across a drain junction beside it, with the extracted slice as its load. ``make crossed`` does not run this pairing, so the project gives no figure for it.
 
 The stretch row of the timing margin, missed at ss, is printed and gates nothing. The stretch row of the idle-exit training time is met at every corner and is held by a goal.
 

@@ -1,6 +1,6 @@
 # Figrix
 
-Figrix is the receive half of a 2 GBd NRZ serial port on SKY130 at 1.8 V, for a network switch or retimer chip. It is a baud-rate ADC receiver: one CTLE stage drives four time-interleaved 3-bit flash slices, and equalisation and timing recovery are digital. The logic keeps its trained FFE taps and phase code through idle, so a port comes back in under a microsecond instead of re-adapting analog loops. A Python model of the front end, built from block simulations at each corner, trains the real logic and predicts the eye, the bathtub and the training times.
+Figrix is the receive half of a 2 GBd NRZ serial port on SKY130 at 1.8 V, for a network switch or retimer chip. It is a baud-rate ADC receiver: one CTLE stage drives four time-interleaved 3-bit flash slices, and equalisation and timing recovery are digital. The logic keeps its trained FFE taps and phase code through idle, so a port whose held codes still lock comes back in under a microsecond instead of re-adapting analog loops, and one that falls back to cold training within the specification's 2 us. A Python model of the front end, built from block simulations at each corner, trains the real logic and predicts the eye, the bathtub and the training times.
 
 ```
 bench TX -> channel -> rx_pad -> rx_termination -> rx_ctle -+-> rx_track_hold[0..3] -> flash_slice[0..3] -> rx_logic
@@ -17,8 +17,8 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 |---|---|---|---|---|---|
 | PRBS7 bit errors over 127 compared bits, codes found by the logic on the model | 0 | 0 | 0 | 0 | extracted slice, bench `lane`, CI run at 0a6b2e4 |
 | Interpolator code found by the logic on the model, after the lock centring, taps 0, 24, 0, 0 | | 4 | 121 | 16 | model on the extracted slice's thresholds, bench `lane`, CI run at 0a6b2e4 |
-| Eye height at the CTLE output, model against transistors | 20 % | 2.9 % | 3.7 % | 2.7 % | model and extracted slice, bench `lane`, CI run at 0a6b2e4 |
-| Eye height at the CTLE output over the compared bits, transistors | | 212 mV | 206 mV | 163 mV | extracted slice, bench `lane`, CI run at 0a6b2e4 |
+| Eye height at the CTLE output, model against transistors, at ck[k] rising, over the 127 compared bits | 20 % | 2.9 % | 3.7 % | 2.7 % | model and extracted slice, bench `lane`, CI run at 0a6b2e4 |
+| Eye height at the CTLE output, transistors, at ck[k] rising, over the 127 compared bits | | 212 mV | 206 mV | 163 mV | extracted slice, bench `lane`, CI run at 0a6b2e4 |
 | Front-end energy | 25 pJ/bit at tt | 11.4 pJ/bit | 9.5 pJ/bit | 13.9 pJ/bit | extracted slice, bench `lane`, CI run at 0a6b2e4 |
 | Coupling-capacitor voltage at the first bit | 5 mV | 0 mV | 0 mV | 0 mV | extracted slice, bench `lane` |
 | Differential return loss to 1 GHz | 12 dB min | 27.6 dB | 20.7 dB | 21.4 dB | schematic, bench `return_loss` |
@@ -40,7 +40,7 @@ The flash slice is simulated as extracted from its drawn layout (capacitance onl
 | Trainings (30 parts and the nominal part) whose taps ended away from the LMS map's good fixed point, and parts that left ACTIVE | 0 (goals) | 0, 0 | 0, 0 | 0, 0 | model, bench `model` at e3d365d |
 | Taps that every training held over its 512 words of ACTIVE | | 0, 24, 0, 0 | 0, 24, 0, 0 | 0, 24, 0, 0 | model, bench `model` at e3d365d |
 | Lock offset that the nominal part's centring settled to, in detector units (start 5) | | 13 | 2 | 3 | model, bench `model` at e3d365d |
-| Peak-distortion eye at the CTLE output | | 165 mV | 137 mV | 135 mV | model, bench `model` |
+| Peak-distortion eye at the CTLE output where the track-and-holds sample, with their clocks at the lock phase | | 165 mV | 137 mV | 135 mV | model, bench `model` |
 | Cold-start training time, with the 581 us common-mode wait and the lock centring | | 647.0 us | 617.7 us | 618.0 us | model, bench `model` at e3d365d |
 | Logic bench failures over 18 cases, time-out case reported | 0 | 0, yes | | | Icarus around the model case at tt, bench `logic` at e3d365d with the cases' centring on 32-word sides |
 | Held code against the far end after 20 us of IDLE at +100 and -100 ppm, after 1,280 and 512 words of ACTIVE, and bits slipped | 0 bits | 0.4, 0.7, -0.8, 1.8 steps, 0 | | | Icarus, bench `logic` at e3d365d |
