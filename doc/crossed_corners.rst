@@ -175,7 +175,7 @@ Voltages are the worst across any two terminals of a 1.8 V device. The return lo
 Findings
 --------
 
-Every block works at every crossing. The CTLE holds its common mode, the interpolator gives no runt pulse, every comparator resolves within the specification's 600 ps, and the track-and-hold settles to within 1.2 %. Two figures miss at these crossings, and both are listed in ``signoff/pending``. A pairing outside the four also fails the track-and-hold's bound (third item below).
+Every block works at every crossing. The CTLE holds its common mode, the interpolator gives no runt pulse, every comparator resolves within the specification's 600 ps, and the track-and-hold settles to within 1.2 %. Two figures miss at these crossings, and both are listed in ``signoff/pending``. A pairing outside the four also fails the track-and-hold's bound (the third item).
 
 - **Track-and-hold stress at ff with high passives.** M37 sees 1.951 V, 1 mV above the design review's bound, against 1.946 V for the worst device at the locked ff corner. The cause and three attempts to remove it are below. The row is listed as ``crossed_track_hold_stress``.
 - **Slice stress at ff with high passives.** 2.066 V on the extracted slice (2.110 V on its schematic), against 2.065 V at the locked ff corner, from the same latch mechanism. It stays open with the locked ff corner's goal.

@@ -125,7 +125,7 @@ Operating conditions
    * - Channel
      - The project's own model of a 30 cm FR-4 stripline with two vias, 14 dB at 1 GHz, 100 nF AC coupling. No compliance with a standard is claimed.
 
-Four other pairings of the supply, temperature and passive ranges were run once, with the extracted slice and outside CI (note Crossed corners): ss at 1.71 V and -40 C with high passives (``ss_cold``), ff at 1.71 V and 125 C with low passives (``ff_hot_low_supply``), ss at 1.71 V and 125 C with low passives (``ss_low_passives``) and ff at 1.89 V and -40 C with high passives (``ff_high_passives``). Every block worked at each of the four crossings. At ff with high passives the track-and-hold missed the design review's device-stress bound by 1 mV, and the slice missed it as it does at the locked ff corner (Open items). At ff with 1.89 V and 125 C (low passives), which is not among the four, the track-and-hold fails the design review's device-stress bound: the ``track`` node undershoots below ground at the end of each track pulse (Open items).
+Four other pairings of the supply, temperature and passive ranges were run once, with the extracted slice and outside CI (note Crossed corners): ss at 1.71 V and -40 C with high passives (``ss_cold``), ff at 1.71 V and 125 C with low passives (``ff_hot_low_supply``), ss at 1.71 V and 125 C with low passives (``ss_low_passives``) and ff at 1.89 V and -40 C with high passives (``ff_high_passives``). Every block worked at each of the four crossings. At ff with high passives the track-and-hold missed the design review's device-stress bound by 1 mV, and the slice missed it as it does at the locked ff corner (Open items). At ff with 1.89 V and 125 C (low passives), which is not among the four, the track-and-hold fails the design review's device-stress bound (Open items).
 
 Results
 -------
@@ -399,7 +399,7 @@ Open items
 These are listed as open in the project's pending list:
 
 - The design review's device-stress bound in the slice. At ff a 1.8 V device of the extracted slice sees 2.065 V (2.109 V on the schematic). The one design that met the bound needs 197 devices a slice against the specification's 150.
-- The design review's device-stress bound in the track-and-hold at two crossed corners. At ff with high passives a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix). At ff with 1.89 V and 125 C (low passives) the track-and-hold also fails the bound: at the end of each track pulse the ``track`` node undershoots below ground, which puts more than 1.95 V from gate to source across the PMOS whose gate is ``track`` and across a drain junction beside it, with the extracted slice as its load. ``make crossed`` does not run this pairing, so the project gives no figure for it.
+- The design review's device-stress bound in the track-and-hold at two crossed corners. At ff with high passives a 1.8 V device sees 1.951 V (``make crossed``, schematic with the extracted slice, before the track-and-hold's idle fix). At ff with 1.89 V and 125 C (low passives), a pairing that ``make crossed`` does not run, the track-and-hold also fails the bound, and the project gives no figure for it (note Crossed corners, Findings).
 
 The stretch row of the timing margin, missed at ss, is printed and gates nothing. The stretch row of the idle-exit training time is met at every corner and is held by a goal.
 
