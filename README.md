@@ -378,20 +378,20 @@ make test     # pytest, then signoff run on every configuration in signoff/
 
 CI runs `bash .ci/run`, which checks the system tools and calls `make test`. `signoff run` starts the benches in the order of the specification's rows, where the logic flow and the idle bench come last, so the Makefile gives it a job for every core (`-j`) and the flow three quarters of the cores (`FLOW_CORES`, at least two). `make test` prints the time at which each stage starts and ends.
 
-On this machine (8 cores) a clean clone at commit 11c9d64, with an empty HOME and `../shared` beside it, took 24.9 minutes and ended with exit 0:
+On this machine (8 cores) a clean clone at commit f034fd8, with an empty HOME and `../shared` beside it, took 29.8 minutes and ended with exit 0:
 
 | Stage | Minutes | Longest parts |
 |---|---|---|
-| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 0.5 | |
-| pytest, 894 cases | 4.0 | the RTL tests in Icarus |
-| Lane configuration, specification rows | 18.3 | the logic flow, 15.6 minutes on 6 cores; bench `model`'s 31 self-trained parts, 5.7, 4.5 and 4.0 minutes at tt, ss and ff on four processes each |
-| Lane configuration, planted faults | 1.0 | the CTLE fault's `model_nominal` at three corners |
-| Slice configuration | 1.1 | |
-| Total | 24.9 | |
+| Set-up: Python environment, netlists, slice layout, logic lint and synthesis | 0.7 | |
+| pytest, 894 cases | 4.9 | the RTL tests in Icarus |
+| Lane configuration, specification rows | 21.7 | the logic flow, 18.5 minutes on 6 cores; bench `model`'s 31 self-trained parts, 6.4, 5.4 and 4.8 minutes at tt, ss and ff on four processes each |
+| Lane configuration, planted faults | 1.1 | the CTLE fault's `model_nominal` at three corners |
+| Slice configuration | 1.4 | |
+| Total | 29.8 | |
 
-At 11c9d64 the lane's configuration gave SIGNOFF OPEN (spec 22 of 23, with the slice's device stress open; goals 23 of 23; faults 3 of 3, the CTLE fault caught by `nominal_timing_margin`), and the slice's configuration SIGNOFF PASS. The same run at 0a6b2e4, before the review's clean-up, took 26.8 minutes with the same verdicts, and the run at cf6f1e9 took 20.0 minutes, before the parts trained themselves.
+At f034fd8 the lane's configuration gave SIGNOFF OPEN (spec 22 of 23, with the slice's device stress open; goals 23 of 23; faults 3 of 3), and the slice's configuration SIGNOFF PASS. Its flow gave setup and hold slack of +0.154 and +0.039 ns at slow and +0.476 and +0.044 ns at fast, 0 route violations and 2 antenna violations. The commits since 11c9d64 change documents only. The same run took 32.4 minutes at 3cac2e4 and 24.9 minutes at 11c9d64 with the same verdicts, 26.8 minutes at 0a6b2e4, and 20.0 minutes at cf6f1e9, before the parts trained themselves. The runs at 11c9d64, 3cac2e4 and f034fd8 built the same code and took 24.9 to 32.4 minutes; the cause of that spread was not examined.
 
-The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took at cf6f1e9, so those times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model's block measurements and the logic benches were judged at CI's load at 11c9d64: 230, 40 and 189 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, close to CI's cut-off of 120 minutes; that was not timed.
+The same steps took 46.2 minutes at 7870c0c, in a run in which every bench took two to three times the CPU time it took at cf6f1e9, so those times do not compare. The first minutes go to the lane corners, the threshold bench's 30 samples, the resolve and return-loss decks, the model at three corners and the logic bench, which come first in the row order. The CPU budgets of the lane, the model's block measurements and the logic benches were judged at CI's load at f034fd8: 301, 49 and 237 CPU-s at worst against 900, 180 and 300. A machine with 2 cores should take about three to four times as long, close to CI's cut-off of 120 minutes; that was not timed.
 
 The release bars (`signoff run --release`, in which nothing may stay open) were run on a clean clone at e8351f7, beside that commit's CI run. The slice's configuration gave SIGNOFF PASS. The lane's configuration gave SIGNOFF FAIL on exactly the items of `signoff/pending` that it judges: the timing margin at ss, the CTLE fault that judges it, the slice's device stress and the short idle exit at -100 ppm.
 
